@@ -1,0 +1,44 @@
+# =============================================================================
+# Makefile    build, benches and tests of nitclk
+# =============================================================================
+
+CORNER  ?= tt
+SIGNOFF ?= signoff
+PYTHON  ?= python3
+CONFIG  := signoff/nitclk.toml
+
+# -----------------------------------------------------------------------------
+# Models compiled from source
+# -----------------------------------------------------------------------------
+
+build/model/vco.osdi: model/vco.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+models: build/model/vco.osdi
+
+# -----------------------------------------------------------------------------
+# Benches at one corner
+# -----------------------------------------------------------------------------
+
+loop: models
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/loop-$(CORNER)
+
+blocks: models
+	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER) --out build/blocks-$(CORNER)
+
+plots:
+	$(PYTHON) model/plots.py build/loop-tt doc
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+
+test: models
+	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build
+
+.PHONY: models loop blocks plots test clean

@@ -1,0 +1,90 @@
+# =============================================================================
+# spice.py    ngspice runs on the sign-off header and netlist
+# =============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                   r"no such (command|vector)|unable to open|undefined parameter|too (few|many) parameters",
+                   re.IGNORECASE | re.MULTILINE)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """Header, netlist and run folder that signoff gives a command bench."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set: run through 'signoff sim' or 'signoff run'")
+    return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
+
+
+def deck_text(body, levels=()):
+    """A deck that loads the corner's models, the leaf cells and the levels above them."""
+    header, netlist, _ = environment()
+    lines = [f"* {body.splitlines()[0].lstrip('* ')}" if body.strip() else "* nitclk",
+             f'.include "{header}"', f'.include "{netlist}"']
+    lines += [f'.include "{ROOT / "cells" / (level + ".sp")}"' for level in levels]
+    # a deck's own title line is replaced by the one above
+    lines += body.splitlines()[1:]
+    return "\n".join(lines) + "\n"
+
+
+def run(name, body, levels=(), params=None, timeout_minutes=40):
+    """Run one deck in the run folder and return its log. Any error or a cut-short run raises."""
+    _, _, folder = environment()
+    extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
+    text = deck_text(body, levels)
+    if extra:
+        text = text.replace("\n.end\n", "\n" + extra + ".end\n") if "\n.end\n" in text else text + extra
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout_minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice had not finished after {timeout_minutes} minutes")
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {log}")
+    found = ERROR.search(output)
+    if found:
+        line = output[found.start():output.find("\n", found.start())]
+        raise SimulationError(f"{name}: {line.strip()}; see {log}")
+    # ASAP7 runs can abort with exit code 0, so the end of the run must be in the log.
+    if "Total analysis time" not in output:
+        raise SimulationError(f"{name}: the log has no end of run; see {log}")
+    return output
+
+
+def values(log):
+    """Every 'name = number' line of a log, the last one winning; ngspice's memory report is left out."""
+    log = log.split("Total DRAM available")[0]
+    return {name.lower(): float(number) for name, number in VALUE.findall(log)}
+
+
+def failed_measures(log):
+    return re.findall(r"^\s*\.?meas\w*\s+\w+\s+(\w+).*failed", log, re.IGNORECASE | re.MULTILINE) + \
+        re.findall(r"Error: measure\s+(\w+)", log)
+
+
+def raw_vectors(path):
+    """Read an ngspice ASCII raw file into a dict of numpy arrays."""
+    import numpy as np
+    text = Path(path).read_text()
+    head, _, data = text.partition("Values:\n")
+    names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+", head.split("Variables:")[1], re.MULTILINE)
+    numbers = np.array(data.split(), dtype=object)
+    count = len(names)
+    rows = numbers.reshape(-1, count + 1)
+    table = rows[:, 1:].astype(float)
+    return {name.lower(): table[:, index] for index, name in enumerate(names)}

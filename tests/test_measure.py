@@ -1,0 +1,203 @@
+# =============================================================================
+# test_measure.py    known-answer tests of the waveform measurements
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+FREF   = 250e6
+PERIOD = 1 / FREF
+FOUT   = 4.75e9
+
+
+def carrier(t, frequency=FOUT, beta=0.0, phase=0.3):
+    return np.cos(2 * np.pi * frequency * t + beta * np.sin(2 * np.pi * FREF * t) + phase)
+
+
+# =============================================================================
+# wrdata input
+# =============================================================================
+
+def test_read_wrdata_columns():
+    data = measure.read_wrdata(CASES / "rc_step.wrdata")
+    assert list(data) == ["time", "v(out)", "v(in)", "i(v1)"]
+    assert data["time"].size == 8
+    assert data["time"][2] == pytest.approx(8e-14)
+    assert data["v(in)"][1] == pytest.approx(2.8e-3)
+    assert data["i(v1)"][-1] == pytest.approx(-1.58200436e-4)
+
+
+def test_read_wrdata_lower_case(tmp_path):
+    path = tmp_path / "upper.wrdata"
+    path.write_text(" Time  V(Out)\n 0  0.1\n 1e-12  0.2\n")
+    data = measure.read_wrdata(path)
+    assert sorted(data) == ["time", "v(out)"]
+    assert data["v(out)"][1] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("name", ["missing", "empty", "header_only", "garbled", "ragged", "wide", "backwards"])
+def test_read_wrdata_bad_input(name):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / f"{name}.wrdata")
+
+
+# =============================================================================
+# Edges and frequency
+# =============================================================================
+
+def test_crossings_of_asymmetric_pulse():
+    # 100 ps rise at 1 ns, 400 ps fall at 3 ns
+    t = np.array([0, 1.0, 1.1, 3.0, 3.4, 5.0]) * 1e-9
+    v = np.array([0, 0.0, 1.0, 1.0, 0.0, 0.0])
+    assert measure.crossings(t, v, 0.25, "rise") == pytest.approx([1.025e-9], abs=1e-15)
+    assert measure.crossings(t, v, 0.25, "fall") == pytest.approx([3.3e-9], abs=1e-15)
+    assert measure.crossings(t, v, 0.75, "rise") == pytest.approx([1.075e-9], abs=1e-15)
+    assert measure.crossings(t, v, 0.75, "fall") == pytest.approx([3.1e-9], abs=1e-15)
+
+
+@pytest.mark.parametrize("edge", ["both", "Rise", None])
+def test_crossings_bad_edge(edge):
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        measure.crossings(t, np.sin(1e10 * t), 0.0, edge)
+
+
+def test_frequency_of_fine_sine():
+    t = np.arange(0, 20e-9, 0.5e-12)
+    assert measure.frequency(t, carrier(t), 0.0, 2e-9, 18e-9) == pytest.approx(FOUT, rel=1e-4)
+
+
+def test_frequency_needs_two_cycles():
+    t = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(ValueError):
+        measure.frequency(t, carrier(t), 0.0, 0.0, 1.5 / FOUT)
+
+
+def test_differential_frequency():
+    t = np.arange(0, 10e-9, 0.5e-12)
+    swing = 0.125 * carrier(t, 3.0e9)
+    assert measure.differential_frequency(t, 0.575 + swing, 0.575 - swing, 1e-9, 9e-9) == \
+        pytest.approx(3.0e9, rel=1e-4)
+
+
+# =============================================================================
+# Phase error, worst and lock
+# =============================================================================
+
+@pytest.mark.parametrize("shift", [30e-12, -30e-12])
+def test_phase_errors_late_and_early(shift):
+    ref = 1e-9 + np.arange(20) * PERIOD
+    errors = measure.phase_errors(ref, ref + shift, PERIOD)
+    assert errors.size == 20
+    assert errors == pytest.approx(np.full(20, shift), abs=1e-15)
+
+
+def test_phase_errors_missing_edge():
+    ref = 1e-9 + np.arange(20) * PERIOD
+    div = np.delete(ref + 30e-12, 7)
+    with pytest.raises(ValueError):
+        measure.phase_errors(ref, div, PERIOD)
+
+
+@pytest.mark.parametrize("ref, div", [([], [1e-9]), ([1e-9], [])])
+def test_phase_errors_empty(ref, div):
+    with pytest.raises(ValueError):
+        measure.phase_errors(ref, div, PERIOD)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([3.0, -5.0, 4.0], -5.0),
+    ([-3.0, 5.0, -4.0], 5.0),
+    ([2.0, -2.0], 2.0),
+])
+def test_worst_in_both_orders(values, expected):
+    assert measure.worst(values) == expected
+    assert measure.worst(values[::-1]) == expected
+
+
+def test_worst_of_nothing():
+    with pytest.raises(ValueError):
+        measure.worst([])
+
+
+def test_lock_error_over_last_cycles():
+    settling = [80e-12, -60e-12]
+    locked = [3e-12, -7e-12, 5e-12]
+    assert measure.lock_error(settling + locked, 3) == pytest.approx(7e-12)
+    assert measure.lock_error(settling + locked[::-1], 3) == pytest.approx(7e-12)
+    assert measure.lock_error(settling + locked, 4) == pytest.approx(60e-12)
+    with pytest.raises(ValueError):
+        measure.lock_error(settling + locked, 6)
+
+
+# =============================================================================
+# Reference spur
+# =============================================================================
+
+def spur_window():
+    return np.arange(0, 40 * PERIOD + 1e-13, 0.5e-12)
+
+
+def test_sideband_of_phase_modulated_carrier():
+    t = spur_window()
+    wave = 0.125 * carrier(t, beta=0.02)
+    level = measure.sideband_dbc(t, 0.575 + wave, 0.575 - wave, FOUT, FREF, 0.0, t[-1])
+    assert level == pytest.approx(20 * np.log10(0.01), abs=0.5)
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_sideband_picks_larger_side(side):
+    t = spur_window()
+    tone = 10 ** (-30 / 20) * np.cos(2 * np.pi * (FOUT + side * FREF) * t)
+    level = measure.sideband_dbc(t, carrier(t) + tone, np.zeros_like(t), FOUT, FREF, 0.0, t[-1])
+    assert level == pytest.approx(-30.0, abs=0.1)
+
+
+def test_sideband_of_clean_carrier():
+    t = spur_window()
+    level = measure.sideband_dbc(t, carrier(t), np.zeros_like(t), FOUT, FREF, 0.0, t[-1])
+    assert np.isfinite(level)
+    assert level < -80.0
+
+
+def test_sideband_needs_whole_periods():
+    t = np.arange(0, 8 * PERIOD, 0.5e-12)
+    with pytest.raises(ValueError):
+        measure.sideband_dbc(t, carrier(t), np.zeros_like(t), FOUT, FREF, 0.0, t[-1])
+
+
+# =============================================================================
+# Supply power
+# =============================================================================
+
+def supply():
+    # source delivers a 2 mA trapezoid, so ngspice reports it negative
+    t = np.array([0, 1, 3, 4]) * 1e-9
+    return t, np.array([0, -2e-3, -2e-3, 0])
+
+
+@pytest.mark.parametrize("start, stop, watts", [
+    (0.0,    4e-9,   0.7 * 1.5e-3),
+    (1e-9,   3e-9,   0.7 * 2.0e-3),
+    (0.5e-9, 3.5e-9, 0.7 * 5.5e-3 / 3),
+])
+def test_average_power_of_trapezoid(start, stop, watts):
+    t, current = supply()
+    assert measure.average_power(t, current, 0.7, start, stop) == pytest.approx(watts, rel=1e-9)
+    assert measure.average_power(t, -current, np.full(4, 0.7), start, stop) == pytest.approx(-watts, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(2e-9, 2e-9), (3e-9, 1e-9), (0.0, 5e-9)])
+def test_average_power_bad_window(start, stop):
+    t, current = supply()
+    with pytest.raises(ValueError):
+        measure.average_power(t, current, 0.7, start, stop)
