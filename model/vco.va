@@ -1,0 +1,59 @@
+// =============================================================================
+// vco.va    behavioural oscillator, VIC and ring
+// =============================================================================
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module vco(lfp, lfn, outp, outn, vdd, vss);
+    inout lfp, lfn, outp, outn, vdd, vss;
+    electrical lfp, lfn, outp, outn, vdd, vss;
+    electrical control, x, y;
+
+    // ------------------------------------------------------------------------
+    // Parameters
+    // ------------------------------------------------------------------------
+    parameter real f0      = 4.6425e9 from (0:inf);   // Hz at vd = 0
+    parameter real kvco    = 2.15e9;                  // Hz/V of V(lfp) - V(lfn)
+    parameter real vd_min  = -0.25;                   // V, VIC clips below
+    parameter real vd_max  = 0.25;                    // V, VIC clips above
+    parameter real pole_hz = 100e6 from (0:inf);      // replica-bias pole
+    parameter real vhigh   = 0.7;                     // V, CML high level
+    parameter real swing   = 0.25 from (0:inf);       // V, single-ended
+    parameter real rout    = 100 from (0:inf);        // Ohm, each output
+    parameter real tstart  = 3e-12 from (0:inf);      // s, start pulse decay
+
+    real vd, tau, w, w_amp, g_start, r2;
+
+    // The state is scaled by cn, so the integrator conductance (cn times w)
+    // stays near 30 mS and the matrix keeps the scale of the rest of the loop.
+    real cn;
+
+    analog begin
+        cn    = 1e-12;
+        tau   = 1.0 / (`M_TWO_PI * pole_hz);
+        w_amp = 0.05 * `M_TWO_PI * f0;
+
+        // VIC clip and replica pole
+        vd = min(max(V(lfp, lfn), vd_min), vd_max);
+        I(control) <+ V(control) - vd;
+        I(control) <+ ddt(tau * V(control));
+
+        // Quadrature oscillator
+        w  = `M_TWO_PI * (f0 + kvco * V(control));
+        r2 = V(x) * V(x) + V(y) * V(y);
+        I(x) <+ cn * ddt(V(x)) + cn * w * V(y) - cn * w_amp * (1.0 - r2) * V(x);
+        I(y) <+ cn * ddt(V(y)) - cn * w * V(x) - cn * w_amp * (1.0 - r2) * V(y);
+
+        // Start at x = 1, y = 0. The operating point is the unstable centre of
+        // the oscillator, so a pull that fades within a few ps sets a known
+        // phase at t = 0 instead of waiting for noise that the simulator lacks.
+        g_start = 1e3 * `M_TWO_PI * f0 * exp(-$abstime / tstart);
+        I(x) <+ cn * g_start * (V(x) - 1.0);
+        I(y) <+ cn * g_start * V(y);
+
+        // CML outputs
+        I(outp, vss) <+ (V(outp, vss) - vhigh + 0.5 * swing * (1.0 - V(x))) / rout;
+        I(outn, vss) <+ (V(outn, vss) - vhigh + 0.5 * swing * (1.0 + V(x))) / rout;
+    end
+endmodule
