@@ -1,0 +1,118 @@
+nitclk closed loop on transistors, preset codes and a reference phase step
+* =============================================================================
+* loop.sp    closed loop on transistors at N = 19
+* =============================================================================
+
+.include cells/ring.sp
+.include cells/nitclk.sp
+
+.param nval=19 band=8 gain=4 vd0=0
+.param t_release=2n t_pump=32n
+.param pump=nval
+
+* -----------------------------------------------------------------------------
+* Supplies
+* -----------------------------------------------------------------------------
+* Vip feeds the IP alone; Vbench feeds the bench's code inverters.
+Vip    vdd   0 {vdd}
+Vbench vbch  0 {vdd}
+
+* -----------------------------------------------------------------------------
+* Reference
+* -----------------------------------------------------------------------------
+* loop_reference.inc is written by model/run.py: 250 MHz with 30 ps edges,
+* late by the phase step from the ninth cycle on.
+.include loop_reference.inc
+Rref ref_src ref 200
+
+* -----------------------------------------------------------------------------
+* Static codes
+* -----------------------------------------------------------------------------
+* Each bit is a DC level squared up by a kit inverter pair.
+.param n_4={floor(nval/16)-2*floor(nval/32)} n_3={floor(nval/8)-2*floor(nval/16)}
+.param n_2={floor(nval/4)-2*floor(nval/8)}   n_1={floor(nval/2)-2*floor(nval/4)}
+.param n_0={nval-2*floor(nval/2)}
+.param p_4={floor(pump/16)-2*floor(pump/32)} p_3={floor(pump/8)-2*floor(pump/16)}
+.param p_2={floor(pump/4)-2*floor(pump/8)}   p_1={floor(pump/2)-2*floor(pump/4)}
+.param p_0={pump-2*floor(pump/2)}
+.param b_3={floor(band/8)-2*floor(band/16)}  b_2={floor(band/4)-2*floor(band/8)}
+.param b_1={floor(band/2)-2*floor(band/4)}   b_0={band-2*floor(band/2)}
+.param g_2={floor(gain/4)-2*floor(gain/8)}   g_1={floor(gain/2)-2*floor(gain/4)}
+.param g_0={gain-2*floor(gain/2)}
+
+.subckt code_bit out vdd vss level=0
+Vlevel in vss {level*vdd}
+X1 vss vdd in  mid INVx1_ASAP7_75t_L
+X2 vss vdd mid out INVx1_ASAP7_75t_L
+.ends code_bit
+
+Xn4 n4 vbch 0 code_bit level={n_4}
+Xn3 n3 vbch 0 code_bit level={n_3}
+Xn2 n2 vbch 0 code_bit level={n_2}
+Xn1 n1 vbch 0 code_bit level={n_1}
+Xn0 n0 vbch 0 code_bit level={n_0}
+Xp4 pump4 vbch 0 code_bit level={p_4}
+Xp3 pump3 vbch 0 code_bit level={p_3}
+Xp2 pump2 vbch 0 code_bit level={p_2}
+Xp1 pump1 vbch 0 code_bit level={p_1}
+Xp0 pump0 vbch 0 code_bit level={p_0}
+Xb3 band3 vbch 0 code_bit level={b_3}
+Xb2 band2 vbch 0 code_bit level={b_2}
+Xb1 band1 vbch 0 code_bit level={b_1}
+Xb0 band0 vbch 0 code_bit level={b_0}
+Xg2 gain2 vbch 0 code_bit level={g_2}
+Xg1 gain1 vbch 0 code_bit level={g_1}
+Xg0 gain0 vbch 0 code_bit level={g_0}
+Xen en vbch 0 code_bit level=1
+Xfo force vbch 0 code_bit level=0
+Xse sel vbch 0 code_bit level=0
+Xc1 cal1 vbch 0 code_bit level=0
+Xc0 cal0 vbch 0 code_bit level=0
+Xbr bias_rst vbch 0 code_bit level=0
+
+* -----------------------------------------------------------------------------
+* Sequence
+* -----------------------------------------------------------------------------
+* The ring is held by ring_rst until 0.2 ns, the counter until t_release, and
+* the pump is off until t_pump.
+Vrr rr_src 0 pwl(0 {vdd} 0.2n {vdd} 0.23n 0)
+X1 0 vbch rr_src rr_mid INVx1_ASAP7_75t_L
+X2 0 vbch rr_mid ring_rst INVx1_ASAP7_75t_L
+Vdr dr_src 0 pwl(0 {vdd} {t_release} {vdd} {t_release+30p} 0)
+X3 0 vbch dr_src dr_mid INVx1_ASAP7_75t_L
+X4 0 vbch dr_mid div_rst INVx1_ASAP7_75t_L
+Vpe pe_src 0 pwl(0 0 {t_pump} 0 {t_pump+30p} {vdd})
+X5 0 vbch pe_src pe_mid INVx1_ASAP7_75t_L
+X6 0 vbch pe_mid pump_en INVx1_ASAP7_75t_L
+
+* -----------------------------------------------------------------------------
+* Clock generator
+* -----------------------------------------------------------------------------
+Xip ref clkp clkn n4 n3 n2 n1 n0 pump4 pump3 pump2 pump1 pump0
++ band3 band2 band1 band0 gain2 gain1 gain0 en pump_en ring_rst div_rst bias_rst
++ force sel cal1 cal0 vdd 0 nitclk
+
+* Output loads: 10 fF and a kit BUFx4 on each side
+Cop clkp 0 {10f*cscale}
+Con clkn 0 {10f*cscale}
+X7 0 vbch clkp clkp_load BUFx4_ASAP7_75t_L
+X8 0 vbch clkn clkn_load BUFx4_ASAP7_75t_L
+
+* The filter starts at the preset Vd with its common mode at vdd/2.
+.ic v(xip.lfp)={vdd/2+vd0/2} v(xip.lfn)={vdd/2-vd0/2}
+
+* -----------------------------------------------------------------------------
+* Run
+* -----------------------------------------------------------------------------
+.tran 2p 640n 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xip.ref_sq) v(xip.div) v(clkp) v(clkn) v(xip.lfp) v(xip.lfn) i(vip)
+run
+wrdata loop.data v(xip.ref_sq) v(xip.div) v(clkp) v(clkn) v(xip.lfp) v(xip.lfn) i(vip)
+rusage
+.endc
+
+.end

@@ -1,0 +1,95 @@
+* vco testbench: preset-band tuning point, Vd to frequency
+* =============================================================================
+* vco.sp    ring, VIC, mux and reference from Vd to frequency
+* =============================================================================
+
+.include cells/ring.sp
+
+.param vd=0 band=8 gain=4
+
+* -----------------------------------------------------------------------------
+* Supplies
+* -----------------------------------------------------------------------------
+* Vdd feeds the IP alone. Vlog feeds the bench's own inverters.
+Vdd   vdd   0 {vdd}
+Vlog  vlog  0 {vdd}
+
+* -----------------------------------------------------------------------------
+* Codes
+* -----------------------------------------------------------------------------
+* Each bit is a DC level squared up by a kit inverter pair.
+Vb3   b3in  0 {vdd*(floor(band/8)-2*floor(band/16))}
+Vb2   b2in  0 {vdd*(floor(band/4)-2*floor(band/8))}
+Vb1   b1in  0 {vdd*(floor(band/2)-2*floor(band/4))}
+Vb0   b0in  0 {vdd*(band-2*floor(band/2))}
+Vg2   g2in  0 {vdd*(floor(gain/4)-2*floor(gain/8))}
+Vg1   g1in  0 {vdd*(floor(gain/2)-2*floor(gain/4))}
+Vg0   g0in  0 {vdd*(gain-2*floor(gain/2))}
+Vlow  lowin 0 0
+Vhigh hiin  0 {vdd}
+
+X1  0 vlog b3in  b3m   INVx1_ASAP7_75t_L
+X2  0 vlog b3m   band3 INVx1_ASAP7_75t_L
+X3  0 vlog b2in  b2m   INVx1_ASAP7_75t_L
+X4  0 vlog b2m   band2 INVx1_ASAP7_75t_L
+X5  0 vlog b1in  b1m   INVx1_ASAP7_75t_L
+X6  0 vlog b1m   band1 INVx1_ASAP7_75t_L
+X7  0 vlog b0in  b0m   INVx1_ASAP7_75t_L
+X8  0 vlog b0m   band0 INVx1_ASAP7_75t_L
+X9  0 vlog g2in  g2m   INVx1_ASAP7_75t_L
+X10 0 vlog g2m   gain2 INVx1_ASAP7_75t_L
+X11 0 vlog g1in  g1m   INVx1_ASAP7_75t_L
+X12 0 vlog g1m   gain1 INVx1_ASAP7_75t_L
+X13 0 vlog g0in  g0m   INVx1_ASAP7_75t_L
+X14 0 vlog g0m   gain0 INVx1_ASAP7_75t_L
+X15 0 vlog hiin  lowm  INVx1_ASAP7_75t_L
+X16 0 vlog lowm  en    INVx1_ASAP7_75t_L
+X17 0 vlog hiin  low   INVx1_ASAP7_75t_L
+
+* -----------------------------------------------------------------------------
+* Ring reset
+* -----------------------------------------------------------------------------
+* rst is high through the operating point and falls at 0.2 ns.
+Vrst  rstin 0 pulse({vdd} 0 0.2n 20p 20p 1 2)
+X18 0 vlog rstin rstm  INVx1_ASAP7_75t_L
+X19 0 vlog rstm  rst   INVx1_ASAP7_75t_L
+
+* -----------------------------------------------------------------------------
+* Control voltage
+* -----------------------------------------------------------------------------
+* Two levels at vdd/2 plus and minus vd/2, each behind the filter's 4.7k
+Vlfp  lfpin 0 {vdd/2+vd/2}
+Vlfn  lfnin 0 {vdd/2-vd/2}
+Rlfp  lfpin lfp {4.7k*rscale}
+Rlfn  lfnin lfn {4.7k*rscale}
+
+* -----------------------------------------------------------------------------
+* Oscillator
+* -----------------------------------------------------------------------------
+X20 iref low vdd 0 bias_ref
+X21 lfp lfn inp inn low low low low vdd 0 cal_mux
+X22 inp inn gain2 gain1 gain0 band3 band2 band1 band0 iref en vbn vdd 0 vic
+X23 p0 n0 p1 n1 p2 n2 p3 n3 rst vbn vbp vdd 0 ring
+
+* -----------------------------------------------------------------------------
+* Loads of the top level
+* -----------------------------------------------------------------------------
+* Prescaler input gates on p1 n1, output buffer input gates on p3 n3
+N1 0 p1 0 0 nmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
+N2 0 n1 0 0 nmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
+N3 0 p3 0 0 nmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
+N4 0 n3 0 0 nmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
+
+* -----------------------------------------------------------------------------
+* Run and measure
+* -----------------------------------------------------------------------------
+* 20 whole cycles of stage 2 after 2 ns of start-up
+.tran 1p 12.5n 0 2p
+.meas tran tfirst when v(p2)=v(n2) rise=1  td=2n
+.meas tran tlast  when v(p2)=v(n2) rise=21 td=2n
+.meas tran freq   param='20/(tlast-tfirst)'
+.meas tran swing  pp v(p2) from=2n to=12.5n
+.meas tran isup   avg i(Vdd) from=2n to=12.5n
+.meas tran idd    param='-isup'
+
+.end

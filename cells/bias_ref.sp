@@ -1,0 +1,72 @@
+* =============================================================================
+* bias_ref.sp    reference current, vdd over a resistor
+* =============================================================================
+
+.subckt bias_ref iref rst vdd vss
+
+* -----------------------------------------------------------------------------
+* Ratio of vdd
+* -----------------------------------------------------------------------------
+* 4/7 of vdd puts 0.40 V on the reference resistor at tt.
+R1 vdd vset {150k*rscale}
+R2 vset vss {200k*rscale}
+C1 vset vss {1p*cscale}
+
+* -----------------------------------------------------------------------------
+* Amplifier bias
+* -----------------------------------------------------------------------------
+* The tail is fed from a resistor, so the loop starts without a start-up circuit.
+R3 vdd tailbias {75k*rscale}
+N1 tailbias tailbias vss vss nmos_lvt l=40n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+
+* -----------------------------------------------------------------------------
+* Amplifier
+* -----------------------------------------------------------------------------
+* 4 fins: tail at 0.1 V with the inputs near 0.4 V
+N2 tail tailbias vss vss nmos_lvt l=40n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+N3 mirror sense tail vss nmos_lvt l=40n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+N4 gate vset tail vss nmos_lvt l=40n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+N5 mirror mirror vdd vdd pmos_lvt l=40n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N6 gate mirror vdd vdd pmos_lvt l=40n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+* dominant pole of the loop
+C2 gate vdd {0.5p*cscale}
+
+* -----------------------------------------------------------------------------
+* Reference resistor
+* -----------------------------------------------------------------------------
+* 4 fins: 10 uA with the gate near the amplifier's own output level
+N7 sense gate vdd vdd pmos_lvt l=40n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+R4 sense vss {40k*rscale}
+
+* -----------------------------------------------------------------------------
+* Noise filter and bypass
+* -----------------------------------------------------------------------------
+* 200k and 2p give a 400 kHz corner at tt. The gate is shorted past the
+* resistor while rst is high, so the reference settles within the reset.
+R5 gate gatefilt {200k*rscale}
+C3 gatefilt vdd {2p*cscale}
+X1 vss vdd rst rstb INVx1_ASAP7_75t_L
+N8 gate rst gatefilt vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N9 gate rstb gatefilt vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+
+* -----------------------------------------------------------------------------
+* Output mirror
+* -----------------------------------------------------------------------------
+* same size as the sense device, 1 to 1
+N10 iref gatefilt vdd vdd pmos_lvt l=40n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+* 2 fins: 10 uA reference diode that every mirror copies
+N11 iref iref vss vss nmos_lvt l=40n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+C4  vset     vss {cwire}
+C5  tailbias vss {cwire}
+C6  tail     vss {cwire}
+C7  mirror   vss {cwire}
+C8  gate     vss {cwire}
+C9  sense    vss {cwire}
+C10 gatefilt vss {cwire}
+C11 rstb     vss {cwire}
+
+.ends bias_ref

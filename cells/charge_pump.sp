@@ -1,0 +1,243 @@
+* =============================================================================
+* charge_pump.sp    differential charge pump with switched common-mode feedback
+* =============================================================================
+
+.subckt charge_pump up upb dn dnb pump4 pump3 pump2 pump1 pump0 en iref lfp lfn vdd vss
+
+* -----------------------------------------------------------------------------
+* Enable and code inverters
+* -----------------------------------------------------------------------------
+* minimum size, static levels
+Nenb_p        enb       en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nenb_n        enb       en        vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Npump4b_p     pump4b    pump4     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Npump4b_n     pump4b    pump4     vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Npump3b_p     pump3b    pump3     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Npump3b_n     pump3b    pump3     vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Npump2b_p     pump2b    pump2     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Npump2b_n     pump2b    pump2     vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Npump1b_p     pump1b    pump1     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Npump1b_n     pump1b    pump1     vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Npump0b_p     pump0b    pump0     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Npump0b_n     pump0b    pump0     vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+
+* -----------------------------------------------------------------------------
+* Masters
+* -----------------------------------------------------------------------------
+* pass gate and pull-down at 1 fin, they carry no DC current
+Niref_n       bn        en        iref      vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Niref_p       bn        enb       iref      vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nbn_off       bn        enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+
+* 6 fins at l=40n: 30 uA from the 10 uA reference
+Nfeed_p       bp        bn        vss       vss  nmos_lvt l=40n nfin=6  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
+* 16 fins for 30 uA, so each 2-fin unit gives 3.75 uA
+Nmaster_p     bp        bp        vdd       vdd  pmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
+* pull-up, 1 fin: holds every PMOS unit off while en is low
+Nbp_off       bp        en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+
+* 16 fins each: the NMOS master starts from the same 30 uA and takes the feedback
+Nfeed_n       bnc       bp        vdd       vdd  pmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
+Nmaster_n     bnc       bnc       vss       vss  nmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
+Nbnc_off      bnc       enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+
+* -----------------------------------------------------------------------------
+* Common-mode feedback
+* -----------------------------------------------------------------------------
+* The feedback moves the NMOS master, so it reaches the filter only through
+* the output switches while a pulse is on and never while the pump is idle.
+* vdd/2 reference, 1.75 uA, switches at 2 fins with equal drops
+Ndiv_top      div_top   enb       vdd       vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+R1 div_top vcm_ref {200k*rscale}
+R2 vcm_ref div_bot {200k*rscale}
+Ndiv_bot      div_bot   en        vss       vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+
+* NMOS sense pair against a reference of twice its width, mirrored 1 to 1 into bnc
+Nsense_np     pc        lfp       sn_tail   vss  nmos_lvt l=40n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+Nsense_nn     pc        lfn       sn_tail   vss  nmos_lvt l=40n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+Nsense_nsw    sn_tail   en        vss       vss  nmos_lvt l=20n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+Nref_n        bnc       vcm_ref   rn_tail   vss  nmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+Nref_nsw      rn_tail   en        vss       vss  nmos_lvt l=20n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+Nmirror_pc    pc        pc        vdd       vdd  pmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+Nmirror_po    bnc       pc        vdd       vdd  pmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+
+* PMOS sense pair, built the same way
+Nsense_pp     nc        lfp       sp_tail   vdd  pmos_lvt l=40n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+Nsense_pn     nc        lfn       sp_tail   vdd  pmos_lvt l=40n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+Nsense_psw    sp_tail   enb       vdd       vdd  pmos_lvt l=20n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+Nref_p        bnc       vcm_ref   rp_tail   vdd  pmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+Nref_psw      rp_tail   enb       vdd       vdd  pmos_lvt l=20n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+Nmirror_nc    nc        nc        vss       vss  nmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+Nmirror_no    bnc       nc        vss       vss  nmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+
+* The currents of both pairs rise with the differential voltage, while only
+* their difference reaches bnc. The even-order error is cancelled, so the common
+* mode moves by about 20 mV at 0.2 V differential.
+
+* -----------------------------------------------------------------------------
+* Code selection
+* -----------------------------------------------------------------------------
+* gate lines switch between the master and the rail, minimum size, no DC current
+* bit 4
+Ngp4_n        gp4       pump4     bp        vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngp4_p        gp4       pump4b    bp        vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngp4_off      gp4       pump4     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngn4_n        gn4       pump4     bnc       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngn4_p        gn4       pump4b    bnc       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngn4_off      gn4       pump4b    vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+
+* bit 3
+Ngp3_n        gp3       pump3     bp        vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngp3_p        gp3       pump3b    bp        vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngp3_off      gp3       pump3     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngn3_n        gn3       pump3     bnc       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngn3_p        gn3       pump3b    bnc       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngn3_off      gn3       pump3b    vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+
+* bit 2
+Ngp2_n        gp2       pump2     bp        vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngp2_p        gp2       pump2b    bp        vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngp2_off      gp2       pump2     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngn2_n        gn2       pump2     bnc       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngn2_p        gn2       pump2b    bnc       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngn2_off      gn2       pump2b    vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+
+* bit 1
+Ngp1_n        gp1       pump1     bp        vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngp1_p        gp1       pump1b    bp        vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngp1_off      gp1       pump1     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngn1_n        gn1       pump1     bnc       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngn1_p        gn1       pump1b    bnc       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngn1_off      gn1       pump1b    vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+
+* bit 0
+Ngp0_n        gp0       pump0     bp        vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngp0_p        gp0       pump0b    bp        vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngp0_off      gp0       pump0     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngn0_n        gn0       pump0     bnc       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngn0_p        gn0       pump0b    bnc       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngn0_off      gn0       pump0b    vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+
+* -----------------------------------------------------------------------------
+* Current units
+* -----------------------------------------------------------------------------
+* 2 fins at l=40n per 3.75 uA unit, the master's own density
+* bit 4: 16 x 3.75 uA
+Nsource_up4   src_up    gp4       vdd       vdd  pmos_lvt l=40n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nsource_dn4   src_dn    gp4       vdd       vdd  pmos_lvt l=40n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nsink_up4     snk_up    gn4       vss       vss  nmos_lvt l=40n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nsink_dn4     snk_dn    gn4       vss       vss  nmos_lvt l=40n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+
+* bit 3: 8 x 3.75 uA
+Nsource_up3   src_up    gp3       vdd       vdd  pmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
+Nsource_dn3   src_dn    gp3       vdd       vdd  pmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
+Nsink_up3     snk_up    gn3       vss       vss  nmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
+Nsink_dn3     snk_dn    gn3       vss       vss  nmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
+
+* bit 2: 4 x 3.75 uA
+Nsource_up2   src_up    gp2       vdd       vdd  pmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+Nsource_dn2   src_dn    gp2       vdd       vdd  pmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+Nsink_up2     snk_up    gn2       vss       vss  nmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+Nsink_dn2     snk_dn    gn2       vss       vss  nmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+
+* bit 1: 2 x 3.75 uA
+Nsource_up1   src_up    gp1       vdd       vdd  pmos_lvt l=40n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+Nsource_dn1   src_dn    gp1       vdd       vdd  pmos_lvt l=40n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+Nsink_up1     snk_up    gn1       vss       vss  nmos_lvt l=40n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+Nsink_dn1     snk_dn    gn1       vss       vss  nmos_lvt l=40n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+
+* bit 0: 1 x 3.75 uA
+Nsource_up0   src_up    gp0       vdd       vdd  pmos_lvt l=40n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Nsource_dn0   src_dn    gp0       vdd       vdd  pmos_lvt l=40n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Nsink_up0     snk_up    gn0       vss       vss  nmos_lvt l=40n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Nsink_dn0     snk_dn    gn0       vss       vss  nmos_lvt l=40n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+
+* -----------------------------------------------------------------------------
+* Output switches
+* -----------------------------------------------------------------------------
+* 8 fins: about 40 mV across a switch at 71 uA
+Nswitch_upp   lfp       drv_upb   src_up    vdd  pmos_lvt l=20n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+Nswitch_upn   lfn       drv_up    snk_up    vss  nmos_lvt l=20n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+Nswitch_dnp   lfn       drv_dnb   src_dn    vdd  pmos_lvt l=20n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+Nswitch_dnn   lfp       drv_dn    snk_dn    vss  nmos_lvt l=20n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+
+* -----------------------------------------------------------------------------
+* Switch drivers
+* -----------------------------------------------------------------------------
+* up and en, upb or enb, with 3-fin drivers for the switch gates
+Nnand_upp1    nand_up   up        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnand_upp2    nand_up   en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnand_upn1    nand_up   up        nand_up_mid vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Nnand_upn2    nand_up_mid en        vss       vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Ndrv_upp      drv_up    nand_up   vdd       vdd  pmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+Ndrv_upn      drv_up    nand_up   vss       vss  nmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+Nnor_upp1     nor_up_mid upb       vdd       vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Nnor_upp2     nor_up    enb       nor_up_mid vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Nnor_upn1     nor_up    upb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnor_upn2     nor_up    enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ndrv_upbp     drv_upb   nor_up    vdd       vdd  pmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+Ndrv_upbn     drv_upb   nor_up    vss       vss  nmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+
+* dn and en, dnb or enb, with 3-fin drivers for the switch gates
+Nnand_dnp1    nand_dn   dn        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnand_dnp2    nand_dn   en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnand_dnn1    nand_dn   dn        nand_dn_mid vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Nnand_dnn2    nand_dn_mid en        vss       vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Ndrv_dnp      drv_dn    nand_dn   vdd       vdd  pmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+Ndrv_dnn      drv_dn    nand_dn   vss       vss  nmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+Nnor_dnp1     nor_dn_mid dnb       vdd       vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Nnor_dnp2     nor_dn    enb       nor_dn_mid vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Nnor_dnn1     nor_dn    dnb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnor_dnn2     nor_dn    enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ndrv_dnbp     drv_dnb   nor_dn    vdd       vdd  pmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+Ndrv_dnbn     drv_dnb   nor_dn    vss       vss  nmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+C1    enb         vss {cwire}
+C2    pump4b      vss {cwire}
+C3    pump3b      vss {cwire}
+C4    pump2b      vss {cwire}
+C5    pump1b      vss {cwire}
+C6    pump0b      vss {cwire}
+C7    bn          vss {cwire}
+C8    bp          vss {cwire}
+C9    bnc         vss {cwire}
+C10   div_top     vss {cwire}
+C11   vcm_ref     vss {cwire}
+C12   div_bot     vss {cwire}
+C13   pc          vss {cwire}
+C14   sn_tail     vss {cwire}
+C15   rn_tail     vss {cwire}
+C16   nc          vss {cwire}
+C17   sp_tail     vss {cwire}
+C18   rp_tail     vss {cwire}
+C19   gp4         vss {cwire}
+C20   gn4         vss {cwire}
+C21   gp3         vss {cwire}
+C22   gn3         vss {cwire}
+C23   gp2         vss {cwire}
+C24   gn2         vss {cwire}
+C25   gp1         vss {cwire}
+C26   gn1         vss {cwire}
+C27   gp0         vss {cwire}
+C28   gn0         vss {cwire}
+C29   src_up      vss {cwire}
+C30   src_dn      vss {cwire}
+C31   snk_up      vss {cwire}
+C32   snk_dn      vss {cwire}
+C33   nand_up     vss {cwire}
+C34   nand_up_mid vss {cwire}
+C35   drv_up      vss {cwire}
+C36   nor_up      vss {cwire}
+C37   nor_up_mid  vss {cwire}
+C38   drv_upb     vss {cwire}
+C39   nand_dn     vss {cwire}
+C40   nand_dn_mid vss {cwire}
+C41   drv_dn      vss {cwire}
+C42   nor_dn      vss {cwire}
+C43   nor_dn_mid  vss {cwire}
+C44   drv_dnb     vss {cwire}
+
+.ends charge_pump

@@ -1,0 +1,56 @@
+* =============================================================================
+* nitclk.sp    top level of the clock generator
+* =============================================================================
+
+.subckt nitclk ref clkp clkn n4 n3 n2 n1 n0 pump4 pump3 pump2 pump1 pump0
++ band3 band2 band1 band0 gain2 gain1 gain0 en pump_en ring_rst div_rst bias_rst
++ force sel cal1 cal0 vdd vss
+
+* -----------------------------------------------------------------------------
+* Reference, detector and pump
+* -----------------------------------------------------------------------------
+Xref  ref ref_sq vdd vss ref_buffer
+Xpfd  ref_sq div up upb dn dnb vdd vss pfd
+Xcp   up upb dn dnb pump4 pump3 pump2 pump1 pump0 pump_en iref lfp lfn vdd vss charge_pump
+Xlf   lfp lfn vdd vss loop_filter
+Xbias iref bias_rst vdd vss bias_ref
+
+* -----------------------------------------------------------------------------
+* Oscillator
+* -----------------------------------------------------------------------------
+Xmux  lfp lfn inp inn force sel cal1 cal0 vdd vss cal_mux
+Xvic  inp inn gain2 gain1 gain0 band3 band2 band1 band0 iref en vbn vdd vss vic
+Xring p0 n0 p1 n1 p2 n2 p3 n3 ring_rst vbn vbp vdd vss ring
+
+* -----------------------------------------------------------------------------
+* Divider and output
+* -----------------------------------------------------------------------------
+* The prescaler hangs on stage 1 and the output buffer on stage 3; ring.sp
+* loads stages 0 and 2 to match.
+Xpre  p1 n1 mc pre_p pre_n vbp vbn vdd vss prescaler
+Xc2c  pre_p pre_n div_clk vdd vss cml2cmos
+Xcnt  div_clk n4 n3 n2 n1 n0 div_rst mc div vdd vss counter
+Xout  p3 n3 en clkp clkn vdd vss out_buffer
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+C1  ref_sq  vss {cwire}
+C2  div     vss {cwire}
+C3  up      vss {cwire}
+C4  upb     vss {cwire}
+C5  dn      vss {cwire}
+C6  dnb     vss {cwire}
+C7  lfp     vss {cwire}
+C8  lfn     vss {cwire}
+C9  iref    vss {cwire}
+C10 inp     vss {cwire}
+C11 inn     vss {cwire}
+C12 vbn     vss {cwire}
+C13 vbp     vss {cwire}
+C14 mc      vss {cwire}
+C15 pre_p   vss {cwire}
+C16 pre_n   vss {cwire}
+C17 div_clk vss {cwire}
+
+.ends nitclk

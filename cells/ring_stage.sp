@@ -1,0 +1,40 @@
+* =============================================================================
+* ring_stage.sp    differential delay stage of the ring
+* =============================================================================
+
+.subckt ring_stage inp inn outp outn vbp vbn vdd vss
+
+* -----------------------------------------------------------------------------
+* Source-coupled pair
+* -----------------------------------------------------------------------------
+* 384 fins: near weak inversion, for a small-signal gain of about 2.1
+N1 outn inp tail vss nmos_lvt l=20n nfin=384 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(384),1)}
+N2 outp inn tail vss nmos_lvt l=20n nfin=384 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(384),1)}
+
+* -----------------------------------------------------------------------------
+* Triode loads
+* -----------------------------------------------------------------------------
+* 96 fins: 0.31 V drop at 1.4 mA with vbp near 0.2 V
+N3 outp vbp vdd vdd pmos_lvt l=20n nfin=96 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(96),1)}
+N4 outn vbp vdd vdd pmos_lvt l=20n nfin=96 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(96),1)}
+
+* -----------------------------------------------------------------------------
+* Tail
+* -----------------------------------------------------------------------------
+* 192 fins: 1.4 mA with vbn near 0.4 V, 16 times the VIC output diode
+N5 tail vbn vss vss nmos_lvt l=40n nfin=192 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(192),1)}
+
+* -----------------------------------------------------------------------------
+* Node load
+* -----------------------------------------------------------------------------
+* 800 fins at l=100n, about 180 fF. Gate capacitance in inversion sets the
+* delay, so the bands do not follow cscale.
+N6 vss outp vss vss nmos_lvt l=100n nfin=800 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(800),1)}
+N7 vss outn vss vss nmos_lvt l=100n nfin=800 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(800),1)}
+
+* -----------------------------------------------------------------------------
+* Wire loads
+* -----------------------------------------------------------------------------
+C1 tail vss {cwire}
+
+.ends ring_stage
