@@ -77,45 +77,36 @@ Nmirror_no    bnc       nc        vss       vss  nmos_lvt l=40n nfin=8  delvtran
 * -----------------------------------------------------------------------------
 * Code selection
 * -----------------------------------------------------------------------------
-* gate lines switch between the master and the rail, minimum size, no DC current
+* gate lines switch between the master and the rail, no DC current
+* one 2-fin pass device a line is enough because bp and bnc sit mid-rail
 * bit 4
-Ngp4_n        gp4       pump4     bp        vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ngp4_p        gp4       pump4b    bp        vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngp4          gp4       pump4b    bp        vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 Ngp4_off      gp4       pump4     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ngn4_n        gn4       pump4     bnc       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ngn4_p        gn4       pump4b    bnc       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngn4          gn4       pump4     bnc       vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 Ngn4_off      gn4       pump4b    vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * bit 3
-Ngp3_n        gp3       pump3     bp        vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ngp3_p        gp3       pump3b    bp        vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngp3          gp3       pump3b    bp        vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 Ngp3_off      gp3       pump3     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ngn3_n        gn3       pump3     bnc       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ngn3_p        gn3       pump3b    bnc       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngn3          gn3       pump3     bnc       vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 Ngn3_off      gn3       pump3b    vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * bit 2
-Ngp2_n        gp2       pump2     bp        vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ngp2_p        gp2       pump2b    bp        vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngp2          gp2       pump2b    bp        vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 Ngp2_off      gp2       pump2     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ngn2_n        gn2       pump2     bnc       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ngn2_p        gn2       pump2b    bnc       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngn2          gn2       pump2     bnc       vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 Ngn2_off      gn2       pump2b    vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * bit 1
-Ngp1_n        gp1       pump1     bp        vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ngp1_p        gp1       pump1b    bp        vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngp1          gp1       pump1b    bp        vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 Ngp1_off      gp1       pump1     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ngn1_n        gn1       pump1     bnc       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ngn1_p        gn1       pump1b    bnc       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngn1          gn1       pump1     bnc       vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 Ngn1_off      gn1       pump1b    vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * bit 0
-Ngp0_n        gp0       pump0     bp        vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ngp0_p        gp0       pump0b    bp        vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngp0          gp0       pump0b    bp        vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 Ngp0_off      gp0       pump0     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ngn0_n        gn0       pump0     bnc       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ngn0_p        gn0       pump0b    bnc       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ngn0          gn0       pump0     bnc       vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 Ngn0_off      gn0       pump0b    vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * -----------------------------------------------------------------------------

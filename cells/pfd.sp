@@ -71,17 +71,13 @@ Nboth_pdiv    both_b    q_div     vdd       vdd  pmos_lvt l=20n nfin=1  delvtran
 Nboth_nref    both_b    q_ref     both_mid  vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 Nboth_ndiv    both_mid  q_div     vss       vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 
-* five minimum inverters give a 50 ps reset pulse
-Ndelay1p      delay1    both_b    vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ndelay1n      delay1    both_b    vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ndelay2p      delay2    delay1    vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ndelay2n      delay2    delay1    vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ndelay3p      delay3    delay2    vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ndelay3n      delay3    delay2    vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ndelay4p      delay4    delay3    vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ndelay4n      delay4    delay3    vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ndelay5p      rst       delay4    vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Ndelay5n      rst       delay4    vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+* three 1-fin inverters at l=40n give a 50 ps reset pulse
+Ndelay1p      delay1    both_b    vdd       vdd  pmos_lvt l=40n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ndelay1n      delay1    both_b    vss       vss  nmos_lvt l=40n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ndelay2p      delay2    delay1    vdd       vdd  pmos_lvt l=40n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ndelay2n      delay2    delay1    vss       vss  nmos_lvt l=40n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ndelay3p      rst       delay2    vdd       vdd  pmos_lvt l=40n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Ndelay3n      rst       delay2    vss       vss  nmos_lvt l=40n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * -----------------------------------------------------------------------------
 * Wire loads
@@ -102,8 +98,6 @@ C13   both_b   vss {cwire}
 C14   both_mid vss {cwire}
 C15   delay1   vss {cwire}
 C16   delay2   vss {cwire}
-C17   delay3   vss {cwire}
-C18   delay4   vss {cwire}
-C19   rst      vss {cwire}
+C17   rst      vss {cwire}
 
 .ends pfd
