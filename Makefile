@@ -8,14 +8,21 @@ PYTHON  ?= python3
 CONFIG  := signoff/nitclk.toml
 
 # -----------------------------------------------------------------------------
-# Models compiled from source
+# Set-up and models compiled from source
 # -----------------------------------------------------------------------------
+
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+setup: build/.setup
 
 build/model/vco.osdi: model/vco.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-models: build/model/vco.osdi
+models: setup build/model/vco.osdi
 
 # -----------------------------------------------------------------------------
 # Benches at one corner
@@ -41,4 +48,4 @@ test: models
 clean:
 	rm -rf build
 
-.PHONY: models loop blocks plots test clean
+.PHONY: setup models loop blocks plots test clean

@@ -12,7 +12,7 @@ Vlog  vlog  0 {vdd}
 * -----------------------------------------------------------------------------
 * Reset, high for the first 100 ns
 * -----------------------------------------------------------------------------
-Vrst  rstin 0 pulse({vdd} 0 100n 1n 1n 1 2)
+Vrst  rstin 0 pulse({vdd} 0 100n 20p 20p 1 2)
 X1    0 vlog rstin rstb  INVx1_ASAP7_75t_L
 X2    0 vlog rstb  rst   INVx1_ASAP7_75t_L
 

@@ -6,16 +6,17 @@ nitclk closed loop on transistors, preset codes and a reference phase step
 .include cells/ring.sp
 .include cells/nitclk.sp
 
-.param nval=19 band=8 gain=4 vd0=0
-.param t_release=2n t_pump=32n
+.param nval=19 band=9 gain=4 vd0=0.025
+.param t_release=6n t_pump=31n
 .param pump=nval
 
 * -----------------------------------------------------------------------------
 * Supplies
 * -----------------------------------------------------------------------------
-* Vip feeds the IP alone; Vbench feeds the bench's code inverters.
-Vip    vdd   0 {vdd}
-Vbench vbch  0 {vdd}
+* Vip feeds the IP alone; Vbench feeds the bench's code inverters. Both ramp
+* up in 0.5 ns from zero, so the run starts from a powered-down circuit.
+Vip    vdd   0 pwl(0 0 0.5n {vdd})
+Vbench vbch  0 pwl(0 0 0.5n {vdd})
 
 * -----------------------------------------------------------------------------
 * Reference
@@ -28,7 +29,7 @@ Rref ref_src ref 200
 * -----------------------------------------------------------------------------
 * Static codes
 * -----------------------------------------------------------------------------
-* Each bit is a DC level squared up by a kit inverter pair.
+* Each bit is a DC level, inverted, through one kit inverter.
 .param n_4={floor(nval/16)-2*floor(nval/32)} n_3={floor(nval/8)-2*floor(nval/16)}
 .param n_2={floor(nval/4)-2*floor(nval/8)}   n_1={floor(nval/2)-2*floor(nval/4)}
 .param n_0={nval-2*floor(nval/2)}
@@ -41,9 +42,8 @@ Rref ref_src ref 200
 .param g_0={gain-2*floor(gain/2)}
 
 .subckt code_bit out vdd vss level=0
-Vlevel in vss {level*vdd}
-X1 vss vdd in  mid INVx1_ASAP7_75t_L
-X2 vss vdd mid out INVx1_ASAP7_75t_L
+Vlevel in vss {(1-level)*vdd}
+X1 vss vdd in out INVx1_ASAP7_75t_L
 .ends code_bit
 
 Xn4 n4 vbch 0 code_bit level={n_4}
@@ -68,22 +68,21 @@ Xfo force vbch 0 code_bit level=0
 Xse sel vbch 0 code_bit level=0
 Xc1 cal1 vbch 0 code_bit level=0
 Xc0 cal0 vbch 0 code_bit level=0
-Xbr bias_rst vbch 0 code_bit level=0
 
 * -----------------------------------------------------------------------------
 * Sequence
 * -----------------------------------------------------------------------------
-* The ring is held by ring_rst until 0.2 ns, the counter until t_release, and
-* the pump is off until t_pump.
-Vrr rr_src 0 pwl(0 {vdd} 0.2n {vdd} 0.23n 0)
-X1 0 vbch rr_src rr_mid INVx1_ASAP7_75t_L
-X2 0 vbch rr_mid ring_rst INVx1_ASAP7_75t_L
-Vdr dr_src 0 pwl(0 {vdd} {t_release} {vdd} {t_release+30p} 0)
-X3 0 vbch dr_src dr_mid INVx1_ASAP7_75t_L
-X4 0 vbch dr_mid div_rst INVx1_ASAP7_75t_L
-Vpe pe_src 0 pwl(0 0 {t_pump} 0 {t_pump+30p} {vdd})
-X5 0 vbch pe_src pe_mid INVx1_ASAP7_75t_L
-X6 0 vbch pe_mid pump_en INVx1_ASAP7_75t_L
+* The ring is held by ring_rst until 1.2 ns, the bias filter is bypassed
+* until 12 ns, the counter is held until t_release, and the pump is off until
+* t_pump. Each is the inverse of its PWL, through one kit inverter.
+Vrr rr_src 0 pwl(0 0 1.2n 0 1.23n {vdd})
+X1 0 vbch rr_src ring_rst INVx1_ASAP7_75t_L
+Vdr dr_src 0 pwl(0 0 {t_release} 0 {t_release+30p} {vdd})
+X2 0 vbch dr_src div_rst INVx1_ASAP7_75t_L
+Vpe pe_src 0 pwl(0 {vdd} {t_pump} {vdd} {t_pump+30p} 0)
+X3 0 vbch pe_src pump_en INVx1_ASAP7_75t_L
+Vbr br_src 0 pwl(0 0 12n 0 12.03n {vdd})
+X6 0 vbch br_src bias_rst INVx1_ASAP7_75t_L
 
 * -----------------------------------------------------------------------------
 * Clock generator
@@ -95,16 +94,19 @@ Xip ref clkp clkn n4 n3 n2 n1 n0 pump4 pump3 pump2 pump1 pump0
 * Output loads: 10 fF and a kit BUFx4 on each side
 Cop clkp 0 {10f*cscale}
 Con clkn 0 {10f*cscale}
-X7 0 vbch clkp clkp_load BUFx4_ASAP7_75t_L
-X8 0 vbch clkn clkn_load BUFx4_ASAP7_75t_L
+X4 0 vbch clkp clkp_load BUFx4_ASAP7_75t_L
+X5 0 vbch clkn clkn_load BUFx4_ASAP7_75t_L
 
-* The filter starts at the preset Vd with its common mode at vdd/2.
-.ic v(xip.lfp)={vdd/2+vd0/2} v(xip.lfn)={vdd/2-vd0/2}
+* The filter starts at the preset Vd with its common mode at vdd/2. The
+* operating point of the whole loop does not converge (the TSPC nodes and the
+* floating filter), so the run starts from these conditions with uic.
+.ic v(xip.lfp)={vdd/2+vd0/2} v(xip.lfn)={vdd/2-vd0/2} v(xip.xlf.zero)={vdd/2+vd0/2}
 
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-.tran 2p 640n 0 2p
+* 4 ps is 52 steps a cycle at 4.75 GHz.
+.tran 4p 640n 0 4p uic
 
 .control
 set wr_singlescale

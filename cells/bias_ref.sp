@@ -45,7 +45,9 @@ R4 sense vss {40k*rscale}
 * resistor while rst is high, so the reference settles within the reset.
 R5 gate gatefilt {200k*rscale}
 C3 gatefilt vdd {2p*cscale}
-X1 vss vdd rst rstb INVx1_ASAP7_75t_L
+* 1 fin: drives only the 2-fin bypass gate
+N12 rstb rst vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N13 rstb rst vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 N8 gate rst gatefilt vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 N9 gate rstb gatefilt vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 

@@ -8,17 +8,48 @@
 * Decode
 * -----------------------------------------------------------------------------
 * cal1 cal0 = 01 gives +Vcal, 10 gives -Vcal, 00 and 11 give zero.
-X1  vss vdd force forceb INVx1_ASAP7_75t_L
-X2  vss vdd sel   selb   INVx1_ASAP7_75t_L
-X3  vss vdd cal0  cal0b  INVx1_ASAP7_75t_L
-X4  vss vdd cal1  cal1b  INVx1_ASAP7_75t_L
-X5  vss vdd sel cal0 cal1b plus  AND3x1_ASAP7_75t_L
-X6  vss vdd sel cal1 cal0b minus AND3x1_ASAP7_75t_L
-X7  vss vdd cal0 cal1 same       XNOR2xp5_ASAP7_75t_L
-X8  vss vdd same sel zero        AND2x2_ASAP7_75t_L
-X9  vss vdd plus  plusb  INVx1_ASAP7_75t_L
-X10 vss vdd minus minusb INVx1_ASAP7_75t_L
-X11 vss vdd zero  zerob  INVx1_ASAP7_75t_L
+* 1 fin throughout: static codes, and the heaviest load is the 128 fins of
+* gate on selb
+
+* input inverters
+N19  forceb force  vss    vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N20  forceb force  vdd    vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N21  selb   sel    vss    vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N22  selb   sel    vdd    vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N23  cal0b  cal0   vss    vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N24  cal0b  cal0   vdd    vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N25  cal1b  cal1   vss    vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N26  cal1b  cal1   vdd    vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+
+* plus, sel and cal0 and not cal1
+N27  plusb  sel    plus1  vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N28  plus1  cal0   plus2  vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N29  plus2  cal1b  vss    vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N30  plusb  sel    vdd    vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N31  plusb  cal0   vdd    vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N32  plusb  cal1b  vdd    vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N33  plus   plusb  vss    vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N34  plus   plusb  vdd    vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+
+* minus, sel and cal1 and not cal0
+N35  minusb sel    minus1 vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N36  minus1 cal1   minus2 vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N37  minus2 cal0b  vss    vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N38  minusb sel    vdd    vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N39  minusb cal1   vdd    vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N40  minusb cal0b  vdd    vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N41  minus  minusb vss    vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N42  minus  minusb vdd    vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+
+* zero, sel and neither of the others
+N43  zerob  sel    zero1  vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N44  zero1  plusb  zero2  vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N45  zero2  minusb vss    vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N46  zerob  sel    vdd    vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N47  zerob  plusb  vdd    vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N48  zerob  minusb vdd    vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N49  zero   zerob  vss    vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N50  zero   zerob  vdd    vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * -----------------------------------------------------------------------------
 * Ladder
@@ -70,15 +101,20 @@ C1  forceb vss {cwire}
 C2  selb   vss {cwire}
 C3  cal0b  vss {cwire}
 C4  cal1b  vss {cwire}
-C5  plus   vss {cwire}
-C6  minus  vss {cwire}
-C7  same   vss {cwire}
-C8  zero   vss {cwire}
-C9  plusb  vss {cwire}
-C10 minusb vss {cwire}
-C11 zerob  vss {cwire}
-C12 high   vss {cwire}
-C13 mid    vss {cwire}
-C14 low    vss {cwire}
+C5  plus1  vss {cwire}
+C6  plus2  vss {cwire}
+C7  plusb  vss {cwire}
+C8  plus   vss {cwire}
+C9  minus1 vss {cwire}
+C10 minus2 vss {cwire}
+C11 minusb vss {cwire}
+C12 minus  vss {cwire}
+C13 zero1  vss {cwire}
+C14 zero2  vss {cwire}
+C15 zerob  vss {cwire}
+C16 zero   vss {cwire}
+C17 high   vss {cwire}
+C18 mid    vss {cwire}
+C19 low    vss {cwire}
 
 .ends cal_mux

@@ -7,11 +7,17 @@
 * -----------------------------------------------------------------------------
 * Control inversion
 * -----------------------------------------------------------------------------
-X1 vss vdd en    enb    INVx1_ASAP7_75t_L
-X2 vss vdd band3 band3b INVx1_ASAP7_75t_L
-X3 vss vdd band2 band2b INVx1_ASAP7_75t_L
-X4 vss vdd band1 band1b INVx1_ASAP7_75t_L
-X5 vss vdd band0 band0b INVx1_ASAP7_75t_L
+* 1 fin each: static codes into switch gates of 16 fins at most
+N30 enb    en    vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N31 enb    en    vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N32 band3b band3 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N33 band3b band3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N34 band2b band2 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N35 band2b band2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N36 band1b band1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N37 band1b band1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N38 band0b band0 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N39 band0b band0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * -----------------------------------------------------------------------------
 * Reference mirror

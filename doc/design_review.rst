@@ -105,3 +105,52 @@ Where that test comes with later work, the last column says so plainly.
      - One-deck reduced sweep with 10 ns windows, loop bench measuring only
        the preset band, CI time measured.
      - The CPU time of each bench and of CI, recorded in the README.
+
+2 Cases from the second review
+==============================
+
+A second reading of the plan and the specification gave the cases below. Each
+is listed with what it found, its severity, the fix, and the test or run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-11
+     - ss with a 200 MHz band step, calibrated at N = 15 on a band centred at
+       3.65 GHz. A step to N = 16 relocks, but a second step to N = 17 asks
+       for 600 MHz above the centre, where the VIC clips near 538 MHz. Waking
+       from standby into ACQUIRE after N was rewritten fails the same way.
+     - high
+     - The logic stores the N of its last calibration and reruns BAND and
+       TRIM whenever the new N differs from it by more than one, on waking
+       too.
+     - Not yet covered. The logic and its bench case of two successive steps
+       are not built (pending).
+   * - DR-12
+     - The prescaler's tails follow the ring's vbn, so at N = 12 its current
+       is 37% of that at the top of band 15. With fixed loads a 0.25 V swing
+       falls to about 0.09 V, and the divider is only simulated at its top
+       frequency.
+     - high
+     - The prescaler takes vbp too, and its loads are triode PMOS on vbp as
+       in the ring, so its swing is held by the replica bias.
+     - The divider bench counts every N from 12 to 19 at N times 250 MHz with
+       the replica's bias at tt. The same at ss and ff is pending.
+   * - DR-13
+     - The logic changes n[4:0] just after the reference edge, while in lock
+       the counter reloads near that same edge. A step from 15 (01111) to 16
+       (10000) with skew can load 11111 or 00000, so one count of 31 moves the
+       divided edge by a reference period.
+     - medium
+     - The logic changes n on the falling reference edge, half a period away
+       from the reload, and that path is constrained. The counter loads M at
+       one edge per count, but reads A (n0) for the mode control directly.
+     - Not yet covered. The logic, its constraint and a transistor run of the
+       step from 15 to 16 are pending.

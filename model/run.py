@@ -70,8 +70,8 @@ def band_search(target, gain):
     return band, counts
 
 
-def tuning_curve(band, gain):
-    return [(vd, ring_frequency(band, gain, vd, f"tune_vd{vd:+.2f}")) for vd in VD_POINTS]
+def tuning_curve(band, gain, points=VD_POINTS):
+    return [(vd, ring_frequency(band, gain, vd, f"tune_vd{vd:+.2f}")) for vd in points]
 
 
 def preset_vd(curve, target):
@@ -93,47 +93,38 @@ def slope(curve, low=-0.1, high=0.1):
 # Closed loop on transistors
 # -----------------------------------------------------------------------------
 
-def reference_pwl(cycles, step_cycle, step, edge=30e-12, high=None):
-    """Reference source: 250 MHz with 30 ps edges, its edges late by `step` from cycle `step_cycle` on."""
+def reference_pwl(cycles, step_cycle, step, edge=30e-12):
+    """250 MHz with 30 ps edges, every edge late by `step` from cycle `step_cycle` on."""
     period = 1 / F_REF
-    points = [(0.0, 0.0)]
+    points = [(0.0, 0)]
     for cycle in range(cycles + 1):
         shift = step if cycle >= step_cycle else 0.0
         rise = cycle * period + period / 4 + shift
         fall = rise + period / 2
-        points += [(rise, 0.0), (rise + edge, 1.0), (fall, 1.0), (fall + edge, 0.0)]
-    level = "{vdd}" if high is None else f"{high}"
-    return " ".join(f"{t * 1e12:.3f}p {'0' if v == 0 else level}" for t, v in points)
+        points += [(rise, 0), (rise + edge, 1), (fall, 1), (fall + edge, 0)]
+    return " ".join(f"{t * 1e12:.3f}p {'{vdd}' if high else '0'}" for t, high in points)
 
 
-def loop_deck(band, gain, vd0, counter_release):
-    period = 1 / F_REF
-    text = deck("loop")
-    values = {
-        "nval": N_LOOP, "band": band, "gain": gain, "vd0": f"{vd0:.5f}",
-        "t_pump": f"{PRESET_CYCLES * period * 1e9:.4f}n",
-        "t_release": f"{counter_release * 1e9:.4f}n",
-        "t_stop": f"{LOOP_CYCLES * period * 1e9:.4f}n",
-    }
-    text = text.replace("{REFERENCE_PWL}", reference_pwl(LOOP_CYCLES, PRESET_CYCLES, PHASE_STEP))
-    return text, values
+def reference_edge(cycle):
+    return cycle / F_REF + 1 / (4 * F_REF) + (PHASE_STEP if cycle >= PRESET_CYCLES else 0.0)
 
 
-def run_loop(band, gain, vd0, release):
+def run_loop(band, gain, vd0):
     _, _, folder = spice.environment()
-    text, values = loop_deck(band, gain, vd0, release)
-    started = time.process_time()
-    wall = time.time()
-    log = spice.run("loop", text, params=values, timeout_minutes=60)
-    cpu = cpu_seconds(log)
-    waves = measure.read_wrdata(folder / "loop.data")
-    return waves, cpu, time.time() - wall, log
+    period = 1 / F_REF
+    (folder / "loop_reference.inc").write_text(
+        "* written by model/run.py\n"
+        f"Vref ref_src 0 pwl({reference_pwl(LOOP_CYCLES, PRESET_CYCLES, PHASE_STEP)})\n")
+    params = {"nval": N_LOOP, "band": band, "gain": gain, "vd0": f"{vd0:.5f}",
+              "t_pump": f"{(PRESET_CYCLES - 0.5) * period * 1e9 + 1:.4f}n"}
+    log = spice.run("loop", deck("loop"), params=params, timeout_minutes=60)
+    return measure.read_wrdata(folder / "loop.data"), cpu_seconds(log)
 
 
 def cpu_seconds(log):
     found = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
     if not found:
-        raise spice.SimulationError("the loop log gives no analysis time")
+        raise spice.SimulationError("the log gives no analysis time")
     return float(found[-1])
 
 
@@ -142,19 +133,21 @@ def loop_figures(waves, vdd):
     t = waves["time"]
     ref_edges = measure.crossings(t, waves["v(xip.ref_sq)"], vdd / 2, "rise")
     div_edges = measure.crossings(t, waves["v(xip.div)"], vdd / 2, "rise")
-    start = PRESET_CYCLES * period
-    ref_edges = ref_edges[ref_edges > start + period / 2]
-    div_edges = div_edges[div_edges > start]
+    start = reference_edge(PRESET_CYCLES) - period / 2
+    ref_edges = ref_edges[ref_edges > start]
+    div_edges = div_edges[div_edges > start - period / 2]
     errors = measure.phase_errors(ref_edges, div_edges, period)
-    settled = (LOOP_CYCLES - LOCK_CYCLES) * period
     stop = LOOP_CYCLES * period
+    settled = stop - LOCK_CYCLES * period
+    clkp, clkn = waves["v(clkp)"], waves["v(clkn)"]
+    current = waves[[name for name in waves if name.startswith("i(vip") or name.startswith("vip#")][0]]
     figures = {
         "lock_error_ps": measure.lock_error(errors, LOCK_CYCLES) * 1e12,
-        "power_mw": measure.average_power(t, waves["i(vip)"], vdd, settled, stop) * 1e3,
-        "spur_dbc": measure.sideband_dbc(t, waves["v(clk_p)"], waves["v(clk_n)"], N_LOOP * F_REF, F_REF, settled, stop),
-        "f_preset_ghz": measure.differential_frequency(t, waves["v(clk_p)"], waves["v(clk_n)"],
-                                                         (PRESET_CYCLES - 4) * period, start) / 1e9,
-        "f_settled_ghz": measure.differential_frequency(t, waves["v(clk_p)"], waves["v(clk_n)"], settled, stop) / 1e9,
+        "power_mw": measure.average_power(t, current, vdd, settled, stop) * 1e3,
+        "spur_dbc": measure.sideband_dbc(t, clkp, clkn, N_LOOP * F_REF, F_REF, settled, stop),
+        "f_preset_ghz": measure.differential_frequency(t, clkp, clkn, start - 4 * period, start) / 1e9,
+        "f_settled_ghz": measure.differential_frequency(t, clkp, clkn, settled, stop) / 1e9,
+        "phase_error_first_ps": errors[0] * 1e12,
     }
     return figures, errors
 
@@ -168,24 +161,46 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}")
 
 
+def run_name():
+    return f"{os.environ.get('SIGNOFF_CORNER', 'unknown')} {time.strftime('%Y-%m-%d', time.gmtime())}"
+
+
 def blocks():
-    vdd = float(os.environ["SIGNOFF_VDD"])
     target = N_LOOP * F_REF
-    started = time.process_time()
     band, _ = band_search(target, GAIN_PRESET)
     curve = tuning_curve(band, GAIN_PRESET)
     pump = run_deck("charge_pump", pump=N_LOOP)
     pfd = run_deck("pfd")
-    figures = {
-        "preset_band": band,
-        "preset_fmin_ghz": min(f["freq"] for _, f in curve) / 1e9,
-        "preset_fmax_ghz": max(f["freq"] for _, f in curve) / 1e9,
+    figures = {"preset_band": band}
+    for vd, point in curve:
+        figures[f"f_vd{round(vd * 1000):+04d}mv_ghz".replace("+", "p").replace("-", "m")] = point["freq"] / 1e9
+    figures |= {
         "kvco_preset_ghz_v": slope(curve) / 1e9,
         "icp_up_ua": pump["icp_ua"],
         "icp_dn_ua": pump["icp_dn_ua"],
         "pfd_reset_ps": pfd["reset_ps"],
     }
-    return figures, vdd, started
+    return figures
+
+
+def loop():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    target = N_LOOP * F_REF
+    band, _ = band_search(target, GAIN_PRESET)
+    curve = tuning_curve(band, GAIN_PRESET, points=(-0.1, 0.0, 0.1))
+    vd0 = preset_vd(curve, target)
+    waves, cpu = run_loop(band, GAIN_PRESET, vd0)
+    figures, errors = loop_figures(waves, vdd)
+    figures |= {"preset_band": band, "vd0_mv": vd0 * 1e3,
+                "loop_cpu_s": cpu, "loop_cpu_s_per_cycle": cpu / LOOP_CYCLES}
+    _, _, folder = spice.environment()
+    (folder / "loop_result.json").write_text(json.dumps({
+        "run": f"make loop, corner {run_name()}", "corner": os.environ.get("SIGNOFF_CORNER"),
+        "band": band, "gain": GAIN_PRESET, "n": N_LOOP, "target_hz": target,
+        "curve": [(vd, point["freq"]) for vd, point in curve],
+        "first_cycle": PRESET_CYCLES, "phase_errors": list(map(float, errors)),
+        "figures": figures}, indent=1))
+    return figures
 
 
 def main():
@@ -197,9 +212,12 @@ def main():
         if args.deck:
             log = spice.run(Path(args.deck).stem, Path(args.deck).read_text())
             print_figures(spice.values(log))
-            return 0
-        raise spice.SimulationError("the block benches are not built yet")
-    except (spice.SimulationError, ValueError, KeyError) as error:
+        elif args.loop:
+            print_figures(loop())
+        else:
+            print_figures(blocks())
+        return 0
+    except (spice.SimulationError, ValueError, KeyError, IndexError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -71,3 +71,18 @@ The switch is now a PMOS pull-up on p0, driven through a kit inverter, with a
 matching PMOS dummy held off on n0. It moves p0 alone, so the release is a
 differential step into stage 1. Both versions started the ring within the 2 ns
 that the bench allows before it measures, at the same frequency.
+
+## 7 Time step too small in the bias_ref bench at ff
+
+After the kit inverter inside bias_ref was replaced by a 1-fin inverter of its
+own, the bias_ref bench (benches/bias_ref.sp at ff) stopped with "Timestep too
+small" in the bench's first kit inverter (node x1.n_m0_d) at the fall of rst,
+100 ns into the run. The tt and ss runs were clean. The rst source fell over
+1 ns, which holds the kit inverter in its high-gain region for that whole
+time, and the change of load on rst was enough to make the step control fail
+there.
+
+The edges of the rst source were shortened to 20 ps, as in the vco bench. The
+bench then ran at tt, ss and ff with the same iref_ua as before (9.84 uA at
+tt) and no change in run time. A maximum step of 10 ps also cured it but
+doubled the run time.
