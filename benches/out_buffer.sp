@@ -73,6 +73,9 @@ C1 mid vss {cwire}
 * -----------------------------------------------------------------------------
 * Ten cycles from 2 ns, after the bias has settled.
 .options method=trap
+* The stack nodes of kit cells float at DC at -40 C, where leakage is too small
+* to pin them, and the operating point fails without a shunt on every node.
+.options rshunt=1e9
 .tran 1p {2.2n+12/fin} 0 1p
 
 * The first fall after 2 ns may come before the first rise, so the high time

@@ -8,8 +8,8 @@
 * Count bit 0
 * -----------------------------------------------------------------------------
 * Each flip-flop is a positive-edge TSPC stage with an inverted output (qb).
-* 2 fins throughout: 40 ps clock to output into one inverter, far inside the
-* 300 ps period at 6.6 GHz in, so the other flip-flops copy these sizes.
+* 2 fins throughout: clk to div in about 30 ps and mc settled 35 ps after clk,
+* far inside the 300 ps period at 6.6 GHz in. The other flip-flops copy these.
 N01   x0   d0   vdd  vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 N02   a0   clk  x0   vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 N03   a0   d0   vss  vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}

@@ -12,13 +12,13 @@ X1 vss vdd en enb INVx1_ASAP7_75t_L
 * -----------------------------------------------------------------------------
 * Amplifier for clkp
 * -----------------------------------------------------------------------------
-* 4 fins: inputs at the CML common mode near 0.58 V leave 0.2 V on the tail
+* 4 fins: inputs at the CML common mode near 0.58 V leave 0.18 V on the tail
 N1  mirrorp inn  tailp   vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
 N2  ampp    inp  tailp   vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
 * 4 fins: mirror load, output swings near both rails
 N3  mirrorp mirrorp vdd  vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
 N4  ampp    mirrorp vdd  vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
-* 3 fins at l=40n switched by en: about 0.1 mA when on
+* 3 fins at l=40n switched by en: about 70 uA when on
 N5  tailp   en   vss     vss nmos_lvt l=40n nfin=3 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 * 1 fin: holds both nodes high while disabled, so none of them floats
 N6  mirrorp en   vdd     vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
@@ -38,7 +38,8 @@ N17 ampn    en   vdd     vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,
 * -----------------------------------------------------------------------------
 * Drivers
 * -----------------------------------------------------------------------------
-* enb forces both outputs low while disabled
+* enb forces both outputs low while disabled. INVx2 into INVx6 keeps a fanout
+* near 4 up to the 10 fF and BUFx4 input on each output.
 X2 vss vdd ampp enb gatep   NOR2xp33_ASAP7_75t_L
 X3 vss vdd gatep    drivep  INVx2_ASAP7_75t_L
 X4 vss vdd drivep   clkp    INVx6_ASAP7_75t_L

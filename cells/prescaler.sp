@@ -38,16 +38,18 @@ Nr4  rtail vbn vss   vss nmos_lvt l=40n nfin=14 delvtrand={mismatch*agauss(0,vt_
 * has that long to settle mc.
 * 28 fins at l=40n on vbn: 0.19 mA at 4.75 GHz
 N10  t1   vbn  vss   vss nmos_lvt l=40n nfin=28 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(28),1)}
-* 32 fins: clock switches, about 0.1 V across when on
-N11  s1   cbn  t1    vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
-N12  h1   cbp  t1    vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+* 24 fins to sample and 48 to hold: the hold side wins while the clocks
+* cross, so master and slave are never transparent together.
+N11  s1   cbn  t1    vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
+N12  h1   cbp  t1    vss nmos_lvt l=20n nfin=48 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(48),1)}
 * 24 fins: low gate drive keeps the pair's source above the switches
 N13  m1p  outp s1    vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
-N14  m1p  q2p  sel   vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
+* 32 fins: makes up for the mode switch in series
+N14  m1p  q2p  sel   vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
 N15  m1n  vref s1    vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
-* 24 fins: mode switch, as wide as the data device it gates
-N16  sel  mc   s1    vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
-* 32 fins: hold pair stronger than the sample pair against race-through
+* 64 fins: mode switch, wide so that q2p still beats vref at ss
+N16  sel  mc   s1    vss nmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
+* 32 fins: hold pair stronger than the sample pair, also against race-through
 N17  m1p  m1n  h1    vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
 N18  m1n  m1p  h1    vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
 * 14 fins: about 1.1 kOhm on vbp, a 0.27 V swing and loop gain above 2
@@ -58,8 +60,8 @@ N20  m1n  vbp  vdd   vdd pmos_lvt l=20n nfin=14 delvtrand={mismatch*agauss(0,vt_
 * First flip-flop, slave
 * -----------------------------------------------------------------------------
 N30  t2   vbn  vss   vss nmos_lvt l=40n nfin=28 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(28),1)}
-N31  s2   cbp  t2    vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
-N32  h2   cbn  t2    vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+N31  s2   cbp  t2    vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
+N32  h2   cbn  t2    vss nmos_lvt l=20n nfin=48 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(48),1)}
 N33  outn m1p  s2    vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
 N34  outp m1n  s2    vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
 N35  outp outn h2    vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
@@ -71,8 +73,8 @@ N38  outn vbp  vdd   vdd pmos_lvt l=20n nfin=14 delvtrand={mismatch*agauss(0,vt_
 * Second flip-flop, master
 * -----------------------------------------------------------------------------
 N50  t3   vbn  vss   vss nmos_lvt l=40n nfin=28 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(28),1)}
-N51  s3   cbn  t3    vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
-N52  h3   cbp  t3    vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+N51  s3   cbn  t3    vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
+N52  h3   cbp  t3    vss nmos_lvt l=20n nfin=48 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(48),1)}
 N53  m2n  outp s3    vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
 N54  m2p  outn s3    vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
 N55  m2p  m2n  h3    vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
@@ -84,8 +86,8 @@ N58  m2n  vbp  vdd   vdd pmos_lvt l=20n nfin=14 delvtrand={mismatch*agauss(0,vt_
 * Second flip-flop, slave
 * -----------------------------------------------------------------------------
 N70  t4   vbn  vss   vss nmos_lvt l=40n nfin=28 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(28),1)}
-N71  s4   cbp  t4    vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
-N72  h4   cbn  t4    vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+N71  s4   cbp  t4    vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
+N72  h4   cbn  t4    vss nmos_lvt l=20n nfin=48 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(48),1)}
 N73  q2n  m2p  s4    vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
 N74  q2p  m2n  s4    vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
 N75  q2p  q2n  h4    vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}

@@ -17,3 +17,21 @@ Fix. Each dynamic node of the counter carries 1 GOhm to vss, which droops a held
 Cause. With vbn and vbp taken from replica_bias (0.40 V and 0.21 V at tt), the divider bench at fin = 4.75 GHz showed every latch output parked near 0.66 V. The loads were sized at the ring's fin ratio of load to tail, but a latch tail has less voltage across it than the ring's tail, so at 0.19 mA the load was only about 400 Ohm. The latch loop gain was under 1 and the swing about 40 mV. The clock buffer's loads were sized for twice the ring swing, which its input pair cannot reach. Its output dropped to 0.36 V at the high level and starved the latch tails.
 
 Fix. Latch and reference loads were cut to 14 fins (about 1.1 kOhm at 0.2 mA). The clock buffer was set to 28 tail fins, a 20-fin input pair and 12-fin loads, for a 0.33 V swing from vdd. The latch outputs then swing 0.27 V and the divider bench gives ratio = 19 at 4.75 GHz.
+
+## 4 Output buffer duty cycle and disabled current
+
+Cause. In the out_buffer bench at tt (4.75 GHz), both outputs were high for 53.5% of the cycle, because the mirror pull-up of each amplifier is slower than its pull-down. Weak cross-coupled inverters between the two gate nodes brought the duty cycle to 48.8%, but the disabled buffer in the same bench then drew 59 uA. Both gate nodes are forced low while disabled and the inverters fought that state.
+
+Fix. The cross-coupled inverters were replaced by NOR gates on enb, which agree with the forced state. The bench then gave a duty cycle of 50.1% on both outputs and 10 nA in the disabled buffer.
+
+## 5 Prescaler lost the swallow cycle at ss
+
+Cause. The divider deck at ss with fin = 5.28 GHz and nval = 19 (run sstop) gave ratio = 18, while N = 12 at 3 GHz was right at ss. The prescaler never divided by 3. In the second flip-flop, q2p fell half an input cycle early, as the clocks crossed: the master had begun to sample while the slave still passed data, so the data raced through. The first flip-flop then saw q2p low when it sampled the NOR and skipped the extra cycle. At ss the clock buffer swings only 0.28 V and both latches stay partly transparent longer.
+
+Fix. In every latch the sample switch was cut to 24 fins and the hold switch raised to 48, so the hold side takes most of the tail current where the clocks cross and the transparent windows no longer overlap. The q2p device was widened to 32 fins and the mode switch to 64, to keep that branch ahead of vref. A shortened copy of the divider deck then counted every div period right at ss (5.28 GHz, N = 19), tt (6.6 GHz, N = 19, and 3 GHz, N = 12) and ff (8.25 GHz, N = 19, and 3 GHz, N = 12).
+
+## 6 No operating point at ff
+
+Cause. The divider deck at ff (-40 C) stopped before the first time step with the same message as in note 2, although the counter's own dynamic nodes carry leaks. The internal stack nodes of the kit cells (AO22, NOR3, NOR4 and XOR2 in the counter) also float at DC in the reset state, and at -40 C their leakage is too small to pin them.
+
+Fix. The divider and out_buffer benches set `.options rshunt=1e9`, which puts 1 GOhm from every node to ground. Any deck that holds the counter at ff needs the same option.
