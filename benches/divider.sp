@@ -78,7 +78,7 @@ X15 ref div up upb dn dnb vdd 0 pfd
 * Second to sixth rising edge of div: four periods after start-up. The
 * current is averaged over the last four periods.
 .options method=trap
-* The stack nodes of kit cells float at DC at -40 C, where leakage is too small
+* Stack nodes of static gates float at DC at -40 C, where leakage is too small
 * to pin them, and the operating point fails without a shunt on every node.
 .options rshunt=1e9
 .tran 1p {1.5n+7*nval/fin} 0 {min(2p,1/(60*fin))}

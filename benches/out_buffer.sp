@@ -53,27 +53,17 @@ C1 clkp     0 {10f*cscale}
 C2 clkn     0 {10f*cscale}
 C3 clkp_off 0 {10f*cscale}
 C4 clkn_off 0 {10f*cscale}
-X7  clkp     loadp     vdd 0 buffer_load
-X8  clkn     loadn     vdd 0 buffer_load
-X9  clkp_off loadp_off vdd 0 buffer_load
-X10 clkn_off loadn_off vdd 0 buffer_load
-
-* The run's netlist holds only the kit cells that the IP's cells use, and none
-* uses BUFx4_ASAP7_75t_L, so its devices are written out with the kit's fins.
-.subckt buffer_load a y vdd vss
-Nin_n  mid a   vss vss nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-Nin_p  mid a   vdd vdd pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-Nout_n y   mid vss vss nmos_lvt l=20n nfin=12 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(12),1)}
-Nout_p y   mid vdd vdd pmos_lvt l=20n nfin=12 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(12),1)}
-C1 mid vss {cwire}
-.ends buffer_load
+X7  0 vdd clkp     loadp     BUFx4_ASAP7_75t_L
+X8  0 vdd clkn     loadn     BUFx4_ASAP7_75t_L
+X9  0 vdd clkp_off loadp_off BUFx4_ASAP7_75t_L
+X10 0 vdd clkn_off loadn_off BUFx4_ASAP7_75t_L
 
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
 * Ten cycles from 2 ns, after the bias has settled.
 .options method=trap
-* The stack nodes of kit cells float at DC at -40 C, where leakage is too small
+* Stack nodes of static gates float at DC at -40 C, where leakage is too small
 * to pin them, and the operating point fails without a shunt on every node.
 .options rshunt=1e9
 .tran 1p {2.2n+12/fin} 0 1p

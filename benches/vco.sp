@@ -72,13 +72,17 @@ X22 inp inn gain2 gain1 gain0 band3 band2 band1 band0 iref en vbn vdd 0 vic
 X23 p0 n0 p1 n1 p2 n2 p3 n3 rst vbn vbp vdd 0 ring
 
 * -----------------------------------------------------------------------------
-* Loads of the top level
+* Next stages
 * -----------------------------------------------------------------------------
-* Prescaler input gates on p1 n1, output buffer input gates on p3 n3
-N1 0 p1 0 0 nmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
-N2 0 n1 0 0 nmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
-N3 0 p3 0 0 nmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
-N4 0 n3 0 0 nmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
+* The prescaler (dividing by 2) hangs on p1 n1 and the output buffer on p3 n3,
+* as at the top level.
+X30 p1 n1 low pre_p pre_n vbp vbn vdd 0 prescaler
+X31 pre_p pre_n pre_out vdd 0 cml2cmos
+X32 p3 n3 en clkp clkn vdd 0 out_buffer
+Cop clkp 0 {10f*cscale}
+Con clkn 0 {10f*cscale}
+X33 0 vlog clkp clkp_load BUFx4_ASAP7_75t_L
+X34 0 vlog clkn clkn_load BUFx4_ASAP7_75t_L
 
 * -----------------------------------------------------------------------------
 * Run and measure

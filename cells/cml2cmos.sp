@@ -19,9 +19,12 @@ N5  tail   vdd    vss vss nmos_lvt l=40n nfin=3 delvtrand={mismatch*agauss(0,vt_
 * -----------------------------------------------------------------------------
 * Output inverters
 * -----------------------------------------------------------------------------
-* INVx2 drives the 40 clock fins of the counter's five flip-flops
-X1 vss vdd amp  mid INVx1_ASAP7_75t_L
-X2 vss vdd mid  out INVx2_ASAP7_75t_L
+* 3 fins: light load on the amplifier, fanout 2 into the driver
+N6  mid    amp    vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+N7  mid    amp    vss vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+* 6 fins: drives the 40 clock fins of the counter's five flip-flops
+N8  out    mid    vdd vdd pmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
+N9  out    mid    vss vss nmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
 
 * -----------------------------------------------------------------------------
 * Wire loads

@@ -7,7 +7,9 @@
 * -----------------------------------------------------------------------------
 * Enable
 * -----------------------------------------------------------------------------
-X1 vss vdd en enb INVx1_ASAP7_75t_L
+* 1 fin: static
+N8  enb     en      vdd     vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N9  enb     en      vss     vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * -----------------------------------------------------------------------------
 * Amplifier for clkp
@@ -38,24 +40,40 @@ N17 ampn    en   vdd     vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,
 * -----------------------------------------------------------------------------
 * Drivers
 * -----------------------------------------------------------------------------
-* enb forces both outputs low while disabled. INVx2 into INVx6 keeps a fanout
-* near 4 up to the 10 fF and BUFx4 input on each output.
-X2 vss vdd ampp enb gatep   NOR2xp33_ASAP7_75t_L
-X3 vss vdd gatep    drivep  INVx2_ASAP7_75t_L
-X4 vss vdd drivep   clkp    INVx6_ASAP7_75t_L
-X5 vss vdd ampn enb gaten   NOR2xp33_ASAP7_75t_L
-X6 vss vdd gaten    driven  INVx2_ASAP7_75t_L
-X7 vss vdd driven   clkn    INVx6_ASAP7_75t_L
+* The amplifier holds ampp and ampn high while disabled, so a plain inverter
+* keeps each gate node low there without enb.
+* 2 fins up, 1 fin down: a weaker pull-up shortens the high time of the outputs
+N20 gatep   ampp    vdd     vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N21 gatep   ampp    vss     vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+* 6 and 18 fins: kit INVx2 into INVx6, a fanout near 4 up to the 10 fF and
+* BUFx4 input on each output
+N22 drivep  gatep   vdd     vdd pmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
+N23 drivep  gatep   vss     vss nmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
+N24 clkp    drivep  vdd     vdd pmos_lvt l=20n nfin=18 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(18),1)}
+N25 clkp    drivep  vss     vss nmos_lvt l=20n nfin=18 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(18),1)}
+N30 gaten   ampn    vdd     vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N31 gaten   ampn    vss     vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N32 driven  gaten   vdd     vdd pmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
+N33 driven  gaten   vss     vss nmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
+N34 clkn    driven  vdd     vdd pmos_lvt l=20n nfin=18 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(18),1)}
+N35 clkn    driven  vss     vss nmos_lvt l=20n nfin=18 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(18),1)}
 
 * -----------------------------------------------------------------------------
 * Duty correction
 * -----------------------------------------------------------------------------
 * The mirror pull-up of each amplifier is slower than its pull-down, which
 * stretches the high time of both outputs. Weak cross-coupled gates pull gatep
-* and gaten to complements and centre the edges. They are NOR gates on enb so
-* that they agree with the forced low state while disabled and draw no current.
-X8 vss vdd gatep enb gaten      NOR2xp33_ASAP7_75t_L
-X9 vss vdd gaten enb gatep      NOR2xp33_ASAP7_75t_L
+* and gaten to complements and centre the edges. Their pull-ups pass through
+* enb, so they agree with the forced low state while disabled and draw no
+* current. A pull-down on enb is not needed because the inverters above hold
+* both nodes low then.
+* 2 fins in the stack, 1 fin below: the kit NOR2xp33
+N40 crossn  enb     vdd     vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N41 gaten   gatep   crossn  vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N42 gaten   gatep   vss     vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N43 crossp  enb     vdd     vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N44 gatep   gaten   crossp  vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N45 gatep   gaten   vss     vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * -----------------------------------------------------------------------------
 * Wire loads
@@ -71,5 +89,7 @@ C8  gatep   vss {cwire}
 C9  drivep  vss {cwire}
 C10 gaten   vss {cwire}
 C11 driven  vss {cwire}
+C12 crossp  vss {cwire}
+C13 crossn  vss {cwire}
 
 .ends out_buffer

@@ -22,12 +22,15 @@ X5 p0 n0 rst vdd vss ring_start
 * -----------------------------------------------------------------------------
 * Dummy loads
 * -----------------------------------------------------------------------------
-* The prescaler hangs on p1 n1 and the output buffer on p3 n3. Stages 0 and 2
-* carry the prescaler's input gates (6 fins a side) so all four stages match.
-N1 vss p0 vss vss nmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
-N2 vss n0 vss vss nmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
-N3 vss p2 vss vss nmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
-N4 vss n2 vss vss nmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
+* The prescaler's clock pair puts 20 fins of gate on p1 n1 and the output
+* buffer 8 fins on p3 n3. Stages 0 and 2 carry 20 fins and stage 3 another
+* 12, so all four stages see the same load.
+N1 vss p0 vss vss nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
+N2 vss n0 vss vss nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
+N3 vss p2 vss vss nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
+N4 vss n2 vss vss nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
+N5 vss p3 vss vss nmos_lvt l=20n nfin=12 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(12),1)}
+N6 vss n3 vss vss nmos_lvt l=20n nfin=12 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(12),1)}
 
 * -----------------------------------------------------------------------------
 * Wire loads

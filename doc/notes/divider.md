@@ -35,3 +35,9 @@ Fix. In every latch the sample switch was cut to 24 fins and the hold switch rai
 Cause. The divider deck at ff (-40 C) stopped before the first time step with the same message as in note 2, although the counter's own dynamic nodes carry leaks. The internal stack nodes of the kit cells (AO22, NOR3, NOR4 and XOR2 in the counter) also float at DC in the reset state, and at -40 C their leakage is too small to pin them.
 
 Fix. The divider and out_buffer benches set `.options rshunt=1e9`, which puts 1 GOhm from every node to ground. Any deck that holds the counter at ff needs the same option.
+
+## 7 Output buffer duty cycle with own gates
+
+Cause. With the kit NOR2 on each amplifier output replaced by a plain 1-fin inverter (enb is not needed there, because the amplifier holds ampp and ampn high while disabled), the out_buffer bench at tt (run outbuf in build/sim/gates2) gave a duty cycle of 48.5% on both outputs. A single 1-fin pull-up is weaker than the two 2-fin devices in series that it replaced, so gatep and gaten rose late and the high time of the outputs was cut.
+
+Fix. The pull-up of each inverter was raised to 2 fins with the pull-down left at 1 fin. The same bench then gave 50.3% on both outputs, 0.23 mA when enabled and 42 nA disabled.
