@@ -35,7 +35,7 @@ blocks: models
 	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER) --out build/blocks-$(CORNER)
 
 plots:
-	$(PYTHON) model/plots.py build/loop-tt doc
+	$(PYTHON) model/plots.py build/blocks-tt build/loop-tt doc
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

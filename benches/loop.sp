@@ -1,29 +1,32 @@
-nitclk closed loop on transistors, preset codes and a reference phase step
+nitclk closed loop on transistors, ten reference cycles started in lock
 * =============================================================================
-* loop.sp    closed loop on transistors at N = 19
+* loop.sp    closed loop on transistors, started in lock
 * =============================================================================
 
 .include cells/ring.sp
 .include cells/nitclk.sp
 
 .param nval=19 band=9 gain=4 vd0=0.025
-.param t_release=6n t_pump=31n
+.param t_release=5.37n t_pump=11n
 .param pump=nval
+.param f_ref=250meg t_step=100p t_switch=20n
 
 * -----------------------------------------------------------------------------
 * Supplies
 * -----------------------------------------------------------------------------
-* Vip feeds the IP alone; Vbench feeds the bench's code inverters. Both ramp
-* up in 0.5 ns from zero, so the run starts from a powered-down circuit.
-Vip    vdd   0 pwl(0 0 0.5n {vdd})
-Vbench vbch  0 pwl(0 0 0.5n {vdd})
+* Vip feeds the IP alone; Vbench feeds the bench's code inverters.
+Vip    vdd   0 {vdd}
+Vbench vbch  0 {vdd}
 
 * -----------------------------------------------------------------------------
 * Reference
 * -----------------------------------------------------------------------------
-* loop_reference.inc is written by model/run.py: 250 MHz with 30 ps edges,
-* late by the phase step from the ninth cycle on.
-.include loop_reference.inc
+* 250 MHz with 30 ps edges (10 to 90%) through 200 Ohm, rising at a quarter
+* period, every edge after t_switch late by t_step. The edges are tanh
+* shaped, because the corners of a PWL source at the input of the kit inverter
+* stopped the run with a time step too small. The step is switched in the
+* middle of a low phase, where the wave is flat.
+Bref ref_src 0 v = vdd/2*(1+tanh(46.6*sin(2*pi*f_ref*(time-0.25/f_ref-t_step*u(time-t_switch)))))
 Rref ref_src ref 200
 
 * -----------------------------------------------------------------------------
@@ -97,23 +100,26 @@ Con clkn 0 {10f*cscale}
 X4 0 vbch clkp clkp_load BUFx4_ASAP7_75t_L
 X5 0 vbch clkn clkn_load BUFx4_ASAP7_75t_L
 
-* The filter starts at the preset Vd with its common mode at vdd/2. The
-* operating point of the whole loop does not converge (the TSPC nodes and the
-* floating filter), so the run starts from these conditions with uic.
+* The filter starts at the preset Vd with its common mode at vdd/2.
 .ic v(xip.lfp)={vdd/2+vd0/2} v(xip.lfn)={vdd/2-vd0/2} v(xip.xlf.zero)={vdd/2+vd0/2}
 
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-* 4 ps is 52 steps a cycle at 4.75 GHz.
-.tran 4p 640n 0 4p uic
+* 12 reference cycles: the ring starts at 1.2 ns, the pump at t_pump (after
+* the first divided edge, with the detector clear), the step at t_switch, and
+* ten cycles are judged from the third on. 4 ps is 52
+* steps a cycle at 4.75 GHz. rshunt gives the stack nodes of static gates a
+* path at DC, without which ff has no operating point.
+.options rshunt=1e9
+.tran 4p 48n 0 4p
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xip.ref_sq) v(xip.div) v(clkp) v(clkn) v(xip.lfp) v(xip.lfn) i(vip)
+save v(xip.ref_sq) v(xip.div) v(clkp) v(clkn) v(xip.lfp) v(xip.lfn) v(xip.ring_p1) v(xip.ring_n1) i(vip)
 run
-wrdata loop.data v(xip.ref_sq) v(xip.div) v(clkp) v(clkn) v(xip.lfp) v(xip.lfn) i(vip)
+wrdata loop.data v(xip.ref_sq) v(xip.div) v(clkp) v(clkn) v(xip.lfp) v(xip.lfn) v(xip.ring_p1) v(xip.ring_n1) i(vip)
 rusage
 .endc
 

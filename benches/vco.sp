@@ -88,6 +88,9 @@ X34 0 vlog clkn clkn_load BUFx4_ASAP7_75t_L
 * Run and measure
 * -----------------------------------------------------------------------------
 * 20 whole cycles of stage 2 after 2 ns of start-up
+* rshunt gives the stack nodes of static gates a path at DC, without which
+* some bands have no operating point.
+.options rshunt=1e9
 .tran 1p 12.5n 0 2p
 .meas tran tfirst when v(p2)=v(n2) rise=1  td=2n
 .meas tran tlast  when v(p2)=v(n2) rise=21 td=2n

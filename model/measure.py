@@ -56,8 +56,15 @@ def read_wrdata(path):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: non-finite value")
-    if not np.all(np.diff(table[:, 0]) > 0):
-        raise ValueError(f"{path}: time does not increase")
+    steps = np.diff(table[:, 0])
+    if np.any(steps < 0):
+        raise ValueError(f"{path}: time goes backwards")
+    # ngspice writes a time point twice where its step collapses at a
+    # breakpoint and at the end of the run; the later sample is kept.
+    keep = np.append(steps > 0, True)
+    table = table[keep]
+    if table.shape[0] < 2:
+        raise ValueError(f"{path}: fewer than two distinct time points")
     return {name: table[:, index] for index, name in enumerate(names)}
 
 

@@ -13,14 +13,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def load(folder):
-    found = sorted(Path(folder).glob("**/loop_result.json"))
+def load(folder, name):
+    found = sorted(Path(folder).glob(f"**/{name}"))
     if not found:
-        raise SystemExit(f"no loop_result.json under {folder}: run 'make loop' first")
-    return json.loads(found[0].read_text()), found[0]
+        raise SystemExit(f"no {name} under {folder}: run the bench first")
+    return json.loads(found[0].read_text())
 
 
-def tuning_curve(result, source, out):
+def tuning_curve(result, out):
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
     vd = [point[0] for point in result["curve"]]
     freq = [point[1] / 1e9 for point in result["curve"]]
@@ -35,7 +35,7 @@ def tuning_curve(result, source, out):
     figure.savefig(out / "tuning_curve.png")
 
 
-def lock_transient(result, source, out):
+def lock_transient(result, out):
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
     errors = [error * 1e12 for error in result["phase_errors"]]
     cycles = range(result["first_cycle"], result["first_cycle"] + len(errors))
@@ -43,7 +43,7 @@ def lock_transient(result, source, out):
     axes.axhspan(-10, 10, color="green", alpha=0.1)
     axes.set_xlabel("reference cycle")
     axes.set_ylabel("phase error (ps)")
-    axes.set_title(f"N = {result['n']}, 100 ps reference step, {result['corner']} (schematic)", fontsize=9)
+    axes.set_title(f"N = {result['n']}, 100 ps reference step, {result['corner']} (settling run)", fontsize=9)
     axes.grid(True, alpha=0.3)
     figure.text(0.01, 0.01, f"run: {result['run']}", fontsize=6, color="gray")
     figure.tight_layout()
@@ -51,10 +51,9 @@ def lock_transient(result, source, out):
 
 
 def main():
-    folder, out = Path(sys.argv[1]), Path(sys.argv[2])
-    result, source = load(folder)
-    tuning_curve(result, source, out)
-    lock_transient(result, source, out)
+    blocks, loop, out = (Path(argument) for argument in sys.argv[1:4])
+    tuning_curve(load(blocks, "blocks_result.json"), out)
+    lock_transient(load(loop, "loop_result.json"), out)
     return 0
 
 

@@ -11,6 +11,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import measure, spice  # noqa: E402
@@ -19,11 +21,19 @@ ROOT = spice.ROOT
 F_REF = 250e6
 N_LOOP = 19
 GAIN_PRESET = 4
+DIVIDER_CHECKS = (12, 19)
 VD_POINTS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
 PRESET_CYCLES = 8
 LOOP_CYCLES = 160
 LOCK_CYCLES = 40
 PHASE_STEP = 100e-12
+# Transistor check: the counter is released so that its first divided edge
+# follows the third reference edge by about 20 ps at tt.
+CHECK_FIRST_CYCLE = 2
+CHECK_STEP_CYCLE = 5
+CHECK_CYCLES = 10
+COUNTER_RELEASE = 5.37e-9
+REF_BUFFER_DELAY = 15e-12
 
 
 # -----------------------------------------------------------------------------
@@ -93,32 +103,9 @@ def slope(curve, low=-0.1, high=0.1):
 # Closed loop on transistors
 # -----------------------------------------------------------------------------
 
-def reference_pwl(cycles, step_cycle, step, edge=30e-12):
-    """250 MHz with 30 ps edges, every edge late by `step` from cycle `step_cycle` on."""
-    period = 1 / F_REF
-    points = [(0.0, 0)]
-    for cycle in range(cycles + 1):
-        shift = step if cycle >= step_cycle else 0.0
-        rise = cycle * period + period / 4 + shift
-        fall = rise + period / 2
-        points += [(rise, 0), (rise + edge, 1), (fall, 1), (fall + edge, 0)]
-    return " ".join(f"{t * 1e12:.3f}p {'{vdd}' if high else '0'}" for t, high in points)
-
-
-def reference_edge(cycle):
-    return cycle / F_REF + 1 / (4 * F_REF) + (PHASE_STEP if cycle >= PRESET_CYCLES else 0.0)
-
-
-def run_loop(band, gain, vd0):
-    _, _, folder = spice.environment()
-    period = 1 / F_REF
-    (folder / "loop_reference.inc").write_text(
-        "* written by model/run.py\n"
-        f"Vref ref_src 0 pwl({reference_pwl(LOOP_CYCLES, PRESET_CYCLES, PHASE_STEP)})\n")
-    params = {"nval": N_LOOP, "band": band, "gain": gain, "vd0": f"{vd0:.5f}",
-              "t_pump": f"{(PRESET_CYCLES - 0.5) * period * 1e9 + 1:.4f}n"}
-    log = spice.run("loop", deck("loop"), params=params, timeout_minutes=60)
-    return measure.read_wrdata(folder / "loop.data"), cpu_seconds(log)
+def reference_edge(cycle, step_cycle):
+    """Rising reference edge of a cycle at the source, as the loop decks make it."""
+    return cycle / F_REF + 1 / (4 * F_REF) + (PHASE_STEP if cycle >= step_cycle else 0.0)
 
 
 def cpu_seconds(log):
@@ -128,26 +115,86 @@ def cpu_seconds(log):
     return float(found[-1])
 
 
-def loop_figures(waves, vdd):
+def run_check(band, gain, vd0):
+    """Ten reference cycles on transistors alone, started in lock, with the phase step at CHECK_STEP_CYCLE."""
+    _, _, folder = spice.environment()
+    period = 1 / F_REF
+    params = {"nval": N_LOOP, "band": band, "gain": gain, "vd0": f"{vd0:.5f}",
+              "t_step": f"{PHASE_STEP * 1e12:.1f}p",
+              "t_switch": f"{CHECK_STEP_CYCLE * period * 1e9:.4f}n",
+              "t_pump": f"{(CHECK_FIRST_CYCLE + 0.5) * period * 1e9:.4f}n",
+              "t_release": f"{COUNTER_RELEASE * 1e9:.4f}n"}
+    log = spice.run("loop", deck("loop"), params=params, timeout_minutes=30)
+    return measure.read_wrdata(folder / "loop.data"), cpu_seconds(log)
+
+
+def check_figures(waves, vdd):
+    """Count, sign of the correction, power and divider latency of the transistor run."""
     period = 1 / F_REF
     t = waves["time"]
-    ref_edges = measure.crossings(t, waves["v(xip.ref_sq)"], vdd / 2, "rise")
-    div_edges = measure.crossings(t, waves["v(xip.div)"], vdd / 2, "rise")
-    start = reference_edge(PRESET_CYCLES) - period / 2
-    ref_edges = ref_edges[ref_edges > start]
-    div_edges = div_edges[div_edges > start - period / 2]
-    errors = measure.phase_errors(ref_edges, div_edges, period)
-    stop = LOOP_CYCLES * period
+    ref = measure.crossings(t, waves["v(xip.ref_sq)"], vdd / 2, "rise")
+    div = measure.crossings(t, waves["v(xip.div)"], vdd / 2, "rise")
+    ring = measure.crossings(t, waves["v(xip.ring_p1)"] - waves["v(xip.ring_n1)"], 0.0, "rise")
+    first = reference_edge(CHECK_FIRST_CYCLE, CHECK_STEP_CYCLE) - period / 2
+    last = reference_edge(CHECK_FIRST_CYCLE + CHECK_CYCLES - 1, CHECK_STEP_CYCLE) + period / 2
+    ref = ref[(ref > first) & (ref < last)]
+    div = div[(div > first - period / 2) & (div < last + period / 2)]
+    errors = measure.phase_errors(ref, div, period)
+    counts = [int(np.count_nonzero((ring > a) & (ring <= b))) for a, b in zip(div, div[1:])]
+    count_errors = sum(count != N_LOOP for count in counts)
+    if len(counts) < CHECK_CYCLES - 1:
+        raise spice.SimulationError(f"the transistor run gave {len(div)} divided edges, fewer than its {CHECK_CYCLES} cycles")
+    vd = waves["v(xip.lfp)"] - waves["v(xip.lfn)"]
+    before = np.interp(reference_edge(CHECK_STEP_CYCLE, CHECK_STEP_CYCLE) - 0.3e-9, t, vd)
+    after = np.interp(reference_edge(CHECK_FIRST_CYCLE + CHECK_CYCLES - 1, CHECK_STEP_CYCLE) - 0.3e-9, t, vd)
+    # a reference step late gives an early divided edge, which must pull Vd down
+    sign = 1.0 if after < before else -1.0
+    latencies = [edge - ring[ring < edge][-1] for edge in div]
+    in_lock = (reference_edge(CHECK_FIRST_CYCLE + 1, CHECK_STEP_CYCLE), reference_edge(CHECK_STEP_CYCLE, CHECK_STEP_CYCLE) - 0.5e-9)
+    figures = {
+        "count_errors": count_errors,
+        "correction_sign": sign,
+        "check_step_error_ps": errors[CHECK_STEP_CYCLE - CHECK_FIRST_CYCLE] * 1e12,
+        "check_end_error_ps": errors[-1] * 1e12,
+        "check_vd_move_mv": (after - before) * 1e3,
+        "power_mw": measure.average_power(t, waves["i(vip)"], vdd, *in_lock) * 1e3,
+        "f_lock_ghz": measure.differential_frequency(t, waves["v(xip.ring_p1)"], waves["v(xip.ring_n1)"], *in_lock) / 1e9,
+    }
+    return figures, float(np.median(latencies)), errors
+
+
+def run_settle(f0, kvco, vd0, latency):
+    """The settling run: behavioural oscillator and divider fitted at this corner, transistor detector, pump and filter."""
+    _, _, folder = spice.environment()
+    period = 1 / F_REF
+    # The behavioural divider's first edge follows the oscillator's first rising
+    # crossing, three quarters of a cycle after t = 0.
+    first_div = 0.75 / f0 + latency
+    params = {"nval": N_LOOP, "f0": f"{f0:.6e}", "kvco": f"{kvco:.6e}", "vd0": f"{vd0:.5f}",
+              "latency": f"{latency * 1e12:.2f}p", "t_first": f"{(first_div - REF_BUFFER_DELAY) * 1e12:.2f}p",
+              "t_step": f"{PHASE_STEP * 1e12:.1f}p",
+              "t_switch": f"{(first_div + (PRESET_CYCLES - 0.5) * period) * 1e9:.4f}n",
+              "t_pump": f"{(first_div + (PRESET_CYCLES - 0.5) * period) * 1e9:.4f}n"}
+    log = spice.run("settle", deck("loop_settle"), params=params, timeout_minutes=40)
+    return measure.read_wrdata(folder / "settle.data"), cpu_seconds(log)
+
+
+def settle_figures(waves, vdd):
+    period = 1 / F_REF
+    t = waves["time"]
+    ref = measure.crossings(t, waves["v(ref_sq)"], vdd / 2, "rise")
+    div = measure.crossings(t, waves["v(div)"], vdd / 2, "rise")
+    ref = ref[ref > ref[PRESET_CYCLES] - period / 2]
+    div = div[div > ref[0] - period / 2]
+    ref = ref[ref < div[-1] + period / 2]
+    errors = measure.phase_errors(ref, div, period)
+    stop = t[-1]
     settled = stop - LOCK_CYCLES * period
-    clkp, clkn = waves["v(clkp)"], waves["v(clkn)"]
-    current = waves[[name for name in waves if name.startswith("i(vip") or name.startswith("vip#")][0]]
     figures = {
         "lock_error_ps": measure.lock_error(errors, LOCK_CYCLES) * 1e12,
-        "power_mw": measure.average_power(t, current, vdd, settled, stop) * 1e3,
-        "spur_dbc": measure.sideband_dbc(t, clkp, clkn, N_LOOP * F_REF, F_REF, settled, stop),
-        "f_preset_ghz": measure.differential_frequency(t, clkp, clkn, start - 4 * period, start) / 1e9,
-        "f_settled_ghz": measure.differential_frequency(t, clkp, clkn, settled, stop) / 1e9,
-        "phase_error_first_ps": errors[0] * 1e12,
+        "spur_dbc": measure.sideband_dbc(t, waves["v(outp)"], waves["v(outn)"], N_LOOP * F_REF, F_REF, settled, stop),
+        "settle_step_error_ps": errors[0] * 1e12,
+        "settle_peak_error_ps": measure.worst(errors[1:]) * 1e12,
     }
     return figures, errors
 
@@ -171,6 +218,7 @@ def blocks():
     curve = tuning_curve(band, GAIN_PRESET)
     pump = run_deck("charge_pump", pump=N_LOOP)
     pfd = run_deck("pfd")
+    divider = {n: run_deck("divider", f"divider_n{n}", nval=n, fin=f"{n * F_REF:.6e}")["ratio"] for n in DIVIDER_CHECKS}
     figures = {"preset_band": band}
     for vd, point in curve:
         figures[f"f_vd{round(vd * 1000):+04d}mv_ghz".replace("+", "p").replace("-", "m")] = point["freq"] / 1e9
@@ -180,26 +228,50 @@ def blocks():
         "icp_dn_ua": pump["icp_dn_ua"],
         "pfd_reset_ps": pfd["reset_ps"],
     }
+    for n, ratio in divider.items():
+        figures[f"divider_ratio_n{n}"] = ratio
+    # four divided periods are averaged, so one miscounted cycle moves the ratio by a quarter
+    figures["divider_miscounts"] = sum(abs(ratio - n) > 0.1 for n, ratio in divider.items())
+    _, _, folder = spice.environment()
+    (folder / "blocks_result.json").write_text(json.dumps({
+        "run": f"make blocks, corner {run_name()}", "corner": os.environ.get("SIGNOFF_CORNER"),
+        "band": band, "gain": GAIN_PRESET, "target_hz": target,
+        "curve": [(vd, point["freq"]) for vd, point in curve], "figures": figures}, indent=1))
     return figures
 
 
 def loop():
+    """Two runs in place of one closed loop on transistors, which takes over 30 minutes a corner."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     target = N_LOOP * F_REF
     band, _ = band_search(target, GAIN_PRESET)
     curve = tuning_curve(band, GAIN_PRESET, points=(-0.1, 0.0, 0.1))
     vd0 = preset_vd(curve, target)
-    waves, cpu = run_loop(band, GAIN_PRESET, vd0)
-    figures, errors = loop_figures(waves, vdd)
-    figures |= {"preset_band": band, "vd0_mv": vd0 * 1e3,
-                "loop_cpu_s": cpu, "loop_cpu_s_per_cycle": cpu / LOOP_CYCLES}
+    f0 = dict((round(vd, 3), point["freq"]) for vd, point in curve)[0.0]
+    kvco = slope(curve)
+
+    check_waves, check_cpu = run_check(band, GAIN_PRESET, vd0)
+    check, latency, check_errors = check_figures(check_waves, vdd)
+    # The settling run stands for the transistor loop only where the
+    # transistors count right and correct with the right sign.
+    if check["count_errors"] or check["correction_sign"] < 0:
+        print_figures(check)
+        raise spice.SimulationError(f"the transistor run miscounted {check['count_errors']} periods "
+                                    f"or corrected with the wrong sign ({check['correction_sign']:+g})")
+    settle_waves, settle_cpu = run_settle(f0, kvco, vd0, latency)
+    settle, errors = settle_figures(settle_waves, vdd)
+
+    figures = settle | check | {
+        "preset_band": band, "vd0_mv": vd0 * 1e3, "fit_f0_ghz": f0 / 1e9, "fit_kvco_ghz_v": kvco / 1e9,
+        "fit_latency_ps": latency * 1e12,
+        "check_cpu_s": check_cpu, "settle_cpu_s": settle_cpu}
     _, _, folder = spice.environment()
     (folder / "loop_result.json").write_text(json.dumps({
         "run": f"make loop, corner {run_name()}", "corner": os.environ.get("SIGNOFF_CORNER"),
         "band": band, "gain": GAIN_PRESET, "n": N_LOOP, "target_hz": target,
         "curve": [(vd, point["freq"]) for vd, point in curve],
         "first_cycle": PRESET_CYCLES, "phase_errors": list(map(float, errors)),
-        "figures": figures}, indent=1))
+        "check_errors": list(map(float, check_errors)), "figures": figures}, indent=1))
     return figures
 
 

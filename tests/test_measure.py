@@ -201,3 +201,9 @@ def test_average_power_bad_window(start, stop):
     t, current = supply()
     with pytest.raises(ValueError):
         measure.average_power(t, current, 0.7, start, stop)
+
+
+def test_read_wrdata_keeps_last_of_repeated_time():
+    data = measure.read_wrdata(CASES / "repeated_time.wrdata")
+    assert list(data["time"]) == [0.0, 1e-12, 2e-12]
+    assert list(data["v(out)"]) == [0.1, 0.3, 0.4]

@@ -1,0 +1,25 @@
+# Closed-loop integration notes
+
+## 1 Code pins shorted to the ring
+
+The first transistor loop (benches/loop.sp at tt, 40 ns) divided by 31 instead of 19, and the code pins n3 to n0 sat between 0.58 and 0.66 V at the operating point. The top level named its ring outputs p0 n0 to p3 n3, which are also the names of its divider code ports, so the ring's negative outputs were wired to the code pins. The ring nets of cells/nitclk.sp were renamed ring_p0 to ring_n3, and the same run then divided by 19.
+
+## 2 No operating point for the whole loop
+
+With the first cells, the loop deck stopped before its first time step with "Transient op failed" after gmin and source stepping. The TSPC counter left dynamic nodes with no path at DC, and the kit cells in the logic left stack nodes floating. After the counter's leak resistors and the own gates that replaced the kit cells, source stepping converges at tt. The loop deck also sets rshunt to 1 GOhm, which ff needs for the stack nodes of static gates.
+
+## 3 Start from power-up stayed dead
+
+A run started with uic and both supplies ramped from zero in 0.5 ns drew 0.66 mA and the ring never started in 500 ns. bias_ref came up in its zero-current state, with its amplifier output held at vdd by the 0.5 pF pole capacitor and slewing on a few microamperes. The loop benches start from the operating point instead. A start-up path for bias_ref is an open item, because a cold start from power-up depends on it.
+
+## 4 Time step too small at the reference edges
+
+Runs with KLU stopped at 33.1 ns and with the default solver at 601 ns, both with "Timestep too small" at node ref, the input of the reference buffer. The corners of the PWL reference met the extracted kit inverter there. The reference is now a tanh-shaped source with the same 30 ps edges through 200 Ohm, and no run has stopped since. KLU is not used in the loop decks.
+
+## 5 Whole loop over 30 minutes a corner
+
+The closed loop on transistors ran at 3.8 to 4.4 s of CPU per simulated ns at tt (4 ps steps, 2857 circuit equations, about four Newton iterations a step, 83% of the time in device evaluation), so 160 reference cycles would take about 41 minutes. Replacing the kit cells inside the IP with own gates and cutting the bench's code drivers to one inverter a bit halved the equations but not the device evaluations. The loop bench therefore uses the two-run scheme of the specification: a settling run with the behavioural oscillator and divider fitted at the corner, and ten reference cycles on transistors alone, started in lock.
+
+## 6 Detector state at pump turn-on
+
+In a transistor run whose counter was released while the ring ran 0.7% slow, the first divided edges came 264 ps ahead of the reference, after the detector had already latched the reference edge before them. The detector read the error as 3.74 ns late and drove the loop the long way round, to Vd = 0.265 V. The check run now releases the counter so that its first edge follows a reference edge by about 20 ps, and turns the pump on only after both edges of that cycle.
