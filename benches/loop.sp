@@ -7,7 +7,7 @@ nitclk closed loop on transistors, ten reference cycles started in lock
 .include cells/nitclk.sp
 
 .param nval=19 band=9 gain=4 vd0=0.025
-.param t_release=5.37n t_pump=11n
+.param t_release=5.37n t_pump=10n
 .param pump=nval
 .param f_ref=250meg t_step=100p t_switch=20n
 
@@ -77,14 +77,14 @@ Xc0 cal0 vbch 0 code_bit level=0
 * -----------------------------------------------------------------------------
 * The ring is held by ring_rst until 1.2 ns, the bias filter is bypassed
 * until 12 ns, the counter is held until t_release, and the pump is off until
-* t_pump. Each is the inverse of its PWL, through one kit inverter.
-Vrr rr_src 0 pwl(0 0 1.2n 0 1.23n {vdd})
+* t_pump. Each is the inverse of a 30 ps tanh edge, through one kit inverter.
+Brr rr_src 0 v = vdd/2*(1+tanh((time-1.215e-9)/14e-12))
 X1 0 vbch rr_src ring_rst INVx1_ASAP7_75t_L
-Vdr dr_src 0 pwl(0 0 {t_release} 0 {t_release+30p} {vdd})
+Bdr dr_src 0 v = vdd/2*(1+tanh((time-t_release-15e-12)/14e-12))
 X2 0 vbch dr_src div_rst INVx1_ASAP7_75t_L
-Vpe pe_src 0 pwl(0 {vdd} {t_pump} {vdd} {t_pump+30p} 0)
+Bpe pe_src 0 v = vdd/2*(1-tanh((time-t_pump-15e-12)/14e-12))
 X3 0 vbch pe_src pump_en INVx1_ASAP7_75t_L
-Vbr br_src 0 pwl(0 0 12n 0 12.03n {vdd})
+Bbr br_src 0 v = vdd/2*(1+tanh((time-12.015e-9)/14e-12))
 X6 0 vbch br_src bias_rst INVx1_ASAP7_75t_L
 
 * -----------------------------------------------------------------------------
@@ -117,9 +117,9 @@ X5 0 vbch clkn clkn_load BUFx4_ASAP7_75t_L
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xip.ref_sq) v(xip.div) v(clkp) v(clkn) v(xip.lfp) v(xip.lfn) v(xip.ring_p1) v(xip.ring_n1) i(vip)
+save v(xip.ref_sq) v(xip.div) v(clkp) v(clkn) v(xip.lfp) v(xip.lfn) v(xip.xlf.zero) v(xip.ring_p1) v(xip.ring_n1) i(vip)
 run
-wrdata loop.data v(xip.ref_sq) v(xip.div) v(clkp) v(clkn) v(xip.lfp) v(xip.lfn) v(xip.ring_p1) v(xip.ring_n1) i(vip)
+wrdata loop.data v(xip.ref_sq) v(xip.div) v(clkp) v(clkn) v(xip.lfp) v(xip.lfn) v(xip.xlf.zero) v(xip.ring_p1) v(xip.ring_n1) i(vip)
 rusage
 .endc
 

@@ -58,9 +58,9 @@ Vn1 n1 0 {vdd*n_1}
 Vn0 n0 0 {vdd*n_0}
 
 * The bias filter is bypassed until 12 ns and the pump is off until t_pump.
-Vbr br_src 0 pwl(0 0 12n 0 12.03n {vdd})
+Bbr br_src 0 v = vdd/2*(1+tanh((time-12.015e-9)/14e-12))
 X1 0 vbch br_src bias_rst INVx1_ASAP7_75t_L
-Vpe pe_src 0 pwl(0 {vdd} {t_pump} {vdd} {t_pump+30p} 0)
+Bpe pe_src 0 v = vdd/2*(1-tanh((time-t_pump-15e-12)/14e-12))
 X2 0 vbch pe_src pump_en INVx1_ASAP7_75t_L
 
 * -----------------------------------------------------------------------------

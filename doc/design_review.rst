@@ -66,8 +66,11 @@ Where that test comes with later work, the last column says so plainly.
      - ring_rst start, 8 reference cycles with the pump off to measure the
        ring, then the step. The model starts from the measured frequency and
        the logic is preloaded into LOCK.
-     - The loop bench (lock_typical at tt). The model comparison
-       (model_agreement) is pending.
+     - The loop bench (lock_typical at tt). Because the whole transistor
+       loop takes about 41 minutes a corner, the bench runs the two-run
+       scheme: a settling run from the measured ring curve, and a transistor
+       check started in lock. The model comparison (model_agreement) is
+       pending.
    * - DR-6
      - A ring at 0.45 mA a stage gives 2.8 ps at N = 19 and 3.6 ps at N = 12,
        and ring and band-reference noise alone reach 4.6 ps.
@@ -141,8 +144,10 @@ covers it.
      - high
      - The prescaler takes vbp too, and its loads are triode PMOS on vbp as
        in the ring, so its swing is held by the replica bias.
-     - The divider bench counts every N from 12 to 19 at N times 250 MHz with
-       the replica's bias at tt. The same at ss and ff is pending.
+     - The divider bench counted every N from 12 to 19 at N times 250 MHz
+       with the replica's bias at tt, outside CI. The row divider_count of
+       the project's configuration counts N = 12 and 19 at every corner; it
+       is met at tt and pending at ss and ff.
    * - DR-13
      - The logic changes n[4:0] just after the reference edge, while in lock
        the counter reloads near that same edge. A step from 15 (01111) to 16

@@ -34,6 +34,10 @@ CHECK_STEP_CYCLE = 5
 CHECK_CYCLES = 10
 COUNTER_RELEASE = 5.37e-9
 REF_BUFFER_DELAY = 15e-12
+SETTLE_STEP = 4e-12
+# cells/loop_filter.sp: C1, and C2 with half of each side's 0.2 pF
+FILTER_C1 = 24e-12
+FILTER_C2 = 1.1e-12
 
 
 # -----------------------------------------------------------------------------
@@ -144,19 +148,25 @@ def check_figures(waves, vdd):
     count_errors = sum(count != N_LOOP for count in counts)
     if len(counts) < CHECK_CYCLES - 1:
         raise spice.SimulationError(f"the transistor run gave {len(div)} divided edges, fewer than its {CHECK_CYCLES} cycles")
+    # Over the cycle of the step, the pump's net charge into the filter must
+    # have the sign of that cycle's error (late divided edge: up). Vd alone
+    # still relaxes from the last pulse through R into C1, so the charge on
+    # C1, C2 and half the two 0.2 pF common-mode capacitors is summed.
+    step = CHECK_STEP_CYCLE - CHECK_FIRST_CYCLE
     vd = waves["v(xip.lfp)"] - waves["v(xip.lfn)"]
-    before = np.interp(reference_edge(CHECK_STEP_CYCLE, CHECK_STEP_CYCLE) - 0.3e-9, t, vd)
-    after = np.interp(reference_edge(CHECK_FIRST_CYCLE + CHECK_CYCLES - 1, CHECK_STEP_CYCLE) - 0.3e-9, t, vd)
-    # a reference step late gives an early divided edge, which must pull Vd down
-    sign = 1.0 if after < before else -1.0
+    charge = FILTER_C1 * (waves["v(xip.xlf.zero)"] - waves["v(xip.lfn)"]) + FILTER_C2 * vd
+    before, after = (np.interp(reference_edge(cycle, CHECK_STEP_CYCLE) - 0.3e-9, t, charge)
+                     for cycle in (CHECK_STEP_CYCLE, CHECK_STEP_CYCLE + 1))
+    sign = 1.0 if np.sign(after - before) == np.sign(errors[step]) else -1.0
     latencies = [edge - ring[ring < edge][-1] for edge in div]
     in_lock = (reference_edge(CHECK_FIRST_CYCLE + 1, CHECK_STEP_CYCLE), reference_edge(CHECK_STEP_CYCLE, CHECK_STEP_CYCLE) - 0.5e-9)
     figures = {
         "count_errors": count_errors,
         "correction_sign": sign,
-        "check_step_error_ps": errors[CHECK_STEP_CYCLE - CHECK_FIRST_CYCLE] * 1e12,
+        "check_step_error_ps": errors[step] * 1e12,
+        "check_step_jump_ps": (errors[step] - errors[step - 1]) * 1e12,
         "check_end_error_ps": errors[-1] * 1e12,
-        "check_vd_move_mv": (after - before) * 1e3,
+        "check_step_charge_fc": (after - before) * 1e15,
         "power_mw": measure.average_power(t, waves["i(vip)"], vdd, *in_lock) * 1e3,
         "f_lock_ghz": measure.differential_frequency(t, waves["v(xip.ring_p1)"], waves["v(xip.ring_n1)"], *in_lock) / 1e9,
     }
@@ -170,7 +180,10 @@ def run_settle(f0, kvco, vd0, latency):
     # The behavioural divider's first edge follows the oscillator's first rising
     # crossing, three quarters of a cycle after t = 0.
     first_div = 0.75 / f0 + latency
-    params = {"nval": N_LOOP, "f0": f"{f0:.6e}", "kvco": f"{kvco:.6e}", "vd0": f"{vd0:.5f}",
+    # Trapezoidal steps of h slow an undamped oscillator by (2 pi f h)^2 / 12,
+    # so the model is set that much faster to run at the fitted frequency.
+    slow = (2 * np.pi * f0 * SETTLE_STEP) ** 2 / 12
+    params = {"nval": N_LOOP, "f0": f"{f0 * (1 + slow):.6e}", "kvco": f"{kvco * (1 + slow):.6e}", "vd0": f"{vd0:.5f}",
               "latency": f"{latency * 1e12:.2f}p", "t_first": f"{(first_div - REF_BUFFER_DELAY) * 1e12:.2f}p",
               "t_step": f"{PHASE_STEP * 1e12:.1f}p",
               "t_switch": f"{(first_div + (PRESET_CYCLES - 0.5) * period) * 1e9:.4f}n",
