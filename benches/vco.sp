@@ -49,10 +49,8 @@ X17 0 vlog hiin  low   INVx1_ASAP7_75t_L
 * -----------------------------------------------------------------------------
 * Ring reset
 * -----------------------------------------------------------------------------
-* rst is high through the operating point and falls at 0.21 ns with a 20 ps
-* tanh edge, because a PWL corner into the extracted kit inverter can stop the
-* run with a time step too small.
-Brst  rstin 0 v = vdd/2*(1-tanh((time-0.21e-9)/9e-12))
+* rst is high through the operating point and falls at 0.2 ns.
+Vrst  rstin 0 pulse({vdd} 0 0.2n 20p 20p 1 2)
 X18 0 vlog rstin rstm  INVx1_ASAP7_75t_L
 X19 0 vlog rstm  rst   INVx1_ASAP7_75t_L
 

@@ -23,3 +23,7 @@ The closed loop on transistors ran at 3.8 to 4.4 s of CPU per simulated ns at tt
 ## 6 Detector state at pump turn-on
 
 In a transistor run whose counter was released while the ring ran 0.7% slow, the first divided edges came 264 ps ahead of the reference, after the detector had already latched the reference edge before them. The detector read the error as 3.74 ns late and drove the loop the long way round, to Vd = 0.265 V. The check run now releases the counter so that its first edge follows a reference edge by about 20 ps, and turns the pump on only after both edges of that cycle.
+
+## 7 Operating point of the vco bench
+
+In the first CI run the vco bench had no operating point at band 9 (tt) once its ring reset came from a tanh-shaped behavioural source, while the same deck with a pulse source converged at bands 8 to 12. Source stepping ramps independent sources only, so the behavioural reset stayed at vdd while the supply ramped. The vco bench keeps the pulse source. A shunt of 100 MOhm on every node also made the operating point converge, but it moved the ring frequency of band 9 by 1.6% through the high-impedance bias nodes, so the benches keep 1 GOhm. At ss (no operating point) and ff (time step too small in a kit code inverter) the bench still fails, and those corners are open.
