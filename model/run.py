@@ -247,7 +247,7 @@ def blocks():
     figures["divider_miscounts"] = sum(abs(ratio - n) > 0.1 for n, ratio in divider.items())
     _, _, folder = spice.environment()
     (folder / "blocks_result.json").write_text(json.dumps({
-        "run": f"make blocks, corner {run_name()}", "corner": os.environ.get("SIGNOFF_CORNER"),
+        "run": f"bench blocks, corner {run_name()}", "corner": os.environ.get("SIGNOFF_CORNER"),
         "band": band, "gain": GAIN_PRESET, "target_hz": target,
         "curve": [(vd, point["freq"]) for vd, point in curve], "figures": figures}, indent=1))
     return figures
@@ -280,7 +280,7 @@ def loop():
         "check_cpu_s": check_cpu, "settle_cpu_s": settle_cpu}
     _, _, folder = spice.environment()
     (folder / "loop_result.json").write_text(json.dumps({
-        "run": f"make loop, corner {run_name()}", "corner": os.environ.get("SIGNOFF_CORNER"),
+        "run": f"bench loop, corner {run_name()}", "corner": os.environ.get("SIGNOFF_CORNER"),
         "band": band, "gain": GAIN_PRESET, "n": N_LOOP, "target_hz": target,
         "curve": [(vd, point["freq"]) for vd, point in curve],
         "first_cycle": PRESET_CYCLES, "phase_errors": list(map(float, errors)),

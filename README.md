@@ -18,23 +18,26 @@ Each block is one subcircuit in cells/, and cells/ring.sp and cells/nitclk.sp ar
 
 ## 2 Results
 
-The figures below are at the typical corner (tt, 0.70 V, 25 °C). Each is tagged schematic (transistors) or model (behavioural blocks), and names the bench run that made it: `blocks tt` and `loop tt` are `signoff sim signoff/nitclk.toml BENCH --corner tt` runs of 2026-12-20, on the cells of this revision. Every other row of the specification is open and listed in signoff/pending.
+The figures below are at the typical corner (tt, 0.70 V, 25 °C). Each is tagged schematic (transistors) or model (behavioural blocks), and names the run that made it: `CI blocks` and `CI loop` are the benches blocks and loop of one `signoff run signoff/nitclk.toml` in CI on 2026-12-20, on the cells of this revision. Every other row of the specification is open and listed in signoff/pending.
 
 | Figure | Value | Limit | Tag | Run |
 |---|---|---|---|---|
-| lock error, last 40 of 160 reference cycles after a 100 ps step, N = 19 | 3.7 ps | at most 10 ps | model and schematic (settling run) | loop tt |
-| supply power in lock, N = 19 | 6.1 mW | at most 20 mW | schematic (transistor check) | loop tt |
-| reference spur, settled part | -68.7 dBc | at most -35 dBc at ss | model and schematic (settling run) | loop tt |
-| divided periods of 19 ring cycles in the transistor loop | 9 of 9 | every one | schematic (transistor check) | loop tt |
-| phase error jump at the 100 ps reference step, transistor loop | -97.7 ps | | schematic (transistor check) | loop tt |
-| preset band for 4.75 GHz (gain code 4) | 9 | | schematic | blocks tt |
-| ring frequency of band 9 over Vd = -0.3 to +0.3 V | 4.045 to 5.300 GHz | | schematic | blocks tt |
-| VCO gain of band 9 at Vd = 0 (±0.1 V) | 1.98 GHz/V | 2.15 GHz/V within 10% after trim | schematic | blocks tt |
-| pump current at pump = 19, up and down | 75.6 and 75.4 uA | 71.25 uA | schematic | blocks tt |
-| detector reset pulse | 49.9 ps | 40 to 60 ps | schematic | blocks tt |
-| divider count at N = 12 (3.0 GHz) and N = 19 (4.75 GHz) | 12 and 19 | exactly N | schematic | blocks tt |
+| lock error, last 40 of 160 reference cycles after a 100 ps step, N = 19 | 4.1 ps | at most 10 ps | model and schematic (settling run) | CI loop |
+| supply power in lock, N = 19 | 6.1 mW | at most 20 mW | schematic (transistor check) | CI loop |
+| reference spur, settled part | -68.9 dBc | at most -35 dBc at ss | model and schematic (settling run) | CI loop |
+| divided periods of 19 ring cycles in the transistor loop | 9 of 9 | every one | schematic (transistor check) | CI loop |
+| phase error jump at the 100 ps reference step, transistor loop | -98.1 ps | | schematic (transistor check) | CI loop |
+| pump charge over the cycle of the step, for an error of -10.4 ps | -1.05 fC | same sign as the error | schematic (transistor check) | CI loop |
+| preset band for 4.75 GHz (gain code 4) | 9 | | schematic | CI blocks |
+| ring frequency of band 9 over Vd = -0.3 to +0.3 V | 4.045 to 5.300 GHz | | schematic | CI blocks |
+| VCO gain of band 9 at Vd = 0 (±0.1 V) | 1.98 GHz/V | 2.15 GHz/V within 10% after trim | schematic | CI blocks |
+| pump current at pump = 19, up and down | 75.6 and 75.4 uA | 71.25 uA | schematic | CI blocks |
+| detector reset pulse | 49.9 ps | 40 to 60 ps | schematic | CI blocks |
+| divider count at N = 12 (3.0 GHz) and N = 19 (4.75 GHz) | 12 and 19 | exactly N | schematic | CI blocks |
 
-The settling run uses the transistor reference buffer, detector, pump, filter, bias and mux, with the oscillator and divider behavioural and fitted to the transistor benches of the same run. The CPU time at tt is about 13.5 minutes for blocks and 14 minutes for loop (3.5 minutes for the transistor check and 6.5 for the settling run).
+The settling run uses the transistor reference buffer, detector, pump, filter, bias and mux, with the oscillator and divider behavioural and fitted to the transistor benches of the same run (f0 = 4.685 GHz, 1.98 GHz/V, divider latency 58 ps). The XSPICE divider switches on simulator time points, so its edges fall on the 4 ps grid of the run. The sawtooth of a few picoseconds in the settled phase error of doc/lock_transient.png comes from that grid, and it is part of the 4.1 ps. The tuning curve of the preset band is doc/tuning_curve.png.
+
+The CPU time (ngspice analysis time) at tt is 817 s for blocks and 847 s for loop, of which the transistor check takes 216 s and the settling run 405 s. The whole CI run took 853 s on 8 cores. At ss and ff both benches stop early (section 5).
 
 ## 3 Getting started
 
@@ -44,10 +47,10 @@ Two commands do the whole set-up on a fresh machine (each installs the Python pa
 
 | Command | What it does |
 |---|---|
-| `make loop CORNER=tt` | runs the closed loop on transistors at one corner (tt, ss or ff) and prints its figures |
+| `make loop CORNER=tt` | runs the loop bench at one corner (tt, ss or ff), both runs of section 4, and prints its figures |
 | `make test` | runs the pytest tests and `signoff run signoff/nitclk.toml` |
 
-CI (`.ci/run`) installs what it uses, prints the open items and runs `make test`.
+CI (`.ci/run`) installs what it uses, prints the open items and runs `make test`. `make blocks` runs the block bench alone, and `make plots` (which needs matplotlib) draws the two plots of doc/ from the tt runs of `make blocks` and `make loop`.
 
 ## 4 Verification
 
@@ -69,4 +72,4 @@ Static codes enter as DC levels through kit inverters, and the reference is a 25
 
 ## 5 Open items
 
-Every row of the specification that is not met yet, and every part that is not built yet, is listed with its reason in signoff/pending, which CI prints.
+Every row of the specification that is not met yet, and every part that is not built yet, is listed with its reason in signoff/pending, which CI prints. At ss the vco bench finds no operating point, and at ff it stops on a time step too small in a kit code inverter, so neither bench runs at those corners yet. Design failures met on the way and their fixes are kept in doc/notes/, and the design review of the plan in doc/design_review.rst.
