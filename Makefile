@@ -3,7 +3,6 @@
 # =============================================================================
 
 CORNER  ?= tt
-SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIG  := signoff/nitclk.toml
 
@@ -29,10 +28,10 @@ models: setup build/model/vco.osdi
 # -----------------------------------------------------------------------------
 
 loop: models
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/loop-$(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-$(CORNER)
 
 blocks: models
-	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER) --out build/blocks-$(CORNER)
+	signoff sim $(CONFIG) blocks --corner $(CORNER) --out build/blocks-$(CORNER)
 
 plots:
 	$(PYTHON) model/plots.py build/blocks-tt build/loop-tt doc
@@ -43,7 +42,7 @@ plots:
 
 test: models
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG)
+	signoff run signoff/nitclk.toml
 
 clean:
 	rm -rf build
