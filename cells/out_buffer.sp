@@ -29,6 +29,7 @@ N7  ampp    en   vdd     vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,
 * -----------------------------------------------------------------------------
 * Amplifier for clkn
 * -----------------------------------------------------------------------------
+* same sizes as the clkp amplifier, inputs crossed
 N11 mirrorn inp  tailn   vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
 N12 ampn    inn  tailn   vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
 N13 mirrorn mirrorn vdd  vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
@@ -51,6 +52,7 @@ N22 drivep  gatep   vdd     vdd pmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss
 N23 drivep  gatep   vss     vss nmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
 N24 clkp    drivep  vdd     vdd pmos_lvt l=20n nfin=18 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(18),1)}
 N25 clkp    drivep  vss     vss nmos_lvt l=20n nfin=18 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(18),1)}
+* clkn side, same sizes
 N30 gaten   ampn    vdd     vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 N31 gaten   ampn    vss     vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 N32 driven  gaten   vdd     vdd pmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}

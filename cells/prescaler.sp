@@ -59,6 +59,7 @@ N20  m1n  vbp  vdd   vdd pmos_lvt l=20n nfin=14 delvtrand={mismatch*agauss(0,vt_
 * -----------------------------------------------------------------------------
 * First flip-flop, slave
 * -----------------------------------------------------------------------------
+* sizes as the first master, without its merged NOR
 N30  t2   vbn  vss   vss nmos_lvt l=40n nfin=28 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(28),1)}
 N31  s2   cbp  t2    vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
 N32  h2   cbn  t2    vss nmos_lvt l=20n nfin=48 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(48),1)}
@@ -72,6 +73,7 @@ N38  outn vbp  vdd   vdd pmos_lvt l=20n nfin=14 delvtrand={mismatch*agauss(0,vt_
 * -----------------------------------------------------------------------------
 * Second flip-flop, master
 * -----------------------------------------------------------------------------
+* sizes as the first master, without its merged NOR
 N50  t3   vbn  vss   vss nmos_lvt l=40n nfin=28 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(28),1)}
 N51  s3   cbn  t3    vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
 N52  h3   cbp  t3    vss nmos_lvt l=20n nfin=48 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(48),1)}
@@ -85,6 +87,7 @@ N58  m2n  vbp  vdd   vdd pmos_lvt l=20n nfin=14 delvtrand={mismatch*agauss(0,vt_
 * -----------------------------------------------------------------------------
 * Second flip-flop, slave
 * -----------------------------------------------------------------------------
+* sizes as the first master, without its merged NOR
 N70  t4   vbn  vss   vss nmos_lvt l=40n nfin=28 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(28),1)}
 N71  s4   cbp  t4    vss nmos_lvt l=20n nfin=24 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
 N72  h4   cbn  t4    vss nmos_lvt l=20n nfin=48 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(48),1)}
