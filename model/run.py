@@ -119,17 +119,22 @@ def cpu_seconds(log):
     return float(found[-1])
 
 
+def run_loop_deck(name, data, params, minutes):
+    """Run one loop deck and return its waveforms and its CPU time."""
+    _, _, folder = spice.environment()
+    log = spice.run(name, deck(name), params=params, timeout_minutes=minutes)
+    return measure.read_wrdata(folder / data), cpu_seconds(log)
+
+
 def run_check(band, gain, vd0):
     """Ten reference cycles on transistors alone, started in lock, with the phase step at CHECK_STEP_CYCLE."""
-    _, _, folder = spice.environment()
     period = 1 / F_REF
     params = {"nval": N_LOOP, "band": band, "gain": gain, "vd0": f"{vd0:.5f}",
               "t_step": f"{PHASE_STEP * 1e12:.1f}p",
               "t_switch": f"{CHECK_STEP_CYCLE * period * 1e9:.4f}n",
               "t_pump": f"{(CHECK_FIRST_CYCLE + 0.5) * period * 1e9:.4f}n",
               "t_release": f"{COUNTER_RELEASE * 1e9:.4f}n"}
-    log = spice.run("loop", deck("loop"), params=params, timeout_minutes=30)
-    return measure.read_wrdata(folder / "loop.data"), cpu_seconds(log)
+    return run_loop_deck("loop", "loop.data", params, 30)
 
 
 def check_figures(waves, vdd):
@@ -175,7 +180,6 @@ def check_figures(waves, vdd):
 
 def run_settle(f0, kvco, vd0, latency):
     """The settling run: behavioural oscillator and divider fitted at this corner, transistor detector, pump and filter."""
-    _, _, folder = spice.environment()
     period = 1 / F_REF
     # The behavioural divider's first edge follows the oscillator's first rising
     # crossing, three quarters of a cycle after t = 0.
@@ -188,8 +192,7 @@ def run_settle(f0, kvco, vd0, latency):
               "t_step": f"{PHASE_STEP * 1e12:.1f}p",
               "t_switch": f"{(first_div + (PRESET_CYCLES - 0.5) * period) * 1e9:.4f}n",
               "t_pump": f"{(first_div + (PRESET_CYCLES - 0.5) * period) * 1e9:.4f}n"}
-    log = spice.run("settle", deck("loop_settle"), params=params, timeout_minutes=40)
-    return measure.read_wrdata(folder / "settle.data"), cpu_seconds(log)
+    return run_loop_deck("loop_settle", "settle.data", params, 40)
 
 
 def settle_figures(waves, vdd):
