@@ -30,8 +30,17 @@ models: setup build/model/vco.osdi
 loop: models
 	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-$(CORNER)
 
+# The loop bench fits the behavioural oscillator and divider to the corner's
+# transistor runs and compares the behavioural loop with them.
+model: models
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/model-$(CORNER)
+
 blocks: models
 	signoff sim $(CONFIG) blocks --corner $(CORNER) --out build/blocks-$(CORNER)
+
+logic: setup
+	$(PYTHON) tb/run_logic.py
+	yosys -c flow/synth.tcl
 
 plots:
 	$(PYTHON) model/plots.py build/blocks-tt build/loop-tt doc
@@ -47,4 +56,4 @@ test: models
 clean:
 	rm -rf build
 
-.PHONY: setup models loop blocks plots test clean
+.PHONY: setup models loop model blocks logic plots test clean

@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+# =============================================================================
+# run_logic.py    logic bench and reset test, with the figures
+# =============================================================================
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT    = Path(__file__).resolve().parent.parent
+TB      = ROOT / "tb"
+SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
+TOP     = "nitclk_logic"
+
+
+def default_tables():
+    cases = ROOT / "tests" / "cases"
+    corners = [cases / f"oscillator_{corner}.json" for corner in ("tt", "ss", "ff")]
+    return [cases / "oscillator_synthetic.json"] + [path for path in corners if path.exists()]
+
+
+# =============================================================================
+# Reset test
+# =============================================================================
+
+def reset_test(build):
+    """Icarus run of tb/reset_test.sv; returns (failures, log) or raises on a tool error."""
+    image = build / "reset_test.vvp"
+    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_test",
+                                  str(TB / "reset_test.sv"), *map(str, SOURCES)],
+                                 capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        raise RuntimeError(f"iverilog failed on the reset test:\n{compile_run.stderr}")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    lines = [line for line in run.stdout.splitlines() if line.startswith("reset_failures = ")]
+    if run.returncode != 0 or not lines:
+        raise RuntimeError(f"reset test did not finish:\n{run.stdout}\n{run.stderr}")
+    return int(lines[-1].split("=")[1]), run.stdout
+
+
+# =============================================================================
+# cocotb cases
+# =============================================================================
+
+def cocotb_cases(build, table, only, sweep=True):
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    sim_build = build / "sim"
+    runner.build(sources=SOURCES, hdl_toplevel=TOP, build_dir=sim_build, timescale=("1ps", "1ps"),
+                 build_args=["-g2012"], always=True, log_file=build / "build.log")
+    results = build / f"cases-{table.stem}.jsonl"
+    results.unlink(missing_ok=True)
+    env = {"LOGIC_TABLE": str(table.resolve()), "LOGIC_RESULTS": str(results.resolve()),
+           "LOGIC_ONLY": ",".join(only), "LOGIC_SWEEP": "1" if sweep else "0",
+           "PYTHONPATH": f"{TB}{os.pathsep}{ROOT}"}
+    log = build / f"sim-{table.stem}.log"
+    try:
+        runner.test(hdl_toplevel=TOP, test_module="test_logic", test_dir=TB, build_dir=sim_build,
+                    extra_env=env, results_xml=str((build / f"results-{table.stem}.xml").resolve()),
+                    log_file=log)
+    except SystemExit:
+        pass
+    if not results.exists():
+        raise RuntimeError(f"no case results from the simulation of {table} (see {log})")
+    records = [json.loads(line) for line in results.read_text().splitlines() if line.strip()]
+    if not records or not records[-1].get("done"):
+        raise RuntimeError(f"the simulation of {table} stopped before its last case (see {log})")
+    return records[:-1]
+
+
+# =============================================================================
+# Main
+# =============================================================================
+
+def main():
+    parser = argparse.ArgumentParser(description="nitclk logic bench: cocotb cases around the event model and the reset test")
+    parser.add_argument("tables", nargs="*", type=Path, help="oscillator tables (default: synthetic and any per-corner tables)")
+    parser.add_argument("--build", type=Path, help="work folder (default build/logic, or one per table with --cold-lock)")
+    parser.add_argument("--only", default="", help="comma-separated case groups, for debugging")
+    parser.add_argument("--cold-lock", action="store_true", help="the cold start at N = 19 alone, without the sweep over N")
+    args = parser.parse_args()
+
+    tables = args.tables or default_tables()
+    only = [name for name in args.only.split(",") if name]
+    if args.cold_lock:
+        only = ["cold_start"]
+    # corners may run their cold lock side by side, so each table gets its own folder
+    build = args.build or ROOT / "build" / "logic"
+    if args.cold_lock and not args.build:
+        build = build / ("cold-" + "-".join(table.stem for table in tables))
+    build = build.resolve()
+    build.mkdir(parents=True, exist_ok=True)
+    started = time.process_time()
+
+    failures = 0
+    cases = 0
+    try:
+        reset_failures, _ = reset_test(build)
+        print(f"reset                  {'pass' if reset_failures == 0 else 'FAIL'}  ({reset_failures} failed checks)")
+        failures += reset_failures
+        cases += 1
+
+        for table in tables:
+            if not table.exists():
+                raise RuntimeError(f"table {table} not found")
+            records = cocotb_cases(build, table, only, sweep=not args.cold_lock)
+            cold = None
+            for record in records:
+                name = f"{record['case']} [{record['table']}]"
+                result = "pass" if record["failures"] == 0 else "FAIL"
+                info = " ".join(f"{key}={value}" for key, value in record["info"].items())
+                print(f"{name:40s} {result}  {record['checks']} checks  {info}")
+                for text in record["failed"]:
+                    print(f"    miss: {text}")
+                failures += record["failures"]
+                cases += 1
+                if record["case"] == "cold_lock" and "cold_lock_us" in record["info"]:
+                    cold = record["info"]["cold_lock_us"]
+            if cold is not None:
+                print(f"cold_lock_us = {cold}")
+    except (RuntimeError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    children = os.times()
+    cpu = time.process_time() - started + children.children_user + children.children_system
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,71 @@
+# Design notes: linear loop model
+
+## 1 Continuous loop
+
+The loop is a charge pump into the floating filter, the replica pole and the oscillator, divided by N. The open loop is
+
+    L(s) = Icp / (2 pi) * Z(s) * 2 pi Kvco / (s (1 + s / wp)) / N * exp(-s D)
+
+    Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s tau2)),  tau2 = R C1 C2 / (C1 + C2)
+
+with wp = 2 pi times the replica pole and D = T/2 + t_det + t_div. T/2 stands for the detector's sampling, t_det is the detector's delay from an edge to the pump current and t_div is the divider latency. The reset pulse is used for t_det. It is the reset path's full delay, longer than the flip-flop's clock to output, so it overstates t_det and the margin errs low (about 0.1 degrees at 50 ps). Crossover is where |L| falls through 1. Bandwidth is the highest frequency at which |L / (1 + L)| falls through 1/sqrt(2), so peaking never hides it. Phase margin is 180 degrees plus the unwrapped phase of L at crossover.
+
+## 2 Fit over N
+
+model.fit builds the loop of every N from 12 to 19 from one corner's block figures and returns the lowest and highest bandwidth and the lowest margin, each with the N that sets it. The pump code equals N, so Icp = N (Iup + Idn) / (2 x 19) from the pump bench's two currents at code 19. R, C1 and C2 are the values of cells/loop_filter.sp scaled by SIGNOFF_RSCALE and SIGNOFF_CSCALE, which must be set. C2 is the 1.0 pF across the filter plus 0.1 pF from the two 0.2 pF common-mode capacitors in series. The pump's output capacitance is not included.
+
+The inputs are listed below, in SI units. A missing, zero, negative or non-finite input raises ValueError, as does a missing N in the gain table.
+
+| Key | Quantity | Source |
+|---|---|---|
+| icp_up_a, icp_dn_a | pump current with ref leading and with div leading, pump code 19 (A) | pump bench |
+| kvco_hz_v | VCO gain of each N's calibrated band after trim, N = 12 to 19 (Hz/V) | oscillator table with the trim rule |
+| pole_hz | replica pole (Hz) | oscillator bench, step at the VIC input |
+| reset_s | detector reset pulse (s) | pfd bench |
+| latency_s | divider latency (s) | divider bench or loop check |
+
+With the first loop's values at tt (75.5 uA at code 19, 1.98 GHz/V at every N, 100 MHz pole, 50 ps reset, 58 ps latency, rscale and cscale 1) the fit gives the figures below. Icp follows N and the gain is equal, so N = 12 and N = 19 give the same loop.
+
+| Case (model.fit) | bw_min_mhz | bw_max_mhz | pm_min_deg |
+|---|---|---|---|
+| first loop, tt | 9.69 | 9.69 | 58.5 |
+| VCO gain doubled | 20.8 | 20.8 | 49.9 |
+| pump current or VCO gain halved | 4.77 | 4.77 | 55.8 |
+
+## 3 Sampled step response
+
+model.loop.step_response runs the loop edge by edge. Its state is the C1 voltage v1, the filter voltage Vd, the replica pole's output Vc and theta, the lead of the oscillator's edges over an oscillator at exactly N fref:
+
+    C1 dv1/dt = (Vd - v1) / R
+    C2 dVd/dt = I - (Vd - v1) / R
+    dVc/dt    = wp (Vd - Vc)
+    dtheta/dt = Kvco Vc / (N fref)
+
+The pump current I is +Icp or -Icp while a pulse is on and zero otherwise, so the state is advanced exactly with the matrix exponential of each constant-current interval. Divided edge k comes t_div after the time s at which s + theta(s) = k T. The pulse runs from the earlier of the two edges to the later, both moved by t_det, so its on-time equals the phase error. An up pulse can therefore start before the oscillator's edge for its own cycle, and the divided edge is then found with the pump on. Without C2 this shortens an up pulse by 1 + Kvco Icp R T / N, which the tests carry. The run starts from the measured phase error phase0 at cycle 0 with the filter settled at freq0 / Kvco.
+
+The figure model_error_pct is 100 max |e_model[k] - e_transistor[k]| / step over k from first_cycle to the last cycle of the check. A 100 ps step moves Vd by at most 10.4 mV in the first loop's case, far inside the VIC's linear input, so the model does not clip.
+
+## 4 Recorded checks
+
+tests/test_loop.py runs every tests/cases/check_*.json. The format is given below.
+
+| Key | Content |
+|---|---|
+| note, run | what the record is and the run that made it |
+| loop | the fields of model.loop.Loop (A, Ohm, F, Hz/V, Hz, s) |
+| phase0_s, freq0_hz | phase error at cycle 0 and frequency error at the oscillator |
+| step_s, step_cycle | reference delay and the first cycle that has it |
+| errors_s | phase error of each cycle from cycle 0, with at least 10 cycles after step_cycle |
+
+For each record a model with its VCO gain doubled or halved must differ from the record by more than 20% of the step. check_synthetic.json is made by step_response itself with the first loop's values at tt (phase0 3 ps, freq0 1 MHz, step at cycle 3), so the unchanged model reproduces it. The differences below are from that case, counted from the step cycle.
+
+| Cycle after step | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| gain x 2 (% of step) | -0.6 | 4.7 | 14.3 | 24.5 | 32.7 | 37.7 | 39.5 | 38.6 | 35.5 | 31.1 | 26.0 |
+| gain x 0.5 (% of step) | 0.3 | -2.3 | -7.2 | -13.0 | -18.7 | -23.7 | -27.8 | -31.0 | -33.3 | -34.8 | -35.5 |
+
+Finding DR-17 of the nitclk design review (section "Review of the first loop") worked the same check with an independent sampled model at 71 uA, 4.7 kOhm, 24 pF, 1.98 GHz/V and N = 19. It gave 34% for twice the gain within 6 cycles, and 23% at 6 and 32% at 10 for half the gain. Counting the step cycle as the first, this model gives 37.7%, 23.7% and 34.8% on the synthetic case, and 35.9%, 22.6% and 32.9% with 71 uA, 1.1 pF, the 100 MHz pole and no delays.
+
+## 5 Linear recursion disagreed at the first up pulse
+
+The first closed-form test of the sampled loop (C2 = 0, no pole) used the textbook recursion, in which each pulse acts only after the divided edge. It agreed to 1e-7 of the step while the error was negative and then fell 15% short at the first positive error. During an up pulse the R Icp step in Vd (0.35 V here) speeds the oscillator by 14.8% while the pulse waits for the divided edge, so the measured error is the free error over 1.148. The model was right. The test's recursion now divides up-pulse errors by 1 + Kvco Icp R T / N and agrees within 1e-5 of the step.
