@@ -73,22 +73,26 @@ X18 lfpb lfnb vdd 0 loop_filter
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-.tran 1p 30n 0 1p
+.tran 1p 8n 0 1p
 
-* aligned set, edges of the sixth cycle
-.meas tran up_rise when v(up_aligned)={vdd/2} rise=1 td=20.5n
-.meas tran up_fall when v(up_aligned)={vdd/2} fall=1 td=20.5n
-.meas tran dn_rise when v(dn_aligned)={vdd/2} rise=1 td=20.5n
-.meas tran dn_fall when v(dn_aligned)={vdd/2} fall=1 td=20.5n
+* The detectors have their own supplies and settle after the first edge
+* pair, so the second cycle gives the same figures as the sixth. The 1 ps
+* step stays because larger steps stop the run at the clock edges.
+
+* aligned set, edges of the second cycle
+.meas tran up_rise when v(up_aligned)={vdd/2} rise=1 td=4.5n
+.meas tran up_fall when v(up_aligned)={vdd/2} fall=1 td=4.5n
+.meas tran dn_rise when v(dn_aligned)={vdd/2} rise=1 td=4.5n
+.meas tran dn_fall when v(dn_aligned)={vdd/2} fall=1 td=4.5n
 .meas tran reset_ps param='(min(up_fall,dn_fall)-max(up_rise,dn_rise))*1e12'
 
 * skewed set
-.meas tran up_width trig v(up_skewed) val={vdd/2} rise=1 td=20.5n targ v(up_skewed) val={vdd/2} fall=1 td=20.5n
-.meas tran dn_width trig v(dn_skewed) val={vdd/2} rise=1 td=20.5n targ v(dn_skewed) val={vdd/2} fall=1 td=20.5n
+.meas tran up_width trig v(up_skewed) val={vdd/2} rise=1 td=4.5n targ v(up_skewed) val={vdd/2} fall=1 td=4.5n
+.meas tran dn_width trig v(dn_skewed) val={vdd/2} rise=1 td=4.5n targ v(dn_skewed) val={vdd/2} fall=1 td=4.5n
 .meas tran up_ps param='up_width*1e12'
 .meas tran dn_ps param='dn_width*1e12'
 
-* aligned detector, whole cycles
-.meas tran idd_avg avg i(Vpfd_a) from=20n to=28n
+* aligned detector, one whole cycle
+.meas tran idd_avg avg i(Vpfd_a) from=4n to=8n
 .meas tran idd param='-idd_avg'
 .end

@@ -1,5 +1,5 @@
 * =============================================================================
-* cal_mux.sp    VIC input select, calibration ladder and filter short
+* cal_mux.sp    VIC input select, calibration ladder and filter force
 * =============================================================================
 
 .subckt cal_mux lfp lfn inp inn force sel cal1 cal0 vdd vss
@@ -68,6 +68,17 @@ R4 low  vss  {45k*rscale}
 * vdd/2, under R/20
 N1 lfp force lfn vss nmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
 N2 lfp forceb lfn vdd pmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
+
+* The pump's common-mode feedback is off while force is on, and its idle
+* switches leak more current in than out. Both filter nodes are therefore
+* tied to the mid tap as well, which holds the common mode at vdd/2.
+* 2 fins a side: a few kOhm, small beside the ladder's 35 kOhm at the mid tap.
+* Off, the gates sit 0.35 V beyond both ends, so the leak into the filter in
+* lock is well under 1 nA at ss.
+N51 lfp force mid vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N52 lfp forceb mid vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N53 lfn force mid vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N54 lfn forceb mid vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 
 * -----------------------------------------------------------------------------
 * Filter to VIC
