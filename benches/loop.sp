@@ -7,7 +7,7 @@ nitclk closed loop on transistors, ten reference cycles started in lock
 .include cells/nitclk.sp
 
 .param nval=19 band=9 gain=4 vd0=0.025
-.param t_release=5.37n t_pump=10n
+.param t_ring=1.2n t_release=5.37n t_pump=10n t_stop=48n
 .param pump=nval
 .param f_ref=250meg t_step=100p t_switch=20n
 
@@ -75,17 +75,20 @@ Xc0 cal0 vbch 0 code_bit level=0
 * -----------------------------------------------------------------------------
 * Sequence
 * -----------------------------------------------------------------------------
-* The ring is held by ring_rst until 1.2 ns, the bias filter is bypassed
-* until 12 ns, the counter is held until t_release, and the pump is off until
-* t_pump. Each is the inverse of a 30 ps tanh edge, through one kit inverter.
-Brr rr_src 0 v = vdd/2*(1+tanh((time-1.215e-9)/14e-12))
+* ring_rst is low through the operating point, which must be taken with the
+* ring free (held, it stands near balance and leaves the prescaler and output
+* latches at their trip points), high from 0.05 ns, and low again at t_ring.
+* The counter is held until t_release and the pump is off until t_pump, each
+* the inverse of a 30 ps tanh edge through one kit inverter. The bias filters
+* settle in the operating point, so their bypass stays off: releasing it
+* mid-run leaves a step that decays over the filter's microseconds.
+Vrr rr_src 0 pulse({vdd} 0 50p 20p 20p {t_ring-80p} 1)
 X1 0 vbch rr_src ring_rst INVx1_ASAP7_75t_L
 Bdr dr_src 0 v = vdd/2*(1+tanh((time-t_release-15e-12)/14e-12))
 X2 0 vbch dr_src div_rst INVx1_ASAP7_75t_L
 Bpe pe_src 0 v = vdd/2*(1-tanh((time-t_pump-15e-12)/14e-12))
 X3 0 vbch pe_src pump_en INVx1_ASAP7_75t_L
-Bbr br_src 0 v = vdd/2*(1+tanh((time-12.015e-9)/14e-12))
-X6 0 vbch br_src bias_rst INVx1_ASAP7_75t_L
+Xbr bias_rst vbch 0 code_bit level=0
 
 * -----------------------------------------------------------------------------
 * Clock generator
@@ -106,13 +109,11 @@ X5 0 vbch clkn clkn_load BUFx4_ASAP7_75t_L
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-* 12 reference cycles: the ring starts at 1.2 ns, the pump at t_pump (after
-* the first divided edge, with the detector clear), the step at t_switch, and
-* ten cycles are judged from the third on. 4 ps is 52
-* steps a cycle at 4.75 GHz. rshunt gives the stack nodes of static gates a
-* path at DC, without which ff has no operating point.
+* The pump starts after the first divided edge, with the detector clear.
+* 4 ps is 52 steps a cycle at 4.75 GHz. rshunt gives the stack nodes of
+* static gates a path at DC, without which ff has no operating point.
 .options rshunt=1e9
-.tran 4p 48n 0 4p
+.tran 4p {t_stop} 0 4p
 
 .control
 set wr_singlescale

@@ -8,7 +8,7 @@ nitclk settling run: behavioural oscillator and divider, transistor detector, pu
 
 .param nval=19 pump=nval
 .param f0=4.65e9 kvco=2.0e9 pole_hz=100e6 latency=60p vd0=0.05
-.param f_ref=250meg t_first=0.25n t_step=100p t_switch=32n t_pump=31n
+.param f_ref=250meg t_first=0.25n t_step=100p t_switch=32n t_pump=31n t_stop=640n
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -57,9 +57,9 @@ Vn2 n2 0 {vdd*n_2}
 Vn1 n1 0 {vdd*n_1}
 Vn0 n0 0 {vdd*n_0}
 
-* The bias filter is bypassed until 12 ns and the pump is off until t_pump.
-Bbr br_src 0 v = vdd/2*(1+tanh((time-12.015e-9)/14e-12))
-X1 0 vbch br_src bias_rst INVx1_ASAP7_75t_L
+* The pump is off until t_pump. The bias filters settle in the operating
+* point, so their bypass stays off.
+Xbr bias_rst vbch 0 code_bit level=0
 Bpe pe_src 0 v = vdd/2*(1-tanh((time-t_pump-15e-12)/14e-12))
 X2 0 vbch pe_src pump_en INVx1_ASAP7_75t_L
 
@@ -79,7 +79,7 @@ Xmux  lfp lfn inp inn force sel cal1 cal0 vdd 0 cal_mux
 * The oscillator stands for the VIC and the ring, fitted to the vco bench at
 * this corner; the divider stands for prescaler, cml2cmos and counter.
 Xvco  inp inn outp outn vdd 0 oscillator_behavioural
-+ f0={f0} kvco={kvco} pole_hz={pole_hz} vhigh={vdd}
++ f0={f0} kvco={kvco} pole_hz={pole_hz} vhigh={vdd} ndiv={nval}
 Xdiv  outp outn n4 n3 n2 n1 n0 div vdd 0 divider_behavioural latency={latency}
 
 .ic v(lfp)={vdd/2+vd0/2} v(lfn)={vdd/2-vd0/2} v(xlf.zero)={vdd/2+vd0/2}
@@ -88,7 +88,7 @@ Xdiv  outp outn n4 n3 n2 n1 n0 div vdd 0 divider_behavioural latency={latency}
 * Run
 * -----------------------------------------------------------------------------
 .options rshunt=1e9
-.tran 4p 640n 0 4p
+.tran 4p {t_stop} 0 4p
 
 .control
 set wr_singlescale

@@ -49,8 +49,12 @@ X17 0 vlog hiin  low   INVx1_ASAP7_75t_L
 * -----------------------------------------------------------------------------
 * Ring reset
 * -----------------------------------------------------------------------------
-* rst is high through the operating point and falls at 0.2 ns.
-Vrst  rstin 0 pulse({vdd} 0 0.2n 20p 20p 1 2)
+* rst is low through the operating point, high from 0.05 to 1 ns, then low.
+* The operating point must be taken with the ring free. Held by ring_start,
+* the ring stands within a few mV of balance and leaves the prescaler and
+* out_buffer latches near their trip points, where Newton fails at some
+* corners and bands. The transient reaches the reset state on its own.
+Vrst  rstin 0 pulse(0 {vdd} 50p 20p 20p 0.93n 1)
 X18 0 vlog rstin rstm  INVx1_ASAP7_75t_L
 X19 0 vlog rstm  rst   INVx1_ASAP7_75t_L
 
@@ -68,7 +72,7 @@ Rlfn  lfnin lfn {4.7k*rscale}
 * -----------------------------------------------------------------------------
 X20 iref low vdd 0 bias_ref
 X21 lfp lfn inp inn low low low low vdd 0 cal_mux
-X22 inp inn gain2 gain1 gain0 band3 band2 band1 band0 iref en vbn vdd 0 vic
+X22 inp inn gain2 gain1 gain0 band3 band2 band1 band0 iref en low vbn vdd 0 vic
 X23 p0 n0 p1 n1 p2 n2 p3 n3 rst vbn vbp vdd 0 ring
 
 * -----------------------------------------------------------------------------
@@ -78,6 +82,10 @@ X23 p0 n0 p1 n1 p2 n2 p3 n3 rst vbn vbp vdd 0 ring
 * as at the top level.
 X30 p1 n1 low pre_p pre_n vbp vbn vdd 0 prescaler
 X31 pre_p pre_n pre_out vdd 0 cml2cmos
+* The counter's clock inputs, 20 fins of each type. Left bare, pre_out
+* rises past vdd at ff and the run stops with a time step too small.
+N1  vdd pre_out vdd vdd pmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
+N2  0   pre_out 0   0   nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
 X32 p3 n3 en clkp clkn vdd 0 out_buffer
 Cop clkp 0 {10f*cscale}
 Con clkn 0 {10f*cscale}
@@ -87,16 +95,17 @@ X34 0 vlog clkn clkn_load BUFx4_ASAP7_75t_L
 * -----------------------------------------------------------------------------
 * Run and measure
 * -----------------------------------------------------------------------------
-* 20 whole cycles of stage 2 after 2 ns of start-up
+* 10 whole cycles of stage 2 after 3 ns, so band 0 at gain 0 and Vd = -0.3 V
+* (1.33 GHz on this bench at ff) still fits the window
 * rshunt gives the stack nodes of static gates a path at DC, without which
 * some bands have no operating point.
 .options rshunt=1e9
-.tran 1p 12.5n 0 2p
-.meas tran tfirst when v(p2)=v(n2) rise=1  td=2n
-.meas tran tlast  when v(p2)=v(n2) rise=21 td=2n
-.meas tran freq   param='20/(tlast-tfirst)'
-.meas tran swing  pp v(p2) from=2n to=12.5n
-.meas tran isup   avg i(Vdd) from=2n to=12.5n
+.tran 1p 13.5n 0 2p
+.meas tran tfirst when v(p2)=v(n2) rise=1  td=3n
+.meas tran tlast  when v(p2)=v(n2) rise=11 td=3n
+.meas tran freq   param='10/(tlast-tfirst)'
+.meas tran swing  pp v(p2) from=3n to=13.5n
+.meas tran isup   avg i(Vdd) from=3n to=13.5n
 .meas tran idd    param='-isup'
 
 .end

@@ -7,15 +7,17 @@
 * -----------------------------------------------------------------------------
 * Ratio of vdd
 * -----------------------------------------------------------------------------
-* 4/7 of vdd puts 0.40 V on the reference resistor at tt.
+* 4/7 of vdd puts 0.40 V on the reference resistor at tt. 0.1p keeps vset
+* within 9 ns of a vdd ramp. With 1p it lagged by 86 ns, and the amplifier
+* stayed nearly off for the first 200 ns. The output filter below does the
+* noise filtering.
 R1 vdd vset {150k*rscale}
 R2 vset vss {200k*rscale}
-C1 vset vss {1p*cscale}
+C1 vset vss {0.1p*cscale}
 
 * -----------------------------------------------------------------------------
 * Amplifier bias
 * -----------------------------------------------------------------------------
-* The tail is fed from a resistor, so the loop starts without a start-up circuit.
 R3 vdd tailbias {75k*rscale}
 N1 tailbias tailbias vss vss nmos_lvt l=40n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
 
@@ -32,6 +34,17 @@ N6 gate mirror vdd vdd pmos_lvt l=40n nfin=2 delvtrand={mismatch*agauss(0,vt_mis
 C2 gate vdd {0.5p*cscale}
 
 * -----------------------------------------------------------------------------
+* Start-up
+* -----------------------------------------------------------------------------
+* With no current, gate sits near vdd and sense at 0 V, so N14 conducts
+* strongly and pulls gate down. Once sense rises above gate its Vsg is
+* negative and only a few nA of leakage flow. An NMOS from gate to sense,
+* tried first, fed its own current into R4 and stalled near 4 uA.
+* 32 fins: it stops conducting about 0.1 V before the loop settles, where
+* 8 fins stopped 0.2 V short and left the amplifier to slew the rest.
+N14 vss sense gate vdd pmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+
+* -----------------------------------------------------------------------------
 * Reference resistor
 * -----------------------------------------------------------------------------
 * 4 fins: 10 uA with the gate near the amplifier's own output level
@@ -45,11 +58,13 @@ R4 sense vss {40k*rscale}
 * resistor while rst is high, so the reference settles within the reset.
 R5 gate gatefilt {200k*rscale}
 C3 gatefilt vdd {2p*cscale}
-* 1 fin: drives only the 2-fin bypass gate
+* 1 fin: static drive of the 16-fin bypass gate
 N12 rstb rst vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 N13 rstb rst vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N8 gate rst gatefilt vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N9 gate rstb gatefilt vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+* 16 fins: both halves run with only 0.35 V of drive at the gate level, and
+* 2 fins left C3 settling over about 200 ns.
+N8 gate rst gatefilt vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
+N9 gate rstb gatefilt vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
 
 * -----------------------------------------------------------------------------
 * Output mirror

@@ -19,7 +19,7 @@ Xbias iref bias_rst vdd vss bias_ref
 * Oscillator
 * -----------------------------------------------------------------------------
 Xmux  lfp lfn inp inn force sel cal1 cal0 vdd vss cal_mux
-Xvic  inp inn gain2 gain1 gain0 band3 band2 band1 band0 iref en vbn vdd vss vic
+Xvic  inp inn gain2 gain1 gain0 band3 band2 band1 band0 iref en bias_rst vbn vdd vss vic
 Xring ring_p0 ring_n0 ring_p1 ring_n1 ring_p2 ring_n2 ring_p3 ring_n3 ring_rst vbn vbp vdd vss ring
 
 * -----------------------------------------------------------------------------

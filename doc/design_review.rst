@@ -159,3 +159,116 @@ covers it.
        one edge per count, but reads A (n0) for the mode control directly.
      - Not yet covered. The logic, its constraint and a transistor run of the
        step from 15 to 16 are pending.
+
+3 Findings on the first loop and the revised plan
+=================================================
+
+The first loop was read again on its netlists, its CI run at tt, ss and ff,
+and its lock waveform, and the revised plan once more after that. Each finding
+below is listed with its failing case, its severity, the fix and the test or
+run that covers it. Where the covering run does not meet its row yet, the row
+is in signoff/pending with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-14
+     - The benches ran at tt only. At ss the oscillator deck had no operating
+       point (the failure followed temperature), and at ff it stopped at
+       0.22 ns with a time step too small.
+     - high
+     - See doc/notes/vco.md for the cause and the mend.
+     - Benches blocks and loop at tt, ss and ff in CI, and the rows lock,
+       reference_spur and divider_count.
+   * - DR-15
+     - bias_ref had a zero-current state. A vdd ramp from 0 in 0.5 ns left
+       the ring dead after 500 ns.
+     - high
+     - A start-up device in bias_ref pulls the amplifier's output down while
+       the sense node is low and turns off once the loop runs.
+     - benches/power_up.sp at every corner in blocks, row power_up.
+   * - DR-16
+     - The transistor check was not in lock before its step (47, 81 and
+       88 ps, drift about +8 ps a cycle), and its counter release was a
+       constant tuned at tt.
+     - high
+     - A free run of the whole transistor deck with the pump off measures
+       the ring and the divider latency. Vd is corrected from the measured
+       gain, and ring start and counter release move together so that a
+       divided edge meets a reference edge. The bias filters are no longer
+       released during the run. The check prints its error and drift before
+       the step and fails above 10 ps or 2 ps a cycle.
+     - The loop bench at every corner (model/closed_loop.py, judge_lock).
+   * - DR-17
+     - model_agreement could not be judged on 7 cycles after the step.
+     - high
+     - The check runs 11 cycles after the step. The Python model and the
+       behavioural loop start from the check's measured phase and frequency
+       error, and model_error_pct is the worse of the two.
+     - Row model_agreement in the loop bench, and tests/test_loop.py, where
+       a model with its VCO gain doubled or halved gives more than 20% on
+       every recorded case in tests/cases/.
+   * - DR-18
+     - The divider was counted only at N times 250 MHz, while the band search
+       runs the ring to the top of band 15.
+     - high
+     - Every N is counted at N times 250 MHz on that frequency's tail bias,
+       and N = 19 at 1.1 times band 15's highest frequency.
+     - Row divider_count at every corner.
+   * - DR-19
+     - The settling run's divided edges fell on the 4 ps time grid, which made
+       most of the 4.1 ps lock figure.
+     - medium
+     - The behavioural oscillator tracks the phase of each divided edge and
+       bounds the time step to 0.2 ps as an edge nears, so the divider sees
+       its clock edge within 0.2 ps. A 40-cycle run took the same CPU time.
+     - Rows lock and lock_typical.
+   * - DR-20
+     - The benches ran their decks one at a time.
+     - medium
+     - Each bench runs its decks in parallel workers, one thread and one run
+       folder each, and prints its CPU and wall time. The oscillator table is
+       composed from tail-bias runs and DC sweeps of the VIC.
+     - bench_cpu_s and bench_wall_s of each bench, recorded in the README.
+   * - DR-21
+     - Four devices at about 10 uA and two at about 82 uA sat after the
+       band-reference filter, about 26 ps of jitter against 4 ps.
+     - high
+     - The centre current is filtered at the VIC's own gate line with a
+       bypass in RESET, and the output path runs four times the current.
+     - benches/tail_noise.sp at tt (N = 12 and 19) in blocks, row
+       bias_chain_jitter.
+   * - DR-22
+     - Recalibrating by N distance threw away a band that still reached the
+       new N.
+     - medium
+     - TRIM's counts at plus and minus Vcal are kept as the held reach, and
+       only an N outside it less 2 counts reruns BAND and TRIM.
+     - Logic bench cases steps_19_18_17 and recalibrate.
+   * - DR-23
+     - The filter's common mode floated while the pump was off, rising about
+       43 mV a microsecond at ss.
+     - medium
+     - force also ties lfp and lfn to the ladder's mid tap, and stays on
+       through standby.
+     - benches/force_cm.sp in blocks at every corner, rows
+       force_common_mode and force_common_mode_drift.
+   * - DR-24
+     - The planted circuit faults could not all be caught, and their reruns
+       were not counted in CI's time.
+     - medium
+     - The circuit faults aim at binding rows judged at tt on short benches.
+     - The logic fault runs in CI now. The circuit faults come with the noise
+       budget and the pump bench and are listed as open.
+   * - DR-25
+     - The noise budget came after the work it would overturn.
+     - medium
+     - The tail current's noise and the bias chain's sizing came first in the
+       corners work.
+     - Order of work; benches/tail_noise.sp.

@@ -7,6 +7,7 @@ import argparse
 import json
 import os
 import re
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -15,29 +16,22 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import measure, spice  # noqa: E402
+from model import closed_loop, measure, oscillator, spice  # noqa: E402
 
 ROOT = spice.ROOT
 F_REF = 250e6
 N_LOOP = 19
+N_RANGE = range(12, 20)
 GAIN_PRESET = 4
-DIVIDER_CHECKS = (12, 19)
+RAW_GAIN = 4
+TRIM_TARGET = 46
+# VIC output diode: fins, and the ring tail's copy ratio
+VIC_DIODE = (48, 4)
+# Tail noise at the bias of the lowest and highest N; the probe tail's drain
+# sits at the ring's mean tail-node level of the vco bench at tt.
+NOISE_N = (12, 19)
+NOISE_VTAIL = {12: 0.387, 19: 0.348}
 VD_POINTS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
-PRESET_CYCLES = 8
-LOOP_CYCLES = 160
-LOCK_CYCLES = 40
-PHASE_STEP = 100e-12
-# Transistor check: the counter is released so that its first divided edge
-# follows the third reference edge by about 20 ps at tt.
-CHECK_FIRST_CYCLE = 2
-CHECK_STEP_CYCLE = 5
-CHECK_CYCLES = 10
-COUNTER_RELEASE = 5.37e-9
-REF_BUFFER_DELAY = 15e-12
-SETTLE_STEP = 4e-12
-# cells/loop_filter.sp: C1, and C2 with half of each side's 0.2 pF
-FILTER_C1 = 24e-12
-FILTER_C2 = 1.1e-12
 
 
 # -----------------------------------------------------------------------------
@@ -85,7 +79,34 @@ def band_search(target, gain):
 
 
 def tuning_curve(band, gain, points=VD_POINTS):
-    return [(vd, ring_frequency(band, gain, vd, f"tune_vd{vd:+.2f}")) for vd in points]
+    found = spice.parallel({vd: (lambda vd=vd: ring_frequency(band, gain, vd, f"tune_b{band:02d}_vd{vd:+.2f}"))
+                            for vd in points})
+    return [(vd, found[vd]) for vd in points]
+
+
+def replica_pole():
+    """Pole of the replica loop in the VCO's control path, from a step at the VIC input."""
+    return run_deck("replica_pole")["pole_mhz"] * 1e6
+
+
+def model_agreement(check_errors, behavioural_errors, fit, phase0, freq0):
+    """Largest difference per reference cycle after the step, Python model and behavioural loop against transistors."""
+    from model.fit import corner_scales
+    from model.loop import Loop, model_error_pct, step_response
+
+    rscale, cscale = corner_scales()
+    loop = Loop(fit["icp"], closed_loop.FILTER_R * rscale, closed_loop.FILTER_C1 * cscale,
+                closed_loop.FILTER_C2 * cscale, fit["kvco"], N_LOOP, fit["pole_hz"], 1 / F_REF,
+                latency=fit["latency"], detector_delay=fit["reset"])
+    cycles = len(check_errors)
+    step_cycle = closed_loop.CHECK_BEFORE
+    python_errors = step_response(loop, cycles, phase0, freq0, closed_loop.PHASE_STEP, step_cycle)
+    python_pct = model_error_pct(python_errors, check_errors, closed_loop.PHASE_STEP, step_cycle)
+    if len(behavioural_errors) < cycles:
+        raise spice.SimulationError(f"the behavioural loop gave {len(behavioural_errors)} cycles, the check {cycles}")
+    behavioural_pct = model_error_pct(behavioural_errors[:cycles], check_errors, closed_loop.PHASE_STEP, step_cycle)
+    return {"model_error_python_pct": python_pct, "model_error_behavioural_pct": behavioural_pct,
+            "model_error_pct": max(python_pct, behavioural_pct)}, python_errors
 
 
 def preset_vd(curve, target):
@@ -104,118 +125,6 @@ def slope(curve, low=-0.1, high=0.1):
 
 
 # -----------------------------------------------------------------------------
-# Closed loop on transistors
-# -----------------------------------------------------------------------------
-
-def reference_edge(cycle, step_cycle):
-    """Rising reference edge of a cycle at the source, as the loop decks make it."""
-    return cycle / F_REF + 1 / (4 * F_REF) + (PHASE_STEP if cycle >= step_cycle else 0.0)
-
-
-def cpu_seconds(log):
-    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
-    if not found:
-        raise spice.SimulationError("the log gives no analysis time")
-    return float(found[-1])
-
-
-def run_loop_deck(name, data, params, minutes):
-    """Run one loop deck and return its waveforms and its CPU time."""
-    _, _, folder = spice.environment()
-    log = spice.run(name, deck(name), params=params, timeout_minutes=minutes)
-    return measure.read_wrdata(folder / data), cpu_seconds(log)
-
-
-def run_check(band, gain, vd0):
-    """Ten reference cycles on transistors alone, started in lock, with the phase step at CHECK_STEP_CYCLE."""
-    period = 1 / F_REF
-    params = {"nval": N_LOOP, "band": band, "gain": gain, "vd0": f"{vd0:.5f}",
-              "t_step": f"{PHASE_STEP * 1e12:.1f}p",
-              "t_switch": f"{CHECK_STEP_CYCLE * period * 1e9:.4f}n",
-              "t_pump": f"{(CHECK_FIRST_CYCLE + 0.5) * period * 1e9:.4f}n",
-              "t_release": f"{COUNTER_RELEASE * 1e9:.4f}n"}
-    return run_loop_deck("loop", "loop.data", params, 30)
-
-
-def check_figures(waves, vdd):
-    """Count, sign of the correction, power and divider latency of the transistor run."""
-    period = 1 / F_REF
-    t = waves["time"]
-    ref = measure.crossings(t, waves["v(xip.ref_sq)"], vdd / 2, "rise")
-    div = measure.crossings(t, waves["v(xip.div)"], vdd / 2, "rise")
-    ring = measure.crossings(t, waves["v(xip.ring_p1)"] - waves["v(xip.ring_n1)"], 0.0, "rise")
-    first = reference_edge(CHECK_FIRST_CYCLE, CHECK_STEP_CYCLE) - period / 2
-    last = reference_edge(CHECK_FIRST_CYCLE + CHECK_CYCLES - 1, CHECK_STEP_CYCLE) + period / 2
-    ref = ref[(ref > first) & (ref < last)]
-    div = div[(div > first - period / 2) & (div < last + period / 2)]
-    errors = measure.phase_errors(ref, div, period)
-    counts = [int(np.count_nonzero((ring > a) & (ring <= b))) for a, b in zip(div, div[1:])]
-    count_errors = sum(count != N_LOOP for count in counts)
-    if len(counts) < CHECK_CYCLES - 1:
-        raise spice.SimulationError(f"the transistor run gave {len(div)} divided edges, fewer than its {CHECK_CYCLES} cycles")
-    # Over the cycle of the step, the pump's net charge into the filter must
-    # have the sign of that cycle's error (late divided edge: up). Vd alone
-    # still relaxes from the last pulse through R into C1, so the charge on
-    # C1, C2 and half the two 0.2 pF common-mode capacitors is summed.
-    step = CHECK_STEP_CYCLE - CHECK_FIRST_CYCLE
-    vd = waves["v(xip.lfp)"] - waves["v(xip.lfn)"]
-    charge = FILTER_C1 * (waves["v(xip.xlf.zero)"] - waves["v(xip.lfn)"]) + FILTER_C2 * vd
-    before, after = (np.interp(reference_edge(cycle, CHECK_STEP_CYCLE) - 0.3e-9, t, charge)
-                     for cycle in (CHECK_STEP_CYCLE, CHECK_STEP_CYCLE + 1))
-    sign = 1.0 if np.sign(after - before) == np.sign(errors[step]) else -1.0
-    latencies = [edge - ring[ring < edge][-1] for edge in div]
-    in_lock = (reference_edge(CHECK_FIRST_CYCLE + 1, CHECK_STEP_CYCLE), reference_edge(CHECK_STEP_CYCLE, CHECK_STEP_CYCLE) - 0.5e-9)
-    figures = {
-        "count_errors": count_errors,
-        "correction_sign": sign,
-        "check_step_error_ps": errors[step] * 1e12,
-        "check_step_jump_ps": (errors[step] - errors[step - 1]) * 1e12,
-        "check_end_error_ps": errors[-1] * 1e12,
-        "check_step_charge_fc": (after - before) * 1e15,
-        "power_mw": measure.average_power(t, waves["i(vip)"], vdd, *in_lock) * 1e3,
-        "f_lock_ghz": measure.differential_frequency(t, waves["v(xip.ring_p1)"], waves["v(xip.ring_n1)"], *in_lock) / 1e9,
-    }
-    return figures, float(np.median(latencies)), errors
-
-
-def run_settle(f0, kvco, vd0, latency):
-    """The settling run: behavioural oscillator and divider fitted at this corner, transistor detector, pump and filter."""
-    period = 1 / F_REF
-    # The behavioural divider's first edge follows the oscillator's first rising
-    # crossing, three quarters of a cycle after t = 0.
-    first_div = 0.75 / f0 + latency
-    # Trapezoidal steps of h slow an undamped oscillator by (2 pi f h)^2 / 12,
-    # so the model is set that much faster to run at the fitted frequency.
-    slow = (2 * np.pi * f0 * SETTLE_STEP) ** 2 / 12
-    params = {"nval": N_LOOP, "f0": f"{f0 * (1 + slow):.6e}", "kvco": f"{kvco * (1 + slow):.6e}", "vd0": f"{vd0:.5f}",
-              "latency": f"{latency * 1e12:.2f}p", "t_first": f"{(first_div - REF_BUFFER_DELAY) * 1e12:.2f}p",
-              "t_step": f"{PHASE_STEP * 1e12:.1f}p",
-              "t_switch": f"{(first_div + (PRESET_CYCLES - 0.5) * period) * 1e9:.4f}n",
-              "t_pump": f"{(first_div + (PRESET_CYCLES - 0.5) * period) * 1e9:.4f}n"}
-    return run_loop_deck("loop_settle", "settle.data", params, 40)
-
-
-def settle_figures(waves, vdd):
-    period = 1 / F_REF
-    t = waves["time"]
-    ref = measure.crossings(t, waves["v(ref_sq)"], vdd / 2, "rise")
-    div = measure.crossings(t, waves["v(div)"], vdd / 2, "rise")
-    ref = ref[ref > ref[PRESET_CYCLES] - period / 2]
-    div = div[div > ref[0] - period / 2]
-    ref = ref[ref < div[-1] + period / 2]
-    errors = measure.phase_errors(ref, div, period)
-    stop = t[-1]
-    settled = stop - LOCK_CYCLES * period
-    figures = {
-        "lock_error_ps": measure.lock_error(errors, LOCK_CYCLES) * 1e12,
-        "spur_dbc": measure.sideband_dbc(t, waves["v(outp)"], waves["v(outn)"], N_LOOP * F_REF, F_REF, settled, stop),
-        "settle_step_error_ps": errors[0] * 1e12,
-        "settle_peak_error_ps": measure.worst(errors[1:]) * 1e12,
-    }
-    return figures, errors
-
-
-# -----------------------------------------------------------------------------
 # Benches
 # -----------------------------------------------------------------------------
 
@@ -228,66 +137,241 @@ def run_name():
     return f"{os.environ.get('SIGNOFF_CORNER', 'unknown')} {time.strftime('%Y-%m-%d', time.gmtime())}"
 
 
+def divider_counts(runs):
+    """Run the divider deck for each (tag, n, fin, itail) and return the figures of each."""
+    return spice.parallel({tag: (lambda n=n, fin=fin, itail=itail, tag=tag: run_deck(
+        "divider", tag, nval=n, fin=f"{fin:.6e}", itail=f"{itail:.5e}")) for tag, n, fin, itail in runs})
+
+
+def oscillator_table():
+    """The oscillator over band, gain and Vd, composed from the ring's tail bias runs and the VIC's DC sweeps."""
+    found = spice.parallel({"ring": lambda: oscillator.ring_curve(*VIC_DIODE), "vic": oscillator.vic_sweep})
+    return oscillator.Table(found["ring"], found["vic"], float(os.environ["SIGNOFF_VDD"]))
+
+
+def calibrated_codes(table):
+    """Band and gain that the logic's rules pick at every N, from the table's counts."""
+    from model import trim
+    codes = {}
+    for n in N_RANGE:
+        band = trim.band_search(table.count, n, GAIN_PRESET).band
+        gain = trim.gain_trim(table.count, band, TRIM_TARGET)
+        codes[n] = {"band": band, "gain": gain.gain, "reach": gain.reach}
+    return codes
+
+
+def oscillator_figures(table, codes):
+    """Range, overlap and trimmed gain of the table; direct runs check the composition."""
+    from model import trim
+    trimmed = {band: trim.gain_trim(table.count, band, TRIM_TARGET).gain for band in range(oscillator.BANDS)}
+    gains = {band: table.slope(band, trimmed[band], 0.0) for band in range(oscillator.BANDS)}
+    used = [band for band in range(oscillator.BANDS)
+            if table.reach(band, trimmed[band])[1] >= 3.0e9 and table.reach(band, trimmed[band])[0] <= 4.75e9]
+    raw = [table.slope(band, RAW_GAIN, 0.0) for band in range(oscillator.BANDS)]
+
+    # extreme codes and the preset, run directly
+    low_gain = min(range(oscillator.GAINS), key=lambda gain: table.at(0, gain, -oscillator.VD_RANGE))
+    high_gain = max(range(oscillator.GAINS), key=lambda gain: table.at(15, gain, oscillator.VD_RANGE))
+    preset = codes[N_LOOP]
+    direct = spice.parallel({
+        "low": lambda: ring_frequency(0, low_gain, -oscillator.VD_RANGE, "direct_low")["freq"],
+        "high": lambda: ring_frequency(15, high_gain, oscillator.VD_RANGE, "direct_high")["freq"],
+        "preset": lambda: ring_frequency(preset["band"], preset["gain"], 0.0, "direct_preset")["freq"],
+    })
+    composed = {"low": table.at(0, low_gain, -oscillator.VD_RANGE), "high": table.at(15, high_gain, oscillator.VD_RANGE),
+                "preset": table.at(preset["band"], preset["gain"], 0.0)}
+    difference = max(abs(composed[key] / direct[key] - 1) for key in direct)
+    return {
+        "f_low_ghz": direct["low"] / 1e9,
+        "f_high_ghz": direct["high"] / 1e9,
+        "f_preset_ghz": direct["preset"] / 1e9,
+        "table_difference_pct": difference * 100,
+        "band_overlap_pct": oscillator.band_overlap_pct(table, trimmed),
+        "kvco_trim_max_ghz_v": max(gains[band] for band in used) / 1e9,
+        "kvco_trim_min_ghz_v": min(gains[band] for band in used) / 1e9,
+        "kvco_raw_max_ghz_v": max(raw) / 1e9,
+        "kvco_raw_min_ghz_v": min(raw) / 1e9,
+        "band_step_mhz": float(np.median(np.diff([table.at(band, RAW_GAIN, 0.0) for band in range(oscillator.BANDS)]))) / 1e6,
+    }, direct, trimmed
+
+
 def blocks():
-    target = N_LOOP * F_REF
-    band, _ = band_search(target, GAIN_PRESET)
-    curve = tuning_curve(band, GAIN_PRESET)
-    pump = run_deck("charge_pump", pump=N_LOOP)
-    pfd = run_deck("pfd")
-    divider = {n: run_deck("divider", f"divider_n{n}", nval=n, fin=f"{n * F_REF:.6e}")["ratio"] for n in DIVIDER_CHECKS}
-    figures = {"preset_band": band}
-    for vd, point in curve:
-        figures[f"f_vd{round(vd * 1000):+04d}mv_ghz".replace("+", "p").replace("-", "m")] = point["freq"] / 1e9
-    figures |= {
-        "kvco_preset_ghz_v": slope(curve) / 1e9,
+    from model import fit, noise
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    first = spice.parallel({
+        "table": oscillator_table,
+        "pump": lambda: run_deck("charge_pump", pump=N_LOOP),
+        "pfd": lambda: run_deck("pfd"),
+        "pole": replica_pole,
+        "force": lambda: run_deck("force_cm"),
+        "power_up": lambda: run_deck("power_up"),
+        "step": lambda: run_deck("divider_step"),
+    })
+    table, pump, pfd = first["table"], first["pump"], first["pfd"]
+    codes = calibrated_codes(table)
+    osc, direct, trimmed = oscillator_figures(table, codes)
+
+    # divider at every N on that frequency's bias, and at 1.1 times the top of band 15
+    top = 1.1 * direct["high"]
+    divider = divider_counts([(f"divider_n{n}", n, n * F_REF, table.current(n * F_REF)) for n in N_RANGE]
+                             + [("divider_top", N_LOOP, top, table.current(top))])
+
+    figures = {"preset_band": codes[N_LOOP]["band"], "preset_gain": codes[N_LOOP]["gain"]} | osc | {
         "icp_up_ua": pump["icp_ua"],
         "icp_dn_ua": pump["icp_dn_ua"],
         "pfd_reset_ps": pfd["reset_ps"],
-    }
-    for n, ratio in divider.items():
-        figures[f"divider_ratio_n{n}"] = ratio
-    # four divided periods are averaged, so one miscounted cycle moves the ratio by a quarter
-    figures["divider_miscounts"] = sum(abs(ratio - n) > 0.1 for n, ratio in divider.items())
+        "pole_mhz": first["pole"] / 1e6,
+        "cm_offset_mv": first["force"]["cm_offset_mv"],
+        "cm_drift_mv_us": first["force"]["cm_drift_mv_us"],
+        "powerup_ns": first["power_up"]["powerup_ns"],
+        "divider_step_miscounts": first["step"]["step_miscounts"],
+        "divider_top_ghz": top / 1e9,
+    } | first["noise"]
+    for tag, result in divider.items():
+        figures[f"{tag}_miscounts"] = result["miscounts"]
+    figures["divider_miscounts"] = sum(result["miscounts"] for result in divider.values())
+
+    # loop model at each N with the calibrated codes
+    latency = divider[f"divider_n{N_LOOP}"]["latency_ps"] * 1e-12
+    from model import relock
+    kvco = {n: table.slope(codes[n]["band"], codes[n]["gain"], relock.lock_vd(table, codes[n]["band"], codes[n]["gain"], n) or 0.0)
+            for n in N_RANGE}
+    loop_inputs = {"icp_up_a": pump["icp_ua"] * 1e-6, "icp_dn_a": pump["icp_dn_ua"] * 1e-6, "kvco_hz_v": kvco,
+                   "pole_hz": first["pole"], "reset_s": pfd["reset_ps"] * 1e-12, "latency_s": latency}
+    figures |= fit.rows(loop_inputs)
+    if corner == "tt":
+        figures |= tail_noise_figures(table, codes, fit.loops(loop_inputs))
+
+    # event model: relock after every step of N by one in the held band
     _, _, folder = spice.environment()
+    rscale, cscale = fit.corner_scales()
+    loop_values = {"icp_unit": (pump["icp_ua"] + pump["icp_dn_ua"]) / 2 * 1e-6 / N_LOOP,
+                   "r": closed_loop.FILTER_R * rscale, "c1": closed_loop.FILTER_C1 * cscale,
+                   "c2": closed_loop.FILTER_C2 * cscale, "pole_hz": first["pole"], "latency_s": latency,
+                   "pfd_reset_s": pfd["reset_ps"] * 1e-12}
+    table_path = folder / f"oscillator_{corner}.json"
+    table.save(table_path, corner, f"bench blocks, corner {run_name()}", loop_values)
+    figures |= relock_figures(table_path, codes)
+    figures |= cold_lock_figures(table_path)
+
     (folder / "blocks_result.json").write_text(json.dumps({
-        "run": f"bench blocks, corner {run_name()}", "corner": os.environ.get("SIGNOFF_CORNER"),
-        "band": band, "gain": GAIN_PRESET, "target_hz": target,
-        "curve": [(vd, point["freq"]) for vd, point in curve], "figures": figures}, indent=1))
+        "run": f"bench blocks, corner {run_name()}", "corner": corner,
+        "codes": {n: {"band": code["band"], "gain": code["gain"], "reach": list(code["reach"])} for n, code in codes.items()},
+        "trimmed": trimmed, "ring": table.ring.tolist(), "figures": figures}, indent=1))
     return figures
+
+
+def tail_noise_figures(table, codes, loops):
+    """Jitter of the bias chain of the ring tails, at the bias of N = 12 and N = 19, through the fitted loop."""
+    from model import noise, relock
+    figures = {}
+    for n in NOISE_N:
+        code = codes[n]
+        vd = relock.lock_vd(table, code["band"], code["gain"], n)
+        if vd is None:
+            raise spice.SimulationError(f"the calibrated band does not reach N = {n}, so its tail noise has no bias point")
+        tag = f"tail_noise_n{n}"
+        run_deck("tail_noise", tag, band=code["band"], gain=code["gain"], vd=f"{vd:.5f}", vtail=NOISE_VTAIL[n])
+        folder = spice.run_folder(tag)
+        spectrum = noise.read_noise(folder / noise.DATA_FILE)
+        current = noise.read_current(folder / f"{tag}.log")
+        jitter = noise.jitter_by_device(spectrum, current, n * F_REF, table.alpha(n * F_REF), loops[n])
+        figures[f"bias_jitter_n{n}_ps"] = jitter["chain"] * 1e12
+        for name, value in list(jitter.items())[1:4]:
+            figures[f"bias_jitter_n{n}_{re.sub(r'[^a-z0-9]', '_', name.lower())}_ps"] = value * 1e12
+    figures["bias_jitter_ps"] = max(figures[f"bias_jitter_n{n}_ps"] for n in NOISE_N)
+    return figures
+
+
+def relock_figures(table_path, codes):
+    """Worst relock over every step of N by one that keeps the band, and the named slow case 13 to 12."""
+    from model import event, relock, trim
+    model = event.OscillatorTable.load(table_path)
+    times = {}
+    for n in N_RANGE:
+        code = codes[n]
+        for new in (n - 1, n + 1):
+            if new in N_RANGE and trim.keeps_band(code["reach"], new):
+                times[(n, new)] = relock.relock_time(model, code["band"], code["gain"], n, new)
+    if not times:
+        raise spice.SimulationError("no step of N by one keeps its band, so relock cannot be judged")
+    worst = max(times, key=times.get)
+    figures = {"relock_us": times[worst] * 1e6, "relock_worst_from": worst[0], "relock_worst_to": worst[1],
+               "relock_steps": len(times)}
+    if (13, 12) in times:
+        figures["relock_13_12_us"] = times[(13, 12)] * 1e6
+    return figures
+
+
+def cold_lock_figures(table_path):
+    """Cold lock with the logic's own band search and trim, through the cocotb bench, on this corner's table."""
+    done = subprocess.run([sys.executable, str(ROOT / "tb" / "run_logic.py"), "--cold-lock", str(table_path)],
+                          capture_output=True, text=True, cwd=ROOT, timeout=1800)
+    found = spice.values(done.stdout)
+    if done.returncode != 0 or "cold_lock_us" not in found:
+        raise spice.SimulationError(f"the cold-lock run of the logic failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return {"cold_lock_us": found["cold_lock_us"]}
 
 
 def loop():
     """Two runs in place of one closed loop on transistors, which takes over 30 minutes a corner."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     target = N_LOOP * F_REF
-    band, _ = band_search(target, GAIN_PRESET)
-    curve = tuning_curve(band, GAIN_PRESET, points=(-0.1, 0.0, 0.1))
-    vd0 = preset_vd(curve, target)
-    f0 = dict((round(vd, 3), point["freq"]) for vd, point in curve)[0.0]
+
+    def oscillator_stage():
+        band, _ = band_search(target, GAIN_PRESET)
+        curve = tuning_curve(band, GAIN_PRESET, points=(-0.1, 0.0, 0.1))
+        vd0 = preset_vd(curve, target)
+        # ring and divider in the whole transistor deck, pump off
+        free = closed_loop.free_run(deck("loop"), N_LOOP, band, GAIN_PRESET, vd0, vdd)
+        return band, curve, vd0, free
+
+    first = spice.parallel({
+        "oscillator": oscillator_stage,
+        "pump": lambda: run_deck("charge_pump", pump=N_LOOP),
+        "pfd": lambda: run_deck("pfd"),
+        "pole": replica_pole,
+    })
+    band, curve, vd0, free = first["oscillator"]
     kvco = slope(curve)
+    vd1 = vd0 + (target - free["frequency"]) / kvco
+    timing = closed_loop.check_timing(free, target, N_LOOP)
+    fit = {"f0": free["frequency"] - kvco * vd0, "kvco": kvco, "latency": free["latency"],
+           "pole_hz": first["pole"], "reset": first["pfd"]["reset_ps"] * 1e-12,
+           "icp": (first["pump"]["icp_ua"] + first["pump"]["icp_dn_ua"]) / 2 * 1e-6}
 
-    check_waves, check_cpu = run_check(band, GAIN_PRESET, vd0)
-    check, latency, check_errors = check_figures(check_waves, vdd)
-    # The settling run stands for the transistor loop only where the
-    # transistors count right and correct with the right sign.
-    if check["count_errors"] or check["correction_sign"] < 0:
-        print_figures(check)
-        raise spice.SimulationError(f"the transistor run miscounted {check['count_errors']} periods "
-                                    f"or corrected with the wrong sign ({check['correction_sign']:+g})")
-    settle_waves, settle_cpu = run_settle(f0, kvco, vd0, latency)
-    settle, errors = settle_figures(settle_waves, vdd)
+    runs = spice.parallel({
+        "check": lambda: closed_loop.check_run(deck("loop"), N_LOOP, band, GAIN_PRESET, vd1, timing),
+        "settle": lambda: closed_loop.settle_run(deck("loop_settle"), N_LOOP, fit, (target - fit["f0"]) / kvco),
+    })
+    check_waves, _, step_edge = runs["check"]
+    check, check_errors = closed_loop.check_figures(check_waves, vdd, N_LOOP, step_edge)
+    print_figures(check)
+    closed_loop.judge_lock(check)
+    settle, errors = closed_loop.settle_figures(runs["settle"], vdd, N_LOOP)
 
-    figures = settle | check | {
-        "preset_band": band, "vd0_mv": vd0 * 1e3, "fit_f0_ghz": f0 / 1e9, "fit_kvco_ghz_v": kvco / 1e9,
-        "fit_latency_ps": latency * 1e12,
-        "check_cpu_s": check_cpu, "settle_cpu_s": settle_cpu}
+    # models from the check's measured phase and frequency error
+    phase0 = check_errors[0]
+    freq0 = -check["check_drift_ps"] * 1e-12 * F_REF * target
+    compare_waves, compare_step = closed_loop.compare_run(deck("loop_settle"), N_LOOP, fit,
+                                                         (target + freq0 - fit["f0"]) / kvco, phase0)
+    behavioural_errors = closed_loop.compare_errors(compare_waves, vdd, compare_step)
+    agreement, python_errors = model_agreement(check_errors, behavioural_errors, fit, phase0, freq0)
+
+    figures = settle | check | agreement | {
+        "preset_band": band, "vd0_mv": vd0 * 1e3, "vd_check_mv": vd1 * 1e3,
+        "free_ghz": free["frequency"] / 1e9, "fit_f0_ghz": fit["f0"] / 1e9, "fit_kvco_ghz_v": kvco / 1e9,
+        "fit_latency_ps": fit["latency"] * 1e12, "fit_pole_mhz": fit["pole_hz"] / 1e6}
     _, _, folder = spice.environment()
     (folder / "loop_result.json").write_text(json.dumps({
         "run": f"bench loop, corner {run_name()}", "corner": os.environ.get("SIGNOFF_CORNER"),
         "band": band, "gain": GAIN_PRESET, "n": N_LOOP, "target_hz": target,
         "curve": [(vd, point["freq"]) for vd, point in curve],
-        "first_cycle": PRESET_CYCLES, "phase_errors": list(map(float, errors)),
-        "check_errors": list(map(float, check_errors)), "figures": figures}, indent=1))
+        "first_cycle": closed_loop.PRESET_CYCLES, "phase_errors": list(map(float, errors)),
+        "check_errors": list(map(float, check_errors)),
+        "behavioural_errors": list(map(float, behavioural_errors)), "python_errors": list(map(float, python_errors)),
+        "fit": fit, "phase0_s": float(phase0), "freq0_hz": float(freq0), "step_cycle": closed_loop.CHECK_BEFORE,
+        "figures": figures}, indent=1))
     return figures
 
 
@@ -304,6 +388,10 @@ def main():
             print_figures(loop())
         else:
             print_figures(blocks())
+        clock = spice.CLOCK.figures()
+        print(f"bench_cpu_s = {clock['cpu_s']:.1f}")
+        print(f"bench_wall_s = {clock['wall_s']:.1f}")
+        print(f"bench_spice_runs = {clock['spice_runs']}")
         return 0
     except (spice.SimulationError, ValueError, KeyError, IndexError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -5,6 +5,9 @@
 import os
 import re
 import subprocess
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,9 +40,17 @@ def deck_text(body, levels=()):
     return "\n".join(lines) + "\n"
 
 
-def run(name, body, levels=(), params=None, timeout_minutes=40):
-    """Run one deck in the run folder and return its log. Any error or a cut-short run raises."""
+def run_folder(name):
+    """Each run has a folder of its own under the bench's run folder."""
     _, _, folder = environment()
+    folder = folder / "runs" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def run(name, body, levels=(), params=None, timeout_minutes=40):
+    """Run one deck in its own folder and return its log. Any error or a cut-short run raises."""
+    folder = run_folder(name)
     extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
     text = deck_text(body, levels)
     if extra:
@@ -63,7 +74,58 @@ def run(name, body, levels=(), params=None, timeout_minutes=40):
     # ASAP7 runs can abort with exit code 0, so the end of the run must be in the log.
     if "Total analysis time" not in output:
         raise SimulationError(f"{name}: the log has no end of run; see {log}")
+    CLOCK.add(output)
     return output
+
+
+# -----------------------------------------------------------------------------
+# Parallel workers
+# -----------------------------------------------------------------------------
+
+def workers():
+    """Worker count: NITCLK_WORKERS, else half the cores, because sign-off runs several benches side by side."""
+    value = os.environ.get("NITCLK_WORKERS")
+    if value is not None:
+        if not value.isdigit() or int(value) < 1:
+            raise SimulationError(f"NITCLK_WORKERS must be a positive whole number, not {value!r}")
+        return int(value)
+    return max(1, len(os.sched_getaffinity(0)) // 2)
+
+
+def parallel(tasks):
+    """Run the callables of a dict side by side and return their results by key.
+
+    Every task runs to its end; the first error is then raised, so that no
+    worker is left running behind a failed bench.
+    """
+    with ThreadPoolExecutor(max_workers=workers()) as pool:
+        futures = {key: pool.submit(task) for key, task in tasks.items()}
+    errors = [future.exception() for future in futures.values() if future.exception() is not None]
+    if errors:
+        raise errors[0]
+    return {key: future.result() for key, future in futures.items()}
+
+
+class Clock:
+    """CPU time of a bench's ngspice runs, from the children that it has waited for, and its wall time."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.runs = 0
+        self.start = time.monotonic()
+
+    def add(self, log):
+        with self.lock:
+            self.runs += 1
+
+    def figures(self):
+        import resource
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return {"cpu_s": children.ru_utime + children.ru_stime, "wall_s": time.monotonic() - self.start,
+                "spice_runs": self.runs}
+
+
+CLOCK = Clock()
 
 
 def values(log):

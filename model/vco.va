@@ -8,7 +8,7 @@
 module vco(lfp, lfn, outp, outn, vdd, vss);
     inout lfp, lfn, outp, outn, vdd, vss;
     electrical lfp, lfn, outp, outn, vdd, vss;
-    electrical control, x, y;
+    electrical control, x, y, turns;
 
     // ------------------------------------------------------------------------
     // Parameters
@@ -22,8 +22,10 @@ module vco(lfp, lfn, outp, outn, vdd, vss);
     parameter real swing   = 0.25 from (0:inf);       // V, single-ended
     parameter real rout    = 100 from (0:inf);        // Ohm, each output
     parameter real tstart  = 3e-12 from (0:inf);      // s, start pulse decay
+    parameter integer ndiv = 0 from [0:inf);          // divider ratio; 0 leaves the step alone
+    parameter real tfine   = 0.2e-12 from (0:inf);    // s, step at a divided edge
 
-    real vd, tau, w, w_amp, g_start, r2;
+    real vd, tau, w, w_amp, g_start, r2, angle, cycles, phase, ahead, remaining;
 
     // The state is scaled by cn, so the integrator conductance (cn times w)
     // stays near 30 mS and the matrix keeps the scale of the rest of the loop.
@@ -51,6 +53,23 @@ module vco(lfp, lfn, outp, outn, vdd, vss);
         g_start = 1e3 * `M_TWO_PI * f0 * exp(-$abstime / tstart);
         I(x) <+ cn * g_start * (V(x) - 1.0);
         I(y) <+ cn * g_start * V(y);
+
+        // Divided edges off the time grid
+        // The divider is clocked where x rises through 0, at a phase of 3/2 pi
+        // plus whole turns, and its edges are every ndiv turns from the first.
+        // An edge can only be seen at a time point, so the step is cut as an
+        // edge nears. turns integrates the rotation of (x, y) and is rounded
+        // against atan2, so it follows the trapezoidal rotation exactly.
+        I(turns) <+ ddt(V(turns)) - (V(x) * ddt(V(y)) - V(y) * ddt(V(x))) / (`M_TWO_PI * max(r2, 1e-3));
+        if (ndiv > 0) begin
+            angle     = atan2(V(y), V(x));
+            cycles    = floor(V(turns) - angle / `M_TWO_PI + 0.5);
+            phase     = `M_TWO_PI * cycles + angle - 1.5 * `M_PI;
+            ahead     = phase / (`M_TWO_PI * ndiv);
+            remaining = (1.0 - (ahead - floor(ahead))) * `M_TWO_PI * ndiv / w;
+            if (remaining < 40 * tfine)
+                $bound_step(max(tfine, 0.5 * remaining));
+        end
 
         // CML outputs
         I(outp, vss) <+ (V(outp, vss) - vhigh + 0.5 * swing * (1.0 - V(x))) / rout;

@@ -1,0 +1,237 @@
+# =============================================================================
+# closed_loop.py    transistor check and behavioural loop runs
+# =============================================================================
+
+import numpy as np
+
+from model import measure, spice
+
+F_REF = 250e6
+PERIOD = 1 / F_REF
+PHASE_STEP = 100e-12
+REF_BUFFER_DELAY = 15e-12
+
+# -----------------------------------------------------------------------------
+# Check timing, in reference cycles
+# -----------------------------------------------------------------------------
+# The free run holds the pump off and measures the ring and the divider in
+# the whole transistor deck. The check then starts in lock: its first
+# divided edge meets a reference edge, the pump starts half a cycle later,
+# three cycles show the error and drift before the step, and eleven follow it.
+FREE_RING_START = 1.2e-9
+FREE_RELEASE    = 3.0e-9
+FREE_STOP       = 14e-9
+FREE_FROM       = 4e-9
+CHECK_BEFORE    = 3
+CHECK_AFTER     = 11
+LOCK_ERROR_MAX  = 10e-12
+LOCK_DRIFT_MAX  = 2e-12
+
+# -----------------------------------------------------------------------------
+# Settling run
+# -----------------------------------------------------------------------------
+PRESET_CYCLES = 8
+SETTLE_CYCLES = 160
+LOCK_CYCLES   = 40
+SETTLE_STEP   = 4e-12
+
+# cells/loop_filter.sp: C1, and C2 with half of each side's 0.2 pF
+FILTER_R  = 4.7e3
+FILTER_C1 = 24e-12
+FILTER_C2 = 1.1e-12
+
+
+def reference_edges(t, waves, vdd, name):
+    return measure.crossings(t, waves[name], vdd / 2, "rise")
+
+
+def edges(waves, vdd, prefix="xip."):
+    t = waves["time"]
+    ref = measure.crossings(t, waves[f"v({prefix}ref_sq)"], vdd / 2, "rise")
+    div = measure.crossings(t, waves[f"v({prefix}div)"], vdd / 2, "rise")
+    return ref, div
+
+
+def run_wrdata(name, deck_text, data, params, minutes=30):
+    log = spice.run(name, deck_text, params=params, timeout_minutes=minutes)
+    return measure.read_wrdata(spice.run_folder(name) / data), log
+
+
+# =============================================================================
+# Transistor check
+# =============================================================================
+
+def code_params(n, band, gain, vd0):
+    return {"nval": n, "band": band, "gain": gain, "vd0": f"{vd0:.6f}"}
+
+
+def free_run(deck_text, n, band, gain, vd0, vdd):
+    """Pump off: ring frequency, first divided edge and divider latency in the whole deck."""
+    params = code_params(n, band, gain, vd0) | {
+        "t_ring": f"{FREE_RING_START * 1e9:.4f}n", "t_release": f"{FREE_RELEASE * 1e9:.4f}n",
+        "t_pump": "1", "t_switch": "1", "t_stop": f"{FREE_STOP * 1e9:.4f}n"}
+    waves, _ = run_wrdata("check_free", deck_text, "loop.data", params)
+    t = waves["time"]
+    ring = measure.crossings(t, waves["v(xip.ring_p1)"] - waves["v(xip.ring_n1)"], 0.0, "rise")
+    ref, div = edges(waves, vdd)
+    div = div[div > FREE_RELEASE]
+    if div.size < 2:
+        raise spice.SimulationError(f"the free run gave {div.size} divided edges after the counter's release")
+    frequency = measure.frequency(t, waves["v(xip.ring_p1)"] - waves["v(xip.ring_n1)"], 0.0, FREE_FROM, t[-1])
+    periods = [int(np.count_nonzero((ring > a) & (ring <= b))) for a, b in zip(div, div[1:])]
+    if any(count != n for count in periods):
+        raise spice.SimulationError(f"the free run divided by {periods}, not {n}")
+    latency = float(np.median([edge - ring[ring < edge][-1] for edge in div]))
+    return {"frequency": frequency, "first_div": float(div[0]), "ref": ref, "latency": latency}
+
+
+def check_timing(free, target, n):
+    """Shift ring start and counter release together so that a divided edge meets a reference edge.
+
+    Both move by the same delay, so the ring's phase and the counter's state
+    keep their relation. The time from ring start to the first divided edge
+    scales with the ring period, which the corrected Vd brings to target.
+    """
+    elapsed = (free["first_div"] - FREE_RING_START) * free["frequency"] / target
+    ref = free["ref"]
+    for index, edge in enumerate(ref):
+        shift = edge - FREE_RING_START - elapsed
+        if shift >= 0.2e-9:
+            break
+    else:
+        raise spice.SimulationError("no reference edge of the free run lies after its first divided edge")
+    first = index
+    return {"shift": shift, "first_cycle": first, "t_ring": FREE_RING_START + shift,
+            "t_release": FREE_RELEASE + shift, "first_edge": ref[first]}
+
+
+def check_run(deck_text, n, band, gain, vd, timing):
+    """Transistor check: started in lock, CHECK_BEFORE cycles, the step, CHECK_AFTER cycles."""
+    first = timing["first_edge"]
+    step_edge = first + (CHECK_BEFORE + 1) * PERIOD
+    params = code_params(n, band, gain, vd) | {
+        "t_ring": f"{timing['t_ring'] * 1e9:.5f}n", "t_release": f"{timing['t_release'] * 1e9:.5f}n",
+        "t_pump": f"{(first + PERIOD / 2) * 1e9:.5f}n",
+        "t_step": f"{PHASE_STEP * 1e12:.1f}p",
+        # in the low phase before the step's edge, where the reference is flat
+        "t_switch": f"{(step_edge - PERIOD / 4) * 1e9:.5f}n",
+        "t_stop": f"{(step_edge + (CHECK_AFTER + 0.5) * PERIOD) * 1e9:.5f}n"}
+    waves, log = run_wrdata("check", deck_text, "loop.data", params)
+    return waves, log, step_edge
+
+
+def check_figures(waves, vdd, n, step_edge):
+    """Errors before and after the step, count, sign of the correction and power."""
+    t = waves["time"]
+    ref, div = edges(waves, vdd)
+    ring = measure.crossings(t, waves["v(xip.ring_p1)"] - waves["v(xip.ring_n1)"], 0.0, "rise")
+    first = step_edge - (CHECK_BEFORE + 0.5) * PERIOD
+    ref = ref[(ref > first) & (ref < t[-1] - PERIOD / 4)]
+    div = div[(div > first - PERIOD / 2)]
+    errors = measure.phase_errors(ref, div, PERIOD)
+    if errors.size < CHECK_BEFORE + CHECK_AFTER:
+        raise spice.SimulationError(f"the check gave {errors.size} cycles, fewer than {CHECK_BEFORE + CHECK_AFTER}")
+    before = errors[:CHECK_BEFORE]
+    after = errors[CHECK_BEFORE:]
+    drift = (before[-1] - before[0]) / (CHECK_BEFORE - 1)
+
+    div_used = div[div < ref[-1] + PERIOD / 2]
+    counts = [int(np.count_nonzero((ring > a) & (ring <= b))) for a, b in zip(div_used, div_used[1:])]
+
+    # Over the cycle of the step the pump's net charge into the filter must
+    # have the sign of that cycle's error (late divided edge: up). Vd alone
+    # still relaxes through R into C1, so the charge on C1 and C2 is summed.
+    vd = waves["v(xip.lfp)"] - waves["v(xip.lfn)"]
+    charge = FILTER_C1 * (waves["v(xip.xlf.zero)"] - waves["v(xip.lfn)"]) + FILTER_C2 * vd
+    q0, q1 = (np.interp(edge - 0.3e-9, t, charge) for edge in (step_edge, step_edge + PERIOD))
+    in_lock = (first, step_edge - 0.5e-9)
+    return {
+        "check_error_before_ps": measure.worst(before) * 1e12,
+        "check_drift_ps": drift * 1e12,
+        "check_miscounts": sum(count != n for count in counts),
+        "check_periods": len(counts),
+        "correction_sign": 1.0 if np.sign(q1 - q0) == np.sign(after[0]) else -1.0,
+        "check_step_error_ps": after[0] * 1e12,
+        "check_step_charge_fc": (q1 - q0) * 1e15,
+        "check_end_error_ps": after[-1] * 1e12,
+        "power_mw": measure.average_power(t, waves["i(vip)"], vdd, *in_lock) * 1e3,
+        "f_lock_ghz": measure.differential_frequency(t, waves["v(xip.ring_p1)"], waves["v(xip.ring_n1)"], *in_lock) / 1e9,
+    }, errors
+
+
+def judge_lock(figures):
+    """The check must start in lock, or nothing after its step means anything."""
+    if abs(figures["check_error_before_ps"]) > LOCK_ERROR_MAX * 1e12 or abs(figures["check_drift_ps"]) > LOCK_DRIFT_MAX * 1e12:
+        raise spice.SimulationError(
+            f"the transistor check was not in lock before its step: error {figures['check_error_before_ps']:.1f} ps, "
+            f"drift {figures['check_drift_ps']:+.2f} ps a cycle (bounds {LOCK_ERROR_MAX * 1e12:g} ps, "
+            f"{LOCK_DRIFT_MAX * 1e12:g} ps a cycle)")
+    if figures["check_miscounts"]:
+        raise spice.SimulationError(f"the transistor check miscounted {figures['check_miscounts']} divided periods")
+    if figures["correction_sign"] < 0:
+        raise spice.SimulationError("the transistor check corrected the step with the wrong sign")
+
+
+# =============================================================================
+# Behavioural loop
+# =============================================================================
+
+def behavioural_params(n, fit, vd0, t_first, pump_at, step_at, stop):
+    """Parameters of loop_settle.sp. Trapezoidal steps of h slow an undamped
+    oscillator by (2 pi f h)^2 / 12, so the model is set that much faster."""
+    slow = (2 * np.pi * fit["f0"] * SETTLE_STEP) ** 2 / 12
+    return {"nval": n, "f0": f"{fit['f0'] * (1 + slow):.7e}", "kvco": f"{fit['kvco'] * (1 + slow):.7e}",
+            "pole_hz": f"{fit['pole_hz']:.5e}", "vd0": f"{vd0:.6f}",
+            "latency": f"{fit['latency'] * 1e12:.2f}p", "t_first": f"{(t_first - REF_BUFFER_DELAY) * 1e12:.2f}p",
+            "t_step": f"{PHASE_STEP * 1e12:.1f}p",
+            "t_switch": f"{step_at * 1e9:.5f}n", "t_pump": f"{pump_at * 1e9:.5f}n", "t_stop": f"{stop * 1e9:.4f}n"}
+
+
+def first_divided_edge(fit):
+    """The behavioural divider's first edge follows the oscillator's first rising crossing, three quarters of a cycle after t = 0."""
+    return 0.75 / fit["f0"] + fit["latency"]
+
+
+def settle_run(deck_text, n, fit, vd0):
+    """160 reference cycles from the measured frequency: pump off for PRESET_CYCLES, then the step."""
+    first = first_divided_edge(fit)
+    switch = first + (PRESET_CYCLES - 0.5) * PERIOD
+    params = behavioural_params(n, fit, vd0, first, switch, switch, first + (SETTLE_CYCLES + PRESET_CYCLES) * PERIOD)
+    waves, _ = run_wrdata("settle", deck_text, "settle.data", params, minutes=40)
+    return waves
+
+
+def settle_figures(waves, vdd, n):
+    t = waves["time"]
+    ref, div = edges(waves, vdd, prefix="")
+    ref = ref[ref > ref[PRESET_CYCLES] - PERIOD / 2]
+    div = div[div > ref[0] - PERIOD / 2]
+    ref = ref[ref < div[-1] + PERIOD / 2]
+    errors = measure.phase_errors(ref, div, PERIOD)
+    stop = t[-1]
+    settled = stop - LOCK_CYCLES * PERIOD
+    return {
+        "lock_error_ps": measure.lock_error(errors, LOCK_CYCLES) * 1e12,
+        "spur_dbc": measure.sideband_dbc(t, waves["v(outp)"], waves["v(outn)"], n * F_REF, F_REF, settled, stop),
+        "settle_step_error_ps": errors[0] * 1e12,
+        "settle_peak_error_ps": measure.worst(errors[1:]) * 1e12,
+    }, errors
+
+
+def compare_run(deck_text, n, fit, vd0, phase0):
+    """The behavioural loop on the check's timeline, from the check's measured phase and frequency error."""
+    first = first_divided_edge(fit) - phase0
+    step_edge = first + (CHECK_BEFORE + 1) * PERIOD
+    params = behavioural_params(n, fit, vd0, first, first + PERIOD / 2, step_edge - PERIOD / 4,
+                                step_edge + (CHECK_AFTER + 0.5) * PERIOD)
+    waves, _ = run_wrdata("compare", deck_text, "settle.data", params)
+    return waves, step_edge
+
+
+def compare_errors(waves, vdd, step_edge):
+    t = waves["time"]
+    ref, div = edges(waves, vdd, prefix="")
+    first = step_edge - (CHECK_BEFORE + 0.5) * PERIOD
+    ref = ref[(ref > first) & (ref < t[-1] - PERIOD / 4)]
+    div = div[div > first - PERIOD / 2]
+    return measure.phase_errors(ref, div, PERIOD)

@@ -1,0 +1,210 @@
+#!/usr/bin/env python3
+# =============================================================================
+# noise.py    ring tail current noise to integrated jitter
+# =============================================================================
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model.loop import Loop  # noqa: E402
+
+# integration band of the jitter figures, Hz
+BAND = (1e4, 1e8)
+POINTS_PER_DECADE = 400
+
+# loop at tt, pump current per pump code unit with pump = N
+PUMP_UNIT    = 4.73e-6
+FILTER_R     = 4.7e3
+FILTER_C1    = 24e-12
+FILTER_C2    = 1.1e-12
+KVCO         = 1.98e9
+REPLICA_POLE = 100e6
+F_REF        = 250e6
+
+# Elements of benches/tail_noise.sp that are not part of the bias chain: the
+# probe tail (ring noise) and the filter resistors (filter noise).
+BENCH_ELEMENTS = ("nprobe", "rlfp", "rlfn")
+
+DATA_FILE = "tail_noise.data"
+
+
+# =============================================================================
+# Input
+# =============================================================================
+
+class Spectrum:
+    """Output noise of a .noise run, A^2/Hz of the probe current, in total and by device."""
+
+    def __init__(self, frequency, total, devices):
+        self.frequency = np.asarray(frequency, dtype=float)
+        self.total = np.asarray(total, dtype=float)
+        self.devices = {name: np.asarray(psd, dtype=float) for name, psd in devices.items()}
+        _check_spectrum(self.frequency, self.total)
+        for name, psd in self.devices.items():
+            _check_spectrum(self.frequency, psd, name)
+
+    def chain(self, exclude=BENCH_ELEMENTS):
+        """Sum of every device but the bench's own elements."""
+        kept = [psd for name, psd in self.devices.items() if name not in exclude]
+        if not kept:
+            raise ValueError("no device left in the bias chain")
+        return np.sum(kept, axis=0)
+
+
+def _check_spectrum(frequency, psd, name="total"):
+    if frequency.ndim != 1 or frequency.size < 2:
+        raise ValueError("a spectrum needs at least two frequencies")
+    if psd.shape != frequency.shape:
+        raise ValueError(f"{name}: {psd.size} points against {frequency.size} frequencies")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(psd))):
+        raise ValueError(f"{name}: non-finite value")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequencies must be positive and rising")
+    if np.any(psd < 0):
+        raise ValueError(f"{name}: negative power density")
+
+
+def read_noise(path):
+    """Read the wrdata file of benches/tail_noise.sp (one frequency column, then every noise vector)."""
+    path = Path(path)
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot read ({error})") from error
+    if len(lines) < 3:
+        raise ValueError(f"{path}: needs a header and at least two frequencies")
+
+    names = [name.lower() for name in lines[0].split()]
+    if not names or names[0] != "frequency" or "onoise_spectrum" not in names:
+        raise ValueError(f"{path}: header lacks frequency or onoise_spectrum")
+    try:
+        table = np.array([[float(field) for field in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from error
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise ValueError(f"{path}: rows do not match the {len(names)} columns of the header")
+
+    columns = {}
+    for index, name in enumerate(names):
+        columns.setdefault(name, table[:, index])
+    # A device's total is the column that its generators (name_id, name_1overf
+    # and so on) extend.
+    noise = [name[len("onoise_"):] for name in columns if name.startswith("onoise_") and name != "onoise_spectrum"]
+    devices = {name: columns["onoise_" + name] for name in noise
+               if not any(name.startswith(other + "_") for other in noise if other != name)}
+    return Spectrum(table[:, 0], columns["onoise_spectrum"], devices)
+
+
+def read_current(path):
+    """Probe tail current that the tail_noise log prints as itail."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot read ({error})") from error
+    found = re.findall(r"^\s*itail\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE)
+    if not found:
+        raise ValueError(f"{path}: no itail line")
+    current = float(found[-1])
+    if not current > 0:
+        raise ValueError(f"{path}: itail is {current}, the probe tail carries no current")
+    return current
+
+
+# =============================================================================
+# Jitter
+# =============================================================================
+
+def loop_at(n, kvco=KVCO):
+    """The loop at tt for division ratio n, with the pump code equal to n."""
+    return Loop(PUMP_UNIT * n, FILTER_R, FILTER_C1, FILTER_C2, kvco, n, REPLICA_POLE, 1 / F_REF)
+
+
+def tail_jitter(frequency, psd, current, f0, alpha, loop, band=BAND):
+    """Rms jitter, s, of a ring whose tail current I carries the noise psd (A^2/Hz).
+
+    The relative current noise S_i/I^2 becomes frequency noise (alpha f0)^2 S_i/I^2,
+    open-loop phase noise S_f/fm^2, which the loop shapes by |1 - H|^2.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    _check_spectrum(frequency, psd)
+    for name, value in (("current", current), ("f0", f0), ("alpha", alpha)):
+        if not (value > 0 and math.isfinite(value)):
+            raise ValueError(f"{name} must be a positive number, got {value!r}")
+    low, high = band
+    if not (frequency[0] <= low < high <= frequency[-1]):
+        raise ValueError(f"the spectrum ({frequency[0]:.3g} to {frequency[-1]:.3g} Hz) "
+                         f"does not cover {low:.3g} to {high:.3g} Hz")
+
+    # log-log interpolation; a zero density stays negligible
+    points = int(math.ceil(math.log10(high / low) * POINTS_PER_DECADE)) + 1
+    offset = np.logspace(math.log10(low), math.log10(high), points)
+    density = np.exp(np.interp(np.log(offset), np.log(frequency), np.log(np.maximum(psd, 1e-300))))
+    relative = density / current ** 2
+
+    closed = np.array([loop.closed_loop(2j * math.pi * fm) for fm in offset])
+    phase = (alpha * f0) ** 2 * relative / offset ** 2 * np.abs(1 - closed) ** 2
+    variance = np.trapezoid(phase * offset, np.log(offset))
+    return math.sqrt(variance) / (2 * math.pi * f0)
+
+
+def jitter_by_device(spectrum, current, f0, alpha, loop, exclude=BENCH_ELEMENTS):
+    """Jitter of the whole chain and of each device alone, largest first."""
+    figures = {"chain": tail_jitter(spectrum.frequency, spectrum.chain(exclude), current, f0, alpha, loop)}
+    each = {name: tail_jitter(spectrum.frequency, psd, current, f0, alpha, loop)
+            for name, psd in spectrum.devices.items()}
+    figures |= dict(sorted(each.items(), key=lambda item: -item[1]))
+    return figures
+
+
+def jitter_from_run(folder, n, alpha, f0=None):
+    """Jitter by device from a run folder of benches/tail_noise.sp at division ratio n."""
+    folder = Path(folder)
+    spectrum = read_noise(folder / DATA_FILE)
+    logs = sorted(folder.glob("*.log"))
+    if len(logs) != 1:
+        raise ValueError(f"{folder}: expected one ngspice log, found {len(logs)}")
+    current = read_current(logs[0])
+    return jitter_by_device(spectrum, current, f0 or n * F_REF, alpha, loop_at(n))
+
+
+def alpha_from_points(f1, i1, f2, i2):
+    """d ln f / d ln I between two operating points."""
+    if min(f1, i1, f2, i2) <= 0 or i1 == i2:
+        raise ValueError("two distinct positive operating points are needed")
+    return math.log(f2 / f1) / math.log(i2 / i1)
+
+
+# =============================================================================
+# Command line
+# =============================================================================
+
+def main():
+    parser = argparse.ArgumentParser(description="jitter of a tail_noise run, by device")
+    parser.add_argument("folder", help="run folder holding tail_noise.data and the log of the run")
+    parser.add_argument("--n", type=int, required=True, help="division ratio")
+    parser.add_argument("--alpha", type=float, required=True, help="d ln f / d ln I of the ring")
+    parser.add_argument("--f0", type=float, help="ring frequency, Hz (default N times 250 MHz)")
+    parser.add_argument("--top", type=int, default=12, help="devices to list")
+    args = parser.parse_args()
+    try:
+        figures = jitter_from_run(args.folder, args.n, args.alpha, args.f0)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    items = list(figures.items())
+    print(f"tail_jitter_n{args.n}_ps = {items[0][1] * 1e12:.4g}")
+    for name, value in items[1:args.top + 1]:
+        print(f"  {name:<24s} {value * 1e12:8.3f} ps")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

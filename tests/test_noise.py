@@ -1,0 +1,141 @@
+# =============================================================================
+# test_noise.py    known-answer tests of the tail noise to jitter model
+# =============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import noise  # noqa: E402
+
+CURRENT = 1.3e-3
+F0      = 4.75e9
+ALPHA   = 0.74
+CORNER  = 2e6
+LOW     = 1e4
+HIGH    = 1e8
+
+
+class FirstOrder:
+    """H = wc / (s + wc), so |1 - H|^2 = fm^2 / (fm^2 + fc^2)."""
+
+    def closed_loop(self, s):
+        wc = 2 * math.pi * CORNER
+        return wc / (s + wc)
+
+
+def grid():
+    return np.logspace(3, 9, 121)
+
+
+def jitter_from_variance(variance):
+    return math.sqrt(variance) / (2 * math.pi * F0)
+
+
+# =============================================================================
+# Closed forms through a first-order loop
+# =============================================================================
+
+def test_white_current_noise():
+    density = 2 * 1.602e-19 * 10e-6
+    frequency = grid()
+    scale = (ALPHA * F0) ** 2 * density / CURRENT ** 2
+    variance = scale / CORNER * (math.atan(HIGH / CORNER) - math.atan(LOW / CORNER))
+    found = noise.tail_jitter(frequency, np.full_like(frequency, density), CURRENT, F0, ALPHA, FirstOrder())
+    assert found == pytest.approx(jitter_from_variance(variance), rel=1e-4)
+
+
+def test_flicker_current_noise():
+    coefficient = 1e-16
+    frequency = grid()
+    scale = (ALPHA * F0) ** 2 * coefficient / CURRENT ** 2
+
+    def primitive(f):
+        return math.log(f * f / (f * f + CORNER * CORNER)) / (2 * CORNER * CORNER)
+
+    variance = scale * (primitive(HIGH) - primitive(LOW))
+    found = noise.tail_jitter(frequency, coefficient / frequency, CURRENT, F0, ALPHA, FirstOrder())
+    assert found == pytest.approx(jitter_from_variance(variance), rel=1e-4)
+
+
+def test_twice_the_density_gives_root_two():
+    frequency = grid()
+    density = 1e-22 * (1 + 1e5 / frequency)
+    loop = noise.loop_at(19)
+    single = noise.tail_jitter(frequency, density, CURRENT, F0, ALPHA, loop)
+    double = noise.tail_jitter(frequency, 2 * density, CURRENT, F0, ALPHA, loop)
+    assert double / single == pytest.approx(math.sqrt(2), rel=1e-9)
+
+
+def test_plan_figure_at_ten_microamps():
+    # 2qI of one 10 uA device at N = 19 with the loop of the plan (75.5 uA pump)
+    frequency = grid()
+    loop = noise.Loop(75.5e-6, 4.7e3, 24e-12, 1.1e-12, 1.98e9, 19, 100e6, 4e-9)
+    found = noise.tail_jitter(frequency, np.full_like(frequency, 2 * 1.602e-19 * 10e-6), 10e-6, F0, 0.7, loop)
+    assert found == pytest.approx(12.5e-12, rel=0.01)
+
+
+def test_band_outside_the_spectrum_raises():
+    frequency = np.logspace(5, 9, 41)
+    with pytest.raises(ValueError):
+        noise.tail_jitter(frequency, np.full_like(frequency, 1e-22), CURRENT, F0, ALPHA, FirstOrder())
+
+
+# =============================================================================
+# Input files
+# =============================================================================
+
+def write_run(folder, header, rows):
+    lines = [" ".join(header)] + [" ".join(f"{value:.6e}" for value in row) for row in rows]
+    (folder / noise.DATA_FILE).write_text("\n".join(lines) + "\n")
+    (folder / "tail_noise.log").write_text(f"itail = {CURRENT:.6e}\n")
+
+
+def test_device_totals_are_kept_and_generators_dropped(tmp_path):
+    header = ["frequency", "frequency", "inoise_spectrum", "onoise_n.x22.n28", "onoise_n.x22.n28_id",
+              "onoise_n.x22.n28_1overf", "onoise_nprobe", "onoise_spectrum"]
+    rows = [[f, f, 1.0, 3e-22, 2e-22, 1e-22, 1e-22, 4e-22] for f in grid()]
+    write_run(tmp_path, header, rows)
+    spectrum = noise.read_noise(tmp_path / noise.DATA_FILE)
+    assert sorted(spectrum.devices) == ["n.x22.n28", "nprobe"]
+    assert spectrum.chain() == pytest.approx(np.full(grid().size, 3e-22))
+    figures = noise.jitter_from_run(tmp_path, 19, ALPHA)
+    assert figures["chain"] == pytest.approx(figures["n.x22.n28"])
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(ValueError):
+        noise.read_noise(tmp_path / "absent.data")
+
+
+def test_garbled_file_raises(tmp_path):
+    path = tmp_path / noise.DATA_FILE
+    path.write_text("frequency onoise_spectrum\n1e3 2e-22\n1e4 not-a-number\n")
+    with pytest.raises(ValueError):
+        noise.read_noise(path)
+
+
+def test_ragged_file_raises(tmp_path):
+    path = tmp_path / noise.DATA_FILE
+    path.write_text("frequency onoise_spectrum\n1e3 2e-22\n1e4\n1e5 2e-22\n")
+    with pytest.raises(ValueError):
+        noise.read_noise(path)
+
+
+def test_file_without_spectrum_raises(tmp_path):
+    path = tmp_path / noise.DATA_FILE
+    path.write_text("frequency inoise_spectrum\n1e3 2e-22\n1e4 2e-22\n")
+    with pytest.raises(ValueError):
+        noise.read_noise(path)
+
+
+def test_log_without_current_raises(tmp_path):
+    write_run(tmp_path, ["frequency", "onoise_spectrum"], [[f, 1e-22] for f in grid()])
+    (tmp_path / "tail_noise.log").write_text("no current here\n")
+    with pytest.raises(ValueError):
+        noise.jitter_from_run(tmp_path, 19, ALPHA)

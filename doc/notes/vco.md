@@ -86,3 +86,45 @@ The edges of the rst source were shortened to 20 ps, as in the vco bench. The
 bench then ran at tt, ss and ff with the same iref_ua as before (9.84 uA at
 tt) and no change in run time. A maximum step of 10 ps also cured it but
 doubled the run time.
+
+## 8 No operating point at ss with the ring held in reset
+
+The vco bench took its operating point with rst high. At ss it failed after
+gmin and source stepping, and with the VIC of 4x current it still failed at
+ss (band 9, band 15) and ff (band 9) in op runs of the same deck. A
+temperature sweep of the operating point at ss from 25 to 125 C converged at
+every 5 C step, so the 125 C point exists and only the start from zero fails.
+
+The failure needs the ring in reset, the replica loop closed, the prescaler
+and the out_buffer together. Ring, replica, prescaler and out_buffer on an
+ideal 105 uA tail bias fail alone at ss, and converge when any one of the
+following holds: rst low, vbp held by a source, the prescaler removed or the
+out_buffer removed. Held by ring_start, the ring stands within a few mV of
+balance (p0 - n0 = 5 mV, p1 - n1 = 10 mV and p3 - n3 = 43 mV at ss, band 8),
+so both prescaler outputs sit within 0.4 mV of each other and the
+out_buffer's comparator sits mid-rail. Their states are set by microvolts
+through several gains above unity, and along the temperature sweep the
+prescaler's second flip-flop and the duty-correction latch changed state. A
+pull-down on n0 next to the pull-up on p0 switched the reset state fully but
+failed in more cases, so ring_start was left as it is.
+
+The bench now takes its operating point with rst low, where the ring sits at
+its symmetric point and every code converged (band 0 and 15, gain 0 and 7,
+Vd of plus and minus 0.3 V, and band 9 at ss and ff). rst is then high from
+0.05 to 1 ns and the ring reaches the reset state in the transient. The
+measurement starts at 3 ns and counts 10 cycles, because band 0 at gain 0
+and Vd = -0.3 V runs at 1.33 GHz on this bench at ff.
+
+## 9 Time step too small at ff after the cml2cmos
+
+With the operating point cured, the vco bench at ff stopped with a time
+step of 2.5e-24 s at 11.0 ns (band 9) and 4.1 ns (band 15, gain 7, Vd =
+0.3 V). ngspice named a node of the first kit code inverter, but the last
+saved state was normal, with only pre_out and the clock-load buffer
+switching. pre_out was left without a load on the bench and overshot vdd by
+24 mV on its edges.
+
+The counter's clock load (20 fins of each type) was placed on pre_out, as
+each block must drive its next stage. Both ff cases then ran to the end
+(4.607 and 6.413 GHz). The run without cml2cmos also ran to the end, so the
+fault lies in how that unloaded output switches, not in the ring.

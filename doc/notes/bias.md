@@ -1,0 +1,157 @@
+# Design notes: bias chain of the ring tails
+
+## 1 Noise of the tail current
+
+The ring's frequency follows its tail current, so every device between the last filter of the bias chain and the ring tails adds jitter in proportion to its relative current noise. benches/tail_noise.sp runs a .noise of one ring tail's drain current over the whole chain (bias_ref, cal_mux, vic, vbn) with the ring, its replica and the prescaler hanging on vbn. The probe tail is a copy of a ring tail (192 fins, l=40n) with its drain held at the ring's mean tail-node level from the vco bench. model/noise.py turns the spectrum into rms jitter from 10 kHz to 100 MHz through the loop's error transfer at tt (pump current 4.73 uA times N, 4.7 kOhm, 24 pF, 1.1 pF, 1.98 GHz/V, 100 MHz replica pole). The chain total leaves out the probe itself (ring noise) and the bench's two 4.7 kOhm filter resistors (filter noise).
+
+The operating points are given below. alpha is d ln f / d ln I, taken from two band codes of the vco bench at tt with the tail currents that benches/tail_noise.sp prints at the same codes (bands 2 and 3 for N = 12, bands 8 and 9 for N = 19, first-cut vic). The same alpha is used after the mend, because the ring is unchanged. After the mend the N = 19 point is set 0.01 V above band 9's 4.731 GHz with the measured 1.98 GHz/V.
+
+| N | Band | Vd (V) | Frequency (GHz) | Tail current (mA) | alpha |
+|---|---|---|---|---|---|
+| 12 | 3 | -0.035 | 2.985 before, 3.004 after | 0.705 before, 0.701 after | 0.746 |
+| 19 | 9 | +0.03 before, +0.01 after | 4.744 before, 4.75 after | 1.309 before, 1.288 after | 0.740 |
+
+The jitter by device is given below, from benches/tail_noise.sp at tt (before: the first-cut vic with its 1 to 16 output diode; after: the mended vic). Only devices above 0.5 ps in one of the four runs are listed.
+
+| Device | Function | N = 12 before | N = 19 before | N = 12 after | N = 19 after |
+|---|---|---|---|---|---|
+| chain total | | 22.0 | 17.6 | 6.95 | 3.93 |
+| vic N2 | reference PMOS diode | 8.91 | 8.22 | 0.08 | 0.08 |
+| vic N1 | reference NMOS mirror | 8.34 | 7.69 | 0.10 | 0.09 |
+| bias_ref N11 | output diode | 8.00 | 7.38 | 0.09 | 0.09 |
+| bias_ref N10 | output mirror | 7.69 | 7.09 | 0.08 | 0.07 |
+| bias_ref R5 | output filter resistor | 4.80 | 4.43 | 0.19 | 0.17 |
+| vic N8, N9 | input pair tails | 4.96, 4.95 | 2.58, 2.51 | 2.49, 2.48 | 1.31, 1.27 |
+| vic N13, N14 | pair drain diodes | 4.93, 5.09 | 2.58, 2.58 | 2.47, 2.55 | 1.30, 1.32 |
+| vic N15, N16 | difference copies | 3.44, 3.52 | 1.82, 1.78 | 1.73, 1.77 | 0.92, 0.91 |
+| vic N17, N18 | difference flip mirror | 3.31, 3.33 | 1.67, 1.66 | 1.66, 1.67 | 0.86, 0.85 |
+| vic N28 | vbn output diode | 4.15 | 2.75 | 2.08 | 1.39 |
+| vic N19 | centre current, band 0 part | 3.33 | 1.71 | 1.67 | 0.87 |
+| vic N20, N21, N23 | band cells | 1.61, 2.26, 0.02 | 0.83, 0.01, 2.33 | 0.81, 1.14, 0.03 | 0.42, 0.01, 1.18 |
+| vic R1 | gain array, fixed part | 1.99 | 1.02 | 1.00 | 0.52 |
+| vic R5 | gate line filter resistor | | | 0.96 | 0.90 |
+| probe tail (left out) | ring tail | 1.08 | 0.75 | 1.08 | 0.75 |
+
+The first cut was 22 ps at N = 12 against the 1.5 ps line. The four devices ahead of the old filter point were the largest single sources at about 8 ps each. The mended chain is 6.95 ps at N = 12 and 3.93 ps at N = 19, so the 1.5 ps line is still not met. What remains is white noise of devices in the VIC's output path. N = 12 is the worse case, because the difference path runs at a fixed current while the tail current is about half that of N = 19.
+
+## 2 Mend of the VIC
+
+The centre current is now filtered at the VIC's own gate line. The PMOS copies (the centre current and the pair's tail bias) sit on pfilt, which is fed from pbias through 500 kOhm with 10 pF to vdd (a 32 kHz corner at tt). A transmission gate bypasses the resistor while rst is high, and a reference copy at eight times the current with a matching PMOS diode joins pbias during rst, so that the 10 pF follows pbias quickly after power-up. The rst port is tied to bias_rst at the top level.
+
+The output path now runs four times the first-cut current. The vbn diode is 48 fins, so the ring tails copy it 1 to 4, and the centre current, the input pair, its tails, the gain array and the difference mirrors were all scaled by four in fins and current (the resistors by a quarter). The band step, the VCO gain and the input range are therefore unchanged. The figures at tt are given below, from the vco bench (gain 4) and benches/tail_noise.sp.
+
+| Figure | Run | Before | After |
+|---|---|---|---|
+| band 0, Vd = 0 | vco, tt | | 2.111 GHz |
+| band 8, Vd = 0 | vco, tt | 4.432 GHz | 4.475 GHz |
+| band 9, Vd = 0 | vco, tt | 4.685 GHz | 4.731 GHz |
+| band 15, Vd = 0 | vco, tt | | 6.115 GHz |
+| band step 8 to 9 | vco, tt | 253 MHz | 255 MHz |
+| VCO gain, band 9, Vd = -0.1 to +0.1 V | vco, tt | | 1.98 GHz/V |
+| VIC power, band 3 (N = 12) | tail_noise, tt | | 0.32 mW |
+| VIC power, band 9 (N = 19) | tail_noise, tt | | 0.43 mW |
+| VIC power, band 15 | tail_noise, tt | | 0.52 mW |
+
+The band 0, 8 and 9 figures and the gain were taken with 2-fin bypass gates. With the final 32-fin gates band 9 gives 4.714 GHz (vco, tt), 0.35% lower, probably from off-state leakage of the gates into pfilt across the 500 kOhm. Leakage is far higher at ss and 125 C, so the centre current's shift there must be checked once the vco bench has an operating point at ss.
+
+Every white source of the chain scales as one over the square root of the current that the whole output path runs at. Reaching 1.5 ps at N = 12 by scaling alone would take about 21 times the present current (about 7 mW in the VIC at band 3), far beyond its 1.5 mW budget. Closing the line needs a quieter circuit, not more current: the input pair's tails and drain diodes run in weak inversion, where a device's current noise is largest for its current, and the vbn diode must match the ring tails' density, so its noise is set by the tail design in cells/ring_stage.sp.
+
+## 3 Failures met
+
+### 3.1 Filter resistor noise
+
+The gate line filter was first 1 MOhm with 2 pF (80 kHz). benches/tail_noise.sp at tt gave 3.34 ps at N = 12 from that resistor alone, because the PMOS copies behind it run in weak inversion with a high gm per ampere and the resistor's noise above the corner falls only as fc/C. The capacitor was raised to 10 pF.
+
+### 3.2 Operating point lost on the vco bench
+
+With 2 MOhm and 10 pF the vco bench at tt (band 9) stopped with "Transient op failed" after gmin and source stepping. The same deck converged with 1 kOhm or 500 kOhm in place of 2 MOhm. Gate leakage through the resistor also moved vbn by about 3 mV at 2 MOhm. The resistor is now 500 kOhm with 10 pF.
+
+### 3.3 Slow reference start
+
+bias_ref reached only 0.8 nA at 100 ns and 9.8 uA at 500 ns after a 0.5 ns vdd ramp at tt with rst high, and 0.56 uA at 500 ns with rst low. Three causes were found, and each was fixed:
+
+1. vset rose with a time constant of 86 ns (1 pF on 86 kOhm), and the amplifier stayed nearly off until it arrived. The capacitor is now 0.1 pF.
+2. The amplifier slewed the 2.5 pF on gate (bypass on) with its 5 uA tail. A 32-fin PMOS (N14) from gate to vss with its gate on sense now pulls gate down while sense is low and turns off once sense rises above gate. An NMOS from gate to sense, tried first, fed its own current into R4 and stalled near 4 uA, and 8 fins stopped 0.2 V short of the settled gate.
+3. The 2-fin bypass gates had only about 0.35 V of drive at the gate level, and C3 followed gate with a time constant near 200 ns. They are now 16 fins in bias_ref and 32 fins in vic.
+
+In a scratch run of bias_ref alone from a 10 ns ramp with rst high, the output mirror gave 9.3 uA at 50 ns at tt (9.84 uA settled) and 7.6 uA at 100 ns at ss.
+
+### 3.4 Ring dead or slow after power-up
+
+benches/power_up.sp ramps vdd in 10 ns with bias_rst high, releases ring_rst 40 ns after vdd reaches 95% and runs to 70 ns. It fails at every corner (section 4), for causes outside the bias chain:
+
+1. The replica's vref is not ready. cells/replica_bias.sp filters vref with 10 pF on 24.6 kOhm, a time constant of 246 ns, with no bypass. In a tt run 45 ns into the ramp vref was 0.059 V of its 0.39 V, vbp sat at 0 V, and the ring was dead. Later the ring runs with the loads not yet regulated (1.11 V differential swing at 1.57 GHz at tt at 70 ns).
+2. The ring starts without a kick. While ring_rst is high the stages carry almost no current, so the pull-up of ring_start leaves no imbalance to release, and the ring grows from numerical noise (about a doubling a nanosecond at ss).
+
+A scratch copy with the replica's 10 pF at 1 pF (bench released at the same time) started at tt with a 364 mV settled swing, but at 3.02 GHz against 4.475 GHz on the vco bench, because the VIC was still settling 20 ns after the release. At ss it was still growing from numerical noise at 70 ns.
+
+### 3.5 Kit inverter in the power-up bench
+
+The first power-up bench squared the codes and ring_rst with kit inverters fed from a ramping supply. The ff run stopped with "Timestep too small" in the ring_rst inverter at 67.3 ns, and the tt run with a 10 ps step limit stopped at 88.7 ns in a code inverter. The codes and ring_rst are now PWL sources that follow the ramp, with a 20 ps edge on ring_rst, and the step limit is 5 ps. The ff run still stops at 67.3 ns (section 4), which points to the unregulated ring rather than the bench.
+
+### 3.6 VCO gain lost with the 1 to 1 copy
+
+With the difference copied 1 to 1 and the gain array halved, the VCO gain at code 4 fell from 1.98 to 1.64 GHz/V (vco, tt, band 9, Vd = -0.1 to +0.1 V). The pair's own source resistance (about 0.8 kOhm a side at 40 uA) is a larger part of the halved array. The array was scaled to 0.83 of that value (R1 14.5 kOhm), which gives 1.91 GHz/V.
+
+### 3.7 Pair headroom with degenerated diodes
+
+With 1.25 kOhm under the 512-fin diodes, the pair's high side at ss (band 0, gain 7, Vd = +0.25 V) kept only 0.080 V from drain to source, against 0.096 V in the VIC of section 2 (.op of benches/tail_noise.sp, ss). The diode then carries 73 uA and drops 0.09 V across its resistor. The resistors are now 625 Ohm, which gives 0.116 V there.
+
+## 4 Power-up results
+
+The results of benches/power_up.sp at 40 ns release are given below. The deck stops with an error line when the settled differential swing (66 to 70 ns) is below 50 mV or above 600 mV, because the replica holds it near 0.37 V (vco bench, tt).
+
+| Corner | Result | Settled swing (mV) | Frequency at end (GHz) | CPU (s) |
+|---|---|---|---|---|
+| tt | fails, replica not regulating | 1114 | 1.57 | 84 |
+| ss | fails, ring not started | 0.00003 | | 78 |
+| ff | fails, time step too small at 67.3 ns | 1265 | | 100 |
+
+The bias chain itself settles well inside RESET. With the reference filter bypassed, benches/bias_ref.sp at tt gives 9.84 uA, the same as before the start-up path was added, and bias_ref draws 42 uA.
+
+## 5 Other corners
+
+On the vco bench (band 8, gain 4) the ff run oscillates at 4.464 GHz, and the ss run has no operating point ("Transient op failed" after gmin and source stepping), as before the mend.
+
+## 6 Quieter VIC output path
+
+After the mend of section 2 the chain was 6.95 ps at N = 12 and 3.93 ps at N = 19, almost all of it white noise of the VIC's output path. Three changes were made in turn, each kept, and each measured with benches/tail_noise.sp at tt at both points (jitter through model/noise.py, alpha as in section 1). The figures below are the chain totals.
+
+| Attempt | Change | N = 12 (ps) | N = 19 (ps) |
+|---|---|---|---|
+| 0 | mended VIC of section 2 | 6.95 | 3.93 |
+| 1 | source degeneration of every PMOS on pbias and pfilt, and of the flip mirror | 6.37 | 3.53 |
+| 2 | difference copied 1 to 1, gain array at half the resistance | 4.23 | 2.51 |
+| 3 | diode and copy PMOS widened by four and degenerated | 4.00 | 2.41 |
+| final | attempt 3 with half the PMOS degeneration and the gain array at 0.83 of attempt 2, operating points reset | 4.10 | 2.40 |
+
+Attempt 1 placed a source resistor of 80 kOhm over the fin count on every PMOS of the reference line (0.1 V at 1.25 uA a fin) and 0.1 V on N17 and N18. The centre copies and the flip mirror fell to about two thirds of their noise, because the resistors' own 4kT/R remains and is about half of the bare device's noise at a 0.1 V drop. The pair tails and diodes were untouched and still near 2.5 ps each at N = 12.
+
+Attempt 2 moved the gain of the difference path from the mirror into the pair. The copies N15 and N16 are now the size of the diodes, the flip mirror carries 40 uA, and the gain array has half the resistance, so the pair carries twice the signal current for the same output. The tails and diodes enter vbn at unity instead of twice their noise current, and the copies carry half the standing current. This was the largest single step.
+
+Attempt 3 degenerated N13 to N16 by 0.05 V (1.25 kOhm). Headroom for that was made by widening them to 512 fins, which lowers the diode drop by about 50 mV in weak inversion and keeps the pair drains near 0.45 V at tt. The devices fell to 0.5 ps, but the four resistors add about 0.87 ps each at N = 12, so the gain was small. The final 625 Ohm (section 3.7) leaves the resistors' noise as it was, because gm times R is near 1 in both cases, while the devices rise to 0.7 ps. The final chain is therefore 0.1 ps worse at N = 12 than attempt 3.
+
+Attempt 2 also lowered the VCO gain at code 4, and attempt 3 cost pair headroom at ss. Both were mended before the final figures (sections 3.6 and 3.7).
+
+The jitter by device is given below (ps, benches/tail_noise.sp at tt, before: attempt 0, after: final). The final points are band 3 at Vd = -0.016 (tail current 0.698 mA) and band 9 at Vd = +0.075 (1.307 mA), chosen to give the tail currents of section 1, since the ring frequency follows the tail current alone.
+
+| Device | Function | N = 12 before | N = 19 before | N = 12 after | N = 19 after |
+|---|---|---|---|---|---|
+| chain total | | 6.95 | 3.93 | 4.10 | 2.40 |
+| vic N28 | vbn output diode | 2.08 | 1.39 | 2.13 | 1.40 |
+| vic N8, N9 | input pair tails | 2.48, 2.49 | 1.27, 1.31 | 1.12, 1.06 | 0.58, 0.53 |
+| vic N13, N14 | pair drain diodes | 2.47, 2.55 | 1.30, 1.32 | 0.73, 0.69 | 0.37, 0.35 |
+| vic R16, R17 | diode degeneration | | | 0.90, 0.88 | 0.50, 0.40 |
+| vic N15, N16 | difference copies | 1.73, 1.77 | 0.92, 0.91 | 0.72, 0.69 | 0.37, 0.35 |
+| vic R18, R19 | copy degeneration | | | 0.91, 0.89 | 0.51, 0.41 |
+| vic N17, N18 | flip mirror | 1.66, 1.67 | 0.86, 0.85 | 0.33, 0.35 | 0.17, 0.18 |
+| vic R14, R15 | flip degeneration | | | 0.67, 0.71 | 0.33, 0.34 |
+| vic N19 | centre current, band 0 part | 1.67 | 0.87 | 0.62 | 0.32 |
+| vic R9 | its degeneration | | | 1.04 | 0.53 |
+| vic N20, N21, N23 | band cells | 0.81, 1.14, 0.03 | 0.42, 0.01, 1.18 | 0.30, 0.43, 0.01 | 0.16, 0.01, 0.44 |
+| vic R10, R11, R13 | their degeneration | | | 0.50, 0.71, 0.00 | 0.25, 0.00, 0.71 |
+| vic R1 | gain array, fixed part | 1.00 | 0.52 | 0.70 | 0.36 |
+| vic R5 | gate line filter resistor | 0.96 | 0.90 | 0.34 | 0.31 |
+| probe tail (left out) | ring tail | 1.08 | 0.75 | 1.09 | 0.75 |
+
+The 1.5 ps line is not met, and it cannot be met at N = 12 with the present output diode. N28 alone gives 2.13 ps there and 1.40 ps at N = 19. Its relative noise is set by its current (a quarter of the tail current) and by its fin density, which must match the ring tails, so no change inside the VIC lowers it. Without N28 the rest of the chain is 3.5 ps at N = 12 and 2.0 ps at N = 19. The tails N8 and N9 are then the largest devices, and they have no headroom for degeneration below sources near 0.1 V. Most of what remains is the thermal noise of the degeneration resistors, which falls only as the drop across them rises, and that drop is limited by vbn at ss. Closing the line needs a lower ratio at the output diode (for example 1 to 1, which quarters N28's share at about 0.5 mA more supply current) together with the VIC changes above.
