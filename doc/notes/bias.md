@@ -97,6 +97,10 @@ With the difference copied 1 to 1 and the gain array halved, the VCO gain at cod
 
 With 1.25 kOhm under the 512-fin diodes, the pair's high side at ss (band 0, gain 7, Vd = +0.25 V) kept only 0.080 V from drain to source, against 0.096 V in the VIC of section 2 (.op of benches/tail_noise.sp, ss). The diode then carries 73 uA and drops 0.09 V across its resistor. The resistors are now 625 Ohm, which gives 0.116 V there.
 
+### 3.8 Flip mirror headroom at the lowest vbn
+
+With 2.5 kOhm under N17 and N18, N18 kept only 0.076 V from drain to source at ss (band 0, gain 7, Vd = -0.25 V), where it sinks 73 uA and vbn is at 0.254 V. The resistors are now 1.25 kOhm, which gives 0.176 V there and 0.1 ps more jitter at N = 12.
+
 ## 4 Power-up results
 
 The results of benches/power_up.sp at 40 ns release are given below. The deck stops with an error line when the settled differential swing (66 to 70 ns) is below 50 mV or above 600 mV, because the replica holds it near 0.37 V (vco bench, tt).
@@ -123,35 +127,69 @@ After the mend of section 2 the chain was 6.95 ps at N = 12 and 3.93 ps at N = 1
 | 1 | source degeneration of every PMOS on pbias and pfilt, and of the flip mirror | 6.37 | 3.53 |
 | 2 | difference copied 1 to 1, gain array at half the resistance | 4.23 | 2.51 |
 | 3 | diode and copy PMOS widened by four and degenerated | 4.00 | 2.41 |
-| final | attempt 3 with half the PMOS degeneration and the gain array at 0.83 of attempt 2, operating points reset | 4.10 | 2.40 |
+| final | attempt 3 with half the degeneration on N13 to N18, the gain array at 0.83 of attempt 2, operating points reset | 4.20 | 2.43 |
 
 Attempt 1 placed a source resistor of 80 kOhm over the fin count on every PMOS of the reference line (0.1 V at 1.25 uA a fin) and 0.1 V on N17 and N18. The centre copies and the flip mirror fell to about two thirds of their noise, because the resistors' own 4kT/R remains and is about half of the bare device's noise at a 0.1 V drop. The pair tails and diodes were untouched and still near 2.5 ps each at N = 12.
 
 Attempt 2 moved the gain of the difference path from the mirror into the pair. The copies N15 and N16 are now the size of the diodes, the flip mirror carries 40 uA, and the gain array has half the resistance, so the pair carries twice the signal current for the same output. The tails and diodes enter vbn at unity instead of twice their noise current, and the copies carry half the standing current. This was the largest single step.
 
-Attempt 3 degenerated N13 to N16 by 0.05 V (1.25 kOhm). Headroom for that was made by widening them to 512 fins, which lowers the diode drop by about 50 mV in weak inversion and keeps the pair drains near 0.45 V at tt. The devices fell to 0.5 ps, but the four resistors add about 0.87 ps each at N = 12, so the gain was small. The final 625 Ohm (section 3.7) leaves the resistors' noise as it was, because gm times R is near 1 in both cases, while the devices rise to 0.7 ps. The final chain is therefore 0.1 ps worse at N = 12 than attempt 3.
+Attempt 3 degenerated N13 to N16 by 0.05 V (1.25 kOhm). Headroom for that was made by widening them to 512 fins, which lowers the diode drop by about 50 mV in weak inversion and keeps the pair drains near 0.45 V at tt. The devices fell to 0.5 ps, but the four resistors add about 0.87 ps each at N = 12, so the gain was small. The final 625 Ohm (section 3.7) leaves the resistors' noise as it was, because gm times R is near 1 in both cases, while the devices rise to 0.7 ps. The flip mirror's resistors were also halved (section 3.8). The final chain is therefore 0.2 ps worse at N = 12 than attempt 3.
 
 Attempt 2 also lowered the VCO gain at code 4, and attempt 3 cost pair headroom at ss. Both were mended before the final figures (sections 3.6 and 3.7).
 
-The jitter by device is given below (ps, benches/tail_noise.sp at tt, before: attempt 0, after: final). The final points are band 3 at Vd = -0.016 (tail current 0.698 mA) and band 9 at Vd = +0.075 (1.307 mA), chosen to give the tail currents of section 1, since the ring frequency follows the tail current alone.
+The jitter by device is given below (ps, benches/tail_noise.sp at tt, before: attempt 0, after: final). The final points are band 3 at Vd = -0.016 (tail current 0.696 mA) and band 9 at Vd = +0.075 (1.305 mA), chosen to give close to the tail currents of section 1 (0.701 and 1.288 mA), since the ring frequency follows the tail current alone.
 
 | Device | Function | N = 12 before | N = 19 before | N = 12 after | N = 19 after |
 |---|---|---|---|---|---|
-| chain total | | 6.95 | 3.93 | 4.10 | 2.40 |
-| vic N28 | vbn output diode | 2.08 | 1.39 | 2.13 | 1.40 |
-| vic N8, N9 | input pair tails | 2.48, 2.49 | 1.27, 1.31 | 1.12, 1.06 | 0.58, 0.53 |
-| vic N13, N14 | pair drain diodes | 2.47, 2.55 | 1.30, 1.32 | 0.73, 0.69 | 0.37, 0.35 |
-| vic R16, R17 | diode degeneration | | | 0.90, 0.88 | 0.50, 0.40 |
-| vic N15, N16 | difference copies | 1.73, 1.77 | 0.92, 0.91 | 0.72, 0.69 | 0.37, 0.35 |
-| vic R18, R19 | copy degeneration | | | 0.91, 0.89 | 0.51, 0.41 |
-| vic N17, N18 | flip mirror | 1.66, 1.67 | 0.86, 0.85 | 0.33, 0.35 | 0.17, 0.18 |
-| vic R14, R15 | flip degeneration | | | 0.67, 0.71 | 0.33, 0.34 |
+| chain total | | 6.95 | 3.93 | 4.20 | 2.43 |
+| vic N28 | vbn output diode | 2.08 | 1.39 | 2.14 | 1.40 |
+| vic N8, N9 | input pair tails | 2.48, 2.49 | 1.27, 1.31 | 1.12, 1.09 | 0.58, 0.54 |
+| vic N13, N14 | pair drain diodes | 2.47, 2.55 | 1.30, 1.32 | 0.73, 0.71 | 0.37, 0.36 |
+| vic R16, R17 | diode degeneration | | | 0.90, 0.90 | 0.50, 0.41 |
+| vic N15, N16 | difference copies | 1.73, 1.77 | 0.92, 0.91 | 0.72, 0.70 | 0.37, 0.35 |
+| vic R18, R19 | copy degeneration | | | 0.91, 0.92 | 0.51, 0.42 |
+| vic N17, N18 | flip mirror | 1.66, 1.67 | 0.86, 0.85 | 0.52, 0.54 | 0.26, 0.27 |
+| vic R14, R15 | flip degeneration | | | 0.75, 0.78 | 0.36, 0.37 |
 | vic N19 | centre current, band 0 part | 1.67 | 0.87 | 0.62 | 0.32 |
 | vic R9 | its degeneration | | | 1.04 | 0.53 |
 | vic N20, N21, N23 | band cells | 0.81, 1.14, 0.03 | 0.42, 0.01, 1.18 | 0.30, 0.43, 0.01 | 0.16, 0.01, 0.44 |
 | vic R10, R11, R13 | their degeneration | | | 0.50, 0.71, 0.00 | 0.25, 0.00, 0.71 |
-| vic R1 | gain array, fixed part | 1.00 | 0.52 | 0.70 | 0.36 |
+| vic R1 | gain array, fixed part | 1.00 | 0.52 | 0.71 | 0.36 |
 | vic R5 | gate line filter resistor | 0.96 | 0.90 | 0.34 | 0.31 |
 | probe tail (left out) | ring tail | 1.08 | 0.75 | 1.09 | 0.75 |
 
-The 1.5 ps line is not met, and it cannot be met at N = 12 with the present output diode. N28 alone gives 2.13 ps there and 1.40 ps at N = 19. Its relative noise is set by its current (a quarter of the tail current) and by its fin density, which must match the ring tails, so no change inside the VIC lowers it. Without N28 the rest of the chain is 3.5 ps at N = 12 and 2.0 ps at N = 19. The tails N8 and N9 are then the largest devices, and they have no headroom for degeneration below sources near 0.1 V. Most of what remains is the thermal noise of the degeneration resistors, which falls only as the drop across them rises, and that drop is limited by vbn at ss. Closing the line needs a lower ratio at the output diode (for example 1 to 1, which quarters N28's share at about 0.5 mA more supply current) together with the VIC changes above.
+The 1.5 ps line is not met, and it cannot be met at N = 12 with the present output diode. N28 alone gives 2.14 ps there and 1.40 ps at N = 19. Its relative noise is set by its current (a quarter of the tail current) and by its fin density, which must match the ring tails, so no change inside the VIC lowers it. Without N28 the rest of the chain is 3.6 ps at N = 12 and 2.0 ps at N = 19. The tails N8 and N9 are then the largest devices, and they have no headroom for degeneration below sources near 0.1 V. Most of what remains is the thermal noise of the degeneration resistors, which falls only as the drop across them rises, and that drop is limited by vbn at ss. Closing the line needs a lower copy ratio at the output diode together with the VIC changes above. A 1 to 1 copy would halve N28's jitter, but the VIC's output path would then carry four times its current, about 1 mW more at band 15 at tt.
+
+The figures of the final VIC at tt are given below beside those of section 2. The vco runs use gain 4 and Vd = 0 unless stated.
+
+| Figure | Run | Section 2 | Final |
+|---|---|---|---|
+| band 0 | vco, tt | 2.111 GHz | 2.043 GHz |
+| band 8 | vco, tt | 4.475 GHz (2-fin gates) | 4.352 GHz |
+| band 9 | vco, tt | 4.714 GHz | 4.601 GHz |
+| band 15 | vco, tt | 6.115 GHz | 5.971 GHz |
+| band step 8 to 9 | vco, tt | 255 MHz | 249 MHz |
+| VCO gain, band 9, gain 4, Vd = -0.1 to +0.1 V | vco, tt | 1.98 GHz/V | 1.93 GHz/V |
+| VCO gain, band 9, gain 0, Vd = -0.2 to +0.2 V | vco, tt | | 1.38 GHz/V |
+| VCO gain, band 9, gain 7, Vd = -0.2 to +0.2 V | vco, tt | | 2.29 GHz/V |
+| VIC power, band 0 | tail_noise, tt | | 0.20 mW |
+| VIC power, band 3 (N = 12) | tail_noise, tt | 0.32 mW | 0.25 mW |
+| VIC power, band 9 (N = 19) | tail_noise, tt | 0.43 mW | 0.35 mW |
+| VIC power, band 15 | tail_noise, tt | 0.52 mW | 0.44 mW |
+| gate capacitance of N6 (cgg), band 9, Vd = 0 | tail_noise .op, tt | | 58 fF |
+
+The centre current is about 2% lower than in section 2 at tt, so every band is 2 to 3% lower in frequency. The degenerated copies have about 0.1 V less from source to drain than the reference diode, and their output conductance costs that current. The gain codes span 1.66 from code 0 to code 7, the same as before. Taken against the code-4 gain (over Vd = -0.1 to +0.1 V), code 0 gives 0.72 and code 7 gives 1.18, so the span of 0.72 to 1.4 at the VCO is still not reached at the top. The input pair is unchanged, so the capacitance on inp and inn is as before. It is the 58 fF of cgg at most, because the degenerated source follows the gate.
+
+The DC operating point at ss (0.665 V, 125 C) was checked with a .op of benches/tail_noise.sp. The smallest drain-to-source voltages of the output path are given below.
+
+| Point (ss) | Device | Vds (V) |
+|---|---|---|
+| band 15, gain 4, Vd = 0 | N23, band cell 3 | 0.127 |
+| band 15, gain 4, Vd = 0 | N15, difference copy | 0.223 |
+| band 15, gain 4, Vd = 0 | N6 and N7, input pair | 0.254 |
+| band 0, gain 7, Vd = +0.25 V | N6, high side of the pair (0.096 in section 2) | 0.116 |
+| band 0, gain 7, Vd = +0.25 V | N9, low-side tail | 0.184 |
+| band 0, gain 7, Vd = -0.25 V | N7, high side of the pair | 0.116 |
+| band 0, gain 7, Vd = -0.25 V | N18, flip copy | 0.176 |
+
+At band 15 the probe tail carries 1.275 mA at ss, against 1.243 mA with the VIC of section 2. In that VIC, leakage across R5 held pfilt 10 mV above pbias at ss. The degenerated copies are less sensitive to that offset, which probably explains most of the difference.
