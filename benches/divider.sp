@@ -1,10 +1,12 @@
 divider testbench: prescaler, cml2cmos and counter from a ring-stage clock
 * =============================================================================
-* divider.sp    division ratio, period and current of the divider
+* divider.sp    cycle count of every divided period
 * =============================================================================
 
 .param fin=4.75g
 .param nval=19
+* current of one 192-fin ring tail at fin, about 1.4 mA at 4.75 GHz (tt)
+.param itail={1.4m*fin/4.75g}
 .param bit4={floor(nval/16)}
 .param bit3={floor(nval/8)-2*floor(nval/16)}
 .param bit2={floor(nval/4)-2*floor(nval/8)}
@@ -21,9 +23,9 @@ Vdiv    vdd_div 0 {vdd}
 * -----------------------------------------------------------------------------
 * Ring bias
 * -----------------------------------------------------------------------------
-* The diode carries 16/192 of a ring tail current that scales with fin
-* (1.4 mA at 4.75 GHz), so vbn sits where the loop would hold it.
-Rbias   vdd vbn {2.7k*4.75g/fin*rscale}
+* The 16-fin diode takes 16/192 of a ring tail current, so vbn and the
+* replica's vbp sit where the loop holds them at fin.
+Ibias   vdd vbn {itail*16/192}
 Nbias   vbn vbn 0 0 nmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
 X1 vbn vbp vref vdd 0 replica_bias
 
@@ -40,7 +42,7 @@ Rckn    ck_srcn ck_inn {160*rscale}
 X2 ck_inp ck_inn ckp ckn vbp vbn vdd 0 ring_stage
 
 * -----------------------------------------------------------------------------
-* Static codes and reset
+* Static code and reset
 * -----------------------------------------------------------------------------
 Vcode4  code4 0 {(1-bit4)*vdd}
 Vcode3  code3 0 {(1-bit3)*vdd}
@@ -75,18 +77,40 @@ X15 ref div up upb dn dnb vdd 0 pfd
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-* Second to sixth rising edge of div: four periods after start-up. The
-* current is averaged over the last four periods.
+* The first rising edge of div comes within N input cycles of the reset and
+* closes the start-up, so edges 1 to 5 bound four whole periods. The input
+* clock is an exact sine, so a period times fin is its count of input cycles.
 .options method=trap
 * Stack nodes of static gates float at DC at -40 C, where leakage is too small
 * to pin them, and the operating point fails without a shunt on every node.
 .options rshunt=1e9
-.tran 1p {1.5n+7*nval/fin} 0 {min(2p,1/(60*fin))}
+* The direct Newton solve of the operating point can end in NaN, from which
+* gmin and source stepping never recover. It is skipped, and vbn is set near
+* its value, so the solve starts with gmin stepping.
+.options noopiter
+.nodeset v(vbn)=0.4
+* Steps of 5 ps ended the run at 3 GHz with a time step too small where many
+* counter gates switch at once, so the step is held to 2.5 ps below 8 GHz.
+.tran 1p {1.5n+5*nval/fin} 0 {min(2.5p,1/(50*fin))}
 
-.meas tran div_start when v(div)={vdd/2} rise=2
-.meas tran div_end   when v(div)={vdd/2} rise=6
-.meas tran div_period param='(div_end-div_start)/4'
-.meas tran ratio      param='div_period*fin'
-.meas tran idd_avg avg i(Vdiv) from={1.5n+3*nval/fin} to={1.5n+7*nval/fin}
-.meas tran idd        param='-idd_avg'
+.meas tran edge1 when v(div)={vdd/2} rise=1
+.meas tran edge2 when v(div)={vdd/2} rise=2
+.meas tran edge3 when v(div)={vdd/2} rise=3
+.meas tran edge4 when v(div)={vdd/2} rise=4
+.meas tran edge5 when v(div)={vdd/2} rise=5
+
+.meas tran cycles1   param='(edge2-edge1)*fin'
+.meas tran cycles2   param='(edge3-edge2)*fin'
+.meas tran cycles3   param='(edge4-edge3)*fin'
+.meas tran cycles4   param='(edge5-edge4)*fin'
+.meas tran periods   param='4'
+.meas tran miscounts param='min(1,floor(abs(cycles1-nval)+0.5))+min(1,floor(abs(cycles2-nval)+0.5))+min(1,floor(abs(cycles3-nval)+0.5))+min(1,floor(abs(cycles4-nval)+0.5))'
+.meas tran ratio     param='(edge5-edge1)*fin/4'
+
+* latency: from the last rising clock crossing before a div edge
+.meas tran tclk       when v(ckp)=v(ckn) rise=1 td=1.5n
+.meas tran latency_ps param='((edge2-tclk)*fin-floor((edge2-tclk)*fin))/fin*1e12'
+
+.meas tran idd_avg avg i(Vdiv) from={1.5n+nval/fin} to={1.5n+5*nval/fin}
+.meas tran idd     param='-idd_avg'
 .end

@@ -76,6 +76,23 @@ N49   z4   b4   vss  vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_m
 N40   qb4  rstb vdd  vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * -----------------------------------------------------------------------------
+* Swallow bit
+* -----------------------------------------------------------------------------
+* n0 is taken into its own flip-flop on the reload edge, with n1 to n4, so a
+* code that changes between reloads never mixes two ratios. d5 is the true
+* next value, so q5 holds its complement and swallow comes one inverter after
+* the edge, as last does. mc then has no glitch when n0 falls.
+N111  x5   d5   vdd  vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N112  a5   clk  x5   vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N113  a5   d5   vss  vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N114  b5   clk  vdd  vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N115  b5   a5   y5   vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N116  y5   clk  vss  vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N117  q5   b5   vdd  vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N118  q5   clk  z5   vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N119  z5   b5   vss  vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+
+* -----------------------------------------------------------------------------
 * Count state
 * -----------------------------------------------------------------------------
 * The dynamic q nodes each drive one inverter only.
@@ -106,11 +123,13 @@ N64p  tc       upper    tc_s3    vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*a
 N63n  tc       cb0      vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 N64n  tc       upper    vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 
-* kit NOR2xp33 fins on loadb and d4, 3 fins on load for the four muxes
+* kit NOR2xp33 fins on d4, 3 fins on load for the five muxes. loadb has 2-fin
+* pull-downs: with 1 fin the runs stopped at tc's edge with a time step too
+* small at any step above 6 ps.
 N65p  load_s   rst      vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 N66p  loadb    tc       load_s   vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N65n  loadb    rst      vss      vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N66n  loadb    tc       vss      vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N65n  loadb    rst      vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N66n  loadb    tc       vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 N67p  load     loadb    vdd      vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 N67n  load     loadb    vss      vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 * d4 = tc and not rst, taken from loadb
@@ -207,18 +226,32 @@ N93e  d3       load     m3_s2    vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*a
 N93f  m3_s2    n4       vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 N93g  d3       loadb    m3_s3    vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 N93h  m3_s3    next3    vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+* the swallow mux keeps its value between reloads, inverted into d5
+N94a  m5_s1    load     vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N94b  m5_s1    n0       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N94c  d5b      loadb    m5_s1    vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N94d  d5b      swallow  m5_s1    vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N94e  d5b      load     m5_s2    vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N94f  m5_s2    n0       vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N94g  d5b      loadb    m5_s3    vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N94h  m5_s3    swallow  vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N95p  d5       d5b      vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N95n  d5       d5b      vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 
 * -----------------------------------------------------------------------------
 * Outputs
 * -----------------------------------------------------------------------------
-* mc is high for the one prescaler cycle after the terminal count when n0 is
-* set, which swallows one extra input cycle.
-* kit fins: INVx1 on qb4, AND2x2 for mc into the 64-fin mode switch, INVx2 on div
+* mc is high for the one prescaler cycle after the terminal count when the
+* swallow bit is set, which swallows one extra input cycle.
+* kit fins: INVx1 on qb4 and q5, AND2x2 for mc into the 64-fin mode switch,
+* INVx2 on div
 N96p  last     qb4      vdd      vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 N96n  last     qb4      vss      vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
-N97p  mcb      n0       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N102p swallow  q5       vdd      vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+N102n swallow  q5       vss      vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+N97p  mcb      swallow  vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 N98p  mcb      last     vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N97n  mcb      n0       mc_s     vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+N97n  mcb      swallow  mc_s     vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 N98n  mc_s     last     vss      vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 N99p  mc       mcb      vdd      vdd pmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
 N99n  mc       mcb      vss      vss nmos_lvt l=20n nfin=6 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
@@ -262,6 +295,12 @@ R27  b4       vss {1g*rscale}
 R28  y4       vss {1g*rscale}
 R29  z4       vss {1g*rscale}
 R30  qb4      vss {1g*rscale}
+R31  x5       vss {1g*rscale}
+R32  a5       vss {1g*rscale}
+R33  b5       vss {1g*rscale}
+R34  y5       vss {1g*rscale}
+R35  z5       vss {1g*rscale}
+R36  q5       vss {1g*rscale}
 
 * -----------------------------------------------------------------------------
 * Wire loads
@@ -349,5 +388,17 @@ C80  last     vss {cwire}
 C81  mcb      vss {cwire}
 C82  mc_s     vss {cwire}
 C83  divb     vss {cwire}
+C84  x5       vss {cwire}
+C85  d5       vss {cwire}
+C86  a5       vss {cwire}
+C87  b5       vss {cwire}
+C88  y5       vss {cwire}
+C89  q5       vss {cwire}
+C90  z5       vss {cwire}
+C91  d5b      vss {cwire}
+C92  m5_s1    vss {cwire}
+C93  m5_s2    vss {cwire}
+C94  m5_s3    vss {cwire}
+C95  swallow  vss {cwire}
 
 .ends counter

@@ -14,9 +14,11 @@
 * 20 fins: near the ring pair's density, so 0.22 V in steers it fully
 Nb1  cbn  ckp  btail vss nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
 Nb2  cbp  ckn  btail vss nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
-* 12 fins: 0.33 V swing from vdd, low level clear of the switch threshold
-Nb3  cbp  vbp  vdd   vdd pmos_lvt l=20n nfin=12 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(12),1)}
-Nb4  cbn  vbp  vdd   vdd pmos_lvt l=20n nfin=12 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(12),1)}
+* 10 fins: 0.32 V swing from vdd at ss, low level clear of the switch
+* threshold. With 12 fins the swing was 0.27 V at ss and the second
+* flip-flop raced at 6 GHz.
+Nb3  cbp  vbp  vdd   vdd pmos_lvt l=20n nfin=10 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(10),1)}
+Nb4  cbn  vbp  vdd   vdd pmos_lvt l=20n nfin=10 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(10),1)}
 * 28 fins at l=40n on vbn: 0.2 mA at 4.75 GHz, following the ring current
 Nb5  btail vbn vss   vss nmos_lvt l=40n nfin=28 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(28),1)}
 

@@ -41,3 +41,57 @@ Fix. The divider and out_buffer benches set `.options rshunt=1e9`, which puts 1 
 Cause. With the kit NOR2 on each amplifier output replaced by a plain 1-fin inverter (enb is not needed there, because the amplifier holds ampp and ampn high while disabled), the out_buffer bench at tt (run outbuf in build/sim/gates2) gave a duty cycle of 48.5% on both outputs. A single 1-fin pull-up is weaker than the two 2-fin devices in series that it replaced, so gatep and gaten rose late and the high time of the outputs was cut.
 
 Fix. The pull-up of each inverter was raised to 2 fins with the pull-down left at 1 fin. The same bench then gave 50.3% on both outputs, 0.23 mA when enabled and 42 nA disabled.
+
+## 8 Runs stopped at the counter's edges with long time steps
+
+Cause. With the time step limited to 50 steps an input cycle, the divider deck at tt with fin = 3 GHz and N = 12 (6.7 ps steps) stopped at 0.36 ns with a time step too small. With 5 ps steps it stopped at 5.7 ns. Both stops came where many counter gates switch within one step (cb1, cb2, upper, tc and the decrement gates). Once a Newton iteration there returns NaN, every later attempt starts from NaN, so the step is cut down to its minimum. The node that ngspice names (vbn) is only the first node of the matrix. A counter alone, clocked through kit inverters at 1.5 GHz with 6.7 ps steps, stopped in the same way at tc's edge. Its run completed 20 ns once the two 1-fin pull-downs of loadb were raised to 2 fins, but the whole divider deck still stopped at 6.7 ps.
+
+Fix. The loadb pull-downs were raised to 2 fins, which also shortens the tc to load path. The divider deck holds the step to 2.5 ps below 8 GHz and to 1/(50 fin) above. At 2.5 ps it completed every run listed in section 13.
+
+## 9 Operating point ended in NaN
+
+Cause. When the bias diode was fed from a current source (itail) in place of the resistor, and again when the swallow flip-flop of section 10 was added, the divider deck at tt failed before its first time step. The direct Newton solve ended in NaN on every node, and dynamic gmin, true gmin, source stepping and the transient operating point all started from that NaN and failed. Removing almost any one block (the detector, the prescaler, or the current source) let it converge, so the failure depends on the Newton path and not on one device.
+
+Fix. The divider benches set `.options noopiter`, so the solve starts with gmin stepping, and `.nodeset v(vbn)=0.4`. The operating point then solved at tt, ss and ff for every N from 12 to 19. Neither measure alone was enough at tt.
+
+## 10 Swallow bit read outside the reload
+
+Cause. The counter took n1 to n4 only through its load muxes, on the edge after the terminal count, but fed n0 straight into the mc gate. The logic changes n on the falling reference edge, and a skewed code that reaches n0 while last is high would change the swallow of a period whose M was loaded from the old code. This was found by reading the netlist, before any run had failed from it.
+
+Fix. n0 is now taken into a sixth TSPC flip-flop through its own load mux, on the same edge as M. The mux holds the stored value between reloads. The flip-flop stores the complement, so swallow comes one inverter after the clock, as last does, and mc has no glitch when the swallow bit falls. The step deck (n from 15 to 16 at a falling reference edge, bits 25 ps apart) then counted 15, 15, 16 and 16 at tt and ss (section 13).
+
+## 11 Step deck stopped at the reference edges
+
+Cause. The step deck at tt with 2.5 ps steps stopped at 0.65 ns, where the first reference edge reached the detector. A copy of the detector with its 1-fin devices raised to 2 fins ran past 1.5 ns at the same step, so the 1-fin devices of the detector are where the Newton iteration fails. At ff with 2 ps steps the deck stopped at 0.1 ns, with a reference edge 30 ps after t = 0.
+
+Fix. The reference now starts after the reset, about 2 ns before the reload that precedes the code change. At ff the deck still stopped at 2 ps, 75 ps after the first reference edge, so the step is held to 1 ps. The detector cell was left as it is.
+
+## 12 Swallow lost at ss at the top of band 15
+
+Cause. The divider deck at ss with fin = 6.05 GHz (1.1 times 5.5 GHz) and N = 19 counted 18 in all four periods (miscounts = 4). In the second flip-flop q2p fell 0.34 input cycles early, before the clock edge, so the first flip-flop saw q2p low when it sampled the NOR and skipped the extra cycle. The clock buffer swung only 0.27 V at ss, which left the master and slave partly transparent together.
+
+Fix. The clock buffer loads were cut from 12 to 10 fins, for a 0.32 V swing at ss. A shortened run of the same deck then gave q2p on the clock edge and a period of 19 input cycles.
+
+## 13 Counts
+
+The divider deck counts four whole periods after start-up at fin = N x 250 MHz and at 1.1 times the top of band 15, with itail at its default (1.4 mA at 4.75 GHz, scaled with fin). The table below gives the count of every period as cycles1 to cycles4 and the CPU time of each run. Runs marked 12 were made with the 12-fin clock buffer loads of section 12, the others with 10 fins.
+
+| Deck, corner | N | fin (GHz) | Counts | miscounts | Loads | CPU (s) |
+|---|---|---|---|---|---|---|
+| divider, tt | 12 to 19 | N x 0.25 | N in every period | 0 | 12 | 82 to 101 |
+| divider, ss | 12 to 18 | N x 0.25 | N in every period | 0 | 12 | 99 to 109 |
+| divider, ff | 12, 14 | N x 0.25 | N in every period | 0 | 12 | 78 to 85 |
+| divider, ss | 19 | 6.05 | 18, 18, 18, 18 | 4 | 12 | 86 |
+| divider, ss | 19 | 6.05 | 19, 19, 19, 19 | 0 | 10 | 73 |
+| divider, tt | 19 | 7.48 | 19, 19, 19, 19 | 0 | 10 | 68 |
+| divider, ff | 19 | 9.35 | 19, 19, 19, 19 | 0 | 10 | 78 |
+| divider, ss | 12 | 3.0 | 12, 12, 12, 12 | 0 | 10 | 95 |
+
+The step deck changes n from 15 to 16 at a falling reference edge, 2 ns after a reload at tt, with the bits 25 ps apart from n0 to n4. It reports the count of each period as step_cycles1 to step_cycles4.
+
+| Deck, corner | Step (ps) | Loads | Counts | step_miscounts | Margin to next reload (ns) | CPU (s) |
+|---|---|---|---|---|---|---|
+| divider_step, tt | 2 | 12 | 15, 15, 16, 16 | 0 | 1.63 | 111 |
+| divider_step, ss | 2 | 12 | 15, 15, 16, 16 | 0 | 1.63 | 101 |
+| divider_step, tt | 2 | 10 | 15, 15, 16, 16 | 0 | 1.63 | 117 |
+| divider_step, ff | 1 | 10 | 15, 15, 16, 16 | 0 | 1.63 | 226 |
