@@ -5,10 +5,10 @@
 
 .include cells/ring.sp
 
-* The ring reset falls 40 ns after vdd reaches 95%, earlier than the 64 ns
-* for which the logic holds it in RESET, and the swing after that shows
-* whether the bias chain was ready. The last 4 ns give the settled swing.
-.param band=8 gain=4 tramp=10n trelease=49.5n
+* Codes as the logic presets them in RESET. RESET is taken to begin when vdd
+* reaches 95% (9.5 ns), and the logic releases ring_rst 16 reference cycles
+* (64 ns) later. The last 4 ns give the settled swing.
+.param band=9 gain=4 tramp=10n trelease=73.5n tstop=90n
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -60,14 +60,18 @@ Con clkn 0 {10f*cscale}
 * powerup_ns ends with the last 1 ns window after the release whose swing is
 * below half the settled one. A dead ring stops the run with an error line.
 .options rshunt=1e9
-.tran 5p 70n 0 5p uic
+.tran 5p {tstop} 0 5p uic
 .control
 run
 let diff = v(p2)-v(n2)
 let vfinal = v(vdd)[length(v(vdd))-1]
 let v95 = 0.95*vfinal
 meas tran t95 when v(vdd)=$&v95 rise=1
-meas tran swing pp diff from=66n to=70n
+let vhalf = vfinal/2
+meas tran trel when v(ring_rst)=$&vhalf fall=1
+let tend = time[length(time)-1]
+let tsettle = tend - 4e-9
+meas tran swing pp diff from=$&tsettle to=$&tend
 if swing < 0.05
   echo "error: settled swing below 50 mV, the ring did not start"
 end
@@ -77,20 +81,19 @@ if swing > 0.6
   echo "error: settled swing above 600 mV, the replica bias is not regulating"
 end
 
-let tstart = 49.5e-9
-let k = 0
-while k < 20
-  let a = 49.5e-9 + k*1e-9
+let tstart = trel
+let a = trel
+while a < tsettle
   let b = a + 1e-9
   meas tran window pp diff from=$&a to=$&b
   if window < swing/2
     let tstart = b
   end
-  let k = k + 1
+  let a = b
 end
 
-meas tran tfirst when diff=0 rise=1 from=66n
-meas tran tlast  when diff=0 rise=5 from=66n
+meas tran tfirst when diff=0 rise=1 from=$&tsettle
+meas tran tlast  when diff=0 rise=5 from=$&tsettle
 let powerup_ns = (tstart-t95)*1e9
 let swing_mv = swing*1e3
 let freq_end_ghz = 4/(tlast-tfirst)/1e9

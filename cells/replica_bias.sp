@@ -2,7 +2,7 @@
 * replica_bias.sp    replica stage and load bias amplifier
 * =============================================================================
 
-.subckt replica_bias vbn vbp vref vdd vss
+.subckt replica_bias vbn vbp vref rst vdd vss
 
 * -----------------------------------------------------------------------------
 * Low level of the swing
@@ -13,6 +13,41 @@
 R1 vdd vref {44k*rscale}
 R2 vref vss {56k*rscale}
 C1 vref vss {10p*cscale}
+
+* -----------------------------------------------------------------------------
+* Filter bypass in reset
+* -----------------------------------------------------------------------------
+* While rst is high a divider of the same ratio and a fiftieth the resistance
+* drives vref through a transmission gate. vref then follows a vdd ramp and
+* has settled long before the ring is released, where the filter alone takes
+* 246 ns.
+* 2 fins: drives 224 fins of switch gate
+N11 rstb rst  vss vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N12 rstb rst  vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+* 1 fin: rstd lags rstb, so the foot opens last
+N18 rstd rstb vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N19 rstd rstb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+
+* 120 and 68 fins: about 60 and 80 Ohm on at tt, close to the ratio of R4 to
+* R5 at every corner, so the switches move the divided level by about 1 mV
+N13 top  rstb vdd vdd pmos_lvt l=20n nfin=120 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(120),1)}
+N14 foot rstd vss vss nmos_lvt l=20n nfin=68  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(68),1)}
+R4  top  tap  {880*rscale}
+R5  tap  foot {1.12k*rscale}
+
+* The gate must open before the divider does. With the foot opened first,
+* tap rose toward vdd while the gate was still on and left 1.2 mV on vref.
+* 96 fins each: vref is within 0.2 mV of the divided level at the release
+* at ss
+N15 tap rst  vref vss nmos_lvt l=20n nfin=96 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(96),1)}
+N16 tap rstb vref vdd pmos_lvt l=20n nfin=96 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(96),1)}
+
+* Out of reset, tap is held at low, which the loop keeps within a few mV of
+* vref. The open gate then leaks nearly nothing into vref, while the leakage
+* of N13 and N14 goes into the replica. Left to float, tap put 6.5 mV on vref
+* at ss and 125 C.
+* 8 fins: carries that leakage with under 1 mV of drop
+N17 tap rstb low vss nmos_lvt l=20n nfin=8 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
 
 * -----------------------------------------------------------------------------
 * Replica half stage
@@ -59,5 +94,10 @@ C4 tail   vss {cwire}
 C5 mirror vss {cwire}
 C6 first  vss {cwire}
 C7 ampsrc vss {cwire}
+C8 rstb   vss {cwire}
+C9 top    vss {cwire}
+C10 foot  vss {cwire}
+C11 tap   vss {cwire}
+C12 rstd  vss {cwire}
 
 .ends replica_bias

@@ -16,7 +16,7 @@ X3 p2 n2 p3 n3 vbp vbn vdd vss ring_stage
 * -----------------------------------------------------------------------------
 * Bias and start
 * -----------------------------------------------------------------------------
-X4 vbn vbp vref vdd vss replica_bias
+X4 vbn vbp vref rst vdd vss replica_bias
 X5 p0 n0 rst vdd vss ring_start
 
 * -----------------------------------------------------------------------------

@@ -12,16 +12,24 @@ N1 rstb rst vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismat
 N2 rstb rst vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * -----------------------------------------------------------------------------
-* Switch and dummy
+* Switches
 * -----------------------------------------------------------------------------
-* A pull-up is used because a pull-down on a also drags the shared tail, which
-* lowers b as well and leaves the later stages balanced.
+* a is pulled up and b down, against the loop's own inversion, which would
+* otherwise pull b up with a and hold the ring near balance in reset. The
+* release then flips stage 0 with a full differential step.
 * 96 fins: holds a within 50 mV of vdd against the stage current. Off, it
 * leaks 18 nA at tt and 0.6 uA at ss and 125 C, under 1% of 1.4 mA.
 N3 a rstb vdd vdd pmos_lvt l=20n nfin=96 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(96),1)}
+* 48 fins: holds b at 0.14 V at tt and 0.36 V at ss against the load, well
+* below a. Off, it leaks 0.11 uA at ss and 125 C.
+N5 b rst vss vss nmos_lvt l=20n nfin=48 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(48),1)}
 
-* Dummy of the same size, held off, so both outputs carry equal load.
+* -----------------------------------------------------------------------------
+* Dummies
+* -----------------------------------------------------------------------------
+* Held off, so both outputs carry the same load
 N4 b vdd vdd vdd pmos_lvt l=20n nfin=96 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(96),1)}
+N6 a vss vss vss nmos_lvt l=20n nfin=48 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(48),1)}
 
 C1 rstb vss {cwire}
 

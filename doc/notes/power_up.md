@@ -1,0 +1,48 @@
+# Design notes: ring start from power-up
+
+## 1 Start sequence
+
+The ring is started by ring_rst, which the logic holds high through the first 16 reference cycles (64 ns) of RESET. RESET is taken to begin when vdd reaches 95%. While ring_rst is high, ring_start pulls p0 up and n0 down, so the ring stands in a fully switched state, and replica_bias drives vref from a low-resistance divider. The release of ring_rst flips stage 0 with a full differential step, and the ring runs at its regulated swing within the first nanosecond at tt.
+
+The bypass of the vref filter is a divider of the same ratio as R1 and R2 (880 Ohm and 1.12 kOhm), switched at both ends and joined to vref through a transmission gate. It draws 0.35 mA only while rst is high. Out of reset the divider's tap is tied to the replica's low node, which the loop holds within a few mV of vref, so the open gate has almost no voltage across it. The filter keeps its full 246 ns time constant and its noise role in lock.
+
+## 2 Failures met
+
+### 2.1 vref not ready at the release
+
+replica_bias filtered vref with 10 pF on 24.6 kOhm and had no bypass. 45 ns into the ramp vref was at 0.06 V of its 0.39 V, vbp sat at 0 V and the ring ran unregulated (1.11 V differential swing at tt). The bypass of section 1 was added on a new rst port, wired to the ring's rst inside ring.
+
+### 2.2 Bypass leakage in lock
+
+The first bypass tied the tap straight to vref and left both ends floating on open switches. In an operating point of replica_bias alone at ss (rst low) vref stood 6.5 mV above 0.56 vdd, because the 64-fin PMOS header leaked about 0.3 uA into the 24.6 kOhm filter. On the vco bench (band 9, ss) the ring then ran 1.1% fast. The tap now reaches vref only through the transmission gate and is held at the replica's low node out of reset. The same operating point then gives vref within 3 uV of 0.56 vdd at tt, ss and ff.
+
+### 2.3 Charge step on vref at the release
+
+With the foot switch driven by rst and the header by the inverted rst, the foot opened first and the tap rose toward vdd while the transmission gate was still on. vref stepped by 1.2 to 1.5 mV at every corner within 6.5 ns of the release. The foot is now driven through a second inverter, so the gate opens before the divider does, and the step is below 0.1 mV.
+
+### 2.4 Ring held near balance in reset
+
+ring_start pulled only p0 up. The loop's inversion then pulled n0 up as well, and the release gave no differential step. At ss the ring grew from numerical noise and had not started by the end of the run. A 48-fin NMOS now pulls n0 down while rst is high, with a 48-fin dummy held off on p0 next to the 96-fin PMOS dummy on n0, so both outputs carry the same load. In reset n0 stands at 0.14 V at tt and 0.36 V at ss with p0 at 0.64 V and 0.63 V (benches/power_up.sp). The open switch leaks 0.11 uA at ss and 125 C with 0.7 V across it, under 1% of the 1.4 mA stage current.
+
+## 3 Results
+
+The figures of benches/power_up.sp are given below. Codes are the logic's presets (band 9, gain 4), vdd ramps in 10 ns, bias_rst stays high and ring_rst falls 64 ns after vdd reaches 95%. The settled swing is the differential swing of stage 2 over the last 4 ns of the 90 ns run.
+
+| Corner | powerup_ns | Settled swing (mV) | Frequency at end (GHz) | CPU (s) |
+|---|---|---|---|---|
+| tt | 64.0 | 354 | 3.70 | 117 |
+| ss | 70.0 | 317 | 2.56 | 100 |
+| ff | 64.0 | 375 | 4.49 | 129 |
+
+At tt and ss the frequency at the end of the run is below that of the vco bench at the same codes (4.60 GHz at tt, 4.23 GHz at ss), because vbn is still rising 16 ns after the release (0.345 to 0.372 V at tt, 0.294 to 0.329 V at ss). The tail bias, not the ring or the replica, sets this, and the settled swing shows the replica regulating.
+
+## 4 Other benches
+
+The vco bench (band 9, gain 4, Vd = 0) gives the frequencies below before and after the changes of section 2.
+
+| Corner | Before (GHz) | After (GHz) |
+|---|---|---|
+| tt | 4.6007 | 4.6058 |
+| ss | 4.2335 | 4.2358 |
+
+benches/replica_pole.sp gives 207.5 MHz at tt before the changes and 93.7 MHz at ss after them, below the 100 MHz that the replica loop must reach at ss.
