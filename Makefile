@@ -38,6 +38,14 @@ model: models
 blocks: models
 	signoff sim $(CONFIG) blocks --corner $(CORNER) --out build/blocks-$(CORNER)
 
+# The logic bench also runs on the oscillator tables of the transistor
+# benches. They are generated here and committed in tests/cases/.
+tables: models
+	for corner in tt ss ff; do \
+	  signoff sim $(CONFIG) blocks --corner $$corner --out build/blocks-$$corner || exit 1; \
+	  cp build/blocks-$$corner/spec/blocks/$$corner/oscillator_$$corner.json tests/cases/; \
+	done
+
 logic: setup
 	$(PYTHON) tb/run_logic.py
 	yosys -c flow/synth.tcl
@@ -56,4 +64,4 @@ test: models
 clean:
 	rm -rf build
 
-.PHONY: setup models loop model blocks logic plots test clean
+.PHONY: setup models loop model blocks tables logic plots test clean

@@ -93,7 +93,9 @@ X24 lfp4 lfn4 vdd 0 loop_filter
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-.tran 1p 45n 0 2p
+* 3 ps holds icp_ua within 0.2% of a 2 ps run. The slope is read over the same
+* five cycles, because earlier cycles still carry the filter's charge sharing.
+.tran 1p 45n 0 3p
 
 * five whole cycles, sampled just ahead of the early edge
 .meas tran vd_up_start find par('v(lfp1)-v(lfn1)') at=24.9n

@@ -46,11 +46,14 @@ Nbnc_off      bnc       enb       vss       vss  nmos_lvt l=20n nfin=1  delvtran
 * -----------------------------------------------------------------------------
 * The feedback moves the NMOS master, so it reaches the filter only through
 * the output switches while a pulse is on and never while the pump is idle.
-* vdd/2 reference, 1.75 uA, switches at 2 fins with equal drops
+* vdd/2 reference, 1.75 uA, switch and foot at 2 fins with equal drops
+* The foot stays on, so the divider rests at vss while the pump is off.
+* Cut at both ends it floated on a few pA of leakage, and at ff and -40 C
+* the operating point failed.
 Ndiv_top      div_top   enb       vdd       vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 R1 div_top vcm_ref {200k*rscale}
 R2 vcm_ref div_bot {200k*rscale}
-Ndiv_bot      div_bot   en        vss       vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Ndiv_bot      div_bot   vdd       vss       vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 
 * NMOS sense pair against a reference of twice its width, mirrored 1 to 1 into bnc
 Nsense_np     pc        lfp       sn_tail   vss  nmos_lvt l=40n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
@@ -182,6 +185,34 @@ Nnor_dnn1     nor_dn    dnb       vss       vss  nmos_lvt l=20n nfin=1  delvtran
 Nnor_dnn2     nor_dn    enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 Ndrv_dnbp     drv_dnb   nor_dn    vdd       vdd  pmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 Ndrv_dnbn     drv_dnb   nor_dn    vss       vss  nmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+
+* -----------------------------------------------------------------------------
+* Idle clamps
+* -----------------------------------------------------------------------------
+* With en low every node below sat between off devices and was set only by
+* leakage, a few pA a fin at ff and -40 C, where the operating point failed.
+* Each is held at a rail instead. 1 fin each: static, and off while en is high.
+* Unit nodes go to the far rail. The off switches then see a reverse gate
+* drive, and their leakage into the filter falls from nA to tens of pA at ss.
+Nsrc_up_off   src_up      enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nsrc_dn_off   src_dn      enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nsnk_up_off   snk_up      en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nsnk_dn_off   snk_dn      en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+
+* feedback mirrors and tails, each at the rail that stops its current
+Npc_off       pc          en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nsn_off       sn_tail     en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nrn_off       rn_tail     enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnc_off       nc          enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nsp_off       sp_tail     enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nrp_off       rp_tail     enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+
+* Driver stack nodes go to vdd. A NAND stack node held at vss would draw
+* current through the up or dn device on every pulse while en is low.
+Nnand_up_off  nand_up_mid en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnand_dn_off  nand_dn_mid en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnor_up_off   nor_up_mid  en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnor_dn_off   nor_dn_mid  en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * -----------------------------------------------------------------------------
 * Wire loads

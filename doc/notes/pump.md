@@ -46,3 +46,50 @@ At ff (-40 C) both benches/force_cm.sp and benches/charge_pump.sp stop at the op
 benches/pfd.sp ran 30 ns at a 1 ps step to measure the sixth cycle. The detectors have their own supplies and settle after the first edge pair, so the bench now measures the second cycle and stops at 8 ns. The supply current is averaged over one cycle instead of two. The figures are unchanged to five digits at tt, ss and ff, and the CPU time at tt fell from 260 s to 79 s. A 5 ps or 10 ps maximum step stops the run with a time step too small at the first clock edges, and 2 ps moves reset_ps by 0.5%, so the 1 ps step is kept.
 
 benches/charge_pump.sp is left as it was (45 ns at a 2 ps step, 398 s at tt). Its lock set settles from a start 100 mV low and is read at fixed cycles, so the run cannot be shortened without changing vcm_lock_move_mv. A 3 ps step cut the tt run to 291 s and held icp_ua, icp_dn_ua and vcm_lock_move_mv within 0.8%, but moved idd_off by 5%. A 4 ps step moved idd_off by 9%.
+
+## 7 Pump off fails the operating point at ff (cause and mend)
+
+With en low, 17 nodes of the pump sat between two off devices and had no DC path other than leakage. They were the divider (div_top, vcm_ref, div_bot), cut at both ends, the four unit nodes between the off current units and the off output switches, the feedback mirror gates and tails (pc, sn_tail, rn_tail, nc, sp_tail, rp_tail) and the stack nodes of the four switch-driver gates. At -40 C the off current of an l=20n fin falls to 6.7 pA (NMOS) and 4.4 pA (PMOS) with ff models, against 133 and 183 pA at tt and 25 C. A sweep of vcm_ref with the pump off gave the divider a conductance of 23 pS. With that many nodes of a few tens of pS, gmin and source stepping ended with every node at NaN.
+
+The evidence is as follows:
+
+- The pump alone, with its ports driven, fails at ff in the same way. It converges with 1 GOhm on any one node of the divider, with 100 GOhm or a source on vcm_ref, or with the foot of the divider held on. 1 TOhm on vcm_ref does not help.
+- In benches/force_cm.sp the divider alone is not enough. With the divider held, 1 GOhm on the unit nodes, or on the feedback tails and mirror gates together, made it converge. The tails alone, the mirror gates alone or the stack nodes alone did not. After a later change to the VIC, clamps on the divider, the unit nodes and the stack nodes still failed, and the bench converged once the feedback nodes were held as well. The failure follows the number of leakage-only nodes rather than any one loop.
+
+The foot of the divider (Ndiv_bot) is now always on, so the divider rests at vss when the pump is off. Every other node in the list is held at a rail by a 1-fin clamp gated by en or enb. The rail is chosen so that no current flows through the clamp while the pump is off:
+
+- The unit nodes go to the far rail (src_up and src_dn to vss, snk_up and snk_dn to vdd). The off switches then see a reverse gate drive.
+- pc and sn_tail go to vdd, and nc, sp_tail, rn_tail and rp_tail go to vss.
+- The driver stack nodes go to vdd. A NAND stack node clamped to vss drew current through the up device on every pulse in the hold set. It gave idd_off = 3.1 uA at tt and a hold leakage of 1.07 uA at ss before it was moved to vdd.
+
+While en is high every clamp is off. The figures of benches/charge_pump.sp are listed below. "Before" is the original pump at a 2 ps step (the ss column is an earlier run of the same deck). "After" is the mended pump at the 3 ps step of section 8.
+
+| Figure | tt before | tt after | ss before | ss after | ff after | Unit |
+|---|---|---|---|---|---|---|
+| icp_ua | 75.582 | 75.681 | 62.845 | 62.995 | 100.08 | uA |
+| icp_dn_ua | 75.360 | 75.474 | 62.613 | 62.786 | 99.84 | uA |
+| vcm | 0.34324 | 0.34327 | 0.31879 | 0.31881 | 0.36344 | V |
+| vcm_lock_move_mv | 6.573 | 6.522 | 12.236 | 12.219 | 1.466 | mV |
+| drift_uv | -0.168 | -0.0073 | -4.94 | -0.039 | -0.0097 | uV |
+| leak_ua | -1.06e-4 | -4.6e-6 | -3.72e-3 | -2.9e-5 | -4.8e-6 | uA |
+| idd | 147.84 | 147.88 | 118.17 | 118.37 | 203.61 | uA |
+| idd_off | 0.0147 | 0.0235 | 0.315 | 0.716 | 0.0031 | uA |
+
+The pump current moves by 0.15% at tt and 0.3% at ss, mostly from the step. A 2 ps run with an earlier form of the mend (divider foot and unit clamps only) gave 75.578 uA at tt and 62.966 uA at ss. The off state leaks 20 to 130 times less into the filter, because the switches see a reverse gate drive. The off supply current rises to 0.72 uA at ss, because the units now hold the full supply across them.
+
+The lower leakage also changes benches/force_cm.sp. With the original pump at ss (same cells), cm_offset_mv was 0.102 and mid_sag_mv 1.51. Both came from the current that the off pump pushed into the filter and the ties carried to the mid tap, about 36 nA at ss with the pump alone and 0.2 V across its ports. With the mended pump the figures are as follows.
+
+| Figure | tt | ss | ff | Unit |
+|---|---|---|---|---|
+| cm_offset_mv | -0.0002 | -0.0003 | -0.0002 | mV |
+| cm_drift_mv_us | -0.000005 | -0.00018 | -0.000001 | mV/us |
+| vd_force_mv | 0.000 | 0.000 | 0.000 | mV |
+| mid_sag_mv | -0.005 | 0.0007 | -0.0065 | mV |
+| leak_lfp_na | -0.142 | -0.661 | -0.180 | nA |
+| leak_lfn_na | 0.052 | 0.736 | 0.014 | nA |
+
+## 8 Pump bench run time
+
+The slope of benches/charge_pump.sp cannot be read earlier. Each pulse charges C2 first, and C2 shares that charge with C1 through R with a time constant of about 4.7 ns, which is one reference cycle. Read over a single cycle, the slope gives 408 uA in the first cycle, 85 uA in the fifth and 74.1 uA in the tenth (2 ps, tt). The five-cycle reading over cycles 6 to 10 is 75.58 uA. A reading of the charge in both capacitors, through the filter's zero node, gives 74.8 uA at the second cycle and 74.4 uA at the fifth (3 ps, tt). That reading would allow a run of about 17 ns, but icp_ua would fall by about 1.6%. The present slope reading is about 1.6% above the charge a cycle actually delivers.
+
+The run therefore keeps its 45 ns and its windows, and the maximum step is 3 ps. The CPU time at tt fell from 397 s to 305 s. icp_ua and icp_dn_ua move by 0.13% and 0.15%, and vcm_lock_move_mv by 0.8%. vd_lock_mv falls from 9.8 to 6.8 uV. A 3 ps run with the original pump also gave 6.8 uV, so the change comes from the step.
