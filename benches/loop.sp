@@ -9,7 +9,7 @@ nitclk closed loop on transistors, ten reference cycles started in lock
 .param nval=19 band=9 gain=4 vd0=0.025
 .param t_ring=1.2n t_release=5.37n t_pump=10n t_stop=48n
 .param pump=nval
-.param f_ref=250meg t_step=100p t_switch=20n
+.param f_ref=250meg t_ref0=0 t_step=100p t_switch=20n
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -22,11 +22,11 @@ Vbench vbch  0 {vdd}
 * Reference
 * -----------------------------------------------------------------------------
 * 250 MHz with 30 ps edges (10 to 90%) through 200 Ohm, rising at a quarter
-* period, every edge after t_switch late by t_step. The edges are tanh
+* period plus t_ref0, every edge after t_switch late by t_step. The edges are tanh
 * shaped, because the corners of a PWL source at the input of the kit inverter
 * stopped the run with a time step too small. The step is switched in the
 * middle of a low phase, where the wave is flat.
-Bref ref_src 0 v = vdd/2*(1+tanh(46.6*sin(2*pi*f_ref*(time-0.25/f_ref-t_step*u(time-t_switch)))))
+Bref ref_src 0 v = vdd/2*(1+tanh(46.6*sin(2*pi*f_ref*(time-0.25/f_ref-t_ref0-t_step*u(time-t_switch)))))
 Rref ref_src ref 200
 
 * -----------------------------------------------------------------------------

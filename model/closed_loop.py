@@ -86,23 +86,20 @@ def free_run(deck_text, n, band, gain, vd0, vdd):
 
 
 def check_timing(free, target, n):
-    """Shift ring start and counter release together so that a divided edge meets a reference edge.
+    """Move the reference so that one of its edges meets a divided edge of the check.
 
-    Both move by the same delay, so the ring's phase and the counter's state
-    keep their relation. The time from ring start to the first divided edge
-    scales with the ring period, which the corrected Vd brings to target.
+    The ring starts and the counter is released exactly as in the free run, so
+    the ring's start-up is the same in both. Only the corrected Vd differs,
+    and the time from ring start to the first divided edge scales with the
+    ring period, which that Vd brings to target.
     """
-    elapsed = (free["first_div"] - FREE_RING_START) * free["frequency"] / target
+    first_div = FREE_RING_START + (free["first_div"] - FREE_RING_START) * free["frequency"] / target
     ref = free["ref"]
-    for index, edge in enumerate(ref):
-        shift = edge - FREE_RING_START - elapsed
-        if shift >= 0.2e-9:
-            break
-    else:
-        raise spice.SimulationError("no reference edge of the free run lies after its first divided edge")
-    first = index
-    return {"shift": shift, "first_cycle": first, "t_ring": FREE_RING_START + shift,
-            "t_release": FREE_RELEASE + shift, "first_edge": ref[first]}
+    later = ref[ref > first_div - PERIOD]
+    if later.size == 0:
+        raise spice.SimulationError("no reference edge of the free run lies near its first divided edge")
+    shift = first_div - later[0]
+    return {"t_ref0": shift, "first_edge": first_div}
 
 
 def check_run(deck_text, n, band, gain, vd, timing):
@@ -110,7 +107,8 @@ def check_run(deck_text, n, band, gain, vd, timing):
     first = timing["first_edge"]
     step_edge = first + (CHECK_BEFORE + 1) * PERIOD
     params = code_params(n, band, gain, vd) | {
-        "t_ring": f"{timing['t_ring'] * 1e9:.5f}n", "t_release": f"{timing['t_release'] * 1e9:.5f}n",
+        "t_ring": f"{FREE_RING_START * 1e9:.4f}n", "t_release": f"{FREE_RELEASE * 1e9:.4f}n",
+        "t_ref0": f"{timing['t_ref0'] * 1e12:.2f}p",
         "t_pump": f"{(first + PERIOD / 2) * 1e9:.5f}n",
         "t_step": f"{PHASE_STEP * 1e12:.1f}p",
         # in the low phase before the step's edge, where the reference is flat

@@ -14,9 +14,9 @@ GAINS = 8
 VD_GRID = np.round(np.arange(-0.40, 0.4001, 0.025), 3)
 VD_RANGE = 0.3
 
-# Ring against tail current, geometric from 0.25 to 4 mA: wider than any
-# code reaches at any corner, so the table never extrapolates.
-TAIL_CURRENTS = np.geomspace(0.25e-3, 4.0e-3, 16)
+# Ring against tail current, geometric from 0.1 to 3.2 mA: wider than the
+# codes reach at any corner, so the table does not extrapolate.
+TAIL_CURRENTS = np.geomspace(0.10e-3, 3.2e-3, 18)
 
 # Calibration ladder: taps at 19/28 and 9/28 of vdd
 VCAL_SHARE = 10 / 28
@@ -36,19 +36,29 @@ def ring_curve(diode_fins, diode_ratio):
         # 10 cycles after 2.5 ns, with room for a ring 40% slower than the first-cut law
         expected = 4.75e9 * (current / 1.4e-3) ** 0.7
         stop = 2.5e-9 + 11 / expected * 1.4
-        log = spice.run(f"ring_bias{index:02d}", deck("ring_bias"),
+        name = f"ring_bias{index:02d}"
+        log = spice.run(name, deck("ring_bias"),
                         params={"itail": f"{current:.5e}", "diode_fins": diode_fins, "diode_ratio": diode_ratio,
                                 "t_stop": f"{stop * 1e9:.3f}n"})
         found = spice.values(log)
-        failed = spice.failed_measures(log)
-        if failed or "freq" not in found:
-            raise spice.SimulationError(f"ring_bias{index:02d}: no frequency at {current * 1e3:.2f} mA")
+        if spice.failed_measures(log) or "freq" not in found:
+            return None
         return current, found["vbn_avg"], found["freq"], found["swing"]
 
     found = spice.parallel({index: (lambda index=index, current=current: one(index, current))
                             for index, current in enumerate(TAIL_CURRENTS)})
-    points = np.array(sorted(found.values()))
-    if np.any(np.diff(points[:, 1]) <= 0) or np.any(np.diff(points[:, 2]) <= 0):
+    # A ring starved below its gain of one does not oscillate, which is
+    # allowed at the low end only; the table then checks what the VIC needs.
+    running = [index for index in sorted(found) if found[index] is not None]
+    if not running or running != list(range(running[0], len(TAIL_CURRENTS))):
+        raise spice.SimulationError(f"the ring oscillates at tail currents {running} of 0 to {len(TAIL_CURRENTS) - 1}, "
+                                    "not at every current above its lowest")
+    points = np.array([found[index] for index in running])
+    # Past the top of the curve the replica runs out of range and the swing
+    # grows, so the frequency falls again; only the rising part is kept.
+    top = int(np.argmax(points[:, 2]))
+    points = points[:top + 1]
+    if top < 4 or np.any(np.diff(points[:, 1]) <= 0) or np.any(np.diff(points[:, 2]) <= 0):
         raise spice.SimulationError("ring frequency or vbn does not rise with the tail current")
     return points
 
