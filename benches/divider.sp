@@ -27,7 +27,7 @@ Vdiv    vdd_div 0 {vdd}
 * replica's vbp sit where the loop holds them at fin.
 Ibias   vdd vbn {itail*16/192}
 Nbias   vbn vbn 0 0 nmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
-X1 vbn vbp vref vdd 0 replica_bias
+X1 vbn vbp vref 0 vdd 0 replica_bias
 
 * -----------------------------------------------------------------------------
 * Clock

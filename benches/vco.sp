@@ -5,7 +5,7 @@
 
 .include cells/ring.sp
 
-.param vd=0 band=8 gain=4
+.param vd=0 band=8 gain=4 t_stop=13.5n
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -96,16 +96,17 @@ X34 0 vlog clkn clkn_load BUFx4_ASAP7_75t_L
 * Run and measure
 * -----------------------------------------------------------------------------
 * 10 whole cycles of stage 2 after 3 ns, so band 0 at gain 0 and Vd = -0.3 V
-* (1.33 GHz on this bench at ff) still fits the window
+* (1.33 GHz on this bench at ff) still fits the window of the default
+* t_stop; runs near a known frequency set a shorter one.
 * rshunt gives the stack nodes of static gates a path at DC, without which
 * some bands have no operating point.
 .options rshunt=1e9
-.tran 1p 13.5n 0 2p
+.tran 1p {t_stop} 0 2p
 .meas tran tfirst when v(p2)=v(n2) rise=1  td=3n
 .meas tran tlast  when v(p2)=v(n2) rise=11 td=3n
 .meas tran freq   param='10/(tlast-tfirst)'
-.meas tran swing  pp v(p2) from=3n to=13.5n
-.meas tran isup   avg i(Vdd) from=3n to=13.5n
+.meas tran swing  pp v(p2) from=3n
+.meas tran isup   avg i(Vdd) from=3n
 .meas tran idd    param='-isup'
 
 .end

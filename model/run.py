@@ -52,8 +52,10 @@ def run_deck(name, tag=None, **params):
     return found
 
 
-def ring_frequency(band, gain, vd, tag):
-    figures = run_deck("vco", tag, band=band, gain=gain, vd=vd)
+def ring_frequency(band, gain, vd, tag, lowest=None):
+    """Ring frequency on the vco bench; lowest (Hz) shortens the run to 10 cycles of that frequency."""
+    stop = {} if lowest is None else {"t_stop": f"{(3e-9 + 12 / lowest) * 1e9:.3f}n"}
+    figures = run_deck("vco", tag, band=band, gain=gain, vd=vd, **stop)
     if "freq" not in figures:
         raise spice.SimulationError(f"{tag}: the vco deck printed no freq")
     return figures
@@ -64,22 +66,22 @@ def band_search(target, gain):
     band, counts = 0, {}
     for bit in (8, 4, 2, 1):
         trial = band | bit
-        counts[trial] = ring_frequency(trial, gain, 0.0, f"band{trial:02d}")["freq"]
+        counts[trial] = ring_frequency(trial, gain, 0.0, f"band{trial:02d}", lowest=1.5e9)["freq"]
         if counts[trial] <= target:
             band = trial
     if band not in counts:
-        counts[band] = ring_frequency(band, gain, 0.0, f"band{band:02d}")["freq"]
+        counts[band] = ring_frequency(band, gain, 0.0, f"band{band:02d}", lowest=1.5e9)["freq"]
     if band < 15:
         above = band + 1
         if above not in counts:
-            counts[above] = ring_frequency(above, gain, 0.0, f"band{above:02d}")["freq"]
+            counts[above] = ring_frequency(above, gain, 0.0, f"band{above:02d}", lowest=1.5e9)["freq"]
         if abs(counts[above] - target) < abs(counts[band] - target):
             band = above
     return band, counts
 
 
 def tuning_curve(band, gain, points=VD_POINTS):
-    found = spice.parallel({vd: (lambda vd=vd: ring_frequency(band, gain, vd, f"tune_b{band:02d}_vd{vd:+.2f}"))
+    found = spice.parallel({vd: (lambda vd=vd: ring_frequency(band, gain, vd, f"tune_b{band:02d}_vd{vd:+.2f}", lowest=3e9))
                             for vd in points})
     return [(vd, found[vd]) for vd in points]
 
@@ -175,8 +177,8 @@ def oscillator_figures(table, codes):
     preset = codes[N_LOOP]
     direct = spice.parallel({
         "low": lambda: ring_frequency(0, low_gain, -oscillator.VD_RANGE, "direct_low")["freq"],
-        "high": lambda: ring_frequency(15, high_gain, oscillator.VD_RANGE, "direct_high")["freq"],
-        "preset": lambda: ring_frequency(preset["band"], preset["gain"], 0.0, "direct_preset")["freq"],
+        "high": lambda: ring_frequency(15, high_gain, oscillator.VD_RANGE, "direct_high", lowest=3e9)["freq"],
+        "preset": lambda: ring_frequency(preset["band"], preset["gain"], 0.0, "direct_preset", lowest=3e9)["freq"],
     })
     composed = {"low": table.at(0, low_gain, -oscillator.VD_RANGE), "high": table.at(15, high_gain, oscillator.VD_RANGE),
                 "preset": table.at(preset["band"], preset["gain"], 0.0)}
