@@ -106,6 +106,7 @@ X34 0 vlog clkn clkn_load BUFx4_ASAP7_75t_L
 .meas tran tlast  when v(p2)=v(n2) rise=11 td=3n
 .meas tran freq   param='10/(tlast-tfirst)'
 .meas tran swing  pp v(p2) from=3n
+.meas tran vbn_avg avg v(vbn) from=3n
 .meas tran isup   avg i(Vdd) from=3n
 .meas tran idd    param='-isup'
 

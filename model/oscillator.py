@@ -11,15 +11,15 @@ from model import measure, spice
 
 BANDS = 16
 GAINS = 8
-VD_GRID = np.round(np.arange(-0.40, 0.4001, 0.025), 3)
 VD_RANGE = 0.3
-
-# Ring against tail current, geometric from 0.1 to 3.2 mA: wider than the
-# codes reach at any corner, so the table does not extrapolate.
-TAIL_CURRENTS = np.geomspace(0.10e-3, 3.2e-3, 18)
+VD_GRID = np.round(np.arange(-VD_RANGE, VD_RANGE + 1e-4, 0.025), 3)
 
 # Calibration ladder: taps at 19/28 and 9/28 of vdd
 VCAL_SHARE = 10 / 28
+
+# vbn of the DC sweep may lie this far outside the ring's points, which are
+# averages over a cycle, before the table refuses to extend them
+VBN_REACH = 0.01
 
 
 def deck(name):
@@ -30,37 +30,28 @@ def deck(name):
 # Runs
 # =============================================================================
 
-def ring_curve(diode_fins, diode_ratio):
-    """Ring frequency and mean vbn at each tail current, in parallel runs."""
-    def one(index, current):
-        # 10 cycles after 2.5 ns, with room for a ring 40% slower than the first-cut law
-        expected = 4.75e9 * (current / 1.4e-3) ** 0.7
-        stop = 2.5e-9 + 11 / expected * 1.4
-        name = f"ring_bias{index:02d}"
-        log = spice.run(name, deck("ring_bias"),
-                        params={"itail": f"{current:.5e}", "diode_fins": diode_fins, "diode_ratio": diode_ratio,
-                                "t_stop": f"{stop * 1e9:.3f}n"})
-        found = spice.values(log)
-        if spice.failed_measures(log) or "freq" not in found:
-            return None
-        return current, found["vbn_avg"], found["freq"], found["swing"]
+def ring_points(ring_frequency):
+    """The ring's frequency against its tail bias vbn, from vco bench runs.
 
-    found = spice.parallel({index: (lambda index=index, current=current: one(index, current))
-                            for index, current in enumerate(TAIL_CURRENTS)})
-    # A ring starved below its gain of one does not oscillate, which is
-    # allowed at the low end only; the table then checks what the VIC needs.
-    running = [index for index in sorted(found) if found[index] is not None]
-    if not running or running != list(range(running[0], len(TAIL_CURRENTS))):
-        raise spice.SimulationError(f"the ring oscillates at tail currents {running} of 0 to {len(TAIL_CURRENTS) - 1}, "
-                                    "not at every current above its lowest")
-    points = np.array([found[index] for index in running])
-    # Past the top of the curve the replica runs out of range and the swing
-    # grows, so the frequency falls again; only the rising part is kept.
-    top = int(np.argmax(points[:, 2]))
-    points = points[:top + 1]
-    if top < 4 or np.any(np.diff(points[:, 1]) <= 0) or np.any(np.diff(points[:, 2]) <= 0):
-        raise spice.SimulationError("ring frequency or vbn does not rise with the tail current")
-    return points
+    Every band at Vd = 0 and the two ends of the range (band 0 and band 15 at
+    the highest gain code and the ends of Vd) span the tail bias that any code
+    gives. ring_frequency(band, gain, vd, tag, lowest) runs one point.
+    """
+    points = {f"band{band:02d}": (band, BAND_GAIN, 0.0, 1.5e9) for band in range(BANDS)}
+    points["direct_low"] = (0, EXTREME_GAIN, -VD_RANGE, None)
+    points["direct_high"] = (15, EXTREME_GAIN, VD_RANGE, 3e9)
+    found = spice.parallel({tag: (lambda tag=tag, point=point: ring_frequency(*point[:3], tag, lowest=point[3]))
+                            for tag, point in points.items()})
+    rows = sorted((figures["vbn_avg"], figures["freq"], tag) for tag, figures in found.items())
+    vbn = np.array([row[0] for row in rows])
+    freq = np.array([row[1] for row in rows])
+    if np.any(np.diff(vbn) <= 0) or np.any(np.diff(freq) <= 0):
+        raise spice.SimulationError("the ring frequency does not rise with vbn over the vco bench points")
+    return np.column_stack([vbn, freq]), {tag: figures["freq"] for tag, figures in found.items()}
+
+
+BAND_GAIN = 4
+EXTREME_GAIN = 7
 
 
 def vic_sweep():
@@ -97,12 +88,18 @@ class Table:
         self.ring = np.asarray(ring, dtype=float)
         self.vbn = np.asarray(vbn, dtype=float)
         self.vdd = vdd
-        low, high = self.ring[0, 1], self.ring[-1, 1]
-        if np.min(self.vbn) < low or np.max(self.vbn) > high:
+        low, high = self.ring[0, 0], self.ring[-1, 0]
+        if np.min(self.vbn) < low - VBN_REACH or np.max(self.vbn) > high + VBN_REACH:
             raise spice.SimulationError(f"the VIC's vbn spans {np.min(self.vbn):.4f} to {np.max(self.vbn):.4f} V, "
-                                        f"outside the ring curve's {low:.4f} to {high:.4f} V")
-        # log frequency is close to linear in vbn between the ring points
-        self.freq = np.exp(np.interp(self.vbn, self.ring[:, 1], np.log(self.ring[:, 2])))
+                                        f"outside the ring points' {low:.4f} to {high:.4f} V")
+        # log frequency is close to linear in vbn between the ring points; the
+        # end segments carry on for the few mV allowed past the ends
+        log_freq = np.log(self.ring[:, 1])
+        self.freq = np.exp(np.interp(self.vbn, self.ring[:, 0], log_freq))
+        for end, near in ((0, 1), (-1, -2)):
+            slope = (log_freq[end] - log_freq[near]) / (self.ring[end, 0] - self.ring[near, 0])
+            outside = (self.vbn < low) if end == 0 else (self.vbn > high)
+            self.freq[outside] = np.exp(log_freq[end] + slope * (self.vbn[outside] - self.ring[end, 0]))
 
     @property
     def vcal(self):
@@ -121,15 +118,9 @@ class Table:
     def slope(self, band, gain, vd, half=0.05):
         return (self.at(band, gain, vd + half) - self.at(band, gain, vd - half)) / (2 * half)
 
-    def current(self, frequency):
-        """Tail current at which the ring runs at a frequency."""
-        return float(np.exp(np.interp(np.log(frequency), np.log(self.ring[:, 2]), np.log(self.ring[:, 0]))))
-
-    def alpha(self, frequency):
-        """d ln f / d ln I of the ring at a frequency, from the tail-bias runs on either side."""
-        logs = np.log(self.ring[:, [0, 2]])
-        index = int(np.clip(np.searchsorted(logs[:, 1], np.log(frequency)), 1, len(logs) - 1))
-        return float((logs[index, 1] - logs[index - 1, 1]) / (logs[index, 0] - logs[index - 1, 0]))
+    def bias(self, frequency):
+        """vbn at which the ring runs at a frequency."""
+        return float(np.interp(np.log(frequency), np.log(self.ring[:, 1]), self.ring[:, 0]))
 
     def count(self, band, gain, cal, n, f_ref=250e6, cycles=128):
         """Divided-clock edges over a window of reference cycles, at Vd = cal times Vcal."""

@@ -25,8 +25,6 @@ N_RANGE = range(12, 20)
 GAIN_PRESET = 4
 RAW_GAIN = 4
 TRIM_TARGET = 46
-# VIC output diode: fins, and the ring tail's copy ratio
-VIC_DIODE = (48, 4)
 # Tail noise at the bias of the lowest and highest N; the probe tail's drain
 # sits at the ring's mean tail-node level of the vco bench at tt.
 NOISE_N = (12, 19)
@@ -140,15 +138,16 @@ def run_name():
 
 
 def divider_counts(runs):
-    """Run the divider deck for each (tag, n, fin, itail) and return the figures of each."""
-    return spice.parallel({tag: (lambda n=n, fin=fin, itail=itail, tag=tag: run_deck(
-        "divider", tag, nval=n, fin=f"{fin:.6e}", itail=f"{itail:.5e}")) for tag, n, fin, itail in runs})
+    """Run the divider deck for each (tag, n, fin, vbn) and return the figures of each."""
+    return spice.parallel({tag: (lambda n=n, fin=fin, vbn=vbn, tag=tag: run_deck(
+        "divider", tag, nval=n, fin=f"{fin:.6e}", vbias=f"{vbn:.5f}")) for tag, n, fin, vbn in runs})
 
 
 def oscillator_table():
-    """The oscillator over band, gain and Vd, composed from the ring's tail bias runs and the VIC's DC sweeps."""
-    found = spice.parallel({"ring": lambda: oscillator.ring_curve(*VIC_DIODE), "vic": oscillator.vic_sweep})
-    return oscillator.Table(found["ring"], found["vic"], float(os.environ["SIGNOFF_VDD"]))
+    """The oscillator over band, gain and Vd, composed from the ring's frequency against vbn and the VIC's DC sweeps."""
+    found = spice.parallel({"ring": lambda: oscillator.ring_points(ring_frequency), "vic": oscillator.vic_sweep})
+    ring, direct = found["ring"]
+    return oscillator.Table(ring, found["vic"], float(os.environ["SIGNOFF_VDD"])), direct
 
 
 def calibrated_codes(table):
@@ -162,7 +161,7 @@ def calibrated_codes(table):
     return codes
 
 
-def oscillator_figures(table, codes):
+def oscillator_figures(table, codes, direct):
     """Range, overlap and trimmed gain of the table; direct runs check the composition."""
     from model import trim
     trimmed = {band: trim.gain_trim(table.count, band, TRIM_TARGET).gain for band in range(oscillator.BANDS)}
@@ -171,17 +170,17 @@ def oscillator_figures(table, codes):
             if table.reach(band, trimmed[band])[1] >= 3.0e9 and table.reach(band, trimmed[band])[0] <= 4.75e9]
     raw = [table.slope(band, RAW_GAIN, 0.0) for band in range(oscillator.BANDS)]
 
-    # extreme codes and the preset, run directly
-    low_gain = min(range(oscillator.GAINS), key=lambda gain: table.at(0, gain, -oscillator.VD_RANGE))
-    high_gain = max(range(oscillator.GAINS), key=lambda gain: table.at(15, gain, oscillator.VD_RANGE))
+    # the ends of the range and the preset, run directly
     preset = codes[N_LOOP]
-    direct = spice.parallel({
-        "low": lambda: ring_frequency(0, low_gain, -oscillator.VD_RANGE, "direct_low")["freq"],
-        "high": lambda: ring_frequency(15, high_gain, oscillator.VD_RANGE, "direct_high", lowest=3e9)["freq"],
+    check = (preset["band"], 0, 0.2)
+    extra = spice.parallel({
         "preset": lambda: ring_frequency(preset["band"], preset["gain"], 0.0, "direct_preset", lowest=3e9)["freq"],
+        "gain0": lambda: ring_frequency(*check, "direct_gain0", lowest=3e9)["freq"],
     })
-    composed = {"low": table.at(0, low_gain, -oscillator.VD_RANGE), "high": table.at(15, high_gain, oscillator.VD_RANGE),
-                "preset": table.at(preset["band"], preset["gain"], 0.0)}
+    direct = {"low": direct["direct_low"], "high": direct["direct_high"]} | extra
+    composed = {"low": table.at(0, oscillator.EXTREME_GAIN, -oscillator.VD_RANGE),
+                "high": table.at(15, oscillator.EXTREME_GAIN, oscillator.VD_RANGE),
+                "preset": table.at(preset["band"], preset["gain"], 0.0), "gain0": table.at(*check)}
     difference = max(abs(composed[key] / direct[key] - 1) for key in direct)
     return {
         "f_low_ghz": direct["low"] / 1e9,
@@ -201,7 +200,7 @@ def blocks():
     from model import fit, noise
     corner = os.environ.get("SIGNOFF_CORNER", "")
     first = spice.parallel({
-        "table": oscillator_table,
+        "oscillator": oscillator_table,
         "pump": lambda: run_deck("charge_pump", pump=N_LOOP),
         "pfd": lambda: run_deck("pfd"),
         "pole": replica_pole,
@@ -209,14 +208,14 @@ def blocks():
         "power_up": lambda: run_deck("power_up"),
         "step": lambda: run_deck("divider_step"),
     })
-    table, pump, pfd = first["table"], first["pump"], first["pfd"]
+    (table, ring_direct), pump, pfd = first["oscillator"], first["pump"], first["pfd"]
     codes = calibrated_codes(table)
-    osc, direct, trimmed = oscillator_figures(table, codes)
+    osc, direct, trimmed = oscillator_figures(table, codes, ring_direct)
 
     # divider at every N on that frequency's bias, and at 1.1 times the top of band 15
     top = 1.1 * direct["high"]
-    divider = divider_counts([(f"divider_n{n}", n, n * F_REF, table.current(n * F_REF)) for n in N_RANGE]
-                             + [("divider_top", N_LOOP, top, table.current(top))])
+    divider = divider_counts([(f"divider_n{n}", n, n * F_REF, table.bias(n * F_REF)) for n in N_RANGE]
+                             + [("divider_top", N_LOOP, top, table.bias(top))])
 
     figures = {"preset_band": codes[N_LOOP]["band"], "preset_gain": codes[N_LOOP]["gain"]} | osc | {
         "icp_up_ua": pump["icp_ua"],
@@ -259,7 +258,7 @@ def blocks():
     (folder / "blocks_result.json").write_text(json.dumps({
         "run": f"bench blocks, corner {run_name()}", "corner": corner,
         "codes": {n: {"band": code["band"], "gain": code["gain"], "reach": list(code["reach"])} for n, code in codes.items()},
-        "trimmed": trimmed, "ring": table.ring.tolist(), "figures": figures}, indent=1))
+        "trimmed": trimmed, "ring_vbn_hz": table.ring.tolist(), "figures": figures}, indent=1))
     return figures
 
 
@@ -273,11 +272,20 @@ def tail_noise_figures(table, codes, loops):
         if vd is None:
             raise spice.SimulationError(f"the calibrated band does not reach N = {n}, so its tail noise has no bias point")
         tag = f"tail_noise_n{n}"
-        run_deck("tail_noise", tag, band=code["band"], gain=code["gain"], vd=f"{vd:.5f}", vtail=NOISE_VTAIL[n])
+        # alpha, d ln f / d ln I, from the probe tail's current at Vd plus and minus 0.05 V
+        runs = spice.parallel({
+            offset: (lambda offset=offset: run_deck("tail_noise", f"{tag}{'' if offset == 0 else '_' + str(offset)}",
+                                                    band=code["band"], gain=code["gain"], vd=f"{vd + offset * 0.05:.5f}",
+                                                    vtail=NOISE_VTAIL[n]))
+            for offset in (-1, 0, 1)})
+        low, high = runs[-1]["itail"], runs[1]["itail"]
+        alpha = (np.log(table.at(code["band"], code["gain"], vd + 0.05) / table.at(code["band"], code["gain"], vd - 0.05))
+                 / np.log(high / low))
         folder = spice.run_folder(tag)
         spectrum = noise.read_noise(folder / noise.DATA_FILE)
         current = noise.read_current(folder / f"{tag}.log")
-        jitter = noise.jitter_by_device(spectrum, current, n * F_REF, table.alpha(n * F_REF), loops[n])
+        jitter = noise.jitter_by_device(spectrum, current, n * F_REF, alpha, loops[n])
+        figures[f"alpha_n{n}"] = alpha
         figures[f"bias_jitter_n{n}_ps"] = jitter["chain"] * 1e12
         for name, value in list(jitter.items())[1:4]:
             figures[f"bias_jitter_n{n}_{re.sub(r'[^a-z0-9]', '_', name.lower())}_ps"] = value * 1e12

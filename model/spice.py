@@ -48,8 +48,12 @@ def run_folder(name):
     return folder
 
 
-def run(name, body, levels=(), params=None, timeout_minutes=40):
-    """Run one deck in its own folder and return its log. Any error or a cut-short run raises."""
+def run(name, body, levels=(), params=None, timeout_minutes=40, measures_may_fail=False):
+    """Run one deck in its own folder and return its log. Any error or a cut-short run raises.
+
+    measures_may_fail lets a failed .meas through, for a caller that checks
+    its figures itself; every other error still raises.
+    """
     folder = run_folder(name)
     extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
     text = deck_text(body, levels)
@@ -67,9 +71,10 @@ def run(name, body, levels=(), params=None, timeout_minutes=40):
     log.write_text(output)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {log}")
-    found = ERROR.search(output)
+    checked = re.sub(r"^\s*Error: measure .*$", "", output, flags=re.MULTILINE) if measures_may_fail else output
+    found = ERROR.search(checked)
     if found:
-        line = output[found.start():output.find("\n", found.start())]
+        line = checked[found.start():checked.find("\n", found.start())]
         raise SimulationError(f"{name}: {line.strip()}; see {log}")
     # ASAP7 runs can abort with exit code 0, so the end of the run must be in the log.
     if "Total analysis time" not in output:

@@ -21,7 +21,7 @@ def ring(scale=1.0):
     current = np.geomspace(0.1e-3, 3.2e-3, 18)
     vbn = 0.40 + 0.05 * np.log(current / 1.4e-3)
     freq = scale * 4.75e9 * (current / 1.4e-3) ** 0.7
-    return np.column_stack([current, vbn, freq, np.full_like(current, 0.19)])
+    return np.column_stack([vbn, freq])
 
 
 def vic(step=0.006, slope=0.04):
@@ -53,10 +53,20 @@ def test_vbn_outside_the_ring_curve_raises():
         Table(ring(), vic() + 0.3, VDD)
 
 
-def test_alpha_of_a_power_law():
+def test_vbn_a_few_mv_past_the_ends_carries_the_end_segment_on():
+    points = ring()
+    inside = Table(points, vic(), VDD)
+    shifted = points.copy()
+    shifted[:, 0] += 0.005
+    # every vbn now reads 5 mV lower on the ring's curve, and the lowest lies past its end
+    table = Table(shifted, vic() , VDD)
+    assert np.all(table.freq < inside.freq)
+    assert np.allclose(table.freq, expected(vic() - 0.005), rtol=3e-3)
+
+
+def test_bias_at_a_frequency():
     table = Table(ring(), vic(), VDD)
-    assert table.alpha(4.75e9) == pytest.approx(0.7, rel=1e-6)
-    assert table.current(4.75e9) == pytest.approx(1.4e-3, rel=1e-3)
+    assert table.bias(4.75e9) == pytest.approx(0.40, abs=1e-4)
 
 
 def test_count_is_the_window_of_divided_edges():
