@@ -93,3 +93,9 @@ The lower leakage also changes benches/force_cm.sp. With the original pump at ss
 The slope of benches/charge_pump.sp cannot be read earlier. Each pulse charges C2 first, and C2 shares that charge with C1 through R with a time constant of about 4.7 ns, which is one reference cycle. Read over a single cycle, the slope gives 408 uA in the first cycle, 85 uA in the fifth and 74.1 uA in the tenth (2 ps, tt). The five-cycle reading over cycles 6 to 10 is 75.58 uA. A reading of the charge in both capacitors, through the filter's zero node, gives 74.8 uA at the second cycle and 74.4 uA at the fifth (3 ps, tt). That reading would allow a run of about 17 ns, but icp_ua would fall by about 1.6%. The present slope reading is about 1.6% above the charge a cycle actually delivers.
 
 The run therefore keeps its 45 ns and its windows, and the maximum step is 3 ps. The CPU time at tt fell from 397 s to 305 s. icp_ua and icp_dn_ua move by 0.13% and 0.15%, and vcm_lock_move_mv by 0.8%. vd_lock_mv falls from 9.8 to 6.8 uV. A 3 ps run with the original pump also gave 6.8 uV, so the change comes from the step.
+
+## 9 Detector stopped in NaN at ff
+
+Cause. The first closed-loop runs at ff (benches/loop.sp, free run with the pump off) stopped at 3.37 ns with "Timestep too small" at node ref, where the first divided edge reached the detector. A copy of the detector with its 1-fin devices at 2 fins ran past the same point, so the 1-fin devices of cells/pfd.sp were the trigger, not the reference source.
+
+Fix. Every device of the detector was doubled, which keeps each ratio (arm against clear, set against keeper). The detector bench then gave a reset pulse of 53.1 ps at tt (49.9 ps before) and 41.0 ps at ff (37.7 ps before, outside the plan's 40 to 60 ps), with 2.7 and 3.3 uA of supply current.
