@@ -183,7 +183,15 @@ is in signoff/pending with its best figure.
        point (the failure followed temperature), and at ff it stopped at
        0.22 ns with a time step too small.
      - high
-     - See doc/notes/vco.md for the cause and the mend.
+     - Held in reset, the ring stood within a few mV of balance and left the
+       prescaler's and the output buffer's latches at their trip points,
+       where Newton failed at some corners and bands. Every oscillator and
+       loop deck now takes its operating point with the ring free and
+       asserts the reset in the transient. The ff stop came from the
+       unloaded cml2cmos output, which now carries the counter's clock load.
+       The charge pump's internal nodes are held at a rail while it is off,
+       and the detector's 1-fin devices were doubled, both for ff (see
+       doc/notes/vco.md and doc/notes/pump.md).
      - Benches blocks and loop at tt, ss and ff in CI, and the rows lock,
        reference_spur and divider_count.
    * - DR-15
@@ -191,7 +199,9 @@ is in signoff/pending with its best figure.
        the ring dead after 500 ns.
      - high
      - A start-up device in bias_ref pulls the amplifier's output down while
-       the sense node is low and turns off once the loop runs.
+       the sense node is low and turns off once the loop runs. The replica's
+       vref filter is bypassed while the ring is reset, and ring_start pulls
+       n0 down against p0, so the release is a differential kick.
      - benches/power_up.sp at every corner in blocks, row power_up.
    * - DR-16
      - The transistor check was not in lock before its step (47, 81 and

@@ -88,13 +88,13 @@ def run(name, body, levels=(), params=None, timeout_minutes=40, measures_may_fai
 # -----------------------------------------------------------------------------
 
 def workers():
-    """Worker count: NITCLK_WORKERS, else half the cores, because sign-off runs several benches side by side."""
+    """Worker count: NITCLK_WORKERS, else a quarter of the cores, because sign-off runs several benches side by side."""
     value = os.environ.get("NITCLK_WORKERS")
     if value is not None:
         if not value.isdigit() or int(value) < 1:
             raise SimulationError(f"NITCLK_WORKERS must be a positive whole number, not {value!r}")
         return int(value)
-    return max(1, len(os.sched_getaffinity(0)) // 2)
+    return max(2, len(os.sched_getaffinity(0)) // 4)
 
 
 def parallel(tasks):
