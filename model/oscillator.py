@@ -38,7 +38,7 @@ def ring_points(ring_frequency):
     gives. ring_frequency(band, gain, vd, tag, lowest) runs one point.
     """
     points = {f"band{band:02d}": (band, BAND_GAIN, 0.0, 1.5e9) for band in range(BANDS)}
-    points["direct_low"] = (0, EXTREME_GAIN, -VD_RANGE, None)
+    points["direct_low"] = (0, EXTREME_GAIN, -VD_RANGE, 0.5e9)
     points["direct_high"] = (15, EXTREME_GAIN, VD_RANGE, 3e9)
     found = spice.parallel({tag: (lambda tag=tag, point=point: ring_frequency(*point[:3], tag, lowest=point[3]))
                             for tag, point in points.items()})
