@@ -227,7 +227,7 @@ def blocks():
         "powerup_ns": first["power_up"]["powerup_ns"],
         "divider_step_miscounts": first["step"]["step_miscounts"],
         "divider_top_ghz": top / 1e9,
-    } | first["noise"]
+    }
     for tag, result in divider.items():
         figures[f"{tag}_miscounts"] = result["miscounts"]
     figures["divider_miscounts"] = sum(result["miscounts"] for result in divider.values())
