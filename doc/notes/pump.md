@@ -94,8 +94,6 @@ The slope of benches/charge_pump.sp cannot be read earlier. Each pulse charges C
 
 The run therefore keeps its 45 ns and its windows, and the maximum step is 3 ps. The CPU time at tt fell from 397 s to 305 s. icp_ua and icp_dn_ua move by 0.13% and 0.15%, and vcm_lock_move_mv by 0.8%. vd_lock_mv falls from 9.8 to 6.8 uV. A 3 ps run with the original pump also gave 6.8 uV, so the change comes from the step.
 
-## 9 Detector stopped in NaN at ff
+## 9 Detector at ff in the closed loop
 
-Cause. The first closed-loop runs at ff (benches/loop.sp, free run with the pump off) stopped at 3.37 ns with "Timestep too small" at node ref, where the first divided edge reached the detector. A copy of the detector with its 1-fin devices at 2 fins ran past the same point, so the 1-fin devices of cells/pfd.sp were the trigger, not the reference source.
-
-Fix. Every device of the detector was doubled, which keeps each ratio (arm against clear, set against keeper). The detector bench then gave a reset pulse of 53.1 ps at tt (49.9 ps before) and 41.0 ps at ff (37.7 ps before, outside the plan's 40 to 60 ps), with 2.7 and 3.3 uA of supply current.
+The first closed-loop runs at ff (benches/loop.sp, free run with the pump off) stopped at 3.37 ns with "Timestep too small" at node ref. A copy of the detector with every device doubled, which keeps each ratio, was tried: the detector bench then gave a reset pulse of 53.1 ps at tt and 41.0 ps at ff (49.9 and 37.7 ps before), but the ff free run stopped at the same time and node, and a settling run at tt with that detector stopped at 52.3 ns with a time step too small. The doubled detector was not kept, and the loop at ff stays open.
