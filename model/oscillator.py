@@ -38,7 +38,10 @@ def ring_points(ring_frequency):
     gives. ring_frequency(band, gain, vd, tag, lowest) runs one point.
     """
     points = {f"band{band:02d}": (band, BAND_GAIN, 0.0, 1.5e9) for band in range(BANDS)}
-    points["direct_low"] = (0, EXTREME_GAIN, -VD_RANGE, 0.5e9)
+    # Band 0 at the highest gain code and the lowest Vd starves the ring at
+    # ss, so the low end runs at gain code 0, whose frequency there is the
+    # highest of band 0 at that Vd: f_low from it bounds every code's.
+    points["direct_low"] = (0, 0, -VD_RANGE, 0.8e9)
     points["direct_high"] = (15, EXTREME_GAIN, VD_RANGE, 3e9)
     found = spice.parallel({tag: (lambda tag=tag, point=point: ring_frequency(*point[:3], tag, lowest=point[3]))
                             for tag, point in points.items()})
@@ -89,17 +92,20 @@ class Table:
         self.vbn = np.asarray(vbn, dtype=float)
         self.vdd = vdd
         low, high = self.ring[0, 0], self.ring[-1, 0]
-        if np.min(self.vbn) < low - VBN_REACH or np.max(self.vbn) > high + VBN_REACH:
-            raise spice.SimulationError(f"the VIC's vbn spans {np.min(self.vbn):.4f} to {np.max(self.vbn):.4f} V, "
-                                        f"outside the ring points' {low:.4f} to {high:.4f} V")
+        if np.max(self.vbn) > high + VBN_REACH:
+            raise spice.SimulationError(f"the VIC's vbn reaches {np.max(self.vbn):.4f} V, "
+                                        f"above the ring points' {low:.4f} to {high:.4f} V")
         # log frequency is close to linear in vbn between the ring points; the
         # end segments carry on for the few mV allowed past the ends
         log_freq = np.log(self.ring[:, 1])
         self.freq = np.exp(np.interp(self.vbn, self.ring[:, 0], log_freq))
-        for end, near in ((0, 1), (-1, -2)):
-            slope = (log_freq[end] - log_freq[near]) / (self.ring[end, 0] - self.ring[near, 0])
-            outside = (self.vbn < low) if end == 0 else (self.vbn > high)
-            self.freq[outside] = np.exp(log_freq[end] + slope * (self.vbn[outside] - self.ring[end, 0]))
+        slope = (log_freq[-1] - log_freq[-2]) / (self.ring[-1, 0] - self.ring[-2, 0])
+        above = self.vbn > high
+        self.freq[above] = np.exp(log_freq[-1] + slope * (self.vbn[above] - high))
+        # Below the lowest point the ring was not run, or starves. The table
+        # holds the lowest measured frequency there, as a clipped VIC would,
+        # and counts the entries so held.
+        self.held = int(np.count_nonzero(self.vbn < low))
 
     @property
     def vcal(self):

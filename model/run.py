@@ -178,7 +178,7 @@ def oscillator_figures(table, codes, direct):
         "gain0": lambda: ring_frequency(*check, "direct_gain0", lowest=3e9)["freq"],
     })
     direct = {"low": direct["direct_low"], "high": direct["direct_high"]} | extra
-    composed = {"low": table.at(0, oscillator.EXTREME_GAIN, -oscillator.VD_RANGE),
+    composed = {"low": table.at(0, 0, -oscillator.VD_RANGE),
                 "high": table.at(15, oscillator.EXTREME_GAIN, oscillator.VD_RANGE),
                 "preset": table.at(preset["band"], preset["gain"], 0.0), "gain0": table.at(*check)}
     difference = max(abs(composed[key] / direct[key] - 1) for key in direct)
@@ -187,6 +187,7 @@ def oscillator_figures(table, codes, direct):
         "f_high_ghz": direct["high"] / 1e9,
         "f_preset_ghz": direct["preset"] / 1e9,
         "table_difference_pct": difference * 100,
+        "table_held_entries": table.held,
         "band_overlap_pct": oscillator.band_overlap_pct(table, trimmed),
         "kvco_trim_max_ghz_v": max(gains[band] for band in used) / 1e9,
         "kvco_trim_min_ghz_v": min(gains[band] for band in used) / 1e9,

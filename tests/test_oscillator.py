@@ -48,20 +48,26 @@ def test_a_ring_twice_as_fast_doubles_every_entry():
     assert np.allclose(fast.freq / slow.freq, 2.0, rtol=1e-9)
 
 
-def test_vbn_outside_the_ring_curve_raises():
+def test_vbn_above_the_ring_curve_raises():
     with pytest.raises(spice.SimulationError):
         Table(ring(), vic() + 0.3, VDD)
 
 
-def test_vbn_a_few_mv_past_the_ends_carries_the_end_segment_on():
+def test_vbn_below_the_ring_curve_holds_the_lowest_point():
+    table = Table(ring(), vic() - 0.3, VDD)
+    assert table.held == table.vbn.size
+    assert np.allclose(table.freq, ring()[0, 1])
+
+
+def test_vbn_a_few_mv_above_the_top_carries_the_end_segment_on():
     points = ring()
     inside = Table(points, vic(), VDD)
     shifted = points.copy()
-    shifted[:, 0] += 0.005
-    # every vbn now reads 5 mV lower on the ring's curve, and the lowest lies past its end
-    table = Table(shifted, vic() , VDD)
-    assert np.all(table.freq < inside.freq)
-    assert np.allclose(table.freq, expected(vic() - 0.005), rtol=3e-3)
+    shifted[:, 0] -= 0.005
+    # every vbn now reads 5 mV higher on the ring's curve, and the highest lies past its end
+    table = Table(shifted, vic(), VDD)
+    assert np.all(table.freq > inside.freq)
+    assert np.allclose(table.freq, expected(vic() + 0.005), rtol=3e-3)
 
 
 def test_bias_at_a_frequency():
