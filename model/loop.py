@@ -115,7 +115,7 @@ def _expm(matrix):
 class _SampledLoop:
     """Filter, replica pole and oscillator as x' = A x + B Icp.
 
-    theta is the lead of the oscillator's edges, in seconds, over an
+    theta is the advance of the oscillator's edges, in seconds, over an
     oscillator at exactly N times the reference.
     """
 

@@ -34,7 +34,7 @@ With the first loop's values at tt (75.5 uA at code 19, 1.98 GHz/V at every N, 1
 
 ## 3 Sampled step response
 
-model.loop.step_response runs the loop edge by edge. Its state is the C1 voltage v1, the filter voltage Vd, the replica pole's output Vc and theta, the lead of the oscillator's edges over an oscillator at exactly N fref:
+model.loop.step_response runs the loop edge by edge. Its state is the C1 voltage v1, the filter voltage Vd, the replica pole's output Vc and theta, the advance of the oscillator's edges over an oscillator at exactly N fref:
 
     C1 dv1/dt = (Vd - v1) / R
     C2 dVd/dt = I - (Vd - v1) / R
