@@ -19,7 +19,41 @@ Each analog block is one subcircuit in cells/, and cells/ring.sp and cells/nitcl
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from the benches of one `signoff run signoff/nitclk.toml` in CI on a clean clone of this revision, on 2026-12-20 (run CI). Each is tagged schematic (transistor runs), model (the fitted loop or event model) or estimate (noise). At ff the block bench stops where the divider deck at N = 13 finds no operating point, and the loop bench stops in its free run, so no ff figure is given; both are open items.
+
+| Row | Limit | tt | ss | Tag |
+|---|---|---|---|---|
+| f_low, lowest band at gain 0 and Vd = -0.3 V | at most 3.0 GHz | 1.41 GHz | 1.43 GHz | schematic |
+| f_high, highest band at gain 7 and Vd = +0.3 V | at least 4.75 GHz | 6.55 GHz | 5.99 GHz | schematic |
+| band_overlap | at least 25% | 73.8% | 79.0% | schematic |
+| trimmed VCO gain over the bands in use | spread at most 1.5 | 1.99 to 2.19 GHz/V | 1.99 to 2.34 GHz/V | schematic, logic's trim rule |
+| raw VCO gain at gain code 4, every band | | 1.69 to 2.83 GHz/V | 1.59 to 2.40 GHz/V | schematic |
+| closed-loop bandwidth over N = 12 to 19 | 6 to 14 MHz | 9.47 to 10.44 MHz | 10.69 to 11.73 MHz | model |
+| phase margin over N | at least 50 deg | 59.8 deg | 56.3 deg | model |
+| cold lock, N = 19, logic through cocotb | at most 10 us | 7.05 us | 7.21 us | model |
+| relock, worst step of N by one (13 to 12) | at most 1 us | 0.49 us | 0.77 us | model |
+| divider miscounts, every N and 1.1 times band 15's top | 0 | 0 | 0 | schematic |
+| divider code step 15 to 16 | 0 miscounts | 0 | 0 | schematic |
+| power-up, vdd at 95% to half the settled swing | at most 200 ns | 64 ns | 70 ns | schematic |
+| filter common mode under force, offset and drift | within 10 mV and 1 mV/us | -0.0002 mV, about 0 | -0.0003 mV, about 0 | schematic |
+| bias-chain jitter, worse of N = 12 and 19 | at most 1.5 ps (own) | 4.26 ps (N = 12), 2.49 ps (N = 19) | | estimate |
+| replica pole | plan: at least 100 MHz at ss | 208 MHz | 93.7 MHz | schematic |
+| pump current at pump = 19, up and down | | 75.7 and 75.5 uA | 63.0 and 62.8 uA | schematic |
+| detector reset pulse | plan: 40 to 60 ps | 49.9 ps | 68.5 ps | schematic |
+
+The loop bench's figures are given below, from the same CI run.
+
+| Row | Limit | tt | ss | Tag |
+|---|---|---|---|---|
+| check: error before the step, drift | at most 10 ps and 2 ps a cycle | 0.12 ps, +0.11 ps a cycle | 0.87 ps, +0.39 ps a cycle | schematic (transistor check) |
+| check: divided periods of 19 ring cycles | every one | 14 of 14 | 15 of 15 | schematic (transistor check) |
+| check: phase error at the 100 ps step, and the pump charge over that cycle | same sign | -99.6 ps, -7.69 fC | -98.6 ps, -5.17 fC | schematic (transistor check) |
+| power in lock, N = 19 | at most 20 mW at tt | 6.37 mW | 4.80 mW | schematic (transistor check) |
+| reference spur, settled part | at most -35 dBc at ss | -76.6 dBc | -77.3 dBc | model and schematic (settling run) |
+| lock error, last 40 of 160 cycles | at most 10 ps | 6.09 ps | 2.45 ps | model and schematic (settling run) |
+| model agreement, worse of Python model and behavioural loop | at most 20% | 12.5% (Python 10.2%) | 8.74% (Python 4.18%) | model against schematic |
+
+The block bench took 4018 s of CPU at tt and 3930 s at ss (bench_cpu_s, 2636 and 2605 s of wall time), the loop bench 3750 s at ss (3425 s of wall time), and the whole CI run 59 minutes on 8 cores.
 
 ## 3 Getting started
 
