@@ -190,8 +190,9 @@ is in signoff/pending with its best figure.
        asserts the reset in the transient. The ff stop came from the
        unloaded cml2cmos output, which now carries the counter's clock load.
        The charge pump's internal nodes are held at a rail while it is off,
-       and the detector's 1-fin devices were doubled, both for ff (see
-       doc/notes/vco.md and doc/notes/pump.md).
+       for ff (see doc/notes/vco.md and doc/notes/pump.md). At ff the block
+       bench still stops at the divider deck's operating point (N = 13) and
+       the loop bench in its free run; both are open.
      - Benches blocks and loop at tt, ss and ff in CI, and the rows lock,
        reference_spur and divider_count.
    * - DR-15
