@@ -156,13 +156,3 @@ def band_overlap_pct(table, gains):
         overlap = high_a - low_b
         worst = min(worst, 100 * overlap / min(high_a - low_a, high_b - low_b))
     return worst
-
-
-def trimmed_gains(table, trim_rule, target_counts):
-    """The logic's trim rule on the table's counts: gain code and trimmed VCO gain of every band."""
-    result = {}
-    for band in range(BANDS):
-        code = trim_rule(lambda gain, cal: table.count(band, gain, cal, 12), target_counts)
-        kvco = (table.at(band, code, table.vcal) - table.at(band, code, -table.vcal)) / (2 * table.vcal)
-        result[band] = (code, kvco)
-    return result
