@@ -90,7 +90,10 @@ X15 ref div up upb dn dnb vdd 0 pfd
 .options rshunt=1e9
 * The direct Newton solve of the operating point can end in NaN, from which
 * gmin and source stepping never recover. It is skipped, and vbn is set near
-* its value, so the solve starts with gmin stepping.
+* its value, so the solve starts with gmin stepping. With vbias given, the
+* runner writes vbias itself as a number on this line: at ff and -40 C a
+* start at 0.4 V, 40 mV off, left gmin and source stepping without a solution
+* at N = 13 and 19, and a brace expression here did not solve at N = 13.
 .options noopiter
 .nodeset v(vbn)=0.4
 * Steps of 5 ps ended the run at 3 GHz with a time step too small where many

@@ -110,10 +110,14 @@ X5 0 vbch clkn clkn_load BUFx4_ASAP7_75t_L
 * Run
 * -----------------------------------------------------------------------------
 * The pump starts after the first divided edge, with the detector clear.
-* 4 ps is 52 steps a cycle at 4.75 GHz. rshunt gives the stack nodes of
-* static gates a path at DC, without which ff has no operating point.
+* 4 ps is 52 steps a cycle at 4.75 GHz. The step follows the corner's
+* capacitance scale below that, so ff, whose edges are the fastest, runs at
+* 3.2 ps: at 4 ps the ff run stopped with a time step too small at the
+* counter's first edge after its release, where every TSPC stage switches at
+* once (3 and 3.2 ps pass). rshunt gives the stack nodes of static gates a
+* path at DC, without which ff has no operating point.
 .options rshunt=1e9
-.tran 4p {t_stop} 0 4p
+.tran 4p {t_stop} 0 {min(4p, 4p*cscale)}
 
 .control
 set wr_singlescale

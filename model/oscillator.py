@@ -26,6 +26,18 @@ def deck(name):
     return (spice.ROOT / "benches" / f"{name}.sp").read_text()
 
 
+def band_floor(band):
+    """Lower bound of a band's frequency at Vd = 0 and gain code 4, which sets its run's length.
+
+    The blocks run of 2026-12-20 measured band 0 at 1.90 to 2.05 GHz and band
+    15 at 5.47 to 5.98 GHz over tt, ss and ff, about 0.25 GHz a band; 1.5 GHz
+    plus 0.2 GHz a band stays below every band. A band that runs slower than
+    its floor leaves fewer than 11 crossings in its window, and its measure
+    fails rather than giving a figure.
+    """
+    return 1.5e9 + 0.2e9 * band
+
+
 # =============================================================================
 # Runs
 # =============================================================================
@@ -37,7 +49,7 @@ def ring_points(ring_frequency):
     the highest gain code and the ends of Vd) span the tail bias that any code
     gives. ring_frequency(band, gain, vd, tag, lowest) runs one point.
     """
-    points = {f"band{band:02d}": (band, BAND_GAIN, 0.0, 1.5e9) for band in range(BANDS)}
+    points = {f"band{band:02d}": (band, BAND_GAIN, 0.0, band_floor(band)) for band in range(BANDS)}
     # Band 0 at the highest gain code and the lowest Vd starves the ring at
     # ss, so the low end runs at gain code 0, whose frequency there is the
     # highest of band 0 at that Vd: f_low from it bounds every code's.

@@ -40,9 +40,19 @@ def deck(name):
     return (ROOT / "benches" / f"{name}.sp").read_text()
 
 
-def run_deck(name, tag=None, **params):
-    """One run of a block deck with its parameters overridden; returns the deck's figures."""
-    log = spice.run(tag or name, deck(name), params=params)
+def run_deck(name, tag=None, nodeset=None, **params):
+    """One run of a block deck with its parameters overridden; returns the deck's figures.
+
+    nodeset (node, volts) replaces the deck's own start for that node by a number.
+    """
+    body = deck(name)
+    if nodeset is not None:
+        node, volts = nodeset
+        line = re.compile(rf"^\.nodeset v\({node}\)=\S+$", re.MULTILINE)
+        if len(line.findall(body)) != 1:
+            raise spice.SimulationError(f"{name}: the deck has no single .nodeset line for {node}")
+        body = line.sub(f".nodeset v({node})={volts:.5f}", body)
+    log = spice.run(tag or name, body, params=params)
     found = spice.values(log)
     failed = spice.failed_measures(log)
     if failed:
@@ -64,15 +74,18 @@ def band_search(target, gain):
     band, counts = 0, {}
     for bit in (8, 4, 2, 1):
         trial = band | bit
-        counts[trial] = ring_frequency(trial, gain, 0.0, f"band{trial:02d}", lowest=1.5e9)["freq"]
+        counts[trial] = ring_frequency(trial, gain, 0.0, f"band{trial:02d}",
+                                        lowest=oscillator.band_floor(trial))["freq"]
         if counts[trial] <= target:
             band = trial
     if band not in counts:
-        counts[band] = ring_frequency(band, gain, 0.0, f"band{band:02d}", lowest=1.5e9)["freq"]
+        counts[band] = ring_frequency(band, gain, 0.0, f"band{band:02d}",
+                                       lowest=oscillator.band_floor(band))["freq"]
     if band < 15:
         above = band + 1
         if above not in counts:
-            counts[above] = ring_frequency(above, gain, 0.0, f"band{above:02d}", lowest=1.5e9)["freq"]
+            counts[above] = ring_frequency(above, gain, 0.0, f"band{above:02d}",
+                                            lowest=oscillator.band_floor(above))["freq"]
         if abs(counts[above] - target) < abs(counts[band] - target):
             band = above
     return band, counts
@@ -140,7 +153,8 @@ def run_name():
 def divider_counts(runs):
     """Run the divider deck for each (tag, n, fin, vbn) and return the figures of each."""
     return spice.parallel({tag: (lambda n=n, fin=fin, vbn=vbn, tag=tag: run_deck(
-        "divider", tag, nval=n, fin=f"{fin:.6e}", vbias=f"{vbn:.5f}")) for tag, n, fin, vbn in runs})
+        "divider", tag, nodeset=("vbn", vbn), nval=n, fin=f"{fin:.6e}", vbias=f"{vbn:.5f}"))
+        for tag, n, fin, vbn in runs})
 
 
 def oscillator_table():
@@ -173,10 +187,14 @@ def oscillator_figures(table, codes, direct):
     # the ends of the range and the preset, run directly
     preset = codes[N_LOOP]
     check = (preset["band"], 0, 0.2)
-    extra = spice.parallel({
-        "preset": lambda: ring_frequency(preset["band"], preset["gain"], 0.0, "direct_preset", lowest=3e9)["freq"],
-        "gain0": lambda: ring_frequency(*check, "direct_gain0", lowest=3e9)["freq"],
-    })
+    runs = {"gain0": lambda: ring_frequency(*check, "direct_gain0", lowest=3e9)["freq"]}
+    # At gain code 4 the preset is one of the ring points, the same deck and
+    # codes as that band's run, whose frequency stands for it.
+    if preset["gain"] != oscillator.BAND_GAIN:
+        runs["preset"] = lambda: ring_frequency(preset["band"], preset["gain"], 0.0, "direct_preset", lowest=3e9)["freq"]
+    extra = spice.parallel(runs)
+    if "preset" not in extra:
+        extra["preset"] = direct[f"band{preset['band']:02d}"]
     direct = {"low": direct["direct_low"], "high": direct["direct_high"]} | extra
     composed = {"low": table.at(0, 0, -oscillator.VD_RANGE),
                 "high": table.at(15, oscillator.EXTREME_GAIN, oscillator.VD_RANGE),

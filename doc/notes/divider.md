@@ -95,3 +95,17 @@ The step deck changes n from 15 to 16 at a falling reference edge, 2 ns after a 
 | divider_step, ss | 2 | 12 | 15, 15, 16, 16 | 0 | 1.63 | 101 |
 | divider_step, tt | 2 | 10 | 15, 15, 16, 16 | 0 | 1.63 | 117 |
 | divider_step, ff | 1 | 10 | 15, 15, 16, 16 | 0 | 1.63 | 226 |
+
+## 14 No operating point at ff with vbn started 40 mV off
+
+In the CI run of c09b6ab the block bench stopped at ff where the divider deck at N = 13 (3.25 GHz, vbias 0.3587 V) found no operating point: gmin and source stepping failed, then the transient operating point stopped with a time step too small at node vbn. N = 19 failed the same way. The deck skips the direct Newton solve and starts vbn at 0.4 V, 40 to 50 mV above vbias at these N, and at ff and -40 C the gmin path from there did not solve. Copies of the ff decks run by hand:
+
+| Change | N = 13, ff | N = 19, ff |
+|---|---|---|
+| none (vbn started at 0.4 V) | no operating point | no operating point |
+| vbn started at vbias, as a number | 0 miscounts | 0 miscounts |
+| direct Newton solve kept (no noopiter) | 0 miscounts | 0 miscounts |
+| vbn started at vbias through a brace expression | no operating point (x1.rstd) | not run |
+| both supplies ramped from 0 in 100 ps | no first edge within the run: the replica takes tens of ns to start | not run |
+
+Fix. The runner writes vbias as a number on the deck's .nodeset line (model/run.py, run_deck). All 27 divider decks of that CI run (N = 12 to 19 and 1.1 x band 15's top, tt, ss and ff) then counted every period, 0 miscounts, run by hand on copies with the new line. The step deck at ff, whose start is unchanged, gave 0 miscounts in 200 s.

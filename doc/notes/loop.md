@@ -27,3 +27,7 @@ In a transistor run whose counter was released while the ring ran 0.7% slow, the
 ## 7 Operating point of the vco bench
 
 In the first CI run the vco bench had no operating point at band 9 (tt) once its ring reset came from a tanh-shaped behavioural source, while the same deck with a pulse source converged at bands 8 to 12. Source stepping ramps independent sources only, so the behavioural reset stayed at vdd while the supply ramped. The vco bench keeps the pulse source. A shunt of 100 MOhm on every node also made the operating point converge, but it moved the ring frequency of band 9 by 1.6% through the high-impedance bias nodes, so the benches keep 1 GOhm. At ss (no operating point) and ff (time step too small in a kit code inverter) the bench still fails, and those corners are open.
+
+## 8 Time step too small at ff at the counter's release
+
+In the CI run of c09b6ab the loop bench at ff stopped in its free run (pump off) at 3.372 ns with a time step too small at node ref. A dump of every node at the stop showed ref still and the counter's TSPC stages all switching on the first clock edge after the release at 3.0 ns, with a1 of the count flip-flops held at -61 mV since the reset. More Newton iterations (itl4 50 and 100), gmin 1e-11 and Gear integration each stopped at the same point or a later one. A copy of the deck with a 3 ps or 3.2 ps largest step ran through its 14 ns, and 2 and 2.5 ps through 5 ns; the same failure at 3 GHz in the divider deck was mended by its 2.5 ps step (divider notes, section 8). Fix: the loop deck's largest step is 4 ps times the corner's capacitance scale, at most 4 ps, so tt and ss keep 4 ps and ff runs at 3.2 ps.
