@@ -284,11 +284,28 @@ async def case_steps(bench, table, cases):
     case = Case("steps_19_18_17", cases.label)
     if case.check(await cold_lock(bench), "no lock at N = 19"):
         reach = registers(bench)["reach"]
-        case.check(trim.keeps_band(reach, 18) and trim.keeps_band(reach, 17),
-                   f"mirror would recalibrate: reach {reach} at the divider's 12")
+        # One step by one from a fresh trim stays inside the held reach. A
+        # second may leave it (architecture, section 5), and then BAND and
+        # TRIM run again; the mirror of the rule says which is due.
+        case.check(trim.keeps_band(reach, 18), f"mirror would recalibrate 19 to 18: reach {reach}")
         await relock_step(case, bench, 18, "19_18")
-        await relock_step(case, bench, 17, "18_17")
+        if trim.keeps_band(registers(bench)["reach"], 17):
+            await relock_step(case, bench, 17, "18_17")
+        else:
+            case.info["recalibrated_18_17"] = 1
+            await recalibrate_step(case, bench, 17, "18_17")
     return [case]
+
+
+async def recalibrate_step(case, bench, n, label):
+    """Write N in lock where the held reach misses its target: BAND and TRIM run again, as the mirror picks, then lock."""
+    start = bench.now
+    await bench.write(N_REG, n)
+    reached = await acquire(bench, CAL_LIMIT)
+    visited = bench.visited_since(start)
+    case.check(reached and "BAND" in visited and "TRIM" in visited, f"{label}: states {visited}, expected BAND and TRIM")
+    check_mirror(case, bench, bench.trials_since(start), n, bench.table, label)
+    case.check(await bench.until(lambda: bench.lock, LOCK_LIMIT), f"{label}: no lock at N = {n}")
 
 
 async def case_recalibrate(bench, table, cases):
