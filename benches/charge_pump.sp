@@ -1,7 +1,9 @@
-charge_pump testbench: pump current, common mode and hold with en low
+charge_pump testbench: pump current and common mode, ref leading and div leading
 * =============================================================================
 * charge_pump.sp    pump current from the filter slope
 * =============================================================================
+* The pump's hold with en low and its common mode in lock are in pump_hold.sp,
+* which the block bench alone runs; the loop bench takes only the current.
 
 .param pump=19
 .param offset=200p
@@ -19,7 +21,6 @@ charge_pump testbench: pump current, common mode and hold with en low
 Vdd      vdd     0 {vdd}
 Vcp_up   vdd_up  0 {vdd}
 Vcp_dn   vdd_dn  0 {vdd}
-Vcp_off  vdd_off 0 {vdd}
 
 * -----------------------------------------------------------------------------
 * Clocks
@@ -42,14 +43,12 @@ Vcode2   code2  0 {(1-bit2)*vdd}
 Vcode1   code1  0 {(1-bit1)*vdd}
 Vcode0   code0  0 {(1-bit0)*vdd}
 Vcodeon  codeon 0 0
-Vcodeoff codeoff 0 {vdd}
 X3 0 vdd code4   pump4 INVx1_ASAP7_75t_L
 X4 0 vdd code3   pump3 INVx1_ASAP7_75t_L
 X5 0 vdd code2   pump2 INVx1_ASAP7_75t_L
 X6 0 vdd code1   pump1 INVx1_ASAP7_75t_L
 X7 0 vdd code0   pump0 INVx1_ASAP7_75t_L
 X8 0 vdd codeon  en_on  INVx1_ASAP7_75t_L
-X9 0 vdd codeoff en_off INVx1_ASAP7_75t_L
 
 * reference bypass for the first 5 ns
 Vrst     rst_src 0 pulse({vdd} 0 5n 30p 30p 1 2)
@@ -71,24 +70,7 @@ X16 late early up2 upb2 dn2 dnb2 vdd 0 pfd
 X17 up2 upb2 dn2 dnb2 pump4 pump3 pump2 pump1 pump0 en_on iref lfp2 lfn2 vdd_dn 0 charge_pump
 X18 lfp2 lfn2 vdd 0 loop_filter
 
-* -----------------------------------------------------------------------------
-* Hold: ref leads, en low, filter charged to 100 mV
-* -----------------------------------------------------------------------------
-X19 early late up3 upb3 dn3 dnb3 vdd 0 pfd
-X20 up3 upb3 dn3 dnb3 pump4 pump3 pump2 pump1 pump0 en_off iref lfp3 lfn3 vdd_off 0 charge_pump
-X21 lfp3 lfn3 vdd 0 loop_filter
-
 .ic v(lfp1)={vdd/2} v(lfn1)={vdd/2} v(lfp2)={vdd/2} v(lfn2)={vdd/2}
-.ic v(lfp3)={vdd/2+0.05} v(lfn3)={vdd/2-0.05} v(x21.zero)={vdd/2+0.05}
-
-* -----------------------------------------------------------------------------
-* Lock: aligned clocks, common mode 100 mV low at the start
-* -----------------------------------------------------------------------------
-X22 early early up4 upb4 dn4 dnb4 vdd 0 pfd
-X23 up4 upb4 dn4 dnb4 pump4 pump3 pump2 pump1 pump0 en_on iref lfp4 lfn4 vdd 0 charge_pump
-X24 lfp4 lfn4 vdd 0 loop_filter
-
-.ic v(lfp4)={vdd/2-0.1} v(lfn4)={vdd/2-0.1} v(x24.zero)={vdd/2-0.1}
 
 * -----------------------------------------------------------------------------
 * Run
@@ -110,20 +92,8 @@ X24 lfp4 lfn4 vdd 0 loop_filter
 .meas tran vcm       avg par('(v(lfp1)+v(lfn1))/2') from=41n to=45n
 .meas tran vcm_dn    avg par('(v(lfp2)+v(lfn2))/2') from=41n to=45n
 .meas tran vcm_move_mv param='(vcm-vcm_start)*1e3'
-.meas tran vcm_lock_start avg par('(v(lfp4)+v(lfn4))/2') from=21n to=25n
-.meas tran vcm_lock       avg par('(v(lfp4)+v(lfn4))/2') from=41n to=45n
-.meas tran vcm_lock_move_mv param='(vcm_lock-vcm_lock_start)*1e3'
-.meas tran vd_lock_mv find par('(v(lfp4)-v(lfn4))*1e3') at=44.9n
-
-* hold with en low over 40 ns
-.meas tran vd_off_start find par('v(lfp3)-v(lfn3)') at=4.9n
-.meas tran vd_off_end   find par('v(lfp3)-v(lfn3)') at=44.9n
-.meas tran drift_uv param='(vd_off_end-vd_off_start)*1e6'
-.meas tran leak_ua  param='cdiff*(vd_off_end-vd_off_start)/40n*1e6'
 
 * pump supply, whole cycles
 .meas tran idd_avg     avg i(Vcp_up)  from=25n to=45n
-.meas tran idd_off_avg avg i(Vcp_off) from=25n to=45n
 .meas tran idd     param='-idd_avg'
-.meas tran idd_off param='-idd_off_avg'
 .end

@@ -226,6 +226,7 @@ def blocks():
         "force": lambda: run_deck("force_cm"),
         "power_up": lambda: run_deck("power_up"),
         "step": lambda: run_deck("divider_step"),
+        "hold": lambda: run_deck("pump_hold", pump=N_LOOP),
     })
     (table, ring_direct), pump, pfd = first["oscillator"], first["pump"], first["pfd"]
     codes = calibrated_codes(table)
@@ -240,6 +241,12 @@ def blocks():
         "icp_up_ua": pump["icp_ua"],
         "icp_dn_ua": pump["icp_dn_ua"],
         "pfd_reset_ps": pfd["reset_ps"],
+        "pump_cm_move_mv": pump["vcm_move_mv"],
+        "pump_idd_ua": pump["idd"] * 1e6,
+        "pump_off_leak_ua": first["hold"]["leak_ua"],
+        "pump_off_idd_ua": first["hold"]["idd_off"] * 1e6,
+        "pump_lock_cm_move_mv": first["hold"]["vcm_lock_move_mv"],
+        "pump_lock_vd_mv": first["hold"]["vd_lock_mv"],
         "pole_mhz": first["pole"] / 1e6,
         "cm_offset_mv": first["force"]["cm_offset_mv"],
         "cm_drift_mv_us": first["force"]["cm_drift_mv_us"],
