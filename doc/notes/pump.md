@@ -97,3 +97,17 @@ The run therefore keeps its 45 ns and its windows, and the maximum step is 3 ps.
 ## 9 Detector at ff in the closed loop
 
 The first closed-loop runs at ff (benches/loop.sp, free run with the pump off) stopped at 3.37 ns with "Timestep too small" at node ref. A copy of the detector with every device doubled, which keeps each ratio, was tried: the detector bench then gave a reset pulse of 53.1 ps at tt and 41.0 ps at ff (49.9 and 37.7 ps before), but the ff free run stopped at the same time and node, and a settling run at tt with that detector stopped at 52.3 ns with a time step too small. The doubled detector was not kept, and the loop at ff stays open.
+
+The cause was the counter's release, not the detector: see the loop notes, section 8, for the mend (a 3.2 ps step at ff).
+
+## 10 Pump bench split in two
+
+Only the pump current of benches/charge_pump.sp feeds a row or the fit, yet both benches ran all four of its pump copies (up, down, held with en low, and in lock), about 400 s of CPU a corner each. The held and lock copies now sit in benches/pump_hold.sp with the same clocks, codes, step and windows; the block bench runs both decks and prints the held pump's leak and supply and the lock copy's common-mode move, and the loop bench runs charge_pump.sp alone. Dev runs of each deck at tt on 2026-12-20:
+
+| Deck | icp_ua | icp_dn_ua | vcm_lock_move_mv | leak_ua | CPU (s) |
+|---|---|---|---|---|---|
+| charge_pump.sp, four copies (CI run of c09b6ab, blocks tt) | 75.68 | 75.47 | 6.52 | -4.6e-6 | about 400 |
+| charge_pump.sp, up and down | 75.97 | 75.76 | - | - | 178 |
+| pump_hold.sp, held and lock | - | - | 6.48 | -4.6e-6 | 180 |
+
+The current moves by 0.4%, within what the step itself moved it (section 8).
