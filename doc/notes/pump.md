@@ -110,4 +110,4 @@ Only the pump current of benches/charge_pump.sp feeds a row or the fit, yet both
 | charge_pump.sp, up and down | 75.97 | 75.76 | - | - | 178 |
 | pump_hold.sp, held and lock | - | - | 6.48 | -4.6e-6 | 180 |
 
-The current moves by 0.4%, within what the step itself moved it (section 8).
+The current moves by 0.4% and the lock common mode by 0.6%; the cause of the move was not looked into.
