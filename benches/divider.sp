@@ -94,6 +94,8 @@ X15 ref div up upb dn dnb vdd 0 pfd
 * runner writes vbias itself as a number on this line: at ff and -40 C a
 * start at 0.4 V, 40 mV off, left gmin and source stepping without a solution
 * at N = 13 and 19, and a brace expression here did not solve at N = 13.
+* Where that start fails too, the runner tries the direct solve and a start
+* 2 mV higher, in turn (model/run.py, DIVIDER_STARTS).
 .options noopiter
 .nodeset v(vbn)=0.4
 * Steps of 5 ps ended the run at 3 GHz with a time step too small where many

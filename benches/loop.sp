@@ -114,10 +114,12 @@ X5 0 vbch clkn clkn_load BUFx4_ASAP7_75t_L
 * capacitance scale below that, so ff, whose edges are the fastest, runs at
 * 3.2 ps: at 4 ps the ff run stopped with a time step too small at the
 * counter's first edge after its release, where every TSPC stage switches at
-* once (3 and 3.2 ps pass). rshunt gives the stack nodes of static gates a
-* path at DC, without which ff has no operating point.
+* once (3 and 3.2 ps pass). A run that stops so anyway is run again by the
+* runner at a smaller step_scale. rshunt gives the stack nodes of static
+* gates a path at DC, without which ff has no operating point.
+.param step_scale=1
 .options rshunt=1e9
-.tran 4p {t_stop} 0 {min(4p, 4p*cscale)}
+.tran 4p {t_stop} 0 {min(4p, 4p*cscale)*step_scale}
 
 .control
 set wr_singlescale

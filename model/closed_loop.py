@@ -2,6 +2,8 @@
 # closed_loop.py    transistor check and behavioural loop runs
 # =============================================================================
 
+import re
+
 import numpy as np
 
 from model import measure, spice
@@ -52,9 +54,32 @@ def edges(waves, vdd, prefix="xip."):
     return ref, div
 
 
+# A loop deck's largest step is its own times step_scale. At ff these decks
+# have stopped with a time step too small at one event (the counter's release,
+# the pump's turn-on) at some steps and not at others a few tenths of a ps
+# away (doc/notes/loop.md, section 8), so a run that stops that way is run
+# again at each smaller scale in turn; the scale that ran is printed with the
+# figures. A run that stops at every scale fails.
+STEP_SCALES = (1.0, 0.8, 0.5)
+STEP_SCALE_USED = {}
+
+
 def run_wrdata(name, deck_text, data, params, minutes=30):
-    log = spice.run(name, deck_text, params=params, timeout_minutes=minutes)
-    return measure.read_wrdata(spice.run_folder(name) / data), log
+    """params is a dict, or a function of the step scale where a parameter depends on the step."""
+    for scale in STEP_SCALES:
+        tag = name if scale == 1.0 else f"{name}_step{scale:g}"
+        values = params(scale) if callable(params) else params
+        try:
+            log = spice.run(tag, deck_text, params=values | {"step_scale": f"{scale:g}"}, timeout_minutes=minutes)
+        except spice.SimulationError as error:
+            # only a stop in the run itself; an operating point that fails is not retried
+            if not re.search(r"timestep too small; time =", str(error), re.IGNORECASE):
+                raise
+            last = error
+            continue
+        STEP_SCALE_USED[name] = scale
+        return measure.read_wrdata(spice.run_folder(tag) / data), log
+    raise last
 
 
 # =============================================================================
@@ -174,10 +199,11 @@ def judge_lock(figures):
 # Behavioural loop
 # =============================================================================
 
-def behavioural_params(n, fit, vd0, t_first, pump_at, step_at, stop):
-    """Parameters of loop_settle.sp. Trapezoidal steps of h slow an undamped
-    oscillator by (2 pi f h)^2 / 12, so the model is set that much faster."""
-    slow = (2 * np.pi * fit["f0"] * SETTLE_STEP) ** 2 / 12
+def behavioural_params(n, fit, vd0, t_first, pump_at, step_at, stop, scale=1.0):
+    """Parameters of loop_settle.sp at a step of SETTLE_STEP times scale. Trapezoidal
+    steps of h slow an undamped oscillator by (2 pi f h)^2 / 12, so the model is
+    set that much faster."""
+    slow = (2 * np.pi * fit["f0"] * SETTLE_STEP * scale) ** 2 / 12
     return {"nval": n, "f0": f"{fit['f0'] * (1 + slow):.7e}", "kvco": f"{fit['kvco'] * (1 + slow):.7e}",
             "pole_hz": f"{fit['pole_hz']:.5e}", "vd0": f"{vd0:.6f}",
             "latency": f"{fit['latency'] * 1e12:.2f}p", "t_first": f"{(t_first - REF_BUFFER_DELAY) * 1e12:.2f}p",
@@ -194,8 +220,9 @@ def settle_run(deck_text, n, fit, vd0):
     """160 reference cycles from the measured frequency: pump off for PRESET_CYCLES, then the step."""
     first = first_divided_edge(fit)
     switch = first + (PRESET_CYCLES - 0.5) * PERIOD
-    params = behavioural_params(n, fit, vd0, first, switch, switch, first + (SETTLE_CYCLES + PRESET_CYCLES) * PERIOD)
-    waves, _ = run_wrdata("settle", deck_text, "settle.data", params, minutes=40)
+    stop = first + (SETTLE_CYCLES + PRESET_CYCLES) * PERIOD
+    waves, _ = run_wrdata("settle", deck_text, "settle.data",
+                          lambda scale: behavioural_params(n, fit, vd0, first, switch, switch, stop, scale), minutes=40)
     return waves
 
 
@@ -220,9 +247,10 @@ def compare_run(deck_text, n, fit, vd0, phase0):
     """The behavioural loop on the check's timeline, from the check's measured phase and frequency error."""
     first = first_divided_edge(fit) - phase0
     step_edge = first + (CHECK_BEFORE + 1) * PERIOD
-    params = behavioural_params(n, fit, vd0, first, first + PERIOD / 2, step_edge - PERIOD / 4,
-                                step_edge + (CHECK_AFTER + 0.5) * PERIOD)
-    waves, _ = run_wrdata("compare", deck_text, "settle.data", params)
+    stop = step_edge + (CHECK_AFTER + 0.5) * PERIOD
+    waves, _ = run_wrdata("compare", deck_text, "settle.data",
+                          lambda scale: behavioural_params(n, fit, vd0, first, first + PERIOD / 2, step_edge - PERIOD / 4,
+                                                           stop, scale))
     return waves, step_edge
 
 

@@ -45,18 +45,22 @@ def run_deck(name, tag=None, nodeset=None, **params):
 
     nodeset (node, volts) replaces the deck's own start for that node by a number.
     """
-    body = deck(name)
+    return run_text(tag or name, deck(name), nodeset, **params)
+
+
+def run_text(name, body, nodeset=None, **params):
+    """One run of a deck's text, as run_deck."""
     if nodeset is not None:
         node, volts = nodeset
         line = re.compile(rf"^\.nodeset v\({node}\)=\S+$", re.MULTILINE)
         if len(line.findall(body)) != 1:
             raise spice.SimulationError(f"{name}: the deck has no single .nodeset line for {node}")
         body = line.sub(f".nodeset v({node})={volts:.5f}", body)
-    log = spice.run(tag or name, body, params=params)
+    log = spice.run(name, body, params=params)
     found = spice.values(log)
     failed = spice.failed_measures(log)
     if failed:
-        raise spice.SimulationError(f"{tag or name}: measure {', '.join(failed)} failed")
+        raise spice.SimulationError(f"{name}: measure {', '.join(failed)} failed")
     return found
 
 
@@ -150,11 +154,37 @@ def run_name():
     return f"{os.environ.get('SIGNOFF_CORNER', 'unknown')} {time.strftime('%Y-%m-%d', time.gmtime())}"
 
 
+# Starts of the divider deck's operating point, tried in turn. At ff and -40 C
+# the solve from vbn = vbias failed at N = 13 and 19 for one table and not
+# for another 10 uV away, while the direct Newton solve or a start 2 mV above
+# vbias solved both (doc/notes/divider.md, section 14). The start that solved
+# is printed with the counts; a deck that no start solves fails.
+DIVIDER_STARTS = (("vbias", 0.0, True), ("direct Newton", 0.0, False), ("vbias + 2 mV", 0.002, True))
+
+
+def divider_run(tag, n, fin, vbn):
+    """One divider deck, from each start of DIVIDER_STARTS in turn until its operating point solves."""
+    body = deck("divider")
+    for index, (_, shift, skip_newton) in enumerate(DIVIDER_STARTS):
+        text = body if skip_newton else body.replace("\n.options noopiter\n", "\n")
+        if not skip_newton and text == body:
+            raise spice.SimulationError("the divider deck has no '.options noopiter' line to drop")
+        name = tag if index == 0 else f"{tag}_start{index}"
+        try:
+            figures = run_text(name, text, nodeset=("vbn", vbn + shift), nval=n, fin=f"{fin:.6e}", vbias=f"{vbn:.5f}")
+        except spice.SimulationError as error:
+            if "transient op failed" not in str(error).lower() and "initial timepoint" not in str(error).lower():
+                raise
+            last = error
+            continue
+        return figures | {"start": index}
+    raise last
+
+
 def divider_counts(runs):
     """Run the divider deck for each (tag, n, fin, vbn) and return the figures of each."""
-    return spice.parallel({tag: (lambda n=n, fin=fin, vbn=vbn, tag=tag: run_deck(
-        "divider", tag, nodeset=("vbn", vbn), nval=n, fin=f"{fin:.6e}", vbias=f"{vbn:.5f}"))
-        for tag, n, fin, vbn in runs})
+    return spice.parallel({tag: (lambda n=n, fin=fin, vbn=vbn, tag=tag: divider_run(tag, n, fin, vbn))
+                           for tag, n, fin, vbn in runs})
 
 
 def oscillator_table():
@@ -256,6 +286,7 @@ def blocks():
     }
     for tag, result in divider.items():
         figures[f"{tag}_miscounts"] = result["miscounts"]
+        figures[f"{tag}_start"] = result["start"]
     figures["divider_miscounts"] = sum(result["miscounts"] for result in divider.values())
 
     # loop model at each N with the calibrated codes
@@ -397,7 +428,8 @@ def loop():
     figures = settle | check | agreement | {
         "preset_band": band, "vd0_mv": vd0 * 1e3, "vd_check_mv": vd1 * 1e3,
         "free_ghz": free["frequency"] / 1e9, "fit_f0_ghz": fit["f0"] / 1e9, "fit_kvco_ghz_v": kvco / 1e9,
-        "fit_latency_ps": fit["latency"] * 1e12, "fit_pole_mhz": fit["pole_hz"] / 1e6}
+        "fit_latency_ps": fit["latency"] * 1e12, "fit_pole_mhz": fit["pole_hz"] / 1e6} | {
+        f"{name}_step_scale": scale for name, scale in closed_loop.STEP_SCALE_USED.items()}
     _, _, folder = spice.environment()
     (folder / "loop_result.json").write_text(json.dumps({
         "run": f"bench loop, corner {run_name()}", "corner": os.environ.get("SIGNOFF_CORNER"),

@@ -69,13 +69,13 @@ def run(name, body, levels=(), params=None, timeout_minutes=40, measures_may_fai
         raise SimulationError(f"{name}: ngspice had not finished after {timeout_minutes} minutes")
     output = done.stdout + done.stderr
     log.write_text(output)
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {log}")
     checked = re.sub(r"^\s*Error: measure .*$", "", output, flags=re.MULTILINE) if measures_may_fail else output
     found = ERROR.search(checked)
+    line = checked[found.start():checked.find("\n", found.start())].strip() if found else ""
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {done.returncode}{': ' + line if line else ''}; see {log}")
     if found:
-        line = checked[found.start():checked.find("\n", found.start())]
-        raise SimulationError(f"{name}: {line.strip()}; see {log}")
+        raise SimulationError(f"{name}: {line}; see {log}")
     # ASAP7 runs can abort with exit code 0, so the end of the run must be in the log.
     if "Total analysis time" not in output:
         raise SimulationError(f"{name}: the log has no end of run; see {log}")
