@@ -78,8 +78,8 @@ The sign-off configuration signoff/nitclk.toml includes the specification's limi
 
 | Bench | What it runs |
 |---|---|
-| blocks | the oscillator table over 16 bands, 8 gain codes and Vd, with direct runs at the ends of the range; the logic's band and trim rules on the table's counts; pump and detector; replica pole; filter common mode under force; power-up from a vdd ramp; the divider at every N and at the top of band 15, and a code step from 15 to 16; the bias chain's tail-current noise (tt); the fitted loop's bandwidth and margin over N; relock in the event model and cold lock with the logic through cocotb |
-| loop | the preset band's curve, a free run of the whole transistor deck with the pump off, the transistor check started in lock, the settling run, and the comparison of the Python model and the behavioural loop with the check |
+| blocks | the oscillator table over 16 bands, 8 gain codes and Vd, with direct runs at the ends of the range; the logic's band and trim rules on the table's counts; pump current (benches/charge_pump.sp), the pump held with en low and in lock (benches/pump_hold.sp), and detector; replica pole; filter common mode under force; power-up from a vdd ramp; the divider at every N and at the top of band 15, and a code step from 15 to 16; the bias chain's tail-current noise (tt); the fitted loop's bandwidth and margin over N; relock in the event model and cold lock with the logic through cocotb |
+| loop | the preset band's curve, pump current, detector and replica pole, a free run of the whole transistor deck with the pump off, the transistor check started in lock, the settling run, and the comparison of the Python model and the behavioural loop with the check |
 | logic | the cocotb bench of the logic closed around the event model on each table of tests/cases/, and the Icarus reset test |
 
 The oscillator table is composed, because the replica bias makes the ring's frequency a function of its tail bias alone. The vco bench (benches/vco.sp, ring loaded by the prescaler and the output buffer) gives the ring's frequency against its mean vbn at every band and at the two ends of the range, and one DC run of benches/vic_dc.sp gives the VIC's vbn at every band, gain code and Vd. Direct runs at the ends of the range, at the preset and at gain code 0 check the composition, and table_difference_pct is the largest difference. f_low and f_high are the direct runs.
@@ -92,6 +92,8 @@ The closed loop on transistors takes about 4 s of CPU per simulated ns, so the l
 | transistor check | benches/loop.sp | Vd corrected from the free run and the measured gain, the reference moved so that an edge meets a divided edge, pump on for 3 cycles before a 100 ps step and 11 after it. It fails where the error before the step exceeds 10 ps or its drift 2 ps a cycle, where a divided period is not 19 ring cycles, or where the correction has the wrong sign. power_mw is the supply power in lock |
 | settling run | benches/loop_settle.sp | behavioural oscillator (model/vco.va) and divider (XSPICE), fitted to the free run, with the transistor reference buffer, detector, pump, filter, bias and mux: 160 reference cycles after 8 with the pump off and the same step. lock_error_ps is the largest error over the last 40 cycles and spur_dbc the reference sideband over the settled part |
 | comparison | benches/loop_settle.sp and model/loop.py | the behavioural loop and the Python model, each started from the check's measured phase and frequency error; model_error_pct is the larger difference per cycle after the step, as a share of the step |
+
+Two numerical retries stand in the runner, each printed with the figures. The divider deck's operating point at ff is so sensitive to its start that a table 10 uV away decides it, so the runner tries vbn at vbias, the direct Newton solve and vbias + 2 mV in turn (divider_nN_start). A loop deck that stops with a time step too small in its run is run again at 0.8 and then 0.5 times its largest step (check_step_scale, settle_step_scale and the like); the operating point is not retried. A deck that fails every try fails the bench. The loop decks' largest step is 4 ps, and the transistor deck's follows the corner's capacitance scale below that (3.2 ps at ff).
 
 The behavioural divider is clocked on simulator time points. The oscillator model tracks the phase of each divided edge and bounds the time step to 0.2 ps as an edge nears, so the divided edges are placed within 0.2 ps and the 4 ps step of the run no longer shows in the lock figure.
 
