@@ -219,7 +219,10 @@ def first_divided_edge(fit):
 def settle_run(deck_text, n, fit, vd0):
     """160 reference cycles from the measured frequency: pump off for PRESET_CYCLES, then the step."""
     first = first_divided_edge(fit)
-    switch = first + (PRESET_CYCLES - 0.5) * PERIOD
+    # pump on and step in the low phase a quarter period before a rising
+    # edge, where the reference is flat before and after its 100 ps jump; at
+    # half a period the jump fell on the falling edge and made an extra edge
+    switch = first + (PRESET_CYCLES - 0.25) * PERIOD
     stop = first + (SETTLE_CYCLES + PRESET_CYCLES) * PERIOD
     waves, _ = run_wrdata("settle", deck_text, "settle.data",
                           lambda scale: behavioural_params(n, fit, vd0, first, switch, switch, stop, scale), minutes=40)
