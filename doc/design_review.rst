@@ -190,9 +190,13 @@ is in signoff/pending with its best figure.
        asserts the reset in the transient. The ff stop came from the
        unloaded cml2cmos output, which now carries the counter's clock load.
        The charge pump's internal nodes are held at a rail while it is off,
-       for ff (see doc/notes/vco.md and doc/notes/pump.md). At ff the block
-       bench still stops at the divider deck's operating point (N = 13) and
-       the loop bench in its free run; both are open.
+       for ff (see doc/notes/vco.md and doc/notes/pump.md). At ff the divider
+       deck's operating point now starts from vbn at vbias and, where that
+       fails, from the direct solve or 2 mV higher; the transistor loop deck
+       steps at 3.2 ps; a loop deck that stops in its run is rerun at a
+       smaller step; and the settling run no longer puts its phase step on
+       the reference's falling edge, which made an extra edge (see
+       doc/notes/divider.md and doc/notes/loop.md).
      - Benches blocks and loop at tt, ss and ff in CI, and the rows lock,
        reference_spur and divider_count.
    * - DR-15
@@ -245,8 +249,12 @@ is in signoff/pending with its best figure.
      - medium
      - Each bench runs its decks in parallel workers, one thread and one run
        folder each, and prints its CPU and wall time. The oscillator table is
-       composed from tail-bias runs and DC sweeps of the VIC.
-     - bench_cpu_s and bench_wall_s of each bench, recorded in the README.
+       composed from tail-bias runs and DC sweeps of the VIC. Band runs end by
+       each band's frequency floor, the vco deck steps at 3 ps, and the loop
+       bench runs only the pump's current deck. Both benches still take more
+       than the plan's 30 minutes of CPU a corner; that stays open.
+     - bench_cpu_s and bench_wall_s of each bench, recorded in the README;
+       open item bench-cpu-budget.
    * - DR-21
      - Four devices at about 10 uA and two at about 82 uA sat after the
        band-reference filter, about 26 ps of jitter against 4 ps.
