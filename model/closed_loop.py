@@ -60,17 +60,17 @@ def edges(waves, vdd, prefix="xip."):
 # away (doc/notes/loop.md, section 8), so a run that stops that way is run
 # again at each smaller scale in turn; the scale that ran is printed with the
 # figures. A run that stops at every scale fails.
-STEP_SCALES = (1.0, 0.8, 0.5)
+STEP_SCALES = (1.0, 0.8)
 STEP_SCALE_USED = {}
 
 
-def run_wrdata(name, deck_text, data, params, minutes=30):
+def run_wrdata(name, deck_text, data, params):
     """params is a dict, or a function of the step scale where a parameter depends on the step."""
     for scale in STEP_SCALES:
         tag = name if scale == 1.0 else f"{name}_step{scale:g}"
         values = params(scale) if callable(params) else params
         try:
-            log = spice.run(tag, deck_text, params=values | {"step_scale": f"{scale:g}"}, timeout_minutes=minutes)
+            log = spice.run(tag, deck_text, params=values | {"step_scale": f"{scale:g}"})
         except spice.SimulationError as error:
             # only a stop in the run itself; an operating point that fails is not retried
             if not re.search(r"timestep too small; time =", str(error), re.IGNORECASE):
@@ -225,7 +225,7 @@ def settle_run(deck_text, n, fit, vd0):
     switch = first + (PRESET_CYCLES - 0.25) * PERIOD
     stop = first + (SETTLE_CYCLES + PRESET_CYCLES) * PERIOD
     waves, _ = run_wrdata("settle", deck_text, "settle.data",
-                          lambda scale: behavioural_params(n, fit, vd0, first, switch, switch, stop, scale), minutes=40)
+                          lambda scale: behavioural_params(n, fit, vd0, first, switch, switch, stop, scale))
     return waves
 
 

@@ -373,7 +373,7 @@ def relock_figures(table_path, codes):
 def cold_lock_figures(table_path):
     """Cold lock with the logic's own band search and trim, through the cocotb bench, on this corner's table."""
     done = subprocess.run([sys.executable, str(ROOT / "tb" / "run_logic.py"), "--cold-lock", str(table_path)],
-                          capture_output=True, text=True, cwd=ROOT, timeout=1800)
+                          capture_output=True, text=True, cwd=ROOT, timeout=spice.HANG_GUARD_MINUTES * 60)
     found = spice.values(done.stdout)
     if done.returncode != 0 or "cold_lock_us" not in found:
         raise spice.SimulationError(f"the cold-lock run of the logic failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")

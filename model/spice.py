@@ -48,7 +48,13 @@ def run_folder(name):
     return folder
 
 
-def run(name, body, levels=(), params=None, timeout_minutes=40, measures_may_fail=False):
+# A guard against a hung ngspice only, above any run's time on a loaded CI
+# machine and below CI's own limit. Every run is bounded by its simulated time,
+# never by this; a run that reaches it fails.
+HANG_GUARD_MINUTES = 110
+
+
+def run(name, body, levels=(), params=None, timeout_minutes=HANG_GUARD_MINUTES, measures_may_fail=False):
     """Run one deck in its own folder and return its log. Any error or a cut-short run raises.
 
     measures_may_fail lets a failed .meas through, for a caller that checks

@@ -32,8 +32,12 @@ In the first CI run the vco bench had no operating point at band 9 (tt) once its
 
 In the CI run of c09b6ab the loop bench at ff stopped in its free run (pump off) at 3.372 ns with a time step too small at node ref. A dump of every node at the stop showed ref still and the counter's TSPC stages all switching on the first clock edge after the release at 3.0 ns, with a1 of the count flip-flops held at -61 mV since the reset. More Newton iterations (itl4 50 and 100), gmin 1e-11 and Gear integration each stopped at the same point or a later one. A copy of the deck with a 3 ps or 3.2 ps largest step ran through its 14 ns, and 2 and 2.5 ps through 5 ns; the same failure at 3 GHz in the divider deck was mended by its 2.5 ps step (divider notes, section 8). Fix: the loop deck's largest step is 4 ps times the corner's capacitance scale, at most 4 ps, so tt and ss keep 4 ps and ff runs at 3.2 ps.
 
-With that step the loop bench at ff (dev run of 2026-12-20) passed the free run and then stopped in the settling run (behavioural oscillator and divider, transistor detector, pump and filter) at 30.23 ns, 28 ps after the pump's turn-on, with a time step too small at node ref. Copies of that deck run to 36 ns: 4 ps and 3 ps stopped there, 3.2 ps and 2 ps ran through; with the pump's enable from a PWL edge instead of the tanh source, 3 ps ran through, 3.2 ps stopped at the turn-on and 4 ps at 32.25 ns. A shunt capacitance on every node (cshunt 1e-18 and 1e-17 F) did not help. No cause was found; the stop moves with the step by tenths of a ps, as a Newton iteration that ends in NaN would. The runner now runs a loop deck that stops with a time step too small (not at its operating point) again at 0.8 and then 0.5 times its step, with the settling run's f0 correction taken at the step that ran, and prints each run's scale (check_free_step_scale, check_step_scale, settle_step_scale, compare_step_scale). The settling deck keeps 4 ps at every corner, so that its f0 correction holds.
+With that step the loop bench at ff (dev run of 2026-12-20) passed the free run and then stopped in the settling run (behavioural oscillator and divider, transistor detector, pump and filter) at 30.23 ns, 28 ps after the pump's turn-on, with a time step too small at node ref. Copies of that deck run to 36 ns: 4 ps and 3 ps stopped there, 3.2 ps and 2 ps ran through; with the pump's enable from a PWL edge instead of the tanh source, 3 ps ran through, 3.2 ps stopped at the turn-on and 4 ps at 32.25 ns. A shunt capacitance on every node (cshunt 1e-18 and 1e-17 F) did not help. No cause was found; the stop moves with the step by tenths of a ps, as a Newton iteration that ends in NaN would. The runner now runs a loop deck that stops with a time step too small (not at its operating point) again at 0.8 times its step, with the settling run's f0 correction taken at the step that ran, and prints each run's scale (check_free_step_scale, check_step_scale, settle_step_scale, compare_step_scale). The settling deck keeps 4 ps at every corner, so that its f0 correction holds.
 
 ## 9 An extra reference edge at the step of the settling run
 
 A dump of every node at the ff stop of the settling run showed the reference source itself jumping from 0.60 to 0.09 to 0.74 V over three steps at the pump's turn-on. The settling run applied its 100 ps phase step (a unit step inside the tanh reference) half a period after a divided edge, which is where the reference's falling edge lies: the jump moved the reference from 15 ps after its falling edge to 85 ps before it, so the reference rose again and fell 85 ps later, an edge that no reference makes and a discontinuity without a breakpoint. In the CI run of c09b6ab this extra edge is what settle_step_error_ps measured at tt (-1987 ps, about half a period, against -87.9 ps at ss). Fix: the pump turns on and the step applies a quarter period before a rising edge, in the low phase, where the reference is flat before and after the jump, as the transistor check already did. Copies of the ff settling deck with that timing, run to 40 ns: 3.6, 3.2 and 3 ps ran through, 4 ps stopped at 32.32 ns, at the first rising edge after the step, so the runner's rerun at 0.8 times the step stays.
+
+## 10 The loop at ff, still open
+
+A run of the loop bench at ff on 6cf7581 (dev run of 2026-12-20), with the timing of section 9: the free run passed at 3.2 ps; the transistor check stopped at 62.6 ns at 3.2 ps and ran through at 2.56 ps (1079 s); the settling run stopped at 32.3 ns at 4 ps and at 48.3 ns at 3.2 ps, in the first cycles of the pump after its turn-on, and at 2 ps it had not finished after the runner's 40 minutes a run, on a machine loaded by a CI run. A run of 2 ps through 672 ns takes about twice the 4 ps run's CPU, more than CI's time allows, so the rerun stops at 0.8 times the step, the loop bench fails at ff, and the rows lock and model_agreement at ff stay open. The 40-minute limit a run was also a wall-clock limit that a loaded machine could reach at tt; it is now a hang guard of 110 minutes. No cause of the stops was found: they come at the detector's and pump's edges at ff (-40 C), at times that move with the step, and a dump at one of them showed no node out of range before the stop.
