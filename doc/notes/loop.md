@@ -40,4 +40,4 @@ A dump of every node at the ff stop of the settling run showed the reference sou
 
 ## 10 The loop at ff, still open
 
-A run of the loop bench at ff on 6cf7581 (dev run of 2026-12-20), with the timing of section 9: the free run passed at 3.2 ps; the transistor check stopped at 62.6 ns at 3.2 ps and ran through at 2.56 ps (1079 s); the settling run stopped at 32.3 ns at 4 ps and at 48.3 ns at 3.2 ps, in the first cycles of the pump after its turn-on, and at 2 ps it had not finished after the runner's 40 minutes a run, on a machine loaded by a CI run. A run of 2 ps through 672 ns takes about twice the 4 ps run's CPU, more than CI's time allows, so the rerun stops at 0.8 times the step, the loop bench fails at ff, and the rows lock and model_agreement at ff stay open. The 40-minute limit a run was also a wall-clock limit that a loaded machine could reach at tt; it is now a hang guard of 110 minutes. No cause of the stops was found: they come at the detector's and pump's edges at ff (-40 C), at times that move with the step, and a dump at one of them showed no node out of range before the stop.
+A run of the loop bench at ff on 6cf7581 (dev run of 2026-12-20), with the timing of section 9: the free run passed at 3.2 ps; the transistor check stopped at 62.6 ns at 3.2 ps and ran through at 2.56 ps (1079 s); the settling run stopped at 32.3 ns at 4 ps and at 48.3 ns at 3.2 ps, in the first cycles of the pump after its turn-on, and at 2 ps it had not finished after the runner's 40 minutes a run, on a machine loaded by a CI run. A run of 2 ps through 672 ns takes about twice the 4 ps run's CPU, more than CI's time allows, so the rerun stops at 0.8 times the step, the loop bench fails at ff, and the rows lock and model_agreement at ff stay open. The 40-minute limit a run was also a wall-clock limit that a loaded machine could reach at tt; it is now a hang guard of 110 minutes. No cause of the stops was found: they come at the detector's and pump's edges at ff (-40 C), at times that move with the step, and a dump at the first of them found the extra reference edge of section 9 and nothing else out of place.
