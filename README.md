@@ -19,41 +19,42 @@ Each analog block is one subcircuit in cells/, and cells/ring.sp and cells/nitcl
 
 ## 2 Results
 
-The figures below come from the benches of one `signoff run signoff/nitclk.toml` in CI on a clean clone of this revision, on 2026-12-20 (run CI). Each is tagged schematic (transistor runs), model (the fitted loop or event model) or estimate (noise). At ff the block bench stops where the divider deck at N = 13 finds no operating point, and the loop bench stops in its free run, so no ff figure is given; both are open items.
+The figures below come from the benches of one `signoff run signoff/nitclk.toml` in CI (`.ci/run`) on a clean clone of 0e3d530, on 2026-12-20 (run CI); the commits after it change documents only (this README, doc/ and the wording of signoff/pending). The verdict was SIGNOFF OPEN. Each figure is tagged schematic (transistor runs), model (the fitted loop or event model) or estimate (noise). The loop bench stops at ff in its settling run, so the loop has no ff figure; that is an open item.
+
+| Row | Limit | tt | ss | ff | Tag |
+|---|---|---|---|---|---|
+| f_low, lowest band at gain 0 and Vd = -0.3 V | at most 3.0 GHz | 1.41 GHz | 1.43 GHz | 1.38 GHz | schematic |
+| f_high, highest band at gain 7 and Vd = +0.3 V | at least 4.75 GHz | 6.54 GHz | 5.98 GHz | 6.48 GHz | schematic |
+| band_overlap | at least 25% | 73.8% | 80.0% | 71.4% | schematic |
+| trimmed VCO gain over the bands in use (goal: spread at most 1.5 over all corners) | | 1.99 to 2.20 GHz/V | 1.99 to 2.33 GHz/V | 1.87 to 2.07 GHz/V | schematic, logic's trim rule; spread 1.25 |
+| raw VCO gain at gain code 4, every band | | 1.68 to 2.83 GHz/V | 1.58 to 2.40 GHz/V | 1.59 to 2.93 GHz/V | schematic |
+| closed-loop bandwidth over N = 12 to 19 | 6 to 14 MHz | 9.50 to 10.70 MHz | 10.76 to 11.81 MHz | 9.74 to 10.53 MHz | model |
+| phase margin over N | at least 50 deg | 59.7 deg | 56.3 deg | 57.6 deg | model |
+| cold lock, N = 19, logic through cocotb | at most 10 us | 7.04 us | 7.21 us | 6.88 us | model |
+| relock, worst step of N by one | at most 1 us | 0.49 us (13 to 12) | 0.77 us (13 to 12) | 0.34 us (13 to 14) | model |
+| divider miscounts, every N and 1.1 times band 15's top | 0 | 0 | 0 | 0 (N = 13 and 19 from the direct solve) | schematic |
+| divider code step 15 to 16 | 0 miscounts | 0 | 0 | 0 | schematic |
+| power-up, vdd at 95% to half the settled swing | at most 200 ns | 64 ns | 70 ns | 64 ns | schematic |
+| filter common mode under force, offset and drift | within 10 mV and 1 mV/us | -0.0002 mV, about 0 | -0.0003 mV, about 0 | -0.0002 mV, about 0 | schematic |
+| bias-chain jitter, worse of N = 12 and 19 | at most 1.5 ps (own) | 4.25 ps (N = 12), 2.48 ps (N = 19) | | | estimate |
+| replica pole | plan: at least 100 MHz at ss | 208 MHz | 93.7 MHz | 343 MHz | schematic |
+| pump current at pump = 19, up and down | | 76.0 and 75.8 uA | 63.4 and 63.3 uA | 100.6 and 100.4 uA | schematic |
+| pump held with en low: leak; lock copy: common-mode move | | -4.6e-6 uA; 6.48 mV | -2.9e-5 uA; 12.2 mV | -4.9e-6 uA; 1.52 mV | schematic |
+| detector reset pulse | plan: 40 to 60 ps | 49.9 ps | 68.5 ps | 37.7 ps | schematic |
+
+The loop bench's figures are given below, from the same CI run. At tt the settling run stopped at 4 ps with a time step too small at 256 ns and ran at 3.2 ps (settle_step_scale 0.8); every other loop run at tt and ss ran at its own step.
 
 | Row | Limit | tt | ss | Tag |
 |---|---|---|---|---|
-| f_low, lowest band at gain 0 and Vd = -0.3 V | at most 3.0 GHz | 1.41 GHz | 1.43 GHz | schematic |
-| f_high, highest band at gain 7 and Vd = +0.3 V | at least 4.75 GHz | 6.55 GHz | 5.99 GHz | schematic |
-| band_overlap | at least 25% | 73.8% | 79.0% | schematic |
-| trimmed VCO gain over the bands in use | spread at most 1.5 | 1.99 to 2.19 GHz/V | 1.99 to 2.34 GHz/V | schematic, logic's trim rule |
-| raw VCO gain at gain code 4, every band | | 1.69 to 2.83 GHz/V | 1.59 to 2.40 GHz/V | schematic |
-| closed-loop bandwidth over N = 12 to 19 | 6 to 14 MHz | 9.47 to 10.44 MHz | 10.69 to 11.73 MHz | model |
-| phase margin over N | at least 50 deg | 59.8 deg | 56.3 deg | model |
-| cold lock, N = 19, logic through cocotb | at most 10 us | 7.05 us | 7.21 us | model |
-| relock, worst step of N by one (13 to 12) | at most 1 us | 0.49 us | 0.77 us | model |
-| divider miscounts, every N and 1.1 times band 15's top | 0 | 0 | 0 | schematic |
-| divider code step 15 to 16 | 0 miscounts | 0 | 0 | schematic |
-| power-up, vdd at 95% to half the settled swing | at most 200 ns | 64 ns | 70 ns | schematic |
-| filter common mode under force, offset and drift | within 10 mV and 1 mV/us | -0.0002 mV, about 0 | -0.0003 mV, about 0 | schematic |
-| bias-chain jitter, worse of N = 12 and 19 | at most 1.5 ps (own) | 4.26 ps (N = 12), 2.49 ps (N = 19) | | estimate |
-| replica pole | plan: at least 100 MHz at ss | 208 MHz | 93.7 MHz | schematic |
-| pump current at pump = 19, up and down | | 75.7 and 75.5 uA | 63.0 and 62.8 uA | schematic |
-| detector reset pulse | plan: 40 to 60 ps | 49.9 ps | 68.5 ps | schematic |
-
-The loop bench's figures are given below, from the same CI run.
-
-| Row | Limit | tt | ss | Tag |
-|---|---|---|---|---|
-| check: error before the step, drift | at most 10 ps and 2 ps a cycle | 0.12 ps, +0.11 ps a cycle | 0.87 ps, +0.39 ps a cycle | schematic (transistor check) |
-| check: divided periods of 19 ring cycles | every one | 14 of 14 | 15 of 15 | schematic (transistor check) |
-| check: phase error at the 100 ps step, and the pump charge over that cycle | same sign | -99.6 ps, -7.69 fC | -98.6 ps, -5.17 fC | schematic (transistor check) |
+| check: error before the step, drift | at most 10 ps and 2 ps a cycle | 0.41 ps, +0.08 ps a cycle | 0.70 ps, +0.39 ps a cycle | schematic (transistor check) |
+| check: divided periods of 19 ring cycles | every one | 15 of 15 | 14 of 14 | schematic (transistor check) |
+| check: phase error at the 100 ps step, and the pump charge over that cycle | same sign | -99.4 ps, -7.66 fC | -98.8 ps, -5.18 fC | schematic (transistor check) |
 | power in lock, N = 19 | at most 20 mW at tt | 6.37 mW | 4.80 mW | schematic (transistor check) |
-| reference spur, settled part | at most -35 dBc at ss | -76.6 dBc | -77.3 dBc | model and schematic (settling run) |
-| lock error, last 40 of 160 cycles | at most 10 ps | 6.09 ps | 2.45 ps | model and schematic (settling run) |
-| model agreement, worse of Python model and behavioural loop | at most 20% | 12.5% (Python 10.2%) | 8.74% (Python 4.18%) | model against schematic |
+| reference spur, settled part | at most -35 dBc at ss | -78.3 dBc | -77.2 dBc | model and schematic (settling run) |
+| lock error, last 40 of 160 cycles | at most 10 ps | 3.86 ps | 2.45 ps | model and schematic (settling run) |
+| model agreement, worse of Python model and behavioural loop | at most 20% | 12.5% (Python 10.2%) | 8.79% (Python 3.81%) | model against schematic |
 
-The block bench took 4018 s of CPU at tt and 3930 s at ss (bench_cpu_s, 2636 and 2605 s of wall time), the loop bench 3750 s at ss (3425 s of wall time), and the whole CI run 59 minutes on 8 cores.
+CPU and wall time of each bench in that run (bench_cpu_s, bench_wall_s): blocks 3144 s and 2195 s at tt, 3051 s and 2137 s at ss, 3694 s and 2433 s at ff; loop 4082 s and 3842 s at tt, 3329 s and 3065 s at ss (at ff it stopped). The whole CI run took 4089 s (68 minutes) on 8 cores, over the plan's 60; both benches are over the plan's 30 minutes of CPU a corner. Both stay open (bench-cpu-budget).
 
 ## 3 Getting started
 

@@ -41,3 +41,5 @@ A dump of every node at the ff stop of the settling run showed the reference sou
 ## 10 The loop at ff, still open
 
 A run of the loop bench at ff on 6cf7581 (dev run of 2026-12-20), with the timing of section 9: the free run passed at 3.2 ps; the transistor check stopped at 62.6 ns at 3.2 ps and ran through at 2.56 ps (1079 s); the settling run stopped at 32.3 ns at 4 ps and at 48.3 ns at 3.2 ps, in the first cycles of the pump after its turn-on, and at 2 ps it had not finished after the runner's 40 minutes a run, on a machine loaded by a CI run. A run of 2 ps through 672 ns takes about twice the 4 ps run's CPU, more than CI's time allows, so the rerun stops at 0.8 times the step, the loop bench fails at ff, and the rows lock and model_agreement at ff stay open. The 40-minute limit a run was also a wall-clock limit that a loaded machine could reach at tt; it is now a hang guard of 110 minutes. No cause of the stops was found: they come at the detector's and pump's edges at ff (-40 C), at times that move with the step, and a dump at the first of them found the extra reference edge of section 9 and nothing else out of place.
+
+In the CI run of 0e3d530 the settling run at tt, with the fit of that run, stopped at 4 ps at 256.4 ns with a time step too small at node ref and ran through at 3.2 ps (settle_step_scale 0.8, lock error 3.86 ps); the earlier CI runs at tt, with other fits, had run through at 4 ps. So the stop is not an ff matter only: it comes with the settling deck at any corner, at times that move with the fit's numbers. Copies of the tt deck run to 270 ns: a 20 fF capacitor on the reference input (200 Ohm source) stopped at 260.4 ns, and Gear integration stopped at 20.4 ns. The rerun at 0.8 times the step covers tt here; the cause is still open.
