@@ -54,12 +54,13 @@ def edges(waves, vdd, prefix="xip."):
     return ref, div
 
 
-# A loop deck's largest step is its own times step_scale. At ff these decks
-# have stopped with a time step too small at one event (the counter's release,
-# the pump's turn-on) at some steps and not at others a few tenths of a ps
-# away (doc/notes/loop.md, section 8), so a run that stops that way is run
-# again at each smaller scale in turn; the scale that ran is printed with the
-# figures. A run that stops at every scale fails.
+# A loop deck's largest step is its own times step_scale. These decks have
+# stopped with a time step too small at one event (at ff the counter's release
+# and the pump's first pulses, once at tt in the settling run) at some steps
+# and not at others a few tenths of a ps away (doc/notes/loop.md, sections 8
+# to 10), so a run that stops that way is run again at each smaller scale in
+# turn; the scale that ran is printed with the figures. A run that stops at
+# every scale fails (tests/test_retries.py).
 STEP_SCALES = (1.0, 0.8)
 STEP_SCALE_USED = {}
 

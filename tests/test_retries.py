@@ -1,0 +1,130 @@
+# =============================================================================
+# test_retries.py    the runner's numerical retries, on a stand-in for ngspice
+# =============================================================================
+# spice.run is replaced by a function that fails or passes by the deck's text
+# and parameters, so these tests show which failures are retried, with what,
+# and that a deck failing every try still fails.
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import closed_loop, spice  # noqa: E402
+from model import run as runner  # noqa: E402
+
+STOP = "Timestep too small; time = 3.02328e-08, timestep = 5e-24: trouble with node \"ref\""
+NO_OP = "Error: Transient op failed, timestep too small"
+
+
+class FakeSpice:
+    """Records each run; fail(name, text, params) gives an error line or None."""
+
+    def __init__(self, fail):
+        self.fail = fail
+        self.calls = []
+
+    def run(self, name, text, params=None, **_):
+        self.calls.append((name, text, dict(params or {})))
+        line = self.fail(name, text, params or {})
+        if line:
+            raise spice.SimulationError(f"{name}: ngspice exited with 1: {line}; see {name}.log")
+        return "miscounts = 0\nlatency_ps = 12\nTotal analysis time (seconds) = 1\n"
+
+
+@pytest.fixture
+def loop_runs(monkeypatch, tmp_path):
+    def install(fail):
+        fake = FakeSpice(fail)
+        monkeypatch.setattr(spice, "run", fake.run)
+        monkeypatch.setattr(spice, "run_folder", lambda name: tmp_path)
+        monkeypatch.setattr(closed_loop.measure, "read_wrdata", lambda path: {"time": [0.0]})
+        closed_loop.STEP_SCALE_USED.clear()
+        return fake
+    return install
+
+
+def test_stop_in_the_run_is_rerun_at_a_smaller_step(loop_runs):
+    fake = loop_runs(lambda name, text, params: STOP if params["step_scale"] == "1" else None)
+    closed_loop.run_wrdata("settle", "deck", "settle.data", {"nval": 19})
+    assert [call[2]["step_scale"] for call in fake.calls] == ["1", "0.8"]
+    assert [call[0] for call in fake.calls] == ["settle", "settle_step0.8"]
+    assert closed_loop.STEP_SCALE_USED == {"settle": 0.8}
+
+
+def test_a_run_that_passes_is_not_rerun(loop_runs):
+    fake = loop_runs(lambda name, text, params: None)
+    closed_loop.run_wrdata("check", "deck", "loop.data", {"nval": 19})
+    assert len(fake.calls) == 1 and closed_loop.STEP_SCALE_USED == {"check": 1.0}
+
+
+def test_stop_at_every_step_fails(loop_runs):
+    fake = loop_runs(lambda name, text, params: STOP)
+    with pytest.raises(spice.SimulationError, match="settle_step0.8"):
+        closed_loop.run_wrdata("settle", "deck", "settle.data", {"nval": 19})
+    assert len(fake.calls) == len(closed_loop.STEP_SCALES)
+
+
+def test_operating_point_failure_is_not_rerun(loop_runs):
+    fake = loop_runs(lambda name, text, params: NO_OP)
+    with pytest.raises(spice.SimulationError, match="Transient op failed"):
+        closed_loop.run_wrdata("check", "deck", "loop.data", {"nval": 19})
+    assert len(fake.calls) == 1
+
+
+def test_settling_parameters_follow_the_step(loop_runs):
+    fake = loop_runs(lambda name, text, params: STOP if params["step_scale"] == "1" else None)
+    fit = {"f0": 4.75e9, "kvco": 2e9, "pole_hz": 2e8, "latency": 60e-12}
+    closed_loop.run_wrdata("settle", "deck", "settle.data",
+                           lambda scale: closed_loop.behavioural_params(19, fit, 0.0, 1e-9, 2e-9, 2e-9, 1e-7, scale))
+    f0 = [float(call[2]["f0"]) for call in fake.calls]
+    # the trapezoidal correction is (2 pi f h)^2 / 12, so 0.64 of it at 0.8 of the step
+    assert (f0[1] / 4.75e9 - 1) == pytest.approx(0.64 * (f0[0] / 4.75e9 - 1), rel=1e-4)
+
+
+# -----------------------------------------------------------------------------
+# Divider starts
+# -----------------------------------------------------------------------------
+
+@pytest.fixture
+def divider_runs(monkeypatch):
+    def install(fail):
+        fake = FakeSpice(fail)
+        monkeypatch.setattr(spice, "run", fake.run)
+        return fake
+    return install
+
+
+def nodeset(text):
+    return [line for line in text.splitlines() if line.startswith(".nodeset v(vbn)=")]
+
+
+def test_divider_starts_in_turn(divider_runs):
+    # fails unless the direct solve is kept
+    fake = divider_runs(lambda name, text, params: NO_OP if "\n.options noopiter\n" in text else None)
+    figures = runner.divider_run("divider_n13", 13, 3.25e9, 0.35867)
+    assert figures["start"] == 1 and figures["miscounts"] == 0
+    assert [call[0] for call in fake.calls] == ["divider_n13", "divider_n13_start1"]
+    assert nodeset(fake.calls[0][1]) == [".nodeset v(vbn)=0.35867"]
+
+
+def test_divider_third_start_is_2_mv_higher(divider_runs):
+    fake = divider_runs(lambda name, text, params: None if nodeset(text) == [".nodeset v(vbn)=0.36067"] else NO_OP)
+    assert runner.divider_run("divider_n19", 19, 4.75e9, 0.35867)["start"] == 2
+    assert len(fake.calls) == 3
+
+
+def test_divider_without_a_start_fails(divider_runs):
+    fake = divider_runs(lambda name, text, params: NO_OP)
+    with pytest.raises(spice.SimulationError, match="divider_n13_start2"):
+        runner.divider_run("divider_n13", 13, 3.25e9, 0.35867)
+    assert len(fake.calls) == len(runner.DIVIDER_STARTS)
+
+
+def test_divider_stop_in_the_run_is_not_retried(divider_runs):
+    fake = divider_runs(lambda name, text, params: STOP)
+    with pytest.raises(spice.SimulationError, match="time = 3.02328e-08"):
+        runner.divider_run("divider_n13", 13, 3.25e9, 0.35867)
+    assert len(fake.calls) == 1
