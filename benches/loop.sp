@@ -114,8 +114,9 @@ X5 0 vbch clkn clkn_load BUFx4_ASAP7_75t_L
 * capacitance scale below that, so ff, whose edges are the fastest, runs at
 * 3.2 ps: at 4 ps the ff run stopped with a time step too small at the
 * counter's first edge after its release, where every TSPC stage switches at
-* once (3 and 3.2 ps pass). A run that stops so anyway is run again by the
-* runner at a smaller step_scale. rshunt gives the stack nodes of static
+* once (the free run passes at 3 and 3.2 ps). The ff check stopped at
+* 3.2 ps near its end and ran at 2.56 ps: a run that stops so is run again
+* by the runner at 0.8 times the step. rshunt gives the stack nodes of static
 * gates a path at DC, without which ff has no operating point.
 .param step_scale=1
 .options rshunt=1e9

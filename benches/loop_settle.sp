@@ -87,11 +87,10 @@ Xdiv  outp outn n4 n3 n2 n1 n0 div vdd 0 divider_behavioural latency={latency}
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-* 4 ps, which the runner's correction of f0 assumes, times step_scale. At ff
-* the run stopped at 4 ps and at 3 ps with a time step too small at the
-* pump's turn-on, and ran through it at 3.2 and 2 ps, so a run that stops so
-* is run again by the runner at a smaller step_scale, with f0 corrected for
-* that step.
+* 4 ps times step_scale; the runner's correction of f0 takes the step that
+* ran. The run has stopped with a time step too small at the pump's first
+* pulses (ff at 4 and 3.2 ps, tt once at 4 ps; doc/notes/loop.md, sections 8
+* to 10), and such a run is run again by the runner at 0.8 times the step.
 .param step_scale=1
 .options rshunt=1e9
 .tran 4p {t_stop} 0 {4p*step_scale}

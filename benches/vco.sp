@@ -102,8 +102,10 @@ X34 0 vlog clkn clkn_load BUFx4_ASAP7_75t_L
 * some bands have no operating point.
 .options rshunt=1e9
 * 3 ps, with the corner's capacitance scale below that as in the loop deck:
-* against 2 ps it moved band 0 by -0.01% and band 8 by -0.05% at tt and took
-* 34% less CPU (4 ps: -0.12% at band 8, -0.21% at band 15).
+* against 2 ps it moved band 0 by -0.01% and band 8 by -0.05% at tt, and
+* band 8 took 65 s against 98 s (the 3 ps run beside two others, the 2 ps run
+* alone, so the saving is if anything larger). 4 ps moved band 8 by -0.12%
+* and band 15 by -0.21%.
 .tran 1p {t_stop} 0 {min(3p, 3p*cscale)}
 .meas tran tfirst when v(p2)=v(n2) rise=1  td=3n
 .meas tran tlast  when v(p2)=v(n2) rise=11 td=3n

@@ -29,8 +29,8 @@ def deck(name):
 def band_floor(band):
     """Lower bound of a band's frequency at Vd = 0 and gain code 4, which sets its run's length.
 
-    The blocks run of 2026-12-20 measured band 0 at 1.90 to 2.05 GHz and band
-    15 at 5.47 to 5.98 GHz over tt, ss and ff, about 0.25 GHz a band; 1.5 GHz
+    The block bench of the CI run of c09b6ab (2026-12-20) measured band 0 at
+    1.90 to 2.05 GHz and band 15 at 5.47 to 5.98 GHz over tt, ss and ff, about 0.25 GHz a band; 1.5 GHz
     plus 0.2 GHz a band stays below every band. A band that runs slower than
     its floor leaves fewer than 11 crossings in its window, and its measure
     fails rather than giving a figure.

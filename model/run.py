@@ -219,7 +219,8 @@ def oscillator_figures(table, codes, direct):
     check = (preset["band"], 0, 0.2)
     runs = {"gain0": lambda: ring_frequency(*check, "direct_gain0", lowest=3e9)["freq"]}
     # At gain code 4 the preset is one of the ring points, the same deck and
-    # codes as that band's run, whose frequency stands for it.
+    # codes as that band's run, whose frequency stands for it; the preset then
+    # checks no composition, and the low, high and gain-0 runs still do.
     if preset["gain"] != oscillator.BAND_GAIN:
         runs["preset"] = lambda: ring_frequency(preset["band"], preset["gain"], 0.0, "direct_preset", lowest=3e9)["freq"]
     extra = spice.parallel(runs)

@@ -102,11 +102,11 @@ The cause was the counter's release, not the detector: see the loop notes, secti
 
 ## 10 Pump bench split in two
 
-Only the pump current of benches/charge_pump.sp feeds a row or the fit, yet both benches ran all four of its pump copies (up, down, held with en low, and in lock), about 400 s of CPU a corner each. The held and lock copies now sit in benches/pump_hold.sp with the same clocks, codes, step and windows; the block bench runs both decks and prints the held pump's leak and supply and the lock copy's common-mode move, and the loop bench runs charge_pump.sp alone. Dev runs of each deck at tt on 2026-12-20:
+Only the pump current of benches/charge_pump.sp feeds a row or the fit, yet both benches ran all four of its pump copies (up, down, held with en low, and in lock), 305 s of CPU at tt at 3 ps (section 8) and 742 s of run time under CI's load. The held and lock copies now sit in benches/pump_hold.sp with the same clocks, codes, step and windows; the block bench runs both decks and prints the held pump's leak and supply and the lock copy's common-mode move, and the loop bench runs charge_pump.sp alone. Dev runs of each deck at tt on 2026-12-20:
 
 | Deck | icp_ua | icp_dn_ua | vcm_lock_move_mv | leak_ua | CPU (s) |
 |---|---|---|---|---|---|
-| charge_pump.sp, four copies (CI run of c09b6ab, blocks tt) | 75.68 | 75.47 | 6.52 | -4.6e-6 | about 400 |
+| charge_pump.sp, four copies (CI run of c09b6ab, blocks tt) | 75.68 | 75.47 | 6.52 | -4.6e-6 | 742 s of run time under load; 305 s alone (section 8) |
 | charge_pump.sp, up and down | 75.97 | 75.76 | - | - | 178 |
 | pump_hold.sp, held and lock | - | - | 6.48 | -4.6e-6 | 180 |
 
