@@ -21,7 +21,11 @@ build/model/vco.osdi: model/vco.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-models: setup build/model/vco.osdi
+build/model/step_window.osdi: benches/step_window.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+models: setup build/model/vco.osdi build/model/step_window.osdi
 
 # -----------------------------------------------------------------------------
 # Benches at one corner

@@ -120,6 +120,16 @@ X5 0 vbch clkn clkn_load BUFx4_ASAP7_75t_L
 * gates a path at DC, without which ff has no operating point.
 .param step_scale=1
 .options rshunt=1e9
+
+* In windows around every reference edge, after the pump's turn-on and after
+* the counter's release the step is at most win_h times step_scale
+* (benches/step_window.va, doc/notes/loop.md, section 11).
+.param win_h=2p win_lead=150p win_lead_f=30p win_trail=400p win_trail_f=200p
+.model step_window_model step_window f_ref={f_ref} t_first={0.25/f_ref+t_ref0} t_step={t_step}
++ t_switch={t_switch} t_event1={t_pump} t_event2={t_release} hwin={win_h*step_scale}
++ lead={win_lead} lead_f={win_lead_f} trail={win_trail} trail_f={win_trail_f}
+Nwin ref_src 0 step_window_model
+
 .tran 4p {t_stop} 0 {min(4p, 4p*cscale)*step_scale}
 
 .control

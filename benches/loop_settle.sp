@@ -87,11 +87,19 @@ Xdiv  outp outn n4 n3 n2 n1 n0 div vdd 0 divider_behavioural latency={latency}
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-* 4 ps times step_scale; the runner's correction of f0 takes the step that
-* ran. The run has stopped with a time step too small at the pump's first
-* pulses (ff at 4 and 3.2 ps, tt once at 4 ps; doc/notes/loop.md, sections 8
-* to 10), and such a run is run again by the runner at 0.8 times the step.
+* 4 ps times step_scale, and win_h times step_scale in windows around every
+* reference edge and after the pump's turn-on, where the detector's latches
+* switch (benches/step_window.va; without them the run stopped with a time
+* step too small at ff and once at tt, doc/notes/loop.md, sections 8 to 11).
+* The runner's correction of f0 takes both steps and the windows' share of
+* the time. A run that still stops is run again at 0.8 times the steps.
 .param step_scale=1
+.param win_h=2p win_lead=150p win_lead_f=30p win_trail=400p win_trail_f=200p
+.model step_window_model step_window f_ref={f_ref} t_first={t_first} t_step={t_step}
++ t_switch={t_switch} t_event1={t_pump} hwin={win_h*step_scale}
++ lead={win_lead} lead_f={win_lead_f} trail={win_trail} trail_f={win_trail_f}
+Nwin ref_src 0 step_window_model
+
 .options rshunt=1e9
 .tran 4p {t_stop} 0 {4p*step_scale}
 

@@ -196,9 +196,12 @@ is in signoff/pending with its best figure.
        steps at 3.2 ps; a loop deck that stops in its run is rerun at a
        smaller step; and the settling run no longer puts its phase step on
        the reference's falling edge, which made an extra edge (see
-       doc/notes/divider.md and doc/notes/loop.md). The settling run at ff
-       still stops at the pump's first pulses, so lock and model agreement
-       at ff stay open.
+       doc/notes/divider.md and doc/notes/loop.md). The loop decks' stops
+       came from Newton divergence at the detector's latch, which the kit's
+       model does not limit and which every retry inherited; the loop decks
+       now hold their step to 2 ps in windows at the reference edges, the
+       pump's turn-on and the counter's release (benches/step_window.va,
+       doc/notes/loop.md, section 11).
      - Benches blocks and loop at tt, ss and ff in CI, and the rows lock,
        reference_spur and divider_count.
    * - DR-15

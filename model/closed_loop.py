@@ -37,6 +37,18 @@ SETTLE_CYCLES = 160
 LOCK_CYCLES   = 40
 SETTLE_STEP   = 4e-12
 
+# Step windows of the loop decks (benches/step_window.va): from WINDOW_LEAD
+# before to WINDOW_TRAIL after each rising reference edge, from
+# WINDOW_LEAD_FALL before to WINDOW_TRAIL_FALL after each falling one, and for
+# WINDOW_TRAIL after the pump's turn-on and the counter's release, the step is
+# at most WINDOW_STEP times the run's step scale.
+WINDOW_STEP       = 2e-12
+WINDOW_LEAD       = 150e-12
+WINDOW_LEAD_FALL  = 30e-12
+WINDOW_TRAIL      = 400e-12
+WINDOW_TRAIL_FALL = 200e-12
+WINDOW_SHARE      = F_REF * (WINDOW_LEAD + WINDOW_TRAIL + WINDOW_LEAD_FALL + WINDOW_TRAIL_FALL)
+
 # cells/loop_filter.sp: C1, and C2 with half of each side's 0.2 pF
 FILTER_R  = 4.7e3
 FILTER_C1 = 24e-12
@@ -88,7 +100,7 @@ def run_wrdata(name, deck_text, data, params):
 # =============================================================================
 
 def code_params(n, band, gain, vd0):
-    return {"nval": n, "band": band, "gain": gain, "vd0": f"{vd0:.6f}"}
+    return {"nval": n, "band": band, "gain": gain, "vd0": f"{vd0:.6f}"} | window_params()
 
 
 def free_run(deck_text, n, band, gain, vd0, vdd):
@@ -200,12 +212,24 @@ def judge_lock(figures):
 # Behavioural loop
 # =============================================================================
 
+def window_params():
+    return {"win_h": f"{WINDOW_STEP * 1e12:g}p", "win_lead": f"{WINDOW_LEAD * 1e12:g}p",
+            "win_lead_f": f"{WINDOW_LEAD_FALL * 1e12:g}p", "win_trail": f"{WINDOW_TRAIL * 1e12:g}p",
+            "win_trail_f": f"{WINDOW_TRAIL_FALL * 1e12:g}p"}
+
+
+def mean_square_step(scale=1.0):
+    """Time average of the squared step of loop_settle.sp: SETTLE_STEP outside
+    the windows and WINDOW_STEP inside them, both times scale."""
+    return ((1 - WINDOW_SHARE) * SETTLE_STEP ** 2 + WINDOW_SHARE * WINDOW_STEP ** 2) * scale ** 2
+
+
 def behavioural_params(n, fit, vd0, t_first, pump_at, step_at, stop, scale=1.0):
-    """Parameters of loop_settle.sp at a step of SETTLE_STEP times scale. Trapezoidal
-    steps of h slow an undamped oscillator by (2 pi f h)^2 / 12, so the model is
-    set that much faster."""
-    slow = (2 * np.pi * fit["f0"] * SETTLE_STEP * scale) ** 2 / 12
-    return {"nval": n, "f0": f"{fit['f0'] * (1 + slow):.7e}", "kvco": f"{fit['kvco'] * (1 + slow):.7e}",
+    """Parameters of loop_settle.sp at a step scale. Trapezoidal steps of h slow
+    an undamped oscillator by (2 pi f h)^2 / 12, so the model is set faster by
+    that much at the time average of h^2."""
+    slow = (2 * np.pi * fit["f0"]) ** 2 * mean_square_step(scale) / 12
+    return window_params() | {"nval": n, "f0": f"{fit['f0'] * (1 + slow):.7e}", "kvco": f"{fit['kvco'] * (1 + slow):.7e}",
             "pole_hz": f"{fit['pole_hz']:.5e}", "vd0": f"{vd0:.6f}",
             "latency": f"{fit['latency'] * 1e12:.2f}p", "t_first": f"{(t_first - REF_BUFFER_DELAY) * 1e12:.2f}p",
             "t_step": f"{PHASE_STEP * 1e12:.1f}p",
