@@ -201,7 +201,8 @@ is in signoff/pending with its best figure.
        model does not limit and which every retry inherited; the loop decks
        now hold their step to 2 ps in windows at the reference edges, the
        pump's turn-on and the counter's release (benches/step_window.va,
-       doc/notes/loop.md, section 11).
+       doc/notes/loop.md, section 11), and a loop deck whose operating point
+       fails is run once more with gmin stepping first (section 12).
      - Benches blocks and loop at tt, ss and ff in CI, and the rows lock,
        reference_spur and divider_count.
    * - DR-15

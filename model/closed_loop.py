@@ -70,28 +70,54 @@ def edges(waves, vdd, prefix="xip."):
 # stopped with a time step too small at one event (at ff the counter's release
 # and the pump's first pulses, once at tt in the settling run) at some steps
 # and not at others a few tenths of a ps away (doc/notes/loop.md, sections 8
-# to 10), so a run that stops that way is run again at each smaller scale in
+# to 11), so a run that stops that way is run again at each smaller scale in
 # turn; the scale that ran is printed with the figures. A run that stops at
 # every scale fails (tests/test_retries.py).
 STEP_SCALES = (1.0, 0.8)
 STEP_SCALE_USED = {}
 
+# The operating point of a loop deck starts with ngspice's direct Newton
+# solve. Where that diverges (the kit's model has no voltage limiting), the
+# NaN it leaves spoils the gmin and source stepping that follow, so a deck
+# whose operating point fails is run once more with noopiter, which begins
+# with gmin stepping (doc/notes/loop.md, section 12). The start that gave the
+# operating point is printed with the figures (0 direct, 1 gmin stepping).
+OP_STARTS = ("direct", "gmin")
+OP_START_USED = {}
+OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated", re.IGNORECASE)
+RUN_STOPPED = re.compile(r"timestep too small; time =", re.IGNORECASE)
+
+
+def with_start(deck_text, start):
+    """The deck text for an operating-point start of OP_STARTS."""
+    if start == "direct":
+        return deck_text
+    line = ".options noopiter\n"
+    return deck_text.replace("\n.end\n", "\n" + line + ".end\n") if "\n.end\n" in deck_text else deck_text + "\n" + line
+
 
 def run_wrdata(name, deck_text, data, params):
     """params is a dict, or a function of the step scale where a parameter depends on the step."""
+    starts = list(OP_STARTS)
+    last = None
     for scale in STEP_SCALES:
-        tag = name if scale == 1.0 else f"{name}_step{scale:g}"
         values = params(scale) if callable(params) else params
-        try:
-            log = spice.run(tag, deck_text, params=values | {"step_scale": f"{scale:g}"})
-        except spice.SimulationError as error:
-            # only a stop in the run itself; an operating point that fails is not retried
-            if not re.search(r"timestep too small; time =", str(error), re.IGNORECASE):
+        for start in list(starts):
+            tag = (name if scale == 1.0 else f"{name}_step{scale:g}") + ("" if start == "direct" else f"_{start}")
+            try:
+                log = spice.run(tag, with_start(deck_text, start), params=values | {"step_scale": f"{scale:g}"})
+            except spice.SimulationError as error:
+                last = error
+                if OP_FAILED.search(str(error)) and start != starts[-1]:
+                    continue
+                if RUN_STOPPED.search(str(error)):
+                    # the operating point passed with this start; keep it at the next scale
+                    starts = [start]
+                    break
                 raise
-            last = error
-            continue
-        STEP_SCALE_USED[name] = scale
-        return measure.read_wrdata(spice.run_folder(tag) / data), log
+            STEP_SCALE_USED[name] = scale
+            OP_START_USED[name] = OP_STARTS.index(start)
+            return measure.read_wrdata(spice.run_folder(tag) / data), log
     raise last
 
 

@@ -408,29 +408,34 @@ def loop():
            "pole_hz": first["pole"], "reset": first["pfd"]["reset_ps"] * 1e-12,
            "icp": (first["pump"]["icp_ua"] + first["pump"]["icp_dn_ua"]) / 2 * 1e-6}
 
+    def check_and_compare():
+        """The transistor check, then the behavioural loop from its measured phase and frequency error."""
+        check_waves, _, step_edge = closed_loop.check_run(deck("loop"), N_LOOP, band, GAIN_PRESET, vd1, timing)
+        check, check_errors = closed_loop.check_figures(check_waves, vdd, N_LOOP, step_edge)
+        print_figures(check)
+        closed_loop.judge_lock(check)
+        phase0 = check_errors[0]
+        freq0 = -check["check_drift_ps"] * 1e-12 * F_REF * target
+        compare_waves, compare_step = closed_loop.compare_run(deck("loop_settle"), N_LOOP, fit,
+                                                             (target + freq0 - fit["f0"]) / kvco, phase0)
+        behavioural_errors = closed_loop.compare_errors(compare_waves, vdd, compare_step)
+        return check, check_errors, behavioural_errors, phase0, freq0
+
+    # the settling run is the longest, so the comparison runs beside it
     runs = spice.parallel({
-        "check": lambda: closed_loop.check_run(deck("loop"), N_LOOP, band, GAIN_PRESET, vd1, timing),
+        "check": check_and_compare,
         "settle": lambda: closed_loop.settle_run(deck("loop_settle"), N_LOOP, fit, (target - fit["f0"]) / kvco),
     })
-    check_waves, _, step_edge = runs["check"]
-    check, check_errors = closed_loop.check_figures(check_waves, vdd, N_LOOP, step_edge)
-    print_figures(check)
-    closed_loop.judge_lock(check)
+    check, check_errors, behavioural_errors, phase0, freq0 = runs["check"]
     settle, errors = closed_loop.settle_figures(runs["settle"], vdd, N_LOOP)
-
-    # models from the check's measured phase and frequency error
-    phase0 = check_errors[0]
-    freq0 = -check["check_drift_ps"] * 1e-12 * F_REF * target
-    compare_waves, compare_step = closed_loop.compare_run(deck("loop_settle"), N_LOOP, fit,
-                                                         (target + freq0 - fit["f0"]) / kvco, phase0)
-    behavioural_errors = closed_loop.compare_errors(compare_waves, vdd, compare_step)
     agreement, python_errors = model_agreement(check_errors, behavioural_errors, fit, phase0, freq0)
 
     figures = settle | check | agreement | {
         "preset_band": band, "vd0_mv": vd0 * 1e3, "vd_check_mv": vd1 * 1e3,
         "free_ghz": free["frequency"] / 1e9, "fit_f0_ghz": fit["f0"] / 1e9, "fit_kvco_ghz_v": kvco / 1e9,
         "fit_latency_ps": fit["latency"] * 1e12, "fit_pole_mhz": fit["pole_hz"] / 1e6} | {
-        f"{name}_step_scale": scale for name, scale in closed_loop.STEP_SCALE_USED.items()}
+        f"{name}_step_scale": scale for name, scale in closed_loop.STEP_SCALE_USED.items()} | {
+        f"{name}_op_start": start for name, start in closed_loop.OP_START_USED.items()}
     _, _, folder = spice.environment()
     (folder / "loop_result.json").write_text(json.dumps({
         "run": f"bench loop, corner {run_name()}", "corner": os.environ.get("SIGNOFF_CORNER"),

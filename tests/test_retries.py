@@ -42,6 +42,7 @@ def loop_runs(monkeypatch, tmp_path):
         monkeypatch.setattr(spice, "run_folder", lambda name: tmp_path)
         monkeypatch.setattr(closed_loop.measure, "read_wrdata", lambda path: {"time": [0.0]})
         closed_loop.STEP_SCALE_USED.clear()
+        closed_loop.OP_START_USED.clear()
         return fake
     return install
 
@@ -67,11 +68,38 @@ def test_stop_at_every_step_fails(loop_runs):
     assert len(fake.calls) == len(closed_loop.STEP_SCALES)
 
 
-def test_operating_point_failure_is_not_rerun(loop_runs):
+def test_operating_point_failure_is_rerun_with_gmin_stepping_first(loop_runs):
+    fake = loop_runs(lambda name, text, params: None if "\n.options noopiter\n" in text else NO_OP)
+    closed_loop.run_wrdata("check", "deck\n.end\n", "loop.data", {"nval": 19})
+    assert [call[0] for call in fake.calls] == ["check", "check_gmin"]
+    assert "\n.options noopiter\n" not in fake.calls[0][1]
+    assert fake.calls[1][1].endswith("\n.options noopiter\n.end\n")
+    assert [call[2]["step_scale"] for call in fake.calls] == ["1", "1"]
+    assert closed_loop.OP_START_USED == {"check": 1} and closed_loop.STEP_SCALE_USED == {"check": 1.0}
+
+
+def test_operating_point_failure_at_both_starts_fails(loop_runs):
     fake = loop_runs(lambda name, text, params: NO_OP)
-    with pytest.raises(spice.SimulationError, match="Transient op failed"):
-        closed_loop.run_wrdata("check", "deck", "loop.data", {"nval": 19})
-    assert len(fake.calls) == 1
+    with pytest.raises(spice.SimulationError, match="check_gmin"):
+        closed_loop.run_wrdata("check", "deck\n.end\n", "loop.data", {"nval": 19})
+    assert len(fake.calls) == 2
+
+
+def test_a_stop_after_gmin_start_keeps_that_start(loop_runs):
+    def fail(name, text, params):
+        if "\n.options noopiter\n" not in text:
+            return NO_OP
+        return STOP if params["step_scale"] == "1" else None
+    fake = loop_runs(fail)
+    closed_loop.run_wrdata("settle", "deck\n.end\n", "settle.data", {"nval": 19})
+    assert [call[0] for call in fake.calls] == ["settle", "settle_gmin", "settle_step0.8_gmin"]
+    assert closed_loop.OP_START_USED == {"settle": 1} and closed_loop.STEP_SCALE_USED == {"settle": 0.8}
+
+
+def test_a_direct_start_that_passes_prints_zero(loop_runs):
+    loop_runs(lambda name, text, params: None)
+    closed_loop.run_wrdata("check", "deck\n.end\n", "loop.data", {"nval": 19})
+    assert closed_loop.OP_START_USED == {"check": 0}
 
 
 def test_settling_parameters_follow_the_step(loop_runs):
