@@ -280,7 +280,7 @@ def settle_run(deck_text, n, fit, vd0):
     return waves
 
 
-def settle_figures(waves, vdd, n):
+def settle_figures(waves, vdd, n, fit):
     t = waves["time"]
     ref, div = edges(waves, vdd, prefix="")
     ref = ref[ref > ref[PRESET_CYCLES] - PERIOD / 2]
@@ -291,7 +291,12 @@ def settle_figures(waves, vdd, n):
     settled = stop - LOCK_CYCLES * PERIOD
     return {
         "lock_error_ps": measure.lock_error(errors, LOCK_CYCLES) * 1e12,
-        "spur_dbc": measure.sideband_dbc(t, waves["v(outp)"], waves["v(outn)"], n * F_REF, F_REF, settled, stop),
+        # from the control ripple through the oscillator model's own pole and
+        # gain: the output's own spectrum carries the trapezoidal rule's
+        # frequency error, which changes with the step at each step window
+        # (doc/notes/loop.md, section 13)
+        "spur_dbc": measure.fm_sideband_dbc(t, waves["v(lfp)"] - waves["v(lfn)"], fit["kvco"], fit["pole_hz"],
+                                            F_REF, settled, stop),
         "settle_step_error_ps": errors[0] * 1e12,
         "settle_peak_error_ps": measure.worst(errors[1:]) * 1e12,
     }, errors

@@ -211,6 +211,35 @@ def sideband_dbc(t, vp, vn, carrier_hz, offset_hz, start, stop):
     return max(10 * np.log10(ratio), FLOOR_DBC) if ratio > 0 else FLOOR_DBC
 
 
+def fm_sideband_dbc(t, vd, gain_hz_v, pole_hz, offset_hz, start, stop):
+    """Reference sideband of an oscillator that the control voltage vd moves
+    through a one-pole filter at pole_hz and a gain of gain_hz_v, in dBc.
+
+    Narrowband FM: the tone of vd at offset_hz, a peak amplitude A, moves the
+    frequency by A |H| gain_hz_v with H = 1 / (1 + j offset_hz / pole_hz), so the
+    modulation index is beta = A |H| gain_hz_v / offset_hz and each sideband is
+    beta / 2 of the carrier. The window ends at stop and holds whole offset
+    periods; a straight line through the window is removed first, so that the
+    settling drift does not leak into the tone.
+    """
+    t, v = _trace(t, vd)
+    if not (offset_hz > 0 and pole_hz > 0 and gain_hz_v > 0):
+        raise ValueError("need a positive offset, pole and gain")
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s is outside the trace")
+    periods = int(np.floor((stop - start) * offset_hz + 1e-9))
+    if periods < MIN_PERIODS:
+        raise ValueError(f"window holds {periods} offset periods, need {MIN_PERIODS}")
+    length = periods / offset_hz
+    count = 1 << 16
+    grid = stop - length + np.arange(count) * (length / count)
+    samples = np.interp(grid, t, v)
+    samples -= np.polyval(np.polyfit(grid - grid[0], samples, 1), grid - grid[0])
+    amplitude = 2 * np.abs(np.fft.rfft(samples)[periods]) / count
+    beta = amplitude * gain_hz_v / abs(1 + 1j * offset_hz / pole_hz) / offset_hz
+    return max(20 * np.log10(beta / 2), FLOOR_DBC) if beta > 0 else FLOOR_DBC
+
+
 # =============================================================================
 # Supply power
 # =============================================================================

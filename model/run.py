@@ -427,7 +427,7 @@ def loop():
         "settle": lambda: closed_loop.settle_run(deck("loop_settle"), N_LOOP, fit, (target - fit["f0"]) / kvco),
     })
     check, check_errors, behavioural_errors, phase0, freq0 = runs["check"]
-    settle, errors = closed_loop.settle_figures(runs["settle"], vdd, N_LOOP)
+    settle, errors = closed_loop.settle_figures(runs["settle"], vdd, N_LOOP, fit)
     agreement, python_errors = model_agreement(check_errors, behavioural_errors, fit, phase0, freq0)
 
     figures = settle | check | agreement | {

@@ -175,6 +175,36 @@ def test_sideband_needs_whole_periods():
         measure.sideband_dbc(t, carrier(t), np.zeros_like(t), FOUT, FREF, 0.0, t[-1])
 
 
+def fm_case(amplitude, drift=0.0):
+    # uneven steps, as a transient gives them
+    t = np.cumsum(np.where(np.arange(60000) % 3 == 0, 2e-12, 4e-12))
+    t = t[t <= 40 * PERIOD + 0.5 * PERIOD]
+    vd = 0.05 + drift * t + amplitude * np.sin(2 * np.pi * FREF * t + 0.3)
+    return t, vd
+
+
+def test_fm_sideband_has_the_narrowband_fm_level():
+    # 10 uV at 250 MHz through a 200 MHz pole and 2 GHz/V: beta = 1e-5 * 2e9 / |1 + 1.25j| / 250e6
+    t, vd = fm_case(10e-6, drift=2e3)
+    level = measure.fm_sideband_dbc(t, vd, 2e9, 200e6, FREF, t[-1] - 40 * PERIOD, t[-1])
+    beta = 10e-6 * 2e9 / abs(1 + 1.25j) / FREF
+    assert level == pytest.approx(20 * np.log10(beta / 2), abs=0.05)
+
+
+def test_fm_sideband_catches_a_missing_pole_or_a_doubled_gain():
+    t, vd = fm_case(10e-6)
+    level = measure.fm_sideband_dbc(t, vd, 2e9, 200e6, FREF, t[-1] - 40 * PERIOD, t[-1])
+    without_pole = 20 * np.log10(10e-6 * 2e9 / FREF / 2)
+    doubled = 20 * np.log10(10e-6 * 4e9 / abs(1 + 1.25j) / FREF / 2)
+    assert abs(level - without_pole) > 3 and abs(level - doubled) > 5
+
+
+def test_fm_sideband_needs_whole_periods():
+    t, vd = fm_case(10e-6)
+    with pytest.raises(ValueError):
+        measure.fm_sideband_dbc(t, vd, 2e9, 200e6, FREF, t[-1] - 5 * PERIOD, t[-1])
+
+
 # =============================================================================
 # Supply power
 # =============================================================================

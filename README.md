@@ -91,7 +91,7 @@ The closed loop on transistors takes about 4 s of CPU per simulated ns, so the l
 |---|---|---|
 | free run | benches/loop.sp | every block on transistors with the pump off: the ring's frequency in the whole deck, the divider latency and the first divided edge |
 | transistor check | benches/loop.sp | Vd corrected from the free run and the measured gain, the reference moved so that an edge meets a divided edge, pump on for 3 cycles before a 100 ps step and 11 after it. It fails where the error before the step exceeds 10 ps or its drift 2 ps a cycle, where a divided period is not 19 ring cycles, or where the correction has the wrong sign. power_mw is the supply power in lock |
-| settling run | benches/loop_settle.sp | behavioural oscillator (model/vco.va) and divider (XSPICE), fitted to the free run, with the transistor reference buffer, detector, pump, filter, bias and mux: 160 reference cycles after 8 with the pump off and the same step. lock_error_ps is the largest error over the last 40 cycles and spur_dbc the reference sideband over the settled part |
+| settling run | benches/loop_settle.sp | behavioural oscillator (model/vco.va) and divider (XSPICE), fitted to the free run, with the transistor reference buffer, detector, pump, filter, bias and mux: 160 reference cycles after 8 with the pump off and the same step. lock_error_ps is the largest error over the last 40 cycles and spur_dbc the reference sideband over the settled part, as the narrowband FM of the control ripple through the oscillator model's pole and gain (doc/notes/loop.md, section 13) |
 | comparison | benches/loop_settle.sp and model/loop.py | the behavioural loop and the Python model, each started from the check's measured phase and frequency error; model_error_pct is the larger difference per cycle after the step, as a share of the step |
 
 Two numerical retries stand in the runner, each printed with the figures. The divider deck's operating point at ff is so sensitive to its start that a table 10 uV away decides it, so the runner tries vbn at vbias, the direct Newton solve and vbias + 2 mV in turn (divider_nN_start). A loop deck that stops with a time step too small in its run is run again at 0.8 times its largest step (check_step_scale, settle_step_scale and the like), and one whose operating point fails is run once more with gmin stepping first (check_op_start and the like, doc/notes/loop.md, section 12). Each ngspice run has a hang guard of 110 minutes, above any run's time, and a run that reaches it fails. A deck that fails every try fails the bench. The loop decks' largest step is 4 ps, and the transistor deck's follows the corner's capacitance scale below that (3.2 ps at ff). In windows around every reference edge, after the pump's turn-on and after the counter's release, benches/step_window.va holds the step to 2 ps: the kit's FinFET model has no voltage limiting, a Newton step at the detector's latch could diverge to NaN there, and ngspice retried from that NaN until the run stopped (doc/notes/loop.md, section 11).
