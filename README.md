@@ -19,7 +19,7 @@ Each analog block is one subcircuit in cells/, and cells/ring.sp and cells/nitcl
 
 ## 2 Results
 
-The figures below come from the benches of one `signoff run signoff/nitclk.toml` in CI (`.ci/run`) on a clean clone of 0e3d530, on 2026-12-20 (run CI); the commits after it change documents only (this README, doc/ and the wording of signoff/pending). The verdict was SIGNOFF OPEN. Each figure is tagged schematic (transistor runs), model (the fitted loop or event model) or estimate (noise). The loop bench stops at ff in its settling run, so the loop has no ff figure; that is an open item.
+The figures below come from the benches of one `signoff run signoff/nitclk.toml` in CI (`.ci/run`) on a clean clone of fbdcd19, on 2026-12-21 (run CI). The verdict was SIGNOFF OPEN: 20 of 25 spec items passed, and every failure is on the pending list. Each figure is tagged schematic (transistor runs), model (the fitted loop or event model) or estimate (noise).
 
 | Row | Limit | tt | ss | ff | Tag |
 |---|---|---|---|---|---|
@@ -42,25 +42,25 @@ The figures below come from the benches of one `signoff run signoff/nitclk.toml`
 | pump held with en low: leak; lock copy: common-mode move | | -4.6e-6 uA; 6.48 mV | -2.9e-5 uA; 12.2 mV | -4.9e-6 uA; 1.52 mV | schematic |
 | detector reset pulse | plan: 40 to 60 ps | 49.9 ps | 68.5 ps | 37.7 ps | schematic |
 
-The loop bench's figures are given below, from the same CI run. At tt the settling run stopped at 4 ps with a time step too small at 256 ns and ran at 3.2 ps (settle_step_scale 0.8); every other loop run at tt and ss ran at its own step.
+The loop bench's figures are given below, from the same CI run. Every loop run at every corner ran at its own step (step scale 1). The transistor check at ff took its operating point with gmin stepping first (check_op_start 1), after the direct solve had failed (doc/notes/loop.md, section 12).
 
-| Row | Limit | tt | ss | Tag |
-|---|---|---|---|---|
-| check: error before the step, drift | at most 10 ps and 2 ps a cycle | 0.41 ps, +0.08 ps a cycle | 0.70 ps, +0.39 ps a cycle | schematic (transistor check) |
-| check: divided periods of 19 ring cycles | every one | 15 of 15 | 14 of 14 | schematic (transistor check) |
-| check: phase error at the 100 ps step, and the pump charge over that cycle | same sign | -99.4 ps, -7.66 fC | -98.8 ps, -5.18 fC | schematic (transistor check) |
-| power in lock, N = 19 | at most 20 mW at tt | 6.37 mW | 4.80 mW | schematic (transistor check) |
-| reference spur, settled part | at most -35 dBc at ss | -78.3 dBc | -77.2 dBc | model and schematic (settling run) |
-| lock error, last 40 of 160 cycles | at most 10 ps | 3.86 ps | 2.45 ps | model and schematic (settling run) |
-| model agreement, worse of Python model and behavioural loop | at most 20% | 12.5% (Python 10.2%) | 8.79% (Python 3.81%) | model against schematic |
+| Row | Limit | tt | ss | ff | Tag |
+|---|---|---|---|---|---|
+| check: error before the step, drift | at most 10 ps and 2 ps a cycle | -1.70 ps, +0.45 ps a cycle | -0.97 ps, +0.48 ps a cycle | -0.63 ps, +0.52 ps a cycle | schematic (transistor check) |
+| check: divided periods of 19 ring cycles | every one | 14 of 14 | 14 of 14 | 14 of 14 | schematic (transistor check) |
+| check: phase error at the 100 ps step, and the pump charge over that cycle | same sign | -99.8 ps, -7.71 fC | -99.1 ps, -5.19 fC | -98.9 ps, -12.9 fC | schematic (transistor check) |
+| power in lock, N = 19 | at most 20 mW at tt | 6.36 mW | 4.80 mW | 9.01 mW | schematic (transistor check) |
+| reference spur, settled part, from the control ripple | at most -35 dBc at ss | -110.8 dBc | -98.9 dBc | -117.2 dBc | model and schematic (settling run) |
+| lock error, last 40 of 160 cycles | at most 10 ps | 4.75 ps | 1.52 ps | 5.44 ps | model and schematic (settling run) |
+| model agreement, worse of Python model and behavioural loop | at most 20% | 12.0% (Python 9.00%) | 8.71% (Python 3.83%) | 15.8% (Python 12.3%) | model against schematic |
 
-CPU and wall time of each bench in that run (bench_cpu_s, bench_wall_s): blocks 3144 s and 2195 s at tt, 3051 s and 2137 s at ss, 3694 s and 2433 s at ff; loop 4082 s and 3842 s at tt, 3329 s and 3065 s at ss (at ff it stopped). The whole CI run took 4089 s (68 minutes) on 8 cores, over the plan's 60; both benches are over the plan's 30 minutes of CPU a corner. Both stay open (bench-cpu-budget).
+CPU and wall time of each bench in that run (bench_cpu_s, bench_wall_s): blocks 3086 s and 2365 s at tt, 3020 s and 2326 s at ss, 3609 s and 2549 s at ff; loop 3686 s and 3274 s at tt, 3701 s and 3327 s at ss, 4263 s and 3519 s at ff. The whole CI run took 3783 s (63 minutes) on 8 cores, over the plan's 60 (the CI run of 4168737, with the same benches but for the spur's reading, took 3579 s); both benches are over the plan's 30 minutes of CPU a corner. Both stay open (bench-cpu-budget).
 
 ## 3 Getting started
 
 The project needs ngspice 45 with OSDI, OpenVAF, Icarus Verilog, Yosys, GNU make, Python 3 and the ASAP7 kit under `$PDK_ROOT` (`/opt/pdk` by default). It also needs `signoff`, the sign-off tool of the project's flow, which judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
 
-The make targets are listed below. Each installs the Python packages of requirements.txt (cocotb among them) and compiles the Verilog-A oscillator first where it needs them.
+The make targets are listed below. Each installs the Python packages of requirements.txt (cocotb among them) and compiles the Verilog-A oscillator and the loop decks' step-window instrument first where they need them.
 
 | Command | What it does |
 |---|---|
@@ -94,7 +94,7 @@ The closed loop on transistors takes about 4 s of CPU per simulated ns, so the l
 | settling run | benches/loop_settle.sp | behavioural oscillator (model/vco.va) and divider (XSPICE), fitted to the free run, with the transistor reference buffer, detector, pump, filter, bias and mux: 160 reference cycles after 8 with the pump off and the same step. lock_error_ps is the largest error over the last 40 cycles and spur_dbc the reference sideband over the settled part, as the narrowband FM of the control ripple through the oscillator model's pole and gain (doc/notes/loop.md, section 13) |
 | comparison | benches/loop_settle.sp and model/loop.py | the behavioural loop and the Python model, each started from the check's measured phase and frequency error; model_error_pct is the larger difference per cycle after the step, as a share of the step |
 
-Two numerical retries stand in the runner, each printed with the figures. The divider deck's operating point at ff is so sensitive to its start that a table 10 uV away decides it, so the runner tries vbn at vbias, the direct Newton solve and vbias + 2 mV in turn (divider_nN_start). A loop deck that stops with a time step too small in its run is run again at 0.8 times its largest step (check_step_scale, settle_step_scale and the like), and one whose operating point fails is run once more with gmin stepping first (check_op_start and the like, doc/notes/loop.md, section 12). Each ngspice run has a hang guard of 110 minutes, above any run's time, and a run that reaches it fails. A deck that fails every try fails the bench. The loop decks' largest step is 4 ps, and the transistor deck's follows the corner's capacitance scale below that (3.2 ps at ff). In windows around every reference edge, after the pump's turn-on and after the counter's release, benches/step_window.va holds the step to 2 ps: the kit's FinFET model has no voltage limiting, a Newton step at the detector's latch could diverge to NaN there, and ngspice retried from that NaN until the run stopped (doc/notes/loop.md, section 11).
+Three numerical retries stand in the runner, each printed with the figures. The divider deck's operating point at ff is so sensitive to its start that a table 10 uV away decides it, so the runner tries vbn at vbias, the direct Newton solve and vbias + 2 mV in turn (divider_nN_start). A loop deck that stops with a time step too small in its run is run again at 0.8 times its largest step (check_step_scale, settle_step_scale and the like), and one whose operating point fails is run once more with gmin stepping first (check_op_start and the like, doc/notes/loop.md, section 12). Each ngspice run has a hang guard of 110 minutes, above any run's time, and a run that reaches it fails. A deck that fails every try fails the bench. The loop decks' largest step is 4 ps, and the transistor deck's follows the corner's capacitance scale below that (3.2 ps at ff). In windows around every reference edge, after the pump's turn-on and after the counter's release, benches/step_window.va holds the step to 2 ps: the kit's FinFET model has no voltage limiting, a Newton step at the detector's latch could diverge to NaN there, and ngspice retried from that NaN until the run stopped (doc/notes/loop.md, section 11).
 
 The behavioural divider is clocked on simulator time points. The oscillator model tracks the phase of each divided edge and bounds the time step to 0.2 ps as an edge nears, so the divided edges are placed within 0.2 ps and the 4 ps step of the run no longer shows in the lock figure.
 

@@ -56,4 +56,4 @@ In the CI run of cd030a1 the transistor check at ff failed at its operating poin
 
 ## 13 The reference spur read from the behavioural output was the simulator's
 
-In the CI run of 4168737 (2026-12-21) spur_dbc read -57.4, -57.5 and -57.3 dBc at tt, ss and ff, against -78.3 and -77.2 dBc at tt and ss in the CI run of 0e3d530, with no change in the pump or filter. Cause: the settling run's oscillator is a trapezoidal quadrature oscillator, which runs slow by (2 pi f h)^2 / 12 at a step h. The step windows of section 11 hold the step at 2 ps for 19.5% of every reference period and 4 ps otherwise, so the oscillator's frequency steps by about 0.09% at each window: a frequency modulation at the reference rate that exists only in the simulator, about 0.015 rad of phase, which is the -57 dBc. Before the windows the 0.2 ps steps that the model takes before each divided edge did the same on a smaller scale, so the -78 dBc was the simulator's too. The control voltage of the same runs carries a ripple at 250 MHz of 1.0 uV at tt, 8.9 uV at ss and 0.5 uV at ff. Fix: spur_dbc is now the narrowband FM sideband of that ripple through the oscillator model's own pole and gain (model/measure.py, fm_sideband_dbc, with a known-answer test and a test that a missing pole or a doubled gain moves it), which is what the behavioural oscillator turns the ripple into, without the integration error. On the settling data of the CI run of 4168737 it gives -110.8, -98.9 and -117.2 dBc at tt, ss and ff.
+In the CI run of 4168737 (2026-12-21) spur_dbc read -57.4, -57.5 and -57.3 dBc at tt, ss and ff, against -78.3 and -77.2 dBc at tt and ss in the CI run of 0e3d530, with no change in the pump or filter. Cause: the settling run's oscillator is a trapezoidal quadrature oscillator, which runs slow by (2 pi f h)^2 / 12 at a step h. The step windows of section 11 hold the step at 2 ps for 19.5% of every reference period and 4 ps otherwise, so the oscillator's frequency steps by about 0.09% at each window: a frequency modulation at the reference rate that exists only in the simulator, about 0.015 rad of phase, which is the -57 dBc. Before the windows the 0.2 ps steps that the model takes before each divided edge did the same on a smaller scale, so the -78 dBc was most likely the simulator's too; the earlier runs were not read again to show it. The control voltage of the same runs carries a ripple at 250 MHz of 1.0 uV at tt, 8.9 uV at ss and 0.5 uV at ff. Fix: spur_dbc is now the narrowband FM sideband of that ripple through the oscillator model's own pole and gain (model/measure.py, fm_sideband_dbc, with a known-answer test and a test that a missing pole or a doubled gain moves it), which is what the behavioural oscillator turns the ripple into, without the integration error. On the settling data of the CI run of 4168737 it gives -110.8, -98.9 and -117.2 dBc at tt, ss and ff, and the CI run of fbdcd19, with this measure in the bench, printed the same.
