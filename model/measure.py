@@ -166,6 +166,16 @@ def _harris(count):
     return sum((-1) ** order * weight * np.cos(order * phase) for order, weight in enumerate(HARRIS))
 
 
+def _whole_periods(t, offset_hz, start, stop):
+    """Whole offset periods that fit between start and stop, and their length; the window ends at stop."""
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"window {start:g} to {stop:g} s is outside the trace")
+    periods = int(np.floor((stop - start) * offset_hz + 1e-9))
+    if periods < MIN_PERIODS:
+        raise ValueError(f"window holds {periods} offset periods, need {MIN_PERIODS}")
+    return periods, periods / offset_hz
+
+
 def sideband_dbc(t, vp, vn, carrier_hz, offset_hz, start, stop):
     """Larger sideband at carrier_hz +/- offset_hz relative to the carrier, in dBc.
 
@@ -180,14 +190,7 @@ def sideband_dbc(t, vp, vn, carrier_hz, offset_hz, start, stop):
     t, v = _trace(t, np.asarray(vp, dtype=float) - np.asarray(vn, dtype=float))
     if not 0 < offset_hz < carrier_hz:
         raise ValueError("need 0 < offset_hz < carrier_hz")
-    if start < t[0] or stop > t[-1]:
-        raise ValueError(f"window {start:g} to {stop:g} s is outside the trace")
-
-    # window of whole offset periods
-    periods = int(np.floor((stop - start) * offset_hz + 1e-9))
-    if periods < MIN_PERIODS:
-        raise ValueError(f"window holds {periods} offset periods, need {MIN_PERIODS}")
-    length = periods / offset_hz
+    periods, length = _whole_periods(t, offset_hz, start, stop)
     count = 1 << int(np.ceil(np.log2(OVERSAMPLE * (carrier_hz + offset_hz) * length)))
     grid = stop - length + np.arange(count) * (length / count)
     samples = np.interp(grid, t, v)
@@ -225,12 +228,7 @@ def fm_sideband_dbc(t, vd, gain_hz_v, pole_hz, offset_hz, start, stop):
     t, v = _trace(t, vd)
     if not (offset_hz > 0 and pole_hz > 0 and gain_hz_v > 0):
         raise ValueError("need a positive offset, pole and gain")
-    if start < t[0] or stop > t[-1]:
-        raise ValueError(f"window {start:g} to {stop:g} s is outside the trace")
-    periods = int(np.floor((stop - start) * offset_hz + 1e-9))
-    if periods < MIN_PERIODS:
-        raise ValueError(f"window holds {periods} offset periods, need {MIN_PERIODS}")
-    length = periods / offset_hz
+    periods, length = _whole_periods(t, offset_hz, start, stop)
     count = 1 << 16
     grid = stop - length + np.arange(count) * (length / count)
     samples = np.interp(grid, t, v)
