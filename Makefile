@@ -5,6 +5,8 @@
 CORNER  ?= tt
 PYTHON  ?= python3
 CONFIG  := signoff/nitclk.toml
+# A bench run alone takes every core; signoff run keeps each bench's share.
+WORKERS ?= $(shell nproc)
 
 # -----------------------------------------------------------------------------
 # Set-up and models compiled from source
@@ -32,21 +34,21 @@ models: setup build/model/vco.osdi build/model/step_window.osdi
 # -----------------------------------------------------------------------------
 
 loop: models
-	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-$(CORNER)
+	NITCLK_WORKERS=$(WORKERS) signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-$(CORNER)
 
 # The loop bench fits the behavioural oscillator and divider to the corner's
 # transistor runs and compares the behavioural loop with them.
 model: models
-	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/model-$(CORNER)
+	NITCLK_WORKERS=$(WORKERS) signoff sim $(CONFIG) loop --corner $(CORNER) --out build/model-$(CORNER)
 
 blocks: models
-	signoff sim $(CONFIG) blocks --corner $(CORNER) --out build/blocks-$(CORNER)
+	NITCLK_WORKERS=$(WORKERS) signoff sim $(CONFIG) blocks --corner $(CORNER) --out build/blocks-$(CORNER)
 
 # The logic bench also runs on the oscillator tables of the transistor
 # benches. They are generated here and committed in tests/cases/.
 tables: models
 	for corner in tt ss ff; do \
-	  signoff sim $(CONFIG) blocks --corner $$corner --out build/blocks-$$corner || exit 1; \
+	  NITCLK_WORKERS=$(WORKERS) signoff sim $(CONFIG) blocks --corner $$corner --out build/blocks-$$corner || exit 1; \
 	  cp build/blocks-$$corner/spec/blocks/$$corner/oscillator_$$corner.json tests/cases/; \
 	done
 

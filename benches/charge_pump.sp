@@ -1,6 +1,6 @@
-charge_pump testbench: pump current and common mode, ref leading and div leading
+charge_pump testbench: pump charge per cycle into the filter, ref leading and div leading
 * =============================================================================
-* charge_pump.sp    pump current from the filter slope
+* charge_pump.sp    pump current from the charge of one cycle
 * =============================================================================
 * The pump's hold with en low and its common mode in lock are in pump_hold.sp,
 * which the block bench alone runs; the loop bench takes only the current.
@@ -12,8 +12,6 @@ charge_pump testbench: pump current and common mode, ref leading and div leading
 .param bit2={floor(pump/4)-2*floor(pump/8)}
 .param bit1={floor(pump/2)-2*floor(pump/4)}
 .param bit0={pump-2*floor(pump/2)}
-* differential capacitance of the filter, C3 and C4 in series included
-.param cdiff={(24p+1.0p+0.1p)*cscale}
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -50,10 +48,9 @@ X6 0 vdd code1   pump1 INVx1_ASAP7_75t_L
 X7 0 vdd code0   pump0 INVx1_ASAP7_75t_L
 X8 0 vdd codeon  en_on  INVx1_ASAP7_75t_L
 
-* reference bypass for the first 5 ns
-Vrst     rst_src 0 pulse({vdd} 0 5n 30p 30p 1 2)
-X10 0 vdd rst_src rstb INVx1_ASAP7_75t_L
-X11 0 vdd rstb    rst  INVx1_ASAP7_75t_L
+* The reference settles in the operating point, so its bypass stays off.
+Vrstin   rstin  0 {vdd}
+X10 0 vdd rstin rst INVx1_ASAP7_75t_L
 X12 iref rst vdd 0 bias_ref
 
 * -----------------------------------------------------------------------------
@@ -75,25 +72,23 @@ X18 lfp2 lfn2 vdd 0 loop_filter
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-* 3 ps holds icp_ua within 0.2% of a 2 ps run. The slope is read over the same
-* five cycles, because earlier cycles still carry the filter's charge sharing.
-.tran 1p 45n 0 3p
+* The filter's differential charge, C2 with C3 and C4 in series across Vd and
+* C1 across its own plate voltage, is read at both ends of the second cycle.
+* Charge sharing through R moves Vd but not this sum, so one settled cycle
+* gives the current.
+.param c1={24p*cscale} c2={(1.0p+0.1p)*cscale}
+.tran 1p 8.5n 0 3p
 
-* five whole cycles, sampled just ahead of the early edge
-.meas tran vd_up_start find par('v(lfp1)-v(lfn1)') at=24.9n
-.meas tran vd_up_end   find par('v(lfp1)-v(lfn1)') at=44.9n
-.meas tran vd_dn_start find par('v(lfp2)-v(lfn2)') at=24.9n
-.meas tran vd_dn_end   find par('v(lfp2)-v(lfn2)') at=44.9n
-.meas tran icp_ua    param='cdiff*(vd_up_end-vd_up_start)/(5*offset)*1e6'
-.meas tran icp_dn_ua param='-cdiff*(vd_dn_end-vd_dn_start)/(5*offset)*1e6'
+.meas tran qp_start find par('c1*(v(x15.zero)-v(lfn1))+c2*(v(lfp1)-v(lfn1))') at=4.5n
+.meas tran qp_end   find par('c1*(v(x15.zero)-v(lfn1))+c2*(v(lfp1)-v(lfn1))') at=8.5n
+.meas tran qn_start find par('c1*(v(x18.zero)-v(lfn2))+c2*(v(lfp2)-v(lfn2))') at=4.5n
+.meas tran qn_end   find par('c1*(v(x18.zero)-v(lfn2))+c2*(v(lfp2)-v(lfn2))') at=8.5n
+.meas tran q_up     param='qp_end-qp_start'
+.meas tran q_dn     param='qn_start-qn_end'
+.meas tran icp_ua    param='q_up/offset*1e6'
+.meas tran icp_dn_ua param='q_dn/offset*1e6'
 
-* common mode over the last cycle, and its move over the five
-.meas tran vcm_start avg par('(v(lfp1)+v(lfn1))/2') from=21n to=25n
-.meas tran vcm       avg par('(v(lfp1)+v(lfn1))/2') from=41n to=45n
-.meas tran vcm_dn    avg par('(v(lfp2)+v(lfn2))/2') from=41n to=45n
-.meas tran vcm_move_mv param='(vcm-vcm_start)*1e3'
-
-* pump supply, whole cycles
-.meas tran idd_avg     avg i(Vcp_up)  from=25n to=45n
+* pump supply, one whole cycle
+.meas tran idd_avg     avg i(Vcp_up)  from=4.5n to=8.5n
 .meas tran idd     param='-idd_avg'
 .end

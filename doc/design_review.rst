@@ -257,7 +257,10 @@ is in signoff/pending with its best figure.
        folder each, and prints its CPU and wall time. The oscillator table is
        composed from tail-bias runs and DC sweeps of the VIC. Band runs end by
        each band's frequency floor, the vco deck steps at 3 ps, and the loop
-       bench runs only the pump's current deck. Both benches still take more
+       bench runs only the pump's current deck. The pump current comes from
+       the filter's charge over one cycle, the settling run ends 120 cycles
+       after its step, and the block bench yields the cores to the loop
+       bench's chain (loop notes, section 14). Both benches still take more
        than the plan's 30 minutes of CPU a corner; that stays open.
      - bench_cpu_s and bench_wall_s of each bench, recorded in the README;
        open item bench-cpu-budget.

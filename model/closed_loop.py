@@ -32,9 +32,14 @@ LOCK_DRIFT_MAX  = 2e-12
 # -----------------------------------------------------------------------------
 # Settling run
 # -----------------------------------------------------------------------------
-PRESET_CYCLES = 8
-SETTLE_CYCLES = 160
-LOCK_CYCLES   = 40
+# About 30 cycles recover from the step, and the filter zero's tail then takes
+# about 90 at tt and scales with R C1 (settle_cycles). Lock is judged over the
+# last 40, and the settling shown by the error's move over the last quarter.
+PRESET_CYCLES   = 8
+RECOVER_CYCLES  = 30
+TAIL_CYCLES     = 90
+SETTLE_CYCLES   = 120
+LOCK_CYCLES     = 40
 SETTLE_STEP   = 4e-12
 
 # Step windows of the loop decks (benches/step_window.va): from WINDOW_LEAD
@@ -64,6 +69,13 @@ def edges(waves, vdd, prefix="xip."):
     ref = measure.crossings(t, waves[f"v({prefix}ref_sq)"], vdd / 2, "rise")
     div = measure.crossings(t, waves[f"v({prefix}div)"], vdd / 2, "rise")
     return ref, div
+
+
+def behavioural_edges(waves, vdd, latency):
+    """Reference and divided edges of a behavioural loop run, the divided ones
+    taken off the time grid from the oscillator's own crossings."""
+    ref, div = edges(waves, vdd, prefix="")
+    return ref, measure.divided_edges(waves["time"], waves["v(outp)"] - waves["v(outn)"], div, latency)
 
 
 # A loop deck's largest step is its own times step_scale. These decks have
@@ -267,14 +279,23 @@ def first_divided_edge(fit):
     return 0.75 / fit["f0"] + fit["latency"]
 
 
-def settle_run(deck_text, n, fit, vd0):
-    """160 reference cycles from the measured frequency: pump off for PRESET_CYCLES, then the step."""
+def settle_cycles(rscale, cscale):
+    """Cycles after the step: the recovery and the zero's tail at this corner's
+    R C1, rounded up to a multiple of 8 and never fewer than SETTLE_CYCLES."""
+    if not (rscale > 0 and cscale > 0):
+        raise ValueError("rscale and cscale must be positive")
+    cycles = RECOVER_CYCLES + TAIL_CYCLES * rscale * cscale
+    return max(SETTLE_CYCLES, 8 * int(np.ceil(cycles / 8 - 1e-9)))
+
+
+def settle_run(deck_text, n, fit, vd0, cycles):
+    """cycles reference cycles from the measured frequency: pump off for PRESET_CYCLES, then the step."""
     first = first_divided_edge(fit)
     # pump on and step in the low phase a quarter period before a rising
     # edge, where the reference is flat before and after its 100 ps jump; at
     # half a period the jump fell on the falling edge and made an extra edge
     switch = first + (PRESET_CYCLES - 0.25) * PERIOD
-    stop = first + (SETTLE_CYCLES + PRESET_CYCLES) * PERIOD
+    stop = first + (cycles + PRESET_CYCLES) * PERIOD
     waves, _ = run_wrdata("settle", deck_text, "settle.data",
                           lambda scale: behavioural_params(n, fit, vd0, first, switch, switch, stop, scale))
     return waves
@@ -282,7 +303,7 @@ def settle_run(deck_text, n, fit, vd0):
 
 def settle_figures(waves, vdd, n, fit):
     t = waves["time"]
-    ref, div = edges(waves, vdd, prefix="")
+    ref, div = behavioural_edges(waves, vdd, fit["latency"])
     ref = ref[ref > ref[PRESET_CYCLES] - PERIOD / 2]
     div = div[div > ref[0] - PERIOD / 2]
     ref = ref[ref < div[-1] + PERIOD / 2]
@@ -291,6 +312,8 @@ def settle_figures(waves, vdd, n, fit):
     settled = stop - LOCK_CYCLES * PERIOD
     return {
         "lock_error_ps": measure.lock_error(errors, LOCK_CYCLES) * 1e12,
+        "settle_move_ps": measure.settle_move(errors, errors.size // 4) * 1e12,
+        "settle_cycles": errors.size,
         # from the control ripple through the oscillator model's own pole and
         # gain: the output's own spectrum carries the trapezoidal rule's
         # frequency error, which changes with the step at each step window
@@ -313,9 +336,9 @@ def compare_run(deck_text, n, fit, vd0, phase0):
     return waves, step_edge
 
 
-def compare_errors(waves, vdd, step_edge):
+def compare_errors(waves, vdd, step_edge, latency):
     t = waves["time"]
-    ref, div = edges(waves, vdd, prefix="")
+    ref, div = behavioural_edges(waves, vdd, latency)
     first = step_edge - (CHECK_BEFORE + 0.5) * PERIOD
     ref = ref[(ref > first) & (ref < t[-1] - PERIOD / 4)]
     div = div[div > first - PERIOD / 2]

@@ -140,6 +140,29 @@ def phase_errors(ref_edges, div_edges, period):
     return errors
 
 
+def divided_edges(t, clock, div, latency, slack=0.5e-12):
+    """Divided edges moved from the time grid to the clock crossing that made them.
+
+    A behavioural divider sees its clock cross zero only at the next time
+    point, so each edge comes up to one step late. Each edge is replaced by
+    the rising crossing of the clock, interpolated between time points, that
+    lies one latency before it, plus that latency.
+    """
+    t, clock = _trace(t, clock)
+    div = np.asarray(div, dtype=float)
+    if not latency > 0:
+        raise ValueError("latency must be positive")
+    rising = crossings(t, clock, 0.0, "rise")
+    longest = float(np.max(np.diff(t)))
+    moved = []
+    for edge in div:
+        made = rising[rising <= edge - latency + slack]
+        if made.size == 0 or not -slack <= edge - latency - made[-1] <= longest + slack:
+            raise ValueError(f"the divided edge at {edge:.6g} s follows no rising clock crossing by its latency")
+        moved.append(made[-1] + latency)
+    return np.array(moved)
+
+
 def worst(values):
     values = np.asarray(values, dtype=float).ravel()
     if values.size == 0 or not np.all(np.isfinite(values)):
@@ -155,6 +178,21 @@ def lock_error(errors, last):
     if last < 1 or errors.size < last:
         raise ValueError(f"{errors.size} reference cycles, lock is judged over {last}")
     return float(np.max(np.abs(errors[-last:])))
+
+
+def settle_move(errors, last):
+    """Move of the phase error over its last cycles, from the straight line fitted to them.
+
+    A settled loop can still alternate from cycle to cycle by a step of the
+    time grid, so the fitted line shows a trend that a peak-to-peak would hide.
+    """
+    errors = np.asarray(errors, dtype=float).ravel()
+    if last < 3 or errors.size < last:
+        raise ValueError(f"{errors.size} reference cycles, the move is read over {last}, at least 3")
+    if not np.all(np.isfinite(errors[-last:])):
+        raise ValueError("non-finite phase error")
+    slope = np.polyfit(np.arange(last), errors[-last:], 1)[0]
+    return float(slope * (last - 1))
 
 
 # =============================================================================

@@ -30,6 +30,7 @@ TRIM_TARGET = 46
 NOISE_N = (12, 19)
 NOISE_VTAIL = {12: 0.387, 19: 0.348}
 VD_POINTS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
+BLOCKS_NICE = 5
 
 
 # -----------------------------------------------------------------------------
@@ -272,7 +273,6 @@ def blocks():
         "icp_up_ua": pump["icp_ua"],
         "icp_dn_ua": pump["icp_dn_ua"],
         "pfd_reset_ps": pfd["reset_ps"],
-        "pump_cm_move_mv": pump["vcm_move_mv"],
         "pump_idd_ua": pump["idd"] * 1e6,
         "pump_off_leak_ua": first["hold"]["leak_ua"],
         "pump_off_idd_ua": first["hold"]["idd_off"] * 1e6,
@@ -383,6 +383,7 @@ def cold_lock_figures(table_path):
 
 def loop():
     """Two runs in place of one closed loop on transistors, which takes over 30 minutes a corner."""
+    from model.fit import corner_scales
     vdd = float(os.environ["SIGNOFF_VDD"])
     target = N_LOOP * F_REF
 
@@ -418,13 +419,14 @@ def loop():
         freq0 = -check["check_drift_ps"] * 1e-12 * F_REF * target
         compare_waves, compare_step = closed_loop.compare_run(deck("loop_settle"), N_LOOP, fit,
                                                              (target + freq0 - fit["f0"]) / kvco, phase0)
-        behavioural_errors = closed_loop.compare_errors(compare_waves, vdd, compare_step)
+        behavioural_errors = closed_loop.compare_errors(compare_waves, vdd, compare_step, fit["latency"])
         return check, check_errors, behavioural_errors, phase0, freq0
 
     # the settling run is the longest, so the comparison runs beside it
     runs = spice.parallel({
         "check": check_and_compare,
-        "settle": lambda: closed_loop.settle_run(deck("loop_settle"), N_LOOP, fit, (target - fit["f0"]) / kvco),
+        "settle": lambda: closed_loop.settle_run(deck("loop_settle"), N_LOOP, fit, (target - fit["f0"]) / kvco,
+                                                 closed_loop.settle_cycles(*corner_scales())),
     })
     check, check_errors, behavioural_errors, phase0, freq0 = runs["check"]
     settle, errors = closed_loop.settle_figures(runs["settle"], vdd, N_LOOP, fit)
@@ -454,6 +456,10 @@ def main():
     parser.add_argument("--loop", action="store_true", help="go on to the closed loop on transistors")
     parser.add_argument("--deck", help="run one block deck of benches/ and print its figures")
     args = parser.parse_args()
+    # The loop bench's settling run is the longest chain of a sign-off run, so
+    # the block bench yields the cores to it while both run.
+    if not args.loop and not args.deck:
+        os.nice(BLOCKS_NICE)
     try:
         if args.deck:
             log = spice.run(Path(args.deck).stem, Path(args.deck).read_text())

@@ -68,6 +68,7 @@ def run(name, body, levels=(), params=None, timeout_minutes=HANG_GUARD_MINUTES, 
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
+    start = time.monotonic()
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                               timeout=timeout_minutes * 60)
@@ -86,6 +87,7 @@ def run(name, body, levels=(), params=None, timeout_minutes=HANG_GUARD_MINUTES, 
     if "Total analysis time" not in output:
         raise SimulationError(f"{name}: the log has no end of run; see {log}")
     CLOCK.add(output)
+    print(f"deck {name} ended after {time.monotonic() - start:.1f} s", flush=True)
     return output
 
 

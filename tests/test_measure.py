@@ -237,3 +237,73 @@ def test_read_wrdata_keeps_last_of_repeated_time():
     data = measure.read_wrdata(CASES / "repeated_time.wrdata")
     assert list(data["time"]) == [0.0, 1e-12, 2e-12]
     assert list(data["v(out)"]) == [0.1, 0.3, 0.4]
+
+
+def test_settle_move_reads_a_trend_and_its_sign():
+    ramp = list(np.linspace(0, -3e-12, 31))
+    assert measure.settle_move([50e-12] * 10 + ramp, 31) == pytest.approx(-3e-12)
+    assert measure.settle_move([50e-12] * 10 + ramp[::-1], 31) == pytest.approx(3e-12)
+    assert measure.settle_move(list(np.linspace(0, -6e-12, 31)), 31) == pytest.approx(-6e-12)
+
+
+def test_settle_move_ignores_a_grid_dither():
+    dither = [-2.75e-12 if cycle % 2 else -4.75e-12 for cycle in range(30)]
+    assert abs(measure.settle_move(dither, 30)) < 0.2e-12
+    assert measure.lock_error(dither, 30) == pytest.approx(4.75e-12)
+
+
+def test_settle_move_refuses_short_or_bad_input():
+    with pytest.raises(ValueError):
+        measure.settle_move([1e-12] * 5, 6)
+    with pytest.raises(ValueError):
+        measure.settle_move([1e-12, 2e-12], 2)
+    with pytest.raises(ValueError):
+        measure.settle_move([1e-12] * 4 + [float("nan")], 5)
+
+
+# -----------------------------------------------------------------------------
+# Divided edges off the time grid
+# -----------------------------------------------------------------------------
+CLOCK_HZ = 4.75e9
+LATENCY = 60e-12
+
+
+def gridded_divider(ratio=19, count=6, phase=0.3):
+    """A clock on a grid of 2 and 4 ps steps, and divided edges that a divider
+    clocked at time points gives: the first point at or after every ratio-th
+    rising crossing, plus the latency."""
+    steps = np.tile([2e-12, 4e-12, 4e-12], 3000)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    clock = np.sin(2 * np.pi * CLOCK_HZ * t - phase)
+    true = (phase / (2 * np.pi) + np.arange(1, ratio * count + 1)) / CLOCK_HZ
+    true = true[ratio - 1::ratio]
+    made = np.array([t[np.searchsorted(t, edge)] for edge in true])
+    return t, clock, made + LATENCY, true + LATENCY
+
+
+def test_divided_edges_come_off_the_grid():
+    t, clock, div, true = gridded_divider()
+    assert np.max(np.abs(div - true)) > 1e-12
+    moved = measure.divided_edges(t, clock, div, LATENCY)
+    assert np.max(np.abs(moved - true)) < 0.02e-12
+
+
+@pytest.mark.parametrize("latency", [2 * LATENCY, LATENCY / 2])
+def test_divided_edges_refuse_a_wrong_latency(latency):
+    t, clock, div, _ = gridded_divider()
+    with pytest.raises(ValueError):
+        measure.divided_edges(t, clock, div, latency)
+
+
+def test_divided_edges_refuse_the_falling_crossing():
+    t, clock, div, _ = gridded_divider()
+    with pytest.raises(ValueError):
+        measure.divided_edges(t, -clock, div, LATENCY)
+
+
+def test_divided_edges_refuse_a_bad_trace():
+    t, clock, div, _ = gridded_divider()
+    with pytest.raises(ValueError):
+        measure.divided_edges(t[:10], clock, div, LATENCY)
+    with pytest.raises(ValueError):
+        measure.divided_edges(t, clock, div, 0.0)

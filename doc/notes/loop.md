@@ -57,3 +57,28 @@ In the CI run of cd030a1 the transistor check at ff failed at its operating poin
 ## 13 The reference spur read from the behavioural output was the simulator's
 
 In the CI run of 4168737 (2026-12-21) spur_dbc read -57.4, -57.5 and -57.3 dBc at tt, ss and ff, against -78.3 and -77.2 dBc at tt and ss in the CI run of 0e3d530, with no change in the pump or filter. Cause: the settling run's oscillator is a trapezoidal quadrature oscillator, which runs slow by (2 pi f h)^2 / 12 at a step h. The step windows of section 11 hold the step at 2 ps for 19.5% of every reference period and 4 ps otherwise, so the oscillator's frequency steps by about 0.09% at each window: a frequency modulation at the reference rate that exists only in the simulator, about 0.015 rad of phase, which is the -57 dBc. Before the windows the 0.2 ps steps that the model takes before each divided edge did the same on a smaller scale, so the -78 dBc was most likely the simulator's too; the earlier runs were not read again to show it. The control voltage of the same runs carries a ripple at 250 MHz of 1.0 uV at tt, 8.9 uV at ss and 0.5 uV at ff. Fix: spur_dbc is now the narrowband FM sideband of that ripple through the oscillator model's own pole and gain (model/measure.py, fm_sideband_dbc, with a known-answer test and a test that a missing pole or a doubled gain moves it), which is what the behavioural oscillator turns the ripple into, without the integration error. On the settling data of the CI run of 4168737 it gives -110.8, -98.9 and -117.2 dBc at tt, ss and ff, and the CI run of fbdcd19, with this measure in the bench, printed the same.
+
+## 14 Settling run length and CI time
+
+The CI run of fbdcd19 took 63 minutes on 8 cores, over the 60 that the plan allows. The loop bench was its longest chain: its block runs and free run, then the settling run, which took about 1850 s of one core at each corner under CI's load while the block benches shared the cores with it. A dev run of the loop bench at tt on 71bef02 (2026-12-21, four workers, a quiet machine) took 1179 s for the 168 cycles of the settling run. Its errors settle as below (ps, cycles after the step).
+
+| Cycles | Error |
+|---|---|
+| 0 to 20 | -81.6 to +7.3, the step's recovery |
+| 20 to 70 | +7.3 to -2.8, the filter zero's tail |
+| 70 to 121 | -3.46 to -4.09, about 0.015 ps a cycle |
+| 122 to 160 | -2.75 or -4.75, the 2 ps grid of section 11 |
+
+The errors of the table were read from the behavioural divider's own edges, which lie on the time grid: a divider clocked at time points sees its clock cross zero only at the next point, so each edge came 0 to 2.0 ps late (0.9 ps on average at tt), and the settled error stood still for several cycles and then jumped by the window's 2 ps step. Every behavioural run now takes each divided edge from the oscillator's rising crossing, interpolated between time points, plus the divider's latency (model/measure.py, divided_edges, with tests on a gridded clock whose edges are known, and a doubled or halved latency or the falling crossing must fail). On the same tt data the error then falls smoothly, from -4.52 ps at cycle 70 to -5.14 ps at cycle 119.
+
+The settling run now ends when the zero's tail has passed: 30 cycles of recovery and 90 of tail at tt, scaled by R C1 at the corner and rounded up to a multiple of 8, at least 120 (model/closed_loop.py, settle_cycles). That gives 120 cycles at tt and ff and 160 at ss. Lock is still judged over the last 40 cycles, and settle_move_ps prints the error's move over the last quarter, read from a straight line fitted to it (model/measure.py, settle_move), against the plan's 0.5 ps. Read again from the dev runs' data with the interpolated edges:
+
+| Run | Cycles | lock_error_ps | settle_move_ps |
+|---|---|---|---|
+| tt, 71bef02 | 120 of 160 | 5.14 | -0.40 |
+| tt, 71bef02 | 160 | 5.15 | -0.01 |
+| ss, this change but 120 cycles and grid edges (2026-12-21) | 120 | 1.04 | -0.96 |
+
+At ss the error still fell by about 1 ps over cycles 90 to 105 and then stood near -0.5 ps, which is why ss runs 160 cycles. The comparison run's model_error_pct moves from 11.98 to 12.05% at tt and from 8.71 to 8.64% at ss with the interpolated edges.
+
+The block bench now runs its decks at nice 5, so that while both benches run the loop bench's chain takes the cores first and the block runs fill the rest. A bench run alone is not slowed by it.

@@ -111,3 +111,17 @@ Only the pump current of benches/charge_pump.sp feeds a row or the fit, yet both
 | pump_hold.sp, held and lock | - | - | 6.48 | -4.6e-6 | 180 |
 
 The current moves by 0.4% and the lock common mode by 0.6%; the cause of the move was not looked into.
+
+## 11 Pump current from the charge of one cycle
+
+benches/charge_pump.sp read the current from the slope of Vd over cycles 6 to 10 of a 45 ns run, times the filter's whole differential capacitance. That holds only once the charge that each pulse leaves on C2 has shared into C1 through R by the same amount every cycle. At ss the sharing time constant is about 7 ns against the 4 ns period, so the share still grew over those cycles and the slope read high. The deck now reads the filter's differential charge, (C2 + C3/2) Vd plus C1 across its own plates, at both ends of the second cycle. Sharing through R moves Vd but not that sum, so one cycle gives the current and the run ends at 8.5 ns. The bias reference settles in the operating point, so its reset bypass was dropped.
+
+The per-cycle charge of a 24.5 ns copy at ss fell from 60.7 to 56.6 uA over cycles 1 to 6, as Vd rose to 13 mV and the common mode fell by 7 mV, so the second cycle (Vd near 2 mV, the common mode near the ladder's mid tap) is the one read. Dev runs on 2026-12-21 (CPU of the deck alone):
+
+| Corner | icp_ua, slope of cycles 6 to 10 | icp_ua, charge of cycle 2 | CPU, slope deck (s) | CPU, charge deck (s) |
+|---|---|---|---|---|
+| tt | 75.97 | 75.92 | 156 | 24 |
+| ss | 63.42 | 58.86 | 106 | 20 |
+| ff | 100.6 (CI run of fbdcd19) | 101.27 | - | 24 |
+
+The common-mode move over five cycles (vcm_move_mv) went with the long run. The lock copy of pump_hold.sp still gives the common mode in lock.
