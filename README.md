@@ -19,7 +19,7 @@ Each analog block is one subcircuit in cells/, and cells/ring.sp and cells/nitcl
 
 ## 2 Results
 
-The figures below come from the benches of one `signoff run signoff/nitclk.toml` in CI (`.ci/run`) on a clean clone of fbdcd19, on 2026-12-21 (run CI). The verdict was SIGNOFF OPEN: 20 of 25 spec items passed, and every failure is on the pending list. Each figure is tagged schematic (transistor runs), model (the fitted loop or event model) or estimate (noise).
+The figures below come from the benches of one `signoff run signoff/nitclk.toml` in CI (`.ci/run`) on a clean clone of 5545ead, on 2026-12-21 (run CI). The verdict was SIGNOFF OPEN: 20 of 25 spec items passed, and every failure is on the pending list. Each figure is tagged schematic (transistor runs), model (the fitted loop or event model) or estimate (noise).
 
 | Row | Limit | tt | ss | ff | Tag |
 |---|---|---|---|---|---|
@@ -28,17 +28,17 @@ The figures below come from the benches of one `signoff run signoff/nitclk.toml`
 | band_overlap | at least 25% | 73.8% | 80.0% | 71.4% | schematic |
 | trimmed VCO gain over the bands in use (goal: spread at most 1.5 over all corners) | | 1.99 to 2.20 GHz/V | 1.99 to 2.33 GHz/V | 1.87 to 2.07 GHz/V | schematic, logic's trim rule; spread 1.25 |
 | raw VCO gain at gain code 4, every band | | 1.68 to 2.83 GHz/V | 1.58 to 2.40 GHz/V | 1.59 to 2.93 GHz/V | schematic |
-| closed-loop bandwidth over N = 12 to 19 | 6 to 14 MHz | 9.50 to 10.70 MHz | 10.76 to 11.81 MHz | 9.74 to 10.53 MHz | model |
-| phase margin over N | at least 50 deg | 59.7 deg | 56.3 deg | 57.6 deg | model |
-| cold lock, N = 19, logic through cocotb | at most 10 us | 7.04 us | 7.21 us | 6.88 us | model |
+| closed-loop bandwidth over N = 12 to 19 | 6 to 14 MHz | 9.49 to 10.70 MHz | 9.89 to 10.88 MHz | 9.80 to 10.60 MHz | model |
+| phase margin over N | at least 50 deg | 59.7 deg | 57.3 deg | 57.6 deg | model |
+| cold lock, N = 19, logic through cocotb | at most 10 us | 7.04 us | 7.22 us | 6.88 us | model |
 | relock, worst step of N by one | at most 1 us | 0.49 us (13 to 12) | 0.77 us (13 to 12) | 0.34 us (13 to 14) | model |
 | divider miscounts, every N and 1.1 times band 15's top | 0 | 0 | 0 | 0 (N = 13 and 19 from the direct solve) | schematic |
 | divider code step 15 to 16 | 0 miscounts | 0 | 0 | 0 | schematic |
 | power-up, vdd at 95% to half the settled swing | at most 200 ns | 64 ns | 70 ns | 64 ns | schematic |
-| filter common mode under force, offset and drift | within 10 mV and 1 mV/us | -0.0002 mV, about 0 | -0.0003 mV, about 0 | -0.0002 mV, about 0 | schematic |
+| filter common mode under force, offset and drift | within 10 mV and 1 mV/us | -0.0002 mV, about 0 | -0.0003 mV, -0.0002 mV/us | -0.0002 mV, about 0 | schematic |
 | bias-chain jitter, worse of N = 12 and 19 | at most 1.5 ps (own) | 4.25 ps (N = 12), 2.48 ps (N = 19) | | | estimate |
 | replica pole | plan: at least 100 MHz at ss | 208 MHz | 93.7 MHz | 343 MHz | schematic |
-| pump current at pump = 19, up and down | | 76.0 and 75.8 uA | 63.4 and 63.3 uA | 100.6 and 100.4 uA | schematic |
+| pump current at pump = 19, up and down, from one cycle's filter charge | | 75.9 and 75.7 uA | 58.9 and 58.7 uA | 101.3 and 101.0 uA | schematic |
 | pump held with en low: leak; lock copy: common-mode move | | -4.6e-6 uA; 6.48 mV | -2.9e-5 uA; 12.2 mV | -4.9e-6 uA; 1.52 mV | schematic |
 | detector reset pulse | plan: 40 to 60 ps | 49.9 ps | 68.5 ps | 37.7 ps | schematic |
 
@@ -50,11 +50,13 @@ The loop bench's figures are given below, from the same CI run. Every loop run a
 | check: divided periods of 19 ring cycles | every one | 14 of 14 | 14 of 14 | 14 of 14 | schematic (transistor check) |
 | check: phase error at the 100 ps step, and the pump charge over that cycle | same sign | -99.8 ps, -7.71 fC | -99.1 ps, -5.19 fC | -98.9 ps, -12.9 fC | schematic (transistor check) |
 | power in lock, N = 19 | at most 20 mW at tt | 6.36 mW | 4.80 mW | 9.01 mW | schematic (transistor check) |
-| reference spur, settled part, from the control ripple | at most -35 dBc at ss | -110.8 dBc | -98.9 dBc | -117.2 dBc | model and schematic (settling run) |
-| lock error, last 40 of 160 cycles | at most 10 ps | 4.75 ps | 1.52 ps | 5.44 ps | model and schematic (settling run) |
-| model agreement, worse of Python model and behavioural loop | at most 20% | 12.0% (Python 9.00%) | 8.71% (Python 3.83%) | 15.8% (Python 12.3%) | model against schematic |
+| settling run length after the step | | 120 cycles | 160 cycles | 120 cycles | |
+| settling: move of the error over the last quarter | plan: under 0.5 ps | -0.40 ps | -0.11 ps | -0.04 ps | model and schematic (settling run) |
+| reference spur, settled part, from the control ripple | at most -35 dBc at ss | -92.4 dBc | -98.9 dBc | -110.0 dBc | model and schematic (settling run) |
+| lock error, last 40 cycles | at most 10 ps | 5.14 ps | 0.65 ps | 5.19 ps | model and schematic (settling run) |
+| model agreement, worse of Python model and behavioural loop | at most 20% | 12.0% (Python 9.02%) | 8.64% (Python 7.59%) | 15.9% (Python 12.0%) | model against schematic |
 
-CPU and wall time of each bench in that run (bench_cpu_s, bench_wall_s): blocks 3086 s and 2365 s at tt, 3020 s and 2326 s at ss, 3609 s and 2549 s at ff; loop 3686 s and 3274 s at tt, 3701 s and 3327 s at ss, 4263 s and 3519 s at ff. The whole CI run took 3783 s (63 minutes) on 8 cores, over the plan's 60 (the CI run of 4168737, with the same benches but for the spur's reading, took 3579 s); both benches are over the plan's 30 minutes of CPU a corner. Both stay open (bench-cpu-budget).
+CPU and wall time of each bench in that run (bench_cpu_s, bench_wall_s): blocks 2963 s and 2533 s at tt, 2855 s and 2477 s at ss, 3357 s and 2607 s at ff; loop 3014 s and 2032 s at tt, 3419 s and 2456 s at ss, 3597 s and 2161 s at ff. The logic bench took 229 s of CPU. The whole CI run took 2799 s (47 minutes) on 8 cores, within the plan's 60; the CI run of fbdcd19 before these changes took 3783 s. Both analog benches are still over the plan's 30 minutes of CPU a corner, which stays open (bench-cpu-budget).
 
 ## 3 Getting started
 

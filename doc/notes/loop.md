@@ -82,3 +82,5 @@ The settling run now ends when the zero's tail has passed: 30 cycles of recovery
 At ss the error still fell by about 1 ps over cycles 90 to 105 and then stood near -0.5 ps, which is why ss runs 160 cycles. The comparison run's model_error_pct moves from 11.98 to 12.05% at tt and from 8.71 to 8.64% at ss with the interpolated edges.
 
 The block bench now runs its decks at nice 5, so that while both benches run the loop bench's chain takes the cores first and the block runs fill the rest. A bench run alone is not slowed by it.
+
+The CI run of 5545ead (clean clone, 2026-12-21) took 2799 s on 8 cores. The loop bench's wall time fell to 2032, 2456 and 2161 s at tt, ss and ff (3274, 3327 and 3519 s in the CI run of fbdcd19), and the block bench, at nice 5, became the last to end (2533, 2477 and 2607 s). The settling runs gave lock_error_ps 5.14, 0.65 and 5.19 and settle_move_ps -0.40, -0.11 and -0.04 at tt, ss and ff.
