@@ -40,7 +40,7 @@ RECOVER_CYCLES  = 30
 TAIL_CYCLES     = 90
 SETTLE_CYCLES   = 120
 LOCK_CYCLES     = 40
-SETTLE_STEP   = 4e-12
+SETTLE_STEP     = 4e-12
 
 # Step windows of the loop decks (benches/step_window.va): from WINDOW_LEAD
 # before to WINDOW_TRAIL after each rising reference edge, from
