@@ -247,9 +247,12 @@ is in signoff/pending with its best figure.
        most of the 4.1 ps lock figure.
      - medium
      - The behavioural oscillator tracks the phase of each divided edge and
-       bounds the time step to 0.2 ps as an edge nears, so the divider sees
-       its clock edge within 0.2 ps. A 40-cycle run took the same CPU time.
-     - Rows lock and lock_typical.
+       asks for a 0.2 ps step as an edge nears. The settling data of a dev
+       run at tt on 71bef02 still had its edges 0 to 2.0 ps late, the step
+       windows' step, so every behavioural run now takes each divided edge
+       from the oscillator's crossing, interpolated between time points,
+       plus the divider's latency (loop notes, section 14).
+     - Rows lock and lock_typical; tests of model/measure.py divided_edges.
    * - DR-20
      - The benches ran their decks one at a time.
      - medium
