@@ -71,13 +71,13 @@ The CI run of fbdcd19 took 63 minutes on 8 cores, over the 60 that the plan allo
 
 The errors of the table were read from the behavioural divider's own edges, which lie on the time grid: a divider clocked at time points sees its clock cross zero only at the next point, so each edge came 0 to 2.0 ps late (0.9 ps on average at tt), and the settled error stood still for several cycles and then jumped by the window's 2 ps step. Every behavioural run now takes each divided edge from the oscillator's rising crossing, interpolated between time points, plus the divider's latency (model/measure.py, divided_edges, with tests on a gridded clock whose edges are known, and a doubled or halved latency or the falling crossing must fail). On the same tt data the error then falls smoothly, from -4.52 ps at cycle 70 to -5.14 ps at cycle 119.
 
-The settling run now ends when the zero's tail has passed: 30 cycles of recovery and 90 of tail at tt, scaled by R C1 at the corner and rounded up to a multiple of 8, at least 120 (model/closed_loop.py, settle_cycles). That gives 120 cycles at tt and ff and 160 at ss. Lock is still judged over the last 40 cycles, and settle_move_ps prints the error's move over the last quarter, read from a straight line fitted to it (model/measure.py, settle_move), against the plan's 0.5 ps. Read again from the dev runs' data with the interpolated edges:
+The settling run now ends when the zero's tail has passed: 30 cycles of recovery and 90 of tail at tt, scaled by R C1 at the corner and rounded up to a multiple of 8, at least 120 (model/closed_loop.py, settle_cycles). That gives 120 cycles at tt and ff and 160 at ss. Lock is still judged over the last 40 cycles, and settle_move_ps prints the error's move over the last quarter, read from a straight line fitted to it (model/measure.py, settle_move), against the plan's 0.5 ps. The figure is printed and judged by no row. Read again from the dev runs' data with the interpolated edges:
 
 | Run | Cycles | lock_error_ps | settle_move_ps |
 |---|---|---|---|
 | tt, 71bef02 | 120 of 160 | 5.14 | -0.40 |
 | tt, 71bef02 | 160 | 5.15 | -0.01 |
-| ss, this change but 120 cycles and grid edges (2026-12-21) | 120 | 1.04 | -0.96 |
+| ss, dev run of 2026-12-21 with the charge-read pump and 120 cycles, made before the interpolation | 120 | 1.04 | -0.96 |
 
 At ss the error still fell by about 1 ps over cycles 90 to 105 and then stood near -0.5 ps, which is why ss runs 160 cycles. The comparison run's model_error_pct moves from 11.98 to 12.05% at tt and from 8.71 to 8.64% at ss with the interpolated edges.
 
