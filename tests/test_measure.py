@@ -307,3 +307,52 @@ def test_divided_edges_refuse_a_bad_trace():
         measure.divided_edges(t[:10], clock, div, LATENCY)
     with pytest.raises(ValueError):
         measure.divided_edges(t, clock, div, 0.0)
+
+
+# -----------------------------------------------------------------------------
+# Recorded settling run
+# -----------------------------------------------------------------------------
+# The last 40 cycles of a settling run at tt (tests/cases/make_settle_edges.py
+# cut them from the run's settle.data), whose divided edges were read off the
+# time grid when it was run.
+
+SETTLE_LATENCY = 60.9e-12
+
+
+def settled_edges(latency=SETTLE_LATENCY, edge="rise"):
+    table = np.loadtxt(CASES / "settle_tt_edges.wrdata", skiprows=1)
+    t, ref, div, clock = table.T
+    segments = np.split(np.arange(t.size), np.flatnonzero(np.diff(t) > 10e-12) + 1)
+    found = {"ref": [], "grid": [], "moved": []}
+    for segment in segments:
+        found["ref"] += list(measure.crossings(t[segment], ref[segment], 0.35, "rise"))
+        divided = measure.crossings(t[segment], div[segment], 0.35, "rise")
+        found["grid"] += list(divided)
+        if divided.size:
+            sign = 1 if edge == "rise" else -1
+            found["moved"] += list(measure.divided_edges(t[segment], sign * clock[segment], divided, latency))
+    return {name: np.array(edges) for name, edges in found.items()}
+
+
+def test_recorded_settled_error_is_smooth_once_interpolated():
+    edges = settled_edges()
+    assert edges["ref"].size == edges["grid"].size == edges["moved"].size == 40
+    grid = measure.phase_errors(edges["ref"], edges["grid"], 4e-9)
+    moved = measure.phase_errors(edges["ref"], edges["moved"], 4e-9)
+
+    # the grid's 2 ps steps, and none left after interpolation
+    assert np.max(np.abs(np.diff(grid))) > 1.5e-12
+    assert np.max(np.abs(np.diff(moved))) < 0.3e-12
+    assert np.ptp(moved) < 0.6e-12
+    assert -5.3e-12 < np.mean(moved) < -4.6e-12
+
+
+@pytest.mark.parametrize("latency", [2 * SETTLE_LATENCY, SETTLE_LATENCY / 2])
+def test_recorded_edges_refuse_a_wrong_latency(latency):
+    with pytest.raises(ValueError):
+        settled_edges(latency)
+
+
+def test_recorded_edges_refuse_the_falling_crossing():
+    with pytest.raises(ValueError):
+        settled_edges(edge="fall")
