@@ -70,8 +70,9 @@ def run(name, body, levels=(), params=None, timeout_minutes=HANG_GUARD_MINUTES, 
     deck.write_text(text)
     start = time.monotonic()
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout_minutes * 60)
+        with _slots():
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                                  timeout=timeout_minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice had not finished after {timeout_minutes} minutes")
     output = done.stdout + done.stderr
@@ -103,6 +104,20 @@ def workers():
             raise SimulationError(f"NITCLK_WORKERS must be a positive whole number, not {value!r}")
         return int(value)
     return max(2, len(os.sched_getaffinity(0)) // 4)
+
+
+# Workers may nest (a task that runs its own parallel decks), so the count of
+# ngspice processes is held to the worker count here, where each one starts.
+_SLOTS = None
+_SLOTS_LOCK = threading.Lock()
+
+
+def _slots():
+    global _SLOTS
+    with _SLOTS_LOCK:
+        if _SLOTS is None:
+            _SLOTS = threading.BoundedSemaphore(workers())
+        return _SLOTS
 
 
 def parallel(tasks):
