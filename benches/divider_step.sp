@@ -58,7 +58,8 @@ X2 ck_inp ck_inn ckp ckn vbp vbn vdd 0 ring_stage
 * 20 ps edges, with a falling edge at t_step. The first edge comes after the
 * reset, because an edge into the detector in the first 0.1 ns ended the run
 * at ff with a time step too small.
-Vref    ref_src 0 pulse(0 {vdd} {t_step-2n-floor((t_step-3.5n)*fref)/fref} 20p 20p {0.5/fref-40p} {1/fref})
+.param t_ref0={t_step-2n-floor((t_step-3.5n)*fref)/fref}
+Vref    ref_src 0 pulse(0 {vdd} {t_ref0} 20p 20p {0.5/fref-40p} {1/fref})
 X13 0 vdd ref_src ref_low INVx1_ASAP7_75t_L
 X14 0 vdd ref_low ref INVx1_ASAP7_75t_L
 
@@ -104,9 +105,16 @@ X15 ref div up upb dn dnb vdd 0 pfd
 .options noopiter
 .nodeset v(vbn)=0.4
 * Steps of 2.5 ps at tt and 2 ps at ff ended the run with a time step too
-* small at the first reference edge into the detector, so the step is held
-* to 1 ps.
-.tran 1p {t_step+(2*nnew+0.5*nold)/fin+0.3n} 0 1p
+* small at the first reference edge into the detector. The step is held to
+* win_h in windows around every reference edge (benches/step_window.va) and
+* to step_max between them. The div edges come 250 ps before or after a
+* reference edge, so the windows reach 350 ps before and 400 ps after it. At ff
+* a div edge 255 ps ahead, outside a 150 ps lead, stopped the run.
+.param win_h=1p step_max=2.5p
+.model step_window_model step_window f_ref={fref} t_first={t_ref0} hwin={win_h}
++ lead=350p lead_f=30p trail=400p trail_f=200p
+Nwin ref_src 0 step_window_model
+.tran 1p {t_step+(2*nnew+0.5*nold)/fin+0.3n} 0 {step_max}
 
 .meas tran step_edge1 when v(div)={vdd/2} rise=1
 .meas tran step_edge2 when v(div)={vdd/2} rise=2

@@ -73,11 +73,18 @@ X18 lfpb lfnb vdd 0 loop_filter
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-.tran 1p 8n 0 1p
+* The detectors switch only at the clock edges, where a 5 ps step stopped the
+* run with a time step too small and a 2 ps step moved reset_ps by 0.5%. The
+* step is win_h in windows around every edge (benches/step_window.va) and
+* step_max between them.
+.param win_h=1p step_max=50p
+.model step_window_model step_window f_ref=250meg t_first=1n hwin={win_h}
++ lead=150p lead_f=30p trail=200p trail_f=100p
+Nwin ref_src 0 step_window_model
+.tran 1p 8n 0 {step_max}
 
 * The detectors have their own supplies and settle after the first edge
-* pair, so the second cycle gives the same figures as the sixth. The 1 ps
-* step stays because larger steps stop the run at the clock edges.
+* pair, so the second cycle gives the same figures as the sixth.
 
 * aligned set, edges of the second cycle
 .meas tran up_rise when v(up_aligned)={vdd/2} rise=1 td=4.5n

@@ -60,7 +60,20 @@ Con clkn 0 {10f*cscale}
 * powerup_ns ends with the last 1 ns window after the release whose swing is
 * below half the settled one. A dead ring stops the run with an error line.
 .options rshunt=1e9
-.tran 5p {tstop} 0 5p uic
+
+* Only the bias moves between the ramp and the release, so the step is up to
+* step_max there. Two window instruments (benches/step_window.va), each with
+* one reference edge in the run, hold it to win_ramp over the ramp and to 5 ps
+* from the release to the end. A 200 ps step stopped the ff run with a time
+* step too small in bias_ref, at 3.7 ns over the ramp and at 29.9 ns after it.
+.param step_max=50p win_ramp=20p
+.model ramp_window step_window f_ref=1meg t_first=0 hwin={win_ramp}
++ lead=0 trail={tramp+1n}
+.model release_window step_window f_ref=1meg t_first={trelease} hwin=5p
++ lead=100p trail={tstop-trelease}
+Nramp vdd 0 ramp_window
+Nrelease ring_rst 0 release_window
+.tran 5p {tstop} 0 {step_max} uic
 .control
 run
 let diff = v(p2)-v(n2)

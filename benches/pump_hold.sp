@@ -4,14 +4,11 @@ pump_hold testbench: charge pump held with en low, and its common mode in lock
 * =============================================================================
 
 .param pump=19
-.param offset=200p
 .param bit4={floor(pump/16)}
 .param bit3={floor(pump/8)-2*floor(pump/16)}
 .param bit2={floor(pump/4)-2*floor(pump/8)}
 .param bit1={floor(pump/2)-2*floor(pump/4)}
 .param bit0={pump-2*floor(pump/2)}
-* differential capacitance of the filter, C3 and C4 in series included
-.param cdiff={(24p+1.0p+0.1p)*cscale}
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -22,14 +19,11 @@ Vcp_off  vdd_off 0 {vdd}
 * -----------------------------------------------------------------------------
 * Clocks
 * -----------------------------------------------------------------------------
-* 250 MHz, 30 ps edges, 200 Ohm source. The early clock leads by offset.
-Vearly   early_src 0 pulse(0 {vdd} 1n        30p 30p 1.97n 4n)
-Vlate    late_src  0 pulse(0 {vdd} {1n+offset} 30p 30p 1.97n 4n)
+* 250 MHz, 30 ps edges, 200 Ohm source
+Vearly   early_src 0 pulse(0 {vdd} 1n 30p 30p 1.97n 4n)
 Rearly   early_src early_in 200
-Rlate    late_src  late_in  200
 
 X1 early_in early vdd 0 ref_buffer
-X2 late_in  late  vdd 0 ref_buffer
 
 * -----------------------------------------------------------------------------
 * Static codes
@@ -56,13 +50,20 @@ X11 0 vdd rstb    rst  INVx1_ASAP7_75t_L
 X12 iref rst vdd 0 bias_ref
 
 * -----------------------------------------------------------------------------
-* Hold: ref leads, en low, filter charged to 100 mV
+* Hold: en low, detector idle, filter ports 100 mV apart
 * -----------------------------------------------------------------------------
-X19 early late up3 upb3 dn3 dnb3 vdd 0 pfd
+* Every input of this copy is static, so its leakage and supply current are
+* read at the operating point. Detector pulses reach no switch while en is
+* low, and driving them changed idd_off by under 1%. The bias reference is
+* still in its bypass at t = 0, and the same figures read at 44 ns differ by
+* under 0.2%.
+Vup3     up3   0 0
+Vupb3    upb3  0 {vdd}
+Vdn3     dn3   0 0
+Vdnb3    dnb3  0 {vdd}
 X20 up3 upb3 dn3 dnb3 pump4 pump3 pump2 pump1 pump0 en_off iref lfp3 lfn3 vdd_off 0 charge_pump
-X21 lfp3 lfn3 vdd 0 loop_filter
-
-.ic v(lfp3)={vdd/2+0.05} v(lfn3)={vdd/2-0.05} v(x21.zero)={vdd/2+0.05}
+Vhold_p  lfp3  0 {vdd/2+0.05}
+Vhold_n  lfn3  0 {vdd/2-0.05}
 
 * -----------------------------------------------------------------------------
 * Lock: aligned clocks, common mode 100 mV low at the start
@@ -76,9 +77,15 @@ X24 lfp4 lfn4 vdd 0 loop_filter
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-* The same clocks, codes, step and windows as charge_pump.sp, whose 3 ps step
-* held vcm_lock_move_mv within 0.8% of a 2 ps run.
-.tran 1p 45n 0 3p
+* The lock copy moves only in the reset pulses. The step is win_h in windows
+* around every clock edge (benches/step_window.va) and step_max between them.
+* Without the windows after falling edges the run stopped with a time step
+* too small at the reference buffer.
+.param win_h=3p step_max=50p
+.model step_window_model step_window f_ref=250meg t_first=1n hwin={win_h}
++ lead=150p lead_f=30p trail=200p trail_f=100p
+Nwin early_src 0 step_window_model
+.tran 1p 45n 0 {step_max}
 
 * common mode in lock over five cycles
 .meas tran vcm_lock_start avg par('(v(lfp4)+v(lfn4))/2') from=21n to=25n
@@ -86,13 +93,7 @@ X24 lfp4 lfn4 vdd 0 loop_filter
 .meas tran vcm_lock_move_mv param='(vcm_lock-vcm_lock_start)*1e3'
 .meas tran vd_lock_mv find par('(v(lfp4)-v(lfn4))*1e3') at=44.9n
 
-* hold with en low over 40 ns
-.meas tran vd_off_start find par('v(lfp3)-v(lfn3)') at=4.9n
-.meas tran vd_off_end   find par('v(lfp3)-v(lfn3)') at=44.9n
-.meas tran drift_uv param='(vd_off_end-vd_off_start)*1e6'
-.meas tran leak_ua  param='cdiff*(vd_off_end-vd_off_start)/40n*1e6'
-
-* pump supply with en low, whole cycles
-.meas tran idd_off_avg avg i(Vcp_off) from=25n to=45n
-.meas tran idd_off param='-idd_off_avg'
+* hold with en low, at the operating point
+.meas tran leak_ua find par('(i(Vhold_p)-i(Vhold_n))/2*1e6') at=0
+.meas tran idd_off find par('-i(Vcp_off)') at=0
 .end

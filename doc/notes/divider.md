@@ -111,3 +111,36 @@ In the CI run of c09b6ab the block bench stopped at ff where the divider deck at
 Fix. The runner writes vbias as a number on the deck's .nodeset line (model/run.py, run_deck). All 27 divider decks of that CI run (N = 12 to 19 and 1.1 x band 15's top, tt, ss and ff) then counted every period, 0 miscounts, run by hand on copies with the new line. The step deck at ff, whose start is unchanged, gave 0 miscounts in 200 s.
 
 A later block run at ff, whose table gave vbias 0.35867 V at N = 13 (10 uV from the value above), failed again at N = 13 and 19 from vbn = vbias. Copies of those two decks by hand: the direct Newton solve (noopiter dropped) and a start at vbias + 2 mV each counted 0 miscounts at both N, and a start at vbias - 2 mV failed at both. The operating point of this deck at ff is that sensitive to its start, so the runner now tries, in turn, vbias, the direct solve and vbias + 2 mV, prints the start that solved as divider_nN_start (0, 1 or 2), and fails the bench when none solves.
+
+## 15 Step deck at 1 ps only around the reference edges
+
+benches/divider_step.sp ran its 20.2 ns at a 1 ps step, because longer steps stopped it at the reference edges into the detector (section 11). The step is now held to 1 ps only in windows around every reference edge, with the loop decks' window instrument (benches/step_window.va), and to the divider deck's 2.5 ps between them. The div edges come about 250 ps before or after a reference edge, so the windows reach 350 ps before a rising edge and 400 ps after it, and 30 ps before and 200 ps after a falling one, which covers the code bits as they change.
+
+With a lead of 150 ps the ff run stopped at 11.79 ns with a time step too small. A div edge 255 ps ahead of the reference edge set the detector's dn latch there at a 2.5 ps step. The divider deck sets the same latch at 2.5 ps without a stop, but only once in its run, because its reference never rises. The lead was widened to 350 ps, and the same run then counted every period.
+
+The counts before and after are listed below. The tt and ss pairs were development runs of the deck alone, made back to back on 2026-12-21 on one copy of the cells, taken while vic and replica_bias were being resized. The ff run used the same copy, and a later ff run on the working tree's cells gave the same counts and margin. CPU is the user and system time of the ngspice run, on a machine that other runs loaded to 3 to 7 on 8 cores.
+
+| Corner | Deck | Counts | step_miscounts | Margin to next reload (ns) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | before | 15, 15, 16, 16 | 0 | 1.6275 | 155.7 |
+| tt | after | 15, 15, 16, 16 | 0 | 1.6275 | 82.6 |
+| ss | before | 15, 15, 16, 16 | 0 | 1.6341 | 174.5 |
+| ss | after | 15, 15, 16, 16 | 0 | 1.6341 | 98.3 |
+| ff | after | 15, 15, 16, 16 | 0 | 1.6251 | 91.9 |
+
+The div edges at tt and ss agree to the six digits printed.
+
+## 16 Divider deck at a 4 ps step
+
+The divider deck runs 1.5 ns + 5 N / fin: reset until 1 ns, the start-up period up to the first div edge, the four counted periods and under 1.1 ns after the fifth edge. Only the step is left to cut, 2.5 ps below 8 GHz (section 8). Copies of the deck at min(4 ps, 1 / (50 fin)), on the vbias of the CI run of 5545ead, gave the results below. They were development runs of the deck alone on 2026-12-21, both runs of a row on the same cells, on a machine that other runs loaded to 4 to 10 on 8 cores.
+
+| Corner | N | fin (GHz) | miscounts at 2.5 and 4 ps | latency_ps at 2.5 ps | latency_ps at 4 ps | CPU at 2.5 ps (s) | CPU at 4 ps (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 12 | 3.0 | 0, 0 | 96.11 | 97.05 | 69.3 | 52.3 |
+| tt | 19 | 4.75 | 0, 0 | 75.62 | 76.49 | 80.6 | 47.6 |
+| tt | 19 | 7.20 | 0, 0 | 65.50 | 65.60 | 52.5 | 44.0 |
+| ss | 12 | 3.0 | 0, 0 | 104.59 | 105.04 | 61.4 | 44.0 |
+| ss | 19 | 4.75 | 0, 0 | 84.93 | 85.66 | 70.8 | 45.2 |
+| ff | 12 | 3.0 | 0, stopped | 89.30 | - | 68.0 | - |
+
+At 7.20 GHz the copy runs at 1 / (50 fin), 2.78 ps. At ff and N = 12 the 4 ps run stopped at 2.04 ns with a time step too small, in the first period after the release. A stop in the run fails the deck, because the runner retries only a failed operating point, so the deck keeps 2.5 ps and its CPU is unchanged.

@@ -125,3 +125,39 @@ The per-cycle charge of a 24.5 ns copy at ss fell from 60.7 to 56.6 uA over cycl
 | ff | 100.6 (CI run of fbdcd19) | 101.27 | - | 24 |
 
 The common-mode move over five cycles (vcm_move_mv) went with the long run. The lock copy of pump_hold.sp still gives the common mode in lock.
+
+## 12 Held pump read at the operating point
+
+benches/pump_hold.sp read leak_ua from the drift of Vd over 40 ns of a 45 ns run at a 3 ps step, and idd_off from the pump supply averaged over five cycles. While en is low the switch drivers are gated and the idle clamps hold every internal node, so both are DC figures. The held copy is now driven with the detector's idle levels (up and dn low), its ports are held by sources at vdd/2 + 50 mV and vdd/2 - 50 mV, and the figures are read at the operating point. leak_ua is half the difference of the currents that the pump drives into lfp and lfn, which is the current that moved Vd in the old reading, and idd_off is the pump supply current.
+
+The drift reading was not linear in time. Copies of the old hold with extra measures gave the drift of Vd over the two halves of the window listed below. The bias reference leaves its bypass at 5 ns, where the window starts, and the first half most likely carries its settling. The second half agrees with the operating point within 5%, so the old leak_ua read 2 to 3 times high. The leak is 10 pA at most over the three corners, against the 0.67 nA that the mux draws at ss (section 4).
+
+| Corner | Drift, 4.9 to 24.9 ns (nV) | Drift, 24.9 to 44.9 ns (nV) | Leak from the second half (pA) | Leak at the operating point (pA) |
+|---|---|---|---|---|
+| tt | -5.41 | -1.88 | -2.36 | -2.25 |
+| ss | -30.99 | -8.11 | -10.2 | -10.2 |
+
+The same copy with the detector replaced by idle levels gave the same drift to 0.1% at tt, and idd_off moved by 0.7%, so the detector's pulses carry no measurable charge through a held pump.
+
+## 13 Lock copy and detector bench on step windows
+
+The lock copy must still run 45 ns, because vcm_lock_move_mv compares cycles 6 and 11 after a start 100 mV low. The pump moves the filter only in the reset pulses, so the run now uses the loop decks' window instrument (benches/step_window.va): 3 ps from 150 ps before to 200 ps after every rising clock edge and from 30 ps before to 100 ps after every falling one, and 50 ps between the windows. A run without the falling-edge windows stopped at 7.04 ns with a time step too small at early_in, the reference buffer's input.
+
+benches/pfd.sp measures edges of its second cycle and the detector current over one whole cycle, so it keeps its 8 ns. It now uses the same windows at 1 ps and 50 ps between them. The edges are unchanged to six digits and the detector current moves by 0.3%, from the longer steps between the edges.
+
+The figures of both decks are listed below. Every run was a development run of the deck alone on 2026-12-21, on a machine that other runs loaded to 2 to 10 on 8 cores. "Before" is the deck of 2abe5de, and its tt and ss runs were made within 30 minutes of the "after" runs. None of the cells in these decks changed between them. CPU is the user and system time of the ngspice run.
+
+| Deck, figure | tt before | tt after | ss before | ss after | ff after | Unit |
+|---|---|---|---|---|---|---|
+| pump_hold, leak_ua | -4.61e-6 | -2.25e-6 | -2.95e-5 | -1.02e-5 | -3.47e-6 | uA |
+| pump_hold, idd_off | 0.02314 | 0.02297 | 0.7160 | 0.7161 | 0.00228 | uA |
+| pump_hold, vcm_lock_move_mv | 6.484 | 6.429 | 12.244 | 12.214 | 1.541 | mV |
+| pump_hold, vd_lock_mv | 0.0129 | 0.0136 | 0.0108 | 0.0111 | 0.0165 | mV |
+| pump_hold, CPU | 104.5 | 18.8 | 106.9 | 19.8 | 25.1 | s |
+| pfd, reset_ps | 49.857 | 49.857 | 68.477 | 68.477 | 37.749 | ps |
+| pfd, up_ps | 68.439 | 68.439 | 86.055 | 86.055 | 56.774 | ps |
+| pfd, dn_ps | 48.732 | 48.732 | 66.435 | 66.435 | 36.973 | ps |
+| pfd, idd | 1.980 | 1.986 | 1.891 | 1.896 | 2.347 | uA |
+| pfd, CPU | 65.0 | 11.9 | 45.8 | 14.4 | 46.4 | s |
+
+The common-mode move in lock changes by 0.85% at tt and 0.24% at ss, and vd_lock_mv by under 1 uV, less than the 3 uV that the step from 2 to 3 ps made (section 8).
