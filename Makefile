@@ -36,13 +36,21 @@ models: setup build/model/vco.osdi build/model/step_window.osdi
 loop: models
 	NITCLK_WORKERS=$(WORKERS) signoff sim $(CONFIG) loop --corner $(CORNER) --out build/loop-$(CORNER)
 
-# The loop bench fits the behavioural oscillator and divider to the corner's
-# transistor runs and compares the behavioural loop with them.
+# This runs the same bench as loop. The bench fits the behavioural oscillator,
+# divider and detector to the corner's transistor runs, compares the loop with
+# the transistor check and writes the fitted parameters to model_fit.json.
 model: models
 	NITCLK_WORKERS=$(WORKERS) signoff sim $(CONFIG) loop --corner $(CORNER) --out build/model-$(CORNER)
+	$(PYTHON) -m json.tool build/model-$(CORNER)/spec/loop/$(CORNER)/model_fit.json
 
 blocks: models
 	NITCLK_WORKERS=$(WORKERS) signoff sim $(CONFIG) blocks --corner $(CORNER) --out build/blocks-$(CORNER)
+
+# The jitter budget is an estimate at tt only, and doc/phase_noise.png is
+# drawn from that run.
+budget: models
+	NITCLK_WORKERS=$(WORKERS) signoff sim $(CONFIG) budget --corner tt --out build/budget-tt
+	$(PYTHON) model/budget.py --plot build/budget-tt doc
 
 # The logic bench also runs on the oscillator tables of the transistor
 # benches. They are generated here and committed in tests/cases/.
@@ -70,4 +78,4 @@ test: models
 clean:
 	rm -rf build
 
-.PHONY: setup models loop model blocks tables logic plots test clean
+.PHONY: setup models loop model blocks budget tables logic plots test clean

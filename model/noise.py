@@ -71,8 +71,8 @@ def _check_spectrum(frequency, psd, name="total"):
         raise ValueError(f"{name}: negative power density")
 
 
-def read_noise(path):
-    """Read the wrdata file of benches/tail_noise.sp (one frequency column, then every noise vector)."""
+def read_columns(path):
+    """Every column of a wrdata file of a .noise run, by lower-case name, the first of a repeated name winning."""
     path = Path(path)
     try:
         lines = [line for line in path.read_text().splitlines() if line.strip()]
@@ -94,12 +94,34 @@ def read_noise(path):
     columns = {}
     for index, name in enumerate(names):
         columns.setdefault(name, table[:, index])
+    return columns
+
+
+def read_noise(path):
+    """Read the wrdata file of benches/tail_noise.sp (one frequency column, then every noise vector)."""
+    columns = read_columns(path)
     # A device's total is the column that its generators (name_id, name_1overf
     # and so on) extend.
     noise = [name[len("onoise_"):] for name in columns if name.startswith("onoise_") and name != "onoise_spectrum"]
     devices = {name: columns["onoise_" + name] for name in noise
                if not any(name.startswith(other + "_") for other in noise if other != name)}
-    return Spectrum(table[:, 0], columns["onoise_spectrum"], devices)
+    return Spectrum(columns["frequency"], columns["onoise_spectrum"], devices)
+
+
+def flicker_split(path):
+    """Frequency, total and flicker part of a .noise run written with its device generators."""
+    columns = read_columns(path)
+    frequency, total = columns["frequency"], columns["onoise_spectrum"]
+    _check_spectrum(frequency, total)
+    generators = [psd for name, psd in columns.items() if name.startswith("onoise_") and name.endswith("_1overf")]
+    if not generators:
+        raise ValueError(f"{path}: no flicker generators (was the run written with its device summary?)")
+    flicker = np.sum(generators, axis=0)
+    _check_spectrum(frequency, flicker, "flicker")
+    # The sum may pass the total by the rounding of the written digits.
+    if np.any(flicker > total * (1 + 1e-6)):
+        raise ValueError(f"{path}: flicker part exceeds the total")
+    return frequency, total, np.minimum(flicker, total)
 
 
 def read_current(path):
@@ -126,31 +148,46 @@ def loop_at(n, kvco=KVCO):
     return Loop(PUMP_UNIT * n, FILTER_R, FILTER_C1, FILTER_C2, kvco, n, REPLICA_POLE, 1 / F_REF)
 
 
-def tail_jitter(frequency, psd, current, f0, alpha, loop, band=BAND):
-    """Rms jitter, s, of a ring whose tail current I carries the noise psd (A^2/Hz).
-
-    The relative current noise S_i/I^2 becomes frequency noise (alpha f0)^2 S_i/I^2,
-    open-loop phase noise S_f/fm^2, which the loop shapes by |1 - H|^2.
-    """
+def on_grid(offset, frequency, psd):
+    """Log-log interpolation of a density onto the offsets; a zero density stays negligible."""
     frequency = np.asarray(frequency, dtype=float)
     psd = np.asarray(psd, dtype=float)
     _check_spectrum(frequency, psd)
+    offset = np.asarray(offset, dtype=float)
+    if not (frequency[0] <= offset[0] and offset[-1] <= frequency[-1]):
+        raise ValueError(f"the spectrum ({frequency[0]:.3g} to {frequency[-1]:.3g} Hz) "
+                         f"does not cover {offset[0]:.3g} to {offset[-1]:.3g} Hz")
+    return np.exp(np.interp(np.log(offset), np.log(frequency), np.log(np.maximum(psd, 1e-300))))
+
+
+def band_grid(band=BAND, points_per_decade=POINTS_PER_DECADE):
+    low, high = band
+    points = int(math.ceil(math.log10(high / low) * points_per_decade)) + 1
+    return np.logspace(math.log10(low), math.log10(high), points)
+
+
+def tail_phase_density(offset, frequency, psd, current, f0, alpha):
+    """Open-loop output phase density, rad^2/Hz, of a ring whose tail current I carries the noise psd (A^2/Hz).
+
+    The relative current noise S_i/I^2 becomes frequency noise (alpha f0)^2 S_i/I^2,
+    and phase noise S_f/fm^2.
+    """
     for name, value in (("current", current), ("f0", f0), ("alpha", alpha)):
         if not (value > 0 and math.isfinite(value)):
             raise ValueError(f"{name} must be a positive number, got {value!r}")
+    relative = on_grid(offset, frequency, psd) / current ** 2
+    return (alpha * f0) ** 2 * relative / np.asarray(offset) ** 2
+
+
+def tail_jitter(frequency, psd, current, f0, alpha, loop, band=BAND):
+    """Rms jitter, s, of a ring whose tail current I carries the noise psd (A^2/Hz), through the loop's |1 - H|^2."""
     low, high = band
-    if not (frequency[0] <= low < high <= frequency[-1]):
-        raise ValueError(f"the spectrum ({frequency[0]:.3g} to {frequency[-1]:.3g} Hz) "
-                         f"does not cover {low:.3g} to {high:.3g} Hz")
-
-    # log-log interpolation; a zero density stays negligible
-    points = int(math.ceil(math.log10(high / low) * POINTS_PER_DECADE)) + 1
-    offset = np.logspace(math.log10(low), math.log10(high), points)
-    density = np.exp(np.interp(np.log(offset), np.log(frequency), np.log(np.maximum(psd, 1e-300))))
-    relative = density / current ** 2
-
+    if not low < high:
+        raise ValueError(f"empty band {low:.3g} to {high:.3g} Hz")
+    offset = band_grid(band)
+    phase = tail_phase_density(offset, frequency, psd, current, f0, alpha)
     closed = np.array([loop.closed_loop(2j * math.pi * fm) for fm in offset])
-    phase = (alpha * f0) ** 2 * relative / offset ** 2 * np.abs(1 - closed) ** 2
+    phase = phase * np.abs(1 - closed) ** 2
     variance = np.trapezoid(phase * offset, np.log(offset))
     return math.sqrt(variance) / (2 * math.pi * f0)
 

@@ -1,0 +1,116 @@
+# Noise budget design notes
+
+## 1 Method
+
+The jitter row is judged on an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. model/budget.py is the command of the budget bench. It makes every input in its own run (the loop, the bias points, the device noise and the slew rates). The row is set at tt, so at ss and ff the bench runs nothing and prints a note saying so. Every line is placed on one grid of offsets from 10 kHz to 100 MHz (200 points a decade) at N = 12 and N = 19, with the pump code equal to N.
+
+Oscillator-side lines are open-loop densities of output phase, shaped by |1 - H|^2. Input-side lines are densities of reference phase, shaped by N^2 |H|^2. H is the closed loop of model/loop.py, built from this run's pump current, detector reset pulse, replica pole, VCO gain and divider latency, with R, C1 and C2 scaled by the corner. Each shaped line is integrated over the band, and the rms jitter of the output clock is sqrt(integral of S df) / (2 pi N f_ref). jitter_ps is the total of the worse N.
+
+The lines and the runs that give them are listed below.
+
+| Line | Side | How it is made | Decks |
+|---|---|---|---|
+| ring thermal, ring flicker | oscillator | impulse sensitivity from charge kicks and device noise at the cycle's bias points (model/ring_noise.py) | ring_frequency, ring_isf, ring_device_noise |
+| bias chain | oscillator | .noise of one ring tail's current over bias_ref, cal_mux and the VIC, times alpha f0 / I | tail_noise |
+| replica | oscillator | .noise of vbp, times the ring's d f / d vbp | replica_noise, vbp_gain |
+| filter resistor | oscillator | 4kTR to Vd by C1 / (C1 + C2 + s R C1 C2), then 2 pi Kvco / s and the replica pole | none (closed form) |
+| pump | input | .noise of the differential output current with both switches on, white part times t_on/T and flicker part times (t_on/T)^2, referred by (2 pi / Icp)^2, plus the same with both switches off over the rest of the period | pump_noise |
+| detector | input | edge timing of both latch paths to up and dn | edge_noise |
+| reference buffer | input | edge timing of the two inverters | edge_noise |
+| divider | input | edge timing of the prescaler slave, cml2cmos and the counter's last three gates | edge_noise_divider |
+
+The bias chain's point at each N comes from DC alone. The ring's vbn at N times 250 MHz comes from ring_bias. Operating points of benches/tail_noise.sp at gain 4 then pick the band as the logic's band search does (successive approximation at Vd = 0, then the neighbour above, keeping the nearer) and solve Vd between two points 50 mV either side of 0. The same two points give d vbn / d Vd, which times the ring's d f / d vbn is the VCO gain, and d ln I / d vbn, which divides the ring's d ln f / d vbn to give alpha. The run at the solved Vd must land within 1 mV of the ring's vbn.
+
+An edge's timing noise is read from the switching node with the stage's input held at the level that puts its output at vdd/2. The input is found by a DC sweep, and .noise gives the output noise voltage there. The slew rate at vdd/2 comes from a short transient of the same circuit with real edges (stage 0 of each deck). Noise above half the reference frequency folds into a white sequence of variance sigma^2 = integral S_v df / slew^2, one-sided 2 sigma^2 / f_ref in time, and noise below it passes as S_v / slew^2. Each stage is independent, so the variances of a path add.
+
+## 2 Results
+
+The figures below come from development runs of the budget bench at tt on 2026-12-21 (model/budget.py under the tt header and a netlist of the working tree's cells, two workers). Every figure is an estimate.
+
+| Line | N = 12 (ps) | N = 19 (ps) |
+|---|---|---|
+| ring thermal | 3.19 | 2.07 |
+| ring flicker | 0.47 | 0.42 |
+| bias chain | 1.30 | 0.88 |
+| replica | 3.34 | 2.25 |
+| filter resistor | 0.57 | 0.32 |
+| pump | 0.099 | 0.071 |
+| detector | 0.124 | 0.113 |
+| reference buffer | 0.047 | 0.043 |
+| divider | 0.163 | 0.109 |
+| total (jitter_n12_ps, jitter_n19_ps) | 4.86 | 3.23 |
+
+jitter_ps is therefore 4.86 ps at N = 12, above the specification's 4 ps. The lines are compared with the budget in the table below, each group as the root sum square of its lines.
+
+| Budget line | Budget (ps) | N = 12 (ps) | N = 19 (ps) | Met |
+|---|---|---|---|---|
+| ring thermal and flicker | 2.0 | 3.23 | 2.11 | no |
+| bias chain | 1.5 | 1.30 | 0.88 | yes |
+| replica amplifier and vref | 1.0 | 3.34 | 2.25 | no |
+| pump, detector and reference buffer | 1.0 | 0.17 | 0.14 | yes |
+| filter resistor | 0.5 | 0.57 | 0.32 | no at N = 12 |
+| divider | 0.5 | 0.16 | 0.11 | yes |
+| total | 3.0 (row: 4) | 4.86 | 3.23 | no |
+
+The replica and the ring's own devices carry almost all of the total. The replica line is vbp's noise (82 uV rms at N = 12 and 103 uV at N = 19 from 1 kHz to 1 GHz) through the ring's sensitivity to its load gate, -43.9 GHz/V at N = 12 and -35.1 GHz/V at N = 19. The plan expected the replica near 2.5 ps at N = 12 and moves the amplifier's first stage to a fixed bias with a larger vref capacitor where the line needs it. That change and the sizing of the ring are not made here. The closed-loop phase noise by line at N = 12 is drawn in doc/phase_noise.png.
+
+The loop and the bias points of the same run are given below.
+
+| Figure | N = 12 | N = 19 |
+|---|---|---|
+| ring vbn (ring_bias) | 0.3470 V | 0.3968 V |
+| band, Vd (tail_noise) | 3, +9.0 mV | 10, -35.1 mV |
+| tail current at that point | 0.714 mA | 1.314 mA |
+| alpha, d ln f / d ln I | 0.720 | 0.741 |
+| VCO gain | 2.28 GHz/V | 1.87 GHz/V |
+| pump current (charge_pump at pump = 19, scaled by N/19) | 47.9 uA | 75.8 uA |
+| replica pole (replica_pole) | 70.9 MHz | 70.9 MHz |
+| detector reset pulse (pfd), pump duty | 49.9 ps, 1.25% | 49.9 ps, 1.25% |
+| divider latency (edge_noise_divider) | 73.5 ps | 58.3 ps |
+| closed-loop bandwidth | 11.8 MHz | 9.35 MHz |
+| phase margin | 56.1 deg | 57.4 deg |
+
+The pump's noise with both switches off is counted in the pump line. It gives 0.005 ps at N = 12 and 0.003 ps at N = 19, so it is negligible. The edge stages each give 60 to 160 fs rms, except the cml2cmos amplifier, whose slow input slope gives 400 fs at N = 12 and 260 fs at N = 19.
+
+A second run of the same bench gave the same figures to every printed digit. The two runs took 824 s and 736 s of CPU (456 s and 398 s of wall time) with two workers in 82 ngspice runs each, under the 15 minutes that the plan allows. By the wall time of each run, the ring's own runs were about two fifths of it and the divider's edge runs and held stages about a quarter.
+
+## 3 What stays estimated
+
+- Device noise comes from .noise at fixed operating points. The ring's own lines weight the noise at 16 bias points of the cycle by the impulse sensitivity, and every other line uses one operating point.
+- The bias chain and replica lines treat vbn and vbp as quasi-static inputs of the ring, through its DC sensitivity.
+- The pump's noise is taken with its outputs held at the lock point by sources. The common mode there is vdd/2 less 10 mV, where the common-mode feedback still draws 4 to 6 uA, so the pump's devices sit a few mV from their point in lock.
+- Edge noise is read at a static crossing with the stage's input held. The integral of the noise voltage assumes that the whole node bandwidth acts during the edge, which overstates each edge's variance. The counter's qb4 is a dynamic node with no static crossing and is not counted, and the PFD's upb and dnb paths and the pump's switch drivers are not counted either.
+- The two latches of the detector are held reset while their own input stage is swept, so each latch's regeneration is not part of its stage's noise.
+- The noise of the reference source and of the supply is not part of the budget.
+
+## 4 Failures met
+
+### 4.1 Detector latch in the DC sweep
+
+Cause. A first edge deck swept the reference input of the buffer and detector together. The sweep stopped at about 0.26 V ("Timestep too small", trouble at the buffer's output) and at about 0.34 V in a second deck, because the detector's latch flips as its input crosses and a DC solve cannot follow it.
+
+Fix. Each stage is held on its own, with its input set by a source and both latches held reset (q_ref and q_div at 0) wherever they are not part of the stage. Each stage is a run of its own (the stage parameter of the deck), which also cut the CPU time of the first deck with all copies in one circuit from 146 s to a few seconds a stage.
+
+### 4.2 Held nodes on subcircuit ports
+
+Cause. The cml2cmos amplifier's input was held at x11.inp, a port name inside the subcircuit. ngspice made a new node of that name, and the amplifier's output did not move over the whole sweep.
+
+Fix. The outer nodes (pre_p and pre_n) are held. Every other held node is internal to its cell.
+
+### 4.3 Divider stages without an operating point
+
+Cause. The divider's held stages stopped at the operating point in three ways. The counter counting with its clock held at the crossing loops through its half-open clocked stages. The replica bias in the same deck failed at its start-up nodes (trouble at x1.rstb and x1.rstd). The detector load flipped as div crossed.
+
+Fix. The counter is held in reset, and where clk is the stage's output it is loaded by the counter's 20 clock fins of each type in place of the counter, as on the replica pole bench. The edge run prints vbp, and the held stages take it from a source. The detector load has both latches held reset.
+
+### 4.4 Slew rate measure
+
+Cause. `meas tran ... deriv ... when` failed at every node in the control section, while `when` alone found the crossings.
+
+Fix. The slope is taken as a vector, deriv(v(node)), and read with `find ... when` at the crossing.
+
+### 4.5 Sign of the ring's gain to vbp
+
+Cause. The first whole run stopped with the replica line's gain at -43.9 GHz/V at N = 12, because the bench asked for a frequency that rises with vbp. A higher vbp weakens the loads, raises the swing and lowers the frequency.
+
+Fix. Only the size of the gain enters the line, and a zero or non-finite gain still fails.
