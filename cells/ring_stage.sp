@@ -21,7 +21,8 @@ N4 outn vbp vdd vdd pmos_lvt l=20n nfin=96 delvtrand={mismatch*agauss(0,vt_misma
 * -----------------------------------------------------------------------------
 * Tail
 * -----------------------------------------------------------------------------
-* 192 fins: 1.4 mA with vbn near 0.4 V, 16 times the VIC output diode
+* 192 fins: 1.4 mA with vbn near 0.4 V, copying the VIC's 480-fin output
+* diode 1 to 0.4
 N5 tail vbn vss vss nmos_lvt l=40n nfin=192 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(192),1)}
 
 * -----------------------------------------------------------------------------

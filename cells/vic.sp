@@ -7,103 +7,126 @@
 * -----------------------------------------------------------------------------
 * Control inversion
 * -----------------------------------------------------------------------------
-* 1 fin each: static codes into switch gates of 64 fins at most
-N30 enb    en    vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N31 enb    en    vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N32 band3b band3 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N33 band3b band3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N34 band2b band2 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N35 band2b band2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N36 band1b band1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N37 band1b band1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N38 band0b band0 vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N39 band0b band0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-* 1 fin: static drive of the bypass and boost gates
-N40 rstb   rst   vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N41 rstb   rst   vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+* 16 fins: enb drives about 1900 fins of switch gate
+N30 enb    en    vss    vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
+N31 enb    en    vdd    vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
+* band3b to band0b are NANDs with en, so standby also opens the band
+* switches. 1 fin each: static codes into switch gates of 640 fins at most
+N32 band3b band3 nand3  vss nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N62 nand3  en    vss    vss nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N33 band3b band3 vdd    vdd pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N63 band3b en    vdd    vdd pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N34 band2b band2 nand2  vss nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N64 nand2  en    vss    vss nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N35 band2b band2 vdd    vdd pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N65 band2b en    vdd    vdd pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N36 band1b band1 nand1  vss nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N66 nand1  en    vss    vss nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N37 band1b band1 vdd    vdd pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N67 band1b en    vdd    vdd pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N38 band0b band0 nand0  vss nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N68 nand0  en    vss    vss nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N39 band0b band0 vdd    vdd pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N69 band0b en    vdd    vdd pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+* 4 fins: rstb drives about 530 fins of bypass and boost gates
+N40 rstb   rst   vss    vss nmos_lvt l=20n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+N41 rstb   rst   vdd    vdd pmos_lvt l=20n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
 
 * -----------------------------------------------------------------------------
 * Reference mirror
 * -----------------------------------------------------------------------------
 * 2 fins on iref: 10 uA into an 8-fin diode, 1.25 uA a fin for every PMOS copy
-N1  pbias iref vss  vss nmos_lvt l=40n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N2  pbias pbias srcref vdd pmos_lvt l=40n nfin=8 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+N1  pbias iref vss    vss nmos_lvt l=40n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N2  pbias pbias srcref vdd pmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
 * Every PMOS on pbias and pfilt has a source resistor of 80k over its fin
 * count (0.1 V at tt), so every copy keeps the diode's ratio. A copy's noise
 * current then falls towards 4kT/R, well below that of the bare device in
 * weak inversion, and leakage into pfilt moves the copies less.
 R6  srcref vdd {10k*rscale}
-* en low lifts pbias to vdd, which turns off every PMOS copy.
-N3  pbias en    vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
 
 * -----------------------------------------------------------------------------
 * Gate line filter and bypass
 * -----------------------------------------------------------------------------
 * Every copy after pbias sits on pfilt. The devices ahead of it (bias_ref and
 * the reference mirror) run near 10 uA and would otherwise set the ring's
-* jitter. 500k and 10p give a 32 kHz corner at tt. The resistor's own noise
-* above the corner falls as fc/C (1M and 2p alone gave 3.3 ps at N = 12),
-* and gate leakage across a larger resistor shifts the centre current and
-* stalls the operating point of the vco bench.
-R5  pbias pfilt {500k*rscale}
-C20 pfilt vdd   {10p*cscale}
-* The bypass shorts the resistor while rst is high. 32 fins: both halves
+* jitter. 50k and 100p give a 32 kHz corner at tt. Both were scaled with the
+* copies' fins, so the copies' gate leakage moves pfilt no more than it did
+* across 500k. The resistor's noise above the corner falls as fc/C (1M and
+* 2p alone gave 3.3 ps at N = 12), and 2M stalled the operating point of the
+* vco bench.
+R5  pbias pfilt {50k*rscale}
+C20 pfilt vdd   {100p*cscale}
+* The bypass shorts the resistor while rst is high. 320 fins: both halves
 * see only about 0.35 V of drive at the gate level, and C20 must follow
 * pbias within a few ns.
-N42 pbias rst  pfilt vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
-N43 pbias rstb pfilt vdd pmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
-* en low must also stop the copies on the filtered line at once.
-N44 pfilt en   vdd   vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+N42 pbias rst  pfilt vss nmos_lvt l=20n nfin=320 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(320),1)}
+N43 pbias rstb pfilt vdd pmos_lvt l=20n nfin=320 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(320),1)}
 
 * -----------------------------------------------------------------------------
 * Reset boost
 * -----------------------------------------------------------------------------
-* At power-up C20 starts at vdd, and 10 uA alone would take about 300 ns to
+* At power-up C20 starts at vdd, and 10 uA alone would take about 3 us to
 * pull it to the gate level. While rst is high a copy of the reference at
-* eight times the current and the same fin density joins pbias, so the level
-* is unchanged and pfilt slews in about 40 ns.
-N45 boostn iref vss    vss nmos_lvt l=40n nfin=14 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(14),1)}
-N46 pbias  rst  boostn vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
-N47 boostp pbias srcbst vdd pmos_lvt l=40n nfin=56 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(56),1)}
-R7  srcbst vdd {1.43k*rscale}
-N48 pbias  rstb boostp vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
+* 100 times the current and the same fin density joins pbias, so the level
+* is unchanged and pfilt ends RESET within 0.3 mV of its level at ss. At 70
+* times it was 1.4 mV off, because the reference's own 10 uA does not grow
+* with C20. The copy is not exact at ss, where pbias sits 1.4 mV lower in
+* reset than after it.
+N45 boostn bstg  vss    vss nmos_lvt l=40n nfin=200  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(200),1)}
+N46 pbias  rst   boostn vss nmos_lvt l=20n nfin=200  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(200),1)}
+N47 boostp bstp  srcbst vdd pmos_lvt l=40n nfin=800  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(800),1)}
+R7  srcbst vdd {100*rscale}
+N48 pbias  rstb  boostp vdd pmos_lvt l=20n nfin=200  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(200),1)}
+* Out of reset N45 and N47 are turned off at their gates, and boostn and
+* boostp are pulled past pbias (to vdd and to vss), so N46 and N48 sit in
+* deep cut-off. With only N46 and N48 open, N47's current reached pbias as
+* N48's leakage and moved the centre current by -5% at ss and 125 C
+* (band 15). 1 fin: these switches carry no DC current.
+N57 iref   rst   bstg   vss nmos_lvt l=20n nfin=1    delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N58 iref   rstb  bstg   vdd pmos_lvt l=20n nfin=1    delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N59 bstg   rstb  vss    vss nmos_lvt l=20n nfin=1    delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N49 pbias  rst   bstp   vss nmos_lvt l=20n nfin=1    delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N50 pbias  rstb  bstp   vdd pmos_lvt l=20n nfin=1    delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N51 bstp   rst   vdd    vdd pmos_lvt l=20n nfin=1    delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N60 boostp rstb  vss    vss nmos_lvt l=20n nfin=1    delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N61 boostn rst   vdd    vdd pmos_lvt l=20n nfin=1    delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * -----------------------------------------------------------------------------
 * Tail bias of the input pair
 * -----------------------------------------------------------------------------
-* 64 fins at 10 uA: weak inversion, so the tails hold their current down to
-* about 0.1 V across them
-N4  nbias pfilt srcnb vdd pmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
-R8  srcnb vdd {10k*rscale}
-N5  nbias nbias vss vss nmos_lvt l=40n nfin=64 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
+* 640 fins at 100 uA: weak inversion, so the tails hold their current down
+* to about 0.1 V across them
+N4  nbdrn pfilt srcnb vdd pmos_lvt l=40n nfin=80  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(80),1)}
+R8  srcnb vdd  {1k*rscale}
+N5  nbias nbias vss   vss nmos_lvt l=40n nfin=640 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(640),1)}
 
 * -----------------------------------------------------------------------------
 * Degenerated input pair
 * -----------------------------------------------------------------------------
-* 2560 fins at 40 uA: Vgs near 0.13 V, so the sources stay near 0.1 V with
+* 25600 fins at 400 uA: Vgs near 0.13 V, so the sources stay near 0.1 V with
 * the inputs at vdd/2 minus 0.125 V
-N6  drna inp srca vss nmos_lvt l=20n nfin=2560 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2560),1)}
-N7  drnb inn srcb vss nmos_lvt l=20n nfin=2560 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2560),1)}
-* 256 fins: 40 uA tails, against 33 uA of signal at code 7 and 0.25 V.
+N6  drna inp srca vss nmos_lvt l=20n nfin=25600 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(25600),1)}
+N7  drnb inn srcb vss nmos_lvt l=20n nfin=25600 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(25600),1)}
+* 2560 fins: 400 uA tails, against 330 uA of signal at code 7 and 0.25 V.
 * No headroom is left under the sources for degeneration, so the tails stay
 * the largest source of the difference path.
-N8  srca nbias vss vss nmos_lvt l=40n nfin=256 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(256),1)}
-N9  srcb nbias vss vss nmos_lvt l=40n nfin=256 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(256),1)}
+N8  srca nbias vss vss nmos_lvt l=40n nfin=2560 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2560),1)}
+N9  srcb nbias vss vss nmos_lvt l=40n nfin=2560 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2560),1)}
 
 * -----------------------------------------------------------------------------
 * Gain array
 * -----------------------------------------------------------------------------
 * Conductance between the sources is 0.72 + 0.097 * code of nominal
-* (95.8 uS), so codes 0 to 7 span 0.72 to 1.40 in steps of 7 to 13 percent.
+* (958 uS), so codes 0 to 7 span 0.72 to 1.40 in steps of 7 to 13 percent.
 * The pair's own source resistance narrows the span at the VCO.
-R1  srca srcb   {14.5k*rscale}
-R2  srca leg0   {107k*rscale}
-R3  srca leg1   {53.8k*rscale}
-R4  srca leg2   {27k*rscale}
-* 32 fins: on-resistance near 2% of the smallest leg
-N10 leg0 gain0 srcb vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
-N11 leg1 gain1 srcb vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
-N12 leg2 gain2 srcb vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+R1  srca srcb {1.45k*rscale}
+R2  srca leg0 {10.7k*rscale}
+R3  srca leg1 {5.38k*rscale}
+R4  srca leg2 {2.7k*rscale}
+* 320 fins: on-resistance near 2% of the smallest leg
+N10 leg0 gain0 srcb vss nmos_lvt l=20n nfin=320 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(320),1)}
+N11 leg1 gain1 srcb vss nmos_lvt l=20n nfin=320 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(320),1)}
+N12 leg2 gain2 srcb vss nmos_lvt l=20n nfin=320 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(320),1)}
 
 * -----------------------------------------------------------------------------
 * Difference current
@@ -111,54 +134,68 @@ N12 leg2 gain2 srcb vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_m
 * The difference is copied 1 to 1 and the gain array sets the whole gain.
 * A 1 to 2 copy would carry the noise of the tails and diodes to vbn at
 * twice the current, so at four times the power.
-* 512 fins at 78 nA a fin lower the diode drop by about 50 mV, and 625 Ohm
+* 5120 fins at 78 nA a fin lower the diode drop by about 50 mV, and 62.5 Ohm
 * take back only half of that, so the pair drains stay above the highest
 * source by 0.1 V at Vd = +0.25 V at ss. The resistors halve the devices'
 * noise, and a larger value adds about as much noise as it removes.
-N13 drna drna srcda vdd pmos_lvt l=40n nfin=512 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(512),1)}
-N14 drnb drnb srcdb vdd pmos_lvt l=40n nfin=512 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(512),1)}
-N15 vbn  drna srcca vdd pmos_lvt l=40n nfin=512 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(512),1)}
-N16 flip drnb srccb vdd pmos_lvt l=40n nfin=512 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(512),1)}
-R16 srcda vdd {625*rscale}
-R17 srcdb vdd {625*rscale}
-R18 srcca vdd {625*rscale}
-R19 srccb vdd {625*rscale}
-* 1.25k: 0.05 V at rest and 0.09 V at full signal, so N18 keeps 0.17 V at
+N13 drna drna srcda vdd pmos_lvt l=40n nfin=5120 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(5120),1)}
+N14 drnb drnb srcdb vdd pmos_lvt l=40n nfin=5120 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(5120),1)}
+N15 vbn  drna srcca vdd pmos_lvt l=40n nfin=5120 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(5120),1)}
+N16 flip drnb srccb vdd pmos_lvt l=40n nfin=5120 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(5120),1)}
+R16 srcda vdd {62.5*rscale}
+R17 srcdb vdd {62.5*rscale}
+R18 srcca vdd {62.5*rscale}
+R19 srccb vdd {62.5*rscale}
+* 125 Ohm: 0.05 V at rest and 0.09 V at full signal, so N18 keeps 0.17 V at
 * the lowest vbn (band 0, Vd = -0.25 V, ss). Twice the value left it under
 * 0.08 V there.
-N17 flip flip srcfa vss nmos_lvt l=40n nfin=32  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
-N18 vbn  flip srcfb vss nmos_lvt l=40n nfin=32  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
-R14 srcfa vss {1.25k*rscale}
-R15 srcfb vss {1.25k*rscale}
+N17 flip flip srcfa vss nmos_lvt l=40n nfin=320 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(320),1)}
+N18 vbn  flip srcfb vss nmos_lvt l=40n nfin=320 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(320),1)}
+R14 srcfa vss {125*rscale}
+R15 srcfb vss {125*rscale}
 
 * -----------------------------------------------------------------------------
 * Centre current
 * -----------------------------------------------------------------------------
-* 84 fins: 105 uA for band 0, then 25 uA a band code. The source resistors
-* are 80k over the fin count, as on the reference diode.
-N19 vbn   pfilt srcc  vdd pmos_lvt l=40n nfin=84  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(84),1)}
-N20 cell0 pfilt srcc0 vdd pmos_lvt l=40n nfin=20  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
-N21 cell1 pfilt srcc1 vdd pmos_lvt l=40n nfin=40  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(40),1)}
-N22 cell2 pfilt srcc2 vdd pmos_lvt l=40n nfin=80  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(80),1)}
-N23 cell3 pfilt srcc3 vdd pmos_lvt l=40n nfin=160 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(160),1)}
-R9  srcc  vdd {952*rscale}
-R10 srcc0 vdd {4k*rscale}
-R11 srcc1 vdd {2k*rscale}
-R12 srcc2 vdd {1k*rscale}
-R13 srcc3 vdd {500*rscale}
-N24 vbn band0b cell0 vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
-N25 vbn band1b cell1 vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
-N26 vbn band2b cell2 vdd pmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
-N27 vbn band3b cell3 vdd pmos_lvt l=20n nfin=64 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
+* 840 fins: 1.05 mA for band 0, then 250 uA a band code. The source
+* resistors are 80k over the fin count, as on the reference diode.
+N19 cdrn  pfilt srcc  vdd pmos_lvt l=40n nfin=840  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(840),1)}
+N20 cell0 pfilt srcc0 vdd pmos_lvt l=40n nfin=200  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(200),1)}
+N21 cell1 pfilt srcc1 vdd pmos_lvt l=40n nfin=400  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(400),1)}
+N22 cell2 pfilt srcc2 vdd pmos_lvt l=40n nfin=800  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(800),1)}
+N23 cell3 pfilt srcc3 vdd pmos_lvt l=40n nfin=1600 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1600),1)}
+R9  srcc  vdd  {95.2*rscale}
+R10 srcc0 vdd {400*rscale}
+R11 srcc1 vdd {200*rscale}
+R12 srcc2 vdd {100*rscale}
+R13 srcc3 vdd {50*rscale}
+N24 vbn band0b cell0 vdd pmos_lvt l=20n nfin=160 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(160),1)}
+N25 vbn band1b cell1 vdd pmos_lvt l=20n nfin=160 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(160),1)}
+N26 vbn band2b cell2 vdd pmos_lvt l=20n nfin=320 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(320),1)}
+N27 vbn band3b cell3 vdd pmos_lvt l=20n nfin=640 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(640),1)}
+
+* -----------------------------------------------------------------------------
+* Standby switches
+* -----------------------------------------------------------------------------
+* en low opens the drains of the copies on pfilt, the band cells through
+* band0b to band3b. The pair's tails lose nbias, so the whole output current
+* stops, while pbias, pfilt and C20 keep their level. Switches at the
+* sources, driven by enb, left the operating point of the vco and vic_dc
+* benches to source stepping. Twice the copy's fins: under 5 mV of the
+* copy's drain headroom.
+N52 nbias enb nbdrn vdd pmos_lvt l=20n nfin=160  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(160),1)}
+N53 vbn   enb cdrn  vdd pmos_lvt l=20n nfin=1680 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1680),1)}
 
 * -----------------------------------------------------------------------------
 * Output diode
 * -----------------------------------------------------------------------------
-* 48 fins: the 192-fin ring tails copy it 4 times. A 1 to 16 copy left the
-* diode near 80 uA, where its own shot-like noise alone gave about 2.7 ps.
-N28 vbn vbn vss vss nmos_lvt l=40n nfin=48 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(48),1)}
+* 480 fins, two and a half ring tails: each 192-fin tail copies it 1 to 0.4.
+* The whole output path was scaled with it from a 48-fin diode (1 to 4), ten
+* times in fins and current. At eight times (384 fins, 1 to 0.5) the chain
+* still gave 1.50 ps at N = 12.
+N28 vbn vbn vss vss nmos_lvt l=40n nfin=480 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(480),1)}
 * en low pulls vbn down and stops the ring.
-N29 vbn enb vss vss nmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+N29 vbn enb vss vss nmos_lvt l=20n nfin=32  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
 
 * -----------------------------------------------------------------------------
 * Wire loads
@@ -200,5 +237,13 @@ C35 srcda  vss {cwire}
 C36 srcdb  vss {cwire}
 C37 srcca  vss {cwire}
 C38 srccb  vss {cwire}
+C39 bstg   vss {cwire}
+C40 nbdrn  vss {cwire}
+C41 cdrn   vss {cwire}
+C42 nand3  vss {cwire}
+C43 nand2  vss {cwire}
+C44 nand1  vss {cwire}
+C45 nand0  vss {cwire}
+C46 bstp   vss {cwire}
 
 .ends vic

@@ -78,7 +78,7 @@ In a scratch run of bias_ref alone from a 10 ns ramp with rst high, the output m
 
 ### 3.4 Ring dead or slow after power-up
 
-benches/power_up.sp ramps vdd in 10 ns with bias_rst high, releases ring_rst 40 ns after vdd reaches 95% and runs to 70 ns. It fails at every corner (section 4), for causes outside the bias chain:
+The first benches/power_up.sp ramped vdd in 10 ns with bias_rst high, released ring_rst 40 ns after vdd reached 95% and ran to 70 ns. It failed at every corner, for causes outside the bias chain:
 
 1. The replica's vref is not ready. cells/replica_bias.sp filters vref with 10 pF on 24.6 kOhm, a time constant of 246 ns, with no bypass. In a tt run 45 ns into the ramp vref was 0.059 V of its 0.39 V, vbp sat at 0 V, and the ring was dead. Later the ring runs with the loads not yet regulated (1.11 V differential swing at 1.57 GHz at tt at 70 ns).
 2. The ring starts without a kick. While ring_rst is high the stages carry almost no current, so the pull-up of ring_start leaves no imbalance to release, and the ring grows from numerical noise (about a doubling a nanosecond at ss).
@@ -87,7 +87,7 @@ A scratch copy with the replica's 10 pF at 1 pF (bench released at the same time
 
 ### 3.5 Kit inverter in the power-up bench
 
-The first power-up bench squared the codes and ring_rst with kit inverters fed from a ramping supply. The ff run stopped with "Timestep too small" in the ring_rst inverter at 67.3 ns, and the tt run with a 10 ps step limit stopped at 88.7 ns in a code inverter. The codes and ring_rst are now PWL sources that follow the ramp, with a 20 ps edge on ring_rst, and the step limit is 5 ps. The ff run still stops at 67.3 ns (section 4), which points to the unregulated ring rather than the bench.
+The first power-up bench squared the codes and ring_rst with kit inverters fed from a ramping supply. The ff run stopped with "Timestep too small" in the ring_rst inverter at 67.3 ns, and the tt run with a 10 ps step limit stopped at 88.7 ns in a code inverter. The codes and ring_rst are now PWL sources that follow the ramp, with a 20 ps edge on ring_rst, and the step limit is 5 ps. The ff run still stopped at 67.3 ns, which pointed to the unregulated ring rather than the bench.
 
 ### 3.6 VCO gain lost with the 1 to 1 copy
 
@@ -101,15 +101,17 @@ With 1.25 kOhm under the 512-fin diodes, the pair's high side at ss (band 0, gai
 
 With 2.5 kOhm under N17 and N18, N18 kept only 0.076 V from drain to source at ss (band 0, gain 7, Vd = -0.25 V), where it sinks 73 uA and vbn is at 0.254 V. The resistors are now 1.25 kOhm, which gives 0.176 V there and 0.1 ps more jitter at N = 12.
 
+### 3.9 pfilt short of its level at the end of RESET
+
+With R5, C20, the bypass and the reset boost all scaled by ten (the boost at 70 times the reference), pfilt was still 1.43 mV from its level at the end of RESET at ss (265.5 ns, against 0.65 mV with the VIC of section 6), because the reference's own 10 uA does not grow with C20. The boost is now 100 times the reference, which leaves 0.18 mV. The figures come from a copy of benches/power_up.sp at ss run to 330 ns with bias_rst high throughout (development runs on 2026-12-21).
+
+### 3.10 Boost leakage into pbias at ss
+
+Out of reset the boost of section 7 was first held off by N46 and N48 alone, scaled to 200 fins each. At ss and 125 C the diode half N47, still on with its gate at pbias, drove its drain up, and N48's leakage from there into pbias left the probe tail at 1.277 mA at band 15, against 1.346 mA with the boost removed (.op of benches/tail_noise.sp, ss, development runs on 2026-12-21). Gating N45 and adding a header to N47 did not help, because N48 still had N47's leakage behind it. N45 and N47 now take their gates from iref and pbias through 1-fin transmission gates that open out of reset, and they are turned off there, while boostn is pulled to vdd and boostp to vss. N46 and N48 then sit in deep cut-off, and the probe tail carries the same current with and without the boost (1.350 and 1.351 mA in the final VIC).
+
 ## 4 Power-up results
 
-The results of benches/power_up.sp at 40 ns release are given below. The deck stops with an error line when the settled differential swing (66 to 70 ns) is below 50 mV or above 600 mV, because the replica holds it near 0.37 V (vco bench, tt).
-
-| Corner | Result | Settled swing (mV) | Frequency at end (GHz) | CPU (s) |
-|---|---|---|---|---|
-| tt | fails, replica not regulating | 1114 | 1.57 | 84 |
-| ss | fails, ring not started | 0.00003 | | 78 |
-| ff | fails, time step too small at 67.3 ns | 1265 | | 100 |
+The first power-up bench, which released the ring 40 ns after the ramp, failed at every corner (section 3.4). With the replica's vref bypass and the reset kick of ring_start, benches/power_up.sp passes at tt, ss and ff, and its figures are kept in doc/notes/power_up.md (section 3, and section 5 for the VIC of section 7).
 
 The bias chain itself settles well inside RESET. With the reference filter bypassed, benches/bias_ref.sp at tt gives 9.84 uA, the same as before the start-up path was added, and bias_ref draws 42 uA.
 
@@ -193,3 +195,90 @@ The DC operating point at ss (0.665 V, 125 C) was checked with a .op of benches/
 | band 0, gain 7, Vd = -0.25 V | N18, flip copy | 0.176 |
 
 At band 15 the probe tail carries 1.275 mA at ss, against 1.243 mA with the VIC of section 2. In that VIC, leakage across R5 held pfilt 10 mV above pbias at ss. The degenerated copies are less sensitive to that offset, which probably explains most of the difference.
+
+## 7 Output path at ten times the current
+
+The chain of section 6 was 4.20 ps at N = 12 and 2.43 ps at N = 19, almost all of it white noise of the VIC's output path. That noise falls as one over the square root of the path's current, so the whole path was scaled up within a VIC budget of 5 mW at band 15 at tt. Every figure of this section is from a development run on 2026-12-21 of the deck named, with the other cells as committed at 2abe5de.
+
+### 7.1 Sizing
+
+Every fin count and current of the output path was multiplied by one factor and every resistor divided by it: the output diode N28, the centre current and band cells with their switches, the pair's tail bias, the input pair and its tails, the gain array with its switches, and the difference mirrors. The reference mirror stays at 10 uA. The band step, the VCO gain per code and the input range therefore stay as they were (section 7.4). The factor was chosen from benches/tail_noise.sp at tt, and the chain totals are given below.
+
+| Attempt | Factor | Output diode (fins) | Ring tail copies it | N = 12 (ps) | N = 19 (ps) | VIC power at the N = 19 point (mW) |
+|---|---|---|---|---|---|---|
+| section 6 | 1 | 48 | 1 to 4 | 4.20 | 2.43 | 0.35 |
+| 1 | 8 | 384 | 1 to 0.5 | 1.50 | 0.873 | 2.73 |
+| 2 | 9 | 432 | 1 to 0.44 | 1.41 | 0.825 | 3.07 |
+| final | 10 | 480 | 1 to 0.4 | 1.34 | 0.785 | 3.41 |
+
+The square-root rule would give 1.48 ps at eight times. The run gave 1.50 ps, because the devices ahead of pfilt (bias_ref and the reference mirror) and the mux switches do not fall with the path's current. Together they are 0.25 ps at N = 12 in the final run. Nine times still missed 1.4 ps, so the output diode is two and a half ring tails wide. The probe tails carry 0.6961 mA (N = 12) and 1.3059 mA (N = 19), within 0.1% of section 6 at the same points, so the points were not moved.
+
+### 7.2 Gate line, reset and standby
+
+The copies on pfilt have ten times the fins, and so ten times the gate leakage. R5 is now 50 kOhm and C20 100 pF, which keeps the 32 kHz corner and the leakage's drop across R5. The bypass gates N42 and N43 grew to 320 fins with the capacitor, and the reset boost to 100 times the reference (sections 3.9 and 3.10). Out of reset both halves of the boost are turned off at their gates. pfilt stands 0.17 mV above pbias at ss (band 15), against 11.5 mV in section 6, where most of the offset was the off-state leakage of the standby pull-up N44.
+
+Standby now opens switches at the drains of the copies and leaves pbias and pfilt at their level. The switches, the wake bench and its results are described in doc/notes/wake.md. The probe tail is back within 1% 3.3 ns after the wake edge at tt and 1.8 ns at ss, against 28.5 us and 38.9 us before. The VIC draws 12.4 uA in standby at tt, of which 10 uA is the reference diode, and 78.7 uA at ss and 125 C, most of it subthreshold leakage of the wide output path.
+
+benches/power_up.sp as committed at 2abe5de passes at tt, ss and ff (doc/notes/power_up.md, section 5).
+
+### 7.3 Jitter by device
+
+The jitter by device is given below (ps, benches/tail_noise.sp at tt, before: the final VIC of section 6, after: this section, at the same points).
+
+| Device | Function | N = 12 before | N = 19 before | N = 12 after | N = 19 after |
+|---|---|---|---|---|---|
+| chain total | | 4.20 | 2.43 | 1.34 | 0.79 |
+| vic N28 | vbn output diode | 2.14 | 1.40 | 0.68 | 0.44 |
+| vic N8, N9 | input pair tails | 1.12, 1.09 | 0.58, 0.54 | 0.35, 0.34 | 0.18, 0.17 |
+| vic N13, N14 | pair drain diodes | 0.73, 0.71 | 0.37, 0.36 | 0.23, 0.22 | 0.12, 0.11 |
+| vic R16, R17 | diode degeneration | 0.90, 0.90 | 0.50, 0.41 | 0.28, 0.28 | 0.16, 0.13 |
+| vic N15, N16 | difference copies | 0.72, 0.70 | 0.37, 0.35 | 0.23, 0.22 | 0.12, 0.11 |
+| vic R18, R19 | copy degeneration | 0.91, 0.92 | 0.51, 0.42 | 0.29, 0.29 | 0.16, 0.13 |
+| vic N17, N18 | flip mirror | 0.52, 0.54 | 0.26, 0.27 | 0.17, 0.17 | 0.08, 0.08 |
+| vic R14, R15 | flip degeneration | 0.75, 0.78 | 0.36, 0.37 | 0.24, 0.25 | 0.11, 0.12 |
+| vic N19 | centre current, band 0 part | 0.62 | 0.32 | 0.20 | 0.10 |
+| vic R9 | its degeneration | 1.04 | 0.53 | 0.33 | 0.17 |
+| vic N20, N21, N23 | band cells | 0.30, 0.43, 0.01 | 0.16, 0.01, 0.44 | 0.10, 0.14, 0.00 | 0.05, 0.00, 0.14 |
+| vic R10, R11, R13 | their degeneration | 0.51, 0.71, 0.00 | 0.25, 0.00, 0.71 | 0.16, 0.22, 0.00 | 0.08, 0.00, 0.23 |
+| vic R1 | gain array, fixed part | 0.71 | 0.36 | 0.22 | 0.11 |
+| vic R5 | gate line filter resistor | 0.34 | 0.31 | 0.09 | 0.08 |
+| bias_ref R5 | output filter resistor | 0.17 | 0.16 | 0.14 | 0.13 |
+| probe tail (left out) | ring tail | 1.09 | 0.75 | 1.09 | 0.75 |
+
+The 1.4 ps line is met at N = 12 with 0.06 ps to spare, and N = 19 is 0.79 ps. The standby switches at the copies' drains add nothing that shows (0.003 ps). N28 is still the largest device. The bench's filter resistors (left out of the chain) give 0.65 ps each at N = 12, the same as before, because the VCO gain is unchanged.
+
+### 7.4 Oscillator, power and input load
+
+The figures at tt are given below beside those of section 6. The vco runs use gain 4 and Vd = 0 unless stated, and the VIC power is vic_power_uw of an .op of benches/tail_noise.sp at Vd = 0.
+
+| Figure | Run | Section 6 | This section | Change |
+|---|---|---|---|---|
+| band 0 | vco, tt | 2.043 GHz | 2.039 GHz | -0.2% |
+| band 9 | vco, tt | 4.601 GHz | 4.594 GHz | -0.1% |
+| band 15 | vco, tt | 5.971 GHz | 5.963 GHz | -0.1% |
+| VCO gain, band 9, Vd = -0.1 to +0.1 V | vco, tt | 1.93 GHz/V | 1.93 GHz/V | +0.1% |
+| VIC power, band 0 | tail_noise .op, tt | 0.20 mW | 1.92 mW | |
+| VIC power, band 3 | tail_noise .op, tt | 0.25 mW | 2.42 mW | |
+| VIC power, band 9 | tail_noise .op, tt | 0.35 mW | 3.42 mW | |
+| VIC power, band 15 | tail_noise .op, tt | 0.44 mW | 4.39 mW | |
+| differential input capacitance at 10 MHz | tail_noise .ac, tt | 24.1 fF | 203 fF | |
+
+The input capacitance is the current into a 1 V differential source on lfp and lfn at 10 MHz, through cal_mux to the VIC's pair, divided by 2 pi f, at the N = 19 point (an .ac copy of benches/tail_noise.sp with the filter's 4.7 kOhm replaced by the source). It loads the filter as a floating capacitor in parallel with C2 (1.1 pF), so the 179 fF that the wider pair adds must be counted in C2. cells/loop_filter.sp is unchanged.
+
+### 7.5 DC headroom at ss
+
+The smallest drain-to-source voltages of the output path at ss (0.665 V, 125 C) are given below from an .op of benches/tail_noise.sp, beside those of section 6.
+
+| Point (ss) | Device | Section 6 (V) | This section (V) |
+|---|---|---|---|
+| band 15, gain 4, Vd = 0 | N23, band cell 3 | 0.127 | 0.114 |
+| band 15, gain 4, Vd = 0 | N15, difference copy | 0.223 | 0.214 |
+| band 15, gain 4, Vd = 0 | N6 and N7, input pair | 0.254 | 0.252 |
+| band 0, gain 7, Vd = +0.25 V | N6, high side of the pair | 0.116 | 0.114 |
+| band 0, gain 7, Vd = +0.25 V | N9, low-side tail | 0.184 | 0.179 |
+| band 0, gain 7, Vd = -0.25 V | N7, high side of the pair | 0.116 | 0.114 |
+| band 0, gain 7, Vd = -0.25 V | N18, flip copy | 0.176 | 0.179 |
+
+At band 15 the probe tail carries 1.350 mA at ss, against 1.275 mA in section 6 (+5.9%), while at tt it carries 1.779 mA against 1.777 mA. The difference at ss is the leakage into pfilt and pbias that section 6 still had (sections 3.10 and 7.2). On the vco bench at ss (band 9, gain 4, Vd = 0) the ring runs at 4.441 GHz against 4.234 GHz with the VIC of section 6 (+4.9%), so the ss oscillator tables made before this change no longer hold. The headroom is slightly smaller for the same reason, and N23 still keeps 0.114 V.
+
+pbias is 1.4 mV lower while rst is high than after it at ss (.op of benches/tail_noise.sp with rst tied high and low), because the boost does not copy the reference exactly at that corner. After RESET, pfilt therefore moves by 1.5 mV (0.6% of the tail current) with R5 C20, 7.2 us at ss. At tt the move is -0.14 mV. In section 6 the same move was 14 mV at ss, most of it the leakage of N44.

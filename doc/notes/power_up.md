@@ -46,3 +46,29 @@ The vco bench (band 9, gain 4, Vd = 0) gives the frequencies below before and af
 | ss | 4.2335 | 4.2358 |
 
 benches/replica_pole.sp gives 207.5 MHz at tt before the changes and 93.7 MHz at ss after them, below the 100 MHz that the replica loop must reach at ss.
+
+## 5 Results with the wider VIC
+
+The VIC's output path now runs at ten times its former current, with 100 pF on its gate line and a reset boost of 100 times the reference (doc/notes/bias.md, section 7). The figures of benches/power_up.sp as committed at 2abe5de with that VIC are given below (development runs on 2026-12-21).
+
+| Corner | powerup_ns | Settled swing (mV) | Frequency at end (GHz) | CPU (s) |
+|---|---|---|---|---|
+| tt | 64.0 | 366 | 4.12 | 94 |
+| ss | 64.0 | 339 | 3.08 | 100 |
+| ff | 64.0 | 376 | 4.54 | 113 |
+
+The ring now ends the run nearer the frequency of the vco bench, because the larger boost brings pfilt closer to its level by the release. At ss pfilt is 107 mV from its reset level at the release and 0.18 mV at the end of RESET (265.5 ns), and vbn rises from 0.319 V at the release to 0.347 V 16 ns later (a copy of the deck run to 330 ns).
+
+## 6 Run time
+
+benches/power_up.sp ran its 90 ns at a 5 ps step, although only the bias moves between the end of the vdd ramp and the release of ring_rst. The step is now held to 20 ps over the ramp and its first nanosecond and to 5 ps from the release to the end, by two window instruments (benches/step_window.va) with one edge each in the run, and may reach 50 ps between them. A step of 200 ps there stopped the ff run with a time step too small in bias_ref, at 3.7 ns without the ramp window and at 29.9 ns with it.
+
+The figures before and after the change are listed below. Each pair of runs was made back to back on 2026-12-21 as development runs of the deck alone. Both runs of a pair used one copy of the cells, taken while vic and replica_bias were being resized, so they saw the same netlist. That copy already carried the wider VIC of section 5, before its last changes, and powerup_ns at ss is 64.0 ns on both decks. The ff row is a single run of the new deck on the working tree's later cells, and CI of 5545ead gave 64 ns there. CPU is the user and system time of the ngspice run, on a machine that other runs loaded to 5 to 7 on 8 cores.
+
+| Corner | Deck | powerup_ns | Settled swing (mV) | Frequency at end (GHz) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | before | 64.01 | 364.28 | 4.0950 | 106.0 |
+| tt | after | 64.01 | 364.28 | 4.0950 | 45.8 |
+| ss | before | 64.01 | 337.24 | 3.0416 | 90.3 |
+| ss | after | 64.01 | 337.24 | 3.0417 | 35.8 |
+| ff | after | 64.01 | 375.56 | 4.5372 | 49.0 |
