@@ -19,7 +19,7 @@ Vdd     vdd     0 {vdd}
 * -----------------------------------------------------------------------------
 * Each device sits on ideal sources, so no device sees another's noise.
 * Vpair_probe and Hpair give its drain current as a voltage, 1 V/A.
-Npair   pair_di pair_g pair_s 0 nmos_lvt l=20n nfin=384 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(384),1)}
+Npair   pair_di pair_g pair_s 0 nmos_lvt l=20n nfin=768 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(768),1)}
 Vpair_probe pair_dh pair_di 0
 Vpair_d pair_dh 0 {pair_d}
 Vpair_g pair_g  0 dc {pair_g} ac 1
@@ -29,7 +29,7 @@ Hpair   pair_i  0 Vpair_probe 1
 * -----------------------------------------------------------------------------
 * Load device
 * -----------------------------------------------------------------------------
-Nload   load_di load_g vdd vdd pmos_lvt l=20n nfin=96 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(96),1)}
+Nload   load_di load_g vdd vdd pmos_lvt l=20n nfin=192 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(192),1)}
 Vload_probe load_dh load_di 0
 Vload_d load_dh 0 {load_d}
 Vload_g load_g  0 dc {load_g} ac 1
@@ -38,7 +38,7 @@ Hload   load_i  0 Vload_probe 1
 * -----------------------------------------------------------------------------
 * Tail device
 * -----------------------------------------------------------------------------
-Ntail   tail_di tail_g 0 0 nmos_lvt l=40n nfin=192 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(192),1)}
+Ntail   tail_di tail_g 0 0 nmos_lvt l=40n nfin=384 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(384),1)}
 Vtail_probe tail_dh tail_di 0
 Vtail_d tail_dh 0 {tail_d}
 Vtail_g tail_g  0 dc {tail_g} ac 1

@@ -60,7 +60,7 @@ X30 p1 n1 low pre_p pre_n vbp vbn vdd 0 prescaler
 * -----------------------------------------------------------------------------
 * A copy of one ring tail with its drain held at vtail. Hsense turns its
 * drain current into a voltage, 1 V/A.
-Nprobe ptail vbn 0 0 nmos_lvt l=40n nfin=192 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(192),1)}
+Nprobe ptail vbn 0 0 nmos_lvt l=40n nfin=384 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(384),1)}
 Vprobe phold ptail 0
 Vhold  phold 0 {vtail}
 Hsense isense 0 Vprobe 1

@@ -58,10 +58,9 @@ X22 inp inn gain2 gain1 gain0 band3 band2 band1 band0 iref en low vbn vddvic 0 v
 * -----------------------------------------------------------------------------
 * No ring runs here. vbn carries the tails alone, every one that hangs on it
 * at the top level, with their drains held at vtail: the four ring tails,
-* the replica's tail and amplifier source (192 and 16 fins), and the
-* prescaler's six tails.
-Nring  tails vbn 0 0 nmos_lvt l=40n nfin=768 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(768),1)}
-Nrepl  tails vbn 0 0 nmos_lvt l=40n nfin=208 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(208),1)}
+* the replica's tail, and the prescaler's six tails.
+Nring  tails vbn 0 0 nmos_lvt l=40n nfin=1536 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1536),1)}
+Nrepl  tails vbn 0 0 nmos_lvt l=40n nfin=768 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(768),1)}
 Npre   tails vbn 0 0 nmos_lvt l=40n nfin=154 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(154),1)}
 Vtails tails 0 {vtail}
 
@@ -69,7 +68,7 @@ Vtails tails 0 {vtail}
 * Probe tail
 * -----------------------------------------------------------------------------
 * A copy of one ring tail with its drain held at vtail
-Nprobe ptail vbn 0 0 nmos_lvt l=40n nfin=192 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(192),1)}
+Nprobe ptail vbn 0 0 nmos_lvt l=40n nfin=384 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(384),1)}
 Vprobe phold ptail 0
 Vhold  phold 0 {vtail}
 

@@ -52,12 +52,14 @@ N17 tap rstb low vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,vt_mism
 * -----------------------------------------------------------------------------
 * Replica half stage
 * -----------------------------------------------------------------------------
-* Same devices as one side of ring_stage with its input held high, so low is
-* the stage's fully switched low level. The off side only sets the tail node.
-N1 low   vdd tail vss nmos_lvt l=20n nfin=384 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(384),1)}
-N2 vdd   vss tail vss nmos_lvt l=20n nfin=384 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(384),1)}
-N3 low   vbp vdd  vdd pmos_lvt l=20n nfin=96  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(96),1)}
-N4 tail  vbn vss  vss nmos_lvt l=40n nfin=192 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(192),1)}
+* Twice one side of ring_stage with its input held high, so low is the
+* stage's fully switched low level. The off side only sets the tail node.
+* This stage's own noise reaches every ring load through vbp, and at the
+* ring's size it gave 2.35 ps at N = 12; at twice the size 1.73 ps.
+N1 low   vdd tail vss nmos_lvt l=20n nfin=1536 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1536),1)}
+N2 vdd   vss tail vss nmos_lvt l=20n nfin=1536 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1536),1)}
+N3 low   vbp vdd  vdd pmos_lvt l=20n nfin=384  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(384),1)}
+N4 tail  vbn vss  vss nmos_lvt l=40n nfin=768 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(768),1)}
 
 * -----------------------------------------------------------------------------
 * Amplifier bias
@@ -84,18 +86,20 @@ N9 ampsrc ampbias vss vss nmos_lvt l=40n nfin=48 delvtrand={mismatch*agauss(0,vt
 * -----------------------------------------------------------------------------
 * Amplifier, output stage
 * -----------------------------------------------------------------------------
-* A common-source PMOS into 500 Ohm reaches vbp down to 0.1 V, which a
+* A common-source PMOS into 250 Ohm reaches vbp down to 0.1 V, which a
 * single-stage amplifier with NMOS inputs at 0.48 V cannot. The low output
-* impedance keeps the pole of the large vbp net above 1 GHz.
-N10 vbp first vdd vdd pmos_lvt l=40n nfin=96 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(96),1)}
-R3  vbp vss {500*rscale}
+* impedance keeps the pole of the large vbp net above 1 GHz. 192 fins: the
+* ring's loads put about twice the gate on vbp as at 96 fins into 500 Ohm,
+* which left 30 deg of margin at ff.
+N10 vbp first vdd vdd pmos_lvt l=40n nfin=192 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(192),1)}
+R3  vbp vss {250*rscale}
 
 * -----------------------------------------------------------------------------
 * Compensation
 * -----------------------------------------------------------------------------
 * The first stage output is the dominant pole. At band 9, 2.5 pF puts the
-* loop's crossover at 250 MHz, 1.0 GHz and 3.0 GHz at ss, tt and ff, with 85,
-* 69 and 37 deg of margin. 2 pF left 31 deg at ff, and 2.7 pF slowed the
+* loop's crossover at 250 MHz, 1.0 GHz and 3.0 GHz at ss, tt and ff, with 86,
+* 70 and 39 deg of margin. 2 pF left 31 deg at ff, and 2.7 pF slowed the
 * replica pole at ss.
 C2 first vdd {2.5p*cscale}
 

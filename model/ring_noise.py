@@ -28,8 +28,8 @@ FREQUENCY_TOLERANCE = 0.005     # final run against the target
 # -----------------------------------------------------------------------------
 # Charge kicks
 # -----------------------------------------------------------------------------
-# 0.5 fC is about 1% of the charge swing of an output node (180 fF, 0.31 V).
-KICK_CHARGE     = 0.5e-15
+# 1 fC is about 1% of the charge swing of an output node (360 fF, 0.31 V).
+KICK_CHARGE     = 1e-15
 KICKS           = 24
 LINEARITY_KICKS = 4
 LINEARITY_LIMIT = 0.05
@@ -40,7 +40,7 @@ RECOVERY        = 1.5
 # Shift over crossing resolution below which the ISF is not trusted
 MIN_RESOLVED    = 20
 # Static currents whose frequency shift checks the ISF's mean
-STATIC_CURRENT  = 10e-6
+STATIC_CURRENT  = 20e-6
 STATIC_LIMIT    = 0.10
 
 # -----------------------------------------------------------------------------
