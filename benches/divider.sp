@@ -98,6 +98,10 @@ X15 ref div up upb dn dnb vdd 0 pfd
 * 2 mV higher, in turn (model/run.py, DIVIDER_STARTS).
 .options noopiter
 .nodeset v(vbn)=0.4
+* With the replica's larger reset drivers the ff solve at N = 19 failed from
+* every start at x1.rstd, and solved with the reset inverters set to their
+* levels (rst is tied low here).
+.nodeset v(x1.rstb)={vdd} v(x1.rstd)=0
 * Steps of 5 ps ended the run at 3 GHz with a time step too small where many
 * counter gates switch at once, so the step is held to 2.5 ps below 8 GHz.
 .tran 1p {1.5n+5*nval/fin} 0 {min(2.5p,1/(50*fin))}

@@ -74,7 +74,13 @@ X17 iref_lock rst vdd 0 bias_ref
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-* Nothing switches after the bias reset, so a 1 ns step is enough.
+* Nothing switches after the bias reset, so a 1 ns step is enough there. The
+* VIC's bypass and boost switch off as rst falls, and at ss a 1 ns step
+* through that stopped the run with a time step too small 0.2 ns after the
+* edge, so a window instrument (benches/step_window.va) holds the step to
+* 10 ps for 30 ns from just before it.
+.model release_window step_window f_ref=1meg t_first=5n hwin=10p lead=100p trail=30n
+Nrelease rst 0 release_window
 .tran 1n 4u 0 1n
 
 .meas tran vcm_end    find par('(v(lfp)+v(lfn))/2') at=4u

@@ -7,7 +7,7 @@ nitclk settling run: behavioural oscillator and divider, transistor detector, pu
 .include benches/behavioural/divider.sp
 
 .param nval=19 pump=nval
-.param f0=4.65e9 kvco=2.0e9 pole_hz=100e6 latency=60p vd0=0.05
+.param f0=4.65e9 kvco=2.0e9 pole_hz=100e6 cin=0 latency=60p vd0=0.05
 .param f_ref=250meg t_first=0.25n t_step=100p t_switch=32n t_pump=31n t_stop=640n
 
 * -----------------------------------------------------------------------------
@@ -79,7 +79,7 @@ Xmux  lfp lfn inp inn force sel cal1 cal0 vdd 0 cal_mux
 * The oscillator stands for the VIC and the ring, fitted to the vco bench at
 * this corner; the divider stands for prescaler, cml2cmos and counter.
 Xvco  inp inn outp outn vdd 0 oscillator_behavioural
-+ f0={f0} kvco={kvco} pole_hz={pole_hz} vhigh={vdd} ndiv={nval}
++ f0={f0} kvco={kvco} pole_hz={pole_hz} cin={cin} vhigh={vdd} ndiv={nval}
 Xdiv  outp outn n4 n3 n2 n1 n0 div vdd 0 divider_behavioural latency={latency}
 
 .ic v(lfp)={vdd/2+vd0/2} v(lfn)={vdd/2-vd0/2} v(xlf.zero)={vdd/2+vd0/2}

@@ -303,3 +303,84 @@ is in signoff/pending with its best figure.
      - The tail current's noise and the bias chain's sizing came first in the
        corners work.
      - Order of work; benches/tail_noise.sp.
+
+4 Findings after the corners work
+=================================
+
+The built design was reviewed again after every bench ran at tt, ss and ff.
+The findings and what now covers each are given below. Figures are from the
+runs named in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-26
+     - tt, N = 12: the bias chain alone gave 4.25 ps against the 4 ps row
+       for the whole loop, with the VIC within its first 1.5 mW. The output
+       diode, copied 1 to 4, gave 2.17 ps, and the gate line's filter
+       resistor (0.34 ps) did not fall with the path's current.
+     - high
+     - The VIC's output path runs ten times its first current (480-fin
+       diode, 4.39 mW at band 15 at tt), sized from the .noise run. The gate
+       line is 50 kOhm on 100 pF, with the RESET bypass and boost scaled to
+       settle it within RESET at ss. The pair's input capacitance is counted
+       in the model's C2.
+     - Row bias_chain_jitter (1.34 ps at N = 12 in a development run at tt),
+       the bias chain line of the budget bench, and row power_up at every
+       corner.
+   * - DR-27
+     - The replica line was expected near 2.5 ps against its 1.0 ps share.
+       Measured, it was 3.41 ps at N = 12, almost all from the replica half
+       stage's own tail and load, which vbp carries to every ring load.
+     - medium
+     - The first stage runs on a fixed bias and vref on 20 pF. The half stage
+       runs at twice a ring stage, and the ring stages at twice their first
+       current, which also lowers the ring's own line. The budget is
+       rebalanced on the measured lines.
+     - The budget bench's replica and ring lines at N = 12 and 19, and row
+       jitter.
+   * - DR-28
+     - In standby en pulled the VIC's filtered gate line to vdd, and on
+       waking it returned through 500 kOhm on 10 pF, 28.5 us at tt and
+       38.9 us at ss on the wake bench.
+     - high
+     - en no longer pulls a filtered line to a rail. The copies are stopped
+       by switches at their drains and by the band switches, and the
+       reference diode keeps running, so every filter capacitor keeps its
+       charge. The wake is now a few nanoseconds, so the event model has no
+       line to carry.
+     - benches/wake.sp in blocks at every corner, row wake (at most 64 ns,
+       BAND's first count), and tests/test_wake.py.
+   * - DR-29
+     - A split tail would starve the replica and the prescaler.
+     - high (plan only)
+     - The split is not built.
+     - None needed.
+   * - DR-31
+     - The settling run's edge times fell on the 2 ps step of the step
+       windows, so the settled error alternated between -2.75 and -4.75 ps
+       at tt and about 0.7 ps of the lock figure was grid.
+     - medium
+     - Every loop run takes each divided edge from the oscillator's crossing,
+       interpolated between time points, plus the divider's latency.
+     - tests/test_measure.py on the last 40 cycles of a recorded settling run
+       at tt, whose interpolated error moves by at most 0.13 ps a cycle while
+       the grid's moves by 2 ps, and which a doubled or halved latency or the
+       falling crossing fails. Rows lock and lock_typical.
+   * - DR-32
+     - CI had no room for the benches still to come. The pump, pump hold and
+       detector decks were transients of a few hundred devices at 1 to 3 ps
+       over 8 to 45 ns.
+     - medium
+     - The pump current comes from one cycle's filter charge, the held pump
+       from its operating point, and the detector, power-up and code step
+       decks step finely only in windows around their edges. Make targets
+       that run one bench use every core, and each bench prints a line as
+       each deck ends.
+     - bench_cpu_s of every bench and the CI time, in the README.

@@ -7,6 +7,7 @@ import re
 import numpy as np
 
 from model import measure, spice
+from model.fit import corner_scales
 
 F_REF = 250e6
 PERIOD = 1 / F_REF
@@ -178,7 +179,7 @@ def check_timing(free, target, n):
     return {"t_ref0": shift, "first_edge": first_div}
 
 
-def check_run(deck_text, n, band, gain, vd, timing):
+def check_run(deck_text, n, band, gain, vd, timing, name="check"):
     """Transistor check: started in lock, CHECK_BEFORE cycles, the step, CHECK_AFTER cycles."""
     first = timing["first_edge"]
     step_edge = first + (CHECK_BEFORE + 1) * PERIOD
@@ -190,8 +191,21 @@ def check_run(deck_text, n, band, gain, vd, timing):
         # in the low phase before the step's edge, where the reference is flat
         "t_switch": f"{(step_edge - PERIOD / 4) * 1e9:.5f}n",
         "t_stop": f"{(step_edge + (CHECK_AFTER + 0.5) * PERIOD) * 1e9:.5f}n"}
-    waves, log = run_wrdata("check", deck_text, "loop.data", params)
+    waves, log = run_wrdata(name, deck_text, "loop.data", params)
     return waves, log, step_edge
+
+
+def check_offset(waves, vdd, timing):
+    """First divided edge of the check after the counter's release, less the planned one."""
+    _, div = edges(waves, vdd)
+    div = div[div > FREE_RELEASE]
+    if div.size == 0:
+        raise spice.SimulationError("the check gave no divided edge after the counter's release")
+    return float(div[0] - timing["first_edge"])
+
+
+def retimed(timing, offset):
+    return {"t_ref0": timing["t_ref0"] + offset, "first_edge": timing["first_edge"] + offset}
 
 
 def check_figures(waves, vdd, n, step_edge):
@@ -215,8 +229,9 @@ def check_figures(waves, vdd, n, step_edge):
     # Over the cycle of the step the pump's net charge into the filter must
     # have the sign of that cycle's error (late divided edge: up). Vd alone
     # still relaxes through R into C1, so the charge on C1 and C2 is summed.
+    _, cscale = corner_scales()
     vd = waves["v(xip.lfp)"] - waves["v(xip.lfn)"]
-    charge = FILTER_C1 * (waves["v(xip.xlf.zero)"] - waves["v(xip.lfn)"]) + FILTER_C2 * vd
+    charge = cscale * (FILTER_C1 * (waves["v(xip.xlf.zero)"] - waves["v(xip.lfn)"]) + FILTER_C2 * vd)
     q0, q1 = (np.interp(edge - 0.3e-9, t, charge) for edge in (step_edge, step_edge + PERIOD))
     in_lock = (first, step_edge - 0.5e-9)
     return {
@@ -268,7 +283,7 @@ def behavioural_params(n, fit, vd0, t_first, pump_at, step_at, stop, scale=1.0):
     that much at the time average of h^2."""
     slow = (2 * np.pi * fit["f0"]) ** 2 * mean_square_step(scale) / 12
     return window_params() | {"nval": n, "f0": f"{fit['f0'] * (1 + slow):.7e}", "kvco": f"{fit['kvco'] * (1 + slow):.7e}",
-            "pole_hz": f"{fit['pole_hz']:.5e}", "vd0": f"{vd0:.6f}",
+            "pole_hz": f"{fit['pole_hz']:.5e}", "cin": f"{fit.get('cin', 0.0):.4e}", "vd0": f"{vd0:.6f}",
             "latency": f"{fit['latency'] * 1e12:.2f}p", "t_first": f"{(t_first - REF_BUFFER_DELAY) * 1e12:.2f}p",
             "t_step": f"{PHASE_STEP * 1e12:.1f}p",
             "t_switch": f"{step_at * 1e9:.5f}n", "t_pump": f"{pump_at * 1e9:.5f}n", "t_stop": f"{stop * 1e9:.4f}n"}
@@ -325,21 +340,180 @@ def settle_figures(waves, vdd, n, fit):
     }, errors
 
 
-def compare_run(deck_text, n, fit, vd0, phase0):
-    """The behavioural loop on the check's timeline, from the check's measured phase and frequency error."""
-    first = first_divided_edge(fit) - phase0
-    step_edge = first + (CHECK_BEFORE + 1) * PERIOD
-    stop = step_edge + (CHECK_AFTER + 0.5) * PERIOD
-    waves, _ = run_wrdata("compare", deck_text, "settle.data",
-                          lambda scale: behavioural_params(n, fit, vd0, first, first + PERIOD / 2, step_edge - PERIOD / 4,
-                                                           stop, scale))
-    return waves, step_edge
+# =============================================================================
+# Comparison run
+# =============================================================================
+# The behavioural loop of the comparison (benches/loop_compare.sp) carries an
+# XSPICE detector and must start in the check's state. Its oscillator's
+# start-up hold, the trapezoidal rule and the reference buffer each move its
+# phase or frequency by more than the check's bounds, so a free run with the
+# pump off measures both first and the compare run is set from it.
+COMPARE_BEFORE_MAX = 2e-12
+COMPARE_DRIFT_MAX  = 0.5e-12
+NEVER              = 1e-6
 
 
-def compare_errors(waves, vdd, step_edge, latency):
+# The pfd bench prints the reset pulse and the output edges; these measures
+# add the input edges of the same cycle, so that the delay from an input at
+# vdd/2 to its output at vdd/2 can be read.
+DETECTOR_MEASURES = """
+.meas tran ref_rise when v(ref)={vdd/2} rise=1 td=4.5n
+.meas tran diva_rise when v(diva)={vdd/2} rise=1 td=4.5n
+"""
+
+
+def detector_timing(deck_text):
+    """Delay from input edge to pump drive and reset pulse of the transistor detector, from the pfd bench."""
+    if "\n.end\n" not in deck_text:
+        raise spice.SimulationError("the pfd deck has no .end line")
+    log = spice.run("pfd", deck_text.replace("\n.end\n", DETECTOR_MEASURES + ".end\n"))
+    failed = spice.failed_measures(log)
+    if failed:
+        raise spice.SimulationError(f"pfd: measure {', '.join(failed)} failed")
+    found = spice.values(log)
+    missing = [name for name in ("up_rise", "dn_rise", "ref_rise", "diva_rise", "reset_ps") if name not in found]
+    if missing:
+        raise spice.SimulationError(f"pfd: the log has no {', '.join(missing)}")
+    up = found["up_rise"] - found["ref_rise"]
+    down = found["dn_rise"] - found["diva_rise"]
+    if not (0 < up < PERIOD / 4 and 0 < down < PERIOD / 4):
+        raise spice.SimulationError(f"pfd: delays of {up * 1e12:.1f} and {down * 1e12:.1f} ps are not edge delays")
+    return {"delay": (up + down) / 2, "delay_up": up, "delay_down": down, "reset": found["reset_ps"] * 1e-12}
+
+
+def direct_pole(deck_text):
+    """Pole of the pole bench with its input driven directly, without the filter's resistors (Hz)."""
+    line = re.compile(r"^(Rlf[pn]\s+lf[pn]in\s+lf[pn])\s+\{4\.7k\*rscale\}$", re.MULTILINE)
+    if len(line.findall(deck_text)) != 2:
+        raise spice.SimulationError("the pole deck has no pair of 4.7k input resistors to short")
+    log = spice.run("replica_pole_direct", line.sub(r"\1 1", deck_text))
+    found = spice.values(log)
+    if "pole_mhz" not in found or spice.failed_measures(log):
+        raise spice.SimulationError("replica_pole_direct: no pole_mhz")
+    return found["pole_mhz"] * 1e6
+
+
+def gain_at(curve, vd):
+    """Slope of the tuning curve at vd, from the parabola through its three points (Hz/V)."""
+    points = sorted((volts, figures["freq"]) for volts, figures in curve)
+    if len(points) != 3:
+        raise spice.SimulationError(f"the gain at Vd needs a curve of three points, not {len(points)}")
+    volts, freq = np.array(points).T
+    if not volts[0] <= vd <= volts[-1]:
+        raise spice.SimulationError(f"Vd = {vd * 1e3:.1f} mV lies outside the curve")
+    a, b, _ = np.polyfit(volts, freq, 2)
+    return float(2 * a * vd + b)
+
+
+def fitted_parameters(fit, rscale, cscale):
+    """The behavioural loop's parameters at this corner, in the units that they are printed in."""
+    return {"f0_ghz": fit["f0"] / 1e9, "kvco_ghz_v": fit["kvco"] / 1e9, "pole_mhz": fit["pole_hz"] / 1e6,
+            "latency_ps": fit["latency"] * 1e12, "detector_delay_ps": fit["delay"] * 1e12,
+            "reset_ps": fit["reset"] * 1e12, "icp_ua": fit["icp"] * 1e6,
+            "r_kohm": FILTER_R * rscale / 1e3, "c1_pf": FILTER_C1 * cscale * 1e12,
+            "c2_pf": FILTER_C2 * cscale * 1e12, "cin_pf": fit["cin"] * 1e12}
+
+
+def start_frequency(loop, errors):
+    """Frequency error at the check's first cycle that gives the linear model
+    the check's own drift before the step; the drift alone would count the
+    loop's pull on the first error twice."""
+    from model.loop import step_response
+    phase0 = errors[0]
+    wanted = (errors[CHECK_BEFORE - 1] - errors[0]) / (CHECK_BEFORE - 1)
+
+    def drift(freq):
+        before = step_response(loop, CHECK_BEFORE, phase0, freq, PHASE_STEP, CHECK_BEFORE)
+        return (before[-1] - before[0]) / (CHECK_BEFORE - 1)
+
+    probe = 1e6
+    slope = (drift(probe) - drift(0.0)) / probe
+    if not slope < 0:
+        raise spice.SimulationError("the model's drift does not fall as its frequency rises")
+    freq = (wanted - drift(0.0)) / slope
+    return float(freq + (wanted - drift(freq)) / slope)
+
+
+def compare_params(n, fit, vd, first, pump_at, step_at, stop, scale=1.0):
+    """Parameters of loop_compare.sp; first is the first rising edge of ref_sq."""
+    values = behavioural_params(n, fit, vd, first, pump_at, step_at, stop, scale)
+    return values | {"delay": f"{fit['delay'] * 1e12:.2f}p",
+                     "reset_width": f"{fit['reset'] * 1e12:.2f}p"}
+
+
+def compare_edges(waves, vdd, latency, first):
+    """Reference and divided edges from the first cycle after first."""
     t = waves["time"]
     ref, div = behavioural_edges(waves, vdd, latency)
-    first = step_edge - (CHECK_BEFORE + 0.5) * PERIOD
-    ref = ref[(ref > first) & (ref < t[-1] - PERIOD / 4)]
+    ref = ref[(ref > first + PERIOD / 2) & (ref < t[-1] - PERIOD / 4)]
     div = div[div > first - PERIOD / 2]
-    return measure.phase_errors(ref, div, PERIOD)
+    return measure.phase_errors(ref, div, PERIOD), ref
+
+
+def compare_free(deck_text, n, fit, vd, first, vdd):
+    """Phase error, drift and edges of the behavioural loop with the pump off."""
+    stop = first + (CHECK_BEFORE + 1.5) * PERIOD
+    waves, _ = run_wrdata("compare_free", deck_text, "compare.data",
+                          lambda scale: compare_params(n, fit, vd, first, NEVER, NEVER, stop, scale))
+    errors, ref = compare_edges(waves, vdd, fit["latency"], first)
+    if errors.size < CHECK_BEFORE + 1:
+        raise spice.SimulationError(f"the comparison's free run gave {errors.size} cycles, "
+                                    f"fewer than {CHECK_BEFORE + 1}")
+    cycles = np.arange(CHECK_BEFORE + 1)
+    drift, phase = np.polyfit(cycles, errors[:CHECK_BEFORE + 1], 1)
+    return {"phase": float(phase), "drift": float(drift), "ref0": float(ref[0])}
+
+
+def start_correction(free, phase0, freq0, target, latency):
+    """Shift of the reference and of f0 that bring the free run's first cycle to phase0 and its frequency to
+    target + freq0. The new frequency moves the divided edge of that cycle too, in proportion to its time
+    since t = 0."""
+    running = target - free["drift"] * F_REF * target
+    shortfall = target + freq0 - running
+    divided = free["ref0"] + free["phase"]
+    phase = free["phase"] - (divided - latency) * shortfall / target
+    return phase - phase0, shortfall
+
+
+def compare_run(deck_text, n, fit, vd, phase0, freq0, target, vdd):
+    """The behavioural loop on the check's timeline, started at the check's phase and frequency."""
+    first = first_divided_edge(fit) - phase0
+    free = compare_free(deck_text, n, fit, vd, first, vdd)
+    shift, shortfall = start_correction(free, phase0, freq0, target, fit["latency"])
+    first += shift
+    fit = fit | {"f0": fit["f0"] + shortfall}
+
+    step_edge = first + (CHECK_BEFORE + 1) * PERIOD
+    stop = step_edge + (CHECK_AFTER + 0.5) * PERIOD
+    waves, _ = run_wrdata("compare", deck_text, "compare.data",
+                          lambda scale: compare_params(n, fit, vd, first, first + PERIOD / 2,
+                                                       step_edge - PERIOD / 4, stop, scale))
+    return waves, first, {"compare_free_phase_ps": free["phase"] * 1e12,
+                          "compare_free_drift_ps": free["drift"] * 1e12,
+                          "compare_f0_shift_mhz": shortfall / 1e6}
+
+
+def compare_figures(waves, vdd, latency, first, check_errors):
+    """Errors of the comparison run, its state before the step beside the check's."""
+    errors, _ = compare_edges(waves, vdd, latency, first)
+    if errors.size < len(check_errors):
+        raise spice.SimulationError(f"the comparison run gave {errors.size} cycles, the check {len(check_errors)}")
+    errors = errors[:len(check_errors)]
+    before = errors[:CHECK_BEFORE]
+    return {"compare_before_ps": measure.worst(before) * 1e12,
+            "compare_drift_ps": (before[-1] - before[0]) / (CHECK_BEFORE - 1) * 1e12,
+            "compare_start_diff_ps": measure.worst(before - np.asarray(check_errors[:CHECK_BEFORE])) * 1e12,
+            }, errors
+
+
+def judge_start(figures, check):
+    """The comparison means nothing unless the behavioural loop starts in the check's state."""
+    difference = abs(figures["compare_start_diff_ps"])
+    drift = abs(figures["compare_drift_ps"] - check["check_drift_ps"])
+    if difference > COMPARE_BEFORE_MAX * 1e12 or drift > COMPARE_DRIFT_MAX * 1e12:
+        raise spice.SimulationError(
+            f"the behavioural loop did not start in the check's state: error before the step "
+            f"{figures['compare_before_ps']:+.2f} ps against {check['check_error_before_ps']:+.2f} ps "
+            f"(largest difference {figures['compare_start_diff_ps']:+.2f} ps), drift "
+            f"{figures['compare_drift_ps']:+.2f} against {check['check_drift_ps']:+.2f} ps a cycle "
+            f"(bounds {COMPARE_BEFORE_MAX * 1e12:g} ps, {COMPARE_DRIFT_MAX * 1e12:g} ps a cycle)")

@@ -108,3 +108,42 @@ def rows(figures, environ=os.environ):
     return {"bw_min_mhz": by_n[low][0], "bw_min_n": low,
             "bw_max_mhz": by_n[high][0], "bw_max_n": high,
             "pm_min_deg": by_n[margin][1], "pm_min_n": margin}
+
+
+# =============================================================================
+# Loop of the transistor check
+# =============================================================================
+
+# The pole bench drives the VIC input through the filter's 4.7 kOhm on each
+# side, so its phase lag holds that RC as well as the replica's pole. The lag
+# of the same bench driven directly is the pole, and the difference is
+# 2 R Cin, where Cin is the VIC's differential input capacitance. In the loop
+# Cin sits across the filter and adds to C2.
+POLE_BENCH_R = 4.7e3
+
+
+def pole_and_input(tau_filtered, tau_direct, rscale):
+    """Replica pole (Hz) and VIC input capacitance (F) from the pole bench's two lags (s)."""
+    _positive("tau_direct", tau_direct)
+    _positive("tau_filtered", tau_filtered)
+    _positive("rscale", rscale)
+    if tau_filtered <= tau_direct:
+        raise ValueError(f"the lag through the filter's resistors ({tau_filtered * 1e12:.1f} ps) "
+                         f"is not longer than the direct one ({tau_direct * 1e12:.1f} ps)")
+    return 1 / (2 * math.pi * tau_direct), (tau_filtered - tau_direct) / (2 * POLE_BENCH_R * rscale)
+
+
+def check_loop(values, n, environ=os.environ):
+    """The linear loop of the transistor check at N from the loop bench's fit
+    (icp, kvco, pole_hz, cin, latency, delay); icp is the current at pump code N."""
+    rscale, cscale = corner_scales(environ)
+    return Loop(icp=_positive("icp", values["icp"]),
+                r=FILTER_R * rscale,
+                c1=FILTER_C1 * cscale,
+                c2=FILTER_C2 * cscale + values["cin"],
+                kvco=_positive("kvco", values["kvco"]),
+                n=n,
+                pole_hz=_positive("pole_hz", values["pole_hz"]),
+                t_ref=1 / F_REF,
+                latency=_positive("latency", values["latency"]),
+                detector_delay=_positive("delay", values["delay"]))

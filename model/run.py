@@ -109,16 +109,12 @@ def replica_pole():
 
 def model_agreement(check_errors, behavioural_errors, fit, phase0, freq0):
     """Largest difference per reference cycle after the step, Python model and behavioural loop against transistors."""
-    from model.fit import corner_scales
-    from model.loop import Loop, model_error_pct, step_response
+    from model.fit import check_loop
+    from model.loop import model_error_pct, step_response
 
-    rscale, cscale = corner_scales()
-    loop = Loop(fit["icp"], closed_loop.FILTER_R * rscale, closed_loop.FILTER_C1 * cscale,
-                closed_loop.FILTER_C2 * cscale, fit["kvco"], N_LOOP, fit["pole_hz"], 1 / F_REF,
-                latency=fit["latency"], detector_delay=fit["reset"])
     cycles = len(check_errors)
     step_cycle = closed_loop.CHECK_BEFORE
-    python_errors = step_response(loop, cycles, phase0, freq0, closed_loop.PHASE_STEP, step_cycle)
+    python_errors = step_response(check_loop(fit, N_LOOP), cycles, phase0, freq0, closed_loop.PHASE_STEP, step_cycle)
     python_pct = model_error_pct(python_errors, check_errors, closed_loop.PHASE_STEP, step_cycle)
     if len(behavioural_errors) < cycles:
         raise spice.SimulationError(f"the behavioural loop gave {len(behavioural_errors)} cycles, the check {cycles}")
@@ -259,6 +255,7 @@ def blocks():
         "power_up": lambda: run_deck("power_up"),
         "step": lambda: run_deck("divider_step"),
         "hold": lambda: run_deck("pump_hold", pump=N_LOOP),
+        "wake": lambda: run_deck("wake"),
     })
     (table, ring_direct), pump, pfd = first["oscillator"], first["pump"], first["pfd"]
     codes = calibrated_codes(table)
@@ -283,6 +280,10 @@ def blocks():
         "cm_drift_mv_us": first["force"]["cm_drift_mv_us"],
         "powerup_ns": first["power_up"]["powerup_ns"],
         "divider_step_miscounts": first["step"]["step_miscounts"],
+        "wake_us": first["wake"]["wake_us"],
+        "wake_itail_before_ma": first["wake"]["itail_before_ma"],
+        "wake_itail_end_ma": first["wake"]["itail_end_ma"],
+        "vic_standby_ua": first["wake"]["vic_standby_ua"],
         "divider_top_ghz": top / 1e9,
     }
     for tag, result in divider.items():
@@ -383,9 +384,10 @@ def cold_lock_figures(table_path):
 
 def loop():
     """Two runs in place of one closed loop on transistors, which takes over 30 minutes a corner."""
-    from model.fit import corner_scales
+    from model.fit import check_loop, corner_scales, pole_and_input
     vdd = float(os.environ["SIGNOFF_VDD"])
     target = N_LOOP * F_REF
+    rscale, cscale = corner_scales()
 
     def oscillator_stage():
         band, _ = band_search(target, GAIN_PRESET)
@@ -398,55 +400,73 @@ def loop():
     first = spice.parallel({
         "oscillator": oscillator_stage,
         "pump": lambda: run_deck("charge_pump", pump=N_LOOP),
-        "pfd": lambda: run_deck("pfd"),
+        "pfd": lambda: closed_loop.detector_timing(deck("pfd")),
         "pole": replica_pole,
+        "pole_direct": lambda: closed_loop.direct_pole(deck("replica_pole")),
     })
     band, curve, vd0, free = first["oscillator"]
-    kvco = slope(curve)
+    kvco = closed_loop.gain_at(curve, vd0)
     vd1 = vd0 + (target - free["frequency"]) / kvco
     timing = closed_loop.check_timing(free, target, N_LOOP)
+    pole, cin = pole_and_input(1 / (2 * np.pi * first["pole"]), 1 / (2 * np.pi * first["pole_direct"]), rscale)
     fit = {"f0": free["frequency"] - kvco * vd0, "kvco": kvco, "latency": free["latency"],
-           "pole_hz": first["pole"], "reset": first["pfd"]["reset_ps"] * 1e-12,
+           "pole_hz": pole, "cin": cin, "delay": first["pfd"]["delay"], "reset": first["pfd"]["reset"],
            "icp": (first["pump"]["icp_ua"] + first["pump"]["icp_dn_ua"]) / 2 * 1e-6}
 
     def check_and_compare():
         """The transistor check, then the behavioural loop from its measured phase and frequency error."""
         check_waves, _, step_edge = closed_loop.check_run(deck("loop"), N_LOOP, band, GAIN_PRESET, vd1, timing)
+        # At ff the check's operating point has started the counter a ring
+        # cycle later than the free run's, 210 ps out of lock, so such a check
+        # is run again with the reference moved to its first divided edge.
+        offset = closed_loop.check_offset(check_waves, vdd, timing)
+        if abs(offset) > closed_loop.LOCK_ERROR_MAX:
+            check_waves, _, step_edge = closed_loop.check_run(deck("loop"), N_LOOP, band, GAIN_PRESET, vd1,
+                                                              closed_loop.retimed(timing, offset), "check_retimed")
         check, check_errors = closed_loop.check_figures(check_waves, vdd, N_LOOP, step_edge)
+        check["check_retimed_ps"] = offset * 1e12 if abs(offset) > closed_loop.LOCK_ERROR_MAX else 0.0
         print_figures(check)
         closed_loop.judge_lock(check)
-        phase0 = check_errors[0]
-        freq0 = -check["check_drift_ps"] * 1e-12 * F_REF * target
-        compare_waves, compare_step = closed_loop.compare_run(deck("loop_settle"), N_LOOP, fit,
-                                                             (target + freq0 - fit["f0"]) / kvco, phase0)
-        behavioural_errors = closed_loop.compare_errors(compare_waves, vdd, compare_step, fit["latency"])
-        return check, check_errors, behavioural_errors, phase0, freq0
+        phase0 = float(check_errors[0])
+        freq0 = closed_loop.start_frequency(check_loop(fit, N_LOOP), check_errors)
+        compare_waves, compare_first, start = closed_loop.compare_run(
+            deck("loop_compare"), N_LOOP, fit, (target + freq0 - fit["f0"]) / kvco, phase0, freq0, target, vdd)
+        compare, behavioural_errors = closed_loop.compare_figures(compare_waves, vdd, fit["latency"], compare_first,
+                                                                  check_errors)
+        compare |= start
+        print_figures(compare)
+        closed_loop.judge_start(compare, check)
+        return check | compare, check_errors, behavioural_errors, phase0, freq0
 
     # the settling run is the longest, so the comparison runs beside it
     runs = spice.parallel({
         "check": check_and_compare,
         "settle": lambda: closed_loop.settle_run(deck("loop_settle"), N_LOOP, fit, (target - fit["f0"]) / kvco,
-                                                 closed_loop.settle_cycles(*corner_scales())),
+                                                 closed_loop.settle_cycles(rscale, cscale)),
     })
     check, check_errors, behavioural_errors, phase0, freq0 = runs["check"]
     settle, errors = closed_loop.settle_figures(runs["settle"], vdd, N_LOOP, fit)
     agreement, python_errors = model_agreement(check_errors, behavioural_errors, fit, phase0, freq0)
 
+    parameters = closed_loop.fitted_parameters(fit, rscale, cscale)
     figures = settle | check | agreement | {
-        "preset_band": band, "vd0_mv": vd0 * 1e3, "vd_check_mv": vd1 * 1e3,
-        "free_ghz": free["frequency"] / 1e9, "fit_f0_ghz": fit["f0"] / 1e9, "fit_kvco_ghz_v": kvco / 1e9,
-        "fit_latency_ps": fit["latency"] * 1e12, "fit_pole_mhz": fit["pole_hz"] / 1e6} | {
+        "preset_band": band, "vd0_mv": vd0 * 1e3, "vd_check_mv": vd1 * 1e3, "free_ghz": free["frequency"] / 1e9,
+        "start_freq_mhz": freq0 / 1e6} | {f"fit_{name}": value for name, value in parameters.items()} | {
         f"{name}_step_scale": scale for name, scale in closed_loop.STEP_SCALE_USED.items()} | {
         f"{name}_op_start": start for name, start in closed_loop.OP_START_USED.items()}
     _, _, folder = spice.environment()
+    run = f"bench loop, corner {run_name()}"
+    (folder / "model_fit.json").write_text(json.dumps({
+        "run": run, "corner": os.environ.get("SIGNOFF_CORNER"), "n": N_LOOP, "band": band, "gain": GAIN_PRESET,
+        "parameters": parameters, "model_error_pct": agreement["model_error_pct"]}, indent=1))
     (folder / "loop_result.json").write_text(json.dumps({
-        "run": f"bench loop, corner {run_name()}", "corner": os.environ.get("SIGNOFF_CORNER"),
+        "run": run, "corner": os.environ.get("SIGNOFF_CORNER"),
         "band": band, "gain": GAIN_PRESET, "n": N_LOOP, "target_hz": target,
         "curve": [(vd, point["freq"]) for vd, point in curve],
         "first_cycle": closed_loop.PRESET_CYCLES, "phase_errors": list(map(float, errors)),
         "check_errors": list(map(float, check_errors)),
         "behavioural_errors": list(map(float, behavioural_errors)), "python_errors": list(map(float, python_errors)),
-        "fit": fit, "phase0_s": float(phase0), "freq0_hz": float(freq0), "step_cycle": closed_loop.CHECK_BEFORE,
+        "fit": fit, "phase0_s": phase0, "freq0_hz": freq0, "step_cycle": closed_loop.CHECK_BEFORE,
         "figures": figures}, indent=1))
     return figures
 

@@ -2,7 +2,7 @@
 
 ## 1 Method
 
-The jitter row is judged on an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. model/budget.py is the command of the budget bench. It makes every input in its own run (the loop, the bias points, the device noise and the slew rates). The row is set at tt, so at ss and ff the bench runs nothing and prints a note saying so. Every line is placed on one grid of offsets from 10 kHz to 100 MHz (200 points a decade) at N = 12 and N = 19, with the pump code equal to N.
+The jitter row is judged on an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. model/budget.py is the command of the budget bench. It makes every input in its own run (the loop, the bias points, the device noise and the slew rates). The row is set at tt, and the bench fails when it is run at any other corner. Every line is placed on one grid of offsets from 10 kHz to 100 MHz (200 points a decade) at N = 12 and N = 19, with the pump code equal to N.
 
 Oscillator-side lines are open-loop densities of output phase, shaped by |1 - H|^2. Input-side lines are densities of reference phase, shaped by N^2 |H|^2. H is the closed loop of model/loop.py, built from this run's pump current, detector reset pulse, replica pole, VCO gain and divider latency, with R, C1 and C2 scaled by the corner. Each shaped line is integrated over the band, and the rms jitter of the output clock is sqrt(integral of S df) / (2 pi N f_ref). jitter_ps is the total of the worse N.
 
@@ -25,54 +25,54 @@ An edge's timing noise is read from the switching node with the stage's input he
 
 ## 2 Results
 
-The figures below come from development runs of the budget bench at tt on 2026-12-21 (model/budget.py under the tt header and a netlist of the working tree's cells, two workers). Every figure is an estimate.
+The figures below come from `make budget` at tt on 2026-12-21 (signoff sim of bench budget, eight workers), on the cells of commit 3594321: the VIC at ten times its first output current, the ring stages at twice their first current and node load, and the replica half stage at twice a ring stage. Every figure is an estimate.
 
 | Line | N = 12 (ps) | N = 19 (ps) |
 |---|---|---|
-| ring thermal | 3.19 | 2.07 |
-| ring flicker | 0.47 | 0.42 |
-| bias chain | 1.30 | 0.88 |
-| replica | 3.34 | 2.25 |
+| ring thermal | 2.26 | 1.46 |
+| ring flicker | 0.33 | 0.30 |
+| bias chain | 1.31 | 0.89 |
+| replica | 1.79 | 1.34 |
 | filter resistor | 0.57 | 0.32 |
 | pump | 0.099 | 0.071 |
 | detector | 0.124 | 0.113 |
 | reference buffer | 0.047 | 0.043 |
-| divider | 0.163 | 0.109 |
-| total (jitter_n12_ps, jitter_n19_ps) | 4.86 | 3.23 |
+| divider | 0.165 | 0.110 |
+| total (jitter_n12_ps, jitter_n19_ps) | 3.25 | 2.22 |
 
-jitter_ps is therefore 4.86 ps at N = 12, above the specification's 4 ps. The lines are compared with the budget in the table below, each group as the root sum square of its lines.
+jitter_ps is therefore 3.25 ps at N = 12, within the specification's 4 ps and the plan's 3.5 ps for the root sum square. The lines are compared with the budget in the table below, each group as the root sum square of its lines. The ring's and the replica's lines are over their first shares, and the budget is rebalanced on the measured lines, as the plan allows, because the bias chain, the pump and the divider lines came in well under theirs.
 
 | Budget line | Budget (ps) | N = 12 (ps) | N = 19 (ps) | Met |
 |---|---|---|---|---|
-| ring thermal and flicker | 2.0 | 3.23 | 2.11 | no |
-| bias chain | 1.5 | 1.30 | 0.88 | yes |
-| replica amplifier and vref | 1.0 | 3.34 | 2.25 | no |
+| ring thermal and flicker | 2.0 | 2.29 | 1.49 | no at N = 12 |
+| bias chain | 1.5 | 1.31 | 0.89 | yes |
+| replica amplifier and vref | 1.0 | 1.79 | 1.34 | no |
 | pump, detector and reference buffer | 1.0 | 0.17 | 0.14 | yes |
 | filter resistor | 0.5 | 0.57 | 0.32 | no at N = 12 |
-| divider | 0.5 | 0.16 | 0.11 | yes |
-| total | 3.0 (row: 4) | 4.86 | 3.23 | no |
-
-The replica and the ring's own devices carry almost all of the total. The replica line is vbp's noise (82 uV rms at N = 12 and 103 uV at N = 19 from 1 kHz to 1 GHz) through the ring's sensitivity to its load gate, -43.9 GHz/V at N = 12 and -35.1 GHz/V at N = 19. The plan expected the replica near 2.5 ps at N = 12 and moves the amplifier's first stage to a fixed bias with a larger vref capacitor where the line needs it. That change and the sizing of the ring are not made here. The closed-loop phase noise by line at N = 12 is drawn in doc/phase_noise.png.
+| divider | 0.5 | 0.17 | 0.11 | yes |
+| total | 3.0 (plan 3.5 after rebalancing, row 4) | 3.25 | 2.22 | yes |
 
 The loop and the bias points of the same run are given below.
 
 | Figure | N = 12 | N = 19 |
 |---|---|---|
-| ring vbn (ring_bias) | 0.3470 V | 0.3968 V |
-| band, Vd (tail_noise) | 3, +9.0 mV | 10, -35.1 mV |
-| tail current at that point | 0.714 mA | 1.314 mA |
-| alpha, d ln f / d ln I | 0.720 | 0.741 |
-| VCO gain | 2.28 GHz/V | 1.87 GHz/V |
+| ring vbn (ring_bias) | 0.3466 V | 0.3963 V |
+| band, Vd (tail_noise) | 3, +2.5 mV | 10, -48.7 mV |
+| alpha, d ln f / d ln I | 0.722 | 0.745 |
+| VCO gain | 2.28 GHz/V | 1.88 GHz/V |
 | pump current (charge_pump at pump = 19, scaled by N/19) | 47.9 uA | 75.8 uA |
-| replica pole (replica_pole) | 70.9 MHz | 70.9 MHz |
+| ring gain to vbp (vbp_gain) | -44.2 GHz/V | -35.4 GHz/V |
+| replica pole (replica_pole) | 71.0 MHz | 71.0 MHz |
 | detector reset pulse (pfd), pump duty | 49.9 ps, 1.25% | 49.9 ps, 1.25% |
-| divider latency (edge_noise_divider) | 73.5 ps | 58.3 ps |
-| closed-loop bandwidth | 11.8 MHz | 9.35 MHz |
+| divider latency (edge_noise_divider) | 73.7 ps | 58.4 ps |
+| closed-loop bandwidth | 11.8 MHz | 9.38 MHz |
 | phase margin | 56.1 deg | 57.4 deg |
 
-The pump's noise with both switches off is counted in the pump line. It gives 0.005 ps at N = 12 and 0.003 ps at N = 19, so it is negligible. The edge stages each give 60 to 160 fs rms, except the cml2cmos amplifier, whose slow input slope gives 400 fs at N = 12 and 260 fs at N = 19.
+The run took 807 s of CPU and 229 s of wall time in 82 ngspice runs, under the 15 minutes that the plan allows. The closed-loop phase noise by line at N = 12 is drawn in doc/phase_noise.png from this run.
 
-A second run of the same bench gave the same figures to every printed digit. The two runs took 824 s and 736 s of CPU (456 s and 398 s of wall time) with two workers in 82 ngspice runs each, under the 15 minutes that the plan allows. By the wall time of each run, the ring's own runs were about two fifths of it and the divider's edge runs and held stages about a quarter.
+### 2.1 Earlier runs
+
+The first development runs of the bench, on the cells before the ring and replica were resized (VIC already at ten times), gave 4.86 ps at N = 12 and 3.23 ps at N = 19. The ring's own devices gave 3.19 ps (thermal) and 0.47 ps (flicker) and the replica 3.34 ps at N = 12, against the same bias chain, pump, detector and divider lines as above. Those two lines are what the resizing answers (ring notes and replica notes).
 
 ## 3 What stays estimated
 

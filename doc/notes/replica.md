@@ -128,8 +128,12 @@ C2 at 2.7 pF restored the margin at ff to 39.4 deg but the pole fell to 92.1 MHz
 
 At N = 12, vbp0 + 5 mV slowed the ring to below 2.9 GHz and the last counted crossing fell after the 6 ns run, so the measure failed and the run stopped. t_stop is now 7 ns and the slope is taken over plus and minus 2 mV, where the curve is closer to straight (-43.9 GHz/V against -42.4 GHz/V from the lower 5 mV).
 
-## 9 Open items
+## 9 Half stage at twice a ring stage
 
-The line is 3.24 ps at N = 12 and 1.99 ps at N = 19 against the 1.0 ps of the budget. The replica half stage alone gives 3.16 ps at N = 12, and its noise falls only as the square root of its current. A half stage of twice the fins gives 2.34 ps and 1.50 ps (section 4), adds 0.71 mA at N = 12 and 1.31 mA at N = 19 (0.92 mW at tt), loads vbn with 192 more fins of tail gate, and gave 98.8 MHz of pole at ss and 37.1 deg of margin at ff. It is not adopted, because it changes the power and vbn load on which the VIC is being sized. Meeting 1.0 ps at N = 12 would take about twenty times the replica current, so the line must be budgeted from these figures.
+With the ring stages doubled for their own noise (ring noise notes, section 6), the replica half stage was set at twice the new stage (1536, 1536, 384 and 768 fins), and the output stage at 192 fins into 250 Ohm. The budget bench at tt on commit 3594321 gives the replica line as 1.79 ps at N = 12 and 1.34 ps at N = 19, over the first 1.0 ps share, within the rebalanced budget (noise notes, section 2). The half stage adds 2.8 mA at N = 12 and 5.2 mA at N = 19 against the ring's 5.7 and 10.5 mA.
 
-The pole at ss (97.2 MHz) is still below 100 MHz, and the margin at ff is 37 deg. A first-stage current that tracks the ring's speed less than a resistor reference does would help both. Noise runs were made at tt only. benches/power_up.sp was not run at ff, and with the resized VIC the pole was run at ss only.
+## 10 Open items
+
+The line is over its first 1.0 ps share. Meeting that share at N = 12 would take about twenty times the first replica current, so the line is budgeted from the measured figures.
+
+The pole at ss is below 100 MHz, and the margin at ff is about 39 deg. A first-stage current that tracks the ring's speed less than a resistor reference does would help both. Noise runs were made at tt only.

@@ -121,8 +121,23 @@ The first runs stepped the kicks by 11/24 of a cycle, meant to fall on 24 even p
 
 The first device noise deck stopped at the first .noise, because its input source had no AC value. The gate sources now carry `ac 1`, and the input source does not enter the output noise.
 
-## 6 Open items
+## 6 Ring and replica at twice the current
 
-The ring line at N = 12 (3.13 ps) is over its 2.0 ps budget. It is almost all thermal noise of the ring's own devices, so it can only be met by a change of the ring's current or swing, which the block benches must then confirm.
+The first ring (192-fin tails, 800-fin node loads) gave 3.13 ps at N = 12 from its own devices, over its 2.0 ps share, and the replica half stage gave about 3.2 ps more through vbp (replica notes, section 4). Both lines fall as one over the square root of the current when the circuit is scaled as a whole at a fixed frequency, so three sizings were run at tt on a copy of the cells (development runs of 2026-12-21, ring_noise.py, replica_noise.sp and vbp_gain.sp, jitter through the tt loop of model/noise.py). Ring and replica current is the mean supply current of ring_frequency.sp, which covers ring, replica_bias and ring_start.
 
-Only tt was run, as the budget asks. No mismatch seed was run. The budget bench that will call ring_bias and ring_lines is not in the tree yet, so the line has not yet been combined with the other sources.
+| Attempt | Sizing | N | Ring line (ps) | Replica line (ps) | Ring and replica power (mW) |
+|---|---|---|---|---|---|
+| 1 | first ring | 12 | 3.13 | 3.24 | 3.07 |
+| 1 | first ring | 19 | 1.90 | 1.99 | 5.06 |
+| 2 | every ring and replica stage device twice | 12 | 2.21 | 2.35 | 5.97 |
+| 2 | every ring and replica stage device twice | 19 | 1.35 | 1.50 | 9.93 |
+| 3 | as 2, replica half stage at twice the new stage | 12 | 2.22 | 1.73 | 6.96 |
+| 3 | as 2, replica half stage at twice the new stage | 19 | 1.35 | 1.18 | 11.77 |
+
+Attempt 3 is kept. The replica's output stage doubles with the vbp net (192 fins into 250 Ohm), because at 96 fins into 500 Ohm the larger net left 30 deg of replica loop margin at ff; with the output stage doubled it was 86, 70 and 39 deg at ss, tt and ff (loop broken at the first stage's gate, band 9). The ring's frequency at a fixed vbn moved by +0.12% at N = 12 and +0.13% at N = 19. The VIC's output current does not change, because the tails copy its diode at the same vbn, 1 to 0.8 now. The dummy loads of cells/ring.sp stay at 20 and 12 fins, because the prescaler and output buffer loads that they balance are unchanged.
+
+The ring line at N = 12 (2.29 ps with flicker in the budget bench) is still over its first 2.0 ps share. The budget is rebalanced on the measured lines (noise notes, section 2), with the root sum square at 3.25 ps.
+
+## 7 Open items
+
+Only tt was run, as the budget asks. No mismatch seed was run.
