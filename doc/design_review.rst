@@ -362,6 +362,27 @@ runs named in the design notes.
      - high (plan only)
      - The split is not built.
      - None needed.
+   * - DR-30
+     - Before the step the behavioural loop stood 10 to 22 ps from the check
+       and drifted up to -3.2 ps a cycle, so its model_error_pct mixed its
+       own pull-in with the step response. It also kept the transistor
+       detector. At ff the Python model corrected 9.6 ps in the first cycle
+       after the step against the transistors' 11.0 ps.
+     - medium
+     - The comparison has its own deck (benches/loop_compare.sp) with an
+       XSPICE detector fitted to the pfd bench (delay and reset pulse). It is
+       first run free with the pump off and started at the frequency that
+       gives the check's own drift, with the divider's latency counted. The
+       short fitted quantity was the replica pole, whose bench drove the VIC
+       through the filter's resistors; the fit now takes the pole with the
+       input driven directly and counts the VIC's input capacitance in C2.
+       make model writes and prints the corner's fitted parameters.
+     - The bench fails where the behavioural loop's error or drift before
+       the step differ from the check's by more than 2 ps or 0.5 ps a cycle
+       (within 0.4 ps and 0.15 ps a cycle in development runs at every
+       corner). Row model_agreement at every corner, and tests/test_compare.py,
+       where a doubled or halved VCO gain gives more than 20% on a recorded
+       case.
    * - DR-31
      - The settling run's edge times fell on the 2 ps step of the step
        windows, so the settled error alternated between -2.75 and -4.75 ps

@@ -144,3 +144,7 @@ The divider deck runs 1.5 ns + 5 N / fin: reset until 1 ns, the start-up period 
 | ff | 12 | 3.0 | 0, stopped | 89.30 | - | 68.0 | - |
 
 At 7.20 GHz the copy runs at 1 / (50 fin), 2.78 ps. At ff and N = 12 the 4 ps run stopped at 2.04 ns with a time step too small, in the first period after the release. A stop in the run fails the deck, because the runner retries only a failed operating point, so the deck keeps 2.5 ps and its CPU is unchanged.
+
+## 17 No operating point at ff with the replica's larger reset drivers
+
+After the replica's reset drivers were doubled for its 20 pF vref, the block bench at ff (development run of 2026-12-21 on 3594321) stopped at N = 19 with "Transient op failed" from all three starts of the runner, each at x1.rstd, a node of the replica's reset inverters (rst is tied low in this deck). A copy of the deck with `.nodeset v(x1.rstb)={vdd} v(x1.rstd)=0` solved at once and counted 0 miscounts with a latency of 68.5 ps. The deck now carries that line beside the vbn start.

@@ -161,3 +161,7 @@ The figures of both decks are listed below. Every run was a development run of t
 | pfd, CPU | 65.0 | 11.9 | 45.8 | 14.4 | 46.4 | s |
 
 The common-mode move in lock changes by 0.85% at tt and 0.24% at ss, and vd_lock_mv by under 1 uV, less than the 3 uV that the step from 2 to 3 ps made (section 8).
+
+## 14 Filter common-mode deck through the VIC's reset release
+
+benches/force_cm.sp at ss stopped with a time step too small at 5.18 ns, 0.18 ns after rst fell, in the block bench run of 2026-12-21 on 3594321. The resized VIC switches its bypass and reset boost off as rst falls, and the deck's 1 ns step could not follow that at ss. A window instrument (benches/step_window.va) now holds the step to 10 ps from 0.1 ns before the edge to 30 ns after it. Development runs at ss, tt and ff then gave a common-mode offset of -0.0003, -0.0002 and -0.0002 mV, the same as before the VIC was resized.
