@@ -116,7 +116,7 @@ A later block run at ff, whose table gave vbias 0.35867 V at N = 13 (10 uV from 
 
 benches/divider_step.sp ran its 20.2 ns at a 1 ps step, because longer steps stopped it at the reference edges into the detector (section 11). The step is now held to 1 ps only in windows around every reference edge, with the loop decks' window instrument (benches/step_window.va), and to the divider deck's 2.5 ps between them. The div edges come about 250 ps before or after a reference edge, so the windows reach 350 ps before a rising edge and 400 ps after it, and 30 ps before and 200 ps after a falling one, which covers the code bits as they change.
 
-With a lead of 150 ps the ff run stopped at 11.79 ns with a time step too small. A div edge 255 ps ahead of the reference edge set the detector's dn latch there at a 2.5 ps step. The divider deck sets the same latch at 2.5 ps without a stop, but only once in its run, because its reference never rises. The lead was widened to 350 ps, and the same run then counted every period.
+With the fine window opening 150 ps before each reference edge, the ff run stopped at 11.79 ns with a time step too small. A div edge 255 ps ahead of the reference edge set the detector's dn latch there at a 2.5 ps step. The divider deck sets the same latch at 2.5 ps without a stop, but only once in its run, because its reference never rises. The window now opens 350 ps before the edge, and the same run then counted every period.
 
 The counts before and after are listed below. The tt and ss pairs were development runs of the deck alone, made back to back on 2026-12-21 on one copy of the cells, taken while vic and replica_bias were being resized. The ff run used the same copy, and a later ff run on the working tree's cells gave the same counts and margin. CPU is the user and system time of the ngspice run, on a machine that other runs loaded to 3 to 7 on 8 cores.
 
