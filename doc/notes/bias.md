@@ -282,3 +282,7 @@ The smallest drain-to-source voltages of the output path at ss (0.665 V, 125 C) 
 At band 15 the probe tail carries 1.350 mA at ss, against 1.275 mA in section 6 (+5.9%), while at tt it carries 1.779 mA against 1.777 mA. The difference at ss is the leakage into pfilt and pbias that section 6 still had (sections 3.10 and 7.2). On the vco bench at ss (band 9, gain 4, Vd = 0) the ring runs at 4.441 GHz against 4.234 GHz with the VIC of section 6 (+4.9%), so the ss oscillator tables made before this change no longer hold. The headroom is slightly smaller for the same reason, and N23 still keeps 0.114 V.
 
 pbias is 1.4 mV lower while rst is high than after it at ss (.op of benches/tail_noise.sp with rst tied high and low), because the boost does not copy the reference exactly at that corner. After RESET, pfilt therefore moves by 1.5 mV (0.6% of the tail current) with R5 C20, 7.2 us at ss. At tt the move is -0.14 mV. In section 6 the same move was 14 mV at ss, most of it the leakage of N44.
+
+### 7.6 With the ring at twice its current
+
+The ring stages were then doubled for their own noise (doc/notes/ring_noise.md, section 6), so each 384-fin tail now copies the 480-fin diode 1 to 0.8, and the probe tail of benches/tail_noise.sp and benches/wake.sp is 384 fins. The VIC is unchanged, because the tails copy its diode at the same vbn. In the CI run of 41f8e97 the block bench at tt gives the chain as 1.41 ps at N = 12 and 0.84 ps at N = 19, within the 1.5 ps row and 0.01 ps over the 1.4 ps that the VIC was sized for. The budget bench of the same run finds its own bias point (band 3, Vd = +2.5 mV) and gives 1.31 ps at N = 12.
