@@ -52,6 +52,35 @@ budget: models
 	NITCLK_WORKERS=$(WORKERS) signoff sim $(CONFIG) budget --corner tt --out build/budget-tt
 	$(PYTHON) model/budget.py --plot build/budget-tt doc
 
+# Detector and pump over 16 fixed mismatch seeds, at tt alone.
+pump: models
+	NITCLK_WORKERS=$(WORKERS) signoff sim $(CONFIG) pump --corner tt --out build/pump-tt
+
+# -----------------------------------------------------------------------------
+# Layout step and crossings
+# -----------------------------------------------------------------------------
+# On ASAP7 nothing analog is drawn, so the layout step reruns the benches of
+# every analog row with every local net's wire load doubled. The sweep runs
+# each bench at its rows' corners with cwire at 0.15 and 0.3 fF; a missed row
+# does not stop the sweep, and model/wireload.py fails where a figure is
+# missing. It writes doc/wireload.md.
+wireload: models
+	-signoff sim $(CONFIG) blocks loop budget pump --at cwire=0.15e-15,0.3e-15 --out build/wireload
+	$(PYTHON) model/wireload.py build/wireload --doc doc/wireload.md
+
+# The block bench once at the crossings of the specification's ranges, outside
+# CI: slow and cold, fast and hot at the low supply, and passives against
+# transistors. model/crossings.py writes doc/crossings.md.
+CROSSINGS = ss_cold:ss:temp=-40 ff_hot_low:ff:vdd=0.665,temp=125 \
+            ss_rc_low:ss:rscale=0.8,cscale=0.8 ff_rc_high:ff:rscale=1.2,cscale=1.2
+crossings: models
+	for case in $(CROSSINGS); do \
+	  name=$${case%%:*}; rest=$${case#*:}; corner=$${rest%%:*}; settings=$${rest#*:}; \
+	  at=$$(echo $$settings | tr ',' ' ' | sed 's/[^ ]*/--at &/g'); \
+	  signoff sim $(CONFIG) blocks --corner $$corner $$at --out build/crossings/$$name > build/crossings-$$name.log 2>&1 & \
+	done; wait
+	$(PYTHON) model/crossings.py build/crossings --doc doc/crossings.md
+
 # The logic bench also runs on the oscillator tables of the transistor
 # benches. They are generated here and committed in tests/cases/.
 tables: models
@@ -78,4 +107,4 @@ test: models
 clean:
 	rm -rf build
 
-.PHONY: setup models loop model blocks budget tables logic plots test clean
+.PHONY: setup models loop model blocks budget pump wireload crossings tables logic plots test clean

@@ -29,10 +29,14 @@ def environment():
     return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
 
 
-def deck_text(body, levels=()):
-    """A deck that loads the corner's models, the leaf cells and the levels above them."""
+def deck_text(body, levels=(), preamble=()):
+    """A deck that loads the corner's models, the leaf cells and the levels above them.
+
+    preamble lines come ahead of the header: ngspice takes the first seed
+    option that it reads, so a mismatch bench sets its seed there.
+    """
     header, netlist, _ = environment()
-    lines = [f"* {body.splitlines()[0].lstrip('* ')}" if body.strip() else "* nitclk",
+    lines = [f"* {body.splitlines()[0].lstrip('* ')}" if body.strip() else "* nitclk", *preamble,
              f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{ROOT / "cells" / (level + ".sp")}"' for level in levels]
     # a deck's own title line is replaced by the one above
@@ -54,7 +58,8 @@ def run_folder(name):
 HANG_GUARD_MINUTES = 110
 
 
-def run(name, body, levels=(), params=None, timeout_minutes=HANG_GUARD_MINUTES, measures_may_fail=False):
+def run(name, body, levels=(), params=None, timeout_minutes=HANG_GUARD_MINUTES, measures_may_fail=False,
+        preamble=()):
     """Run one deck in its own folder and return its log. Any error or a cut-short run raises.
 
     measures_may_fail lets a failed .meas through, for a caller that checks
@@ -62,7 +67,7 @@ def run(name, body, levels=(), params=None, timeout_minutes=HANG_GUARD_MINUTES, 
     """
     folder = run_folder(name)
     extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
-    text = deck_text(body, levels)
+    text = deck_text(body, levels, preamble)
     if extra:
         text = text.replace("\n.end\n", "\n" + extra + ".end\n") if "\n.end\n" in text else text + extra
     deck = folder / f"{name}.sp"

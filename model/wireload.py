@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+# =============================================================================
+# wireload.py    every row's margin at single and doubled wire loads
+# =============================================================================
+# On ASAP7 no analog block is drawn, so the layout step of nitclk reruns the
+# benches of every analog row with each local net's wire load doubled. `make
+# wireload` runs the sign-off tool's sweep of cwire over 0.15 and 0.3 fF and
+# this script reads its values.csv: for each row and corner it prints the
+# figure and margin at both loads and the move between them, and writes the
+# table to doc/wireload.md. The margin is the distance to the nearer limit in
+# the row's unit, positive where the row is met.
+
+import argparse
+import csv
+import math
+import re
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT    = Path(__file__).resolve().parent.parent
+CONFIG  = ROOT / "signoff" / "nitclk.toml"
+LOADS   = (0.15e-15, 0.3e-15)
+CORNERS = ("tt", "ss", "ff")
+# the benches of the analog rows; the logic's rows carry no wire load
+BENCHES = ("blocks", "loop", "budget", "pump")
+WHERE   = re.compile(r"^(?P<corner>[a-z]+) cwire=(?P<cwire>[-+0-9.eE]+)$")
+
+
+# =============================================================================
+# Rows and figures
+# =============================================================================
+
+def rows(config=CONFIG, benches=BENCHES):
+    """The [[spec]] rows of these benches in the configuration and the files that it includes, in order."""
+    found = []
+
+    def read(path):
+        data = tomllib.loads(path.read_text())
+        for name in ([data["include"]] if isinstance(data.get("include"), str) else data.get("include", [])):
+            read(ROOT / name)
+        for row in data.get("spec", []):
+            if row["figure"].split(".")[0] in benches:
+                found.append(row)
+
+    read(config)
+    names = [row["name"] for row in found]
+    if len(set(names)) != len(names):
+        raise ValueError("a row name repeats in the configuration")
+    return found
+
+
+def margin(row, value):
+    """Distance to the nearer limit, positive where the row is met."""
+    sides = []
+    if "min" in row:
+        sides.append(value - row["min"])
+    if "max" in row:
+        sides.append(row["max"] - value)
+    if not sides:
+        raise ValueError(f"{row['name']}: no limit")
+    return min(sides)
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return ", ".join(parts)
+
+
+def read_values(path):
+    """values.csv of a cwire sweep: {(row, corner, cwire): value}."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no values.csv; run the sweep first")
+    found = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = {"row", "where", "value"} - set(reader.fieldnames or ())
+        if missing:
+            raise ValueError(f"{path}: columns {', '.join(sorted(missing))} missing")
+        for line in reader:
+            where = WHERE.match(line["where"].strip())
+            if not where:
+                raise ValueError(f"{path}: '{line['where']}' is not a corner with a wire load")
+            try:
+                value = float(line["value"])
+            except ValueError:
+                raise ValueError(f"{path}: row {line['row']} at {line['where']} has no number: {line['value']!r}") from None
+            key = (line["row"], where["corner"], float(where["cwire"]))
+            if key in found:
+                raise ValueError(f"{path}: row {line['row']} at {line['where']} appears twice")
+            found[key] = value
+    return found
+
+
+def expected(row):
+    return tuple(row.get("corners", CORNERS))
+
+
+def table(config_rows, values):
+    """One line a row and corner; a figure that either load lacks is an error."""
+    lines, missing = [], []
+    for row in config_rows:
+        for corner in expected(row):
+            figures = []
+            for load in LOADS:
+                key = next((k for k in values if k[0] == row["name"] and k[1] == corner
+                            and math.isclose(k[2], load, rel_tol=1e-6)), None)
+                if key is None:
+                    missing.append(f"{row['name']} at {corner}, cwire {load * 1e15:g} fF")
+                    figures.append(None)
+                else:
+                    figures.append(values[key])
+            if None in figures:
+                continue
+            single, double = figures
+            lines.append({
+                "row": row["name"], "corner": corner, "unit": row.get("unit", ""),
+                "limit": limit_text(row), "stretch": bool(row.get("stretch", False)),
+                "single": single, "double": double,
+                "margin_single": margin(row, single), "margin_double": margin(row, double),
+                "move": double - single,
+            })
+    if missing:
+        raise ValueError("no figure for " + "; ".join(missing))
+    return lines
+
+
+def goal(lines):
+    """kvco_trim_spread, the worst highest trimmed gain over the worst lowest, at each load."""
+    out = []
+    for key in ("single", "double"):
+        high = [l[key] for l in lines if l["row"] == "kvco_trim_highest"]
+        low = [l[key] for l in lines if l["row"] == "kvco_trim_lowest"]
+        if not high or not low:
+            raise ValueError("kvco_trim_highest or kvco_trim_lowest missing")
+        out.append(max(high) / min(low))
+    return out
+
+
+# =============================================================================
+# Output
+# =============================================================================
+
+def status(line, key):
+    met = line[key] >= 0
+    text = "met" if met else "missed"
+    return text + (" (stretch)" if line["stretch"] else "")
+
+
+def markdown(lines, spread, run):
+    out = [
+        "# nitclk rows with doubled wire loads",
+        "",
+        "Generated by model/wireload.py (`make wireload`) from the sign-off tool's sweep of cwire",
+        "over 0.15 and 0.3 fF; do not edit by hand. The run: " + run + ".",
+        "",
+        "## 1 Rows",
+        "",
+        "The table below gives each row's figure and margin (distance to the nearer limit, positive",
+        "where the row is met) at the single wire load of 0.15 fF and at the doubled load of 0.3 fF",
+        "on every local net, and the move of the figure between them.",
+        "",
+        "| Row | Corner | Limit | Unit | 0.15 fF | Margin | 0.3 fF | Margin | Move | At 0.3 fF |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for l in lines:
+        out.append(f"| {l['row']} | {l['corner']} | {l['limit']} | {l['unit']} | {l['single']:.4g} | "
+                   f"{l['margin_single']:.4g} | {l['double']:.4g} | {l['margin_double']:.4g} | "
+                   f"{l['move']:+.3g} | {status(l, 'margin_double')} |")
+    missed = [l for l in lines if l["margin_double"] < 0 and not l["stretch"]]
+    out += [
+        "",
+        "## 2 Goal",
+        "",
+        "The goal kvco_trim_spread (at most 1.5), the worst highest trimmed gain over the worst lowest:",
+        "",
+        "| 0.15 fF | 0.3 fF |",
+        "|---|---|",
+        f"| {spread[0]:.4f} | {spread[1]:.4f} |",
+        "",
+        "## 3 Summary",
+        "",
+        f"{len(lines)} row and corner pairs; {len(missed)} binding pairs missed at 0.3 fF"
+        + (": " + ", ".join(f"{l['row']} at {l['corner']}" for l in missed) if missed else "") + ".",
+        "",
+    ]
+    return "\n".join(out)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="rows at single and doubled wire loads")
+    parser.add_argument("run", help="the --out folder of the cwire sweep")
+    parser.add_argument("--doc", help="write the table to this markdown file")
+    parser.add_argument("--name", default=None, help="name of the run for the document")
+    parser.add_argument("--benches", default=",".join(BENCHES), help="benches run, with commas between them")
+    args = parser.parse_args()
+    try:
+        values = read_values(Path(args.run) / "spec" / "values.csv")
+        benches = tuple(args.benches.split(","))
+        unknown = set(benches) - set(BENCHES)
+        if unknown:
+            raise ValueError(f"not an analog bench: {', '.join(sorted(unknown))}")
+        lines = table(rows(benches=benches), values)
+        spread = goal(lines) if "blocks" in benches else None
+        for l in lines:
+            print(f"{l['row']:26s} {l['corner']:3s} {l['single']:12.5g} margin {l['margin_single']:11.4g}"
+                  f"  | {l['double']:12.5g} margin {l['margin_double']:11.4g}  move {l['move']:+10.3g}"
+                  f"  {status(l, 'margin_double')}")
+        if spread:
+            print(f"kvco_trim_spread {spread[0]:.4f} at 0.15 fF, {spread[1]:.4f} at 0.3 fF")
+        if args.doc:
+            if benches != BENCHES:
+                raise ValueError("the document is written from a sweep of every analog bench")
+            run = args.name or f"signoff sim of blocks, loop, budget and pump, {time.strftime('%Y-%m-%d', time.gmtime())}"
+            Path(args.doc).write_text(markdown(lines, spread, run))
+        missed = [l for l in lines if l["margin_double"] < 0 and not l["stretch"]]
+        print(f"wireload_missed = {len(missed)}")
+        return 0
+    except (ValueError, KeyError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,84 @@
+# =============================================================================
+# test_pump.py    balance of detector and pump from charge per cycle
+# =============================================================================
+# Known answers for model/pump.py on a detector of ideal pulses: an up pulse
+# of reset + offset against a down pulse of reset for a late divided edge,
+# and the other way round for an early one.
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import pump  # noqa: E402
+
+OFFSETS = (-15e-12, 0.0, 15e-12)
+RESET   = 50e-12
+UNIT    = 90e-6
+
+
+def charge(offset, up=UNIT, down=UNIT, extra=0.0):
+    """Differential charge of one cycle: up for reset plus the divided edge's lateness."""
+    return up * (RESET + max(offset, 0.0)) - down * (RESET + max(-offset, 0.0)) + extra
+
+
+def charges(**kwargs):
+    return [charge(x, **kwargs) for x in OFFSETS]
+
+
+def test_balanced_detector_locks_at_zero():
+    error, inside = pump.zero_offset(OFFSETS, charges())
+    assert inside
+    assert abs(error) < 1e-18
+
+
+def test_offset_charge_gives_its_time():
+    # 0.27 fC of extra up charge is 3 ps of the down current
+    error, inside = pump.zero_offset(OFFSETS, charges(extra=0.27e-15))
+    assert inside
+    assert error == pytest.approx(-3e-12, rel=1e-9)
+
+
+def test_currents_from_slopes():
+    up, down = pump.currents(OFFSETS, charges(up=100e-6, down=80e-6))
+    assert up == pytest.approx(100e-6)
+    assert down == pytest.approx(80e-6)
+
+
+def test_doubled_up_current_moves_balance_by_reset_and_is_flagged():
+    # With twice the up current the charge is zero a whole reset pulse early,
+    # outside the offsets run, so the result is an extrapolation and says so.
+    error, inside = pump.zero_offset(OFFSETS, charges(up=2 * UNIT))
+    assert not inside
+    assert error == pytest.approx(-RESET, rel=1e-9)
+    assert abs(error) > 2e-12
+
+
+def test_fifth_less_up_current_fails_balance_row():
+    # the planted pump fault: bit 4's up unit at half width, code 19
+    error, _ = pump.zero_offset(OFFSETS, charges(up=UNIT * (1 - 8 / 19)))
+    assert error > 2e-12
+
+
+def test_swapped_offset_sign_is_refused():
+    # a deck that moved the divided edge the wrong way gives a falling charge
+    with pytest.raises(ValueError, match="does not rise"):
+        pump.zero_offset(OFFSETS, [-q for q in charges()])
+
+
+def test_offsets_must_reach_both_sides():
+    with pytest.raises(ValueError, match="both sides"):
+        pump.currents((5e-12, 10e-12, 15e-12), [charge(x) for x in (5e-12, 10e-12, 15e-12)])
+
+
+def test_not_finite_is_refused():
+    with pytest.raises(ValueError, match="not finite"):
+        pump.zero_offset(OFFSETS, [0.0, math.nan, 1.0])
+
+
+def test_counts_must_match():
+    with pytest.raises(ValueError):
+        pump.zero_offset(OFFSETS, [0.0, 1.0])

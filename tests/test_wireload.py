@@ -1,0 +1,75 @@
+# =============================================================================
+# test_wireload.py    margins at single and doubled wire loads
+# =============================================================================
+# tests/cases/wireload_values.csv is a made-up sweep in the sign-off tool's
+# values.csv form: phase_margin is missed at ss with the doubled load, and
+# pump_balance is missed on its lower side.
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import wireload  # noqa: E402
+
+CASE = Path(__file__).resolve().parent / "cases" / "wireload_values.csv"
+ROWS = [
+    {"name": "phase_margin", "figure": "blocks.margin_deg", "min": 50, "unit": "deg"},
+    {"name": "pump_balance", "figure": "pump.nominal_error_ps", "min": -2, "max": 2, "unit": "ps", "corners": ["tt"]},
+]
+
+
+def lines():
+    return {(l["row"], l["corner"]): l for l in wireload.table(ROWS, wireload.read_values(CASE))}
+
+
+def test_margin_sides():
+    assert wireload.margin({"name": "a", "min": 50}, 56.5) == pytest.approx(6.5)
+    assert wireload.margin({"name": "a", "max": 4}, 3.25) == pytest.approx(0.75)
+    assert wireload.margin({"name": "a", "min": -2, "max": 2}, -0.12) == pytest.approx(1.88)
+    # a figure past the limit gives a negative margin, whichever side
+    assert wireload.margin({"name": "a", "min": -2, "max": 2}, -2.5) < 0
+    assert wireload.margin({"name": "a", "max": 4}, 8) < 0
+
+
+def test_table_reads_both_loads():
+    found = lines()
+    assert found[("phase_margin", "ss")]["margin_single"] == pytest.approx(4.2)
+    assert found[("phase_margin", "ss")]["margin_double"] == pytest.approx(-1.0)
+    assert found[("phase_margin", "ss")]["move"] == pytest.approx(-5.2)
+    assert found[("pump_balance", "tt")]["margin_double"] == pytest.approx(-0.5)
+    assert ("pump_balance", "ss") not in found
+
+
+def test_missed_rows_are_marked():
+    found = lines()
+    assert wireload.status(found[("phase_margin", "ss")], "margin_double") == "missed"
+    assert wireload.status(found[("phase_margin", "tt")], "margin_double") == "met"
+
+
+def test_a_row_without_its_corner_is_an_error():
+    rows = [{"name": "phase_margin", "figure": "blocks.margin_deg", "min": 50, "corners": ["tt", "ss", "ff", "sf"]}]
+    with pytest.raises(ValueError, match="phase_margin at sf"):
+        wireload.table(rows, wireload.read_values(CASE))
+
+
+def test_where_without_load_is_refused(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nphase_margin,tt,56.5,deg,schematic\n")
+    with pytest.raises(ValueError, match="not a corner with a wire load"):
+        wireload.read_values(path)
+
+
+def test_value_that_is_not_a_number_is_refused(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nphase_margin,tt cwire=3e-16,n/a,deg,schematic\n")
+    with pytest.raises(ValueError, match="has no number"):
+        wireload.read_values(path)
+
+
+def test_configuration_rows_are_the_analog_benches():
+    names = [row["name"] for row in wireload.rows()]
+    assert "jitter" in names and "static_phase_error" in names and "pump_balance" in names
+    assert "logic_failures" not in names and "setup_slack" not in names
