@@ -77,8 +77,12 @@ Where that test comes with later work, the last column says so plainly.
      - high
      - Ring at 1.4 mA a stage at 4.75 GHz, band reference filtered below
        1 MHz with a bypass in RESET, replica amplifier of at least 0.4 mA.
-     - Not yet covered. The budget bench (jitter by source at N = 12 and 19)
-       is pending.
+     - The budget bench (model/budget.py, row jitter at tt), which prints
+       jitter by source at N = 12 and 19: 3.25 ps at N = 12 and 2.22 ps at
+       N = 19 in the CI run of 41f8e97, with every line in the README. The
+       fault tests/faults/vic_gate_line_cap.patch, which leaves out the
+       VIC's gate-line capacitor, moves the row to 17.9 ps (dev run of
+       0d49a9a at tt), so the row is shown to catch a filter left out.
    * - DR-7
      - 65 fF of ideal capacitance per node scaled by cscale: band 15 at ss
        reaches only 4.4 GHz and band 0 at ff bottoms at 3.3 GHz.

@@ -136,6 +136,7 @@ def bench():
 
 
 def main():
+    spice.CORE_SHARE = 2
     try:
         figures, lines = bench()
         for line in lines:

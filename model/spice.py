@@ -101,14 +101,20 @@ def run(name, body, levels=(), params=None, timeout_minutes=HANG_GUARD_MINUTES, 
 # Parallel workers
 # -----------------------------------------------------------------------------
 
+# Share of the cores that a bench takes when NITCLK_WORKERS is not set: one
+# part in CORE_SHARE. The short benches (budget, pump) take one half, since
+# they end long before blocks and loop and are rerun alone under their faults.
+CORE_SHARE = 4
+
+
 def workers():
-    """Worker count: NITCLK_WORKERS, else a quarter of the cores, because sign-off runs several benches side by side."""
+    """Worker count: NITCLK_WORKERS, else the bench's share of the cores, because sign-off runs several benches side by side."""
     value = os.environ.get("NITCLK_WORKERS")
     if value is not None:
         if not value.isdigit() or int(value) < 1:
             raise SimulationError(f"NITCLK_WORKERS must be a positive whole number, not {value!r}")
         return int(value)
-    return max(2, len(os.sched_getaffinity(0)) // 4)
+    return max(2, len(os.sched_getaffinity(0)) // CORE_SHARE)
 
 
 # Workers may nest (a task that runs its own parallel decks), so the count of

@@ -86,6 +86,9 @@ The make targets are listed below. Each installs the Python packages of requirem
 | `make loop CORNER=ss` | the loop bench at one corner: the transistor check started in lock and the settling run |
 | `make model CORNER=ff` | the same bench, whose behavioural oscillator, divider and detector are fitted to that corner's transistor runs and compared with them on the phase step; it prints the fitted parameters that it writes to model_fit.json |
 | `make budget` | the noise budget bench at tt, then doc/phase_noise.png from its result |
+| `make pump` | the detector and pump bench at tt over 16 fixed mismatch seeds |
+| `make wireload` | the blocks, loop, budget and pump benches at their rows' corners with every local net's wire load at 0.15 and at 0.3 fF, then doc/wireload.md with each row's figure and margin at both loads |
+| `make crossings` | the block bench once at each crossing of the ranges (ss at -40 C, ff at 0.665 V and 125 C, ss with R and C at -20%, ff with R and C at +20%), then doc/crossings.md |
 | `make logic` | the cocotb and Icarus benches of the logic and a Yosys synthesis of rtl/ |
 | `make tables` | the block bench at every corner, copying its oscillator tables to tests/cases/ for the logic bench |
 | `make test` | the pytest tests and `signoff run signoff/nitclk.toml` |
@@ -94,14 +97,23 @@ CI (`.ci/run`) installs what it uses, prints the open items and runs `make test`
 
 ## 4 Verification
 
-The sign-off configuration signoff/nitclk.toml includes the specification's limits (signoff/nitclk.limits.toml, an equal copy of the locked file), lists the leaf cells, and names four command benches. model/run.py is the runner of the blocks and loop benches, and model/budget.py of the budget bench. Each simulates the plain ngspice decks of benches/ through the corner's header and netlist that signoff gives it, in parallel workers with one thread and one run folder each, prints a line as each deck ends, and prints the bench's CPU and wall time (bench_cpu_s, bench_wall_s). Under signoff run each bench takes a quarter of the cores (NITCLK_WORKERS sets another count), a count that holds for the ngspice processes of nested workers too, and the block bench runs at nice 5, so that the loop bench's settling run, the longest chain of the run, is not slowed by it. The make targets that run one bench give it every core.
+The sign-off configuration signoff/nitclk.toml includes the specification's limits (signoff/nitclk.limits.toml, an equal copy of the locked file), lists the leaf cells, and names five command benches. model/run.py is the runner of the blocks and loop benches, model/budget.py of the budget bench and model/pump.py of the pump bench. Each simulates the plain ngspice decks of benches/ through the corner's header and netlist that signoff gives it, in parallel workers with one thread and one run folder each, prints a line as each deck ends, and prints the bench's CPU and wall time (bench_cpu_s, bench_wall_s). Under signoff run the blocks and loop benches take a quarter of the cores each and the budget and pump benches half, since those two end long before the others and are rerun alone under their faults (NITCLK_WORKERS sets another count), a count that holds for the ngspice processes of nested workers too, and the block bench runs at nice 5, so that the loop bench's settling run, the longest chain of the run, is not slowed by it. The make targets that run one bench give it every core.
 
 | Bench | What it runs |
 |---|---|
 | blocks | the oscillator table over 16 bands, 8 gain codes and Vd, with direct runs at the ends of the range; the logic's band and trim rules on the table's counts; pump current from the filter's charge over one cycle (benches/charge_pump.sp), the pump held with en low and in lock (benches/pump_hold.sp), and detector; replica pole; filter common mode under force; power-up from a vdd ramp; the divider at every N and at the top of band 15, and a code step from 15 to 16; the bias chain's tail-current noise (tt); the fitted loop's bandwidth and margin over N; relock in the event model and cold lock with the logic through cocotb |
 | loop | the preset band's curve, pump current, detector and replica pole, a free run of the whole transistor deck with the pump off, the transistor check started in lock, the settling run, and the comparison of the Python model and the behavioural loop with the check |
 | budget | at tt only: the ring's bias at N = 12 and 19, its impulse sensitivity from 24 charge kicks at each of two nodes and .noise of its devices at 16 bias points of the cycle, .noise of the bias chain's tail current, of vbp and of the pump's output current, the edge noise of the reference buffer, detector and divider, the filter resistor's 4kTR, and the loop fitted in the same run; every line is shaped by the loop and integrated from 10 kHz to 100 MHz, and jitter_ps is the worse N. Every figure is an estimate |
+| pump | at tt only: the detector and pump with bias_ref and the filter (benches/pump_mismatch.sp), without mismatch and over 16 fixed seeds with every FinFET's threshold drawn at 25 mV over the square root of its fins; each run's differential charge per cycle at the divided edge's offsets of 0, -15 and +15 ps gives the offset of zero charge, where the loop locks. static_error_ps is the worst seed's (stretch row static_phase_error) and nominal_error_ps the design's own (row pump_balance, within 2 ps) |
 | logic | the cocotb bench of the logic closed around the event model on each table of tests/cases/, and the Icarus reset test. The tables are a synthetic one (tests/cases/make_synthetic.py) and the block bench's oscillator tables, generated by model/oscillator.py and copied by `make tables`: tt from a run of the block bench on 3594321 and ss and ff from runs on 4332f4d, all of 2026-12-21, with the same cells |
+
+Three planted faults in tests/faults/ are patches that signoff run applies to a copy of the project, each a slip that a designer could make. Each must fail its row, and the first lines of each patch say that it is a deliberate test bug:
+
+| Patch | Slip | Row that must fail |
+|---|---|---|
+| logic_lock_window.patch | the lock window compared with < in place of <= | logic_failures (logic bench) |
+| vic_gate_line_cap.patch | the VIC's gate-line filter capacitor left out | jitter (budget bench, tt) |
+| pump_up_unit.patch | bit 4's up source drawn at 16 fins in place of 32 | pump_balance (pump bench, tt) |
 
 The oscillator table is composed, because the replica bias makes the ring's frequency a function of its tail bias alone. The vco bench (benches/vco.sp, ring loaded by the prescaler and the output buffer) gives the ring's frequency against its mean vbn at every band and at the two ends of the range, and one DC run of benches/vic_dc.sp gives the VIC's vbn at every band, gain code and Vd. Direct runs at the ends of the range, at the preset and at gain code 0 check the composition, and table_difference_pct is the largest difference. f_low and f_high are the direct runs.
 

@@ -165,3 +165,35 @@ The common-mode move in lock changes by 0.85% at tt and 0.24% at ss, and vd_lock
 ## 14 Filter common-mode deck through the VIC's reset release
 
 benches/force_cm.sp at ss stopped with a time step too small at 5.18 ns, 0.18 ns after rst fell, in the block bench run of 2026-12-21 on 3594321. The resized VIC switches its bypass and reset boost off as rst falls, and the deck's 1 ns step could not follow that at ss. A window instrument (benches/step_window.va) now holds the step to 10 ps from 0.1 ns before the edge to 30 ns after it. Development runs at ss, tt and ff then gave a common-mode offset of -0.0003, -0.0002 and -0.0002 mV, the same as before the VIC was resized.
+
+## 15 Mismatch bench and static phase error
+
+The pump bench (model/pump.py with benches/pump_mismatch.sp, tt only) runs the detector and pump with bias_ref and the filter for four reference cycles. The first cycle settles the common-mode feedback at zero offset, and the next three put the divided edge at 0, -15 and +15 ps after the reference edge. Zero-volt sources between pump and filter carry the output currents. Each cycle's differential charge is half of what flows into lfp less what flows into lfn, taken from 1 ns before the reference edge to 1 ns before the next. The charge rises with the offset, and the offset at which it is zero is where the loop locks, so it is that sample's static phase error. The zero is interpolated between the two offsets around the sign change. Outside the offsets run it is extrapolated, and the bench counts such samples in static_error_outside_offsets. The slopes on either side give the differential up and down currents.
+
+There are 16 fixed seeds (1 to 16). Every FinFET of bias_ref, the detector and the pump draws its threshold at 25 mV over the square root of its fins. One run without mismatch gives the design's own balance, which the project's row pump_balance holds within 2 ps either way. ngspice takes the first seed option that it reads and warns of any later one, so the script puts `.option seed=N` ahead of the corner header, which carries seed=1, and sets mismatch = 1 after it. A trial deck with two resistors on agauss showed that a seed placed after the header is ignored and one placed before it is used.
+
+Four of the first sixteen samples (seeds 1, 9, 12 and 14) stopped before the first edge with a time step too small at node ref. Their operating point needed source stepping after both gmin methods failed. The detector's two latches are bistable while both inputs are low, and the reset loop closes over them, so the solver could land on a point from which the transient diverged. Both latches now start clear (.ic on q and qb of each), and every sample runs.
+
+The first version ran seven cycles at five offsets (0, -30, -10, +10 and +30 ps) with a 50 ps step between windows, and took 28 s a sample. Four cycles at three offsets with 100 ps between windows take 14 to 21 s. The charge at zero offset repeated within 0.009 fC (0.1 ps) between the second and fifth cycles of the long version.
+
+The dev run of 0d49a9a at tt (16 seeds, 237 s of CPU) gave the figures below.
+
+| Figure | Value |
+|---|---|
+| static_error_ps, worst over 16 seeds (seed 7) | 6.67 ps |
+| mean and sigma over the seeds | -0.23 ps and 2.62 ps |
+| samples extrapolated | 0 |
+| nominal_error_ps, without mismatch | -0.12 ps |
+| up and down current without mismatch | 92.5 and 93.1 uA (-0.6%) |
+
+The stretch row static_phase_error (at most 20 ps) is met. With the wire loads doubled (the same bench in a sweep of cwire) the worst seed gives 8.69 ps, and the design's own balance -0.11 ps.
+
+## 16 Pump current under mismatch
+
+The same run shows a large spread of the pump current itself. Over the 16 seeds the differential current at code 19 runs from 56 to 134 uA, about the 92.5 uA without mismatch. With the mismatch of the detector and pump set to zero in a copy of the cells, so that only bias_ref draws, seeds 4 and 12 give 64 and 120 uA. The reference is therefore most of it. Its output diode N11 has 2 fins, its mirror N7 and N10 4 fins each, and its amplifier pair 4 fins, with about 0.4 V across R4. Every copy of that diode in the pump and the VIC adds its own share.
+
+The pump current has no trim, so the loop's bandwidth and margin follow it, and no row judges them under mismatch. The repair would be larger mirrors at the reference and in its copies, with the copies' ratios kept. That changes the bias chain's noise and every row that follows it, so it is listed in signoff/pending (pump-current-mismatch) for a run of its own.
+
+## 17 Planted pump fault
+
+tests/faults/pump_up_unit.patch draws bit 4's up source with 16 fins, the width of bit 3's unit, in place of 32. In a dev run of a copy of 0d49a9a with the patch applied (tt, without mismatch), the up current fell to 68.3 uA against 86.3 uA down, and the balance moved to +14.4 ps, outside pump_balance's 2 ps. tests/test_pump.py shows the same on ideal pulses: a fifth less up current, a doubled up current (moved by a whole reset pulse, and marked as extrapolated) and a swapped offset sign (refused) all fail.
