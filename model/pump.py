@@ -143,10 +143,7 @@ def main():
             print(line)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
-        clock = spice.CLOCK.figures()
-        print(f"bench_cpu_s = {clock['cpu_s']:.1f}")
-        print(f"bench_wall_s = {clock['wall_s']:.1f}")
-        print(f"bench_spice_runs = {clock['spice_runs']}")
+        spice.print_clock()
         return 0
     except (spice.SimulationError, ValueError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -488,10 +488,7 @@ def main():
             print_figures(loop())
         else:
             print_figures(blocks())
-        clock = spice.CLOCK.figures()
-        print(f"bench_cpu_s = {clock['cpu_s']:.1f}")
-        print(f"bench_wall_s = {clock['wall_s']:.1f}")
-        print(f"bench_spice_runs = {clock['spice_runs']}")
+        spice.print_clock()
         return 0
     except (spice.SimulationError, ValueError, KeyError, IndexError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -167,6 +167,14 @@ class Clock:
 CLOCK = Clock()
 
 
+def print_clock():
+    """The bench's CPU and wall time and its count of ngspice runs, as figures."""
+    clock = CLOCK.figures()
+    print(f"bench_cpu_s = {clock['cpu_s']:.1f}")
+    print(f"bench_wall_s = {clock['wall_s']:.1f}")
+    print(f"bench_spice_runs = {clock['spice_runs']}")
+
+
 def values(log):
     """Every 'name = number' line of a log, the last one winning; ngspice's memory report is left out."""
     log = log.split("Total DRAM available")[0]
