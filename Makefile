@@ -66,7 +66,8 @@ pump: models
 # missing. It writes doc/wireload.md.
 wireload: models
 	-signoff sim $(CONFIG) blocks loop budget pump --at cwire=0.15e-15,0.3e-15 --out build/wireload
-	$(PYTHON) model/wireload.py build/wireload --doc doc/wireload.md
+	$(PYTHON) model/wireload.py build/wireload --doc doc/wireload.md \
+	  --name "signoff sim of blocks, loop, budget and pump on $$(git rev-parse --short HEAD), $$(date -u +%F)"
 
 # The block bench once at the crossings of the specification's ranges, outside
 # CI: slow and cold, fast and hot at the low supply, and passives against
@@ -79,7 +80,8 @@ crossings: models
 	  at=$$(echo $$settings | tr ',' ' ' | sed 's/[^ ]*/--at &/g'); \
 	  signoff sim $(CONFIG) blocks --corner $$corner $$at --out build/crossings/$$name > build/crossings-$$name.log 2>&1 & \
 	done; wait
-	$(PYTHON) model/crossings.py build/crossings --doc doc/crossings.md
+	$(PYTHON) model/crossings.py build/crossings --doc doc/crossings.md \
+	  --name "signoff sim of blocks on $$(git rev-parse --short HEAD), $$(date -u +%F)"
 
 # The logic bench also runs on the oscillator tables of the transistor
 # benches. They are generated here and committed in tests/cases/.

@@ -102,29 +102,53 @@ def expected(row):
     return tuple(row.get("corners", CORNERS))
 
 
-def table(config_rows, values):
-    """One line a row and corner; a figure that either load lacks is an error."""
+RUN_FOLDER = re.compile(r"^(?P<corner>[a-z]+)_cwire_(?P<cwire>[-+0-9.eE]+)$")
+
+
+def bench_errors(spec):
+    """The error line of each bench run that stopped: {(bench, corner, cwire): text}."""
+    found = {}
+    for log in sorted(Path(spec).glob("*/*/command.log")):
+        where = RUN_FOLDER.match(log.parent.name)
+        if not where:
+            continue
+        errors = [line[len("error:"):].strip() for line in log.read_text(errors="replace").splitlines()
+                  if line.startswith("error:")]
+        if errors:
+            found[(log.parent.parent.name, where["corner"], float(where["cwire"]))] = errors[-1]
+    return found
+
+
+def table(config_rows, values, errors=None):
+    """One line a row and corner.
+
+    A figure that a load lacks is taken as not measured where that bench's run
+    at that corner and load stopped with an error, and is an error otherwise.
+    """
+    errors = errors or {}
     lines, missing = [], []
     for row in config_rows:
+        bench = row["figure"].split(".")[0]
         for corner in expected(row):
-            figures = []
+            figures, reasons = [], []
             for load in LOADS:
                 key = next((k for k in values if k[0] == row["name"] and k[1] == corner
                             and math.isclose(k[2], load, rel_tol=1e-6)), None)
-                if key is None:
+                reason = next((text for (b, c, w), text in errors.items()
+                               if b == bench and c == corner and math.isclose(w, load, rel_tol=1e-6)), None)
+                if key is None and reason is None:
                     missing.append(f"{row['name']} at {corner}, cwire {load * 1e15:g} fF")
-                    figures.append(None)
-                else:
-                    figures.append(values[key])
-            if None in figures:
-                continue
+                figures.append(None if key is None else values[key])
+                reasons.append(None if key is not None else reason)
             single, double = figures
             lines.append({
                 "row": row["name"], "corner": corner, "unit": row.get("unit", ""),
                 "limit": limit_text(row), "stretch": bool(row.get("stretch", False)),
                 "single": single, "double": double,
-                "margin_single": margin(row, single), "margin_double": margin(row, double),
-                "move": double - single,
+                "margin_single": None if single is None else margin(row, single),
+                "margin_double": None if double is None else margin(row, double),
+                "move": None if None in figures else double - single,
+                "reason_single": reasons[0], "reason_double": reasons[1],
             })
     if missing:
         raise ValueError("no figure for " + "; ".join(missing))
@@ -137,7 +161,7 @@ def goal(lines):
     for key in ("single", "double"):
         high = [l[key] for l in lines if l["row"] == "kvco_trim_highest"]
         low = [l[key] for l in lines if l["row"] == "kvco_trim_lowest"]
-        if not high or not low:
+        if not high or not low or None in high + low:
             raise ValueError("kvco_trim_highest or kvco_trim_lowest missing")
         out.append(max(high) / min(low))
     return out
@@ -148,9 +172,20 @@ def goal(lines):
 # =============================================================================
 
 def status(line, key):
+    if line[key] is None:
+        return "not measured"
     met = line[key] >= 0
     text = "met" if met else "missed"
     return text + (" (stretch)" if line["stretch"] else "")
+
+
+def missed(line, key="margin_double"):
+    """A binding row that is missed or not measured at that load."""
+    return not line["stretch"] and (line[key] is None or line[key] < 0)
+
+
+def number(value, form):
+    return "-" if value is None else format(value, form)
 
 
 def markdown(lines, spread, run):
@@ -170,10 +205,14 @@ def markdown(lines, spread, run):
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for l in lines:
-        out.append(f"| {l['row']} | {l['corner']} | {l['limit']} | {l['unit']} | {l['single']:.4g} | "
-                   f"{l['margin_single']:.4g} | {l['double']:.4g} | {l['margin_double']:.4g} | "
-                   f"{l['move']:+.3g} | {status(l, 'margin_double')} |")
-    missed = [l for l in lines if l["margin_double"] < 0 and not l["stretch"]]
+        out.append(f"| {l['row']} | {l['corner']} | {l['limit']} | {l['unit']} | {number(l['single'], '.4g')} | "
+                   f"{number(l['margin_single'], '.4g')} | {number(l['double'], '.4g')} | "
+                   f"{number(l['margin_double'], '.4g')} | {number(l['move'], '+.3g')} | {status(l, 'margin_double')} |")
+    stopped = sorted({(l["corner"], k, l[k]) for l in lines for k in ("reason_single", "reason_double") if l[k]})
+    if stopped:
+        out += ["", "A row marked not measured has no figure because its bench stopped at that corner and load:", ""]
+        out += [f"- {corner}, {'0.15' if key == 'reason_single' else '0.3'} fF: {text}" for corner, key, text in stopped]
+    failed = [l for l in lines if missed(l)]
     out += [
         "",
         "## 2 Goal",
@@ -186,8 +225,8 @@ def markdown(lines, spread, run):
         "",
         "## 3 Summary",
         "",
-        f"{len(lines)} row and corner pairs; {len(missed)} binding pairs missed at 0.3 fF"
-        + (": " + ", ".join(f"{l['row']} at {l['corner']}" for l in missed) if missed else "") + ".",
+        f"{len(lines)} row and corner pairs; {len(failed)} binding pairs missed or not measured at 0.3 fF"
+        + (": " + ", ".join(f"{l['row']} at {l['corner']}" for l in failed) if failed else "") + ".",
         "",
     ]
     return "\n".join(out)
@@ -206,11 +245,12 @@ def main():
         unknown = set(benches) - set(BENCHES)
         if unknown:
             raise ValueError(f"not an analog bench: {', '.join(sorted(unknown))}")
-        lines = table(rows(benches=benches), values)
+        lines = table(rows(benches=benches), values, bench_errors(Path(args.run) / "spec"))
         spread = goal(lines) if "blocks" in benches else None
         for l in lines:
-            print(f"{l['row']:26s} {l['corner']:3s} {l['single']:12.5g} margin {l['margin_single']:11.4g}"
-                  f"  | {l['double']:12.5g} margin {l['margin_double']:11.4g}  move {l['move']:+10.3g}"
+            print(f"{l['row']:26s} {l['corner']:3s} {number(l['single'], '12.5g')} margin "
+                  f"{number(l['margin_single'], '11.4g')}  | {number(l['double'], '12.5g')} margin "
+                  f"{number(l['margin_double'], '11.4g')}  move {number(l['move'], '+10.3g')}"
                   f"  {status(l, 'margin_double')}")
         if spread:
             print(f"kvco_trim_spread {spread[0]:.4f} at 0.15 fF, {spread[1]:.4f} at 0.3 fF")
@@ -219,8 +259,7 @@ def main():
                 raise ValueError("the document is written from a sweep of every analog bench")
             run = args.name or f"signoff sim of blocks, loop, budget and pump, {time.strftime('%Y-%m-%d', time.gmtime())}"
             Path(args.doc).write_text(markdown(lines, spread, run))
-        missed = [l for l in lines if l["margin_double"] < 0 and not l["stretch"]]
-        print(f"wireload_missed = {len(missed)}")
+        print(f"wireload_missed = {sum(missed(l) for l in lines)}")
         return 0
     except (ValueError, KeyError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -73,3 +73,22 @@ def test_configuration_rows_are_the_analog_benches():
     names = [row["name"] for row in wireload.rows()]
     assert "jitter" in names and "static_phase_error" in names and "pump_balance" in names
     assert "logic_failures" not in names and "setup_slack" not in names
+
+
+def test_stopped_bench_gives_not_measured(tmp_path):
+    run = tmp_path / "loop" / "ss_cwire_3e-16"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("deck check_free ended after 209.8 s\nerror: the free run divided by [18, 19], not 19\n")
+    (tmp_path / "loop" / "ss_cwire_1.5e-16").mkdir(parents=True)
+    (tmp_path / "loop" / "ss_cwire_1.5e-16" / "command.log").write_text("lock_error_ps = 1.37\n")
+    errors = wireload.bench_errors(tmp_path)
+    rows = [{"name": "lock", "figure": "loop.lock_error_ps", "max": 10, "corners": ["ss"]}]
+    values = {("lock", "ss", 0.15e-15): 1.37}
+    (line,) = wireload.table(rows, values, errors)
+    assert line["double"] is None and line["margin_single"] == pytest.approx(8.63)
+    assert "divided by" in line["reason_double"]
+    assert wireload.status(line, "margin_double") == "not measured"
+    assert wireload.missed(line)
+    # without the bench's error the missing figure is an error of the table
+    with pytest.raises(ValueError, match="lock at ss, cwire 0.3 fF"):
+        wireload.table(rows, values, {})
