@@ -373,8 +373,16 @@ def relock_figures(table_path, codes):
 
 
 def cold_lock_figures(table_path):
-    """Cold lock with the logic's own band search and trim, through the cocotb bench, on this corner's table."""
-    done = subprocess.run([sys.executable, str(ROOT / "tb" / "run_logic.py"), "--cold-lock", str(table_path)],
+    """Cold lock with the logic's own band search and trim, through the cocotb bench, on this corner's table.
+
+    The logic is built and run in the bench's own run folder. In the project's
+    build folder, two benches at one corner (a wire-load sweep, or crossings
+    beside it) wrote the same results file, and one of them read the other's
+    records.
+    """
+    work = spice.run_folder("cold_lock")
+    done = subprocess.run([sys.executable, str(ROOT / "tb" / "run_logic.py"), "--cold-lock", str(table_path),
+                           "--build", str(work)],
                           capture_output=True, text=True, cwd=ROOT, timeout=spice.HANG_GUARD_MINUTES * 60)
     found = spice.values(done.stdout)
     if done.returncode != 0 or "cold_lock_us" not in found:
