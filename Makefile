@@ -63,7 +63,9 @@ pump: models
 # every analog row with every local net's wire load doubled. The sweep runs
 # each bench at its rows' corners with cwire at 0.15 and 0.3 fF; a missed row
 # does not stop the sweep, and model/wireload.py fails where a figure is
-# missing. It writes doc/wireload.md.
+# missing without a bench that stopped. It writes doc/wireload.md. A bench
+# that stopped for a fault of the bench can be rerun alone into another
+# folder, which model/wireload.py then takes after the sweep's.
 wireload: models
 	-signoff sim $(CONFIG) blocks loop budget pump --at cwire=0.15e-15,0.3e-15 --out build/wireload
 	$(PYTHON) model/wireload.py build/wireload --doc doc/wireload.md \

@@ -234,18 +234,26 @@ def markdown(lines, spread, run):
 
 def main():
     parser = argparse.ArgumentParser(description="rows at single and doubled wire loads")
-    parser.add_argument("run", help="the --out folder of the cwire sweep")
+    parser.add_argument("runs", nargs="+",
+                        help="the --out folder of the cwire sweep, then that of any rerun of a bench that stopped in it")
     parser.add_argument("--doc", help="write the table to this markdown file")
     parser.add_argument("--name", default=None, help="name of the run for the document")
     parser.add_argument("--benches", default=",".join(BENCHES), help="benches run, with commas between them")
     args = parser.parse_args()
     try:
-        values = read_values(Path(args.run) / "spec" / "values.csv")
+        values, errors = {}, {}
+        for run in args.runs:
+            found = read_values(Path(run) / "spec" / "values.csv")
+            repeated = sorted(set(found) & set(values))
+            if repeated:
+                raise ValueError(f"{run}: row {repeated[0][0]} at {repeated[0][1]} is in an earlier run too")
+            values |= found
+            errors |= bench_errors(Path(run) / "spec")
         benches = tuple(args.benches.split(","))
         unknown = set(benches) - set(BENCHES)
         if unknown:
             raise ValueError(f"not an analog bench: {', '.join(sorted(unknown))}")
-        lines = table(rows(benches=benches), values, bench_errors(Path(args.run) / "spec"))
+        lines = table(rows(benches=benches), values, errors)
         spread = goal(lines) if "blocks" in benches else None
         for l in lines:
             print(f"{l['row']:26s} {l['corner']:3s} {number(l['single'], '12.5g')} margin "

@@ -148,3 +148,16 @@ At 7.20 GHz the copy runs at 1 / (50 fin), 2.78 ps. At ff and N = 12 the 4 ps ru
 ## 17 No operating point at ff with the replica's larger reset drivers
 
 After the replica's reset drivers were doubled for its 20 pF vref, the block bench at ff (development run of 2026-12-21 on 3594321) stopped at N = 19 with "Transient op failed" from all three starts of the runner, each at x1.rstd, a node of the replica's reset inverters (rst is tied low in this deck). A copy of the deck with `.nodeset v(x1.rstb)={vdd} v(x1.rstd)=0` solved at once and counted 0 miscounts with a latency of 68.5 ps. The deck now carries that line beside the vbn start.
+
+## 18 Runt first edge with doubled wire loads
+
+The wire-load sweep (`make wireload`, started on 0d49a9a) found two failures at ss with cwire at 0.3 fF, and both show the same signature. The first divided period counts 18 input cycles, and every later one counts 19:
+
+- the divider deck at N = 19 and 1.1 times the top of band 15 (6.88 GHz) gave cycles1 = 18.0 and cycles2 to cycles4 = 19.0, so divider_miscounts is 1;
+- the loop bench's free run stopped with "the free run divided by [18, 19], not 19".
+
+At 0.15 fF every first period counted 19, at every corner and N.
+
+A rerun of the free-run deck at ss and 0.3 fF with the counter's nodes saved (a dev run, t_stop 8 ns) shows the cause. The counter is held in reset with M = 9 loaded (q0 to q3 = 1001) and loadb low. div_rst falls at 3.023 ns, and the next rising prescaler edge comes at 3.062 ns. loadb is still rising through that edge (0.47 V at 3.06 ns). The terminal-count flip-flop samples its input mid-transition, and qb4 falls for about 60 ps. This gives a runt divided pulse from 3.09 to 3.16 ns and a runt mc from 3.10 to 3.16 ns. The runt mc is too short for the prescaler to take its divide-by-3 cycle, so the first period has no swallow and counts 18. In steady state mc is high for 646 ps, a whole prescaler cycle. The divider deck has rst tied low, and its counter starts from the operating point's state of the dynamic nodes. It shows the same runt on its first edge.
+
+The release is asynchronous to the prescaler output. Whether it races with a clock edge depends on where in the cycle it falls, and the doubled loads slow loadb enough that this release did. A runt pulse also reaches the detector. The repair is a reset that is asserted at once and released on the falling edge of the prescaler output, half a prescaler cycle before the edge that counts. The counter then always starts with a whole first period, and the benches count from it. This changes the divider's latency and every loop figure, so it is listed in signoff/pending (wireload-divider-start) for a run of its own. The rows are recorded as missed (divider_count at ss) or not measured (the loop bench's rows at ss) at 0.3 fF in doc/wireload.md.
