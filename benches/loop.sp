@@ -105,6 +105,10 @@ X5 0 vbch clkn clkn_load BUFx4_ASAP7_75t_L
 
 * The filter starts at the preset Vd with its common mode at vdd/2.
 .ic v(xip.lfp)={vdd/2+vd0/2} v(xip.lfn)={vdd/2-vd0/2} v(xip.xlf.zero)={vdd/2+vd0/2}
+* Both latches of the detector start clear. At ff with the wire loads
+* doubled, the operating point failed from every start at node ref, where
+* the bistable latches and the reset loop close over the reference input.
+.ic v(xip.xpfd.q_ref)=0 v(xip.xpfd.q_div)=0 v(xip.xpfd.qb_ref)={vdd} v(xip.xpfd.qb_div)={vdd}
 
 * -----------------------------------------------------------------------------
 * Run

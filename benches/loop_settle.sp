@@ -83,6 +83,10 @@ Xvco  inp inn outp outn vdd 0 oscillator_behavioural
 Xdiv  outp outn n4 n3 n2 n1 n0 div vdd 0 divider_behavioural latency={latency}
 
 .ic v(lfp)={vdd/2+vd0/2} v(lfn)={vdd/2-vd0/2} v(xlf.zero)={vdd/2+vd0/2}
+* Both latches of the detector start clear, as in benches/loop.sp, whose
+* operating point failed at ff with the wire loads doubled where the
+* detector's bistable latches and reset loop close over the reference input.
+.ic v(xpfd.q_ref)=0 v(xpfd.q_div)=0 v(xpfd.qb_ref)={vdd} v(xpfd.qb_div)={vdd}
 
 * -----------------------------------------------------------------------------
 * Run
