@@ -5,13 +5,12 @@
 # On ASAP7 no analog block is drawn, so the layout step of nitclk reruns the
 # benches of every analog row with each local net's wire load doubled. `make
 # wireload` runs the sign-off tool's sweep of cwire over 0.15 and 0.3 fF and
-# this script reads its values.csv: for each row and corner it prints the
+# this script reads what each bench run printed: for each row and corner it prints the
 # figure and margin at both loads and the move between them, and writes the
 # table to doc/wireload.md. The margin is the distance to the nearer limit in
 # the row's unit, positive where the row is met.
 
 import argparse
-import csv
 import math
 import re
 import sys
@@ -25,7 +24,6 @@ LOADS   = (0.15e-15, 0.3e-15)
 CORNERS = ("tt", "ss", "ff")
 # the benches of the analog rows; the logic's rows carry no wire load
 BENCHES = ("blocks", "loop", "budget", "pump")
-WHERE   = re.compile(r"^(?P<corner>[a-z]+) cwire=(?P<cwire>[-+0-9.eE]+)$")
 
 
 # =============================================================================
@@ -72,29 +70,38 @@ def limit_text(row):
     return ", ".join(parts)
 
 
-def read_values(path):
-    """values.csv of a cwire sweep: {(row, corner, cwire): value}."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no values.csv; run the sweep first")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.MULTILINE)
+
+
+def read_runs(spec, config_rows):
+    """Figures of every row from each bench run of a cwire sweep, {(row, corner, cwire): value}.
+
+    Each run's command.log holds what its bench printed, "name = number"
+    with the last line of a name winning. signoff's values.csv is not used,
+    because it leaves out every figure of a row whose runs did not all end.
+    A run that printed an error gives no figure (bench_errors has its line).
+    """
     found = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = {"row", "where", "value"} - set(reader.fieldnames or ())
-        if missing:
-            raise ValueError(f"{path}: columns {', '.join(sorted(missing))} missing")
-        for line in reader:
-            where = WHERE.match(line["where"].strip())
-            if not where:
-                raise ValueError(f"{path}: '{line['where']}' is not a corner with a wire load")
+    stopped = bench_errors(spec)
+    for log in sorted(Path(spec).glob("*/*/command.log")):
+        where = RUN_FOLDER.match(log.parent.name)
+        if not where:
+            raise ValueError(f"{log.parent}: not a corner with a wire load")
+        bench, corner, cwire = log.parent.parent.name, where["corner"], float(where["cwire"])
+        if (bench, corner, cwire) in stopped:
+            continue
+        printed = {name: value for name, value in FIGURE.findall(log.read_text(errors="replace"))}
+        for row in config_rows:
+            row_bench, name = row["figure"].split(".", 1)
+            if row_bench != bench or name not in printed:
+                continue
             try:
-                value = float(line["value"])
+                value = float(printed[name])
             except ValueError:
-                raise ValueError(f"{path}: row {line['row']} at {line['where']} has no number: {line['value']!r}") from None
-            key = (line["row"], where["corner"], float(where["cwire"]))
-            if key in found:
-                raise ValueError(f"{path}: row {line['row']} at {line['where']} appears twice")
-            found[key] = value
+                raise ValueError(f"{log}: {name} is not a number: {printed[name]!r}") from None
+            if not math.isfinite(value):
+                raise ValueError(f"{log}: {name} is {printed[name]}")
+            found[(row["name"], corner, cwire)] = value
     return found
 
 
@@ -241,19 +248,24 @@ def main():
     parser.add_argument("--benches", default=",".join(BENCHES), help="benches run, with commas between them")
     args = parser.parse_args()
     try:
-        values, errors = {}, {}
-        for run in args.runs:
-            found = read_values(Path(run) / "spec" / "values.csv")
-            repeated = sorted(set(found) & set(values))
-            if repeated:
-                raise ValueError(f"{run}: row {repeated[0][0]} at {repeated[0][1]} is in an earlier run too")
-            values |= found
-            errors |= bench_errors(Path(run) / "spec")
         benches = tuple(args.benches.split(","))
         unknown = set(benches) - set(BENCHES)
         if unknown:
             raise ValueError(f"not an analog bench: {', '.join(sorted(unknown))}")
-        lines = table(rows(benches=benches), values, errors)
+        config_rows = rows(benches=benches)
+        values, errors = {}, {}
+        for run in args.runs:
+            spec = Path(run) / "spec"
+            if not spec.is_dir():
+                raise ValueError(f"{spec}: no such folder; run the sweep first")
+            found = read_runs(spec, config_rows)
+            repeated = sorted(set(found) & set(values))
+            if repeated:
+                raise ValueError(f"{run}: row {repeated[0][0]} at {repeated[0][1]} is in an earlier run too")
+            values |= found
+            # an error is shown only where no run gave the figure
+            errors |= bench_errors(spec)
+        lines = table(config_rows, values, errors)
         spread = goal(lines) if "blocks" in benches else None
         for l in lines:
             print(f"{l['row']:26s} {l['corner']:3s} {number(l['single'], '12.5g')} margin "

@@ -1,9 +1,9 @@
 # =============================================================================
 # test_wireload.py    margins at single and doubled wire loads
 # =============================================================================
-# tests/cases/wireload_values.csv is a made-up sweep in the sign-off tool's
-# values.csv form: phase_margin is missed at ss with the doubled load, and
-# pump_balance is missed on its lower side.
+# tests/cases/wireload/ is a made-up sweep folder with one command.log a bench
+# run, as the sign-off tool leaves them: phase_margin is missed at ss with the
+# doubled load, and pump_balance is missed on its lower side.
 
 import sys
 from pathlib import Path
@@ -14,15 +14,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import wireload  # noqa: E402
 
-CASE = Path(__file__).resolve().parent / "cases" / "wireload_values.csv"
+CASE = Path(__file__).resolve().parent / "cases" / "wireload" / "spec"
 ROWS = [
-    {"name": "phase_margin", "figure": "blocks.margin_deg", "min": 50, "unit": "deg"},
+    {"name": "phase_margin", "figure": "blocks.pm_min_deg", "min": 50, "unit": "deg"},
     {"name": "pump_balance", "figure": "pump.nominal_error_ps", "min": -2, "max": 2, "unit": "ps", "corners": ["tt"]},
 ]
 
 
 def lines():
-    return {(l["row"], l["corner"]): l for l in wireload.table(ROWS, wireload.read_values(CASE))}
+    return {(l["row"], l["corner"]): l for l in wireload.table(ROWS, wireload.read_runs(CASE, ROWS))}
 
 
 def test_margin_sides():
@@ -50,23 +50,29 @@ def test_missed_rows_are_marked():
 
 
 def test_a_row_without_its_corner_is_an_error():
-    rows = [{"name": "phase_margin", "figure": "blocks.margin_deg", "min": 50, "corners": ["tt", "ss", "ff", "sf"]}]
+    rows = [{"name": "phase_margin", "figure": "blocks.pm_min_deg", "min": 50, "corners": ["tt", "ss", "ff", "sf"]}]
     with pytest.raises(ValueError, match="phase_margin at sf"):
-        wireload.table(rows, wireload.read_values(CASE))
+        wireload.table(rows, wireload.read_runs(CASE, rows))
 
 
-def test_where_without_load_is_refused(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\nphase_margin,tt,56.5,deg,schematic\n")
+def test_run_folder_without_load_is_refused(tmp_path):
+    (tmp_path / "blocks" / "tt").mkdir(parents=True)
+    (tmp_path / "blocks" / "tt" / "command.log").write_text("pm_min_deg = 56.5\n")
     with pytest.raises(ValueError, match="not a corner with a wire load"):
-        wireload.read_values(path)
+        wireload.read_runs(tmp_path, ROWS)
 
 
-def test_value_that_is_not_a_number_is_refused(tmp_path):
-    path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\nphase_margin,tt cwire=3e-16,n/a,deg,schematic\n")
-    with pytest.raises(ValueError, match="has no number"):
-        wireload.read_values(path)
+def test_figure_that_is_not_finite_is_refused(tmp_path):
+    (tmp_path / "blocks" / "tt_cwire_3e-16").mkdir(parents=True)
+    (tmp_path / "blocks" / "tt_cwire_3e-16" / "command.log").write_text("pm_min_deg = nan\n")
+    with pytest.raises(ValueError, match="nan"):
+        wireload.read_runs(tmp_path, ROWS)
+
+
+def test_last_printed_figure_wins(tmp_path):
+    (tmp_path / "blocks" / "tt_cwire_3e-16").mkdir(parents=True)
+    (tmp_path / "blocks" / "tt_cwire_3e-16" / "command.log").write_text("pm_min_deg = 40\npm_min_deg = 55\n")
+    assert wireload.read_runs(tmp_path, ROWS)[("phase_margin", "tt", 0.3e-15)] == 55
 
 
 def test_configuration_rows_are_the_analog_benches():
@@ -83,7 +89,8 @@ def test_stopped_bench_gives_not_measured(tmp_path):
     (tmp_path / "loop" / "ss_cwire_1.5e-16" / "command.log").write_text("lock_error_ps = 1.37\n")
     errors = wireload.bench_errors(tmp_path)
     rows = [{"name": "lock", "figure": "loop.lock_error_ps", "max": 10, "corners": ["ss"]}]
-    values = {("lock", "ss", 0.15e-15): 1.37}
+    values = wireload.read_runs(tmp_path, rows)
+    assert values == {("lock", "ss", 0.15e-15): 1.37}
     (line,) = wireload.table(rows, values, errors)
     assert line["double"] is None and line["margin_single"] == pytest.approx(8.63)
     assert "divided by" in line["reason_double"]

@@ -84,3 +84,9 @@ At ss the error still fell by about 1 ps over cycles 90 to 105 and then stood ne
 The block bench now runs its decks at nice 5, so that while both benches run the loop bench's chain takes the cores first and the block runs fill the rest. A bench run alone is not slowed by it.
 
 The CI run of 5545ead (clean clone, 2026-12-21) took 2799 s on 8 cores. The loop bench's wall time fell to 2032, 2456 and 2161 s at tt, ss and ff (3274, 3327 and 3519 s in the CI run of fbdcd19), and the block bench, at nice 5, became the last to end (2533, 2477 and 2607 s). The settling runs gave lock_error_ps 5.14, 0.65 and 5.19 and settle_move_ps -0.40, -0.11 and -0.04 at tt, ss and ff.
+
+## 15 Operating point at ff with doubled wire loads
+
+In the wire-load sweep (started on 0d49a9a), the loop bench at ff with cwire at 0.3 fF stopped at its free run. The transistor deck's operating point failed with the direct solve and again with gmin stepping first (check_free and check_free_gmin), with "Transient op failed, timestep too small" and trouble at node ref. At 0.15 fF the same deck had solved. Wire loads do not enter the operating point, but the preset Vd comes from the bench's tuning runs, which they do move, and the solve at ff and -40 C was already close to failing (section 12).
+
+The detector's two latches are bistable while both inputs are low, and its reset loop closes over them. The same solver trouble at node ref had stopped four of the pump bench's sixteen samples (doc/notes/pump.md, section 15). A copy of the failed deck with both latches started clear (.ic on q and qb of each) solved with gmin stepping, and its free run divided by 19 (dev run at ff and 0.3 fF). benches/loop.sp and benches/loop_settle.sp now start the latches clear. The pump is off until t_pump, and the first reference and divided edges set the latches, so the start changes no later state. The loop bench at ff and 0.3 fF was rerun on c9496f5 (build/wireload-ff), and the table takes it beside the sweep's ff run at 0.15 fF, which used the deck as it was.
