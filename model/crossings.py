@@ -18,13 +18,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import wireload  # noqa: E402
 
-# run folder, corner and settings, as the Makefile's CROSSINGS gives them
+# run folder and settings, as the Makefile's CROSSINGS gives them; the first
+# two letters are the transistor corner
 CASES = (
     ("ss_cold",    "ss, 0.665 V, -40 C, R and C +20%"),
     ("ff_hot_low", "ff, 0.665 V, 125 C, R and C -20%"),
     ("ss_rc_low",  "ss, 0.665 V, 125 C, R and C -20%"),
     ("ff_rc_high", "ff, 0.735 V, -40 C, R and C +20%"),
 )
+
+
+def applies(row, name):
+    """A row set at named corners only (bias_chain_jitter at tt) is not judged at a crossing of another."""
+    return name[:2] in row.get("corners", ("tt", "ss", "ff"))
 
 
 def read_case(folder):
@@ -56,10 +62,10 @@ def main():
     parser.add_argument("--name", default=None, help="name of the runs for the document")
     args = parser.parse_args()
     try:
-        rows = wireload.rows(benches=("blocks",))
+        rows = [row for row in wireload.rows(benches=("blocks",)) if any(applies(row, name) for name, _ in CASES)]
         cases = {name: read_case(Path(args.build) / name) for name, _ in CASES}
         missing = [f"{row['name']} at {name}" for row in rows for name, (found, error) in cases.items()
-                   if row["name"] not in found and error is None]
+                   if applies(row, name) and row["name"] not in found and error is None]
         if missing:
             raise ValueError("no figure for " + "; ".join(missing))
         out = [
@@ -92,6 +98,9 @@ def main():
             cells = []
             for name, _ in CASES:
                 found, _ = cases[name]
+                if not applies(row, name):
+                    cells.append("not judged here")
+                    continue
                 if row["name"] not in found:
                     missed.append(f"{row['name']} at {name} (not measured)")
                     cells.append("not measured")
@@ -106,9 +115,14 @@ def main():
         stopped = [(name, cases[name][1]) for name, _ in CASES if cases[name][1]]
         if stopped:
             out += ["", "A row marked not measured has no figure because the bench stopped in that run:", ""]
-            out += [f"- {name}: {text}" for name, text in stopped]
+            out += [f"- {name}: {text.replace(str(wireload.ROOT) + '/', '')}" for name, text in stopped]
+        unmeasured = sorted({name for name, _ in CASES for row in rows
+                             if applies(row, name) and row["name"] not in cases[name][0]})
+        failed = [text for text in missed if not text.endswith("(not measured)")]
         out += ["", "## 3 Summary", "",
-                f"{len(missed)} binding rows missed at a crossing" + (": " + ", ".join(missed) if missed else "") + ".", ""]
+                f"{len(failed)} binding rows missed where measured" + (": " + ", ".join(failed) if failed else "")
+                + (f"; every row not measured at {' and '.join(unmeasured)}, where the bench stopped" if unmeasured else "")
+                + ".", ""]
         if args.doc:
             Path(args.doc).write_text("\n".join(out))
         print(f"crossings_missed = {len(missed)}")

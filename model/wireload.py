@@ -218,7 +218,8 @@ def markdown(lines, spread, run):
     stopped = sorted({(l["corner"], k, l[k]) for l in lines for k in ("reason_single", "reason_double") if l[k]})
     if stopped:
         out += ["", "A row marked not measured has no figure because its bench stopped at that corner and load:", ""]
-        out += [f"- {corner}, {'0.15' if key == 'reason_single' else '0.3'} fF: {text}" for corner, key, text in stopped]
+        out += [f"- {corner}, {'0.15' if key == 'reason_single' else '0.3'} fF: {text.replace(str(ROOT) + '/', '')}"
+                for corner, key, text in stopped]
     failed = [l for l in lines if missed(l)]
     out += [
         "",
