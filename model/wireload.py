@@ -79,7 +79,9 @@ def read_runs(spec, config_rows):
     Each run's command.log holds what its bench printed, "name = number"
     with the last line of a name winning. signoff's values.csv is not used,
     because it leaves out every figure of a row whose runs did not all end.
-    A run that printed an error gives no figure (bench_errors has its line).
+    A run that printed an error, or that did not end (no END line, as where
+    the tool stopped it at its time-out), gives no figure; bench_errors has
+    the reason.
     """
     found = {}
     stopped = bench_errors(spec)
@@ -91,6 +93,8 @@ def read_runs(spec, config_rows):
         if (bench, corner, cwire) in stopped:
             continue
         printed = {name: value for name, value in FIGURE.findall(log.read_text(errors="replace"))}
+        if END not in printed:
+            continue
         for row in config_rows:
             row_bench, name = row["figure"].split(".", 1)
             if row_bench != bench or name not in printed:
@@ -110,6 +114,8 @@ def expected(row):
 
 
 RUN_FOLDER = re.compile(r"^(?P<corner>[a-z]+)_cwire_(?P<cwire>[-+0-9.eE]+)$")
+# every bench script prints its CPU time last, and only when it ends
+END = "bench_cpu_s"
 
 
 def bench_errors(spec):
@@ -119,8 +125,10 @@ def bench_errors(spec):
         where = RUN_FOLDER.match(log.parent.name)
         if not where:
             continue
-        errors = [line[len("error:"):].strip() for line in log.read_text(errors="replace").splitlines()
-                  if line.startswith("error:")]
+        text = log.read_text(errors="replace")
+        errors = [line[len("error:"):].strip() for line in text.splitlines() if line.startswith("error:")]
+        if not errors and END not in dict(FIGURE.findall(text)):
+            errors = [f"the run did not end (no {END} printed)"]
         if errors:
             found[(log.parent.parent.name, where["corner"], float(where["cwire"]))] = errors[-1]
     return found

@@ -57,21 +57,21 @@ def test_a_row_without_its_corner_is_an_error():
 
 def test_run_folder_without_load_is_refused(tmp_path):
     (tmp_path / "blocks" / "tt").mkdir(parents=True)
-    (tmp_path / "blocks" / "tt" / "command.log").write_text("pm_min_deg = 56.5\n")
+    (tmp_path / "blocks" / "tt" / "command.log").write_text("pm_min_deg = 56.5\nbench_cpu_s = 1.0\n")
     with pytest.raises(ValueError, match="not a corner with a wire load"):
         wireload.read_runs(tmp_path, ROWS)
 
 
 def test_figure_that_is_not_finite_is_refused(tmp_path):
     (tmp_path / "blocks" / "tt_cwire_3e-16").mkdir(parents=True)
-    (tmp_path / "blocks" / "tt_cwire_3e-16" / "command.log").write_text("pm_min_deg = nan\n")
+    (tmp_path / "blocks" / "tt_cwire_3e-16" / "command.log").write_text("pm_min_deg = nan\nbench_cpu_s = 1.0\n")
     with pytest.raises(ValueError, match="nan"):
         wireload.read_runs(tmp_path, ROWS)
 
 
 def test_last_printed_figure_wins(tmp_path):
     (tmp_path / "blocks" / "tt_cwire_3e-16").mkdir(parents=True)
-    (tmp_path / "blocks" / "tt_cwire_3e-16" / "command.log").write_text("pm_min_deg = 40\npm_min_deg = 55\n")
+    (tmp_path / "blocks" / "tt_cwire_3e-16" / "command.log").write_text("pm_min_deg = 40\npm_min_deg = 55\nbench_cpu_s = 1.0\n")
     assert wireload.read_runs(tmp_path, ROWS)[("phase_margin", "tt", 0.3e-15)] == 55
 
 
@@ -86,7 +86,7 @@ def test_stopped_bench_gives_not_measured(tmp_path):
     run.mkdir(parents=True)
     (run / "command.log").write_text("deck check_free ended after 209.8 s\nerror: the free run divided by [18, 19], not 19\n")
     (tmp_path / "loop" / "ss_cwire_1.5e-16").mkdir(parents=True)
-    (tmp_path / "loop" / "ss_cwire_1.5e-16" / "command.log").write_text("lock_error_ps = 1.37\n")
+    (tmp_path / "loop" / "ss_cwire_1.5e-16" / "command.log").write_text("lock_error_ps = 1.37\nbench_cpu_s = 1.0\n")
     errors = wireload.bench_errors(tmp_path)
     rows = [{"name": "lock", "figure": "loop.lock_error_ps", "max": 10, "corners": ["ss"]}]
     values = wireload.read_runs(tmp_path, rows)
@@ -99,3 +99,12 @@ def test_stopped_bench_gives_not_measured(tmp_path):
     # without the bench's error the missing figure is an error of the table
     with pytest.raises(ValueError, match="lock at ss, cwire 0.3 fF"):
         wireload.table(rows, values, {})
+
+
+def test_run_that_did_not_end_gives_no_figure(tmp_path):
+    # the tool stopped the bench at its time-out after it had printed a figure
+    (tmp_path / "loop" / "tt_cwire_3e-16").mkdir(parents=True)
+    (tmp_path / "loop" / "tt_cwire_3e-16" / "command.log").write_text("power_mw = 16.4\ndeck settle ended after 900 s\n")
+    rows = [{"name": "power", "figure": "loop.power_mw", "max": 20, "corners": ["tt"]}]
+    assert wireload.read_runs(tmp_path, rows) == {}
+    assert "did not end" in wireload.bench_errors(tmp_path)[("loop", "tt", 0.3e-15)]
