@@ -38,6 +38,11 @@ VBP_STEP  = 0.005
 # pump code of benches/charge_pump.sp
 PUMP_CODE = 19
 
+# The kit's model cards carry no noise parameters, so flicker comes from the
+# transistor model's defaults. The budget also prints the jitter with every
+# flicker part scaled by these factors.
+FLICKER_SCALES = (0.1, 10)
+
 # -----------------------------------------------------------------------------
 # Lines
 # -----------------------------------------------------------------------------
@@ -157,7 +162,7 @@ def edge_density(offsets, frequency, voltage, slew, f_ref=F_REF):
 # Oscillator-side conversions
 # -----------------------------------------------------------------------------
 
-def resistor_density(offsets, r, c1, c2, kvco, pole_hz, temperature=298.15):
+def resistor_density(offsets, r, c1, c2, kvco, pole_hz, temperature):
     """Open-loop output phase density of the filter resistor's 4kTR with the pump open.
 
     The resistor reaches Vd through C1 / (C1 + C2 + s R C1 C2), and Vd the
@@ -173,6 +178,68 @@ def resistor_density(offsets, r, c1, c2, kvco, pole_hz, temperature=298.15):
 def replica_density(offsets, frequency, vbp_psd, gain_hz_v):
     """Open-loop output phase density of vbp's noise voltage (V^2/Hz) through the ring's Hz/V."""
     return gain_hz_v ** 2 * noise.on_grid(offsets, frequency, vbp_psd) / np.asarray(offsets) ** 2
+
+
+def bias_chain_density(offsets, spectrum, current, f0, alpha, flicker_scale=1.0):
+    """Open-loop output phase density of the bias chain's devices in one ring tail's current.
+
+    The probe tail and the filter resistors of the bench are left out: they
+    are the ring's and the filter's own lines.
+    """
+    chain = spectrum.chain()
+    if flicker_scale != 1:
+        chain = noise.with_flicker(chain, spectrum.chain_flicker(), flicker_scale)
+    return noise.tail_phase_density(offsets, spectrum.frequency, chain, current, f0, alpha)
+
+
+# -----------------------------------------------------------------------------
+# Lines from their sources
+# -----------------------------------------------------------------------------
+
+def line_densities(offsets, sources, flicker_scale=1.0):
+    """Every line at one N from its measured sources, with each flicker part scaled by flicker_scale.
+
+    sources holds the ring's two lines, the bias chain's spectrum and point,
+    vbp's noise and the ring's gain to it, the filter, the pump's noise with
+    both switches on and off, and each edge group's stages. Each noise
+    spectrum comes as (frequency, total, flicker), an edge stage as
+    (frequency, voltage, flicker, slew).
+    """
+    def scaled(spectrum):
+        frequency, total, flicker = spectrum
+        return frequency, noise.with_flicker(total, flicker, flicker_scale)
+
+    def pump(spectrum, duty):
+        frequency, total, flicker = spectrum
+        return pump_density(offsets, frequency, total - flicker, flicker_scale * flicker, duty, sources["pump"]["icp"])
+
+    def edges(stages):
+        total = np.zeros(len(offsets))
+        for frequency, voltage, flicker, slew in stages:
+            total = total + edge_density(offsets, *scaled((frequency, voltage, flicker)), slew)
+        return total
+
+    ring, chain, replica, resistor = (sources[name] for name in ("ring", "bias_chain", "replica", "filter_resistor"))
+    ring_flicker = ring.get("ring flicker")
+    duty = sources["pump"]["duty"]
+    return {
+        "ring_thermal": ring.get("ring thermal"),
+        "ring_flicker": None if ring_flicker is None else flicker_scale * np.asarray(ring_flicker),
+        "bias_chain": bias_chain_density(offsets, chain["spectrum"], chain["current"], chain["f0"], chain["alpha"],
+                                         flicker_scale),
+        "replica": replica_density(offsets, *scaled(replica["spectrum"]), replica["gain"]),
+        "filter_resistor": resistor_density(offsets, resistor["r"], resistor["c1"], resistor["c2"], resistor["kvco"],
+                                            resistor["pole_hz"], resistor["temperature"]),
+        "pump": pump(sources["pump"]["on"], duty) + pump(sources["pump"]["off"], 1 - duty),
+        "detector": edges(sources["edges"]["detector"]),
+        "reference_buffer": edges(sources["edges"]["reference_buffer"]),
+        "divider": edges(sources["edges"]["divider"]),
+    }
+
+
+def scale_name(scale):
+    """0.1 gives x0p1 and 10 gives x10, for figure names."""
+    return "x" + f"{scale:g}".replace(".", "p")
 
 
 # =============================================================================
@@ -198,15 +265,23 @@ def jitter_figures(loop, offsets, lines, f_ref=F_REF):
     return figures, shaped | {"total": total}
 
 
-def budget_figures(by_n):
-    """Printed figures from the jitter of each N: the worse N sets jitter_ps."""
+def budget_figures(by_n, flicker=None):
+    """Printed figures from the jitter of each N: the worse N sets jitter_ps.
+
+    flicker maps each flicker scale to the total jitter of each N at that scale.
+    """
     figures = {}
     for n, lines in by_n.items():
         figures[f"jitter_n{n}_ps"] = lines["total"]
         for name in LINES:
             figures[f"jitter_n{n}_{name}_ps"] = lines[name]
     n, value = worse({n: lines["total"] for n, lines in by_n.items()})
-    return {"jitter_ps": value, "jitter_worst_n": n} | figures
+    scaled = {}
+    for scale, totals in (flicker or {}).items():
+        label = scale_name(scale)
+        scaled[f"jitter_flicker_{label}_ps"] = worse(totals)[1]
+        scaled |= {f"jitter_n{n}_flicker_{label}_ps": total for n, total in totals.items()}
+    return {"jitter_ps": value, "jitter_worst_n": n} | scaled | figures
 
 
 # =============================================================================
@@ -334,12 +409,17 @@ def bias_points(biases):
     return chosen
 
 
-def bias_chain_density(offsets, point, bias):
-    folder = spice.run_folder(point["tag"])
-    spectrum = noise.read_noise(folder / noise.DATA_FILE)
-    alpha = bias["dlnf_dvbn"] / point["dlni_dvbn"]
-    return noise.tail_phase_density(offsets, spectrum.frequency, spectrum.chain(), point["itail"],
-                                    bias["frequency"], alpha), alpha
+def bias_chain_source(point, bias):
+    """The bias chain's spectrum at its point, with alpha = d ln f / d ln I of the ring there."""
+    spectrum = noise.read_noise(spice.run_folder(point["tag"]) / noise.DATA_FILE)
+    return {"spectrum": spectrum, "current": point["itail"], "f0": bias["frequency"],
+            "alpha": bias["dlnf_dvbn"] / point["dlni_dvbn"]}
+
+
+def flicker_share(frequency, total, flicker, at=1e6):
+    """Share of the density at the frequency nearest to at that is flicker."""
+    index = int(np.argmin(np.abs(np.log(np.asarray(frequency) / at))))
+    return float(flicker[index] / total[index])
 
 
 # -----------------------------------------------------------------------------
@@ -347,26 +427,46 @@ def bias_chain_density(offsets, point, bias):
 # -----------------------------------------------------------------------------
 
 def stage_run(deck_name, tag, stage, **params):
-    """One held stage of an edge deck: its crossing level checked, its spectrum read."""
+    """One held stage of an edge deck: its crossing level checked, its spectrum read with its fitted flicker part.
+
+    The edge decks write their total noise alone, so the flicker part comes
+    from noise.flicker_fit.
+    """
     figures = run_deck(deck_name, tag, stage=stage, **params)
     level = need(figures, "level", tag)
     vdd = float(os.environ["SIGNOFF_VDD"])
     if abs(level - vdd / 2) > LEVEL_MATCH:
         raise spice.SimulationError(f"{tag}: the stage's output sits at {level:.4f} V, not at its crossing")
     columns = noise.read_columns(spice.run_folder(tag) / "edge_noise.data")
-    return columns["frequency"], columns["onoise_spectrum"]
+    frequency, voltage = columns["frequency"], columns["onoise_spectrum"]
+    try:
+        flicker = noise.flicker_fit(frequency, voltage)
+    except ValueError as error:
+        raise spice.SimulationError(f"{tag}: {error}") from error
+    return frequency, voltage, flicker
 
 
 def slew_rates(figures, names, tag):
     return {name: abs(need(figures, f"slew_{name}", tag)) for name in names}
 
 
-def edge_group_density(offsets, stages, slews, spectra):
-    total = np.zeros(len(offsets))
-    for name in stages:
-        frequency, voltage = spectra[name]
-        total = total + edge_density(offsets, frequency, voltage, slews[name])
-    return total
+def edge_group(stages, slews, spectra):
+    """(frequency, voltage, flicker, slew) of each stage of an edge group."""
+    return [(*spectra[name], slews[name]) for name in stages]
+
+
+def temperature_k():
+    """The corner's temperature that signoff gives, K; there is no default."""
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise ValueError("SIGNOFF_TEMP not set: run through 'signoff sim' or 'signoff run'")
+    try:
+        celsius = float(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_TEMP is not a number: {text!r}") from None
+    if not math.isfinite(celsius):
+        raise ValueError(f"SIGNOFF_TEMP is {text}")
+    return celsius + 273.15
 
 
 # -----------------------------------------------------------------------------
@@ -380,8 +480,8 @@ def run_name():
 def budget():
     from model import ring_noise
 
+    temperature = temperature_k()
     offsets = noise.band_grid(BAND, POINTS_PER_DECADE)
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "25")) + 273.15
 
     # blocks, ring bias and reference-side edges
     tasks = {
@@ -438,8 +538,9 @@ def budget():
                 vbias=f"{biases[n]['vbn']:.5f}", vbp_level=f"{vbp_level:.5f}"))
     third = spice.parallel(third)
 
-    # lines and jitter at each N
+    # lines and jitter at each N, and with the flicker parts scaled
     figures, shaped, loops, details = {}, {}, {}, {}
+    flicker = {scale: {} for scale in FLICKER_SCALES}
     for n in N_BUDGET:
         bias, point = biases[n], points[n]
         kvco = point["dvbn_dvd"] * bias["dlnf_dvbn"] * bias["frequency"]
@@ -448,9 +549,10 @@ def budget():
         loops[n] = loop
 
         ring_lines, ring_figures = second[("ring", n)]
-        bias_line, alpha = bias_chain_density(offsets, point, bias)
+        chain = bias_chain_source(point, bias)
+        alpha = chain["alpha"]
 
-        replica = noise.read_columns(spice.run_folder(f"budget_replica_n{n}") / "replica_noise.data")
+        replica = noise.flicker_split(spice.run_folder(f"budget_replica_n{n}") / "replica_noise.data")
         replica_gain = (third[("gain", n, 1)] - third[("gain", n, -1)]) / (2 * VBP_STEP)
         # The frequency falls as vbp rises (weaker loads, larger swing); only the size counts.
         if not (math.isfinite(replica_gain) and replica_gain != 0):
@@ -460,25 +562,28 @@ def budget():
         duty = reset_s * F_REF
         on = noise.flicker_split(pump_folder / "pump_on.data")
         off = noise.flicker_split(pump_folder / "pump_off.data")
-        pump_on = pump_density(offsets, on[0], on[1] - on[2], on[2], duty, loop.icp)
         pump_off = pump_density(offsets, off[0], off[1] - off[2], off[2], 1 - duty, loop.icp)
 
         divider_slews = slew_rates(second[("divider", n)], DIVIDER_STAGES, f"budget_divider_n{n}")
         divider_spectra = {name: third[("divider", n, name)] for name in DIVIDER_STAGES}
 
-        lines = {
-            "ring_thermal": ring_lines.get("ring thermal"),
-            "ring_flicker": ring_lines.get("ring flicker"),
-            "bias_chain": bias_line,
-            "replica": replica_density(offsets, replica["frequency"], replica["onoise_spectrum"], replica_gain),
-            "filter_resistor": resistor_density(offsets, loop.r, loop.c1, loop.c2, kvco, pole_hz, temperature),
-            "pump": pump_on + pump_off,
-            "detector": edge_group_density(offsets, EDGE_STAGES["detector"], edge_slews, edge_spectra),
-            "reference_buffer": edge_group_density(offsets, EDGE_STAGES["reference_buffer"], edge_slews, edge_spectra),
-            "divider": edge_group_density(offsets, DIVIDER_STAGES, divider_slews, divider_spectra),
+        sources = {
+            "ring": ring_lines,
+            "bias_chain": chain,
+            "replica": {"spectrum": replica, "gain": replica_gain},
+            "filter_resistor": {"r": loop.r, "c1": loop.c1, "c2": loop.c2, "kvco": kvco, "pole_hz": pole_hz,
+                                "temperature": temperature},
+            "pump": {"on": on, "off": off, "duty": duty, "icp": loop.icp},
+            "edges": {"detector": edge_group(EDGE_STAGES["detector"], edge_slews, edge_spectra),
+                      "reference_buffer": edge_group(EDGE_STAGES["reference_buffer"], edge_slews, edge_spectra),
+                      "divider": edge_group(DIVIDER_STAGES, divider_slews, divider_spectra)},
         }
-        jitter, shaped[n] = jitter_figures(loop, offsets, lines)
+        jitter, shaped[n] = jitter_figures(loop, offsets, line_densities(offsets, sources))
         figures[n] = jitter
+        for scale in FLICKER_SCALES:
+            flicker[scale][n] = jitter_figures(loop, offsets, line_densities(offsets, sources, scale))[0]["total"]
+        chain_flicker = flicker_share(chain["spectrum"].frequency, chain["spectrum"].chain(),
+                                      chain["spectrum"].chain_flicker())
         pump_off_ps = jitter_s(integrate(offsets, shape_input(loop, offsets, pump_off)), n) * 1e12
         details[n] = {
             f"kvco_n{n}_ghz_v": kvco / 1e9, f"icp_n{n}_ua": loop.icp * 1e6,
@@ -487,10 +592,12 @@ def budget():
             f"alpha_n{n}": alpha, f"band_n{n}": point["band"], f"vd_n{n}_mv": point["vd"] * 1e3,
             f"vbn_n{n}_v": bias["vbn"], f"replica_gain_n{n}_ghz_v": replica_gain / 1e9,
             f"pump_off_n{n}_ps": pump_off_ps, f"divider_latency_n{n}_ps": latency * 1e12,
+            f"bias_chain_flicker_n{n}_pct": chain_flicker * 100,
+            f"replica_flicker_n{n}_pct": flicker_share(*replica) * 100,
         } | {f"ring_n{n}_{re.sub(r'[^a-z0-9]+', '_', key.lower()).strip('_')}": float(value)
              for key, value in ring_figures.items()}
 
-    result = budget_figures(figures)
+    result = budget_figures(figures, flicker)
     result |= {"pole_mhz": pole_hz / 1e6, "reset_ps": reset_s * 1e12, "pump_duty": reset_s * F_REF}
     for n in N_BUDGET:
         result |= details[n]

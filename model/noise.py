@@ -34,27 +34,48 @@ BENCH_ELEMENTS = ("nprobe", "rlfp", "rlfn")
 
 DATA_FILE = "tail_noise.data"
 
+# A/f + B fit of a density written without its device generators
+FIT_TOP   = 10e6
+FIT_LIMIT = 0.02
+
 
 # =============================================================================
 # Input
 # =============================================================================
 
 class Spectrum:
-    """Output noise of a .noise run, A^2/Hz of the probe current, in total and by device."""
+    """Output noise of a .noise run, A^2/Hz of the probe current, in total and by device.
 
-    def __init__(self, frequency, total, devices):
+    flicker holds the 1/f generator of each device that has one.
+    """
+
+    def __init__(self, frequency, total, devices, flicker=None):
         self.frequency = np.asarray(frequency, dtype=float)
         self.total = np.asarray(total, dtype=float)
         self.devices = {name: np.asarray(psd, dtype=float) for name, psd in devices.items()}
+        self.flicker = {name: np.asarray(psd, dtype=float) for name, psd in (flicker or {}).items()}
         _check_spectrum(self.frequency, self.total)
         for name, psd in self.devices.items():
             _check_spectrum(self.frequency, psd, name)
+        for name, psd in self.flicker.items():
+            if name not in self.devices:
+                raise ValueError(f"{name}: a flicker generator without its device")
+            _check_spectrum(self.frequency, psd, f"{name} flicker")
 
     def chain(self, exclude=BENCH_ELEMENTS):
         """Sum of every device but the bench's own elements."""
         kept = [psd for name, psd in self.devices.items() if name not in exclude]
         if not kept:
             raise ValueError("no device left in the bias chain")
+        return np.sum(kept, axis=0)
+
+    def chain_flicker(self, exclude=BENCH_ELEMENTS):
+        """Flicker part of chain(): the 1/f generators of the same devices."""
+        if not self.flicker:
+            raise ValueError("no flicker generators (was the run written with its device summary?)")
+        kept = [psd for name, psd in self.flicker.items() if name not in exclude]
+        if not kept:
+            raise ValueError("no flicker generator left in the bias chain")
         return np.sum(kept, axis=0)
 
 
@@ -105,7 +126,8 @@ def read_noise(path):
     noise = [name[len("onoise_"):] for name in columns if name.startswith("onoise_") and name != "onoise_spectrum"]
     devices = {name: columns["onoise_" + name] for name in noise
                if not any(name.startswith(other + "_") for other in noise if other != name)}
-    return Spectrum(columns["frequency"], columns["onoise_spectrum"], devices)
+    flicker = {name: columns[f"onoise_{name}_1overf"] for name in devices if f"onoise_{name}_1overf" in columns}
+    return Spectrum(columns["frequency"], columns["onoise_spectrum"], devices, flicker)
 
 
 def flicker_split(path):
@@ -122,6 +144,42 @@ def flicker_split(path):
     if np.any(flicker > total * (1 + 1e-6)):
         raise ValueError(f"{path}: flicker part exceeds the total")
     return frequency, total, np.minimum(flicker, total)
+
+
+def flicker_fit(frequency, psd, top=FIT_TOP, limit=FIT_LIMIT):
+    """Flicker part A/f of a density, from a fit of A/f + B to its points up to top.
+
+    For a run written without its device generators. The fit minimises the
+    relative error, and a density that A/f + B does not follow within limit
+    there raises. The part is clipped to the density above top.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    _check_spectrum(frequency, psd)
+    below = frequency <= top
+    if np.count_nonzero(below) < 3 or np.any(psd[below] <= 0):
+        raise ValueError(f"the fit needs at least three positive points up to {top:.3g} Hz")
+    f, s = frequency[below], psd[below]
+    (a, b), *_ = np.linalg.lstsq(np.column_stack([1 / (f * s), 1 / s]), np.ones(f.size), rcond=None)
+    if a < 0 or b < 0:
+        raise ValueError(f"A/f + B fits with A = {a:.3g} and B = {b:.3g}, not both positive")
+    error = float(np.max(np.abs((a / f + b) / s - 1)))
+    if error > limit:
+        raise ValueError(f"A/f + B misses the density by {error:.1%} up to {top:.3g} Hz")
+    return np.minimum(a / frequency, psd)
+
+
+def with_flicker(total, flicker, scale):
+    """A density whose flicker part is scaled: total + (scale - 1) flicker."""
+    total = np.asarray(total, dtype=float)
+    flicker = np.asarray(flicker, dtype=float)
+    if flicker.shape != total.shape:
+        raise ValueError(f"{flicker.size} flicker points against {total.size} of the total")
+    if not (scale >= 0 and math.isfinite(scale)):
+        raise ValueError(f"flicker scale must be a number not below 0, got {scale!r}")
+    if np.any(flicker < 0) or np.any(flicker > total * (1 + 1e-6)):
+        raise ValueError("the flicker part is negative or exceeds the total")
+    return total + (scale - 1) * np.minimum(flicker, total)
 
 
 def read_current(path):

@@ -106,13 +106,23 @@ def bench():
     tasks.update({seed: (lambda seed=seed: sample(seed)) for seed in SEEDS})
     results = spice.parallel(tasks)
     nominal = results.pop("nominal")
-    errors = [results[seed]["error_s"] for seed in SEEDS]
-    worst = max(SEEDS, key=lambda seed: abs(results[seed]["error_s"]))
+    return summary(nominal, results)
+
+
+def worst_seed(results, seeds=SEEDS):
+    """The seed whose static error is largest in size, either sign."""
+    return max(seeds, key=lambda seed: abs(results[seed]["error_s"]))
+
+
+def summary(nominal, results, seeds=SEEDS):
+    """Figures and one line a seed from the run without mismatch and the seeds' runs."""
+    errors = [results[seed]["error_s"] for seed in seeds]
+    worst = worst_seed(results, seeds)
     mean = sum(errors) / len(errors)
     sigma = math.sqrt(sum((e - mean) ** 2 for e in errors) / (len(errors) - 1))
 
     lines = []
-    for seed in SEEDS:
+    for seed in seeds:
         r = results[seed]
         lines.append(f"seed {seed:2d}: static error {r['error_s'] * 1e12:+7.2f} ps"
                      f"{'' if r['inside'] else ' (extrapolated)'}, up {r['up_a'] * 1e6:6.2f} uA,"
@@ -123,14 +133,14 @@ def bench():
         "static_error_worst_seed": worst,
         "static_error_mean_ps": mean * 1e12,
         "static_error_sigma_ps": sigma * 1e12,
-        "static_error_outside_offsets": sum(not results[s]["inside"] for s in SEEDS),
+        "static_error_outside_offsets": sum(not results[s]["inside"] for s in seeds),
         "nominal_error_ps": nominal["error_s"] * 1e12,
         "nominal_up_ua": nominal["up_a"] * 1e6,
         "nominal_down_ua": nominal["down_a"] * 1e6,
         "nominal_up_down_pct": (nominal["up_a"] - nominal["down_a"]) / ((nominal["up_a"] + nominal["down_a"]) / 2) * 100,
         "nominal_cm_fc": nominal["cm_c"] * 1e15,
-        "worst_cm_fc": max(results[s]["cm_c"] for s in SEEDS) * 1e15,
-        "seeds": len(SEEDS),
+        "worst_cm_fc": max(results[s]["cm_c"] for s in seeds) * 1e15,
+        "seeds": len(seeds),
     }
     return figures, lines
 

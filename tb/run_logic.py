@@ -16,12 +16,17 @@ TB      = ROOT / "tb"
 SOURCES = sorted((ROOT / "rtl").glob("*.sv"))
 TOP     = "nitclk_logic"
 COSIM   = ROOT / "tests" / "cases" / "oscillator_tt.json"
+CORNERS = ("tt", "ss", "ff")
 
 
-def default_tables():
-    cases = ROOT / "tests" / "cases"
-    corners = [cases / f"oscillator_{corner}.json" for corner in ("tt", "ss", "ff")]
-    return [cases / "oscillator_synthetic.json"] + [path for path in corners if path.exists()]
+def default_tables(cases=ROOT / "tests" / "cases"):
+    """The synthetic table and every corner's; a corner without its table fails the bench."""
+    tables = [Path(cases) / "oscillator_synthetic.json"] + [Path(cases) / f"oscillator_{corner}.json"
+                                                            for corner in CORNERS]
+    missing = [path.name for path in tables if not path.exists()]
+    if missing:
+        raise RuntimeError(f"no {', '.join(missing)} in {cases}: run make tables")
+    return tables
 
 
 # =============================================================================
@@ -66,12 +71,55 @@ def cocotb_cases(build, table, only, sweep=True):
                     log_file=log)
     except SystemExit:
         pass
+    return read_records(results, table, log)
+
+
+def read_records(results, table, log):
+    """The case records of one table's results file, which must end with its done line."""
     if not results.exists():
         raise RuntimeError(f"no case results from the simulation of {table} (see {log})")
     records = [json.loads(line) for line in results.read_text().splitlines() if line.strip()]
     if not records or not records[-1].get("done"):
         raise RuntimeError(f"the simulation of {table} stopped before its last case (see {log})")
     return records[:-1]
+
+
+# -----------------------------------------------------------------------------
+# Case records
+# -----------------------------------------------------------------------------
+
+def judge(record):
+    """Failures and missed checks of one case; a case that made no check is a failure."""
+    for key, kind in (("case", str), ("table", str), ("checks", int), ("failures", int), ("failed", list),
+                      ("info", dict)):
+        if not isinstance(record.get(key), kind) or isinstance(record.get(key), bool):
+            raise ValueError(f"case record without a valid {key}: {record!r}")
+    failures, failed = record["failures"], list(record["failed"])
+    if record["checks"] == 0:
+        failures += 1
+        failed.append("the case made no check")
+    return failures, failed
+
+
+def tally(records):
+    """Printed lines, failures and case count of one table's records, its cold lock and cocotb's band and gain."""
+    if not records:
+        raise ValueError("the table ran no case")
+    lines, failures, cold, found = [], 0, None, {}
+    for record in records:
+        count, failed = judge(record)
+        name = f"{record['case']} [{record['table']}]"
+        info = " ".join(f"{key}={value}" for key, value in record["info"].items())
+        lines.append(f"{name:40s} {'pass' if count == 0 else 'FAIL'}  {record['checks']} checks  {info}")
+        lines += [f"    miss: {text}" for text in failed]
+        failures += count
+        if record["case"] == "cold_lock" and "cold_lock_us" in record["info"]:
+            cold = record["info"]["cold_lock_us"]
+        for key in ("band", "gain"):
+            if record["case"] in ("band_search", "gain_trim") and key in record["info"]:
+                found[key] = record["info"][key]
+    codes = (found["band"], found["gain"]) if len(found) == 2 else None
+    return {"lines": lines, "failures": failures, "cases": len(records), "cold": cold, "codes": codes}
 
 
 # =============================================================================
@@ -114,14 +162,18 @@ def cosim_case(build, model_cold, codes):
 
 def main():
     parser = argparse.ArgumentParser(description="nitclk logic bench: cocotb cases around the event model and the reset test")
-    parser.add_argument("tables", nargs="*", type=Path, help="oscillator tables (default: synthetic and any per-corner tables)")
+    parser.add_argument("tables", nargs="*", type=Path, help="oscillator tables (default: the synthetic table and that of every corner)")
     parser.add_argument("--build", type=Path, help="work folder (default build/logic, or one per table with --cold-lock)")
     parser.add_argument("--only", default="", help="comma-separated case groups, for debugging")
     parser.add_argument("--cold-lock", action="store_true",
                         help="the cold start at N = 19 alone, without the sweep over N or the d_cosim run")
     args = parser.parse_args()
 
-    tables = args.tables or default_tables()
+    try:
+        tables = args.tables or default_tables()
+    except RuntimeError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
     only = [name for name in args.only.split(",") if name]
     if args.cold_lock:
         only = ["cold_start"]
@@ -146,28 +198,16 @@ def main():
         for table in tables:
             if not table.exists():
                 raise RuntimeError(f"table {table} not found")
-            records = cocotb_cases(build, table, only, sweep=not args.cold_lock)
-            cold = None
-            found = {}
-            for record in records:
-                name = f"{record['case']} [{record['table']}]"
-                result = "pass" if record["failures"] == 0 else "FAIL"
-                info = " ".join(f"{key}={value}" for key, value in record["info"].items())
-                print(f"{name:40s} {result}  {record['checks']} checks  {info}")
-                for text in record["failed"]:
-                    print(f"    miss: {text}")
-                failures += record["failures"]
-                cases += 1
-                if record["case"] == "cold_lock" and "cold_lock_us" in record["info"]:
-                    cold = record["info"]["cold_lock_us"]
-                for key in ("band", "gain"):
-                    if record["case"] in ("band_search", "gain_trim") and key in record["info"]:
-                        found[key] = record["info"][key]
-            if cold is not None:
-                print(f"cold_lock_us = {cold}")
-                colds[table.resolve()] = cold
-            if len(found) == 2:
-                codes[table.resolve()] = (found["band"], found["gain"])
+            result = tally(cocotb_cases(build, table, only, sweep=not args.cold_lock))
+            for line in result["lines"]:
+                print(line)
+            failures += result["failures"]
+            cases += result["cases"]
+            if result["cold"] is not None:
+                print(f"cold_lock_us = {result['cold']}")
+                colds[table.resolve()] = result["cold"]
+            if result["codes"] is not None:
+                codes[table.resolve()] = result["codes"]
 
         # the d_cosim run belongs to the whole bench, never to a debug selection
         if args.cold_lock or only:

@@ -69,7 +69,7 @@ def test_white_density_integrates_to_its_band():
     level = 3e-14
     figures, _ = budget.jitter_figures(Flat(19, 0.0), grid(), lines_with("ring_thermal", np.full(grid().size, level)))
     assert figures["ring_thermal"] == pytest.approx(expected_ps(level * (HIGH - LOW), 19), rel=1e-4)
-    assert figures["total"] == pytest.approx(figures["ring_thermal"], rel=1e-12)
+    assert figures["total"] == pytest.approx(figures["ring_thermal"], rel=1e-12, abs=0)
 
 
 def test_flicker_density_integrates_to_its_log_span():
@@ -79,7 +79,7 @@ def test_flicker_density_integrates_to_its_log_span():
 
 
 def test_jitter_follows_n_and_reference():
-    assert budget.jitter_s(1e-6, 12) / PS == pytest.approx(1e-3 / (2 * math.pi * 12 * F_REF) / PS, rel=1e-12)
+    assert budget.jitter_s(1e-6, 12) / PS == pytest.approx(1e-3 / (2 * math.pi * 12 * F_REF) / PS, rel=1e-12, abs=0)
     assert budget.jitter_s(1e-6, 19, 125e6) / budget.jitter_s(1e-6, 19) == pytest.approx(2, rel=1e-12)
     assert budget.jitter_s(4e-6, 12) / budget.jitter_s(1e-6, 12) == pytest.approx(2, rel=1e-12)
 
@@ -114,7 +114,7 @@ def test_shaped_lines_add_to_the_total():
 # Pump, edges and resistor
 # =============================================================================
 
-def test_pump_white_scales_with_duty_and_flicker_with_its_square():
+def test_pump_white_scales_with_duty_and_flicker_with_its_square(budget=budget):
     offsets = grid()
     frequency = np.logspace(3, 9, 121)
     white, zero = np.full(frequency.size, 4e-24), np.zeros(frequency.size)
@@ -128,7 +128,7 @@ def test_pump_white_scales_with_duty_and_flicker_with_its_square():
     assert budget.pump_density(offsets, frequency, white, zero, 0.0125, 2 * icp) / single == pytest.approx(0.25)
 
 
-def test_edge_of_white_noise_over_a_known_bandwidth():
+def test_edge_of_white_noise_over_a_known_bandwidth(budget=budget):
     # white S0 from 1 kHz to B: sigma^2 = S0 B / slew^2, one sided 2 sigma^2 / f_ref in time
     offsets = grid()
     bandwidth, level, slew = 50e9, 2e-19, 4e10
@@ -137,7 +137,7 @@ def test_edge_of_white_noise_over_a_known_bandwidth():
     sigma2 = level * bandwidth / slew ** 2
     assert found / NRAD2 == pytest.approx((2 * math.pi * F_REF) ** 2 * 2 * sigma2 / F_REF / NRAD2, rel=1e-3)
     falling = budget.edge_density(offsets, frequency, np.full(frequency.size, level), -slew)
-    assert falling / NRAD2 == pytest.approx(found / NRAD2, rel=1e-12)
+    assert falling / NRAD2 == pytest.approx(found / NRAD2, rel=1e-12, abs=0)
     faster = budget.edge_density(offsets, frequency, np.full(frequency.size, level), 2 * slew)
     assert faster / found == pytest.approx(0.25, rel=1e-9)
 
@@ -158,6 +158,172 @@ def test_resistor_alone_through_the_oscillator():
 
 
 # =============================================================================
+# Replica and bias chain
+# =============================================================================
+
+def test_replica_line_is_the_gain_squared_over_the_offset_squared(budget=budget):
+    # pure power laws, which the log-log interpolation onto the offsets keeps exactly
+    offsets = grid()
+    frequency = np.logspace(3, 9, 121)
+    gain = -44e9
+    white = budget.replica_density(offsets, frequency, np.full(frequency.size, 4e-16), gain)
+    assert white / NRAD2 == pytest.approx(gain ** 2 * 4e-16 / offsets ** 2 / NRAD2, rel=1e-9)
+    slow = budget.replica_density(offsets, frequency, 4e-11 / frequency, gain)
+    assert slow / NRAD2 == pytest.approx(gain ** 2 * 4e-11 / offsets ** 3 / NRAD2, rel=1e-9)
+    assert budget.replica_density(offsets, frequency, np.full(frequency.size, 4e-16), -gain) / white == \
+        pytest.approx(1, rel=1e-12, abs=0)
+    assert budget.replica_density(offsets, frequency, np.full(frequency.size, 4e-16), 2 * gain) / white == \
+        pytest.approx(4, rel=1e-12, abs=0)
+
+
+def test_replica_spectrum_short_of_the_offsets_raises():
+    frequency = np.logspace(5, 9, 41)
+    with pytest.raises(ValueError, match="does not cover"):
+        budget.replica_density(grid(), frequency, np.full(frequency.size, 4e-16), 44e9)
+
+
+CHAIN_CURRENT = 87e-6
+CHAIN_F0      = 3e9
+CHAIN_ALPHA   = 0.72
+
+
+def chain_spectrum(noise, frequency):
+    """A chain device, the probe tail and the filter resistors, each louder than the last."""
+    devices = {"n.x22.n28": 2e-22 + 1e-16 / frequency, "nprobe": 5e-22 + 3e-16 / frequency,
+               "rlfp": np.full(frequency.size, 1e-21), "rlfn": np.full(frequency.size, 1e-21)}
+    flicker = {"n.x22.n28": 1e-16 / frequency, "nprobe": 3e-16 / frequency}
+    return noise.Spectrum(frequency, np.sum(list(devices.values()), axis=0), devices, flicker)
+
+
+def chain_expected(offsets, psd):
+    return (CHAIN_ALPHA * CHAIN_F0) ** 2 * psd / CHAIN_CURRENT ** 2 / offsets ** 2
+
+
+def test_bias_chain_leaves_out_the_bench_elements(budget=budget, noise=noise):
+    # the spectrum on the offsets themselves, so the interpolation is exact
+    offsets = grid()
+    spectrum = chain_spectrum(noise, offsets)
+    found = budget.bias_chain_density(offsets, spectrum, CHAIN_CURRENT, CHAIN_F0, CHAIN_ALPHA)
+    expected = chain_expected(offsets, 2e-22 + 1e-16 / offsets)
+    assert found / NRAD2 == pytest.approx(expected / NRAD2, rel=1e-9)
+
+
+def test_bias_chain_scales_its_own_flicker_alone(budget=budget, noise=noise):
+    offsets = grid()
+    spectrum = chain_spectrum(noise, offsets)
+    for scale in (0.1, 10):
+        found = budget.bias_chain_density(offsets, spectrum, CHAIN_CURRENT, CHAIN_F0, CHAIN_ALPHA, scale)
+        expected = chain_expected(offsets, 2e-22 + scale * 1e-16 / offsets)
+        assert found / NRAD2 == pytest.approx(expected / NRAD2, rel=1e-9)
+
+
+# =============================================================================
+# Lines from their sources, and flicker scaled
+# =============================================================================
+
+def edge_grid():
+    offsets = grid()
+    return np.unique(np.concatenate([offsets, [F_REF / 2], np.logspace(8.2, 12, 39)]))
+
+
+def made_sources(noise, part=None):
+    """Sources of every line on exact grids; part 'white' or 'flicker' keeps that part of each spectrum alone."""
+    offsets = grid()
+
+    def spectrum(frequency, white, flicker):
+        if part == "white":
+            return frequency, white, np.zeros(frequency.size)
+        if part == "flicker":
+            return frequency, flicker, flicker
+        return frequency, white + flicker, flicker
+
+    edges = edge_grid()
+    stages = [(*spectrum(edges, np.full(edges.size, level), corner * level / edges), slew)
+              for level, corner, slew in ((2e-14, 1e6, 4e10), (3e-14, 2e6, -3e10))]
+    chain = chain_spectrum(noise, offsets)
+    if part == "white":
+        chain = noise.Spectrum(offsets, chain.total, {"n.x22.n28": np.full(offsets.size, 2e-22)},
+                               {"n.x22.n28": np.zeros(offsets.size)})
+    elif part == "flicker":
+        chain = noise.Spectrum(offsets, chain.total, {"n.x22.n28": 1e-16 / offsets}, {"n.x22.n28": 1e-16 / offsets})
+    ring_thermal, ring_flicker = 2e-3 / offsets ** 2, 3e1 / offsets ** 3
+    return {
+        "ring": {"ring thermal": 0 * ring_thermal if part == "flicker" else ring_thermal,
+                 "ring flicker": 0 * ring_flicker if part == "white" else ring_flicker},
+        "bias_chain": {"spectrum": chain, "current": CHAIN_CURRENT, "f0": CHAIN_F0, "alpha": CHAIN_ALPHA},
+        "replica": {"spectrum": spectrum(offsets, np.full(offsets.size, 2e-16), 2e-10 / offsets), "gain": -44e9},
+        "filter_resistor": {"r": 4.7e3, "c1": 24e-12, "c2": 1.1e-12, "kvco": 2.2e9, "pole_hz": 71e6,
+                            "temperature": 298.15},
+        "pump": {"on": spectrum(offsets, np.full(offsets.size, 4e-22), 1e-16 / offsets),
+                 "off": spectrum(offsets, np.full(offsets.size, 1e-23), 2e-18 / offsets),
+                 "duty": 0.0125, "icp": 47.9e-6},
+        "edges": {"detector": stages, "reference_buffer": stages[:1], "divider": stages[1:]},
+    }
+
+
+def test_lines_come_from_their_own_sources(budget=budget, noise=noise):
+    offsets = grid()
+    sources = made_sources(noise)
+    lines = budget.line_densities(offsets, sources)
+    assert sorted(lines) == sorted(budget.LINES)
+    pump = sources["pump"]
+    expected = {
+        "ring_thermal": sources["ring"]["ring thermal"],
+        "ring_flicker": sources["ring"]["ring flicker"],
+        "bias_chain": budget.bias_chain_density(offsets, sources["bias_chain"]["spectrum"], CHAIN_CURRENT, CHAIN_F0,
+                                                CHAIN_ALPHA),
+        "replica": budget.replica_density(offsets, *sources["replica"]["spectrum"][:2], -44e9),
+        "filter_resistor": budget.resistor_density(offsets, 4.7e3, 24e-12, 1.1e-12, 2.2e9, 71e6, 298.15),
+        "pump": sum(budget.pump_density(offsets, frequency, total - flicker, flicker, duty, pump["icp"])
+                    for (frequency, total, flicker), duty in ((pump["on"], 0.0125), (pump["off"], 1 - 0.0125))),
+        "detector": sum(budget.edge_density(offsets, frequency, voltage, slew)
+                        for frequency, voltage, _, slew in sources["edges"]["detector"]),
+        "reference_buffer": budget.edge_density(offsets, *sources["edges"]["reference_buffer"][0][:2],
+                                                sources["edges"]["reference_buffer"][0][3]),
+        "divider": budget.edge_density(offsets, *sources["edges"]["divider"][0][:2],
+                                       sources["edges"]["divider"][0][3]),
+    }
+    for name in budget.LINES:
+        assert lines[name] / NRAD2 == pytest.approx(expected[name] / NRAD2, rel=1e-12, abs=0), name
+
+
+@pytest.mark.parametrize("scale", [0.1, 10])
+def test_flicker_scale_moves_every_flicker_part_and_nothing_else(scale, budget=budget, noise=noise):
+    offsets = grid()
+    lines = budget.line_densities(offsets, made_sources(noise), scale)
+    white = budget.line_densities(offsets, made_sources(noise, "white"))
+    flicker = budget.line_densities(offsets, made_sources(noise, "flicker"))
+    # the filter resistor has no flicker part
+    assert np.all(lines["filter_resistor"] == white["filter_resistor"])
+    for name in set(budget.LINES) - {"filter_resistor"}:
+        assert lines[name] / NRAD2 == pytest.approx((white[name] + scale * flicker[name]) / NRAD2, rel=1e-9, abs=0), name
+    # each flicker part counts at the lowest offset, so a scale that misses it shows
+    for name in ("bias_chain", "replica", "pump", "detector", "reference_buffer", "divider"):
+        assert flicker[name][0] > 0.01 * white[name][0], name
+    assert np.all(flicker["ring_flicker"] > 0) and np.all(white["ring_flicker"] == 0)
+
+
+def test_missing_ring_flicker_line_raises():
+    sources = made_sources(noise)
+    del sources["ring"]["ring flicker"]
+    lines = budget.line_densities(grid(), sources)
+    with pytest.raises(ValueError, match="ring_flicker: density missing"):
+        budget.jitter_figures(Flat(12, 0.0), grid(), lines)
+
+
+def test_flicker_share_at_one_megahertz():
+    frequency = np.logspace(3, 9, 61)
+    flicker = 1e-16 / frequency
+    total = 1.5e-22 + flicker
+    assert budget.flicker_share(frequency, total, flicker) == pytest.approx(1e-22 / 2.5e-22, rel=1e-9)
+    assert budget.flicker_share(frequency, total, flicker, at=1e5) == pytest.approx(1e-21 / 1.15e-21, rel=1e-9)
+
+
+def test_scale_names():
+    assert [budget.scale_name(scale) for scale in budget.FLICKER_SCALES] == ["x0p1", "x10"]
+
+
+# =============================================================================
 # Worse N
 # =============================================================================
 
@@ -168,6 +334,47 @@ def test_worse_n_sets_the_figure(totals, worst):
     assert figures["jitter_worst_n"] == worst
     assert figures["jitter_ps"] == totals[worst]
     assert figures["jitter_n12_ps"] == totals[12] and figures["jitter_n19_ps"] == totals[19]
+
+
+@pytest.mark.parametrize("low, high", [({12: 3.17, 19: 2.12}, {12: 3.99, 19: 4.20}),
+                                       ({12: 2.12, 19: 3.17}, {12: 4.20, 19: 3.99})])
+def test_flicker_figures_take_their_own_worse_n(low, high):
+    by_n = {n: {name: 0.1 for name in budget.LINES} | {"total": 3.25} for n in (12, 19)}
+    figures = budget.budget_figures(by_n, {0.1: low, 10: high})
+    assert figures["jitter_flicker_x0p1_ps"] == 3.17 and figures["jitter_flicker_x10_ps"] == 4.20
+    for n in (12, 19):
+        assert figures[f"jitter_n{n}_flicker_x0p1_ps"] == low[n]
+        assert figures[f"jitter_n{n}_flicker_x10_ps"] == high[n]
+    assert figures["jitter_ps"] == 3.25
+
+
+# =============================================================================
+# Temperature
+# =============================================================================
+
+def test_temperature_comes_from_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(ValueError, match="SIGNOFF_TEMP not set"):
+        budget.temperature_k()
+    monkeypatch.setenv("SIGNOFF_TEMP", "warm")
+    with pytest.raises(ValueError, match="not a number"):
+        budget.temperature_k()
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert budget.temperature_k() == pytest.approx(233.15, rel=1e-12, abs=0)
+
+
+def test_bench_without_temperature_fails_before_any_run(monkeypatch, capsys):
+    def started(*args, **kwargs):
+        raise AssertionError("a simulation was started")
+
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setattr(sys, "argv", ["budget.py"])
+    monkeypatch.setattr(budget.spice, "CORE_SHARE", budget.spice.CORE_SHARE)
+    monkeypatch.setattr(budget.spice, "parallel", started)
+    monkeypatch.setattr(budget.spice, "run", started)
+    assert budget.main() == 1
+    assert "SIGNOFF_TEMP not set" in capsys.readouterr().err
 
 
 # =============================================================================

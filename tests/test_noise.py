@@ -23,6 +23,7 @@ HIGH    = 1e8
 # scaled units
 PS  = 1e-12
 PA2 = 1e-24    # pA^2/Hz
+NV2 = 1e-18    # nV^2/Hz
 
 
 class FirstOrder:
@@ -110,6 +111,66 @@ def test_device_totals_are_kept_and_generators_dropped(tmp_path):
     assert spectrum.chain() / PA2 == pytest.approx(np.full(grid().size, 3e-22 / PA2))
     figures = noise.jitter_from_run(tmp_path, 19, ALPHA)
     assert figures["chain"] / PS == pytest.approx(figures["n.x22.n28"] / PS)
+
+
+def test_flicker_generators_of_the_chain_alone(tmp_path):
+    header = ["frequency", "onoise_n.x22.n28", "onoise_n.x22.n28_1overf", "onoise_n.x22.n28_id",
+              "onoise_nprobe", "onoise_nprobe_1overf", "onoise_r.x1.r3", "onoise_spectrum"]
+    rows = [[f, 2e-22 + 1e-16 / f, 1e-16 / f, 2e-22, 5e-22 + 4e-16 / f, 4e-16 / f, 1e-22, 8e-22 + 5e-16 / f]
+            for f in grid()]
+    write_run(tmp_path, header, rows)
+    spectrum = noise.read_noise(tmp_path / noise.DATA_FILE)
+    assert sorted(spectrum.flicker) == ["n.x22.n28", "nprobe"]
+    assert spectrum.chain_flicker() / PA2 == pytest.approx(1e8 / grid(), rel=1e-5)
+    assert spectrum.chain() / PA2 == pytest.approx((3e-22 + 1e-16 / grid()) / PA2, rel=1e-5)
+
+
+def test_chain_flicker_without_generators_raises(tmp_path):
+    write_run(tmp_path, ["frequency", "onoise_n.x22.n28", "onoise_spectrum"], [[f, 2e-22, 2e-22] for f in grid()])
+    with pytest.raises(ValueError, match="no flicker generators"):
+        noise.read_noise(tmp_path / noise.DATA_FILE).chain_flicker()
+
+
+# =============================================================================
+# Flicker parts
+# =============================================================================
+
+def edge_like(frequency, corner=1e6, white=2e-14, pole=2e9):
+    """White and flicker of a switching node, rolled off by its own pole."""
+    return white * (1 + corner / frequency) / (1 + (frequency / pole) ** 2)
+
+
+def test_flicker_fit_finds_the_one_over_f_part():
+    frequency = 10 ** np.arange(3, 12.01, 0.1)
+    found = noise.flicker_fit(frequency, edge_like(frequency))
+    low = frequency <= 1e8
+    assert found[low] / NV2 == pytest.approx(2e-8 / frequency[low] / NV2, rel=1e-3)
+    double = noise.flicker_fit(frequency, edge_like(frequency, corner=2e6, white=2e-14))
+    assert double[0] / found[0] == pytest.approx(2, rel=1e-3)
+    assert np.all(found <= edge_like(frequency))
+
+
+def test_flicker_fit_refuses_another_shape():
+    frequency = 10 ** np.arange(3, 12.01, 0.1)
+    with pytest.raises(ValueError, match="misses"):
+        noise.flicker_fit(frequency, 1e-14 * (1 + (1e6 / frequency) ** 2))
+    with pytest.raises(ValueError, match="three positive points"):
+        noise.flicker_fit(frequency, edge_like(frequency), top=1.5e3)
+
+
+def test_flicker_scaled_in_a_density():
+    frequency = grid()
+    flicker = 1e-16 / frequency
+    total = 2e-22 + flicker
+    assert np.array_equal(noise.with_flicker(total, flicker, 1), total)
+    assert noise.with_flicker(total, flicker, 10) / PA2 == pytest.approx((2e-22 + 10 * flicker) / PA2, rel=1e-12,
+                                                                          abs=0)
+    assert noise.with_flicker(total, flicker, 0.1) / PA2 == pytest.approx((2e-22 + 0.1 * flicker) / PA2, rel=1e-12,
+                                                                           abs=0)
+    with pytest.raises(ValueError, match="exceeds"):
+        noise.with_flicker(total, 2 * total, 10)
+    with pytest.raises(ValueError, match="scale"):
+        noise.with_flicker(total, flicker, -1)
 
 
 def test_missing_file_raises(tmp_path):

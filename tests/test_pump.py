@@ -83,3 +83,44 @@ def test_not_finite_is_refused():
 def test_counts_must_match():
     with pytest.raises(ValueError):
         pump.zero_offset(OFFSETS, [0.0, 1.0])
+
+
+# =============================================================================
+# Worst seed and the bench's figures
+# =============================================================================
+
+def result(error_ps, up_ua=90.0, down_ua=90.0, inside=True, cm_fc=0.01):
+    return {"error_s": error_ps * PS, "inside": inside, "up_a": up_ua * 1e-6, "down_a": down_ua * 1e-6,
+            "cm_c": cm_fc * 1e-15}
+
+
+@pytest.mark.parametrize("errors, worst", [
+    ({1: -3.0, 2: 2.0, 3: 0.5}, 1),
+    ({1: 2.0, 2: -3.0, 3: 0.5}, 2),
+    ({1: 0.5, 2: -2.0, 3: 3.0}, 3),
+    ({1: -0.5, 2: 2.0, 3: -3.0}, 3),
+])
+def test_worst_seed_is_the_largest_error_of_either_sign(errors, worst):
+    results = {seed: result(error) for seed, error in errors.items()}
+    assert pump.worst_seed(results, tuple(errors)) == worst
+    figures, _ = pump.summary(result(-0.12), results, tuple(errors))
+    assert figures["static_error_worst_seed"] == worst
+    assert figures["static_error_ps"] == pytest.approx(abs(errors[worst]), rel=1e-12, abs=0)
+    assert figures["static_error_worst_signed_ps"] == pytest.approx(errors[worst], rel=1e-12, abs=0)
+
+
+def test_summary_figures_and_lines():
+    results = {1: result(-3.0, up_ua=80.0, cm_fc=0.2), 2: result(1.0, down_ua=95.0, inside=False, cm_fc=0.5)}
+    figures, lines = pump.summary(result(-0.12, up_ua=92.0, down_ua=88.0, cm_fc=0.05), results, (1, 2))
+    assert figures["static_error_mean_ps"] == pytest.approx(-1.0, rel=1e-12, abs=0)
+    assert figures["static_error_sigma_ps"] == pytest.approx(math.sqrt(8.0), rel=1e-12, abs=0)
+    assert figures["static_error_outside_offsets"] == 1
+    assert figures["nominal_error_ps"] == pytest.approx(-0.12, rel=1e-12, abs=0)
+    assert figures["nominal_up_ua"] == pytest.approx(92.0) and figures["nominal_down_ua"] == pytest.approx(88.0)
+    assert figures["nominal_up_down_pct"] == pytest.approx(4 / 90 * 100, rel=1e-12, abs=0)
+    assert figures["nominal_cm_fc"] == pytest.approx(0.05) and figures["worst_cm_fc"] == pytest.approx(0.5)
+    assert figures["seeds"] == 2
+    assert lines == [
+        "seed  1: static error   -3.00 ps, up  80.00 uA, down  90.00 uA, common-mode charge 0.200 fC",
+        "seed  2: static error   +1.00 ps (extrapolated), up  90.00 uA, down  95.00 uA, common-mode charge 0.500 fC",
+    ]

@@ -124,7 +124,7 @@ def test_garbled_crossings_fail():
 
 
 def test_linearity_reading():
-    assert ring_noise.linearity([1.0, -2.0], [2.0, -4.0]) == pytest.approx(0.0)
+    assert ring_noise.linearity([1.0, -2.0], [2.0, -4.0]) == 0.0
     assert ring_noise.linearity([1.0, -2.0], [2.0, -4.2]) == pytest.approx(0.05)
     assert ring_noise.linearity([1.0, -2.1], [2.0, -4.0]) == pytest.approx(0.2 / 4.2)
     with pytest.raises(ValueError):

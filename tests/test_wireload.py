@@ -34,6 +34,35 @@ def test_margin_sides():
     assert wireload.margin({"name": "a", "max": 4}, 8) < 0
 
 
+@pytest.mark.parametrize("value, expected", [(2.5, 0.5), (-0.25, 0.75), (3.4, -0.4), (-1.3, -0.3)])
+def test_two_sided_margin_is_the_nearer_side(value, expected):
+    # the sides lie 4 apart, so the nearer and the farther side always differ
+    assert wireload.margin({"name": "a", "min": -1, "max": 3}, value) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("row, value, expected", [
+    ({"name": "a", "min": 50}, 48.5, -1.5), ({"name": "a", "min": 50}, 51.5, 1.5),
+    ({"name": "a", "max": 4}, 2.5, 1.5), ({"name": "a", "max": 4}, 5.5, -1.5),
+])
+def test_one_sided_margin_has_its_sign(row, value, expected):
+    assert wireload.margin(row, value) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_row_without_a_limit_is_refused():
+    with pytest.raises(ValueError, match="no limit"):
+        wireload.margin({"name": "a"}, 1.0)
+
+
+@pytest.mark.parametrize("single, double", [(1.5, -0.5), (-0.5, 1.5)])
+def test_table_margins_follow_each_load(single, double):
+    rows = [{"name": "pump_balance", "figure": "pump.nominal_error_ps", "min": -2, "max": 2, "corners": ["tt"]}]
+    values = {("pump_balance", "tt", 0.15e-15): single, ("pump_balance", "tt", 0.3e-15): double}
+    (line,) = wireload.table(rows, values)
+    assert line["margin_single"] == pytest.approx(2 - abs(single), rel=1e-12, abs=0)
+    assert line["margin_double"] == pytest.approx(2 - abs(double), rel=1e-12, abs=0)
+    assert line["move"] == pytest.approx(double - single, rel=1e-12, abs=0)
+
+
 def test_table_reads_both_loads():
     found = lines()
     assert found[("phase_margin", "ss")]["margin_single"] == pytest.approx(4.2)

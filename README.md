@@ -62,7 +62,7 @@ The loop bench's figures beyond its rows are given below, from the same run. Eve
 
 The logic's flow in the same run timed the routed logic at a worst setup slack of 0.766 ns (slow corner, 0.878 ns at the fast one) and a worst hold slack of 0.021 ns (fast corner, 0.033 ns at the slow one), with a derate of 1.05 late and 0.95 early and no routing or antenna violation. The logic has 2334 cells on 284.6 um2 and takes 0.146 mW at the slow corner, beside the 16.3 mW of the analog blocks in lock at tt. The logic built by Verilator and run in ngspice through d_cosim locked the behavioural loop of the tt table from reset in 7.056 us at N = 19, on band 10 and gain code 6, the same time and codes as the cocotb bench around the event model on that table.
 
-The jitter by source is given in doc/datasheet.md, section 5.2. The ring (2.26 ps thermal and 0.33 ps flicker at N = 12), the replica (1.79 ps) and the filter resistor (0.57 ps) are over the plan's first shares, and the budget is rebalanced on the measured lines (doc/notes/noise.md). The VIC takes 1.92, 2.42, 3.42 and 4.39 mW at bands 0, 3, 9 and 15 at tt (operating points of benches/tail_noise.sp, dev runs of 2026-12-21), within the plan's 5 mW. The IP's 16.3 mW in lock at tt is within the specification's 20 mW and above the plan's 15 mW, because the ring stages and the replica run at twice and four times their first current for their noise.
+The jitter by source is given in doc/datasheet.md, section 5.2. The kit's model cards carry no noise parameters, so flicker uses the transistor model's default coefficients. With every flicker part scaled by 0.1 and by 10, the budget bench gives 3.17 and 3.99 ps at N = 12 (jitter_flicker_x0p1_ps and jitter_flicker_x10_ps) beside the estimate of 3.25 ps (bench budget at tt, dev run of 2026-12-21 on a copy of 19727f4). The ring (2.26 ps thermal and 0.33 ps flicker at N = 12), the replica (1.79 ps) and the filter resistor (0.57 ps) are over the plan's first shares, and the budget is rebalanced on the measured lines (doc/notes/noise.md). The VIC takes 1.92, 2.42, 3.42 and 4.39 mW at bands 0, 3, 9 and 15 at tt (operating points of benches/tail_noise.sp, dev runs of 2026-12-21), within the plan's 5 mW. The IP's 16.3 mW in lock at tt is within the specification's 20 mW and above the plan's 15 mW, because the ring stages and the replica run at twice and four times their first current for their noise.
 
 CPU and wall time of each bench in that run (bench_cpu_s and bench_wall_s, or cpu_s and wall_s) are given below.
 
@@ -96,6 +96,7 @@ The make targets are listed below. Each installs the Python packages of requirem
 | `make model CORNER=ff` | the same bench, whose behavioural oscillator, divider and detector are fitted to that corner's transistor runs and compared with them on the phase step; it prints the fitted parameters that it writes to model_fit.json |
 | `make budget` | the noise budget bench at tt, then doc/phase_noise.png from its result |
 | `make pump` | the detector and pump bench at tt over 16 fixed mismatch seeds |
+| `make mismatch` | operating points of bias_ref, the VIC and the pump at tt over 64 fixed mismatch seeds |
 | `make wireload` | the blocks, loop, budget and pump benches at their rows' corners with every local net's wire load at 0.15 and at 0.3 fF, then doc/wireload.md with each row's figure and margin at both loads |
 | `make crossings` | the block bench once at each crossing of the ranges (ss at -40 C, ff at 0.665 V and 125 C, ss with R and C at -20%, ff with R and C at +20%), then doc/crossings.md |
 | `make logic` | the logic bench (the Icarus reset test, the cocotb cases and the logic in ngspice through Verilator d_cosim), a Yosys synthesis of rtl/ and `make flow` |
@@ -104,6 +105,8 @@ The make targets are listed below. Each installs the Python packages of requirem
 | `make tables` | the block bench at every corner, copying its oscillator tables to tests/cases/ for the logic bench |
 | `make datasheet RUN=DIR NAME=TEXT` | the generated tables of doc/datasheet.md from the --out folder DIR of a whole signoff run named TEXT, and doc/tuning_curves.png |
 | `make test` | the pytest tests and `signoff run signoff/nitclk.toml` |
+
+A target that runs one bench prints every figure that the bench printed and every row of that bench as `signoff sim` judged it at the corner given. `signoff sim` judges each row at that corner, a row set at tt alone among them, so `make model CORNER=ff` prints power as missed (23.0 mW against the 20 mW that the specification sets at tt). Such a miss does not stop the target, and the row is judged only at its own corners by `signoff run`. The target fails where the bench's command failed, where a row got no figure, or where a file that the bench writes (loop_result.json and model_fit.json of the loop bench, blocks_result.json and the oscillator table of the block bench) is missing.
 
 CI (`.ci/run`) installs what it uses, prints the open items and runs `make test`.
 
@@ -115,9 +118,9 @@ The sign-off configuration signoff/nitclk.toml includes the specification's limi
 |---|---|
 | blocks | the oscillator table over 16 bands, 8 gain codes and Vd, with direct runs at the ends of the range; the logic's band and trim rules on the table's counts; pump current from the filter's charge over one cycle (benches/charge_pump.sp), the pump held with en low and in lock (benches/pump_hold.sp), and detector; replica pole; filter common mode under force; power-up from a vdd ramp; the divider at every N and at the top of band 15, and a code step from 15 to 16; the bias chain's tail-current noise (tt); the fitted loop's bandwidth and margin over N; relock in the event model and cold lock with the logic through cocotb |
 | loop | the preset band's curve, pump current, detector and replica pole, a free run of the whole transistor deck with the pump off, the transistor check started in lock, the settling run, and the comparison of the Python model and the behavioural loop with the check |
-| budget | at tt only: the ring's bias at N = 12 and 19, its impulse sensitivity from 24 charge kicks at each of two nodes and .noise of its devices at 16 bias points of the cycle, .noise of the bias chain's tail current, of vbp and of the pump's output current, the edge noise of the reference buffer, detector and divider, the filter resistor's 4kTR, and the loop fitted in the same run; every line is shaped by the loop and integrated from 10 kHz to 100 MHz, and jitter_ps is the worse N. Every figure is an estimate |
+| budget | at tt only: the ring's bias at N = 12 and 19, its impulse sensitivity from 24 charge kicks at each of two nodes and .noise of its devices at 16 bias points of the cycle, .noise of the bias chain's tail current, of vbp and of the pump's output current, the edge noise of the reference buffer, detector and divider, the filter resistor's 4kTR, and the loop fitted in the same run; every line is shaped by the loop and integrated from 10 kHz to 100 MHz, and jitter_ps is the worse N. jitter_flicker_x0p1_ps and jitter_flicker_x10_ps are the same with every flicker part scaled by 0.1 and by 10, because the kit's model cards carry no noise parameters. Every figure is an estimate |
 | pump | at tt only: the detector and pump with bias_ref and the filter (benches/pump_mismatch.sp), without mismatch and over 16 fixed seeds with every FinFET's threshold drawn at 25 mV over the square root of its fins; each run's differential charge per cycle at the divided edge's offsets of 0, -15 and +15 ps gives the offset of zero charge, where the loop locks. static_error_ps is the worst seed's (stretch row static_phase_error) and nominal_error_ps the design's own (row pump_balance, within 2 ps) |
-| logic | the cocotb bench of the logic closed around the event model on each table of tests/cases/, and the Icarus reset test. The tables are a synthetic one (tests/cases/make_synthetic.py) and the block bench's oscillator tables, generated by model/oscillator.py and copied by `make tables`: tt from a run of the block bench on 3594321 and ss and ff from runs on 4332f4d, all of 2026-12-21, with the same cells. Last, the logic built by Verilator runs in ngspice through d_cosim (tb/run_cosim.py, benches/cosim_lock.sp) on the behavioural loop of the tt table, from reset through band search and gain trim to lock at N = 19, and prints cosim_cold_lock_us beside the cocotb cold lock on the same table (row cosim_cold_lock, at most 10 us); a run that does not hold lock, or ends at another band or gain than the cocotb cold start, is a failure (doc/notes/cosim.md) |
+| logic | the cocotb bench of the logic closed around the event model on each table of tests/cases/, and the Icarus reset test. A corner whose table is missing stops the bench with an error, and a case that makes no check counts as a failure. The tables are a synthetic one (tests/cases/make_synthetic.py) and the block bench's oscillator tables, generated by model/oscillator.py and copied by `make tables`: tt from a run of the block bench on 3594321 and ss and ff from runs on 4332f4d, all of 2026-12-21, with the same cells. Last, the logic built by Verilator runs in ngspice through d_cosim (tb/run_cosim.py, benches/cosim_lock.sp) on the behavioural loop of the tt table, from reset through band search and gain trim to lock at N = 19, and prints cosim_cold_lock_us beside the cocotb cold lock on the same table (row cosim_cold_lock, at most 10 us); a run that does not hold lock, or ends at another band or gain than the cocotb cold start, is a failure (doc/notes/cosim.md) |
 | flow | the stock OpenROAD flow of the logic (flow/config.mk, flow/nitclk_logic.sdc, flow/run.tcl) from synthesis at the slow corner to detailed routing, with repair at the slow and fast corners, then a timing session of its own on the routed database with the kit's slow and fast libraries, the platform's RCX parasitics and a derate of 1.05 late and 0.95 early. It prints setup_slack_ns, hold_slack_ns (the worse of the two corners), violations (the detailed router's DRC markers and antenna nets), cells, area_um2 and power_mw (doc/notes/flow.md) |
 
 Four planted faults in tests/faults/ are patches that signoff run applies to a copy of the project, each a slip that a designer could make. Each must fail its row, and the first lines of each patch say that it is a deliberate test bug:

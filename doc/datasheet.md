@@ -252,7 +252,7 @@ Bit 4 of the control register makes the logic enter LOCK straight from RESET wit
 
 Every figure is pre-layout. Each local net carries an estimated wire load of 0.15 fF, and no analog block is drawn on ASAP7. The layout step therefore reruns the bench of every analog row with every local net's wire load doubled to 0.3 fF, and its table gives each row's figure and margin at both loads. That sweep ran on the cells of 0d49a9a, before the buffer of div_out was added, and covers neither the flow nor the d_cosim rows. In that sweep no met row moved by more than 0.52 ps of lock error, 0.13 MHz of bandwidth or 0.12 deg of margin, apart from the static phase error (6.67 to 8.69 ps, a stretch row). Two cases at ss did not hold with doubled loads, both from a runt first divided edge after the counter starts: the divider deck at 1.1 times the top of band 15 miscounted once, and the loop bench stopped at its free run, so lock, spur and model agreement were not measured at ss. This stays open.
 
-The flicker noise of every device comes from the transistor model's default coefficients, because the kit's model cards carry no noise parameters. The ring's flicker line (0.33 ps at N = 12) depends on them.
+The kit's model cards carry no noise parameters, so the flicker noise of every device comes from the transistor model's default coefficients. With every flicker part scaled by 0.1 and by 10, the jitter estimate at N = 12 is 3.17 and 3.99 ps against 3.25 ps (bench budget at tt, dev run of 2026-12-21 on a copy of 19727f4), so at ten times the defaults it stays within the 4 ps row by 0.01 ps.
 
 ## 8 Plots
 

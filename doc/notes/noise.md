@@ -2,7 +2,7 @@
 
 ## 1 Method
 
-The jitter row is judged on an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. model/budget.py is the command of the budget bench. It makes every input in its own run (the loop, the bias points, the device noise and the slew rates). The row is set at tt, and the bench fails when it is run at any other corner. Every line is placed on one grid of offsets from 10 kHz to 100 MHz (200 points a decade) at N = 12 and N = 19, with the pump code equal to N.
+The jitter row is judged on an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. model/budget.py is the command of the budget bench. It makes every input in its own run (the loop, the bias points, the device noise and the slew rates). The row is set at tt, and the bench fails when it is run at any other corner or without the corner's temperature (SIGNOFF_TEMP), which the filter resistor's 4kTR takes. Every line is placed on one grid of offsets from 10 kHz to 100 MHz (200 points a decade) at N = 12 and N = 19, with the pump code equal to N.
 
 Oscillator-side lines are open-loop densities of output phase, shaped by |1 - H|^2. Input-side lines are densities of reference phase, shaped by N^2 |H|^2. H is the closed loop of model/loop.py, built from this run's pump current, detector reset pulse, replica pole, VCO gain and divider latency, with R, C1 and C2 scaled by the corner. Each shaped line is integrated over the band, and the rms jitter of the output clock is sqrt(integral of S df) / (2 pi N f_ref). jitter_ps is the total of the worse N.
 
@@ -70,12 +70,31 @@ The loop and the bias points of the same run are given below.
 
 The run took 807 s of CPU and 229 s of wall time in 82 ngspice runs, under the 15 minutes that the plan allows. The closed-loop phase noise by line at N = 12 is drawn in doc/phase_noise.png from this run.
 
-### 2.1 Earlier runs
+### 2.1 Flicker coefficients
+
+The kit's model cards carry no noise parameters, so every flicker figure comes from the transistor model's default coefficients. The bench therefore also prints the jitter with every flicker part scaled by 0.1 and by 10, beside the estimate. Each source is split as follows:
+- The ring's own lines are already split into thermal and flicker (model/ring_noise.py), and the flicker line is scaled.
+- The bias chain, vbp and the pump are written with their device generators, so their flicker part is the sum of the 1/f generators (the bias chain's without the probe tail and the filter resistors).
+- The edge decks write only the total noise voltage of each held node, so the 1/f part is fitted as A/f + B to its points up to 10 MHz, below the node's roll-off. A node that the fit misses by more than 2% there fails the bench. On the run below every edge node was fitted within 0.02%, and a replay of that run's files with the edges' flicker left unscaled moves the scaled totals by about 0.001 ps.
+- The filter resistor is ideal and carries no flicker.
+
+Each scaled spectrum is the total plus (k - 1) times its flicker part, so the estimate itself is unchanged. At 1 MHz, flicker is 41% of vbp's noise and 10% of the bias chain's at N = 12 (44% and 18% at N = 19). The figures below come from a dev run of bench budget at tt on 2026-12-21 (signoff sim, two workers) on a copy of commit 19727f4 with the present budget code, which gave the same lines as section 2 to the last printed digit. It took 419 s of CPU and 218 s of wall time in 82 ngspice runs.
+
+| Flicker coefficients | N = 12 (ps) | N = 19 (ps) | Figures |
+|---|---|---|---|
+| 0.1 times the defaults | 3.17 | 2.12 | jitter_n12_flicker_x0p1_ps, jitter_n19_flicker_x0p1_ps |
+| defaults (the estimate) | 3.25 | 2.22 | jitter_n12_ps, jitter_n19_ps |
+| 10 times the defaults | 3.99 | 3.11 | jitter_n12_flicker_x10_ps, jitter_n19_flicker_x10_ps |
+
+The worse N of each scale is printed as jitter_flicker_x0p1_ps and jitter_flicker_x10_ps, both at N = 12. With ten times the defaults the total stays under the specification's 4 ps, by 0.01 ps, and over the plan's 3.5 ps, so the jitter row rests on coefficients that the kit does not state. The shares of flicker at 1 MHz are printed as bias_chain_flicker_n12_pct and replica_flicker_n12_pct (and at N = 19).
+
+### 2.2 Earlier runs
 
 The first development runs of the bench, on the cells before the ring and replica were resized (VIC already at ten times), gave 4.86 ps at N = 12 and 3.23 ps at N = 19. The ring's own devices gave 3.19 ps (thermal) and 0.47 ps (flicker) and the replica 3.34 ps at N = 12, against the same bias chain, pump, detector and divider lines as above. Those two lines are what the resizing answers (ring notes and replica notes).
 
 ## 3 What stays estimated
 
+- Flicker uses the transistor model's default coefficients, because the kit's model cards carry no noise parameters (section 2.1).
 - Device noise comes from .noise at fixed operating points. The ring's own lines weight the noise at 16 bias points of the cycle by the impulse sensitivity, and every other line uses one operating point.
 - The bias chain and replica lines treat vbn and vbp as quasi-static inputs of the ring, through its DC sensitivity.
 - The pump's noise is taken with its outputs held at the lock point by sources. The common mode there is vdd/2 less 10 mV, where the common-mode feedback still draws 4 to 6 uA, so the pump's devices sit a few mV from their point in lock.
@@ -114,3 +133,15 @@ Fix. The slope is taken as a vector, deriv(v(node)), and read with `find ... whe
 Cause. The first whole run stopped with the replica line's gain at -43.9 GHz/V at N = 12, because the bench asked for a frequency that rises with vbp. A higher vbp weakens the loads, raises the swing and lowers the frequency.
 
 Fix. Only the size of the gain enters the line, and a zero or non-finite gain still fails.
+
+### 4.6 Budget tests that could not fail
+
+Cause. Several tests compared densities near 1e-22 and jitter in seconds near 1e-13 with pytest.approx, whose absolute tolerance of 1e-12 passed any value of that size. A copy of the budget code with the probe tail's noise kept in the bias chain, with the sampled edge term doubled, or with the pump density doubled passed every test, and the replica line had no test at all. The first of these, replayed on the files of the run of section 2.1, raises the bias chain line from 1.31 to 1.52 ps and jitter_ps from 3.25 to 3.34 ps at N = 12.
+
+Fix. Small quantities are compared in their own scaled units (ps, pA^2/Hz, nrad^2/Hz), or with abs=0. The lines are built from their sources in one function (line_densities in model/budget.py), and each line is tested against its closed form, the bias chain with the probe tail and filter resistors in its spectrum. tests/cases/mutations holds each broken copy as a patch, and tests/test_mutations.py applies every patch to a copy of model/ and requires the matching tests to fail on it.
+
+### 4.7 Temperature by default
+
+Cause. The bench took 25 C for the filter resistor's 4kTR when the sign-off tool gave no SIGNOFF_TEMP, so a run outside the tool gave a figure at a temperature that no corner had given.
+
+Fix. SIGNOFF_TEMP is required, and the bench stops with an error before its first run without it.
