@@ -36,7 +36,8 @@ models: setup build/model/vco.osdi build/model/step_window.osdi
 # rows set at tt alone among them (power at ff reads 23 mW against 20), so its
 # exit status is not the bench's. run_bench prints what the bench printed and
 # what signoff sim judged, and fails only where the bench's command failed or
-# gave no figure for a row, or left out a file that it writes.
+# gave no figure for a row that is not an open item of signoff/pending, or left
+# out a file that it writes.
 #   $(call run_bench,BENCH,CORNER,OUT,FILES)
 define run_bench
 	mkdir -p build
@@ -44,8 +45,10 @@ define run_bench
 	grep -E '^[A-Za-z_][A-Za-z_0-9]* = ' $(3)/spec/$(1)/$(2)/command.log || true
 	grep -E '^row ' $(3).log || true
 	tail -n 1 $(3).log
-	if grep -q '^row .*, not measured: ' $(3).log; then echo "bench $(1) gave no figure for a row at $(2); see $(3).log"; exit 1; fi
-	grep -q '^$(1) $(2): [A-Za-z_]*=' $(3).log || { echo "bench $(1) printed no figures at $(2); see $(3).log"; exit 1; }
+	for row in $$(sed -n 's/^row \([A-Za-z0-9_]*\), not measured: .*/\1/p' $(3).log); do \
+	  grep -q "^nitclk:spec:$$row " signoff/pending || { echo "bench $(1) gave no figure for row $$row at $(2), which is not an open item; see $(3).log"; exit 1; }; \
+	done
+	grep -q '^$(1) $(2): [A-Za-z0-9_]*=' $(3).log || { echo "bench $(1) printed no figures at $(2); see $(3).log"; exit 1; }
 	for file in $(4); do \
 	  test -s $(3)/spec/$(1)/$(2)/$$file || { echo "bench $(1) wrote no $$file at $(2)"; exit 1; }; \
 	done

@@ -31,7 +31,7 @@ Ibias   vdd vbn {(vbias>0 ? 0 : itail*16/192)}
 Nbias   vbn vbn 0 0 nmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
 Vset    vbn_set 0 {vbias}
 Rset    vbn_set vbn {(vbias>0 ? 1k : 1e12)}
-X1 vbn vbp vref 0 vdd 0 replica_bias
+X1 vbn vbp vref 0 vdd vdd 0 replica_bias
 
 * -----------------------------------------------------------------------------
 * Clock
@@ -67,7 +67,7 @@ X8 0 vdd rst_src rst INVx1_ASAP7_75t_L
 * Divider
 * -----------------------------------------------------------------------------
 X10 ckp ckn mc outp outn vbp vbn vdd_div 0 prescaler
-X11 outp outn clk vdd_div 0 cml2cmos
+X11 outp outn vdd_div clk vdd_div 0 cml2cmos
 X12 clk n4 n3 n2 n1 n0 rst mc div vdd_div 0 counter
 
 * -----------------------------------------------------------------------------

@@ -51,7 +51,7 @@ X2 ck_inp ck_inn ckp ckn vbp vbn vdd 0 ring_stage
 Vrst    rst_src 0 pwl(0 {vdd} 1n {vdd} 1.03n 0)
 X3 0 vdd rst_src rstb_edge INVx1_ASAP7_75t_L
 X4 0 vdd rstb_edge rst INVx1_ASAP7_75t_L
-X1 vbn vbp vref low vdd 0 replica_bias
+X1 vbn vbp vref low vdd vdd 0 replica_bias
 .endif
 
 * -----------------------------------------------------------------------------
@@ -134,7 +134,7 @@ Eout        out         0 div 0 1
 * Divider and detector load
 * -----------------------------------------------------------------------------
 X10 ckp ckn mc pre_p pre_n vbp vbn vdd 0 prescaler
-X11 pre_p pre_n clk vdd 0 cml2cmos
+X11 pre_p pre_n vdd clk vdd 0 cml2cmos
 * With clk held at its crossing the counter's own logic loops through
 * half-open clocked stages and the sweep fails, so stage 4 takes the
 * counter's 20 clock fins of each type in its place, as the replica pole

@@ -20,7 +20,7 @@ Voff    vdd_off 0 {vdd}
 * (1.4 mA at 4.75 GHz), so vbn sits where the loop would hold it.
 Rbias   vdd vbn {2.7k*4.75g/fin*rscale}
 Nbias   vbn vbn 0 0 nmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
-X1 vbn vbp vref 0 vdd 0 replica_bias
+X1 vbn vbp vref 0 vdd vdd 0 replica_bias
 
 * -----------------------------------------------------------------------------
 * Clock

@@ -43,7 +43,7 @@ Vrrst ring_rst 0 pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease+20p} 0)
 X20 iref bias_rst vdd 0 bias_ref
 X21 lfp lfn inp inn force low low low vdd 0 cal_mux
 X22 inp inn gain2 gain1 gain0 band3 band2 band1 band0 iref en bias_rst vbn vdd 0 vic
-X23 p0 n0 p1 n1 p2 n2 p3 n3 ring_rst vbn vbp vdd 0 ring
+X23 p0 n0 p1 n1 p2 n2 p3 n3 ring_rst en vbn vbp vdd 0 ring
 X24 lfp lfn vdd 0 loop_filter
 
 * -----------------------------------------------------------------------------

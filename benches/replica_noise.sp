@@ -26,7 +26,7 @@ Vlow  low  0 0
 * pair at half its tail current, which stands for the mean of the cycle. The
 * replica sets vbp from its own half stage, so the ring state moves only the
 * load on vbp and never its level.
-X23 p0 n0 p1 n1 p2 n2 p3 n3 low vbn vbp vdd 0 ring
+X23 p0 n0 p1 n1 p2 n2 p3 n3 low vdd vbn vbp vdd 0 ring
 
 * The prescaler's loads and mid-swing reference also hang on vbp.
 X30 p1 n1 low pre_p pre_n vbp vbn vdd 0 prescaler

@@ -34,7 +34,7 @@ X2    0 vlog rstm  rst  INVx1_ASAP7_75t_L
 * -----------------------------------------------------------------------------
 * Ring
 * -----------------------------------------------------------------------------
-Xring p0 n0 p1 n1 p2 n2 p3 n3 rst vbn vbp vdd 0 ring
+Xring p0 n0 p1 n1 p2 n2 p3 n3 rst vdd vbn vbp vdd 0 ring
 
 * -----------------------------------------------------------------------------
 * Next-stage loads

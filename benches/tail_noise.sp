@@ -52,7 +52,7 @@ X22 inp inn gain2 gain1 gain0 band3 band2 band1 band0 iref en low vbn vddvic 0 v
 * Loads on vbn
 * -----------------------------------------------------------------------------
 * The ring, its replica and the prescaler carry every tail that hangs on vbn.
-X23 p0 n0 p1 n1 p2 n2 p3 n3 low vbn vbp vdd 0 ring
+X23 p0 n0 p1 n1 p2 n2 p3 n3 low en vbn vbp vdd 0 ring
 X30 p1 n1 low pre_p pre_n vbp vbn vdd 0 prescaler
 
 * -----------------------------------------------------------------------------

@@ -67,7 +67,7 @@ C8 n3 0 {cwire}
 * -----------------------------------------------------------------------------
 * As on the vco bench, so that the frequency compares with it
 X30 p1 n1 low pre_p pre_n vbp vbn vdd 0 prescaler
-X31 pre_p pre_n pre_out vdd 0 cml2cmos
+X31 pre_p pre_n en pre_out vdd 0 cml2cmos
 N7  vdd pre_out vdd vdd pmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
 N8  0   pre_out 0   0   nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
 X32 p3 n3 en clkp clkn vdd 0 out_buffer

@@ -73,7 +73,7 @@ Rlfn  lfnin lfn {4.7k*rscale}
 X20 iref low vdd 0 bias_ref
 X21 lfp lfn inp inn low low low low vdd 0 cal_mux
 X22 inp inn gain2 gain1 gain0 band3 band2 band1 band0 iref en low vbn vdd 0 vic
-X23 p0 n0 p1 n1 p2 n2 p3 n3 rst vbn vbp vdd 0 ring
+X23 p0 n0 p1 n1 p2 n2 p3 n3 rst en vbn vbp vdd 0 ring
 
 * -----------------------------------------------------------------------------
 * Next stages
@@ -81,7 +81,7 @@ X23 p0 n0 p1 n1 p2 n2 p3 n3 rst vbn vbp vdd 0 ring
 * The prescaler (dividing by 2) hangs on p1 n1 and the output buffer on p3 n3,
 * as at the top level.
 X30 p1 n1 low pre_p pre_n vbp vbn vdd 0 prescaler
-X31 pre_p pre_n pre_out vdd 0 cml2cmos
+X31 pre_p pre_n en pre_out vdd 0 cml2cmos
 * The counter's clock inputs, 20 fins of each type. Left bare, pre_out
 * rises past vdd at ff and the run stops with a time step too small.
 N1  vdd pre_out vdd vdd pmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}

@@ -24,12 +24,16 @@ N1 tailbias tailbias vss vss nmos_lvt l=40n nfin=4 delvtrand={mismatch*agauss(0,
 * -----------------------------------------------------------------------------
 * Amplifier
 * -----------------------------------------------------------------------------
+* The pair's and load's offsets reach R4 one to one, so both are wide. The
+* long load adds less of its own offset, because its gm per ampere is lower.
 * 4 fins: tail at 0.1 V with the inputs near 0.4 V
 N2 tail tailbias vss vss nmos_lvt l=40n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
-N3 mirror sense tail vss nmos_lvt l=40n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
-N4 gate vset tail vss nmos_lvt l=40n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
-N5 mirror mirror vdd vdd pmos_lvt l=40n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N6 gate mirror vdd vdd pmos_lvt l=40n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+* 64 fins: 3 mV rms a side
+N3 mirror sense tail vss nmos_lvt l=40n nfin=64 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
+N4 gate vset tail vss nmos_lvt l=40n nfin=64 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
+* 64 fins at l=400n
+N5 mirror mirror vdd vdd pmos_lvt l=400n nfin=64 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
+N6 gate mirror vdd vdd pmos_lvt l=400n nfin=64 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
 * dominant pole of the loop
 C2 gate vdd {0.5p*cscale}
 
@@ -47,8 +51,11 @@ N14 vss sense gate vdd pmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mi
 * -----------------------------------------------------------------------------
 * Reference resistor
 * -----------------------------------------------------------------------------
-* 4 fins: 10 uA with the gate near the amplifier's own output level
-N7 sense gate vdd vdd pmos_lvt l=40n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+* N7 and N10 are one ratio of the output current and take no degeneration,
+* which would leave too little under N10 at ss and -40 C. 128 fins at l=2u:
+* 2.2 mV rms a device, 3.6% of reference current between them over 64 seeds.
+* 256 fins stopped the power-up run at tt with a time step too small.
+N7 sense gate vdd vdd pmos_lvt l=2u nfin=128 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(128),1)}
 R4 sense vss {40k*rscale}
 
 * -----------------------------------------------------------------------------
@@ -70,9 +77,11 @@ N9 gate rstb gatefilt vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,vt
 * Output mirror
 * -----------------------------------------------------------------------------
 * same size as the sense device, 1 to 1
-N10 iref gatefilt vdd vdd pmos_lvt l=40n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
-* 2 fins: 10 uA reference diode that every mirror copies
-N11 iref iref vss vss nmos_lvt l=40n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N10 iref gatefilt vdd vdd pmos_lvt l=2u nfin=128 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(128),1)}
+* 64 fins over 12k (0.12 V): the diode that every first copy repeats at its
+* own fin count, with 12k over the count's ratio under its source
+N11 iref iref srcout vss nmos_lvt l=40n nfin=64 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
+R6 srcout vss {12k*rscale}
 
 * -----------------------------------------------------------------------------
 * Wire loads
@@ -85,5 +94,6 @@ C8  gate     vss {cwire}
 C9  sense    vss {cwire}
 C10 gatefilt vss {cwire}
 C11 rstb     vss {cwire}
+C12 srcout   vss {cwire}
 
 .ends bias_ref

@@ -29,16 +29,23 @@ Niref_n       bn        en        iref      vss  nmos_lvt l=20n nfin=1  delvtran
 Niref_p       bn        enb       iref      vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 Nbn_off       bn        enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
-* 6 fins at l=40n: 30 uA from the 10 uA reference
-Nfeed_p       bp        bn        vss       vss  nmos_lvt l=40n nfin=6  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
-* 16 fins for 30 uA, so each 2-fin unit gives 3.75 uA
-Nmaster_p     bp        bp        vdd       vdd  pmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
+* bias_ref's output diode twelve times over, its source resistor included:
+* 120 uA from the 10 uA reference, 0.12 V a side
+Nfeed_p       bp        bn        srcfeed   vss  nmos_lvt l=40n nfin=768 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(768),1)}
+R3 srcfeed vss {1k*rscale}
+* The units take no degeneration, which would cost their output compliance,
+* so they match the master by fins and length alone. 128 fins at l=320n for
+* 120 uA, so each 4-fin unit gives 3.75 uA. At 32 fins the master alone gave
+* the pump current 3.5% of spread over 64 seeds; at 128 it gives half that.
+Nmaster_p     bp        bp        vdd       vdd  pmos_lvt l=320n nfin=128 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(128),1)}
 * pull-up, 1 fin: holds every PMOS unit off while en is low
 Nbp_off       bp        en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
-* 16 fins each: the NMOS master starts from the same 30 uA and takes the feedback
-Nfeed_n       bnc       bp        vdd       vdd  pmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
-Nmaster_n     bnc       bnc       vss       vss  nmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
+* 32 fins each at l=320n: the NMOS master takes a quarter of the PMOS
+* master's 120 uA, 30 uA, and the feedback, whose gain a wider master would
+* lower
+Nfeed_n       bnc       bp        vdd       vdd  pmos_lvt l=320n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nmaster_n     bnc       bnc       vss       vss  nmos_lvt l=320n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
 Nbnc_off      bnc       enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * -----------------------------------------------------------------------------
@@ -115,36 +122,36 @@ Ngn0_off      gn0       pump0b    vss       vss  nmos_lvt l=20n nfin=1  delvtran
 * -----------------------------------------------------------------------------
 * Current units
 * -----------------------------------------------------------------------------
-* 2 fins at l=40n per 3.75 uA unit, the master's own density
+* 4 fins at l=320n per 3.75 uA unit, the master's own density
 * bit 4: 16 x 3.75 uA
-Nsource_up4   src_up    gp4       vdd       vdd  pmos_lvt l=40n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
-Nsource_dn4   src_dn    gp4       vdd       vdd  pmos_lvt l=40n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
-Nsink_up4     snk_up    gn4       vss       vss  nmos_lvt l=40n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
-Nsink_dn4     snk_dn    gn4       vss       vss  nmos_lvt l=40n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nsource_up4   src_up    gp4       vdd       vdd  pmos_lvt l=320n nfin=64 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
+Nsource_dn4   src_dn    gp4       vdd       vdd  pmos_lvt l=320n nfin=64 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
+Nsink_up4     snk_up    gn4       vss       vss  nmos_lvt l=320n nfin=64 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
+Nsink_dn4     snk_dn    gn4       vss       vss  nmos_lvt l=320n nfin=64 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
 
 * bit 3: 8 x 3.75 uA
-Nsource_up3   src_up    gp3       vdd       vdd  pmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
-Nsource_dn3   src_dn    gp3       vdd       vdd  pmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
-Nsink_up3     snk_up    gn3       vss       vss  nmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
-Nsink_dn3     snk_dn    gn3       vss       vss  nmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
+Nsource_up3   src_up    gp3       vdd       vdd  pmos_lvt l=320n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nsource_dn3   src_dn    gp3       vdd       vdd  pmos_lvt l=320n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nsink_up3     snk_up    gn3       vss       vss  nmos_lvt l=320n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nsink_dn3     snk_dn    gn3       vss       vss  nmos_lvt l=320n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
 
 * bit 2: 4 x 3.75 uA
-Nsource_up2   src_up    gp2       vdd       vdd  pmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
-Nsource_dn2   src_dn    gp2       vdd       vdd  pmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
-Nsink_up2     snk_up    gn2       vss       vss  nmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
-Nsink_dn2     snk_dn    gn2       vss       vss  nmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+Nsource_up2   src_up    gp2       vdd       vdd  pmos_lvt l=320n nfin=16  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
+Nsource_dn2   src_dn    gp2       vdd       vdd  pmos_lvt l=320n nfin=16  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
+Nsink_up2     snk_up    gn2       vss       vss  nmos_lvt l=320n nfin=16  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
+Nsink_dn2     snk_dn    gn2       vss       vss  nmos_lvt l=320n nfin=16  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
 
 * bit 1: 2 x 3.75 uA
-Nsource_up1   src_up    gp1       vdd       vdd  pmos_lvt l=40n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
-Nsource_dn1   src_dn    gp1       vdd       vdd  pmos_lvt l=40n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
-Nsink_up1     snk_up    gn1       vss       vss  nmos_lvt l=40n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
-Nsink_dn1     snk_dn    gn1       vss       vss  nmos_lvt l=40n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+Nsource_up1   src_up    gp1       vdd       vdd  pmos_lvt l=320n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+Nsource_dn1   src_dn    gp1       vdd       vdd  pmos_lvt l=320n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+Nsink_up1     snk_up    gn1       vss       vss  nmos_lvt l=320n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+Nsink_dn1     snk_dn    gn1       vss       vss  nmos_lvt l=320n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
 
 * bit 0: 1 x 3.75 uA
-Nsource_up0   src_up    gp0       vdd       vdd  pmos_lvt l=40n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-Nsource_dn0   src_dn    gp0       vdd       vdd  pmos_lvt l=40n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-Nsink_up0     snk_up    gn0       vss       vss  nmos_lvt l=40n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-Nsink_dn0     snk_dn    gn0       vss       vss  nmos_lvt l=40n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Nsource_up0   src_up    gp0       vdd       vdd  pmos_lvt l=320n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+Nsource_dn0   src_dn    gp0       vdd       vdd  pmos_lvt l=320n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+Nsink_up0     snk_up    gn0       vss       vss  nmos_lvt l=320n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+Nsink_dn0     snk_dn    gn0       vss       vss  nmos_lvt l=320n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
 
 * -----------------------------------------------------------------------------
 * Output switches
@@ -261,5 +268,6 @@ C41   drv_dn      vss {cwire}
 C42   nor_dn      vss {cwire}
 C43   nor_dn_mid  vss {cwire}
 C44   drv_dnb     vss {cwire}
+C45   srcfeed     vss {cwire}
 
 .ends charge_pump

@@ -2,7 +2,7 @@
 * cml2cmos.sp    CML to rail-to-rail converter for the counter
 * =============================================================================
 
-.subckt cml2cmos inp inn out vdd vss
+.subckt cml2cmos inp inn en out vdd vss
 
 * -----------------------------------------------------------------------------
 * Differential amplifier
@@ -13,8 +13,13 @@ N2  amp    inn tail   vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,vt_
 * 4 fins: mirror load, output swings near both rails
 N3  mirror mirror vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
 N4  amp    mirror vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
-* 3 fins at l=40n with the gate on vdd: about 70 uA without a bias line
-N5  tail   vdd    vss vss nmos_lvt l=40n nfin=3 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+* 3 fins at l=40n with the gate on en, a logic level at vdd: about 70 uA
+* without a bias line, none in standby
+N5  tail   en     vss vss nmos_lvt l=40n nfin=3 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+
+* 2 fins: with the tail off, amp is held at vdd, so the output rests high
+* and the inverters draw no current
+N10 amp    en     vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 
 * -----------------------------------------------------------------------------
 * Output inverters

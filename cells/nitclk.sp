@@ -20,7 +20,7 @@ Xbias iref bias_rst vdd vss bias_ref
 * -----------------------------------------------------------------------------
 Xmux  lfp lfn inp inn force sel cal1 cal0 vdd vss cal_mux
 Xvic  inp inn gain2 gain1 gain0 band3 band2 band1 band0 iref en bias_rst vbn vdd vss vic
-Xring ring_p0 ring_n0 ring_p1 ring_n1 ring_p2 ring_n2 ring_p3 ring_n3 ring_rst vbn vbp vdd vss ring
+Xring ring_p0 ring_n0 ring_p1 ring_n1 ring_p2 ring_n2 ring_p3 ring_n3 ring_rst en vbn vbp vdd vss ring
 
 * -----------------------------------------------------------------------------
 * Divider and output
@@ -28,7 +28,7 @@ Xring ring_p0 ring_n0 ring_p1 ring_n1 ring_p2 ring_n2 ring_p3 ring_n3 ring_rst v
 * The prescaler hangs on stage 1 and the output buffer on stage 3; ring.sp
 * loads stages 0 and 2 to match.
 Xpre  ring_p1 ring_n1 mc pre_p pre_n vbp vbn vdd vss prescaler
-Xc2c  pre_p pre_n div_clk vdd vss cml2cmos
+Xc2c  pre_p pre_n en div_clk vdd vss cml2cmos
 Xcnt  div_clk n4 n3 n2 n1 n0 div_rst mc div vdd vss counter
 Xout  ring_p3 ring_n3 en clkp clkn vdd vss out_buffer
 

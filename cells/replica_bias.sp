@@ -2,7 +2,17 @@
 * replica_bias.sp    replica stage and load bias amplifier
 * =============================================================================
 
-.subckt replica_bias vbn vbp vref rst vdd vss
+.subckt replica_bias vbn vbp vref rst en vdd vss
+
+* -----------------------------------------------------------------------------
+* Standby
+* -----------------------------------------------------------------------------
+* en low cuts the amplifier's bias at R6, grounds ampbias, so N9 stops the
+* first stage, and lifts first to vdd, so N10 is off and R3 holds vbp at vss.
+* R1, R2 and C1 stay on, so vref keeps its level for the wake.
+* 4 fins: drives 200 fins of switch gate, which is static
+N21 enb en vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+N22 enb en vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
 
 * -----------------------------------------------------------------------------
 * Low level of the swing
@@ -67,7 +77,11 @@ N4 tail  vbn vss  vss nmos_lvt l=40n nfin=768 delvtrand={mismatch*agauss(0,vt_mi
 * The first stage runs from a fixed reference, not from vbn, whose current
 * halves at N = 12 and would raise the stage's noise on vbp.
 * 6k: 56 uA at tt, 43 uA at ss and 76 uA at ff
-R6  vdd ampbias {6k*rscale}
+R6  biastop ampbias {6k*rscale}
+* 192 fins: about 40 Ohm on, under 1% of R6, so the bias moves by under 1%
+N23 biastop enb vdd vdd pmos_lvt l=20n nfin=192 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(192),1)}
+* 4 fins: holds ampbias at vss against leakage only
+N24 ampbias enb vss vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
 * 12 fins: N9 copies it 2.9 to 1, not 4, because N9's drain sits at 0.09 V
 N20 ampbias ampbias vss vss nmos_lvt l=40n nfin=12 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(12),1)}
 
@@ -103,6 +117,9 @@ R3  vbp vss {250*rscale}
 * replica pole at ss.
 C2 first vdd {2.5p*cscale}
 
+* 4 fins: first rises to vdd in standby, with C2 discharged
+N25 first en vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+
 * -----------------------------------------------------------------------------
 * Wire loads
 * -----------------------------------------------------------------------------
@@ -117,5 +134,7 @@ C10 foot  vss {cwire}
 C11 tap   vss {cwire}
 C12 rstd  vss {cwire}
 C13 ampbias vss {cwire}
+C14 enb     vss {cwire}
+C15 biastop vss {cwire}
 
 .ends replica_bias

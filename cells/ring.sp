@@ -2,7 +2,7 @@
 * ring.sp    four-stage replica-biased differential ring
 * =============================================================================
 
-.subckt ring p0 n0 p1 n1 p2 n2 p3 n3 rst vbn vbp vdd vss
+.subckt ring p0 n0 p1 n1 p2 n2 p3 n3 rst en vbn vbp vdd vss
 
 * -----------------------------------------------------------------------------
 * Stages
@@ -16,7 +16,7 @@ X3 p2 n2 p3 n3 vbp vbn vdd vss ring_stage
 * -----------------------------------------------------------------------------
 * Bias and start
 * -----------------------------------------------------------------------------
-X4 vbn vbp vref rst vdd vss replica_bias
+X4 vbn vbp vref rst en vdd vss replica_bias
 X5 p0 n0 rst vdd vss ring_start
 
 * -----------------------------------------------------------------------------

@@ -28,21 +28,47 @@ N38 band0b band0 nand0  vss nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,
 N68 nand0  en    vss    vss nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 N39 band0b band0 vdd    vdd pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 N69 band0b en    vdd    vdd pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-* 4 fins: rstb drives about 530 fins of bypass and boost gates
+* 4 fins: rstb drives the 320-fin bypass gate
 N40 rstb   rst   vss    vss nmos_lvt l=20n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
 N41 rstb   rst   vdd    vdd pmos_lvt l=20n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
 
 * -----------------------------------------------------------------------------
 * Reference mirror
 * -----------------------------------------------------------------------------
-* 2 fins on iref: 10 uA into an 8-fin diode, 1.25 uA a fin for every PMOS copy
-N1  pbias iref vss    vss nmos_lvt l=40n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N2  pbias pbias srcref vdd pmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+* The pair repeats bias_ref's output diode 80 times, source resistor
+* included, so the two match by fins and the copy keeps 0.12 V a side: 800 uA
+* into a 640-fin diode, 1.25 uA a fin for every PMOS copy. The gate line
+* settles through this pair alone in RESET, so the level in and after RESET
+* is set by the same devices, and 800 uA is the current that settles C20
+* within RESET at ss.
+* Each side is a keeper of 16 units (N1 and N2) and a main part of 64 (N3
+* and N44), all at one density. Standby opens the main part's sources, so the
+* keeper alone holds pbias, and with it pfilt, near its level at 160 uA, while
+* the main part's gates and drains stay on their lines and need no charge on
+* waking. The bypass closes for the wake cycles, so C20 returns to the whole
+* pair's level before BAND.
+* 1024 fins over 750 Ohm: 16 units of bias_ref's 64-fin diode over 12k. At
+* 8 units the keeper's level lay up to 7.1 mV from the whole pair's over 64
+* seeds.
+N1  pbias iref srcn1  vss nmos_lvt l=40n nfin=1024 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1024),1)}
+R20 srcn1 vss {750*rscale}
+* 4096 fins over 12k/64 less the switch's 8 Ohm at tt
+N3  pbias iref srcn3  vss nmos_lvt l=40n nfin=4096 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4096),1)}
+R21 srcn3 swn3 {179.3*rscale}
+* 128 fins over 80k/128
+N2  pbias pbias srcref vdd pmos_lvt l=40n nfin=128 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(128),1)}
 * Every PMOS on pbias and pfilt has a source resistor of 80k over its fin
 * count (0.1 V at tt), so every copy keeps the diode's ratio. A copy's noise
 * current then falls towards 4kT/R, well below that of the bare device in
 * weak inversion, and leakage into pfilt moves the copies less.
-R6  srcref vdd {10k*rscale}
+R6  srcref vdd {625*rscale}
+* 512 fins over 80k/512 less the switch's 11 Ohm at tt
+N44 pbias pbias srcm2 vdd pmos_lvt l=40n nfin=512 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(512),1)}
+R7  srcm2 swm2 {145.1*rscale}
+* Source switches of the main part, with the full supply as drive. 640 fins
+* each, a few ohms against the resistors above them.
+N45 swn3 en  vss vss nmos_lvt l=20n nfin=640 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(640),1)}
+N46 swm2 enb vdd vdd pmos_lvt l=20n nfin=640 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(640),1)}
 
 * -----------------------------------------------------------------------------
 * Gate line filter and bypass
@@ -61,35 +87,6 @@ C20 pfilt vdd   {100p*cscale}
 * pbias within a few ns.
 N42 pbias rst  pfilt vss nmos_lvt l=20n nfin=320 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(320),1)}
 N43 pbias rstb pfilt vdd pmos_lvt l=20n nfin=320 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(320),1)}
-
-* -----------------------------------------------------------------------------
-* Reset boost
-* -----------------------------------------------------------------------------
-* At power-up C20 starts at vdd, and 10 uA alone would take about 3 us to
-* pull it to the gate level. While rst is high a copy of the reference at
-* 100 times the current and the same fin density joins pbias, so the level
-* is unchanged and pfilt ends RESET within 0.3 mV of its level at ss. At 70
-* times it was 1.4 mV off, because the reference's own 10 uA does not grow
-* with C20. The copy is not exact at ss, where pbias sits 1.4 mV lower in
-* reset than after it.
-N45 boostn bstg  vss    vss nmos_lvt l=40n nfin=200  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(200),1)}
-N46 pbias  rst   boostn vss nmos_lvt l=20n nfin=200  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(200),1)}
-N47 boostp bstp  srcbst vdd pmos_lvt l=40n nfin=800  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(800),1)}
-R7  srcbst vdd {100*rscale}
-N48 pbias  rstb  boostp vdd pmos_lvt l=20n nfin=200  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(200),1)}
-* Out of reset N45 and N47 are turned off at their gates, and boostn and
-* boostp are pulled past pbias (to vdd and to vss), so N46 and N48 sit in
-* deep cut-off. With only N46 and N48 open, N47's current reached pbias as
-* N48's leakage and moved the centre current by -5% at ss and 125 C
-* (band 15). 1 fin: these switches carry no DC current.
-N57 iref   rst   bstg   vss nmos_lvt l=20n nfin=1    delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N58 iref   rstb  bstg   vdd pmos_lvt l=20n nfin=1    delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N59 bstg   rstb  vss    vss nmos_lvt l=20n nfin=1    delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N49 pbias  rst   bstp   vss nmos_lvt l=20n nfin=1    delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N50 pbias  rstb  bstp   vdd pmos_lvt l=20n nfin=1    delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N51 bstp   rst   vdd    vdd pmos_lvt l=20n nfin=1    delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N60 boostp rstb  vss    vss nmos_lvt l=20n nfin=1    delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N61 boostn rst   vdd    vdd pmos_lvt l=20n nfin=1    delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * -----------------------------------------------------------------------------
 * Tail bias of the input pair
@@ -221,10 +218,7 @@ C18 cell2  vss {cwire}
 C19 cell3  vss {cwire}
 C21 rstb   vss {cwire}
 C22 pfilt  vss {cwire}
-C23 boostn vss {cwire}
-C24 boostp vss {cwire}
 C25 srcref vss {cwire}
-C26 srcbst vss {cwire}
 C27 srcnb  vss {cwire}
 C28 srcc   vss {cwire}
 C29 srcc0  vss {cwire}
@@ -237,13 +231,16 @@ C35 srcda  vss {cwire}
 C36 srcdb  vss {cwire}
 C37 srcca  vss {cwire}
 C38 srccb  vss {cwire}
-C39 bstg   vss {cwire}
 C40 nbdrn  vss {cwire}
 C41 cdrn   vss {cwire}
 C42 nand3  vss {cwire}
 C43 nand2  vss {cwire}
 C44 nand1  vss {cwire}
 C45 nand0  vss {cwire}
-C46 bstp   vss {cwire}
+C46 srcn1  vss {cwire}
+C23 srcn3  vss {cwire}
+C24 srcm2  vss {cwire}
+C26 swn3   vss {cwire}
+C39 swm2   vss {cwire}
 
 .ends vic

@@ -243,6 +243,54 @@ def oscillator_figures(table, codes, direct):
     }, direct, trimmed
 
 
+# -----------------------------------------------------------------------------
+# Standby
+# -----------------------------------------------------------------------------
+
+STANDBY_LISTED = 6
+
+
+def device_currents(log):
+    """Every device's current from the tables of ngspice's show command in a log, by instance name.
+
+    show cuts names to 21 characters, so the kit cells' parasitic resistors
+    repeat a name; the largest current of a name is kept.
+    """
+    currents, names = {}, None
+    for line in log.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "device":
+            names = words[1:]
+        elif words[0] in ("ids", "i") and names is not None and len(words) == len(names) + 1:
+            for name, value in zip(names, words[1:]):
+                if abs(float(value)) >= abs(currents.get(name, 0.0)):
+                    currents[name] = float(value)
+            names = None
+    return currents
+
+
+def largest_currents(currents, count=STANDBY_LISTED):
+    """The count largest currents by magnitude, as (name, amperes), largest first."""
+    return sorted(currents.items(), key=lambda item: -abs(item[1]))[:count]
+
+
+def standby_figures():
+    """Supply power of the whole IP in standby, with its largest device currents printed for the record."""
+    log = spice.run("standby", deck("standby"))
+    found = spice.values(log)
+    failed = spice.failed_measures(log)
+    if failed or "standby_mw" not in found:
+        raise spice.SimulationError(f"standby: no standby_mw{' (' + ', '.join(failed) + ')' if failed else ''}")
+    currents = device_currents(log)
+    if not currents:
+        raise spice.SimulationError("standby: the log has no device currents")
+    listed = ", ".join(f"{name} {value * 1e6:.2f} uA" for name, value in largest_currents(currents))
+    print(f"standby {run_name()}: largest device currents {listed}", flush=True)
+    return found
+
+
 def blocks():
     from model import fit, noise
     corner = os.environ.get("SIGNOFF_CORNER", "")
@@ -256,6 +304,7 @@ def blocks():
         "step": lambda: run_deck("divider_step"),
         "hold": lambda: run_deck("pump_hold", pump=N_LOOP),
         "wake": lambda: run_deck("wake"),
+        "standby": standby_figures,
     })
     (table, ring_direct), pump, pfd = first["oscillator"], first["pump"], first["pfd"]
     codes = calibrated_codes(table)
@@ -281,9 +330,17 @@ def blocks():
         "powerup_ns": first["power_up"]["powerup_ns"],
         "divider_step_miscounts": first["step"]["step_miscounts"],
         "wake_us": first["wake"]["wake_us"],
-        "wake_itail_before_ma": first["wake"]["itail_before_ma"],
-        "wake_itail_end_ma": first["wake"]["itail_end_ma"],
-        "vic_standby_ua": first["wake"]["vic_standby_ua"],
+        "wake_vbp_ns": first["wake"]["wake_vbp_ns"],
+        "wake_itail_ns": first["wake"]["wake_itail_ns"],
+        "wake_swing_ns": first["wake"]["wake_swing_ns"],
+        "wake_ring_start_ns": first["wake"]["ring_start_ns"],
+        "wake_freq_end_ghz": first["wake"]["freq_end_ghz"],
+        "wake_vref_standby_mv": first["wake"]["vref_standby_mv"],
+        "standby_mw": first["standby"]["standby_mw"],
+        "standby_ua": first["standby"]["standby_ua"],
+        "standby_ring_start_ua": first["standby"]["ring_start_ua"],
+        "standby_replica_out_ua": first["standby"]["replica_out_ua"],
+        "standby_c2c_tail_ua": first["standby"]["c2c_tail_ua"],
         "divider_top_ghz": top / 1e9,
     }
     for tag, result in divider.items():

@@ -436,9 +436,14 @@ module sequencer (
   assign pump_next     = pump_value;
   assign en_next       = (state != STANDBY) || waking;
   assign pump_en_next  = pump_running;
-  assign ring_rst_next = (state == RESET && cycle < RING_RST_END) || (state == STANDBY);
+  // ring_rst stays low through standby, because with the tails off the start
+  // switches would conduct from vdd through stage 0's pair. It is set again
+  // with en for the wake cycles, which restart the bias on a held ring.
+  assign ring_rst_next = (state == RESET && cycle < RING_RST_END) || (state == STANDBY && waking);
   assign div_rst_next  = (state == RESET) || (state == STANDBY) || (state == ACQUIRE && align && cycle < DIV_RST_END);
-  assign bias_rst_next = state == RESET;
+  // bias_rst also closes the VIC's gate-line bypass for the wake cycles,
+  // because its reference pair runs on a keeper alone through standby.
+  assign bias_rst_next = (state == RESET) || (state == STANDBY && waking);
   assign force_next    = !pump_running;
   assign sel_next      = (state == BAND) || (state == TRIM);
   assign cal1_next     = (state == TRIM) && minus_phase;

@@ -419,16 +419,47 @@ async def case_standby(bench, table, cases):
 
     async def sleep_and_wake(new_n, expect_band, label):
         await bench.write(CONTROL, DEFAULT_CONTROL | STANDBY)
-        await bench.cycles(250)
+        asleep = []
+        for _ in range(250):
+            await bench.cycles(1)
+            if bench.state == "STANDBY":
+                asleep.append(dict(bench.codes))
         case.check(bench.state == "STANDBY", f"{label}: state {bench.state} in standby")
         codes = bench.codes
         case.check(not codes["en"] and not codes["pump_en"] and codes["force_on"],
                    f"{label}: en {codes['en']}, pump_en {codes['pump_en']}, force {codes['force_on']} in standby")
         case.check((codes["band"], codes["gain"]) == (held["band"], held["gain"]), f"{label}: codes lost in standby")
+
+        # ring_rst low and div_rst high through standby, after the output flops
+        settled = asleep[2:]
+        case.check(len(settled) > 200 and not any(c["ring_rst"] for c in settled),
+                   f"{label}: ring_rst high in {sum(c['ring_rst'] for c in settled)} of {len(settled)} standby cycles")
+        case.check(all(c["div_rst"] for c in settled), f"{label}: divider released in standby")
+        case.check(not any(c["bias_rst"] for c in settled),
+                   f"{label}: bias_rst high in {sum(c['bias_rst'] for c in settled)} of {len(settled)} standby cycles")
         if new_n is not None:
             await bench.write(N_REG, new_n)
         start = bench.now
         await bench.write(CONTROL, DEFAULT_CONTROL)
+
+        # wake: ring_rst rises with en and is held for the 16 wake cycles
+        waking = []
+        for _ in range(24):
+            await bench.cycles(1)
+            waking.append(dict(bench.codes))
+        pulse = [c["ring_rst"] for c in waking]
+        first = pulse.index(1) if 1 in pulse else None
+        case.check(first is not None and waking[first]["en"],
+                   f"{label}: ring_rst not set with en on waking")
+        if first is not None:
+            width = next((index for index, value in enumerate(pulse[first:]) if not value), len(pulse) - first)
+            case.check(16 <= width <= 17 and all(c["en"] and c["div_rst"] for c in waking[first:first + width]),
+                       f"{label}: ring_rst on for {width} cycles on waking (16), en and div_rst held with it")
+            # bias_rst closes the VIC's gate-line bypass over the same cycles
+            case.check([c["bias_rst"] for c in waking] == pulse,
+                       f"{label}: bias_rst on waking {[c['bias_rst'] for c in waking]} against ring_rst {pulse}")
+        case.check(not waking[-1]["ring_rst"] and not waking[-1]["bias_rst"],
+                   f"{label}: ring_rst or bias_rst still high 24 cycles after waking")
         if expect_band:
             reached = await run_to(bench, "ACQUIRE", CAL_LIMIT + 100)
             case.check(reached and "BAND" in bench.visited_since(start), f"{label}: woke without recalibration")

@@ -1,50 +1,54 @@
-# Design notes: standby and wake of the ring tail bias
+# Design notes: standby and wake
 
 ## 1 Standby
 
-en low stops the ring and the VIC's output current without moving any filtered gate line. Inside the VIC, enb opens a PMOS switch at the drain of each copy on pfilt that is not already switched: N52 on the pair's tail bias (N4) and N53 on the band 0 part of the centre current (N19). The band cells' own switches (N24 to N27) take their gates from NANDs of the band bits with en, so standby opens them as well. The pair's tails lose nbias and the pair stops, so the difference mirrors carry no current either, and N29 pulls vbn to vss. The copies' sources and gates are untouched. The reference diode N2 keeps its 10 uA, so pbias stays at its level and pfilt holds its charge on C20. bias_ref has no standby input and keeps running.
+Standby stops every block that draws current in lock and keeps every filtered gate line at its level, so the wake needs no recalibration on account of the bias.
 
-The standby switches are listed below. Each has twice its copy's fins, so it takes less than 5 mV of the copy's drain headroom at tt (7.4 kOhm a fin at tt and 11.6 kOhm at ss, from an .op of one 100-fin pmos_lvt with 10 mV across it, development run on 2026-12-21).
+- The logic drops en, pump_en, ring_rst and bias_rst, holds div_rst and force high and keeps every code. ring_rst stays low through standby: with the tails off, ring_start's switches would conduct from vdd through stage 0's pair. It rises with en for the 16 wake cycles, which restart the bias on a held ring, and bias_rst rises with it (section 2).
+- VIC. enb opens a PMOS switch at the drain of each copy on pfilt that is not already switched: N52 on the pair's tail bias (N4) and N53 on the band 0 part of the centre current (N19). The band cells' own switches take their gates from NANDs of the band bits with en. The pair's tails lose nbias, so the difference mirrors stop, and N29 pulls vbn to vss. The reference pair runs on its keeper alone (doc/notes/matching.md, section 4), so pbias stays near its level and pfilt holds its charge on C20.
+- replica_bias. en low cuts the amplifier's bias at R6 through a 192-fin header, grounds ampbias, so N9 stops the first stage, and lifts first to vdd, so N10 is off and R3 holds vbp at vss. R1, R2 and C1 stay on, so vref keeps its level for the wake.
+- cml2cmos. en is the gate of its tail, so the tail is off in standby, and a 2-fin PMOS holds amp at vdd, so the output rests at a defined level and the inverters draw no current.
+- The pump and the output buffer have their own en and were off in standby before.
+- bias_ref has no standby input and keeps running, since every gate line is held from it.
 
-| Switch | Copy | Current at tt | Fins | On-resistance at tt | Drop at tt |
-|---|---|---|---|---|---|
-| N52 | N4, tail bias of the pair | 100 uA | 160 | 46 Ohm | 4.6 mV |
-| N53 | N19, band 0 part | 1.05 mA | 1680 | 4.4 Ohm | 4.6 mV |
+benches/standby.sp is an operating point of the whole IP (cells/nitclk.sp) in the standby state, with the codes held from lock at N = 19 through kit inverters on a supply of the bench's own, the reference held low and the output loads of the loop bench. The block bench runs it at every corner and prints standby_mw and standby_ua with the currents of the paths of the earlier standby (ring_start's switches, the replica's output resistor and amplifier bias, the converter's tail), and the six largest device currents for the record.
 
-enb is driven by a 16-fin inverter (N30, N31), because it carries about 1900 fins of switch gate. The switches sit at the copies' drains, where their noise does not reach the copies' current, and the chain's jitter is the same as without them (1.34 ps at N = 12, benches/tail_noise.sp, tt, development run on 2026-12-21).
+## 2 Wake
 
-## 2 Wake bench
+On waking, en, ring_rst and bias_rst rise together. The replica and the ring's tails restart on a ring that ring_start holds in a fully switched state, so the swing is set before the ring runs. bias_rst closes the VIC's gate-line bypass, so C20 follows the reference pair's whole level, which differs from the keeper's by up to 4.6 mV under mismatch. 16 cycles (64 ns) later ring_rst and bias_rst fall, the ring runs, and BAND's first count starts when the logic wakes into BAND.
 
-benches/wake.sp runs the bias chain (bias_ref, cal_mux and vic) at the N = 12 point (band 3, gain 4, Vd = -0.016 V). No ring runs. vbn carries the tails alone, every one that hangs on it at the top level (the four ring tails, the replica's tail and amplifier source, the prescaler's six tails), with their drains held at the ring's mean tail-node level. A probe tail (192 fins, drain at 0.387 V) gives the ring's tail current. en comes from a PWL source through a pair of kit inverters, so it has the edges of a logic output. It is high for 1 us, low for 10 us and high again for 3 us.
-
-The deck prints the figures below, and it stops with an error line when an edge or a level cannot be measured, when the probe still carries over 1% of its current in standby, or when the current is not back within 1% by the end of the run.
+benches/wake.sp is the whole IP, started from its standby operating point. It runs 10 us of standby at a step of up to 50 ns, then the wake at steps of a few ps, and the ring runs for the last 24 ns after the release. Each control is the inverse of tanh edges through one kit inverter, so it has the edges of a logic output. An operating point with the ring free and en high gives the levels that vbp and the replica's tail current return to. The deck prints:
 
 | Figure | Meaning |
 |---|---|
-| wake_us | from the rising edge of en at the VIC (half of vdd) to the probe current's last entry into 1% of itail_before_ma |
-| itail_before_ma | probe current, mean over the last 100 ns before standby |
-| itail_end_ma | probe current at the end of the run |
-| itail_standby_ua | probe current, mean over the last 1 us of standby |
-| vic_standby_ua | the VIC's supply current over the same microsecond |
-| pfilt_move_mv | pfilt at the wake edge less pfilt 10 ns before standby |
+| wake_us | the last of wake_vbp_ns, wake_itail_ns and wake_swing_ns, in us, which the wake row judges at 64 ns |
+| wake_vbp_ns | from en at half of vdd to vbp's last entry into 1% of its running level |
+| wake_itail_ns | the same for the replica's tail current, a copy of the ring tails on vbn |
+| wake_swing_ns | the same for the held ring's swing at stages 1 to 3, against the swing just before the release |
+| ring_start_ns | from the release to the last 0.5 ns window whose swing is under half the running swing |
+| freq_end_ghz | the ring's frequency over the last 4 ns |
+| vref_standby_mv | vref at the end of standby less its running level |
+| idd_standby_ua | the IP's supply current over the last 1 us of standby |
 
-The largest step is 20 ns. A grid of time points whose spacing doubles away from each edge of en (10 ps at the edge) keeps the step fine where the switches and vbn move. A run takes 3 s of CPU.
+It fails with an error line when an edge or a level cannot be measured, when the held swing still moves at the release, when a level was inside its band at the wake edge or outside it at the release, or when the ring does not run after the release.
 
 ## 3 Results
 
-The results of benches/wake.sp are given below, before the change (the VIC of doc/notes/bias.md, section 6, with en pulling pbias and pfilt to vdd) and after it (section 7 there). All are development runs on 2026-12-21, and the runs before the change were lengthened to 60 us (tt) and 80 us (ss) after the wake edge, so that the current could return.
+Whole IP, block bench decks on the tree of this change, dev runs of 2026-12-21 (tt from `make blocks CORNER=tt`, ss and ff from the same decks with the ss and ff headers):
 
-| Corner | VIC | wake_us | itail_before_ma | itail_end_ma | itail_standby_ua | vic_standby_ua | pfilt_move_mv | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt | before | 28.5 | 0.7003 | 0.7003 | 0.0083 | 11.0 | 405 | 7 |
-| ss | before | 38.9 | 0.5185 | 0.5185 | 0.160 | 12.9 | 345 | 10 |
-| tt | after | 0.0033 | 0.6982 | 0.6985 | 0.0083 | 12.4 | 0.02 | 3 |
-| ss | after | 0.0018 | 0.5553 | 0.5554 | 0.195 | 78.7 | 0.10 | 3 |
-| ff | after | 0.0030 | 0.9233 | 0.9240 | 0.0010 | 13.5 | -0.12 | 3 |
+| Corner | standby_mw | standby_ua | wake_us | wake_vbp_ns | wake_itail_ns | wake_swing_ns | vref_standby_mv |
+|---|---|---|---|---|---|---|---|
+| tt | TT_STANDBY_MW | TT_STANDBY_UA | TT_WAKE_US | TT_VBP | TT_ITAIL | TT_SWING | TT_VREF |
+| ss | 0.156 | 233.9 | 0.0422 | 31.0 | 42.2 | 13.9 | 9.41 |
+| ff | FF_STANDBY_MW | FF_STANDBY_UA | 0.0197 | 4.7 | 19.7 | 4.4 | 0.00 |
 
-At ss the probe carries 7% more before standby after the change, because the leakage into pbias and pfilt of the earlier VIC is gone (doc/notes/bias.md, section 7.5). With the gate line held, the copies restart as soon as their switches close, and the tail current is back within 1% in a few nanoseconds. pfilt moves by 0.1 mV at most through 10 us of standby, and the current at the end of the run is within 0.1% of its level before standby. Of the VIC's standby current at tt, 10 uA is the reference diode, which keeps running by design. At ss and 125 C the rest is subthreshold leakage of the wide output path: the difference copies N15 and N16 (18 and 20 uA with vbn at 0 V), N19 through its open switch (10 uA) and the band cells, from an .op of benches/tail_noise.sp with en low (development run on 2026-12-21).
+Before this change standby drew 4.85 mA at tt (3.43 at ss, 6.86 at ff), about 3.5 mW: ring_rst stayed high with the tails off, so ring_start's switches conducted through stage 0's pair, the replica amplifier drove its output stage fully on with no tail current to regulate, and cml2cmos drew 56 to 113 uA with its inputs equal. The keeper is now most of the standby current (160 uA at tt). At ss and 125 C the rest is mostly subthreshold leakage of the VIC's wide output path (N15 at Vgs = 0, about 16 uA) through N29. The wake is set by the replica's tail current, which follows vbn as C20 returns to the whole pair's level through the bypass.
 
-The ff corner was run after the change only.
+The wake deck runs without mismatch. Under mismatch the keeper's step adds to what the bypass must take out; at the worst of 64 seeds (4.6 mV) and the bypass's time constant at ss (about 25 ns), that is about another 1.2 time constants at ss, which the 64 ns of the wake cycles were not shown to hold: a wake deck under mismatch was not run (signoff/pending, wake-mismatch).
+
+## Earlier wake bench
+
+Before the whole-IP deck, benches/wake.sp ran the bias chain alone (bias_ref, cal_mux and the VIC) with a probe tail and no ring, and judged the wake on the probe's current. The sections below record its failures.
 
 ## 4 Failures met
 
