@@ -102,8 +102,9 @@ def run(name, body, levels=(), params=None, timeout_minutes=HANG_GUARD_MINUTES, 
 # -----------------------------------------------------------------------------
 
 # Share of the cores that a bench takes when NITCLK_WORKERS is not set: one
-# part in CORE_SHARE. The short benches (budget, pump) take one half, since
-# they end long before blocks and loop and are rerun alone under their faults.
+# part in CORE_SHARE. The short benches (budget, pump, mismatch) take one
+# half, since they end long before blocks and loop, and budget and pump are
+# rerun alone under their faults.
 CORE_SHARE = 4
 
 

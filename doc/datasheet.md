@@ -34,9 +34,9 @@ The pins of the analog top level (subcircuit nitclk) are listed below. Every con
 | gain2 to gain0 | input | reference | VIC gain code |
 | en | input | reference | high to run, low for standby |
 | pump_en | input | reference | charge pump on |
-| ring_rst | input | reference | ring start switch, asserted at the start of RESET and of a wake |
+| ring_rst | input | reference | ring start switch, asserted for the first 16 cycles of RESET and of a wake, low through standby |
 | div_rst | input | reference | counter reset, released on a reference edge |
-| bias_rst | input | reference | bias reference start-up and VIC gate-line bypass |
+| bias_rst | input | reference | bias reference start-up and VIC gate-line bypass, asserted in RESET and for the 16 wake cycles |
 | force | input | reference | shorts lfp to lfn and ties both to the ladder's mid tap |
 | sel | input | reference | feeds the VIC from the calibration ladder instead of the filter |
 | cal1, cal0 | input | reference | ladder level: 00 for 0, 01 for +Vcal, 10 for -Vcal |
@@ -232,7 +232,7 @@ After rst_n rises the logic runs the sequence below on its own, in reference cyc
 | TRIM | successive approximation of the gain code from counts at +Vcal and -Vcal with N = 12 | 864 (1152 when no gain bit stays) | 3.46 us |
 | ACQUIRE | pump code set to N, counter reset for 16 cycles, then the pump enabled and force released | 200 | 0.8 us |
 | LOCK | lock flag set after two windows of 128 cycles within the lock window | runs on | |
-| STANDBY | en and pump_en low, force, ring_rst and div_rst asserted, codes kept | as long as standby is set | |
+| STANDBY | en, pump_en, ring_rst and bias_rst low, force and div_rst asserted, codes kept; on waking en rises with ring_rst and bias_rst for 16 cycles | as long as standby is set, then 16 | 64 ns to wake |
 
 Power-up is covered by RESET. From vdd at 95% of its value, the ring's swing reached half its settled value in 64 ns at every corner, inside the 256 ns of RESET (the run of section 5). The cold lock at N = 19, to a phase error held under 10 ps, took 6.88 to 7.15 us over the corners in the same run.
 
@@ -242,7 +242,7 @@ The logic's div input is connected to div_out. The counter's release is not yet 
 
 ### 7.4 Standby
 
-Setting the standby bit turns off the VIC's output path (en) and the pump (pump_en), while every code is kept and the filtered gate lines hold their charge. The VIC draws 12.4, 78.7 and 13.5 uA in standby at tt, ss and ff (the run of section 5). Standby does not yet stop every block: the replica has no enable, and ring_rst stays asserted with the ring's tails off, so ring_start conducts through stage 0's pair and the IP draws milliamperes in standby. This is an open item, and no figure of the IP's standby current is given here. On waking the logic enters ACQUIRE, or BAND when N has moved outside the held reach. A ring tail's current returned within 1% of its level before standby in 3.3 ns at tt after 10 us of standby (the wake row, on a deck of the bias chain alone).
+Setting the standby bit stops every block that draws current in lock: the VIC's output path, the replica amplifier and output stage, the ring's tails, the prescaler's converter (en) and the pump (pump_en). Every code is kept, force holds the filter at the ladder's common mode, and the filtered gate lines keep their charge: bias_ref keeps running, and the VIC's reference pair runs on a keeper of a fifth of its current, which holds pbias near its level. The IP's supply current in standby, an operating point of the whole IP in the standby state, is 0.145 mW at tt (block bench, dev run of 2026-12-21 on 92f62c4; row standby_power, at most 0.3 mW at tt). On waking, en rises with ring_rst and bias_rst for 16 cycles: the replica and tails restart on a held ring, and the VIC's bypass returns its gate line to the whole pair's level. vbp, the replica's tail current and the held swing were within 1% of their running levels 23 ns after the wake at tt, 42 ns at ss and 20 ns at ff after 10 us of standby (wake deck of the whole IP, without mismatch, dev runs of 2026-12-21), inside the 64 ns of the wake cycles. The logic then enters ACQUIRE, or BAND when N has moved outside the held reach.
 
 ### 7.5 Test preset
 
@@ -253,6 +253,10 @@ Bit 4 of the control register makes the logic enter LOCK straight from RESET wit
 Every figure is pre-layout. Each local net carries an estimated wire load of 0.15 fF, and no analog block is drawn on ASAP7. The layout step therefore reruns the bench of every analog row with every local net's wire load doubled to 0.3 fF, and its table gives each row's figure and margin at both loads. That sweep ran on the cells of 0d49a9a, before the buffer of div_out was added, and covers neither the flow nor the d_cosim rows. In that sweep no met row moved by more than 0.52 ps of lock error, 0.13 MHz of bandwidth or 0.12 deg of margin, apart from the static phase error (6.67 to 8.69 ps, a stretch row). Two cases at ss did not hold with doubled loads, both from a runt first divided edge after the counter starts: the divider deck at 1.1 times the top of band 15 miscounted once, and the loop bench stopped at its free run, so lock, spur and model agreement were not measured at ss. This stays open.
 
 The kit's model cards carry no noise parameters, so the flicker noise of every device comes from the transistor model's default coefficients. With every flicker part scaled by 0.1 and by 10, the jitter estimate at N = 12 is 3.17 and 3.99 ps against 3.25 ps (bench budget at tt, dev run of 2026-12-21 on a copy of 19727f4), so at ten times the defaults it stays within the 4 ps row by 0.01 ps.
+
+### 7.7 Matching
+
+The pump current has no trim, so the loop's bandwidth and margin follow the matching of the reference and its copies. Over 64 fixed seeds of the specification's mismatch model at tt (mismatch bench, dev run of 2026-12-21 on 92f62c4), the pump current has a sigma of 4.87% at code 19 and 6.01% at code 12 (worst seed -13.5% and -17.4%), and the VIC's output at band 15, gain 7 and Vd = +0.3 V a sigma of 3.80% (worst seed -11.2%). With each seed's pump current in the fitted loop at both ends of the trimmed VCO gain, the bandwidth stays within 7.94 to 12.91 MHz and the margin at or above 55.4 deg at N = 12 and 19, and the top of band 15 stays at or above 6.10 GHz. The VIC's centre current after RESET lies within 0.41% of its level in RESET on every seed. These are rows of the project's own (mismatch_*, vic_reset_step), set at tt.
 
 ## 8 Plots
 

@@ -17,11 +17,11 @@ The bench prints, for each end current, the sigma over the 64 seeds as a share o
 
 A second pair of runs gives each stack's headroom, Vds less the model's saturation voltage, at ss, 0.665 V, at -40 C and at 125 C, without mismatch, at band 15, gain 7, Vd = +0.3 V and pump code 19 with the pump's outputs at Vd = +0.215 V, the held reach at ss. The ss header is derived from the tt header that signoff gives, with the ss model file, the ss supply and the ss R and C factors of the locked limits, and it fails on a header from which it cannot be derived.
 
-The whole bench takes about 150 s of CPU and 25 s of wall time on 8 cores (71 ngspice runs).
+The whole bench took 145.6 s of CPU and 27.6 s of wall time on 8 cores (71 ngspice runs, dev run of 2026-12-21 on 92f62c4).
 
 ## 2 Before and after
 
-Before: the pump bench's 16 seeds (doc/notes/pump.md, section 16) and copies of the vco, VIC and wake decks on 8 seeds at tt, one thread each. After: the mismatch bench, dev run of 2026-12-21 at tt on the tree of this change.
+Before: the pump bench's 16 seeds (doc/notes/pump.md, section 16) and copies of the vco, VIC and wake decks on 8 seeds at tt, one thread each. After: the mismatch bench, dev run of 2026-12-21 on 92f62c4.
 
 | Figure | Before | After (64 seeds) |
 |---|---|---|
@@ -68,7 +68,7 @@ The RESET boost is gone. It joined pbias through other devices than the referenc
 
 ## 5 Headroom at ss
 
-Vds less the saturation voltage in mV, ss, 0.665 V, without mismatch (mismatch bench, dev run of 2026-12-21 at tt with the tree of this change):
+Vds less the saturation voltage in mV, ss, 0.665 V, without mismatch (mismatch bench, dev run of 2026-12-21 on 92f62c4):
 
 | Device | -40 C | 125 C |
 |---|---|---|
@@ -76,15 +76,16 @@ Vds less the saturation voltage in mV, ss, 0.665 V, without mismatch (mismatch b
 | bias_ref N10 | 118.7 | 102.4 |
 | bias_ref N4 (amplifier input) | 61.8 | -17.5 |
 | bias_ref N6 (amplifier load) | 298.7 | 199.7 |
-| VIC N1 (reference keeper) | 61.3 | 92.3 |
-| VIC N19 (centre copy, band 0 part) | 10.1 | -48.0 |
-| VIC N23 (band 3 cell) | -13.4 | -76.2 |
-| pump Nfeed_p | 54.3 | 35.0 |
-| pump Nfeed_n | 49.6 | -46.8 |
-| pump up source, bit 4 | -73.2 | -195.3 |
-| pump up sink, bit 4 | -36.0 | -106.5 |
+| VIC N1 (reference keeper) | 61.4 | 91.5 |
+| VIC N3 (reference main part) | 61.4 | 91.3 |
+| VIC N19 (centre copy, band 0 part) | 10.2 | -49.0 |
+| VIC N23 (band 3 cell) | -13.3 | -77.4 |
+| pump Nfeed_p | 54.3 | 34.9 |
+| pump Nfeed_n | 49.6 | -47.0 |
+| pump up source, bit 4 | -73.1 | -195.5 |
+| pump up sink, bit 4 | -35.9 | -105.6 |
 
-The model's saturation voltage for these long, weakly inverted devices is far above the few kT/q at which their current stops moving with Vds, so a small negative figure does not by itself mean a copy has lost its current. The band cells' Vds is printed beside it (99 mV at -40 C and 101 mV at 125 C, against 4kT/q of 80 and 137 mV). The pump's units at the held reach are short of saturation at ss: the pump's balance over the held reach is a repair of its own (signoff/pending, pump-balance-reach), with longer or cascoded units. The VIC's centre copies at the top of band 15 with Vd = +0.3 V at ss are the range's far end; the top-of-range row at ss holds with them (block bench).
+The model's saturation voltage for these long, weakly inverted devices is far above the few kT/q at which their current stops moving with Vds, so a small negative figure does not by itself mean a copy has lost its current. The band cells' Vds is printed beside it (98.9 mV at -40 C and 100.7 mV at 125 C, against 4kT/q of 80 and 137 mV). The pump's units at the held reach are short of saturation at ss: the pump's balance over the held reach is a repair of its own (signoff/pending, pump-balance-reach), with longer or cascoded units. The VIC's centre copies at the top of band 15 with Vd = +0.3 V at ss are the range's far end; the top-of-range row at ss holds with them (block bench).
 
 ## 6 Failures met
 
