@@ -36,18 +36,36 @@ models: setup build/model/vco.osdi build/model/step_window.osdi
 # rows set at tt alone among them (power at ff reads 23 mW against 20), so its
 # exit status is not the bench's. run_bench prints what the bench printed and
 # what signoff sim judged, and fails only where the bench's command failed or
-# gave no figure for a row that is not an open item of signoff/pending, or left
-# out a file that it writes.
+# gave no figure for a row at a corner that the row names, unless the row is an
+# open item of signoff/pending, or left out a file that it writes.
 #   $(call run_bench,BENCH,CORNER,OUT,FILES)
+# A row that got no figure fails the target only where it names the corner
+# given (a row without corners names every one) and is not an open item.
+define UNMEASURED
+import re, sys, tomllib
+log, corner = sys.argv[1:]
+rows = {}
+for name in ("signoff/nitclk.limits.toml", "signoff/nitclk.toml"):
+    with open(name, "rb") as file:
+        rows |= {row["name"]: row for row in tomllib.load(file).get("spec", [])}
+with open("signoff/pending") as file:
+    open_rows = {line.split()[0].split(":")[2] for line in file if line.startswith("nitclk:spec:")}
+with open(log) as file:
+    missing = re.findall(r"^row (\w+), not measured: ", file.read(), re.MULTILINE)
+bad = [row for row in missing if row not in open_rows and corner in rows.get(row, {}).get("corners", [corner])]
+for row in bad:
+    print(f"row {row} got no figure at {corner}, which it names, and is not an open item")
+sys.exit(1 if bad else 0)
+endef
+export UNMEASURED
+
 define run_bench
 	mkdir -p build
 	NITCLK_WORKERS=$(WORKERS) signoff sim $(CONFIG) $(1) --corner $(2) --out $(3) > $(3).log 2>&1 || true
 	grep -E '^[A-Za-z_][A-Za-z_0-9]* = ' $(3)/spec/$(1)/$(2)/command.log || true
 	grep -E '^row ' $(3).log || true
 	tail -n 1 $(3).log
-	for row in $$(sed -n 's/^row \([A-Za-z0-9_]*\), not measured: .*/\1/p' $(3).log); do \
-	  grep -q "^nitclk:spec:$$row " signoff/pending || { echo "bench $(1) gave no figure for row $$row at $(2), which is not an open item; see $(3).log"; exit 1; }; \
-	done
+	$(PYTHON) -c "$$UNMEASURED" $(3).log $(2) || { echo "bench $(1): see $(3).log"; exit 1; }
 	grep -q '^$(1) $(2): [A-Za-z0-9_]*=' $(3).log || { echo "bench $(1) printed no figures at $(2); see $(3).log"; exit 1; }
 	for file in $(4); do \
 	  test -s $(3)/spec/$(1)/$(2)/$$file || { echo "bench $(1) wrote no $$file at $(2)"; exit 1; }; \

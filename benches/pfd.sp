@@ -77,8 +77,8 @@ X18 lfpb lfnb vdd 0 loop_filter
 * run with a time step too small and a 2 ps step moved reset_ps by 0.5%. The
 * step is win_h in windows around every edge (benches/step_window.va) and
 * step_max between them. With the pump's units at l=320n, a 50 ps step_max
-* stopped the run at ss 0.17 ns ahead of the first edge, where the window's
-* lead takes the step down, with a time step too small. At 10 ps it runs,
+* stopped the run at ss 0.17 ns ahead of the first edge, where the window
+* takes the step down, with a time step too small. At 10 ps it runs,
 * and reset_ps at ss is 68.48 ps, as with the earlier units at 50 ps.
 .param win_h=1p step_max=10p
 .model step_window_model step_window f_ref=250meg t_first=1n hwin={win_h}

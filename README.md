@@ -43,7 +43,7 @@ The rows that are closest to their limits in that run are given below, at the co
 | jitter | at most 4 ps | 3.25 ps | tt | estimate |
 | f_high | at least 4.75 GHz | 6.26 GHz | ss | schematic |
 | bandwidth_high | at most 14 MHz | 11.27 MHz | ss | model |
-| power | at most 20 mW | 16.35 mW | tt | schematic |
+| power (specification sets tt; 12.3 mW at ss and 23.0 mW at ff, printed for sizing the supply) | at most 20 mW | 16.35 mW | tt | schematic |
 | phase_margin | at least 50 deg | 54.2 deg | ss | model |
 
 The loop bench's figures beyond its rows are given below, from the same run. Every loop run ran at its own step (step scale 1). The free run at ff took its operating point with gmin stepping first, and every other loop run with the direct solve.
@@ -83,6 +83,12 @@ With every local net's wire load doubled to 0.3 fF, `make wireload` (doc/wireloa
 
 The sweep does not cover the flow or the d_cosim row, which no wire load of the analog blocks reaches.
 
+The release run above predates the matched reference copies and the standby that stops every block. On the cells of 92f62c4, dev runs of 2026-12-21 gave the figures below; the CI run of the finished change gives every row.
+
+- Mismatch bench at tt over 64 fixed seeds: the pump current's sigma is 4.87% at code 19 and 6.01% at code 12 (worst seed 41, -13.5% and -17.4%), the VIC's output at band 15 3.80% (worst -11.2%). With each seed's pump current in the fitted loop the bandwidth stays within 7.94 to 12.91 MHz and the margin at or above 55.4 deg, the top of band 15 at or above 6.10 GHz, and the centre current after RESET within 0.41% of its level in RESET. Before, the pump current spanned 0.605 to 1.449 times nominal over 16 seeds (5.9 to 16.9 MHz, margin down to 49.7 deg), and the centre current stepped by -17% to +54% across RESET over 8 seeds (doc/notes/matching.md).
+- Standby: 0.145 mW at tt (block bench), 0.156 mW at ss and 0.199 mW at ff (standby deck with the ss and ff headers), against 4.85 mA (about 3.4 mW) at tt before. The wake of the whole IP from its standby operating point took 23 ns at tt, 42 ns at ss and 19 ns at ff to bring vbp, the replica's tail current and the held swing within 1%, inside the 64 ns of the wake cycles (doc/notes/wake.md).
+- Block bench at tt: bias_chain_jitter 1.407 ps (1.41 ps before), every block row met.
+
 ## 3 Getting started
 
 The project needs ngspice 45 with OSDI and its vlnggen script, OpenVAF, Icarus Verilog, Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default), Tcl, a C++ compiler, GNU make, Python 3 and the ASAP7 kit under `$PDK_ROOT` (`/opt/pdk` by default). It also needs `signoff`, the sign-off tool of the project's flow, which judges every figure against the specification's limits. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
@@ -106,7 +112,7 @@ The make targets are listed below. Each installs the Python packages of requirem
 | `make datasheet RUN=DIR NAME=TEXT` | the generated tables of doc/datasheet.md from the --out folder DIR of a whole signoff run named TEXT, and doc/tuning_curves.png |
 | `make test` | the pytest tests and `signoff run signoff/nitclk.toml` |
 
-A target that runs one bench prints every figure that the bench printed and every row of that bench as `signoff sim` judged it at the corner given. `signoff sim` judges each row at that corner, a row set at tt alone among them, so `make model CORNER=ff` prints power as missed (23.0 mW against the 20 mW that the specification sets at tt). Such a miss does not stop the target, and the row is judged only at its own corners by `signoff run`. The target fails where the bench's command failed, where a row that is not an open item of signoff/pending got no figure, or where a file that the bench writes (loop_result.json and model_fit.json of the loop bench, blocks_result.json and the oscillator table of the block bench) is missing.
+A target that runs one bench prints every figure that the bench printed and every row of that bench as `signoff sim` judged it at the corner given. `signoff sim` judges each row at that corner, a row set at tt alone among them, so `make model CORNER=ff` prints power as missed (23.0 mW against the 20 mW that the specification sets at tt). Such a miss does not stop the target, and the row is judged only at its own corners by `signoff run`. The target fails where the bench's command failed, where a row that names the corner given and is not an open item of signoff/pending got no figure, or where a file that the bench writes (loop_result.json and model_fit.json of the loop bench, blocks_result.json and the oscillator table of the block bench) is missing.
 
 CI (`.ci/run`) installs what it uses, prints the open items and runs `make test`.
 
