@@ -146,18 +146,7 @@ def summary(nominal, results, seeds=SEEDS):
 
 
 def main():
-    spice.CORE_SHARE = 2
-    try:
-        figures, lines = bench()
-        for line in lines:
-            print(line)
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        spice.print_clock()
-        return 0
-    except (spice.SimulationError, ValueError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+    return spice.run_bench(bench)
 
 
 if __name__ == "__main__":

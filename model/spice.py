@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -174,6 +175,27 @@ def print_clock():
     print(f"bench_cpu_s = {clock['cpu_s']:.1f}")
     print(f"bench_wall_s = {clock['wall_s']:.1f}")
     print(f"bench_spice_runs = {clock['spice_runs']}")
+
+
+def run_bench(bench):
+    """Main of a short command bench: half the cores, then its lines, its figures and its clock.
+
+    bench returns (figures, lines). A failed run, a bad value or a missing
+    figure prints the error and gives exit status 1.
+    """
+    global CORE_SHARE
+    CORE_SHARE = 2
+    try:
+        figures, lines = bench()
+        for line in lines:
+            print(line)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        print_clock()
+        return 0
+    except (SimulationError, ValueError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
 
 
 def values(log):
