@@ -55,6 +55,8 @@ The results below come from `python3 tb/run_logic.py` on tests/cases/oscillator_
 | gain_end_low, gain_end_high | pass | gain 0 and 7 |
 | failed_calibration | pass | band 15, gain 7, cal_fail set |
 
+The standby_relock case also checks, on every standby, that ring_rst and bias_rst stay low through standby after the output flops and that div_rst stays high, and, on every wake, that ring_rst rises with en and holds for 16 or 17 cycles with en and div_rst, that bias_rst follows ring_rst cycle for cycle, and that both are low 24 cycles after the wake. With these checks the logic bench gave failures = 0 and cases = 74 at tt (dev run of 2026-12-21, `signoff sim` of the logic bench on the RTL of 92f62c4).
+
 The run reported failures = 0 and cases = 19 in 48.5 s of CPU. With tests/faults/logic_lock_window.patch applied to a copy, the same run gave failures = 1 (slow_slip, the window lock is never set because a window of 127 no longer counts).
 
 flow/synth.tcl (`yosys -c flow/synth.tcl`) gave 1854 generic cells with 252 flops, no latch and no flop without reset. A latch placed in a copy of the RTL made the script exit with an error.
