@@ -69,6 +69,11 @@ R7  srcm2 swm2 {145.1*rscale}
 * each, a few ohms against the resistors above them.
 N45 swn3 en  vss vss nmos_lvt l=20n nfin=640 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(640),1)}
 N46 swm2 enb vdd vdd pmos_lvt l=20n nfin=640 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(640),1)}
+* 1M across each switch gives the main part's sources a defined level while
+* it is off, for under 1 uA. Without them the vco deck at band 3 and ff found
+* no operating point, with source stepping failing as well as gmin stepping.
+R22 swn3 vss {1meg*rscale}
+R23 swm2 vdd {1meg*rscale}
 
 * -----------------------------------------------------------------------------
 * Gate line filter and bypass

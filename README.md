@@ -83,11 +83,11 @@ With every local net's wire load doubled to 0.3 fF, `make wireload` (doc/wireloa
 
 The sweep does not cover the flow or the d_cosim row, which no wire load of the analog blocks reaches.
 
-The release run above predates the matched reference copies and the standby that stops every block. On the cells of 92f62c4, dev runs of 2026-12-21 gave the figures below; the CI run of the finished change gives every row.
+The release run above predates the matched reference copies and the standby that stops every block. On the cells of this change, dev runs of 2026-12-21 gave the figures below (the mismatch bench on 92f62c4, whose cells differ only by two 1M resistors across the VIC's standby switches); the CI run of the finished change gives every row.
 
 - Mismatch bench at tt over 64 fixed seeds: the pump current's sigma is 4.87% at code 19 and 6.01% at code 12 (worst seed 41, -13.5% and -17.4%), the VIC's output at band 15 3.80% (worst -11.2%). With each seed's pump current in the fitted loop the bandwidth stays within 7.94 to 12.91 MHz and the margin at or above 55.4 deg, the top of band 15 at or above 6.10 GHz, and the centre current after RESET within 0.41% of its level in RESET. Before, the pump current spanned 0.605 to 1.449 times nominal over 16 seeds (5.9 to 16.9 MHz, margin down to 49.7 deg), and the centre current stepped by -17% to +54% across RESET over 8 seeds (doc/notes/matching.md).
-- Standby: 0.145 mW at tt and 0.159 mW at ss (block bench) and 0.199 mW at ff (the standby deck with the ff header), against 4.85 mA (about 3.4 mW) at tt before. The wake of the whole IP from its standby operating point took 23 ns at tt, 38 ns at ss and 19 ns at ff to bring vbp, the replica's tail current and the held swing within 1%, inside the 64 ns of the wake cycles (doc/notes/wake.md).
-- Block bench at tt and ss: every block row met, bias_chain_jitter 1.407 ps at tt (1.41 ps before). Budget bench at tt: jitter 3.23 ps (3.25 ps before).
+- Standby: 0.146 mW at tt, 0.159 mW at ss and 0.199 mW at ff (block bench at each corner), against 4.85 mA (about 3.4 mW) at tt before. The wake of the whole IP from its standby operating point took 22 ns at tt, 38 ns at ss and 18 ns at ff to bring vbp, the replica's tail current and the held swing within 1%, inside the 64 ns of the wake cycles (doc/notes/wake.md).
+- Block bench at tt, ss and ff: every block row met, bias_chain_jitter 1.407 ps at tt (1.41 ps before). Budget bench at tt: jitter 3.23 ps (3.25 ps before).
 
 ## 3 Getting started
 

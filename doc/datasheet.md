@@ -242,7 +242,7 @@ The logic's div input is connected to div_out. The counter's release is not yet 
 
 ### 7.4 Standby
 
-Setting the standby bit stops every block that draws current in lock: the VIC's output path, the replica amplifier and output stage, the ring's tails, the prescaler's converter (en) and the pump (pump_en). Every code is kept, force holds the filter at the ladder's common mode, and the filtered gate lines keep their charge: bias_ref keeps running, and the VIC's reference pair runs on a keeper of a fifth of its current, which holds pbias near its level. The IP's supply current in standby, an operating point of the whole IP in the standby state, is 0.145 mW at tt, 0.159 mW at ss and 0.199 mW at ff (block bench at tt and ss and the standby deck at ff, dev runs of 2026-12-21 on the cells of 92f62c4; row standby_power, at most 0.3 mW at tt). On waking, en rises with ring_rst and bias_rst for 16 cycles: the replica and tails restart on a held ring, and the VIC's bypass returns its gate line to the whole pair's level. vbp, the replica's tail current and the held swing were within 1% of their running levels 23 ns after the wake at tt, 38 ns at ss and 19 ns at ff after 10 us of standby (wake deck of the whole IP, without mismatch, dev runs of 2026-12-21 on the cells of 92f62c4), inside the 64 ns of the wake cycles. The logic then enters ACQUIRE, or BAND when N has moved outside the held reach.
+Setting the standby bit stops every block that draws current in lock: the VIC's output path, the replica amplifier and output stage, the ring's tails, the prescaler's converter (en) and the pump (pump_en). Every code is kept, force holds the filter at the ladder's common mode, and the filtered gate lines keep their charge: bias_ref keeps running, and the VIC's reference pair runs on a keeper of a fifth of its current, which holds pbias near its level. The IP's supply current in standby, an operating point of the whole IP in the standby state, is 0.146 mW at tt, 0.159 mW at ss and 0.199 mW at ff (block bench, dev runs of 2026-12-21; row standby_power, at most 0.3 mW at tt). On waking, en rises with ring_rst and bias_rst for 16 cycles: the replica and tails restart on a held ring, and the VIC's bypass returns its gate line to the whole pair's level. vbp, the replica's tail current and the held swing were within 1% of their running levels 22 ns after the wake at tt, 38 ns at ss and 18 ns at ff after 10 us of standby (wake deck of the whole IP, without mismatch, same runs), inside the 64 ns of the wake cycles. The logic then enters ACQUIRE, or BAND when N has moved outside the held reach.
 
 ### 7.5 Test preset
 

@@ -64,7 +64,7 @@ The power at tt rises by about 0.56 mW for the VIC's reference pair and 0.06 mW 
 
 The RESET boost is gone. It joined pbias through other devices than the reference pair, so the gate line's level in RESET was theirs, and after RESET it moved through the 50k and 100 pF filter (5 us at tt, 7.2 us at ss) right through BAND and TRIM. Now the pair that sets pbias after RESET is the pair that settles C20 in it, and 800 uA is the current that settles C20 within the 256 ns of RESET at ss.
 
-800 uA would cost 0.56 mW in standby alone, against the 0.3 mW row. Each side of the pair is therefore a keeper of 16 units (N1, 1024 fins, and N2, 128 fins, 160 uA) and a main part of 64 units (N3, 4096 fins, and N44, 512 fins), all at one density. Standby opens the main part at its sources (N45 and N46, 640 fins each, with the supply as drive), so its gates and drains stay on their lines and need no charge on waking. The main part's resistors are 12k/64 and 80k/512 less the switches' 8 and 11 Ohm at tt, so the keeper's level equals the whole pair's within 0.03 mV without mismatch. Under mismatch the keeper's level lies up to 4.59 mV from the whole pair's (seed 28, keeper_step_max_mv). The logic therefore raises bias_rst with ring_rst for the 16 wake cycles, and the VIC's bypass takes that step out of C20 before BAND (doc/notes/wake.md).
+800 uA would cost 0.56 mW in standby alone, against the 0.3 mW row. Each side of the pair is therefore a keeper of 16 units (N1, 1024 fins, and N2, 128 fins, 160 uA) and a main part of 64 units (N3, 4096 fins, and N44, 512 fins), all at one density. Standby opens the main part at its sources (N45 and N46, 640 fins each, with the supply as drive), so its gates and drains stay on their lines and need no charge on waking. The main part's resistors are 12k/64 and 80k/512 less the switches' 8 and 11 Ohm at tt, so the keeper's level equals the whole pair's within 0.03 mV without mismatch. Under mismatch the keeper's level lies up to 4.62 mV from the whole pair's (seed 28, keeper_step_max_mv). A 1M resistor across each switch gives the main part's sources a defined level while it is off, for under 1 uA (section 6.5). The logic therefore raises bias_rst with ring_rst for the 16 wake cycles, and the VIC's bypass takes that step out of C20 before BAND (doc/notes/wake.md).
 
 ## 5 Headroom at ss
 
@@ -104,3 +104,7 @@ With a keeper of 8 units (80 uA) the keeper's level lay up to 7.1 mV from the wh
 ### 6.4 Drain switches on the main part
 
 The main part was first switched at its drains. Its drains then sat at the rails through standby (N3's at vss, N44's at vdd), and on waking their charge pulled pbias, and C20 through the bypass, 19 mV low. The tail current was still 1.5% high at the end of the 64 ns wake, and the wake deck failed. Switches at the sources keep the drains on pbias, and the wake is 23 ns at tt.
+
+### 6.5 Operating point of the vco deck at ff
+
+With the source switches alone, the vco deck at band 3 and ff found no operating point in the CI run of 771f1a8: gmin stepping failed, as it did before this change, and source stepping, which had found it before, failed too. With the switches replaced by resistors, or with either switch alone, source stepping found it. A 1M resistor across each switch, which gives the switched sources a DC path while the main part is off, lets source stepping find it with both switches (3.05 GHz, dev run of 2026-12-21), and the block bench then met every block row at ff (`make blocks CORNER=ff`, dev run of 2026-12-21).

@@ -34,13 +34,13 @@ It fails with an error line when an edge or a level cannot be measured, when the
 
 ## 3 Results
 
-Whole IP, dev runs of 2026-12-21: tt and ss from `make blocks` on the cells of 92f62c4 (the block bench), ff from the same standby and wake decks with the ff header on the same cells.
+Whole IP, block bench at each corner (`make blocks`, dev runs of 2026-12-21 on the cells of this change, with the 1M resistors across the VIC's switches of doc/notes/matching.md, section 6.5):
 
 | Corner | standby_mw | standby_ua | wake_us | wake_vbp_ns | wake_itail_ns | wake_swing_ns | vref_standby_mv |
 |---|---|---|---|---|---|---|---|
-| tt | 0.145 | 207.7 | 0.0229 | 5.5 | 22.9 | 6.2 | 0.06 |
-| ss | 0.159 | 239.4 | 0.0379 | 22.1 | 37.9 | 13.8 | 9.41 |
-| ff | 0.199 | 270.3 | 0.0193 | 4.2 | 19.3 | 4.4 | 0.00 |
+| tt | 0.146 | 208.0 | 0.0223 | 5.5 | 22.3 | 6.2 | 0.06 |
+| ss | 0.159 | 239.7 | 0.0377 | 21.9 | 37.7 | 13.8 | 9.41 |
+| ff | 0.199 | 270.7 | 0.0177 | 3.9 | 17.7 | 4.4 | 0.00 |
 
 Before this change standby drew 4.85 mA at tt (3.43 at ss, 6.86 at ff), about 3.5 mW: ring_rst stayed high with the tails off, so ring_start's switches conducted through stage 0's pair, the replica amplifier drove its output stage fully on with no tail current to regulate, and cml2cmos drew 56 to 113 uA with its inputs equal. The keeper is now most of the standby current (160 uA at tt). At ss and 125 C the rest is mostly subthreshold leakage of the VIC's wide output path (N15 at Vgs = 0, about 16 uA) through N29. The wake is set by the replica's tail current, which follows vbn as C20 returns to the whole pair's level through the bypass.
 
