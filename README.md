@@ -83,7 +83,7 @@ With every local net's wire load doubled to 0.3 fF, `make wireload` (doc/wireloa
 
 The sweep does not cover the flow or the d_cosim row, which no wire load of the analog blocks reaches.
 
-The release run above predates the matched reference copies and the standby that stops every block. On the cells of this change, dev runs of 2026-12-21 gave the figures below (the mismatch bench on 92f62c4, whose cells differ only by two 1M resistors across the VIC's standby switches); the CI run of the finished change gives every row.
+The release run above predates the matched reference copies and the standby that stops every block. The CI run of 675676d on a clean clone (`.ci/run`, 2026-12-21, alone on 8 cores) printed SIGNOFF OPEN with iq_phase_spacing the only open row: 37 of 38 specification items met at every corner they name, the goal met and the four planted faults caught, in 1728 s (29 minutes). Its figures that moved: power in lock 16.78 mW at tt (12.78 mW at ss and 23.63 mW at ff, where no row judges it), jitter 3.23 ps, bias_chain_jitter 1.407 ps, lock error 1.43, 1.69 and 2.33 ps at tt, ss and ff, model_agreement 2.9 to 5.0%, bandwidth 9.73 to 12.65 MHz and margin at least 54.8 deg over the corners, wake 22, 38 and 18 ns and standby 0.146 mW at tt. CPU and wall time: blocks 1349 and 1361 s at tt, 1289 and 1326 s at ss, 1499 and 1432 s at ff; loop 1240 and 837 s, 1370 and 1000 s, 1351 and 910 s; budget 403 and 215 s; pump 90 and 48 s; mismatch 147 and 57 s; logic 136 s of CPU; flow 473 and 377 s; the faults 282 s side by side. Dev runs of 2026-12-21 on the cells of this change gave the figures below (the mismatch bench on 92f62c4, whose cells differ only by two 1M resistors across the VIC's standby switches; the CI run printed the same mismatch figures); the CI run of the finished change gives every row.
 
 - Mismatch bench at tt over 64 fixed seeds: the pump current's sigma is 4.87% at code 19 and 6.01% at code 12 (worst seed 41, -13.5% and -17.4%), the VIC's output at band 15 3.80% (worst -11.2%). With each seed's pump current in the fitted loop the bandwidth stays within 7.94 to 12.91 MHz and the margin at or above 55.4 deg, the top of band 15 at or above 6.10 GHz, and the centre current after RESET within 0.41% of its level in RESET. Before, the pump current spanned 0.605 to 1.449 times nominal over 16 seeds (5.9 to 16.9 MHz, margin down to 49.7 deg), and the centre current stepped by -17% to +54% across RESET over 8 seeds (doc/notes/matching.md).
 - Standby: 0.146 mW at tt, 0.159 mW at ss and 0.199 mW at ff (block bench at each corner), against 4.85 mA (about 3.4 mW) at tt before. The wake of the whole IP from its standby operating point took 22 ns at tt, 38 ns at ss and 18 ns at ff to bring vbp, the replica's tail current and the held swing within 1%, inside the 64 ns of the wake cycles (doc/notes/wake.md).
