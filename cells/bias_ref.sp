@@ -53,8 +53,9 @@ N14 vss sense gate vdd pmos_lvt l=20n nfin=32 delvtrand={mismatch*agauss(0,vt_mi
 * -----------------------------------------------------------------------------
 * N7 and N10 are one ratio of the output current and take no degeneration,
 * which would leave too little under N10 at ss and -40 C. 128 fins at l=2u:
-* 2.2 mV rms a device, 3.6% of reference current between them over 64 seeds.
-* 256 fins stopped the power-up run at tt with a time step too small.
+* 2.2 mV rms a device. At 256 fins the pair alone still gave 3.6% of spread
+* to the reference current over 64 seeds, and stopped the power-up run at tt
+* with a time step too small; at 128 the whole reference spreads by 4.2%.
 N7 sense gate vdd vdd pmos_lvt l=2u nfin=128 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(128),1)}
 R4 sense vss {40k*rscale}
 

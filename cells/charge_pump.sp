@@ -36,7 +36,8 @@ R3 srcfeed vss {1k*rscale}
 * The units take no degeneration, which would cost their output compliance,
 * so they match the master by fins and length alone. 128 fins at l=320n for
 * 120 uA, so each 4-fin unit gives 3.75 uA. At 32 fins the master alone gave
-* the pump current 3.5% of spread over 64 seeds; at 128 it gives half that.
+* the pump current 3.5% of spread over 64 seeds, and at 128 the spread at
+* code 12 fell from 6.8% to 5.8% over the same seeds.
 Nmaster_p     bp        bp        vdd       vdd  pmos_lvt l=320n nfin=128 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(128),1)}
 * pull-up, 1 fin: holds every PMOS unit off while en is low
 Nbp_off       bp        en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}

@@ -39,8 +39,8 @@ N41 rstb   rst   vdd    vdd pmos_lvt l=20n nfin=4  delvtrand={mismatch*agauss(0,
 * included, so the two match by fins and the copy keeps 0.12 V a side: 800 uA
 * into a 640-fin diode, 1.25 uA a fin for every PMOS copy. The gate line
 * settles through this pair alone in RESET, so the level in and after RESET
-* is set by the same devices, and 800 uA is the current that settles C20
-* within RESET at ss.
+* is set by the same devices. At 800 uA, pfilt ends the 256 ns of RESET
+* 0.76 mV above its final level at ss (power-up deck run on to 500 ns).
 * Each side is a keeper of 16 units (N1 and N2) and a main part of 64 (N3
 * and N44), all at one density. Standby opens the main part's sources, so the
 * keeper alone holds pbias, and with it pfilt, near its level at 160 uA, while

@@ -6,14 +6,13 @@
 import math
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import fit, oscillator, spice, trim  # noqa: E402
+from model import fit, oscillator, run, spice, trim  # noqa: E402
 
 SEEDS        = tuple(range(1, 65))
 CODES        = (19, 12)
@@ -28,17 +27,18 @@ CENTRE       = {"band": 8, "gain": 4, "vd": 0.0}
 # still lies between points.
 RING_POINTS  = {"ring_top": (15, 7, 0.3), "ring_b15": (15, 4, 0.0), "ring_b13": (13, 4, 0.0)}
 
-# Loop inputs that this bench does not measure, from the block bench of the
-# release run at tt (2026-12-21). The replica pole deck alone takes over 300 s
-# of CPU, the whole of this bench's line.
+# Loop inputs that this bench does not measure, from a block bench run at tt
+# on 2026-12-21 before the matched copies; the CI run of 675676d gave 70.50
+# MHz, 49.86 ps and 75.99 ps, within 0.7% of them. The replica pole deck alone
+# takes over 300 s of CPU, the whole of this bench's line.
 POLE_HZ      = 70.98e6
 RESET_S      = 49.86e-12
 LATENCY_S    = 75.77e-12
 
 # The trim sets the count difference between plus and minus Vcal at N = 12
-# just under its target, so the trimmed gain lies below the target's gain by
-# at most one code step, 13% at the widest.
-TRIM_TARGET  = 46
+# just under its target (run.TRIM_TARGET, the register's reset value), so the
+# trimmed gain lies below the target's gain by at most one code step, 13% at
+# the widest.
 GAIN_STEP    = 0.13
 
 # Pump outputs during the headroom runs: the held reach at ss (Vcal less two
@@ -106,7 +106,7 @@ def frequency_at(points, vbn):
 def trimmed_gains(vdd):
     """Highest and lowest VCO gain that the logic's trim can leave, Hz per volt."""
     vcal = oscillator.VCAL_SHARE * vdd
-    high = TRIM_TARGET * trim.TRIM_N * F_REF / trim.CYCLES / (2 * vcal)
+    high = run.TRIM_TARGET * trim.TRIM_N * F_REF / trim.CYCLES / (2 * vcal)
     return high, high / (1 + GAIN_STEP)
 
 
@@ -228,35 +228,13 @@ def ss_header(temperature):
     return text, corner["vdd"]
 
 
-def run_text(name, text):
-    """One deck whose text carries its own header, with the checks of spice.run."""
-    folder = spice.run_folder(name)
-    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
-    deck.write_text(text)
-    with spice._slots():
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=spice.HANG_GUARD_MINUTES * 60)
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    found = spice.ERROR.search(output)
-    if done.returncode != 0 or found or "Total analysis time" not in output:
-        line = output[found.start():output.find("\n", found.start())].strip() if found else "no end of run"
-        raise spice.SimulationError(f"{name}: ngspice exited with {done.returncode}, {line}; see {log}")
-    spice.CLOCK.add(output)
-    return output
-
-
 def headroom_run(label, temperature):
     text, vdd = ss_header(temperature)
-    folder = spice.run_folder(f"headroom_{label}")
-    (folder / "header_ss.spice").write_text(text)
-    _, netlist, _ = spice.environment()
+    header = spice.run_folder(f"headroom_{label}") / "header_ss.spice"
+    header.write_text(text)
     lines = [".control"] + state(vdd, TOP["band"], TOP["gain"], TOP["vd"], CODES[0], 0, REACH_SS_V) + ["op"]
     lines += headroom_lines() + ["rusage", ".endc"]
-    body = deck_body(lines)
-    deck = "\n".join([f"* headroom at ss, {temperature} C", f'.include "{folder / "header_ss.spice"}"',
-                      f'.include "{netlist}"'] + body.splitlines()[1:]) + "\n"
-    log = run_text(f"headroom_{label}", deck)
+    log = spice.run(f"headroom_{label}", deck_body(lines), header=header)
     names = [f"hr_{name}" for name, *_ in HEADROOM] + ["vds_band_cell"]
     return figures_of(f"headroom_{label}", log, names)
 
@@ -266,16 +244,14 @@ def headroom_run(label, temperature):
 # =============================================================================
 
 def ring_point(tag, band, gain, vd):
-    from model.run import ring_frequency
-    figures = ring_frequency(band, gain, vd, tag, lowest=3e9)
+    figures = run.ring_frequency(band, gain, vd, tag, lowest=3e9)
     if "vbn_avg" not in figures:
         raise spice.SimulationError(f"{tag}: the vco deck printed no vbn_avg")
     return figures["vbn_avg"], figures["freq"]
 
 
 def pump_charge():
-    from model.run import run_deck
-    figures = run_deck("charge_pump", "pump_charge", pump=CODES[0])
+    figures = run.run_deck("charge_pump", "pump_charge", pump=CODES[0])
     missing = [name for name in ("icp_ua", "icp_dn_ua") if name not in figures]
     if missing:
         raise spice.SimulationError(f"the charge_pump deck printed no {', '.join(missing)}")
@@ -365,7 +341,7 @@ def bench():
 
     lines.append("Loop inputs: pump current at code 19 from the charge_pump deck of this run, scaled for each seed "
                  "and code by its DC up current against the nominal one; VCO gain from the logic's trim rule "
-                 f"(target {TRIM_TARGET} counts, and one {GAIN_STEP:.0%} code step under it), because the trim "
+                 f"(target {run.TRIM_TARGET} counts, and one {GAIN_STEP:.0%} code step under it), because the trim "
                  "calibrates the VCO gain and nothing calibrates the pump current; replica pole, detector reset and "
                  "divider latency from the block bench of the release run at tt (2026-12-21).")
     lines.append("Top of band 15: each seed's vbn at band 15, gain 7, Vd = +0.3 V through the ring's frequency "

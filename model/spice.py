@@ -30,13 +30,15 @@ def environment():
     return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
 
 
-def deck_text(body, levels=(), preamble=()):
+def deck_text(body, levels=(), preamble=(), header=None):
     """A deck that loads the corner's models, the leaf cells and the levels above them.
 
     preamble lines come ahead of the header: ngspice takes the first seed
-    option that it reads, so a mismatch bench sets its seed there.
+    option that it reads, so a mismatch bench sets its seed there. header
+    replaces the corner's header that signoff gives by another file.
     """
-    header, netlist, _ = environment()
+    given, netlist, _ = environment()
+    header = header or given
     lines = [f"* {body.splitlines()[0].lstrip('* ')}" if body.strip() else "* nitclk", *preamble,
              f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{ROOT / "cells" / (level + ".sp")}"' for level in levels]
@@ -60,7 +62,7 @@ HANG_GUARD_MINUTES = 110
 
 
 def run(name, body, levels=(), params=None, timeout_minutes=HANG_GUARD_MINUTES, measures_may_fail=False,
-        preamble=()):
+        preamble=(), header=None):
     """Run one deck in its own folder and return its log. Any error or a cut-short run raises.
 
     measures_may_fail lets a failed .meas through, for a caller that checks
@@ -68,7 +70,7 @@ def run(name, body, levels=(), params=None, timeout_minutes=HANG_GUARD_MINUTES, 
     """
     folder = run_folder(name)
     extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
-    text = deck_text(body, levels, preamble)
+    text = deck_text(body, levels, preamble, header)
     if extra:
         text = text.replace("\n.end\n", "\n" + extra + ".end\n") if "\n.end\n" in text else text + extra
     deck = folder / f"{name}.sp"

@@ -315,8 +315,9 @@ def test_flicker_share_at_one_megahertz():
     frequency = np.logspace(3, 9, 61)
     flicker = 1e-16 / frequency
     total = 1.5e-22 + flicker
-    assert budget.flicker_share(frequency, total, flicker) == pytest.approx(1e-22 / 2.5e-22, rel=1e-9)
-    assert budget.flicker_share(frequency, total, flicker, at=1e5) == pytest.approx(1e-21 / 1.15e-21, rel=1e-9)
+    # shares are ratios near 1: flicker 1e-22 of 2.5e-22 at 1 MHz, 1e-21 of 1.15e-21 at 100 kHz
+    assert budget.flicker_share(frequency, total, flicker) == pytest.approx(1 / 2.5, rel=1e-9)
+    assert budget.flicker_share(frequency, total, flicker, at=1e5) == pytest.approx(1 / 1.15, rel=1e-9)
 
 
 def test_scale_names():

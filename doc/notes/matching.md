@@ -62,7 +62,7 @@ The power at tt rises by about 0.56 mW for the VIC's reference pair and 0.06 mW 
 
 ## 4 The VIC's level across RESET, and standby
 
-The RESET boost is gone. It joined pbias through other devices than the reference pair, so the gate line's level in RESET was theirs, and after RESET it moved through the 50k and 100 pF filter (5 us at tt, 7.2 us at ss) right through BAND and TRIM. Now the pair that sets pbias after RESET is the pair that settles C20 in it, and 800 uA is the current that settles C20 within the 256 ns of RESET at ss.
+The RESET boost is gone. It joined pbias through other devices than the reference pair, so the gate line's level in RESET was theirs, and after RESET it moved through the 50k and 100 pF filter (5 us at tt, 7.2 us at ss) right through BAND and TRIM. Now the pair that sets pbias after RESET is the pair that settles C20 in it. At 800 uA, pfilt ends the 256 ns of RESET 0.76 mV above its final level at ss, and 0.3 mV above it 34 ns later (the power-up deck with bias_rst held, run on to 500 ns at ss, dev run of 2026-12-21); at tt it is within 0.1 mV by 200 ns.
 
 800 uA would cost 0.56 mW in standby alone, against the 0.3 mW row. Each side of the pair is therefore a keeper of 16 units (N1, 1024 fins, and N2, 128 fins, 160 uA) and a main part of 64 units (N3, 4096 fins, and N44, 512 fins), all at one density. Standby opens the main part at its sources (N45 and N46, 640 fins each, with the supply as drive), so its gates and drains stay on their lines and need no charge on waking. The main part's resistors are 12k/64 and 80k/512 less the switches' 8 and 11 Ohm at tt, so the keeper's level equals the whole pair's within 0.03 mV without mismatch. Under mismatch the keeper's level lies up to 4.62 mV from the whole pair's (seed 28, keeper_step_max_mv). A 1M resistor across each switch gives the main part's sources a defined level while it is off, for under 1 uA (section 6.5). The logic therefore raises bias_rst with ring_rst for the 16 wake cycles, and the VIC's bypass takes that step out of C20 before BAND (doc/notes/wake.md).
 
@@ -91,7 +91,7 @@ The model's saturation voltage for these long, weakly inverted devices is far ab
 
 ### 6.1 Pump current at code 12 at 7.0%
 
-With the pump's PMOS master at 32 fins, the sigma at code 12 was 7.01% over 64 seeds, just over the 7% row. The master alone gave 3.5% (section 3). At 128 fins with four times the feed it gives half that, and the sigma at code 12 fell to 6.0%.
+With the pump's PMOS master at 32 fins, the sigma at code 12 was 7.01% over 64 seeds, just over the 7% row. The master alone gave 3.5% (section 3). At 128 fins with four times the feed the sigma at code 12 fell from 6.81% to 5.78% in the run with N7 and N10 at 256 fins, and it is 6.01% with them back at 128 (dev runs of the mismatch bench, 2026-12-21). The master's own share was not rerun at 128 fins.
 
 ### 6.2 N7 and N10 at 256 fins
 
