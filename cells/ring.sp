@@ -24,7 +24,9 @@ X5 p0 n0 rst vdd vss ring_start
 * -----------------------------------------------------------------------------
 * The prescaler's clock pair puts 20 fins of gate on p1 n1 and the output
 * buffer 8 fins on p3 n3. Stages 0 and 2 carry 20 fins and stage 3 another
-* 12, so all four stages see the same load.
+* 12, so all four stages see the same gate load. Stage 0 alone also carries
+* ring_start's switch and dummy drains, 96 PMOS and 48 NMOS fins on each
+* output.
 N1 vss p0 vss vss nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
 N2 vss n0 vss vss nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
 N3 vss p2 vss vss nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}

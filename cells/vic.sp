@@ -191,10 +191,10 @@ N53 vbn   enb cdrn  vdd pmos_lvt l=20n nfin=1680 delvtrand={mismatch*agauss(0,vt
 * -----------------------------------------------------------------------------
 * Output diode
 * -----------------------------------------------------------------------------
-* 480 fins, two and a half ring tails: each 192-fin tail copies it 1 to 0.4.
-* The whole output path was scaled with it from a 48-fin diode (1 to 4), ten
-* times in fins and current. At eight times (384 fins, 1 to 0.5) the chain
-* still gave 1.50 ps at N = 12.
+* 480 fins, one and a quarter ring tails: each 384-fin tail copies it 1 to
+* 0.8. The whole output path was scaled ten times in fins and current from a
+* 48-fin diode, against the 192-fin tails of that time. At eight times (384
+* fins) the chain still gave 1.50 ps at N = 12.
 N28 vbn vbn vss vss nmos_lvt l=40n nfin=480 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(480),1)}
 * en low pulls vbn down and stops the ring.
 N29 vbn enb vss vss nmos_lvt l=20n nfin=32  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}

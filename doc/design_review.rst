@@ -9,10 +9,11 @@ nitclk design review table
 1 Findings on the plan
 ======================
 
-The plan was reviewed before design work by reviewers who had only the
+The plan was reviewed before design work, in readings that had only the
 specification and the plan. Each finding below has its failing case, its
 severity, the fix taken into the plan, and the test or run that covers it.
-Where that test comes with later work, the last column says so plainly.
+Where part of a finding is still open, the last column names its entry in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -30,16 +31,28 @@ Where that test comes with later work, the last column says so plainly.
      - high
      - replica_bias bandwidth of at least 100 MHz at ss, pole measured by a
        step at the VIC input and carried by the model.
-     - Not yet covered. The replica-pole measurement and the bandwidth and
-       margin rows come with the model (pending).
+     - benches/replica_pole.sp in the block bench at every corner gives the
+       pole that the model rows bandwidth_low, bandwidth_high and
+       phase_margin carry. They were met at every corner in the CI run of
+       65505c8 (9.73 to 12.65 MHz, least margin 54.8 deg). The loop bench's
+       fit takes the pole with the VIC driven directly (286, 108 and
+       551 MHz at tt, ss and ff). Through the filter's resistors the pole is
+       50.3 MHz at ss, under the plan's 100 MHz, and the block rows use that
+       slower figure (open item replica-pole-ss).
    * - DR-2
      - 450 MHz half-range over 0.25 V needs 1.8 GHz/V; a 1.5 to 1 spread then
        allows 2.7 GHz/V, which gives 14.4 MHz at ff.
      - high
      - Trim target 2.15 GHz/V within 10%, half-range rule per corner,
        Iu = 30 uA.
-     - Not yet covered. Bandwidth and margin rows over N at every corner come
-       with the model (pending).
+     - Rows bandwidth_low, bandwidth_high and phase_margin over N = 12 to
+       19 at every corner, on the codes that the logic's rules pick from
+       that corner's table, met in the CI run of 65505c8. The mismatch bench
+       takes both ends of what the trim can leave (the target and one 13%
+       code step under it) with each seed's pump current, rows
+       mismatch_bandwidth_low, mismatch_bandwidth_high and mismatch_margin
+       (7.94 to 12.91 MHz, least margin 55.4 deg). In tests/test_fit.py a
+       doubled VCO gain or a halved pump current leaves the window.
    * - DR-3
      - N = 19 and Vcal = 0.25 V give a target difference of 27 counts known to
        2 counts, with linear codes 13 to 21% apart, so one band trims to a
@@ -47,16 +60,24 @@ Where that test comes with later work, the last column says so plainly.
      - high
      - Divider at 12 during TRIM, geometric gain codes of about 10%, trimmed
        figures from the logic's own rule applied to transistor counts.
-     - Not yet covered. kvco_trim rows and the logic test at the ends of the
-       code range come with the logic (pending).
+     - Stretch rows kvco_trim_highest and kvco_trim_lowest apply the trim
+       rule of model/trim.py to each corner's transistor table, and the goal
+       kvco_trim_spread holds their ratio under 1.5 (1.878 to 2.333 GHz/V, a
+       ratio of 1.2425, in the CI run of 65505c8). The logic bench checks
+       the calibrations of its cases against model/trim.py on the logic's
+       own counts, and its cases gain_end_low and gain_end_high drive the
+       trim to codes 0 and 7. The gain codes span less than the plan asks
+       (open item gain-code-range).
    * - DR-4
      - ss, N = 18 to 19 with the VIC 0.8% short: each window reads 126 or 127,
        lock stays set while the divided clock slips a cycle every 0.5 us.
      - high
      - Loss of lock from running totals of reference and divided edges that
        differ by 2.
-     - Not yet covered. The logic bench's slow-slip case comes with the logic
-       (pending).
+     - The logic bench's case slow_slip, on an ss-like table whose preset
+       curve tops out 0.8% short of N = 19: the window lock must set, and
+       loss of lock must follow within 3 us and be flagged. Row
+       logic_failures at 0 over 74 cases in the CI run of 65505c8.
    * - DR-5
      - A preset 0.1% off in frequency makes model and transistors differ by 21
        to 28% of the step. A logic released from reset forces the filter and
@@ -66,11 +87,13 @@ Where that test comes with later work, the last column says so plainly.
      - ring_rst start, 8 reference cycles with the pump off to measure the
        ring, then the step. The model starts from the measured frequency and
        the logic is preloaded into LOCK.
-     - The loop bench (lock_typical at tt). Because the whole transistor
-       loop takes about 41 minutes a corner, the bench runs the two-run
-       scheme: a settling run from the measured ring curve, and a transistor
-       check started in lock. The model comparison (model_agreement) is
-       pending.
+     - Rows lock_typical, lock and model_agreement of the loop bench at
+       every corner. The whole transistor loop takes about 41 minutes a
+       corner, so the bench runs the two-run scheme: a settling run from the
+       measured ring curve, and a transistor check started in lock (open
+       item loop-single-run). In the CI run of 65505c8 the lock error was
+       1.43, 1.69 and 2.33 ps and model_error_pct 2.9, 4.3 and 5.0% at tt,
+       ss and ff.
    * - DR-6
      - A ring at 0.45 mA a stage gives 2.8 ps at N = 19 and 3.6 ps at N = 12,
        and ring and band-reference noise alone reach 4.6 ps.
@@ -88,23 +111,33 @@ Where that test comes with later work, the last column says so plainly.
        reaches only 4.4 GHz and band 0 at ff bottoms at 3.3 GHz.
      - high
      - The ring's load is device capacitance in fins, exempt from cscale.
-     - The ring cells (MOS loads in fins). The f_low, f_high and band_overlap
-       rows at ss and ff are pending.
+     - The ring stages' node loads (1600 fins at l = 100n in
+       cells/ring_stage.sp). Rows f_low, f_high and band_overlap at every
+       corner, met in the CI run of 65505c8: the lowest band reaches down to
+       1.38 to 1.44 GHz, the highest up to 6.29 GHz at ss, and the least
+       overlap of adjacent bands was 71.3%.
    * - DR-8
      - ss, band 15 centred at 4.74 GHz reads below target at N = 19 and fails
        calibration, though it reaches 5.15 GHz.
      - medium
      - cal_fail only when the target lies outside the final band's reach at
        plus and minus Vcal less one N step.
-     - Not yet covered. The logic bench cases at each end of the band range
-       come with the logic (pending).
+     - The logic bench's cases band_end_low (band 0 at 3.02 GHz, N = 12),
+       band_end_high (band 15 centred at 4.74 GHz, N = 19, which must
+       calibrate without cal_fail and lock) and failed_calibration (band 15
+       topping out at 4.3 GHz, which must flag cal_fail). Row logic_failures
+       at 0 in the CI run of 65505c8.
    * - DR-9
      - ss with the lowest trimmed gain, N = 13 to 12: peak error 2.3 ns and
        0.75 us to stay under 10 ps, where the plan said 0.3 us.
      - medium
      - The plan carries 0.75 us at ss and 0.8 us for ACQUIRE.
-     - Not yet covered. The relock row with that named case comes with the
-       model (pending).
+     - Row relock at every corner. The event model on that corner's table
+       steps N by one in the held band from every N and prints the named
+       case 13 to 12 (relock_13_12_us). In the CI run of 65505c8 the worst
+       step was 13 to 12 at every corner, 0.76 us at ss. The case runs on the
+       gain code that the trim picks on the ss table, which is not forced to
+       the lowest gain that the trim can leave.
    * - DR-10
      - A full oscillator sweep of 110 points of 25 ns takes 17 to 57 minutes a
        corner, and the loop bench rerunning it 27 to 83 minutes.
@@ -138,8 +171,11 @@ covers it.
      - The logic stores the N of its last calibration and reruns BAND and
        TRIM whenever the new N differs from it by more than one, on waking
        too.
-     - Not yet covered. The logic and its bench case of two successive steps
-       are not built (pending).
+     - The held reach of DR-22 replaced this fix. The logic bench's cases
+       steps_19_18_17 (a second step outside the held reach reruns BAND and
+       TRIM, as the mirror of the rule picks), recalibrate (19 to 12) and
+       standby_relock (a wake after N was rewritten reruns BAND for 12 and
+       not for 18), on the table of every corner. Row logic_failures at 0.
    * - DR-12
      - The prescaler's tails follow the ring's vbn, so at N = 12 its current
        is 37% of that at the top of band 15. With fixed loads a 0.25 V swing
@@ -148,10 +184,12 @@ covers it.
      - high
      - The prescaler takes vbp too, and its loads are triode PMOS on vbp as
        in the ring, so its swing is held by the replica bias.
-     - The divider bench counted every N from 12 to 19 at N times 250 MHz
-       with the replica's bias at tt, outside CI. The row divider_count of
-       the project's configuration counts N = 12 and 19 at every corner; it
-       is met at tt and pending at ss and ff.
+     - Row divider_count at every corner counts every N from 12 to 19 at
+       N times 250 MHz and N = 19 at 1.1 times the top of band 15, each on
+       that frequency's tail bias: 0 miscounts in the CI run of 65505c8,
+       with the top at 7.28, 6.92 and 7.19 GHz at tt, ss and ff. With every
+       wire load doubled, the first period at ss counts 18 (open item
+       wireload-divider-start).
    * - DR-13
      - The logic changes n[4:0] just after the reference edge, while in lock
        the counter reloads near that same edge. A step from 15 (01111) to 16
@@ -161,8 +199,12 @@ covers it.
      - The logic changes n on the falling reference edge, half a period away
        from the reload, and that path is constrained. The counter loads M at
        one edge per count, but reads A (n0) for the mode control directly.
-     - Not yet covered. The logic, its constraint and a transistor run of the
-       step from 15 to 16 are pending.
+     - rtl/nitclk_logic.sv moves n on the falling reference edge, and
+       flow/nitclk_logic.sdc times n[*] as a half-cycle path in the flow at
+       the kit's slow and fast corners (rows setup_slack and hold_slack).
+       benches/divider_step.sp steps n from 15 to 16 with skewed code bits,
+       row divider_code_step, 0 miscounts at every corner in the CI run of
+       65505c8.
 
 3 Findings on the first loop and the revised plan
 =================================================
@@ -299,8 +341,11 @@ is in signoff/pending with its best figure.
        were not counted in CI's time.
      - medium
      - The circuit faults aim at binding rows judged at tt on short benches.
-     - The logic fault runs in CI now. The circuit faults come with the noise
-       budget and the pump bench and are listed as open.
+     - The four faults run in CI: logic_lock_window (logic_failures),
+       vic_gate_line_cap (jitter, budget bench), pump_up_unit (pump_balance,
+       pump bench) and flow_route_iterations (route_violations). In the CI
+       run of 65505c8 all four were caught in 258 s side by side, which is
+       part of that run's time.
    * - DR-25
      - The noise budget came after the work it would overturn.
      - medium
@@ -409,3 +454,249 @@ runs named in the design notes.
        that run one bench use every core, and each bench prints a line as
        each deck ends.
      - bench_cpu_s of every bench and the CI time, in the README.
+
+5 Findings after the wire-load work
+===================================
+
+The corners, jitter and wire-load work was reviewed on its netlists, a CI run
+on a clean clone of 0472534, the loop runs' phase error per cycle and the
+budget bench's own files. Copies of the decks were run at tt, at ss and at the
+ss cold crossing, and mutations of a copy of the budget code were run against
+its tests. The revised plan was then read once more with small
+operating-point decks on the built cells, which gave DR-42 to DR-46. Each
+finding is listed with its failing case, its severity, the fix and the test or
+run that covers it. A covering test that ends in (planned) belongs to work
+that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-33
+     - An operating point of the whole IP in STANDBY drew 4.85 mA from the
+       ring's supply at tt (3.43 mA at ss, 6.86 mA at ff), about 3.5 mW at
+       tt. ring_rst stayed high through STANDBY, so with the tails off
+       ring_start's N3 and N5 conducted through stage 0's pair (1.81 mA at
+       tt). replica_bias had no enable and, with no tail current, turned its
+       output stage fully on into 250 Ohm (2.14 mA). cml2cmos drew 56 to
+       113 uA with its inputs equal.
+     - high
+     - ring_rst is low through STANDBY and high only for the first cycles of
+       a wake. replica_bias and cml2cmos take en, which stops them with
+       defined outputs.
+     - benches/standby.sp and benches/wake.sp in the block bench at every
+       corner, rows standby_power (at most 0.3 mW at tt) and wake. In the CI
+       run of 65505c8 standby took 0.146 mW at tt, with 0.159 and 0.199 mW
+       printed at ss and ff. The logic bench's case standby_relock checks
+       ring_rst and bias_rst low through standby and their 16-cycle pulse
+       on waking.
+   * - DR-34
+     - tt, band 8, gain 4, Vd = 0, 8 seeds: the VIC's settled output after
+       RESET differed from its level in RESET by -17% to +54% (+0.4%
+       without mismatch). In RESET the gate line was set through a boost
+       copy at 100 times the reference, and after it through the reference
+       mirror's 2-fin device, and the two did not track, so pfilt moved
+       through BAND and TRIM with its 5 us time constant (7.2 us at ss).
+     - high
+     - The RESET boost is removed. The reference pair that sets pbias after
+       RESET also settles the gate line's capacitor in it, at 800 uA as 80
+       copies of bias_ref's output diode, split into a keeper and a main
+       part for standby.
+     - The mismatch bench (model/mismatch.py, benches/mismatch.sp) over 64
+       seeds at tt, row vic_reset_step at 1%: 0.41% in the CI run of
+       65505c8, against 0.38% without mismatch from gate leakage through the
+       50k gate-line resistor. That step and its settling through BAND and
+       TRIM are open item pfilt-after-reset.
+   * - DR-35
+     - bias_ref's 2-fin output diode and its 2-fin and 6-fin first copies ran
+       in weak inversion, about 40% rms under the mismatch model. Over the
+       pump bench's 16 seeds the pump current at code 19 spanned 0.605 to
+       1.449 times nominal, which put the fitted loop at 5.9 to 16.9 MHz with
+       a margin down to 49.7 deg. The VIC's output at band 15, gain 7 and
+       +0.3 V spanned -35% to +33% over 8 seeds, and one seed topped out
+       band 15 at 4.855 GHz at tt (6.58 GHz nominal).
+     - high
+     - The end currents (the pump at code 19, the VIC at band 15) are held to
+       a sigma of at most 7%, the amplifier and N7 to N10 included, mainly by
+       fins and length. bias_ref's output diode N11 has 64 fins over 12k,
+       every first copy repeats it at its own fin count, N7 and N10 have 128
+       fins at l = 2u, and the pump's units match a 128-fin master at
+       l = 320n.
+     - The mismatch bench over 64 seeds at tt, rows mismatch_pump_sigma_19,
+       mismatch_pump_sigma_12 and mismatch_vic_sigma (at most 7%),
+       mismatch_bandwidth_low, mismatch_bandwidth_high, mismatch_margin and
+       mismatch_top_band15. In the CI run of 65505c8 the sigmas were 4.87%
+       and 6.01% for the pump at codes 19 and 12 and 3.80% for the VIC at
+       band 15, the loop's bandwidth spanned 7.94 to 12.91 MHz with a least
+       margin of 55.4 deg, and the lowest top of band 15 was 6.10 GHz.
+   * - DR-36
+     - div_rst came from a flop on the reference and reached loadb, d4 and
+       the terminal-count stage with no retiming to the prescaler's output.
+       With 0.3 fF at ss it fell 39 ps before a rising prescaler edge, the
+       terminal count was sampled mid-transition, and a 60 ps runt on div and
+       mc made the first period count 18. The 0.15 fF runs passed only
+       because their release missed that window, and the runt also reaches
+       the detector.
+     - high
+     - The counter's reset is asserted at once and released on a falling
+       edge of its clock.
+     - Until then, open item wireload-divider-start.
+       benches/divider_release.sp in the block bench at every corner,
+       releasing the counter at eight phases of one prescaler period in one
+       run, with row divider_release at 0 miscounts, and its runs at 0.3 fF
+       (planned).
+   * - DR-37
+     - Pump bench at tt without mismatch, filter started at Vd: the offset
+       of zero charge was +7.4 ps at +0.25 V and -7.6 ps at -0.25 V against
+       -0.12 ps at 0. With both switches on, the down to up current ratio
+       was 1.086 at +0.25 V at tt and 1.156 at ss, where the up source into
+       lfp falls 19% from 0 to +0.3 V. The settled loop also stood at
+       -5.3 ps at tt and 5.1 ps at ff, and no note explained the difference.
+     - medium
+     - The pump's sources and sinks are kept in saturation over the held
+       reach, and the settled loop's static error is traced to its cause.
+     - Open item pump-balance-reach. Row pump_balance at Vd = 0 is met now
+       (-0.17 ps in the CI run of 65505c8). The pump bench without mismatch
+       at Vd = 0 and at both ends of the held reach at tt, rows
+       pump_balance, pump_balance_reach_low and pump_balance_reach_high, and
+       the static error's trace in the pump notes (planned).
+   * - DR-38
+     - pytest.approx's default absolute tolerance of 1e-12 was larger than
+       the quantities compared (densities near 1e-22, jitter near 1e-13 s)
+       in 13 assertions of tests/test_noise.py, test_budget.py and
+       test_ring_noise.py. Of 13 factor-of-2 mutations of a copy of the
+       budget code, 3 passed every test: the probe's own noise kept in the
+       bias chain, the sampled edge term doubled and the pump density
+       doubled. replica_density, the second-largest line, had no test.
+     - medium
+     - Comparisons with abs=0 or in scaled units, and tests that fail on the
+       three mutations and on a wrong replica_density.
+     - tests/test_noise.py, tests/test_budget.py and tests/test_ring_noise.py
+       compare in scaled units or with abs=0. tests/test_mutations.py
+       applies each patch of tests/cases/mutations to a copy of model/ (the
+       probe kept in the chain, the sampled edge term doubled, the pump
+       density doubled, the replica line doubled, the chain's flicker left
+       unscaled) and shows that the budget tests named for it fail.
+   * - DR-39
+     - The kit's model cards carry no noise parameters, so flicker comes
+       from the transistor model's built-in defaults. Flicker is 41% of
+       vbp's noise and 10% of the bias chain's at 1 MHz, and scaled by 0.1
+       and by 10 it gave 3.16 and 3.98 ps at N = 12.
+     - medium (no design fault)
+     - The budget prints the jitter with every flicker part scaled by 0.1
+       and by 10 beside the estimate, and the datasheet states that the
+       flicker coefficients are the model's defaults.
+     - The budget bench's jitter_flicker_x0p1_ps and jitter_flicker_x10_ps,
+       3.15 and 3.95 ps beside the 3.23 ps estimate in the CI run of
+       65505c8. tests/test_budget.py checks that the scale moves every
+       flicker part and nothing else. The datasheet, section 7.6.
+   * - DR-40
+     - At tt and code 19 the block bench gave 75.9 uA (charge over one cycle
+       at a 200 ps offset, which the loop fit takes) and the pump bench
+       92.5 uA (slope between plus and minus 15 ps), 22% apart with no note
+       of why. The budget took 47.9 uA at N = 12.
+     - medium
+     - One definition of the pump current, shared by the fit, the budget and
+       the pump bench, with the other explained.
+     - Open item pump-balance-reach names both figures. One definition of
+       the pump current shared by the fit, the budget and the pump bench,
+       in the pump notes (planned).
+   * - DR-41
+     - ss at 0.665 V and -40 C with R and C at +20%: the oscillator deck of
+       band 11 had no operating point (NaN at a kit inverter's internal
+       node). With DC levels in place of the kit inverters that drive the
+       codes it solved in 3.9 s, and bias_ref with the VIC, and the ring
+       alone, solved too, so no loop of the IP has a zero-current state. At
+       that crossing vbp sits at 0.106 V at the top band, at the replica's
+       stated floor of 0.1 V, so the top band's regulation there is not
+       judged.
+     - medium
+     - The crossing decks start from the codes' levels (a nodeset on the
+       code nodes), and every crossing row is measured.
+     - Open items crossing-ss-cold and crossing-ff-rc-high. make crossings
+       with every block row measured at the four crossings
+       (doc/crossings.md) (planned).
+   * - DR-42
+     - ss, 0.665 V, -40 C, 10 uA: an NMOS copy into a PMOS diode with 0.2 V
+       on each degeneration resistor kept 21 to 32 mV across the copy and
+       lost 21% of its current at 8 fins, 9% at 32 and 3% at 128 (7.5% at
+       8 fins and 1.4% at 32 with 0.15 V). With 0.2 V under bias_ref's N11,
+       iref sits at 0.44 to 0.52 V and leaves 0.15 to 0.22 V for N10. The
+       VIC's band-15 cell kept only 0.114 V at ss.
+     - high
+     - Matching mainly from fins and length. Degeneration is at most about
+       0.12 V a side at 32 fins or more for 10 uA, none on N10 above a
+       degenerated N11, and the band-15 cell stays above 4 kT/q at
+       Vd = +0.3 V. Each stack is checked at ss and 0.665 V, at -40 C and
+       125 C.
+     - The mismatch bench's operating points without mismatch at ss and
+       0.665 V, at -40 C and 125 C, which print each copy's Vds less its
+       saturation voltage (headroom_*_ss_cold_mv, headroom_*_ss_hot_mv) and
+       the band-15 cell's Vds: 99 and 101 mV in the CI run of 65505c8,
+       against 4 kT/q of 80 and 137 mV, so the cell is under 4 kT/q at
+       125 C. The stacks below the model's saturation voltage are open item
+       headroom-ss.
+   * - DR-43
+     - A code-19 unit with its 8-fin switch into lfp at ss and -40 C: the
+       source gave 66.9, 65.9 and 62.3 uA at Vd = -0.2, 0 and +0.2 V without
+       degeneration, and 58.9, 55.4 and 46.0 uA with 0.2 V. At +0.2 V the up
+       and down charges then differed by 6%, 19% and 26% with none, 0.15 V
+       and 0.2 V, about 4, 13 and 18 ps with the 68.5 ps reset pulse of ss,
+       so a step of N that lands there misses the relock row.
+     - high
+     - No degeneration on the pump's output units, which match their master
+       by fins and length (4 fins at l = 320n a unit), and the balance held
+       at the logic's real reach.
+     - Open item pump-balance-reach. The pump bench at both ends of the held
+       reach, rows pump_balance_reach_low and pump_balance_reach_high
+       (planned).
+   * - DR-44
+     - The pump's up current passes four ratios. Over 48 seeds the built
+       bias_ref gave 5.3% across R4 from the amplifier alone and 24.7% from
+       N7 to N10 (26% at N10). Four ratios at 5% make 10%, which puts the top
+       bandwidth near 14.7 MHz at three sigma against 14 MHz, and a sample
+       sigma of 5% from 16 seeds has a one-sided 95% upper bound of 7.2%.
+     - high
+     - The end currents are held to 7% with about 3.5% a ratio, the
+       amplifier (offset at most about 14 mV on 0.4 V) and N7 to N10
+       included, on 64 seeds, whose bound factor is about 1.17.
+     - The mismatch bench over 64 seeds at tt, rows mismatch_pump_sigma_19,
+       mismatch_pump_sigma_12 and mismatch_vic_sigma at 7% (4.87, 6.01 and
+       3.80% in the CI run of 65505c8) and mismatch_bandwidth_high at 14 MHz
+       (12.91 MHz). At code 12 the sample sigma of 6.01% has a one-sided 95%
+       upper bound of about 7.06%, just over the 7% line.
+   * - DR-45
+     - The pump bench took 243 s for 16 seeds, and its balance at plus and
+       minus 0.2 V over the same seeds would take about 730 s, which the
+       pump fault reruns. Eight separate divider releases at about 70 s each
+       add about 560 s a corner at one N, and blocks already took 1910 to
+       2192 s against its 1800 s.
+     - medium
+     - The balance at the reach without mismatch (two runs), one divider
+       deck with eight successive resets, and the mismatch bench as
+       operating points.
+     - The mismatch bench runs as operating points (146 s of CPU in the CI
+       run of 65505c8). Open item bench-cpu-budget. bench_cpu_s and
+       bench_wall_s of every bench and the CI time, recorded in the README
+       (planned).
+   * - DR-46
+     - benches/wake.sp held bias_ref, cal_mux and the VIC only, so its 1.8
+       to 3.3 ns said nothing of vbp restarting under the replica's new en
+       (its first node slews 2.5 pF over about 0.37 V at 0.12 mA, about
+       7.6 ns, then settles at 50 to 109 MHz) or of the ring's start at the
+       end of the wake pulse.
+     - medium
+     - Standby current from an operating point of the whole IP, and a
+       whole-IP wake deck started from its standby operating point, with
+       10 us of standby at a coarse step, that prints vbp within 1% and the
+       ring's full swing before ring_rst is released.
+     - benches/wake.sp, now the whole IP from its standby operating point
+       through 10 us of standby, in the block bench at every corner, row
+       wake at 64 ns: 22, 38 and 18 ns at tt, ss and ff in the CI run of
+       65505c8. tests/test_wake.py runs the deck's measures on stand-in
+       waveforms. The wake runs without mismatch (open item wake-mismatch).

@@ -145,10 +145,10 @@ The closed loop on transistors takes about 4 s of CPU per simulated ns, so the l
 
 | Run | Deck | What it shows |
 |---|---|---|
-| free run | benches/loop.sp | every block on transistors with the pump off: the ring's frequency in the whole deck, the divider latency and the first divided edge |
-| transistor check | benches/loop.sp | Vd corrected from the free run and the measured gain, the reference moved so that an edge meets a divided edge, pump on for 3 cycles before a 100 ps step and 11 after it. It fails where the error before the step exceeds 10 ps or its drift 2 ps a cycle, where a divided period is not 19 ring cycles, or where the correction has the wrong sign. power_mw is the supply power in lock |
-| settling run | benches/loop_settle.sp | behavioural oscillator (model/vco.va) and divider (XSPICE), fitted to the free run, with the transistor reference buffer, detector, pump, filter, bias and mux: 8 reference cycles with the pump off, then the same step and 120 cycles at tt and ff or 160 at ss, the filter zero's tail at that corner's R C1. Divided edges are taken from the oscillator's crossings between time points plus the divider's latency. lock_error_ps is the largest error over the last 40 cycles, settle_move_ps the error's move over the last quarter from a fitted straight line (the plan asks for less than 0.5 ps), and spur_dbc the reference sideband over the settled part, as the narrowband FM of the control ripple through the oscillator model's pole and gain (doc/notes/loop.md, sections 13 and 14) |
-| comparison | benches/loop_compare.sp and model/loop.py | the behavioural loop (the oscillator and divider of the settling run with an XSPICE detector fitted to the pfd bench's delay and reset pulse) and the Python model. The behavioural loop is first run free with the pump off and then started at the check's phase and at the frequency that gives the check's own drift; the bench fails where its error or drift before the step differ from the check's by more than 2 ps or 0.5 ps a cycle. model_error_pct is the larger difference per cycle after the step, as a share of the step. The fit takes the replica pole with the VIC driven directly and counts the VIC's input capacitance in C2 (doc/notes/model.md) |
+| free run | benches/loop.sp | every block on transistors with the pump off for 14 ns, the ring released at 1.2 ns and the counter at 3 ns: the ring's frequency in the whole deck, the divider latency and the first divided edge. It fails where a divided period is not 19 ring cycles |
+| transistor check | benches/loop.sp | Vd corrected from the free run's frequency and the slope of the preset band's curve, ring start and counter release as in the free run, and the reference moved so that an edge meets the first divided edge. The pump turns on half a cycle later and runs 3 cycles before a 100 ps step and 11 after it. A check whose first divided edge lands more than 10 ps from the planned one is run again with the reference moved to that edge (check_retimed_ps). The check prints its error and drift before the step (check_error_before_ps, check_drift_ps) and fails where they exceed 10 ps or 2 ps a cycle, where a divided period is not 19 ring cycles, or where the correction has the wrong sign. power_mw is the supply power in lock before the step |
+| settling run | benches/loop_settle.sp | behavioural oscillator (model/vco.va) and divider (XSPICE) with the transistor reference buffer, detector, pump, filter, bias_ref and cal_mux. The oscillator takes its frequency and the divider its latency from the free run, the gain from the preset band's curve, and the replica pole and the VIC's input capacitance from benches/replica_pole.sp, run through the filter's resistors and with its input driven directly. It runs 8 reference cycles with the pump off, then turns the pump on with the same step and runs 120 cycles at tt and ff or 160 at ss (settle_cycles), the filter zero's tail at that corner's R C1. Divided edges are taken from the oscillator's crossings between time points plus the divider's latency. lock_error_ps is the largest error over the last 40 cycles, settle_move_ps the error's move over the last quarter from a fitted straight line (the plan asks for less than 0.5 ps, open item settle-move-tt), and spur_dbc the reference sideband over the last 40 cycles, as the narrowband FM of the control ripple through the oscillator model's pole and gain (doc/notes/loop.md, sections 13 and 14) |
+| comparison | benches/loop_compare.sp and model/loop.py | the behavioural loop (the oscillator and divider of the settling run with an XSPICE detector fitted to the pfd bench's delay and reset pulse, and the transistor reference buffer, pump, filter, bias_ref and cal_mux) and the Python model. The behavioural loop is first run free with the pump off and then started at the check's phase and at the frequency that gives the check's own drift, on the check's 3 cycles before the step and 11 after it, with the step held to 0.5 ps near every rising reference edge for the detector's input bridges. The Python model starts from the same phase and frequency. The bench fails where the behavioural loop's error or drift before the step differ from the check's by more than 2 ps or 0.5 ps a cycle. model_error_python_pct and model_error_behavioural_pct are each model's largest difference from the check per cycle from the step on, as a share of the 100 ps step, and model_error_pct is the larger. The fit takes the replica pole with the VIC driven directly and counts the VIC's input capacitance in C2 (doc/notes/model.md) |
 
 Three numerical retries stand in the runner, each printed with the figures. The divider deck's operating point at ff is so sensitive to its start that a table 10 uV away decides it, so the runner tries vbn at vbias, the direct Newton solve and vbias + 2 mV in turn (divider_nN_start). A loop deck that stops with a time step too small in its run is run again at 0.8 times its largest step (check_step_scale, settle_step_scale and the like), and one whose operating point fails is run once more with gmin stepping first (check_op_start and the like, doc/notes/loop.md, section 12). Each ngspice run has a hang guard of 110 minutes, above any run's time, and a run that reaches it fails. A deck that fails every try fails the bench. The loop decks' largest step is 4 ps, and the transistor deck's follows the corner's capacitance scale below that (3.2 ps at ff). In windows around every reference edge, after the pump's turn-on and after the counter's release, benches/step_window.va holds the step to 2 ps: the kit's FinFET model has no voltage limiting, a Newton step at the detector's latch could diverge to NaN there, and ngspice retried from that NaN until the run stopped (doc/notes/loop.md, section 11).
 
