@@ -1,4 +1,4 @@
-nitclk closed loop on transistors, ten reference cycles started in lock
+nitclk closed loop on transistors, started in lock, with a phase step
 * =============================================================================
 * loop.sp    closed loop on transistors, started in lock
 * =============================================================================

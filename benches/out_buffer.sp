@@ -16,8 +16,8 @@ Voff    vdd_off 0 {vdd}
 * -----------------------------------------------------------------------------
 * Ring bias
 * -----------------------------------------------------------------------------
-* The diode carries 16/192 of a ring tail current that scales with fin
-* (1.4 mA at 4.75 GHz), so vbn sits where the loop would hold it.
+* The diode carries about 16/384 of a ring tail's current, scaled with fin
+* (2.6 mA at 4.75 GHz at tt), so vbn sits near where the loop holds it.
 Rbias   vdd vbn {2.7k*4.75g/fin*rscale}
 Nbias   vbn vbn 0 0 nmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
 X1 vbn vbp vref 0 vdd vdd 0 replica_bias

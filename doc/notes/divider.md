@@ -161,3 +161,24 @@ At 0.15 fF every first period counted 19, at every corner and N.
 A rerun of the free-run deck at ss and 0.3 fF with the counter's nodes saved (a dev run, t_stop 8 ns) shows the cause. The counter is held in reset with M = 9 loaded (q0 to q3 = 1001) and loadb low. div_rst falls at 3.023 ns, and the next rising prescaler edge comes at 3.062 ns. loadb is still rising through that edge (0.47 V at 3.06 ns). The terminal-count flip-flop samples its input mid-transition, and qb4 falls for about 60 ps. This gives a runt divided pulse from 3.09 to 3.16 ns and a runt mc from 3.10 to 3.16 ns. The runt mc is too short for the prescaler to take its divide-by-3 cycle, so the first period has no swallow and counts 18. In steady state mc is high for 646 ps, a whole prescaler cycle. The divider deck has rst tied low, and its counter starts from the operating point's state of the dynamic nodes. It shows the same runt on its first edge.
 
 The release is asynchronous to the prescaler output. Whether it races with a clock edge depends on where in the cycle it falls, and the doubled loads slow loadb enough that this release did. A runt pulse also reaches the detector. The repair is a reset that is asserted at once and released on the falling edge of the prescaler output, half a prescaler cycle before the edge that counts. The counter then always starts with a whole first period, and the benches count from it. This changes the divider's latency and every loop figure, so it is listed in signoff/pending (wireload-divider-start) for a run of its own. The rows are recorded as missed (divider_count at ss) or not measured (the loop bench's rows at ss) at 0.3 fF in doc/wireload.md.
+
+## 19 Retimed counter reset
+
+div_rst comes from a flip-flop on the reference, so its release falls at any phase of the prescaler output. The counter now asserts its internal reset (rst_int) at once and releases it on a falling edge of clk. A falling-edge TSPC flip-flop, the dual of the count stages, samples rst, and rst_int is rst or the sampled rst. loadb and d4 then settle half a prescaler cycle before the rising edge that counts, against 39 ps in the failing case of section 18. The flip-flop adds 4 NMOS and 4 PMOS clock fins, so the counter loads clk with 28 fins of each type, and the stand-ins on benches/replica_pole.sp and benches/edge_noise_divider.sp were moved from 20 to 28 fins.
+
+benches/divider_release.sp releases the counter eight times at N = 19 and 1.1 times the top of band 15. Each reset lasts 10.75 input cycles, and the releases are 78.25 input cycles apart, 39 prescaler cycles and an eighth of one. Every run between releases holds the same number of swallow cycles, so the release steps through the prescaler period in eighths (5/8 of a period each time). After each release the first divided edge must come N - 2 to N + 1 input cycles later, because the wait for the falling edge spans one prescaler period, the first divided pulse must be at least one input cycle wide, and the next two periods must each count N. The runner also fails the deck where the eight phases leave a gap of more than a quarter period. The row divider_release holds the miscounts at 0. The deck replaces the single divider deck at the top of band 15, and divider_count now covers N = 12 to 19 at N times 250 MHz.
+
+Dev runs of 2026-12-22 on the retimed counter (cb700ef with the counter change, the deck run alone through model/run.py) gave these figures:
+
+| Corner | cwire | Miscounts | First edge (input cycles) | Largest phase gap |
+|---|---|---|---|---|
+| tt | 0.15 fF | 0 | 17.24 to 18.99 | 0.125 |
+| ss | 0.15 fF | 0 | 17.15 to 18.90 | 0.125 |
+| ff | 0.15 fF | 0 | 17.29 to 19.04 | 0.125 |
+| tt | 0.3 fF | 0 | 17.28 to 19.03 | 0.125 |
+| ss | 0.3 fF | 0 | 17.21 to 18.96 | 0.125 |
+| ff | 0.3 fF | 0 | 17.32 to 19.07 | 0.125 |
+
+The same deck with the counter of 65505c8, whose reset is not retimed, fails at tt with 0.15 fF and at ss with 0.3 fF. At one release in four the first divided edge came 0.23 input cycles (tt) or 0.44 input cycles (ss) after the release, a whole extra edge into the detector. The extra period changes the count of swallow cycles between releases, so only four phases were reached and the runner stopped the deck. The 0.15 fF runs of section 18 passed because their single release missed this window. tests/test_release.py holds the ss figures of both counters (tests/cases/release_*_ss_0p3.json).
+
+The behavioural divider of the loop decks and the event model still start a whole count of N ring cycles after the release. The transistor counter's first edge comes N - 2 to N input cycles and its latency after it, so the models start up to two ring cycles (about 0.4 ns at 4.75 GHz) away from the transistors. This moves the initial phase error of a cold start in the models by up to that much. No model run with the retimed start was made.
