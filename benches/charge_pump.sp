@@ -2,8 +2,10 @@ charge_pump testbench: pump charge per cycle into the filter, ref leading and di
 * =============================================================================
 * charge_pump.sp    pump current from the charge of one cycle
 * =============================================================================
-* The pump's hold with en low and its common mode in lock are in pump_hold.sp,
-* which the block bench alone runs; the loop bench takes only the current.
+* The pump's hold with en low and its common mode in lock are in pump_hold.sp.
+* The block bench takes the pump's supply current from here and the mismatch
+* bench the current at a 200 ps offset; the loop's pump current is the slope
+* near lock of pump_mismatch.sp (model/pump.py, loop_current).
 
 .param pump=19
 .param offset=200p

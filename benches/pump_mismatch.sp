@@ -21,6 +21,9 @@ pump_mismatch testbench: detector and pump charge per cycle at three phase offse
 .param off0=0 off1=0 off2=-15p off3=15p
 .param period=4n t0=1n edge=30p
 
+* filter's differential voltage at the start, held over the run
+.param vd_start=0
+
 * -----------------------------------------------------------------------------
 * Supplies
 * -----------------------------------------------------------------------------
@@ -80,7 +83,7 @@ X11 lfp lfn vdd 0 loop_filter
 * Both latches of the detector start clear. Left to the operating point, its
 * bistable latches and reset loop fell on a point from which four of the
 * sixteen samples stopped before the first edge with a time step too small.
-.ic v(lfp)={vdd/2} v(lfn)={vdd/2}
+.ic v(lfp)={vdd/2+vd_start/2} v(lfn)={vdd/2-vd_start/2}
 .ic v(x9.q_ref)=0 v(x9.q_div)=0 v(x9.qb_ref)={vdd} v(x9.qb_div)={vdd}
 
 * -----------------------------------------------------------------------------

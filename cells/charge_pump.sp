@@ -34,19 +34,21 @@ Nbn_off       bn        enb       vss       vss  nmos_lvt l=20n nfin=1  delvtran
 Nfeed_p       bp        bn        srcfeed   vss  nmos_lvt l=40n nfin=768 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(768),1)}
 R3 srcfeed vss {1k*rscale}
 * The units take no degeneration, which would cost their output compliance,
-* so they match the master by fins and length alone. 128 fins at l=320n for
-* 120 uA, so each 4-fin unit gives 3.75 uA. At 32 fins the master alone gave
-* the pump current 3.5% of spread over 64 seeds, and at 128 the spread at
-* code 12 fell from 6.8% to 5.8% over the same seeds.
-Nmaster_p     bp        bp        vdd       vdd  pmos_lvt l=320n nfin=128 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(128),1)}
+* so they match the master by fins and length alone. 768 fins at l=80n for
+* 120 uA, 24 fins a 3.75 uA unit: weak inversion, where a unit keeps its
+* saturation within 0.2 V at ss and 125 C (4 fins at l=320n needed 0.37 V).
+* A unit in weak inversion turns more of its threshold offset into current,
+* and at 16 fins a unit the spread at code 12 was 7.3% over 64 seeds. 32
+* fins gave 6.6%, but their larger unit nodes moved the balance at the low
+* end of the reach to -2.08 ps.
+Nmaster_p     bp        bp        vdd       vdd  pmos_lvt l=80n nfin=768 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(768),1)}
 * pull-up, 1 fin: holds every PMOS unit off while en is low
 Nbp_off       bp        en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
-* 32 fins each at l=320n: the NMOS master takes a quarter of the PMOS
-* master's 120 uA, 30 uA, and the feedback, whose gain a wider master would
-* lower
-Nfeed_n       bnc       bp        vdd       vdd  pmos_lvt l=320n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
-Nmaster_n     bnc       bnc       vss       vss  nmos_lvt l=320n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+* 192 fins each at l=80n, the units' density: the NMOS master takes a
+* quarter of the PMOS master's 120 uA, 30 uA
+Nfeed_n       bnc       bp        vdd       vdd  pmos_lvt l=80n nfin=192 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(192),1)}
+Nmaster_n     bnc       bnc       vss       vss  nmos_lvt l=80n nfin=192 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(192),1)}
 Nbnc_off      bnc       enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * -----------------------------------------------------------------------------
@@ -123,45 +125,101 @@ Ngn0_off      gn0       pump0b    vss       vss  nmos_lvt l=20n nfin=1  delvtran
 * -----------------------------------------------------------------------------
 * Current units
 * -----------------------------------------------------------------------------
-* 4 fins at l=320n per 3.75 uA unit, the master's own density
+* 24 fins at l=80n per 3.75 uA unit, the masters' density
 * bit 4: 16 x 3.75 uA
-Nsource_up4   src_up    gp4       vdd       vdd  pmos_lvt l=320n nfin=64 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
-Nsource_dn4   src_dn    gp4       vdd       vdd  pmos_lvt l=320n nfin=64 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
-Nsink_up4     snk_up    gn4       vss       vss  nmos_lvt l=320n nfin=64 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
-Nsink_dn4     snk_dn    gn4       vss       vss  nmos_lvt l=320n nfin=64 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
+Nsource_up4   src_up    gp4       vdd       vdd  pmos_lvt l=80n nfin=384 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(384),1)}
+Nsource_dn4   src_dn    gp4       vdd       vdd  pmos_lvt l=80n nfin=384 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(384),1)}
+Nsink_up4     snk_up    gn4       vss       vss  nmos_lvt l=80n nfin=384 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(384),1)}
+Nsink_dn4     snk_dn    gn4       vss       vss  nmos_lvt l=80n nfin=384 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(384),1)}
 
 * bit 3: 8 x 3.75 uA
-Nsource_up3   src_up    gp3       vdd       vdd  pmos_lvt l=320n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
-Nsource_dn3   src_dn    gp3       vdd       vdd  pmos_lvt l=320n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
-Nsink_up3     snk_up    gn3       vss       vss  nmos_lvt l=320n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
-Nsink_dn3     snk_dn    gn3       vss       vss  nmos_lvt l=320n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nsource_up3   src_up    gp3       vdd       vdd  pmos_lvt l=80n nfin=192 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(192),1)}
+Nsource_dn3   src_dn    gp3       vdd       vdd  pmos_lvt l=80n nfin=192 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(192),1)}
+Nsink_up3     snk_up    gn3       vss       vss  nmos_lvt l=80n nfin=192 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(192),1)}
+Nsink_dn3     snk_dn    gn3       vss       vss  nmos_lvt l=80n nfin=192 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(192),1)}
 
 * bit 2: 4 x 3.75 uA
-Nsource_up2   src_up    gp2       vdd       vdd  pmos_lvt l=320n nfin=16  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
-Nsource_dn2   src_dn    gp2       vdd       vdd  pmos_lvt l=320n nfin=16  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
-Nsink_up2     snk_up    gn2       vss       vss  nmos_lvt l=320n nfin=16  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
-Nsink_dn2     snk_dn    gn2       vss       vss  nmos_lvt l=320n nfin=16  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
+Nsource_up2   src_up    gp2       vdd       vdd  pmos_lvt l=80n nfin=96  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(96),1)}
+Nsource_dn2   src_dn    gp2       vdd       vdd  pmos_lvt l=80n nfin=96  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(96),1)}
+Nsink_up2     snk_up    gn2       vss       vss  nmos_lvt l=80n nfin=96  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(96),1)}
+Nsink_dn2     snk_dn    gn2       vss       vss  nmos_lvt l=80n nfin=96  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(96),1)}
 
 * bit 1: 2 x 3.75 uA
-Nsource_up1   src_up    gp1       vdd       vdd  pmos_lvt l=320n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
-Nsource_dn1   src_dn    gp1       vdd       vdd  pmos_lvt l=320n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
-Nsink_up1     snk_up    gn1       vss       vss  nmos_lvt l=320n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
-Nsink_dn1     snk_dn    gn1       vss       vss  nmos_lvt l=320n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+Nsource_up1   src_up    gp1       vdd       vdd  pmos_lvt l=80n nfin=48  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(48),1)}
+Nsource_dn1   src_dn    gp1       vdd       vdd  pmos_lvt l=80n nfin=48  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(48),1)}
+Nsink_up1     snk_up    gn1       vss       vss  nmos_lvt l=80n nfin=48  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(48),1)}
+Nsink_dn1     snk_dn    gn1       vss       vss  nmos_lvt l=80n nfin=48  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(48),1)}
 
 * bit 0: 1 x 3.75 uA
-Nsource_up0   src_up    gp0       vdd       vdd  pmos_lvt l=320n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
-Nsource_dn0   src_dn    gp0       vdd       vdd  pmos_lvt l=320n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
-Nsink_up0     snk_up    gn0       vss       vss  nmos_lvt l=320n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
-Nsink_dn0     snk_dn    gn0       vss       vss  nmos_lvt l=320n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+Nsource_up0   src_up    gp0       vdd       vdd  pmos_lvt l=80n nfin=24  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
+Nsource_dn0   src_dn    gp0       vdd       vdd  pmos_lvt l=80n nfin=24  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
+Nsink_up0     snk_up    gn0       vss       vss  nmos_lvt l=80n nfin=24  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
+Nsink_dn0     snk_dn    gn0       vss       vss  nmos_lvt l=80n nfin=24  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
 
 * -----------------------------------------------------------------------------
 * Output switches
 * -----------------------------------------------------------------------------
-* 8 fins: about 40 mV across a switch at 71 uA
-Nswitch_upp   lfp       drv_upb   src_up    vdd  pmos_lvt l=20n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
-Nswitch_upn   lfn       drv_up    snk_up    vss  nmos_lvt l=20n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
-Nswitch_dnp   lfn       drv_dnb   src_dn    vdd  pmos_lvt l=20n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
-Nswitch_dnn   lfp       drv_dn    snk_dn    vss  nmos_lvt l=20n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+* 32 fins, so that a switch takes little of a unit's headroom at the held
+* reach
+Nswitch_upp   lfp       drv_upb   src_up    vdd  pmos_lvt l=20n nfin=32  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nswitch_upn   lfn       drv_up    snk_up    vss  nmos_lvt l=20n nfin=32  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nswitch_dnp   lfn       drv_dnb   src_dn    vdd  pmos_lvt l=20n nfin=32  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nswitch_dnn   lfp       drv_dn    snk_dn    vss  nmos_lvt l=20n nfin=32  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+
+* Between pulses each unit's current is steered into hp or hn, which the
+* followers below hold at lfp and lfn, so the unit nodes stay at the output
+* voltage. Left to run into a rail, as before, each unit node took the charge
+* of its devices' capacitance across the rail-to-output voltage and gave it
+* up on the next pulse, about 1.2 fC a cycle at Vd = 0.228 V, a balance error
+* of 17 ps at tt. Same width as the output switches, so the unit node sits
+* at nearly the same voltage in both states.
+Nidle_upp     hp        drv_idle_upb src_up    vdd  pmos_lvt l=20n nfin=32  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nidle_upn     hn        drv_idle_up snk_up    vss  nmos_lvt l=20n nfin=32  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nidle_dnp     hn        drv_idle_dnb src_dn    vdd  pmos_lvt l=20n nfin=32  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nidle_dnn     hp        drv_idle_dn snk_dn    vss  nmos_lvt l=20n nfin=32  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+
+* -----------------------------------------------------------------------------
+* Idle followers
+* -----------------------------------------------------------------------------
+* The up source and the down sink share hp, so only their difference, a few
+* uA, flows in hp between pulses. Each follower is one stage with an NMOS
+* and a PMOS input pair in parallel, because lfp and lfn span 0.21 to 0.45 V
+* at the reach and neither pair alone covers it at 0.665 V. A common offset
+* of hp and hn cancels in the differential charge, and only their difference
+* counts.
+* tail bias, 3.75 uA
+Nbias_feed    bt        bp        vdd       vdd  pmos_lvt l=80n nfin=24  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
+Nbias_t       bt        bt        vss       vss  nmos_lvt l=80n nfin=24  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(24),1)}
+
+* follower of lfp into hp: 75 uA a tail, which holds hp within about 10 mV
+* of lfp at the reach, against 15 mV at half that current
+Nfp_n1        fap       lfp       ftnp      vss  nmos_lvt l=40n nfin=32  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nfp_n2        hp        hp        ftnp      vss  nmos_lvt l=40n nfin=32  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nfp_tn        ftnp      bt        vss       vss  nmos_lvt l=80n nfin=480 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(480),1)}
+Nfp_pa        fap       fap       vdd       vdd  pmos_lvt l=80n nfin=64  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
+Nfp_pb        hp        fap       vdd       vdd  pmos_lvt l=80n nfin=64  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
+Nfp_p1        fbp       lfp       ftpp      vdd  pmos_lvt l=40n nfin=32  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nfp_p2        hp        hp        ftpp      vdd  pmos_lvt l=40n nfin=32  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nfp_tp        ftpp      bp        vdd       vdd  pmos_lvt l=80n nfin=480 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(480),1)}
+Nfp_na        fbp       fbp       vss       vss  nmos_lvt l=80n nfin=64  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
+Nfp_nb        hp        fbp       vss       vss  nmos_lvt l=80n nfin=64  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
+* holds hp while a single unit group is on, 75 uA for 20 ps is 3 mV
+Chp_hold hp vss {0.5p*cscale}
+
+* follower of lfn into hn: 75 uA a tail, which holds hn within about 10 mV
+* of lfn at the reach, against 15 mV at half that current
+Nfn_n1        fan       lfn       ftnn      vss  nmos_lvt l=40n nfin=32  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nfn_n2        hn        hn        ftnn      vss  nmos_lvt l=40n nfin=32  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nfn_tn        ftnn      bt        vss       vss  nmos_lvt l=80n nfin=480 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(480),1)}
+Nfn_pa        fan       fan       vdd       vdd  pmos_lvt l=80n nfin=64  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
+Nfn_pb        hn        fan       vdd       vdd  pmos_lvt l=80n nfin=64  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
+Nfn_p1        fbn       lfn       ftpn      vdd  pmos_lvt l=40n nfin=32  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nfn_p2        hn        hn        ftpn      vdd  pmos_lvt l=40n nfin=32  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nfn_tp        ftpn      bp        vdd       vdd  pmos_lvt l=80n nfin=480 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(480),1)}
+Nfn_na        fbn       fbn       vss       vss  nmos_lvt l=80n nfin=64  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
+Nfn_nb        hn        fbn       vss       vss  nmos_lvt l=80n nfin=64  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
+* holds hn while a single unit group is on, 75 uA for 20 ps is 3 mV
+Chn_hold hn vss {0.5p*cscale}
 
 * -----------------------------------------------------------------------------
 * Switch drivers
@@ -194,6 +252,30 @@ Nnor_dnn2     nor_dn    enb       vss       vss  nmos_lvt l=20n nfin=1  delvtran
 Ndrv_dnbp     drv_dnb   nor_dn    vdd       vdd  pmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 Ndrv_dnbn     drv_dnb   nor_dn    vss       vss  nmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 
+* idle gates: the output drivers' complements while en is high, off while it
+* is low. Taken from the up drivers' own inner nodes, so that each idle
+* switch turns off as its output switch turns on.
+Nidle_upbp1   drv_idle_upb nand_up   vdd       vdd  pmos_lvt l=20n nfin=3   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+Nidle_upbp2   drv_idle_upb en        vdd       vdd  pmos_lvt l=20n nfin=3   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+Nidle_upbn1   drv_idle_upb nand_up   idle_upb_mid vss  nmos_lvt l=20n nfin=6   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
+Nidle_upbn2   idle_upb_mid en        vss       vss  nmos_lvt l=20n nfin=6   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
+Nidle_upp1    idle_up_mid nor_up    vdd       vdd  pmos_lvt l=20n nfin=6   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
+Nidle_upp2    drv_idle_up enb       idle_up_mid vdd  pmos_lvt l=20n nfin=6   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
+Nidle_upn1    drv_idle_up nor_up    vss       vss  nmos_lvt l=20n nfin=3   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+Nidle_upn2    drv_idle_up enb       vss       vss  nmos_lvt l=20n nfin=3   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+
+* idle gates: the output drivers' complements while en is high, off while it
+* is low. Taken from the dn drivers' own inner nodes, so that each idle
+* switch turns off as its output switch turns on.
+Nidle_dnbp1   drv_idle_dnb nand_dn   vdd       vdd  pmos_lvt l=20n nfin=3   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+Nidle_dnbp2   drv_idle_dnb en        vdd       vdd  pmos_lvt l=20n nfin=3   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+Nidle_dnbn1   drv_idle_dnb nand_dn   idle_dnb_mid vss  nmos_lvt l=20n nfin=6   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
+Nidle_dnbn2   idle_dnb_mid en        vss       vss  nmos_lvt l=20n nfin=6   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
+Nidle_dnp1    idle_dn_mid nor_dn    vdd       vdd  pmos_lvt l=20n nfin=6   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
+Nidle_dnp2    drv_idle_dn enb       idle_dn_mid vdd  pmos_lvt l=20n nfin=6   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
+Nidle_dnn1    drv_idle_dn nor_dn    vss       vss  nmos_lvt l=20n nfin=3   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+Nidle_dnn2    drv_idle_dn enb       vss       vss  nmos_lvt l=20n nfin=3   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
+
 * -----------------------------------------------------------------------------
 * Idle clamps
 * -----------------------------------------------------------------------------
@@ -215,6 +297,21 @@ Nnc_off       nc          enb       vss       vss  nmos_lvt l=20n nfin=1  delvtr
 Nsp_off       sp_tail     enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 Nrp_off       rp_tail     enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
+* Followers: tail bias to vss, and every inner node to the rail at which
+* none of its devices conducts. hp and hn go to vdd, and the idle switches
+* between them and the clamped unit nodes are off while en is low.
+Nbt_off       bt        enb       vss       vss  nmos_lvt l=20n nfin=1   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nfap_off      fap       en        vdd       vdd  pmos_lvt l=20n nfin=1   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nftnp_off     ftnp      en        vdd       vdd  pmos_lvt l=20n nfin=1   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nfbp_off      fbp       enb       vss       vss  nmos_lvt l=20n nfin=1   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nftpp_off     ftpp      enb       vss       vss  nmos_lvt l=20n nfin=1   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nhp_off       hp        en        vdd       vdd  pmos_lvt l=20n nfin=1   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nfan_off      fan       en        vdd       vdd  pmos_lvt l=20n nfin=1   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nftnn_off     ftnn      en        vdd       vdd  pmos_lvt l=20n nfin=1   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nfbn_off      fbn       enb       vss       vss  nmos_lvt l=20n nfin=1   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nftpn_off     ftpn      enb       vss       vss  nmos_lvt l=20n nfin=1   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nhn_off       hn        en        vdd       vdd  pmos_lvt l=20n nfin=1   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+
 * Driver stack nodes go to vdd. A NAND stack node held at vss would draw
 * current through the up or dn device on every pulse while en is low.
 Nnand_up_off  nand_up_mid en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
@@ -225,50 +322,69 @@ Nnor_dn_off   nor_dn_mid  en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtr
 * -----------------------------------------------------------------------------
 * Wire loads
 * -----------------------------------------------------------------------------
-C1    enb         vss {cwire}
-C2    pump4b      vss {cwire}
-C3    pump3b      vss {cwire}
-C4    pump2b      vss {cwire}
-C5    pump1b      vss {cwire}
-C6    pump0b      vss {cwire}
-C7    bn          vss {cwire}
-C8    bp          vss {cwire}
-C9    bnc         vss {cwire}
-C10   div_top     vss {cwire}
-C11   vcm_ref     vss {cwire}
-C12   div_bot     vss {cwire}
-C13   pc          vss {cwire}
-C14   sn_tail     vss {cwire}
-C15   rn_tail     vss {cwire}
-C16   nc          vss {cwire}
-C17   sp_tail     vss {cwire}
-C18   rp_tail     vss {cwire}
-C19   gp4         vss {cwire}
-C20   gn4         vss {cwire}
-C21   gp3         vss {cwire}
-C22   gn3         vss {cwire}
-C23   gp2         vss {cwire}
-C24   gn2         vss {cwire}
-C25   gp1         vss {cwire}
-C26   gn1         vss {cwire}
-C27   gp0         vss {cwire}
-C28   gn0         vss {cwire}
-C29   src_up      vss {cwire}
-C30   src_dn      vss {cwire}
-C31   snk_up      vss {cwire}
-C32   snk_dn      vss {cwire}
-C33   nand_up     vss {cwire}
-C34   nand_up_mid vss {cwire}
-C35   drv_up      vss {cwire}
-C36   nor_up      vss {cwire}
-C37   nor_up_mid  vss {cwire}
-C38   drv_upb     vss {cwire}
-C39   nand_dn     vss {cwire}
-C40   nand_dn_mid vss {cwire}
-C41   drv_dn      vss {cwire}
-C42   nor_dn      vss {cwire}
-C43   nor_dn_mid  vss {cwire}
-C44   drv_dnb     vss {cwire}
-C45   srcfeed     vss {cwire}
+C1    enb          vss {cwire}
+C2    pump4b       vss {cwire}
+C3    pump3b       vss {cwire}
+C4    pump2b       vss {cwire}
+C5    pump1b       vss {cwire}
+C6    pump0b       vss {cwire}
+C7    bn           vss {cwire}
+C8    bp           vss {cwire}
+C9    bnc          vss {cwire}
+C10   div_top      vss {cwire}
+C11   vcm_ref      vss {cwire}
+C12   div_bot      vss {cwire}
+C13   pc           vss {cwire}
+C14   sn_tail      vss {cwire}
+C15   rn_tail      vss {cwire}
+C16   nc           vss {cwire}
+C17   sp_tail      vss {cwire}
+C18   rp_tail      vss {cwire}
+C19   gp4          vss {cwire}
+C20   gn4          vss {cwire}
+C21   gp3          vss {cwire}
+C22   gn3          vss {cwire}
+C23   gp2          vss {cwire}
+C24   gn2          vss {cwire}
+C25   gp1          vss {cwire}
+C26   gn1          vss {cwire}
+C27   gp0          vss {cwire}
+C28   gn0          vss {cwire}
+C29   src_up       vss {cwire}
+C30   src_dn       vss {cwire}
+C31   snk_up       vss {cwire}
+C32   snk_dn       vss {cwire}
+C33   nand_up      vss {cwire}
+C34   nand_up_mid  vss {cwire}
+C35   drv_up       vss {cwire}
+C36   nor_up       vss {cwire}
+C37   nor_up_mid   vss {cwire}
+C38   drv_upb      vss {cwire}
+C39   nand_dn      vss {cwire}
+C40   nand_dn_mid  vss {cwire}
+C41   drv_dn       vss {cwire}
+C42   nor_dn       vss {cwire}
+C43   nor_dn_mid   vss {cwire}
+C44   drv_dnb      vss {cwire}
+C45   srcfeed      vss {cwire}
+C46   bt           vss {cwire}
+C47   fap          vss {cwire}
+C48   ftnp         vss {cwire}
+C49   fbp          vss {cwire}
+C50   ftpp         vss {cwire}
+C51   hp           vss {cwire}
+C52   fan          vss {cwire}
+C53   ftnn         vss {cwire}
+C54   fbn          vss {cwire}
+C55   ftpn         vss {cwire}
+C56   hn           vss {cwire}
+C57   drv_idle_upb vss {cwire}
+C58   idle_upb_mid vss {cwire}
+C59   drv_idle_up  vss {cwire}
+C60   idle_up_mid  vss {cwire}
+C61   drv_idle_dnb vss {cwire}
+C62   idle_dnb_mid vss {cwire}
+C63   drv_idle_dn  vss {cwire}
+C64   idle_dn_mid  vss {cwire}
 
 .ends charge_pump

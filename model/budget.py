@@ -319,12 +319,12 @@ def corner_scales():
 
 
 def pump_current():
-    """Pump current per code unit, A, from one run at PUMP_CODE."""
-    figures = run_deck("charge_pump", "budget_pump_current", pump=PUMP_CODE)
-    up, down = need(figures, "icp_ua", "charge_pump"), need(figures, "icp_dn_ua", "charge_pump")
+    """Pump current per code unit, A, near lock at PUMP_CODE (model/pump.py)."""
+    from model import pump
+    up, down = pump.loop_current(PUMP_CODE, "budget_pump_current")
     if min(up, down) <= 0:
-        raise spice.SimulationError(f"charge_pump: pump currents {up} and {down} uA")
-    return (up + down) / 2 * 1e-6 / PUMP_CODE
+        raise spice.SimulationError(f"pump_mismatch: pump currents {up * 1e6} and {down * 1e6} uA")
+    return (up + down) / 2 / PUMP_CODE
 
 
 def build_loop(n, unit, kvco, pole_hz, reset_s, latency_s):

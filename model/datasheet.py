@@ -63,6 +63,8 @@ SOURCE = {
     "divider_release":         ("schematic", "blocks, eight counter releases"),
     "bias_chain_jitter":       ("estimate",  "blocks, .noise of a ring tail"),
     "pump_balance":            ("schematic", "pump, without mismatch"),
+    "pump_balance_reach_low":  ("schematic", "pump, without mismatch, Vd at the low end of the reach"),
+    "pump_balance_reach_high": ("schematic", "pump, without mismatch, Vd at the high end of the reach"),
     "power_up":                ("schematic", "blocks, vdd ramp"),
     "wake":                    ("schematic", "blocks, wake deck of the whole IP"),
     "standby_power":           ("schematic", "blocks, standby operating point of the whole IP"),

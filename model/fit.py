@@ -10,7 +10,7 @@ from model.loop import Loop
 
 F_REF       = 250e6
 N_RANGE     = range(12, 20)
-PUMP_CODE   = 19            # code at which the pump bench measures icp_up and icp_dn
+PUMP_CODE   = 19            # code of model/pump.py's loop_current, icp_up and icp_dn
 FILTER_R    = 4.7e3
 FILTER_C1   = 24e-12
 # 1.0 pF across the filter and the 0.2 pF common-mode capacitors of both
@@ -18,8 +18,8 @@ FILTER_C1   = 24e-12
 FILTER_C2   = 1.1e-12
 
 INPUTS = {
-    "icp_up_a":   "pump current, ref leading, at pump code 19 (A)",
-    "icp_dn_a":   "pump current, div leading, at pump code 19 (A)",
+    "icp_up_a":   "pump current near lock, divided edge late, charge per cycle per second of offset, code 19 (A)",
+    "icp_dn_a":   "pump current near lock, divided edge early, charge per cycle per second of offset, code 19 (A)",
     "kvco_hz_v":  "VCO gain of each N's calibrated band after trim (Hz/V)",
     "pole_hz":    "replica pole (Hz)",
     "reset_s":    "detector reset pulse (s)",

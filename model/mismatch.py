@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import fit, oscillator, run, spice, trim  # noqa: E402
+from model import fit, oscillator, pump, run, spice, trim  # noqa: E402
 
 SEEDS        = tuple(range(1, 65))
 CODES        = (19, 12)
@@ -251,11 +251,9 @@ def ring_point(tag, band, gain, vd):
 
 
 def pump_charge():
-    figures = run.run_deck("charge_pump", "pump_charge", pump=CODES[0])
-    missing = [name for name in ("icp_ua", "icp_dn_ua") if name not in figures]
-    if missing:
-        raise spice.SimulationError(f"the charge_pump deck printed no {', '.join(missing)}")
-    return figures
+    """The loop's pump current at code 19, as the fit and the budget take it (model/pump.py)."""
+    up, down = pump.loop_current(CODES[0], "pump_charge")
+    return {"icp_ua": up * 1e6, "icp_dn_ua": down * 1e6}
 
 
 def loop_figures(results, nominal, charge, vdd):
@@ -339,7 +337,7 @@ def bench():
             figures[f"{name.replace('hr_', 'headroom_')}_{label}_mv"] = value
     figures["seeds"] = len(SEEDS)
 
-    lines.append("Loop inputs: pump current at code 19 from the charge_pump deck of this run, scaled for each seed "
+    lines.append("Loop inputs: pump current at code 19 as the loop takes it (model/pump.py, loop_current) in this run, scaled for each seed "
                  "and code by its DC up current against the nominal one; VCO gain from the logic's trim rule "
                  f"(target {run.TRIM_TARGET} counts, and one {GAIN_STEP:.0%} code step under it), because the trim "
                  "calibrates the VCO gain and nothing calibrates the pump current; replica pole, detector reset and "

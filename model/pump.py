@@ -7,8 +7,9 @@
 # reference cycle; the offset of the divided edge at which that charge is
 # zero is where the loop locks, and so the sample's static phase error. The
 # samples are fixed seeds with every FinFET's threshold drawn at the
-# specification's 25 mV over the square root of its fins; one run without
-# mismatch gives the design's own balance and its up and down currents.
+# specification's 25 mV over the square root of its fins; runs without
+# mismatch give the design's own balance at Vd = 0 and at both ends of the
+# held reach, and its up and down currents.
 
 import math
 import os
@@ -21,6 +22,10 @@ from model import spice  # noqa: E402
 
 SEEDS      = tuple(range(1, 17))
 PUMP_CODE  = 19
+# The logic holds Vd within Vcal less two counts, 0.228 V at tt. The reach
+# points run without mismatch only, because 16 seeds at each would triple
+# the bench's CPU.
+REACH_V    = 0.228
 # deck cycles whose divided edge is offset; cycle 0 settles from the operating point
 CYCLES     = (1, 2, 3)
 
@@ -73,10 +78,12 @@ def deck():
     return (spice.ROOT / "benches" / "pump_mismatch.sp").read_text()
 
 
-def sample(seed):
-    """One run: seed None is the design without mismatch."""
-    tag = "pump_nominal" if seed is None else f"pump_seed{seed:02d}"
-    params = {"pump": PUMP_CODE}
+def sample(seed, vd=0.0, code=PUMP_CODE, tag=None):
+    """One run at filter voltage vd: seed None is the design without mismatch."""
+    tag = tag or ("pump_nominal" if seed is None else f"pump_seed{seed:02d}")
+    params = {"pump": code}
+    if vd:
+        params["vd_start"] = f"{vd:.4f}"
     preamble = ()
     if seed is not None:
         params["mismatch"] = 1
@@ -98,15 +105,44 @@ def sample(seed):
             "cm_c": max(abs(figures["qc1"]), abs(figures["qc3"]))}
 
 
+def loop_current(code=PUMP_CODE, tag="pump_current"):
+    """Up and down pump currents, A, as the loop's gain takes them: the charge per
+    cycle per second of divided-edge offset near lock, without mismatch.
+
+    The block bench's fit, the loop bench and the budget take the pump current
+    from here, and the pump bench prints the same figures at code 19.
+    """
+    result = sample(None, code=code, tag=tag)
+    return result["up_a"], result["down_a"]
+
+
 def bench():
     if os.environ.get("SIGNOFF_CORNER", "") != "tt":
-        raise ValueError(f"the mismatch bench is set at tt, and this run is at "
+        raise ValueError(f"the pump bench is set at tt, and this run is at "
                          f"{os.environ.get('SIGNOFF_CORNER') or 'no corner'}")
-    tasks = {"nominal": lambda: sample(None)}
+    tasks = {"nominal": lambda: sample(None),
+             "reach_low": lambda: sample(None, -REACH_V, tag="pump_reach_low"),
+             "reach_high": lambda: sample(None, REACH_V, tag="pump_reach_high")}
     tasks.update({seed: (lambda seed=seed: sample(seed)) for seed in SEEDS})
     results = spice.parallel(tasks)
     nominal = results.pop("nominal")
-    return summary(nominal, results)
+    reach = {side: results.pop(f"reach_{side}") for side in ("low", "high")}
+    figures, lines = summary(nominal, results)
+    figures |= reach_figures(reach)
+    return figures, lines
+
+
+def reach_figures(reach):
+    """Balance and currents at both ends of the held reach, without mismatch."""
+    figures = {}
+    for side in ("low", "high"):
+        r = reach[side]
+        figures[f"reach_{side}_error_ps"] = r["error_s"] * 1e12
+        figures[f"reach_{side}_outside_offsets"] = int(not r["inside"])
+        figures[f"reach_{side}_up_ua"] = r["up_a"] * 1e6
+        figures[f"reach_{side}_down_ua"] = r["down_a"] * 1e6
+    figures["reach_v"] = REACH_V
+    return figures
 
 
 def worst_seed(results, seeds=SEEDS):

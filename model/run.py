@@ -17,6 +17,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import closed_loop, measure, oscillator, spice  # noqa: E402
+from model import pump as pump_bench  # noqa: E402
 
 ROOT = spice.ROOT
 F_REF = 250e6
@@ -331,6 +332,7 @@ def blocks():
     first = spice.parallel({
         "oscillator": oscillator_table,
         "pump": lambda: run_deck("charge_pump", pump=N_LOOP),
+        "current": lambda: pump_bench.loop_current(N_LOOP, "pump_current"),
         "pfd": lambda: run_deck("pfd"),
         "pole": replica_pole,
         "force": lambda: run_deck("force_cm"),
@@ -352,8 +354,8 @@ def blocks():
     release = release_figures(release_found, N_LOOP) | {"start": release_found["start"]}
 
     figures = {"preset_band": codes[N_LOOP]["band"], "preset_gain": codes[N_LOOP]["gain"]} | osc | {
-        "icp_up_ua": pump["icp_ua"],
-        "icp_dn_ua": pump["icp_dn_ua"],
+        "icp_up_ua": first["current"][0] * 1e6,
+        "icp_dn_ua": first["current"][1] * 1e6,
         "pfd_reset_ps": pfd["reset_ps"],
         "pump_idd_ua": pump["idd"] * 1e6,
         "pump_off_leak_ua": first["hold"]["leak_ua"],
@@ -390,7 +392,7 @@ def blocks():
     from model import relock
     kvco = {n: table.slope(codes[n]["band"], codes[n]["gain"], relock.lock_vd(table, codes[n]["band"], codes[n]["gain"], n) or 0.0)
             for n in N_RANGE}
-    loop_inputs = {"icp_up_a": pump["icp_ua"] * 1e-6, "icp_dn_a": pump["icp_dn_ua"] * 1e-6, "kvco_hz_v": kvco,
+    loop_inputs = {"icp_up_a": first["current"][0], "icp_dn_a": first["current"][1], "kvco_hz_v": kvco,
                    "pole_hz": first["pole"], "reset_s": pfd["reset_ps"] * 1e-12, "latency_s": latency}
     figures |= fit.rows(loop_inputs)
     if corner == "tt":
@@ -399,7 +401,7 @@ def blocks():
     # event model: relock after every step of N by one in the held band
     _, _, folder = spice.environment()
     rscale, cscale = fit.corner_scales()
-    loop_values = {"icp_unit": (pump["icp_ua"] + pump["icp_dn_ua"]) / 2 * 1e-6 / N_LOOP,
+    loop_values = {"icp_unit": sum(first["current"]) / 2 / N_LOOP,
                    "r": closed_loop.FILTER_R * rscale, "c1": closed_loop.FILTER_C1 * cscale,
                    "c2": closed_loop.FILTER_C2 * cscale, "pole_hz": first["pole"], "latency_s": latency,
                    "pfd_reset_s": pfd["reset_ps"] * 1e-12}
@@ -501,7 +503,7 @@ def loop():
 
     first = spice.parallel({
         "oscillator": oscillator_stage,
-        "pump": lambda: run_deck("charge_pump", pump=N_LOOP),
+        "pump": lambda: pump_bench.loop_current(N_LOOP, "pump_current"),
         "pfd": lambda: closed_loop.detector_timing(deck("pfd")),
         "pole": replica_pole,
         "pole_direct": lambda: closed_loop.direct_pole(deck("replica_pole")),
@@ -513,7 +515,7 @@ def loop():
     pole, cin = pole_and_input(1 / (2 * np.pi * first["pole"]), 1 / (2 * np.pi * first["pole_direct"]), rscale)
     fit = {"f0": free["frequency"] - kvco * vd0, "kvco": kvco, "latency": free["latency"],
            "pole_hz": pole, "cin": cin, "delay": first["pfd"]["delay"], "reset": first["pfd"]["reset"],
-           "icp": (first["pump"]["icp_ua"] + first["pump"]["icp_dn_ua"]) / 2 * 1e-6}
+           "icp": sum(first["pump"]) / 2}
 
     def check_and_compare():
         """The transistor check, then the behavioural loop from its measured phase and frequency error."""

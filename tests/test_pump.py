@@ -19,6 +19,7 @@ OFFSETS = (-15e-12, 0.0, 15e-12)
 RESET   = 50e-12
 UNIT    = 90e-6
 PS      = 1e-12
+UA      = 1e-6
 
 
 def charge(offset, up=UNIT, down=UNIT, extra=0.0):
@@ -40,13 +41,13 @@ def test_offset_charge_gives_its_time():
     # 0.27 fC of extra up charge is 3 ps of the down current
     error, inside = pump.zero_offset(OFFSETS, charges(extra=0.27e-15))
     assert inside
-    assert error / PS == pytest.approx(-3.0, rel=1e-9)
+    assert error / PS == pytest.approx(-3.0, abs=1e-6)
 
 
 def test_currents_from_slopes():
     up, down = pump.currents(OFFSETS, charges(up=100e-6, down=80e-6))
-    assert up == pytest.approx(100e-6)
-    assert down == pytest.approx(80e-6)
+    assert up / UA == pytest.approx(100.0, abs=1e-6)
+    assert down / UA == pytest.approx(80.0, abs=1e-6)
 
 
 def test_doubled_up_current_moves_balance_by_reset_and_is_flagged():
@@ -54,7 +55,7 @@ def test_doubled_up_current_moves_balance_by_reset_and_is_flagged():
     # outside the offsets run, so the result is an extrapolation and says so.
     error, inside = pump.zero_offset(OFFSETS, charges(up=2 * UNIT))
     assert not inside
-    assert error / PS == pytest.approx(-RESET / PS, rel=1e-9)
+    assert error / PS == pytest.approx(-RESET / PS, abs=1e-6)
     assert abs(error) > 2e-12
 
 
@@ -124,3 +125,91 @@ def test_summary_figures_and_lines():
         "seed  1: static error   -3.00 ps, up  80.00 uA, down  90.00 uA, common-mode charge 0.200 fC",
         "seed  2: static error   +1.00 ps (extrapolated), up  90.00 uA, down  95.00 uA, common-mode charge 0.500 fC",
     ]
+
+
+# =============================================================================
+# Reach points and the loop's pump current
+# =============================================================================
+
+def fake_sample(errors_ps, up_ua=70.0, down_ua=71.0):
+    """A stand-in for pump.sample that records its calls and returns an error by filter voltage."""
+    calls = []
+
+    def sample(seed, vd=0.0, code=pump.PUMP_CODE, tag=None):
+        calls.append((seed, vd, code, tag))
+        error = errors_ps[vd] if seed is None else 0.5
+        return {"tag": tag, "error_s": error * PS, "inside": True, "up_a": up_ua * UA, "down_a": down_ua * UA,
+                "cm_c": 0.0}
+    return sample, calls
+
+
+def test_reach_points_run_without_mismatch_at_both_signs(monkeypatch):
+    errors = {0.0: -0.14, -pump.REACH_V: -1.9, pump.REACH_V: 1.7}
+    sample, calls = fake_sample(errors)
+    monkeypatch.setattr(pump, "sample", sample)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    figures, _ = pump.bench()
+    reach = [call for call in calls if call[1] != 0.0]
+    assert sorted(call[1] for call in reach) == [-pump.REACH_V, pump.REACH_V]
+    assert all(call[0] is None for call in reach)
+    assert sum(call[0] is not None for call in calls) == len(pump.SEEDS)
+    assert figures["reach_low_error_ps"] == pytest.approx(-1.9, abs=1e-9)
+    assert figures["reach_high_error_ps"] == pytest.approx(1.7, abs=1e-9)
+    assert figures["nominal_error_ps"] == pytest.approx(-0.14, abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high, judged", [
+    (-1.9, 1.7, True),
+    (-3.8, 1.7, False),       # twice the low end's error
+    (-1.9, 3.4, False),       # twice the high end's error
+])
+def test_reach_figures_against_the_balance_rows(low, high, judged):
+    reach = {"low": {"error_s": low * PS, "inside": True, "up_a": 68 * UA, "down_a": 77 * UA},
+             "high": {"error_s": high * PS, "inside": False, "up_a": 75 * UA, "down_a": 69 * UA}}
+    figures = pump.reach_figures(reach)
+    assert figures["reach_low_error_ps"] == pytest.approx(low, abs=1e-9)
+    assert figures["reach_high_error_ps"] == pytest.approx(high, abs=1e-9)
+    assert figures["reach_low_outside_offsets"] == 0 and figures["reach_high_outside_offsets"] == 1
+    assert figures["reach_high_up_ua"] == pytest.approx(75.0, abs=1e-9)
+    assert figures["reach_low_down_ua"] == pytest.approx(77.0, abs=1e-9)
+    assert all(-2 <= figures[f"reach_{side}_error_ps"] <= 2 for side in ("low", "high")) == judged
+
+
+def test_reach_points_take_the_filter_voltage_into_the_deck(monkeypatch):
+    seen = {}
+
+    def run(tag, body, params=None, preamble=()):
+        seen[tag] = params
+        raise pump.spice.SimulationError("stop")
+    monkeypatch.setattr(pump.spice, "run", run)
+    for vd, tag in ((0.0, "zero"), (-pump.REACH_V, "low"), (pump.REACH_V, "high")):
+        with pytest.raises(pump.spice.SimulationError):
+            pump.sample(None, vd, tag=tag)
+    assert "vd_start" not in seen["zero"]
+    assert float(seen["low"]["vd_start"]) == pytest.approx(-228.0 / 1000, abs=1e-9)
+    assert float(seen["high"]["vd_start"]) == pytest.approx(228.0 / 1000, abs=1e-9)
+    assert all("mismatch" not in params for params in seen.values())
+
+
+def test_pump_bench_refuses_another_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    with pytest.raises(ValueError, match="at tt"):
+        pump.bench()
+
+
+def test_loop_current_is_the_slope_near_lock(monkeypatch):
+    sample, calls = fake_sample({0.0: 0.0}, up_ua=70.5, down_ua=71.2)
+    monkeypatch.setattr(pump, "sample", sample)
+    up, down = pump.loop_current(12, "budget_pump_n12")
+    assert (up / UA, down / UA) == (pytest.approx(70.5, abs=1e-9), pytest.approx(71.2, abs=1e-9))
+    assert calls == [(None, 0.0, 12, "budget_pump_n12")]
+
+
+def test_loop_current_follows_the_charge_slope():
+    # the slope near lock, not the charge of one long pulse over its length
+    offsets = (-15e-12, 0.0, 15e-12)
+    share = 0.3e-15
+    charges = [charge(x, up=70 * UA, down=72 * UA) + (share if x > 0 else 0.0) for x in offsets]
+    up, down = pump.currents(offsets, charges)
+    assert up / UA == pytest.approx(70 + share / 15e-12 / UA, abs=1e-6)
+    assert down / UA == pytest.approx(72.0, abs=1e-6)

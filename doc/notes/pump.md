@@ -196,4 +196,119 @@ The pump current has no trim, so the loop's bandwidth and margin follow it, and 
 
 ## 17 Planted pump fault
 
-tests/faults/pump_up_unit.patch draws bit 4's up source with 16 fins, the width of bit 3's unit, in place of 32. In a dev run of a copy of 0d49a9a with the patch applied (tt, without mismatch), the up current fell to 68.3 uA against 86.3 uA down, and the balance moved to +14.4 ps, outside pump_balance's 2 ps. tests/test_pump.py shows the same on ideal pulses: a fifth less up current, a doubled up current (moved by a whole reset pulse, and marked as extrapolated) and a swapped offset sign (refused) all fail.
+tests/faults/pump_up_unit.patch draws bit 4's up source with half its fins, the width of bit 3's unit (192 in place of 384 since section 18). In a dev run of the pump bench on a patched copy of the tree (2026-12-22, on f71969f with the cell of section 18, tt, without mismatch), the up current fell to 51.1 uA against 67.8 uA down, and the balance moved to +16.1 ps, outside pump_balance's 2 ps (and +15.9 and +16.7 ps at the ends of the reach). tests/test_pump.py shows the same on ideal pulses: a fifth less up current, a doubled up current (moved by a whole reset pulse, and marked as extrapolated) and a swapped offset sign (refused) all fail.
+
+## 18 Balance over the held reach
+
+The logic holds Vd within Vcal less two counts, 0.228 V at tt, 0.215 V at ss and 0.240 V at ff. At those ends the pump bench's deck, with the filter started at Vd and run without mismatch, gave the balance below for the cell of 65505c8, against about 0.15 ps at Vd = 0. The dev runs were made on 2026-12-22 on 65505c8. An error marked (e) lies outside the offsets run and is extrapolated.
+
+| Corner | Vd (V) | Balance at -Vd (ps) | Balance at +Vd (ps) |
+|---|---|---|---|
+| tt | 0.228 | -17.25 (e) | +16.57 (e) |
+| ss, 125 C | 0.215 | -27.29 (e) | +25.89 (e) |
+| ss, -40 C | 0.215 | -15.40 (e) | +14.70 |
+| ff | 0.240 | -11.50 | +11.19 |
+
+There were two causes. The larger one was charge sharing at the unit nodes. Between pulses each group of units ran its node into a rail (src_up to vdd, snk_up to vss), and the next pulse returned the charge of that node's capacitance across the rail-to-output voltage into the filter. That charge is the same for up and down only at Vd = 0, and the difference is about C Vd a cycle, 1.2 fC at 0.228 V with the filter's charge read cycle by cycle (qd of the deck at zero offset), or 17 ps of the down current. The smaller cause was the units themselves. At 4 fins and l=320n a unit needed 0.37 V of Vds at ss and 125 C (0.26 V at tt), and the up source at the high end of the reach had about 0.19 V at ss, so its current fell with Vd. Even in saturation the kit's FinFETs lose about 3% of current for each 0.1 V less of Vds at every length tried up to l=1280n, so the units' output conductance alone leaves about 1.3 to 1.5 ps at the reach at tt.
+
+The repair has three parts:
+
+- Between pulses each unit group's current is steered into hp (up source and down sink) or hn (down source and up sink) by idle switches of the output switches' width, and two one-stage followers hold hp at lfp and hn at lfn. Each follower has an NMOS and a PMOS input pair in parallel, because lfp and lfn span 0.21 to 0.45 V at the reach and neither pair covers that range at 0.665 V. The up source and the down sink share hp, so only the difference of their currents, a few uA, flows in a follower between pulses.
+- The units are 24 fins at l=80n a 3.75 uA unit, in weak inversion, with the masters at the same density (768 fins PMOS, 192 fins NMOS). The output and idle switches are 32 fins.
+- The idle switches' gates are taken from the output drivers' inner nodes through one gate each (NAND with en for the PMOS idle switches, NOR with enb for the NMOS ones), so that each idle switch turns off as its output switch turns on and both are off while en is low.
+
+The balance of the repaired cell from the same deck is given below (dev runs of 2026-12-22 on 65505c8 with the cell of this section). The tt figures are the pump bench's own (dev run of 2026-12-22 on 7ac44b1 with this cell, 123 s of CPU for its 19 runs, against 108 s for 17 runs in the CI run of 65505c8).
+
+| Corner | Vd (V) | Balance at -Vd (ps) | Balance at 0 (ps) | Balance at +Vd (ps) |
+|---|---|---|---|---|
+| tt | 0.228 | -1.93 | -0.14 | +1.70 |
+| ss, 125 C | 0.215 | -2.97 | -0.17 | +2.71 |
+| ss, -40 C | 0.215 | -1.83 | -0.13 | +1.59 |
+| ff | 0.240 | -1.47 | -0.12 | +1.26 |
+
+The rows pump_balance_reach_low and pump_balance_reach_high hold the tt figures within 2 ps. ss at 125 C stays above 2 ps at both ends. Even with ideal followers (voltage-controlled sources in place of the followers' outputs) the tt balance was +1.29 and -1.54 ps with 32-fin units, so the units' output conductance sets the floor. The transistor followers leave hp about 10 mV below lfp at 0.45 V and within 2 mV at 0.21 V, which costs about 0.5 ps. At 0.45 V the PMOS pair's tail runs out of headroom, and the most likely cause is the NMOS mirror of that pair, which carries more current at its larger Vds. Wider tails and longer mirrors made the offset larger.
+
+The steps tried, each at tt with the pump bench's deck at Vd = -0.228 and +0.228 V, are listed below.
+
+| Form | Balance at -Vd and +Vd (ps) | Result |
+|---|---|---|
+| 65505c8: 4 fins at l=320n, 8-fin switches, nodes run into the rails | -17.25, +16.57 | charge sharing and units out of saturation |
+| Source switches, one a bit, units (16 fins at l=80n) with drains on the filter | -5.20, +4.99 | the gate lines kicked back on every pulse, and the current near lock fell to 18 uA |
+| Units of 16 fins at l=80n, 16-fin switches, nodes run into the rails | -9.89, +9.85 | in saturation, with the charge sharing left |
+| The same with 32-fin switches | -7.64, +7.51 | as above |
+| Idle current into a node held at vdd/2 (ideal source), 8 fins at l=80n a unit | -6.57, +6.38 | a fixed node leaves C Vd, only with the smaller node capacitance of units in saturation |
+| Idle nodes held at lfp and lfn by ideal sources, 16 fins at l=80n, 32-fin switches | -1.97, +1.73 | the floor of the output conductance |
+| Transistor followers, idle gates on the output drivers of the other type | -2.29, +2.05 | the idle switches would conduct while en is low |
+| The same with en-gated NAND and NOR chains of their own from up and upb | -2.74, +2.52 | the idle switches no longer changed with the output switches |
+| Idle gates from the drivers' inner nodes (the cell), 16 fins a unit | -1.82, +1.59 | met, with pump sigma at code 12 of 7.33% over 64 seeds |
+| The same, 32 fins a unit | -2.08, +1.86 | pump sigma 6.59%, low end missed |
+| The same, 24 fins a unit | -1.93, +1.70 | kept, pump sigma 6.89% |
+| Transmission-gate output and idle switches | -2.55, +2.31 | more channel charge, not kept |
+
+The followers take 75 uA a tail, four tails in all, and their bias 3.75 uA, so the pump's supply current over one cycle of benches/charge_pump.sp rose from 235 to about 640 uA at tt (dev run with 16 fins a unit, whose tails and bias were the same).
+
+With en low, every new inner node is held at a rail by a 1-fin clamp (the followers' mirror gates and tails, hp and hn at vdd, the tail bias at vss). The held pump of benches/pump_hold.sp then found its operating point at tt, ss (125 C and -40 C) and ff (-40 C and 125 C). Its differential leak into the filter was -9.8 pA at tt, -41 pA at ss and -14 pA at ff, against -2.2, -10 and -3.5 pA before. The common mode of the lock copy now moves by 10.4 mV over its five cycles at tt (3.3 mV before), because the wider NMOS master has more transconductance, so the feedback's current moves bnc less (dev runs of the deck alone with the cell of 16 fins a unit).
+
+## 19 Headroom at ss
+
+The mismatch bench's headroom runs (ss, 0.665 V, nominal devices, the common mode at vdd/2, pump code 19 with its outputs at Vd = +0.215 V, the up source driving the higher side) gave the margins below, as Vds less the model's saturation voltage. They come from dev runs of the mismatch bench on 2026-12-22, on 65505c8 and on f71969f with the cell of section 18.
+
+| Device | 65505c8, -40 C (mV) | 65505c8, 125 C (mV) | Cell of section 18, -40 C (mV) | Cell of section 18, 125 C (mV) |
+|---|---|---|---|---|
+| Nsource_up4, up source of bit 4 | -73 | -195 | +122 | +65 |
+| Nsink_up4, up sink of bit 4 | -36 | -106 | +125 | +76 |
+| Nfeed_p, feed from bias_ref | +54 | +35 | +208 | +269 |
+| Nfeed_n, feed of the NMOS master | +50 | -47 | +313 | +322 |
+
+The followers' devices are not in the headroom print. At the high end of the reach each follower's PMOS pair and tail leave saturation, as intended, while its NMOS pair holds the node, and the other way round at the low end.
+
+## 20 Pump current for the loop
+
+The loop's small-signal gain takes the pump current as the charge per reference cycle per second of divided-edge offset near lock. The pump bench already measures that slope, between offsets of 0 and plus or minus 15 ps, on benches/pump_mismatch.sp without mismatch. model/pump.py's loop_current() returns it, and the block bench's fit and event model, the loop bench's fit and the budget take the pump current from there, at code 19 and scaled by N/19. The budget took 47.9 uA at N = 12, which is 75.9 uA at code 19 scaled by 12/19, so it had no definition of its own.
+
+benches/charge_pump.sp divides one cycle's filter charge at a 200 ps offset by that offset. A pulse that long averages over the edges, where the units' currents differ from their settled value. With the 65505c8 cell, whose unit nodes ran into the rails between pulses, the 200 ps figure was 77.8 uA at tt, against 65.4 (up) and 66.2 uA (down) near lock. With the cell of section 18 the unit nodes stay at the output voltage, and the figures are 71.4 uA at 200 ps and 70.5 and 71.2 uA near lock (mismatch and pump benches, dev runs of 2026-12-22 on f71969f). The 22% between 75.9 and 92.5 uA of the design review's DR-40 came from an earlier cell and was not retraced. The deck still gives the pump's supply current to the block bench, and the mismatch bench still scales its 200 ps figure by each seed's DC current.
+
+## 21 Static error of the settled loop
+
+The loop bench's settling run of 65505c8 (CI run, last 40 reference cycles) stood at -0.94 ps at tt, -1.50 ps at ss and -2.24 ps at ff. Its data files were reread and three parts were separated with cheap decks, as follows.
+
+- The bench reads each divided edge as the oscillator's interpolated crossing plus the divider's latency. The behavioural divider sees that crossing only at the next time point, so its output at the detector comes up to one step later. The loop locks that later edge, and the edge that the bench reads leads it by 1.22, 0.77 and 1.01 ps at tt, ss and ff (mean over the same cycles). This part is the measurement's, not the pump's.
+- At the detector's inputs the settling run has the reference through ref_buffer (a fast edge) and the divider's 20 ps ramp without source resistance, while the pump bench drives both inputs with 30 ps edges through 200 Ohm. A copy of the pump bench's deck with the settling run's inputs (the offsets taken between the vdd/2 crossings at the detector) gave -3.37, -2.67 and -3.65 ps at Vd = 0 with the 65505c8 cell, against -0.17, -0.21 and -0.13 ps on the pump bench.
+- The pump's balance at the lock's Vd (52.8, 14.0 and 63.7 mV at tt, ss and ff) was +3.03, +1.30 and +2.25 ps with the 65505c8 cell on the pump bench's deck.
+
+The copy with the settling run's inputs at the lock's Vd gave -0.18, -1.19 and -1.18 ps, against -0.24, -0.95 and -1.23 ps at the detector in the settling run (the tt run was still settling by about 0.3 ps over its last 40 cycles). The filter's leakage (tens of pA from the held pump, 0.67 nA from the mux at ss) is worth under 0.05 ps. The earlier figures of -5.3 and +5.1 ps came from runs whose data were not kept, so they were not retraced.
+
+With the cell of section 18 the pump's part falls to +0.36 ps at 52.8 mV at tt, and the copy with the settling run's inputs gives -3.06, -2.44 and -3.76 ps at the lock's Vd. The settled loop is therefore expected at about -4.3, -3.2 and -4.8 ps, within the lock row's 10 ps, and most of it comes from the detector's unequal input edges in the settling run and from the grid of the behavioural divider.
+
+## 22 Rows with the cell of section 18
+
+The rows that the pump feeds were rerun at tt with the cell of section 18 and the pump current of section 20. The pump and loop benches ran on 7ac44b1, the mismatch and block benches on f71969f (dev runs of 2026-12-22), and the other column is the CI run of 65505c8. The budget bench and the block and loop benches at ss and ff were not run.
+
+| Row or figure | CI run of 65505c8 | Dev run with the cell | Limit |
+|---|---|---|---|
+| pump_balance (ps) | -0.17 | -0.14 | -2 to 2 |
+| pump_balance_reach_low (ps) | (not a row) | -1.93 | -2 to 2 |
+| pump_balance_reach_high (ps) | (not a row) | +1.70 | -2 to 2 |
+| static_phase_error, worst of 16 seeds (ps) | 5.01 | 4.78 | at most 20 |
+| mismatch_pump_sigma_19 (%) | 4.87 | 5.81 | at most 7 |
+| mismatch_pump_sigma_12 (%) | 6.01 | 6.89 | at most 7 |
+| mismatch_bandwidth_low (MHz) | 7.94 | 7.10 | at least 6 |
+| mismatch_bandwidth_high (MHz) | 12.91 | 12.05 | at most 14 |
+| mismatch_margin (deg) | 55.36 | 55.95 | at least 50 |
+| bandwidth_low, tt (MHz) | 10.51 | 9.44 | at least 6 |
+| bandwidth_high, tt (MHz) | 11.16 | 10.01 | at most 14 |
+| phase_margin, tt (deg) | 56.47 | 57.05 | at least 50 |
+| bias_chain_jitter (ps) | 1.41 | 1.46 | at most 1.5 |
+| relock (us) | 0.50 | 0.49 | at most 1 |
+| cold_lock (us) | 7.04 | 7.04 | at most 10 |
+| lock, tt (ps) | 1.43 | 3.58 | at most 10 |
+| power, tt (mW) | 16.78 | 17.03 | at most 20 |
+| model_agreement, tt (%) | 2.88 | 2.71 | at most 20 |
+| pump current near lock, code 19 (uA) | 65.4 and 66.2 (dev run) | 70.5 and 71.2 | |
+| pump supply current, one cycle (uA) | 235 | 644 | |
+| mismatch bench CPU (s) | 146 | 249 | |
+| pump bench CPU (s) | 108 | 123 | |
+| block bench CPU (s) | 1286 | 1929 | |
+| loop bench CPU (s) | 1240 | 1328 | |
+
+The loop bandwidth falls by about 10% because the fit now takes the current near lock, 70.8 uA against 77.7 uA from the 200 ps charge of the old cell, and the bias chain's jitter rises with it to within 0.04 ps of its row. The settling run now stands at -3.34 ps over its last 40 cycles (-3.55 ps over the last 10, still settling), and at -2.23 ps at the detector's inputs, close to the -3.06 ps that section 21 gives for its inputs at the lock's Vd. The transistor check before its step stands at -1.13 ps (-1.51 ps in the CI run). The block bench's CPU was taken while other runs loaded the machine to 6 to 8 on 8 cores, and on f71969f that bench also runs the counter's release deck, which 65505c8 did not have, so the two CPU figures do not compare the pump alone.
