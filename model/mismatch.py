@@ -164,6 +164,10 @@ HEADROOM = (
     ("pump_nfeed_n",         "x3.nfeed_n",      "x3.bnc",      "vdd"),
     ("pump_nsource_up4",     "x3.nsource_up4",  "x3.src_up",   "vdd"),
     ("pump_nsink_up4",       "x3.nsink_up4",    "x3.snk_up",   "0"),
+    ("pump_nfp_tn",          "x3.nfp_tn",       "x3.ftnp",     "0"),
+    ("pump_nfp_tp",          "x3.nfp_tp",       "x3.ftpp",     "vdd"),
+    ("pump_nfn_tn",          "x3.nfn_tn",       "x3.ftnn",     "0"),
+    ("pump_nfn_tp",          "x3.nfn_tp",       "x3.ftpn",     "vdd"),
 )
 
 
