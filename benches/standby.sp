@@ -39,6 +39,9 @@ Vref   ref   0 0
 .subckt code_bit out vdd vss level=0
 Vlevel in vss {(1-level)*vdd}
 X1 vss vdd in out INVx1_ASAP7_75t_L
+* DC hold of the bit, as on the vco bench
+Vhold hold vss {level*vdd}
+Lhold hold out 1
 .ends code_bit
 
 Xn4 n4 vbch 0 code_bit level={n_4}
@@ -75,6 +78,13 @@ Xse sel vbch 0 code_bit level=0
 Xip ref clkp clkn div_out n4 n3 n2 n1 n0 pump4 pump3 pump2 pump1 pump0
 + band3 band2 band1 band0 gain2 gain1 gain0 en pump_en ring_rst div_rst bias_rst
 + force sel cal1 cal0 vdd 0 nitclk
+
+* The detector's latches hold either state with ref and div low, and a solve
+* can leave them at their balance point, which draws 44 uA more at tt. They
+* are held clear, as after the last comparison, through 1 H, which carries
+* under 1 nA there.
+Lq_ref xip.xpfd.q_ref 0 1
+Lq_div xip.xpfd.q_div 0 1
 
 * Output loads: 10 fF and a kit BUFx4 on each side
 Cop clkp 0 {10f*cscale}

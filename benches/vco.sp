@@ -46,6 +46,22 @@ X15 0 vlog hiin  lowm  INVx1_ASAP7_75t_L
 X16 0 vlog lowm  en    INVx1_ASAP7_75t_L
 X17 0 vlog hiin  low   INVx1_ASAP7_75t_L
 
+* DC hold of the codes
+* Each code also reaches its node from its level through 1 H, a short in the
+* operating point and open to the run's edges. At ss and -40 C the kit
+* inverters' outputs are soft, and with them alone the operating point of
+* some bands ended in NaN (doc/notes/crossings.md, section 3). The inverters
+* drive the codes through the run.
+Lb3   b3in  band3 1
+Lb2   b2in  band2 1
+Lb1   b1in  band1 1
+Lb0   b0in  band0 1
+Lg2   g2in  gain2 1
+Lg1   g1in  gain1 1
+Lg0   g0in  gain0 1
+Len   hiin  en    1
+Llow  lowin low   1
+
 * -----------------------------------------------------------------------------
 * Ring reset
 * -----------------------------------------------------------------------------
@@ -57,6 +73,7 @@ X17 0 vlog hiin  low   INVx1_ASAP7_75t_L
 Vrst  rstin 0 pulse(0 {vdd} 50p 20p 20p 0.93n 1)
 X18 0 vlog rstin rstm  INVx1_ASAP7_75t_L
 X19 0 vlog rstm  rst   INVx1_ASAP7_75t_L
+Lrst  rstin rst   1
 
 * -----------------------------------------------------------------------------
 * Control voltage
@@ -82,10 +99,10 @@ X23 p0 n0 p1 n1 p2 n2 p3 n3 rst en vbn vbp vdd 0 ring
 * as at the top level.
 X30 p1 n1 low pre_p pre_n vbp vbn vdd 0 prescaler
 X31 pre_p pre_n en pre_out vdd 0 cml2cmos
-* The counter's clock inputs, 20 fins of each type. Left bare, pre_out
+* The counter's clock inputs, 26 fins of each type. Left bare, pre_out
 * rises past vdd at ff and the run stops with a time step too small.
-N1  vdd pre_out vdd vdd pmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
-N2  0   pre_out 0   0   nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
+N1  vdd pre_out vdd vdd pmos_lvt l=20n nfin=26 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(26),1)}
+N2  0   pre_out 0   0   nmos_lvt l=20n nfin=26 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(26),1)}
 X32 p3 n3 en clkp clkn vdd 0 out_buffer
 Cop clkp 0 {10f*cscale}
 Con clkn 0 {10f*cscale}
@@ -112,6 +129,7 @@ X34 0 vlog clkn clkn_load BUFx4_ASAP7_75t_L
 .meas tran freq   param='10/(tlast-tfirst)'
 .meas tran swing  pp v(p2) from=3n
 .meas tran vbn_avg avg v(vbn) from=3n
+.meas tran vbp_avg avg v(vbp) from=3n
 .meas tran isup   avg i(Vdd) from=3n
 .meas tran idd    param='-isup'
 

@@ -42,6 +42,17 @@ X15 0 vlog hiin  lowm  INVx1_ASAP7_75t_L
 X16 0 vlog lowm  en    INVx1_ASAP7_75t_L
 X17 0 vlog hiin  low   INVx1_ASAP7_75t_L
 
+* DC hold of the codes, as on the vco bench
+Lb3   b3in  band3 1
+Lb2   b2in  band2 1
+Lb1   b1in  band1 1
+Lb0   b0in  band0 1
+Lg2   g2in  gain2 1
+Lg1   g1in  gain1 1
+Lg0   g0in  gain0 1
+Len   hiin  en    1
+Llow  low   0     1
+
 * -----------------------------------------------------------------------------
 * Control voltage
 * -----------------------------------------------------------------------------

@@ -44,6 +44,9 @@ Vref   ref   0 0
 .subckt code_bit out vdd vss level=0
 Vlevel in vss {(1-level)*vdd}
 X1 vss vdd in out INVx1_ASAP7_75t_L
+* DC hold of the bit, as on the vco bench
+Vhold hold vss {level*vdd}
+Lhold hold out 1
 .ends code_bit
 
 Xn4 n4 vbch 0 code_bit level={n_4}
@@ -86,6 +89,18 @@ Bdr dr_src 0 v = (1-settled)*vdd/2*(1+tanh((time-t_release)/14e-12))
 X3 0 vbch dr_src div_rst INVx1_ASAP7_75t_L
 Bse se_src 0 v = settled*vdd + (1-settled)*vdd/2*(1-tanh((time-t_release)/14e-12))
 X4 0 vbch se_src sel INVx1_ASAP7_75t_L
+
+* DC hold of the controls. Each hold is the inverse of its source, so its
+* inductor sees only the inverter's delay at the edges.
+Ben_hold en_hold 0 v = v(vbch)-v(en_src)
+Brr_hold rr_hold 0 v = v(vbch)-v(rr_src)
+Bdr_hold dr_hold 0 v = v(vbch)-v(dr_src)
+Bse_hold se_hold 0 v = v(vbch)-v(se_src)
+Len en_hold en       1
+Lrr rr_hold ring_rst 1
+Lbr rr_hold bias_rst 1
+Ldr dr_hold div_rst  1
+Lse se_hold sel      1
 
 * -----------------------------------------------------------------------------
 * Clock generator
