@@ -5,7 +5,7 @@ divider testbench: prescaler, cml2cmos and counter from a ring-stage clock
 
 .param fin=4.75g
 .param nval=19
-.param vbias=0.4
+.param vbias=0.4 step_scale=1
 .param bit4={floor(nval/16)}
 .param bit3={floor(nval/8)-2*floor(nval/16)}
 .param bit2={floor(nval/4)-2*floor(nval/8)}
@@ -101,7 +101,7 @@ X15 ref div up upb dn dnb vdd 0 pfd
 .nodeset v(x1.rstb)={vdd} v(x1.rstd)=0
 * Steps of 5 ps ended the run at 3 GHz with a time step too small where many
 * counter gates switch at once, so the step is held to 2.5 ps below 8 GHz.
-.tran 1p {1.5n+5*nval/fin} 0 {min(2.5p,1/(50*fin))}
+.tran 1p {1.5n+5*nval/fin} 0 {min(2.5p,1/(50*fin))*step_scale}
 
 .meas tran edge1 when v(div)={vdd/2} rise=1
 .meas tran edge2 when v(div)={vdd/2} rise=2

@@ -10,7 +10,7 @@ divider release testbench: eight counter releases across one prescaler period
 * count of swallows in every run the release steps through the prescaler
 * period in eighths.
 .param tin={1/fin} t_first=1n seg={78.25*tin} hold={67.5*tin}
-.param vbias=0.4
+.param vbias=0.4 step_scale=1
 .param bit4={floor(nval/16)}
 .param bit3={floor(nval/8)-2*floor(nval/16)}
 .param bit2={floor(nval/4)-2*floor(nval/8)}
@@ -122,7 +122,7 @@ X15 ref div up upb dn dnb vdd 0 pfd
 .nodeset v(x1.rstb)={vdd} v(x1.rstd)=0
 * Steps of 5 ps ended the run at 3 GHz with a time step too small where many
 * counter gates switch at once, so the step is held to 2.5 ps below 8 GHz.
-.tran 1p {t_first+7*seg+(3*nval+8)*tin} 0 {min(2.5p,1/(50*fin))}
+.tran 1p {t_first+7*seg+(3*nval+8)*tin} 0 {min(2.5p,1/(50*fin))*step_scale}
 
 * per release: its time, the next rising clk, and the first three divided
 * edges and first fall from the assert before it, so an edge in reset counts

@@ -97,25 +97,50 @@ N119  z5   b5   vss  vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_m
 * -----------------------------------------------------------------------------
 * rst from the reference domain is asserted at once and released on a falling
 * clk edge, half a cycle before the rising edge that counts, so loadb and d4
-* settle before it and the first divided period is whole. The flip-flop is
-* the falling-edge dual of the TSPC stages and holds the complement of rst.
-* 2 fins, as the count flip-flops
-N121  x6       rst      vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N122  a6       clk      x6       vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N123  a6       rst      vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N124  b6       clk      vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N125  b6       a6       y6       vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N126  y6       clk      vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N127  q6       b6       vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N128  q6       clk      z6       vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N129  z6       b6       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-* rst_int = rst or the held rst, a NAND of their complements
+* settle before it and the first divided period is whole. The flip-flop is a
+* static six-NAND edge-triggered stage on the inverted clock, preset while rst
+* is high, so every node has one level at DC. Dynamic TSPC versions left the
+* operating point of the loop or divider deck at ff and -40 C unsolved.
+* 2 fins throughout, as the count flip-flops
+N120p clkb     clk      vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N120n clkb     clk      vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N121p0 r1       rst_in_b vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N121p1 r1       r4       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N121p2 r1       r2       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N121n0 r1       rst_in_b r1_s1    vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N121n1 r1_s1    r4       r1_s2    vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N121n2 r1_s2    r2       vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N122p0 r2       r1       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N122p1 r2       clkb     vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N122n0 r2       r1       r2_s1    vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N122n1 r2_s1    clkb     vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N123p0 r3       r2       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N123p1 r3       clkb     vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N123p2 r3       r4       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N123n0 r3       r2       r3_s1    vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N123n1 r3_s1    clkb     r3_s2    vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N123n2 r3_s2    r4       vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N124p0 r4       r3       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N124p1 r4       rst      vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N124n0 r4       r3       r4_s1    vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N124n1 r4_s1    rst      vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N125p0 held     rst_in_b vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N125p1 held     r2       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N125p2 held     heldb    vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N125n0 held     rst_in_b held_s1  vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N125n1 held_s1  r2       held_s2  vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N125n2 held_s2  heldb    vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N126p0 heldb    held     vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N126p1 heldb    r3       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N126n0 heldb    held     heldb_s1 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N126n1 heldb_s1 r3       vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+* rst_int = rst or the held rst
 N130p rst_in_b rst      vdd      vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 N130n rst_in_b rst      vss      vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N131p rst_int  rst_in_b vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N132p rst_int  q6       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N131n rst_int  rst_in_b rint_s   vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N132n rint_s   q6       vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N131p0 rst_int  rst_in_b vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N131p1 rst_int  heldb    vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N131n0 rst_int  rst_in_b rst_int_s1 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N131n1 rst_int_s1 heldb    vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 
 * -----------------------------------------------------------------------------
 * Count state
@@ -326,12 +351,6 @@ R33  b5       vss {1g*rscale}
 R34  y5       vss {1g*rscale}
 R35  z5       vss {1g*rscale}
 R36  q5       vss {1g*rscale}
-R37  x6       vss {1g*rscale}
-R38  a6       vss {1g*rscale}
-R39  b6       vss {1g*rscale}
-R40  y6       vss {1g*rscale}
-R41  z6       vss {1g*rscale}
-R42  q6       vss {1g*rscale}
 
 * -----------------------------------------------------------------------------
 * Wire loads
@@ -431,14 +450,24 @@ C92  m5_s1    vss {cwire}
 C93  m5_s2    vss {cwire}
 C94  m5_s3    vss {cwire}
 C95  swallow  vss {cwire}
-C96  x6       vss {cwire}
-C97  a6       vss {cwire}
-C98  b6       vss {cwire}
-C99  y6       vss {cwire}
-C100 z6       vss {cwire}
-C101 q6       vss {cwire}
-C102 rst_in_b vss {cwire}
-C103 rst_int  vss {cwire}
-C104 rint_s   vss {cwire}
+C96  clkb     vss {cwire}
+C97  r1       vss {cwire}
+C98  r2       vss {cwire}
+C99  r3       vss {cwire}
+C100 r4       vss {cwire}
+C101 held     vss {cwire}
+C102 heldb    vss {cwire}
+C103 rst_in_b vss {cwire}
+C104 rst_int  vss {cwire}
+C105 r1_s1    vss {cwire}
+C106 r1_s2    vss {cwire}
+C107 r2_s1    vss {cwire}
+C108 r3_s1    vss {cwire}
+C109 r3_s2    vss {cwire}
+C110 r4_s1    vss {cwire}
+C111 held_s1  vss {cwire}
+C112 held_s2  vss {cwire}
+C113 heldb_s1 vss {cwire}
+C114 rst_int_s1 vss {cwire}
 
 .ends counter

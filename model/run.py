@@ -160,22 +160,41 @@ def run_name():
 DIVIDER_STARTS = (("vbias", 0.0, True), ("direct Newton", 0.0, False), ("vbias + 2 mV", 0.002, True))
 
 
+# A divider deck that stops in its run with a time step too small is run
+# again at 0.8 times its largest step, from the start that solved. The
+# release deck at ff stopped so 61 ns into its run at 2.5 ps and ran at 2 ps
+# (doc/notes/divider.md, section 20).
+DIVIDER_STEP_SCALES = (1.0, 0.8)
+
+
 def divider_run(tag, n, fin, vbn, name="divider"):
-    """One divider deck, from each start of DIVIDER_STARTS in turn until its operating point solves."""
+    """One divider deck, from each start of DIVIDER_STARTS in turn until its
+    operating point solves, and at each step of DIVIDER_STEP_SCALES in turn
+    until its run ends."""
     body = deck(name)
-    for index, (_, shift, skip_newton) in enumerate(DIVIDER_STARTS):
-        text = body if skip_newton else body.replace("\n.options noopiter\n", "\n")
-        if not skip_newton and text == body:
-            raise spice.SimulationError(f"the {name} deck has no '.options noopiter' line to drop")
-        name = tag if index == 0 else f"{tag}_start{index}"
-        try:
-            figures = run_text(name, text, nodeset=("vbn", vbn + shift), nval=n, fin=f"{fin:.6e}", vbias=f"{vbn:.5f}")
-        except spice.SimulationError as error:
-            if "transient op failed" not in str(error).lower() and "initial timepoint" not in str(error).lower():
+    starts = list(enumerate(DIVIDER_STARTS))
+    for scale in DIVIDER_STEP_SCALES:
+        for index, (_, shift, skip_newton) in list(starts):
+            text = body if skip_newton else body.replace("\n.options noopiter\n", "\n")
+            if not skip_newton and text == body:
+                raise spice.SimulationError(f"the {name} deck has no '.options noopiter' line to drop")
+            label = (tag if index == 0 else f"{tag}_start{index}") + ("" if scale == 1.0 else f"_step{scale:g}")
+            try:
+                figures = run_text(label, text, nodeset=("vbn", vbn + shift), nval=n, fin=f"{fin:.6e}",
+                                   vbias=f"{vbn:.5f}", step_scale=f"{scale:g}")
+            except spice.SimulationError as error:
+                message = str(error).lower()
+                last = error
+                if "transient op failed" in message or "initial timepoint" in message:
+                    continue
+                if "timestep too small; time =" in message:
+                    # the operating point solved from this start; keep it at the next step
+                    starts = [(index, DIVIDER_STARTS[index])]
+                    break
                 raise
-            last = error
-            continue
-        return figures | {"start": index}
+            return figures | {"start": index, "step_scale": scale}
+        else:
+            raise last
     raise last
 
 
@@ -351,7 +370,8 @@ def blocks():
     divider = divider_counts([(f"divider_n{n}", n, n * F_REF, table.bias(n * F_REF), "divider") for n in N_RANGE]
                              + [("divider_release", N_LOOP, top, table.bias(top), "divider_release")])
     release_found = divider.pop("divider_release")
-    release = release_figures(release_found, N_LOOP) | {"start": release_found["start"]}
+    release = release_figures(release_found, N_LOOP) | {"start": release_found["start"],
+                                                         "step_scale": release_found["step_scale"]}
 
     figures = {"preset_band": codes[N_LOOP]["band"], "preset_gain": codes[N_LOOP]["gain"]} | osc | {
         "icp_up_ua": first["current"][0] * 1e6,
@@ -384,6 +404,7 @@ def blocks():
     for tag, result in divider.items():
         figures[f"{tag}_miscounts"] = result["miscounts"]
         figures[f"{tag}_start"] = result["start"]
+        figures[f"{tag}_step_scale"] = result["step_scale"]
     figures["divider_miscounts"] = sum(result["miscounts"] for result in divider.values())
     figures |= {f"divider_release_{name}": value for name, value in release.items()}
 

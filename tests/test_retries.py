@@ -151,8 +151,28 @@ def test_divider_without_a_start_fails(divider_runs):
     assert len(fake.calls) == len(runner.DIVIDER_STARTS)
 
 
-def test_divider_stop_in_the_run_is_not_retried(divider_runs):
+def test_divider_stop_in_the_run_is_rerun_at_a_smaller_step(divider_runs):
+    fake = divider_runs(lambda name, text, params: STOP if params["step_scale"] == "1" else None)
+    figures = runner.divider_run("divider_n13", 13, 3.25e9, 0.35867)
+    assert [call[2]["step_scale"] for call in fake.calls] == ["1", "0.8"]
+    assert [call[0] for call in fake.calls] == ["divider_n13", "divider_n13_step0.8"]
+    assert figures["start"] == 0 and figures["step_scale"] == 0.8
+
+
+def test_divider_smaller_step_keeps_the_start_that_solved(divider_runs):
+    # the first start has no operating point; the direct solve runs and stops
+    def fail(name, text, params):
+        if "\n.options noopiter\n" in text:
+            return NO_OP
+        return STOP if params["step_scale"] == "1" else None
+    fake = divider_runs(fail)
+    figures = runner.divider_run("divider_n13", 13, 3.25e9, 0.35867)
+    assert [call[0] for call in fake.calls] == ["divider_n13", "divider_n13_start1", "divider_n13_start1_step0.8"]
+    assert figures["start"] == 1 and figures["step_scale"] == 0.8
+
+
+def test_divider_stop_at_every_step_fails(divider_runs):
     fake = divider_runs(lambda name, text, params: STOP)
     with pytest.raises(spice.SimulationError, match="time = 3.02328e-08"):
         runner.divider_run("divider_n13", 13, 3.25e9, 0.35867)
-    assert len(fake.calls) == 1
+    assert len(fake.calls) == len(runner.DIVIDER_STEP_SCALES)
