@@ -136,7 +136,7 @@ Four planted faults in tests/faults/ are patches that signoff run applies to a c
 |---|---|---|
 | logic_lock_window.patch | the lock window compared with < in place of <= | logic_failures (logic bench) |
 | vic_gate_line_cap.patch | the VIC's gate-line filter capacitor left out | jitter (budget bench, tt) |
-| pump_up_unit.patch | bit 4's up source drawn at 16 fins in place of 32 | pump_balance (pump bench, tt) |
+| pump_up_unit.patch | bit 4's up source drawn at 192 fins in place of 384 | pump_balance (pump bench, tt) |
 | flow_route_iterations.patch | the detailed router of the logic's flow stopped after its second pass, to shorten the run | route_violations (flow bench) |
 
 The oscillator table is composed, because the replica bias makes the ring's frequency a function of its tail bias alone. The vco bench (benches/vco.sp, ring loaded by the prescaler and the output buffer) gives the ring's frequency against its mean vbn at every band and at the two ends of the range, and one DC run of benches/vic_dc.sp gives the VIC's vbn at every band, gain code and Vd. Direct runs at the ends of the range, at the preset and at gain code 0 check the composition, and table_difference_pct is the largest difference. f_low and f_high are the direct runs.

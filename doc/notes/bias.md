@@ -2,7 +2,7 @@
 
 ## 1 Noise of the tail current
 
-The ring's frequency follows its tail current, so every device between the last filter of the bias chain and the ring tails adds jitter in proportion to its relative current noise. benches/tail_noise.sp runs a .noise of one ring tail's drain current over the whole chain (bias_ref, cal_mux, vic, vbn) with the ring, its replica and the prescaler hanging on vbn. The probe tail is a copy of a ring tail (192 fins, l=40n) with its drain held at the ring's mean tail-node level from the vco bench. model/noise.py turns the spectrum into rms jitter from 10 kHz to 100 MHz through the loop's error transfer at tt (pump current 4.73 uA times N, 4.7 kOhm, 24 pF, 1.1 pF, 1.98 GHz/V, 100 MHz replica pole). The chain total leaves out the probe itself (ring noise) and the bench's two 4.7 kOhm filter resistors (filter noise).
+The ring's frequency follows its tail current, so every device between the last filter of the bias chain and the ring tails adds jitter in proportion to its relative current noise. benches/tail_noise.sp runs a .noise of one ring tail's drain current over the whole chain (bias_ref, cal_mux, vic, vbn) with the ring, its replica and the prescaler hanging on vbn. The probe tail is a copy of a ring tail (192 fins, l=40n, when this section was written; 384 fins since the ring stages were doubled) with its drain held at the ring's mean tail-node level from the vco bench. model/noise.py turns the spectrum into rms jitter from 10 kHz to 100 MHz through the loop's error transfer at tt (pump current 4.73 uA times N, 4.7 kOhm, 24 pF, 1.1 pF, 1.98 GHz/V, 100 MHz replica pole). The chain total leaves out the probe itself (ring noise) and the bench's two 4.7 kOhm filter resistors (filter noise).
 
 The operating points are given below. alpha is d ln f / d ln I, taken from two band codes of the vco bench at tt with the tail currents that benches/tail_noise.sp prints at the same codes (bands 2 and 3 for N = 12, bands 8 and 9 for N = 19, first-cut vic). The same alpha is used after the mend, because the ring is unchanged. After the mend the N = 19 point is set 0.01 V above band 9's 4.731 GHz with the measured 1.98 GHz/V.
 

@@ -22,7 +22,7 @@ With the foot switch driven by rst and the header by the inverted rst, the foot 
 
 ### 2.4 Ring held near balance in reset
 
-ring_start pulled only p0 up. The loop's inversion then pulled n0 up as well, and the release gave no differential step. At ss the ring grew from numerical noise and had not started by the end of the run. A 48-fin NMOS now pulls n0 down while rst is high, with a 48-fin dummy held off on p0 next to the 96-fin PMOS dummy on n0, so both outputs carry the same load. In reset n0 stands at 0.14 V at tt and 0.36 V at ss with p0 at 0.64 V and 0.63 V (benches/power_up.sp). The open switch leaks 0.11 uA at ss and 125 C with 0.7 V across it, under 1% of the 1.4 mA stage current.
+ring_start pulled only p0 up. The loop's inversion then pulled n0 up as well, and the release gave no differential step. At ss the ring grew from numerical noise and had not started by the end of the run. A 48-fin NMOS now pulls n0 down while rst is high, with a 48-fin dummy held off on p0 next to the 96-fin PMOS dummy on n0, so both outputs carry the same load. In reset n0 stands at 0.14 V at tt and 0.36 V at ss with p0 at 0.64 V and 0.63 V (benches/power_up.sp). The open switch leaks 0.11 uA at ss and 125 C with 0.7 V across it, well under 1% of a stage's current (1.41 mA at 3.0 GHz and 2.60 mA at 4.75 GHz at tt, tail_noise runs of the block bench in the CI run of 65505c8).
 
 ## 3 Results
 
