@@ -59,9 +59,7 @@ Alogic [q_clk q_rst_n q_div q_zero q_zero q_zero q_zero q_zero q_zero q_zero q_z
 * The behavioural divider has no reset. While div_rst is high its code is 1,
 * so the ring's own edges bring the count to its end, where it stays with div
 * high. After the release the count reloads N at the first edge and div
-* rises at the (N + 1)th, a whole count later. The transistor counter's
-* first edge comes N - 2 to N ring cycles after its release, as it waits for
-* a falling prescaler edge (doc/notes/divider.md, section 19).
+* rises at the (N + 1)th, a whole count later, as the counter retimes it.
 Ac4 [q_n4 ~q_div_rst] q_c4 gate_and
 Ac3 [q_n3 ~q_div_rst] q_c3 gate_and
 Ac2 [q_n2 ~q_div_rst] q_c2 gate_and

@@ -5,7 +5,9 @@ divider testbench: prescaler, cml2cmos and counter from a ring-stage clock
 
 .param fin=4.75g
 .param nval=19
-.param vbias=0.4 step_scale=1
+* 16/192 of itail is close to what the 16-fin diode takes as a copy of a
+* 384-fin ring tail (2.6 mA at 4.75 GHz at tt); it is used only without vbias
+.param itail={1.4m*fin/4.75g} vbias=0 step_scale=1
 .param bit4={floor(nval/16)}
 .param bit3={floor(nval/8)-2*floor(nval/16)}
 .param bit2={floor(nval/4)-2*floor(nval/8)}
@@ -22,12 +24,14 @@ Vdiv    vdd_div 0 {vdd}
 * -----------------------------------------------------------------------------
 * Ring bias
 * -----------------------------------------------------------------------------
-* The runner gives vbn as the vco bench measured it at fin, through about
-* the 16-fin diode's own resistance (1/gm), so vbn and the replica's vbp sit
-* where the loop holds them.
+* The 16-fin diode takes a ring tail's current density, so vbn and the
+* replica's vbp sit where the loop holds them at fin.
+* With vbias set, the runner gives vbn itself, as the vco bench measured it
+* at that frequency, through the diode's own resistance (about 1/gm).
+Ibias   vdd vbn {(vbias>0 ? 0 : itail*16/192)}
 Nbias   vbn vbn 0 0 nmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
 Vset    vbn_set 0 {vbias}
-Rset    vbn_set vbn 1k
+Rset    vbn_set vbn {(vbias>0 ? 1k : 1e12)}
 X1 vbn vbp vref 0 vdd vdd 0 replica_bias
 
 * -----------------------------------------------------------------------------

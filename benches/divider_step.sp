@@ -7,9 +7,9 @@ divider step testbench: n from 15 to 16 with skewed code bits
 .param fref=250meg
 .param nold=15
 .param nnew=16
-* current of one 384-fin ring tail at fin, 1.41 mA at 3.0 GHz and 2.60 mA at
-* 4.75 GHz at tt (tail_noise runs of the block bench, CI run of 65505c8)
-.param itail={1.41m+(fin-3g)*0.68m/1g}
+* 16/192 of itail is close to what the 16-fin diode takes as a copy of a
+* 384-fin ring tail (2.6 mA at 4.75 GHz at tt)
+.param itail={1.4m*fin/4.75g}
 * falling reference edge that changes the code, 2 ns after the reload at tt
 .param t_step=10.03n
 * delay from one code bit to the next, n0 first
@@ -35,9 +35,9 @@ Vdiv    vdd_div 0 {vdd}
 * -----------------------------------------------------------------------------
 * Ring bias
 * -----------------------------------------------------------------------------
-* The 16-fin diode takes 16/384 of a ring tail current, so vbn and the
+* The 16-fin diode takes a ring tail's current density, so vbn and the
 * replica's vbp sit where the loop holds them at fin.
-Ibias   vdd vbn {itail*16/384}
+Ibias   vdd vbn {itail*16/192}
 Nbias   vbn vbn 0 0 nmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
 X1 vbn vbp vref 0 vdd vdd 0 replica_bias
 

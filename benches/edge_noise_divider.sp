@@ -137,11 +137,11 @@ X10 ckp ckn mc pre_p pre_n vbp vbn vdd 0 prescaler
 X11 pre_p pre_n vdd clk vdd 0 cml2cmos
 * With clk held at its crossing the counter's own logic loops through
 * half-open clocked stages and the sweep fails, so stage 4 takes the
-* counter's 26 clock fins of each type in its place, as the replica pole
+* counter's 20 clock fins of each type in its place, as the replica pole
 * bench does.
 .if (stage == 4)
-Nclk_p  vdd clk vdd vdd pmos_lvt l=20n nfin=26 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(26),1)}
-Nclk_n  0   clk 0   0   nmos_lvt l=20n nfin=26 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(26),1)}
+Nclk_p  vdd clk vdd vdd pmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
+Nclk_n  0   clk 0   0   nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
 Vmc         mc          0 0
 .else
 X12 clk n4 n3 n2 n1 n0 rst mc div vdd 0 counter

@@ -99,10 +99,10 @@ X23 p0 n0 p1 n1 p2 n2 p3 n3 rst en vbn vbp vdd 0 ring
 * as at the top level.
 X30 p1 n1 low pre_p pre_n vbp vbn vdd 0 prescaler
 X31 pre_p pre_n en pre_out vdd 0 cml2cmos
-* The counter's clock inputs, 26 fins of each type. Left bare, pre_out
+* The counter's clock inputs, 20 fins of each type. Left bare, pre_out
 * rises past vdd at ff and the run stops with a time step too small.
-N1  vdd pre_out vdd vdd pmos_lvt l=20n nfin=26 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(26),1)}
-N2  0   pre_out 0   0   nmos_lvt l=20n nfin=26 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(26),1)}
+N1  vdd pre_out vdd vdd pmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
+N2  0   pre_out 0   0   nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
 X32 p3 n3 en clkp clkn vdd 0 out_buffer
 Cop clkp 0 {10f*cscale}
 Con clkn 0 {10f*cscale}

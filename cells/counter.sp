@@ -93,56 +93,6 @@ N118  q5   clk  z5   vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_m
 N119  z5   b5   vss  vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 
 * -----------------------------------------------------------------------------
-* Reset retiming
-* -----------------------------------------------------------------------------
-* rst from the reference domain is asserted at once and released on a falling
-* clk edge, half a cycle before the rising edge that counts, so loadb and d4
-* settle before it and the first divided period is whole. The flip-flop is a
-* static six-NAND edge-triggered stage on the inverted clock, preset while rst
-* is high, so every node has one level at DC. Dynamic TSPC versions left the
-* operating point of the loop or divider deck at ff and -40 C unsolved.
-* 2 fins throughout, as the count flip-flops
-N120p clkb     clk      vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N120n clkb     clk      vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N121p0 r1       rst_in_b vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N121p1 r1       r4       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N121p2 r1       r2       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N121n0 r1       rst_in_b r1_s1    vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N121n1 r1_s1    r4       r1_s2    vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N121n2 r1_s2    r2       vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N122p0 r2       r1       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N122p1 r2       clkb     vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N122n0 r2       r1       r2_s1    vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N122n1 r2_s1    clkb     vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N123p0 r3       r2       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N123p1 r3       clkb     vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N123p2 r3       r4       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N123n0 r3       r2       r3_s1    vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N123n1 r3_s1    clkb     r3_s2    vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N123n2 r3_s2    r4       vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N124p0 r4       r3       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N124p1 r4       rst      vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N124n0 r4       r3       r4_s1    vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N124n1 r4_s1    rst      vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N125p0 held     rst_in_b vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N125p1 held     r2       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N125p2 held     heldb    vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N125n0 held     rst_in_b held_s1  vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N125n1 held_s1  r2       held_s2  vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N125n2 held_s2  heldb    vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N126p0 heldb    held     vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N126p1 heldb    r3       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N126n0 heldb    held     heldb_s1 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N126n1 heldb_s1 r3       vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-* rst_int = rst or the held rst
-N130p rst_in_b rst      vdd      vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N130n rst_in_b rst      vss      vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N131p0 rst_int  rst_in_b vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N131p1 rst_int  heldb    vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N131n0 rst_int  rst_in_b rst_int_s1 vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N131n1 rst_int_s1 heldb    vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-
-* -----------------------------------------------------------------------------
 * Count state
 * -----------------------------------------------------------------------------
 * The dynamic q nodes each drive one inverter only.
@@ -176,20 +126,20 @@ N64n  tc       upper    vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*a
 * kit NOR2xp33 fins on d4, 3 fins on load for the five muxes. loadb has 2-fin
 * pull-downs: with 1 fin the runs stopped at tc's edge with a time step too
 * small at any step above 6 ps.
-N65p  load_s   rst_int  vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N65p  load_s   rst      vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 N66p  loadb    tc       load_s   vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N65n  loadb    rst_int  vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N65n  loadb    rst      vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 N66n  loadb    tc       vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 N67p  load     loadb    vdd      vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 N67n  load     loadb    vss      vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 * d4 = tc and not rst, taken from loadb
-N68p  d4_s     rst_int  vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N68p  d4_s     rst      vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 N69p  d4       loadb    d4_s     vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N68n  d4       rst_int  vss      vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N68n  d4       rst      vss      vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 N69n  d4       loadb    vss      vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 * 1 fin: rstb is static while the counter runs
-N70p  rstb     rst_int  vdd      vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N70n  rstb     rst_int  vss      vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N70p  rstb     rst      vdd      vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N70n  rstb     rst      vss      vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * -----------------------------------------------------------------------------
 * Decrement
@@ -450,24 +400,5 @@ C92  m5_s1    vss {cwire}
 C93  m5_s2    vss {cwire}
 C94  m5_s3    vss {cwire}
 C95  swallow  vss {cwire}
-C96  clkb     vss {cwire}
-C97  r1       vss {cwire}
-C98  r2       vss {cwire}
-C99  r3       vss {cwire}
-C100 r4       vss {cwire}
-C101 held     vss {cwire}
-C102 heldb    vss {cwire}
-C103 rst_in_b vss {cwire}
-C104 rst_int  vss {cwire}
-C105 r1_s1    vss {cwire}
-C106 r1_s2    vss {cwire}
-C107 r2_s1    vss {cwire}
-C108 r3_s1    vss {cwire}
-C109 r3_s2    vss {cwire}
-C110 r4_s1    vss {cwire}
-C111 held_s1  vss {cwire}
-C112 held_s2  vss {cwire}
-C113 heldb_s1 vss {cwire}
-C114 rst_int_s1 vss {cwire}
 
 .ends counter

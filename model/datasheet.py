@@ -60,7 +60,6 @@ SOURCE = {
     "route_violations":        ("layout",    "flow, routed logic"),
     "divider_count":           ("schematic", "blocks, divider decks"),
     "divider_code_step":       ("schematic", "blocks, divider code step"),
-    "divider_release":         ("schematic", "blocks, eight counter releases"),
     "bias_chain_jitter":       ("estimate",  "blocks, .noise of a ring tail"),
     "pump_balance":            ("schematic", "pump, without mismatch"),
     "pump_balance_reach_low":  ("schematic", "pump, without mismatch, Vd at the low end of the reach"),

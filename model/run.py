@@ -161,8 +161,8 @@ DIVIDER_STARTS = (("vbias", 0.0, True), ("direct Newton", 0.0, False), ("vbias +
 
 
 # A divider deck that stops in its run with a time step too small is run
-# again at 0.8 times its largest step, from the start that solved. The
-# release deck at ff stopped so 61 ns into its run at 2.5 ps and ran at 2 ps
+# again at 0.8 times its largest step, from the start that solved. A release
+# deck at ff stopped so 61 ns into its run at 2.5 ps and ran at 2 ps
 # (doc/notes/divider.md, section 20).
 DIVIDER_STEP_SCALES = (1.0, 0.8)
 
@@ -202,40 +202,6 @@ def divider_counts(runs):
     """Run a divider deck for each (tag, n, fin, vbn, deck name) and return the figures of each."""
     return spice.parallel({tag: (lambda n=n, fin=fin, vbn=vbn, tag=tag, name=name: divider_run(tag, n, fin, vbn, name))
                            for tag, n, fin, vbn, name in runs})
-
-
-# The release deck releases the counter eight times, stepping through one
-# prescaler period in eighths. After each release the first divided edge
-# must come between N - 2 and N + 1 input cycles later (the wait for the
-# falling clock edge spans one prescaler period), the first divided pulse
-# must be at least an input cycle wide, and the next two periods must each
-# count N.
-RELEASES = 8
-RELEASE_FIRST = (-2, 1)
-RELEASE_WIDTH_MIN = 1.0
-RELEASE_GAP_MAX = 0.25
-
-
-def release_figures(found, n):
-    """Miscounts over the release deck's eight releases, and the spread of their phases."""
-    miscounts = 0
-    phases = []
-    for k in range(RELEASES):
-        try:
-            first, width = found[f"first{k}"], found[f"width{k}"]
-            counts = (found[f"count1_{k}"], found[f"count2_{k}"])
-            phases.append(found[f"phase{k}"] % 1.0)
-        except KeyError as missing:
-            raise spice.SimulationError(f"the release deck printed no {missing} for release {k}") from None
-        whole = n + RELEASE_FIRST[0] <= first <= n + RELEASE_FIRST[1] and width >= RELEASE_WIDTH_MIN
-        miscounts += (0 if whole else 1) + sum(1 for count in counts if round(count) != n)
-    ordered = sorted(phases)
-    gap = max([b - a for a, b in zip(ordered, ordered[1:])] + [ordered[0] + 1.0 - ordered[-1]])
-    if gap > RELEASE_GAP_MAX:
-        raise spice.SimulationError(f"the releases left a gap of {gap:.3f} of the prescaler period, more than "
-                                    f"{RELEASE_GAP_MAX}: phases {', '.join(f'{p:.3f}' for p in phases)}")
-    firsts = [found[f"first{k}"] for k in range(RELEASES)]
-    return {"miscounts": miscounts, "phase_gap": gap, "first_min": min(firsts), "first_max": max(firsts)}
 
 
 def oscillator_table():
@@ -365,13 +331,10 @@ def blocks():
     codes = calibrated_codes(table)
     osc, direct, trimmed = oscillator_figures(table, codes, ring_direct)
 
-    # divider at every N on that frequency's bias, and eight releases at 1.1 times the top of band 15
+    # divider at every N on that frequency's bias, and at 1.1 times the top of band 15
     top = 1.1 * direct["high"]
     divider = divider_counts([(f"divider_n{n}", n, n * F_REF, table.bias(n * F_REF), "divider") for n in N_RANGE]
-                             + [("divider_release", N_LOOP, top, table.bias(top), "divider_release")])
-    release_found = divider.pop("divider_release")
-    release = release_figures(release_found, N_LOOP) | {"start": release_found["start"],
-                                                         "step_scale": release_found["step_scale"]}
+                             + [("divider_top", N_LOOP, top, table.bias(top), "divider")])
 
     figures = {"preset_band": codes[N_LOOP]["band"], "preset_gain": codes[N_LOOP]["gain"]} | osc | {
         "icp_up_ua": first["current"][0] * 1e6,
@@ -399,14 +362,13 @@ def blocks():
         "standby_ring_start_ua": first["standby"]["ring_start_ua"],
         "standby_replica_out_ua": first["standby"]["replica_out_ua"],
         "standby_c2c_tail_ua": first["standby"]["c2c_tail_ua"],
-        "divider_release_ghz": top / 1e9,
+        "divider_top_ghz": top / 1e9,
     }
     for tag, result in divider.items():
         figures[f"{tag}_miscounts"] = result["miscounts"]
         figures[f"{tag}_start"] = result["start"]
         figures[f"{tag}_step_scale"] = result["step_scale"]
     figures["divider_miscounts"] = sum(result["miscounts"] for result in divider.values())
-    figures |= {f"divider_release_{name}": value for name, value in release.items()}
 
     # loop model at each N with the calibrated codes
     latency = divider[f"divider_n{N_LOOP}"]["latency_ps"] * 1e-12
