@@ -64,8 +64,10 @@ def main():
     try:
         rows = [row for row in wireload.rows(benches=("blocks",)) if any(applies(row, name) for name, _ in CASES)]
         cases = {name: read_case(Path(args.build) / name) for name, _ in CASES}
+        open_items = wireload.open_rows()
         missing = [f"{row['name']} at {name}" for row in rows for name, (found, error) in cases.items()
-                   if applies(row, name) and row["name"] not in found and error is None]
+                   if applies(row, name) and row["name"] not in found and error is None
+                   and row["name"] not in open_items]
         if missing:
             raise ValueError("no figure for " + "; ".join(missing))
         out = [
@@ -101,6 +103,9 @@ def main():
                 if not applies(row, name):
                     cells.append("not judged here")
                     continue
+                if row["name"] not in found and row["name"] in open_items:
+                    cells.append("open item")
+                    continue
                 if row["name"] not in found:
                     missed.append(f"{row['name']} at {name} (not measured)")
                     cells.append("not measured")
@@ -117,7 +122,8 @@ def main():
             out += ["", "A row marked not measured has no figure because the bench stopped in that run:", ""]
             out += [f"- {name}: {text.replace(str(wireload.ROOT) + '/', '')}" for name, text in stopped]
         unmeasured = sorted({name for name, _ in CASES for row in rows
-                             if applies(row, name) and row["name"] not in cases[name][0]})
+                             if applies(row, name) and row["name"] not in cases[name][0]
+                             and row["name"] not in open_items})
         failed = [text for text in missed if not text.endswith("(not measured)")]
         out += ["", "## 3 Summary", "",
                 f"{len(failed)} binding rows missed where measured" + (": " + ", ".join(failed) if failed else "")

@@ -20,6 +20,7 @@ from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parent.parent
 CONFIG  = ROOT / "signoff" / "nitclk.toml"
+PENDING = ROOT / "signoff" / "pending"
 LOADS   = (0.15e-15, 0.3e-15)
 CORNERS = ("tt", "ss", "ff")
 # the benches of the analog rows; the logic's rows carry no wire load
@@ -46,6 +47,16 @@ def rows(config=CONFIG, benches=BENCHES):
     names = [row["name"] for row in found]
     if len(set(names)) != len(names):
         raise ValueError("a row name repeats in the configuration")
+    return found
+
+
+def open_rows(pending=PENDING):
+    """Rows that signoff/pending lists as open (nitclk:spec:ROW), with their reasons."""
+    found = {}
+    for line in Path(pending).read_text().splitlines():
+        if line.startswith("nitclk:spec:"):
+            key, _, reason = line.partition(" ")
+            found[key.split(":")[2]] = reason.strip()
     return found
 
 
@@ -134,13 +145,14 @@ def bench_errors(spec):
     return found
 
 
-def table(config_rows, values, errors=None):
+def table(config_rows, values, errors=None, open_items=None):
     """One line a row and corner.
 
     A figure that a load lacks is taken as not measured where that bench's run
     at that corner and load stopped with an error, and is an error otherwise.
     """
     errors = errors or {}
+    open_items = open_rows() if open_items is None else open_items
     lines, missing = [], []
     for row in config_rows:
         bench = row["figure"].split(".")[0]
@@ -151,6 +163,8 @@ def table(config_rows, values, errors=None):
                             and math.isclose(k[2], load, rel_tol=1e-6)), None)
                 reason = next((text for (b, c, w), text in errors.items()
                                if b == bench and c == corner and math.isclose(w, load, rel_tol=1e-6)), None)
+                if key is None and reason is None and row["name"] in open_items:
+                    reason = "open item: " + open_items[row["name"]]
                 if key is None and reason is None:
                     missing.append(f"{row['name']} at {corner}, cwire {load * 1e15:g} fF")
                 figures.append(None if key is None else values[key])

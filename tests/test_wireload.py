@@ -137,3 +137,16 @@ def test_run_that_did_not_end_gives_no_figure(tmp_path):
     rows = [{"name": "power", "figure": "loop.power_mw", "max": 20, "corners": ["tt"]}]
     assert wireload.read_runs(tmp_path, rows) == {}
     assert "did not end" in wireload.bench_errors(tmp_path)[("loop", "tt", 0.3e-15)]
+
+
+def test_open_row_without_a_figure_is_listed_as_open(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\nnitclk:spec:lock the reason of the item\nother-item      not a row\n")
+    assert wireload.open_rows(pending) == {"lock": "the reason of the item"}
+    rows = [{"name": "lock", "figure": "loop.lock_error_ps", "max": 10, "corners": ["ss"]}]
+    (line,) = wireload.table(rows, {}, {}, wireload.open_rows(pending))
+    assert line["single"] is None and line["reason_single"] == "open item: the reason of the item"
+    assert wireload.missed(line)
+    # a row that is not open still has to have its figure
+    with pytest.raises(ValueError, match="lock at ss, cwire 0.15 fF"):
+        wireload.table(rows, {}, {}, {"jitter": "another row"})

@@ -80,3 +80,7 @@ The divider deck's operating point at ff and -40 C depends on its start, as sect
 - A nodeset on the clock stage's outputs (ckp at vdd, ckn 0.32 V below it) solved every value of the 0d49a9a sweep from the first start, and failed at 8 of the 56 points of f71969f, so it was dropped.
 
 The crossing's failure does not occur on the cells of f71969f at the tested points. At ff_rc_high the hold, which ss_cold needs (section 3), neither mends nor worsens the deck's dependence on its start, which the runner's three starts cover.
+
+## 5 Run on 59d5d30
+
+`make crossings` ran once more on 59d5d30 (2026-12-22), whose counter carried the third retimed reset of doc/notes/divider.md, section 19. At ss_cold, ss_rc_low and ff_rc_high the block bench stopped at the code-step deck's operating point, a failure of that counter, and the ff_hot_low run was stopped when the counter went back to its form of 65505c8. model/crossings.py then stopped on iq_phase_spacing, which no bench measures until the quadrature output is built. It now marks a row that signoff/pending lists as open as an open item in place of an error, as model/wireload.py does (tests/test_wireload.py). The crossings were not rerun on the finished design, so their rows stay open (crossing-ss-cold, crossing-ff-rc-high).

@@ -162,13 +162,23 @@ A rerun of the free-run deck at ss and 0.3 fF with the counter's nodes saved (a 
 
 The release is asynchronous to the prescaler output. Whether it races with a clock edge depends on where in the cycle it falls, and the doubled loads slow loadb enough that this release did. A runt pulse also reaches the detector. The repair is a reset that is asserted at once and released on the falling edge of the prescaler output, half a prescaler cycle before the edge that counts. The counter then always starts with a whole first period, and the benches count from it. This changes the divider's latency and every loop figure, so it is listed in signoff/pending (wireload-divider-start) for a run of its own. The rows are recorded as missed (divider_count at ss) or not measured (the loop bench's rows at ss) at 0.3 fF in doc/wireload.md.
 
-## 19 Retimed counter reset
+## 19 Retimed counter reset, three attempts
 
-div_rst comes from a flip-flop on the reference, so its release falls at any phase of the prescaler output. The counter now asserts its internal reset (rst_int) at once and releases it on a falling edge of clk. A static six-NAND edge-triggered flip-flop on the inverted clock samples rst, and rst_int is rst or the sampled rst. The flip-flop is preset while rst is high, so every one of its nodes has a single level at DC whatever the clock does. loadb and d4 then settle half a prescaler cycle before the rising edge that counts, against 39 ps in the failing case of section 18. The clock inverter adds 2 fins of each type on clk, so the counter loads clk with 26 fins of each type, and the stand-ins on benches/vco.sp, benches/replica_pole.sp and benches/edge_noise_divider.sp were moved from 20 to 26 fins (they had not followed the swallow flip-flop's 4 fins either).
+div_rst comes from a flip-flop on the reference, so its release falls at any phase of the prescaler output. The repair of section 18 asserts the counter's internal reset (rst_int) at once and releases it on a falling edge of clk, so that loadb and d4 settle half a prescaler cycle before the rising edge that counts, against 39 ps in the failing case. rst_int is rst or a copy of rst sampled on the falling edge. Three forms of that flip-flop were built and run on 2026-12-22 (dev runs). Each counted right wherever it ran, and each left the operating point of some deck without a solution at ff or ss, so the counter is back in its form of 65505c8 and the item stays open (wireload-divider-start).
 
-benches/divider_release.sp releases the counter eight times at N = 19 and 1.1 times the top of band 15. Each reset lasts 10.75 input cycles, and the releases are 78.25 input cycles apart, 39 prescaler cycles and an eighth of one. Every run between releases holds the same number of swallow cycles, so the release steps through the prescaler period in eighths (5/8 of a period each time). After each release the first divided edge must come N - 2 to N + 1 input cycles later, because the wait for the falling edge spans one prescaler period, the first divided pulse must be at least one input cycle wide, and the next two periods must each count N. The runner also fails the deck where the eight phases leave a gap of more than a quarter period. The row divider_release holds the miscounts at 0. The deck replaces the single divider deck at the top of band 15, and divider_count now covers N = 12 to 19 at N times 250 MHz.
+The release deck (benches/divider_release.sp in 59d5d30, not in the tree now) releases the counter eight times at N = 19 and 1.1 times the top of band 15. Each reset lasts 10.75 input cycles and the releases are 78.25 input cycles apart, 39 prescaler cycles and an eighth of one. Every run between releases holds the same count of swallow cycles, so the release steps through the prescaler period in eighths (5/8 of a period each time). After each release the first divided edge must come N - 2 to N + 1 input cycles later, because the wait for the falling edge spans one prescaler period, the first divided pulse must be at least one input cycle wide, and the next two periods must each count N. The runner also failed the deck where the eight phases left a gap of more than a quarter period.
 
-Dev runs of 2026-12-22 on the static flip-flop of section 20 (the deck run alone through model/run.py's divider_run, netlist of 276a839 with this counter) gave these figures:
+The counter of 65505c8 fails that deck at tt with 0.15 fF and at ss with 0.3 fF. At one release in four the first divided edge came 0.23 input cycles (tt) or 0.44 input cycles (ss) after the release, a whole extra edge into the detector. The extra period changes the count of swallow cycles between releases, so only four phases were reached. The 0.15 fF runs of section 18 passed because their single release missed this window.
+
+The attempts are listed below. "Release deck" is the deck above at tt, ss and ff with 0.15 and 0.3 fF, run through model/run.py's divider_run.
+
+| Attempt | Flip-flop | Release deck | Other decks |
+|---|---|---|---|
+| 1 | falling-edge TSPC stage clocked on clk, the dual of the count stages | 0 miscounts at all six points | the loop bench's free run at ff had no operating point from either start |
+| 2 | a count stage (rising-edge TSPC) on clkb from a 2-fin inverter, also with pull-downs that set its nodes while rst is high | no operating point at ff from the runner's three starts or from vbn 5 and 10 mV off | the loop deck's operating point at ff solved |
+| 3 | static six-NAND edge-triggered stage on clkb, preset by rst, also with its clocked NAND held high by rst so that no node closes a loop at DC | 0 miscounts at all six points (ff at 0.15 fF at a 2 ps step) | the loop bench ran to its end at ss (with 0.3 fF) and ff, but the code-step deck had no operating point at tt, ss and ff and the divider deck at N = 16 none at ff from any start |
+
+For attempt 1 copies of the loop deck's netlist placed the cause in the flip-flop: the counter of 65505c8 solved, a copy with the flip-flop present and its output unused failed, and one with the flip-flop's clock inputs tied to vss solved. For attempt 3 the code-step deck solved at tt with the flip-flop present and rst_int taken from rst alone, and failed with rst_int taken from the flip-flop even with its clock input tied to vss, with node sets on every node of the flip-flop, with vbn set from the runner, without the deck's shunt option and with a larger gmin. No change of the decks found a start that solves every deck at every corner. Attempt 3's figures of the release deck were:
 
 | Corner | cwire | Miscounts | First edge (input cycles) | Largest phase gap |
 |---|---|---|---|---|
@@ -179,16 +189,10 @@ Dev runs of 2026-12-22 on the static flip-flop of section 20 (the deck run alone
 | ss | 0.3 fF | 0 | 17.20 to 18.95 | 0.125 |
 | ff | 0.3 fF | 0 | 17.32 to 19.07 | 0.125 |
 
-At ff with 0.15 fF the run stopped with a time step too small 61 ns in at the 2.5 ps step, and ran at 2 ps, the runner's second step (section 20). The TSPC flip-flop of section 20 gave 0 miscounts at every one of these points as well.
+With attempt 3 the loop bench at ss with 0.3 fF ran to its end (signoff sim on 59d5d30): lock 2.78 ps, spur -98.5 dBc, power 12.99 mW, model_agreement 3.14%, in 1940 s of CPU and 1200 s of wall time. With the counter of 65505c8 that run still stops at its free run.
 
-The same deck with the counter of 65505c8, whose reset is not retimed, fails at tt with 0.15 fF and at ss with 0.3 fF. At one release in four the first divided edge came 0.23 input cycles (tt) or 0.44 input cycles (ss) after the release, a whole extra edge into the detector. The extra period changes the count of swallow cycles between releases, so only four phases were reached and the runner stopped the deck. The 0.15 fF runs of section 18 passed because their single release missed this window. tests/test_release.py holds the ss figures of both counters (tests/cases/release_*_ss_0p3.json).
+A DC hold of the divider decks' codes and reset through 1 H, as on the vco bench, was also tried with attempts 2 and 3 and dropped, because with it the release deck stopped in its run at ss and ff.
 
-The behavioural divider of the loop decks and the event model still start a whole count of N ring cycles after the release. The transistor counter's first edge comes N - 2 to N input cycles and its latency after it, so the models start up to two ring cycles (about 0.4 ns at 4.75 GHz) away from the transistors. This moves the initial phase error of a cold start in the models by up to that much. No model run with the retimed start was made.
+## 20 Step retry of the divider decks
 
-## 20 Operating points of the retiming flip-flop at ff
-
-The first retiming flip-flop was a falling-edge TSPC stage clocked on clk itself, the dual of the count stages. It passed the release deck at every corner and wire load, but the loop bench's free run at ff stopped at its operating point from the direct solve and from gmin stepping (dev run of 2026-12-22). Copies of that deck's netlist showed the cause in the flip-flop alone: the counter of 65505c8 solved, a copy with the flip-flop present and its output unused failed, and one with the flip-flop's clock inputs tied to vss solved. With rst high and the ring held, clk rests where the flip-flop's dynamic nodes have no defined level. A count stage on an inverted clock (clkb from a 2-fin inverter) then solved the loop deck but failed the release deck's operating point at ff from every start of the runner and from starts 2, 5 and 10 mV away, with or without pull-downs that set its nodes while rst is high.
-
-The flip-flop is now static: the six-NAND edge-triggered stage on clkb, preset by rst. With rst high each of its nodes has one level at any clock level, and both decks solved at ff from their first start. A DC hold of the divider decks' codes and reset through 1 H, as on the vco bench, was also tried and dropped, because with it the release deck stopped in its run at ss and ff.
-
-The release deck at ff with 0.15 fF then stopped 61.1 ns into its run with a time step too small at vbn, at the 2.5 ps step, the same with the older form of the deck's vbn source. At 2 ps it ran to its end with 0 miscounts. The runner now runs a divider deck that stops in its run once more at 0.8 times its largest step, from the start whose operating point solved, and prints the step scale with the counts (divider_nN_step_scale, divider_release_step_scale); tests/test_retries.py shows the order of the retries and that a deck that stops at every step fails.
+With attempt 3 the release deck at ff with 0.15 fF stopped 61.1 ns into its run with a time step too small at vbn at the 2.5 ps step, and ran to its end at 2 ps. The runner now runs a divider deck that stops in its run once more at 0.8 times its largest step, from the start whose operating point solved, and prints the step scale with the counts (divider_nN_step_scale). tests/test_retries.py shows the order of the retries and that a deck that stops at every step fails.
