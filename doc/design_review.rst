@@ -465,8 +465,8 @@ ss cold crossing, and mutations of a copy of the budget code were run against
 its tests. The revised plan was then read once more with small
 operating-point decks on the built cells, which gave DR-42 to DR-46. Each
 finding is listed with its failing case, its severity, the fix and the test or
-run that covers it. A covering test that ends in (planned) belongs to work
-that is not built yet.
+run that covers it, or the open item of signoff/pending that records what is
+not built.
 
 .. list-table::
    :header-rows: 1
@@ -545,11 +545,12 @@ that is not built yet.
      - high
      - The counter's reset is asserted at once and released on a falling
        edge of its clock.
-     - Until then, open item wireload-divider-start.
-       benches/divider_release.sp in the block bench at every corner,
-       releasing the counter at eight phases of one prescaler period in one
-       run, with row divider_release at 0 miscounts, and its runs at 0.3 fF
-       (planned).
+     - Open item wireload-divider-start. A release deck of eight phases
+       of one prescaler period found the fault at tt with 0.15 fF as well.
+       Three retimed forms of the reset each gave 0 miscounts at tt, ss and
+       ff with 0.15 and 0.3 fF, but each left an operating point of the
+       loop, divider or code-step deck unsolved at ff or ss, so the counter
+       keeps its unretimed reset (divider notes, section 19).
    * - DR-37
      - Pump bench at tt without mismatch, filter started at Vd: the offset
        of zero charge was +7.4 ps at +0.25 V and -7.6 ps at -0.25 V against
@@ -560,11 +561,14 @@ that is not built yet.
      - medium
      - The pump's sources and sinks are kept in saturation over the held
        reach, and the settled loop's static error is traced to its cause.
-     - Open item pump-balance-reach. Row pump_balance at Vd = 0 is met now
-       (-0.17 ps in the CI run of 65505c8). The pump bench without mismatch
-       at Vd = 0 and at both ends of the held reach at tt, rows
-       pump_balance, pump_balance_reach_low and pump_balance_reach_high, and
-       the static error's trace in the pump notes (planned).
+     - The pump bench without mismatch at Vd = 0 and at both ends of the
+       held reach at tt, rows pump_balance, pump_balance_reach_low and
+       pump_balance_reach_high (-0.14, -1.93 and +1.70 ps, dev run of
+       2026-12-22). The idle current of each unit is held at the output
+       voltage by followers. The settled loop's static error is traced in
+       the pump notes, section 21. At ss and 125 C the reach ends give
+       -2.97 and +2.71 ps, where no row judges them (open item
+       pump-balance-reach).
    * - DR-38
      - pytest.approx's default absolute tolerance of 1e-12 was larger than
        the quantities compared (densities near 1e-22, jitter near 1e-13 s)
@@ -603,9 +607,12 @@ that is not built yet.
      - medium
      - One definition of the pump current, shared by the fit, the budget and
        the pump bench, with the other explained.
-     - Open item pump-balance-reach names both figures. One definition of
-       the pump current shared by the fit, the budget and the pump bench,
-       in the pump notes (planned).
+     - loop_current of model/pump.py, the charge per cycle per second of
+       offset near lock, which the block bench's fit and event model, the
+       loop bench's fit, the budget and the mismatch bench take, and which
+       the pump bench prints (70.5 and 71.2 uA at code 19 and tt). The
+       one-cycle charge at 200 ps is explained in the pump notes, section
+       20.
    * - DR-41
      - ss at 0.665 V and -40 C with R and C at +20%: the oscillator deck of
        band 11 had no operating point (NaN at a kit inverter's internal
@@ -618,9 +625,10 @@ that is not built yet.
      - medium
      - The crossing decks start from the codes' levels (a nodeset on the
        code nodes), and every crossing row is measured.
-     - Open items crossing-ss-cold and crossing-ff-rc-high. make crossings
-       with every block row measured at the four crossings
-       (doc/crossings.md) (planned).
+     - Open items crossing-ss-cold and crossing-ff-rc-high. The block
+       decks hold their codes at DC through 1 H, and every deck of the
+       block bench's first stage solved at ss_cold (crossing notes, section
+       3). make crossings was not rerun on the finished design.
    * - DR-42
      - ss, 0.665 V, -40 C, 10 uA: an NMOS copy into a PMOS diode with 0.2 V
        on each degeneration resistor kept 21 to 32 mV across the copy and
@@ -650,11 +658,12 @@ that is not built yet.
        so a step of N that lands there misses the relock row.
      - high
      - No degeneration on the pump's output units, which match their master
-       by fins and length (4 fins at l = 320n a unit), and the balance held
+       by fins and length (24 fins at l = 80n a unit), and the balance held
        at the logic's real reach.
-     - Open item pump-balance-reach. The pump bench at both ends of the held
-       reach, rows pump_balance_reach_low and pump_balance_reach_high
-       (planned).
+     - The pump bench at both ends of the held reach at tt, rows
+       pump_balance_reach_low and pump_balance_reach_high. The units keep
+       65 mV or more above their saturation voltage at ss, -40 and 125 C
+       (mismatch bench headroom print).
    * - DR-44
      - The pump's up current passes four ratios. Over 48 seeds the built
        bias_ref gave 5.3% across R4 from the amplifier alone and 24.7% from
@@ -682,8 +691,8 @@ that is not built yet.
        operating points.
      - The mismatch bench runs as operating points (146 s of CPU in the CI
        run of 65505c8). Open item bench-cpu-budget. bench_cpu_s and
-       bench_wall_s of every bench and the CI time, recorded in the README
-       (planned).
+       bench_wall_s of every bench and the CI time are recorded in the
+       README, section 2.
    * - DR-46
      - benches/wake.sp held bias_ref, cal_mux and the VIC only, so its 1.8
        to 3.3 ns said nothing of vbp restarting under the replica's new en
