@@ -44,9 +44,6 @@ Vref   ref   0 0
 .subckt code_bit out vdd vss level=0
 Vlevel in vss {(1-level)*vdd}
 X1 vss vdd in out INVx1_ASAP7_75t_L
-* DC hold of the bit, as on the vco bench
-Vhold hold vss {level*vdd}
-Lhold hold out 1
 .ends code_bit
 
 Xn4 n4 vbch 0 code_bit level={n_4}
@@ -89,18 +86,6 @@ Bdr dr_src 0 v = (1-settled)*vdd/2*(1+tanh((time-t_release)/14e-12))
 X3 0 vbch dr_src div_rst INVx1_ASAP7_75t_L
 Bse se_src 0 v = settled*vdd + (1-settled)*vdd/2*(1-tanh((time-t_release)/14e-12))
 X4 0 vbch se_src sel INVx1_ASAP7_75t_L
-
-* DC hold of the controls. Each hold is the inverse of its source, so its
-* inductor sees only the inverter's delay at the edges.
-Ben_hold en_hold 0 v = v(vbch)-v(en_src)
-Brr_hold rr_hold 0 v = v(vbch)-v(rr_src)
-Bdr_hold dr_hold 0 v = v(vbch)-v(dr_src)
-Bse_hold se_hold 0 v = v(vbch)-v(se_src)
-Len en_hold en       1
-Lrr rr_hold ring_rst 1
-Lbr rr_hold bias_rst 1
-Ldr dr_hold div_rst  1
-Lse se_hold sel      1
 
 * -----------------------------------------------------------------------------
 * Clock generator
@@ -149,6 +134,11 @@ Rgrid grid 0 1k
 * rshunt gives the stack nodes of static gates a path at DC, as on the loop
 * bench.
 .options rshunt=1e9
+* The pump's idle followers start at 0.3 V. With the pump of the held reach
+* the settled operating point at ss failed its gmin and source stepping from
+* the default start, and solved from this one; the pump's clamps then take
+* hp and hn to vdd, as pump_en is low.
+.nodeset v(xip.xcp.hp)=0.3 v(xip.xcp.hn)=0.3
 .save v(vdd) v(en) v(ring_rst) v(xip.vbp) v(xip.vbn) v(xip.xring.vref) i(vip)
 + v(xip.ring_p1) v(xip.ring_n1) v(xip.ring_p2) v(xip.ring_n2) v(xip.ring_p3) v(xip.ring_n3)
 + @n.xip.xring.x4.n4[ids]

@@ -238,7 +238,7 @@ Power-up is covered by RESET. From vdd at 95% of its value, the ring's swing rea
 
 A new N by one step inside the held band's reach keeps band and gain and relocks from the locked state. Any other N reruns BAND and TRIM. Loss of lock is raised when the running totals of reference and divided edges since lock differ by 2, and with auto-relock set and manual codes clear the logic reruns BAND. Calibration fails (cal_fail) only when the target lies outside the final band's reach less one N step, and the nearest codes are then kept.
 
-The logic's div input is connected to div_out. The counter's release is not yet retimed to its own clock, so a release that falls close to a prescaler edge can give a short first period (section 7.6).
+The logic's div input is connected to div_out. The counter's release is not retimed to its own clock, so a release that falls close to a prescaler edge can give an extra divided edge or a short first period (section 7.6).
 
 ### 7.4 Standby
 
@@ -250,13 +250,15 @@ Bit 4 of the control register makes the logic enter LOCK straight from RESET wit
 
 ### 7.6 Pre-layout status
 
-Every figure is pre-layout. Each local net carries an estimated wire load of 0.15 fF, and no analog block is drawn on ASAP7. The layout step therefore reruns the bench of every analog row with every local net's wire load doubled to 0.3 fF, and its table gives each row's figure and margin at both loads. That sweep ran on the cells of 0d49a9a, before the buffer of div_out was added, and covers neither the flow nor the d_cosim rows. In that sweep no met row moved by more than 0.52 ps of lock error, 0.13 MHz of bandwidth or 0.12 deg of margin, apart from the static phase error (6.67 to 8.69 ps, a stretch row). Two cases at ss did not hold with doubled loads, both from a runt first divided edge after the counter starts: the divider deck at 1.1 times the top of band 15 miscounted once, and the loop bench stopped at its free run, so lock, spur and model agreement were not measured at ss. This stays open.
+Every figure is pre-layout. Each local net carries an estimated wire load of 0.15 fF, and no analog block is drawn on ASAP7. The layout step therefore reruns the bench of every analog row with every local net's wire load doubled to 0.3 fF, and its table gives each row's figure and margin at both loads. That sweep ran on the cells of 0d49a9a, before the buffer of div_out was added, and covers neither the flow nor the d_cosim rows. In that sweep no met row moved by more than 0.52 ps of lock error, 0.13 MHz of bandwidth or 0.12 deg of margin, apart from the static phase error (6.67 to 8.69 ps, a stretch row). Two cases at ss did not hold with doubled loads, both from a runt first divided edge after the counter starts: the divider deck at 1.1 times the top of band 15 miscounted once, and the loop bench stopped at its free run, so lock, spur and model agreement were not measured at ss. A deck that releases the counter at eight phases of one prescaler period found an extra divided edge at the release at tt with 0.15 fF too (dev run of 2026-12-22). Three reset stages that release the counter on a falling edge of its clock each counted right at every phase, corner and load, and with one of them the loop bench at ss with 0.3 fF ran to its end (lock 2.78 ps), but each left an operating point of another divider or loop deck without a solution at ff or ss, so none is in the design and this stays open. The block rows at the crossings of the supply, temperature and passive ranges were last tabulated on the cells of 0d49a9a (doc/crossings.md), and two crossings gave no rows there.
 
-The kit's model cards carry no noise parameters, so the flicker noise of every device comes from the transistor model's default coefficients. With every flicker part scaled by 0.1 and by 10, the jitter estimate at N = 12 is 3.17 and 3.99 ps against 3.25 ps (bench budget at tt, dev run of 2026-12-21 on a copy of 19727f4), so at ten times the defaults it stays within the 4 ps row by 0.01 ps.
+The kit's model cards carry no noise parameters, so the flicker noise of every device comes from the transistor model's default coefficients. With every flicker part scaled by 0.1 and by 10, the jitter estimate at N = 12 is 3.25 and 4.13 ps against 3.34 ps (budget bench at tt in the release run on dc39f25, 2026-12-22), so at ten times the defaults it would miss the 4 ps row by 0.13 ps.
 
 ### 7.7 Matching
 
-The pump current has no trim, so the loop's bandwidth and margin follow the matching of the reference and its copies. Over 64 fixed seeds of the specification's mismatch model at tt (mismatch bench, dev run of 2026-12-21 on 92f62c4), the pump current has a sigma of 4.87% at code 19 and 6.01% at code 12 (worst seed -13.5% and -17.4%), and the VIC's output at band 15, gain 7 and Vd = +0.3 V a sigma of 3.80% (worst seed -11.2%). With each seed's pump current in the fitted loop at both ends of the trimmed VCO gain, the bandwidth stays within 7.94 to 12.91 MHz and the margin at or above 55.4 deg at N = 12 and 19, and the top of band 15 stays at or above 6.10 GHz. The VIC's centre current after RESET lies within 0.41% of its level in RESET on every seed. These are rows of the project's own (mismatch_*, vic_reset_step), set at tt.
+The pump current has no trim, so the loop's bandwidth and margin follow the matching of the reference and its copies. Over 64 fixed seeds of the specification's mismatch model at tt (mismatch bench in the release run on dc39f25, 2026-12-22), the pump current has a sigma of 5.81% at code 19 and 6.89% at code 12, and the VIC's output at band 15, gain 7 and Vd = +0.3 V a sigma of 3.80%. With each seed's pump current in the fitted loop at both ends of the trimmed VCO gain, the bandwidth stays within 7.05 to 11.95 MHz and the margin at or above 56.0 deg at N = 12 and 19, and the top of band 15 stays at or above 6.10 GHz. The VIC's centre current after RESET lies within 0.41% of its level in RESET on every seed. These are rows of the project's own (mismatch_*, vic_reset_step), set at tt.
+
+The pump's units run at 24 fins and l = 80n per 3.75 uA, and between pulses each unit's current flows into a node that a follower holds at its output's voltage, so an output switch closes on a node already at the filter's level. Without mismatch the pump's offset of zero charge at code 19 and tt is -0.14 ps at Vd = 0, -1.93 ps at -0.228 V and +1.70 ps at +0.228 V, the ends of the reach that the logic holds (rows pump_balance, pump_balance_reach_low and pump_balance_reach_high, same run). At ss and 125 C the ends of its reach give -2.97 and +2.71 ps (dev run of 2026-12-22), where no row judges them. The worst of 16 mismatch seeds stands at 4.78 ps (static_phase_error).
 
 ## 8 Plots
 
