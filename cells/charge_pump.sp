@@ -255,6 +255,8 @@ Ndrv_dnbn     drv_dnb   nor_dn    vss       vss  nmos_lvt l=20n nfin=3  delvtran
 * idle gates: the output drivers' complements while en is high, off while it
 * is low. Taken from the up drivers' own inner nodes, so that each idle
 * switch turns off as its output switch turns on.
+* 3 fins, as the output drivers, and 6 in each two-device stack, so each
+* edge drives the 32-fin idle switch as a 3-fin inverter would
 Nidle_upbp1   drv_idle_upb nand_up   vdd       vdd  pmos_lvt l=20n nfin=3   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 Nidle_upbp2   drv_idle_upb en        vdd       vdd  pmos_lvt l=20n nfin=3   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 Nidle_upbn1   drv_idle_upb nand_up   idle_upb_mid vss  nmos_lvt l=20n nfin=6   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
@@ -267,6 +269,8 @@ Nidle_upn2    drv_idle_up enb       vss       vss  nmos_lvt l=20n nfin=3   delvt
 * idle gates: the output drivers' complements while en is high, off while it
 * is low. Taken from the dn drivers' own inner nodes, so that each idle
 * switch turns off as its output switch turns on.
+* 3 fins, as the output drivers, and 6 in each two-device stack, so each
+* edge drives the 32-fin idle switch as a 3-fin inverter would
 Nidle_dnbp1   drv_idle_dnb nand_dn   vdd       vdd  pmos_lvt l=20n nfin=3   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 Nidle_dnbp2   drv_idle_dnb en        vdd       vdd  pmos_lvt l=20n nfin=3   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 Nidle_dnbn1   drv_idle_dnb nand_dn   idle_dnb_mid vss  nmos_lvt l=20n nfin=6   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(6),1)}
