@@ -115,7 +115,9 @@ X15 ref div up upb dn dnb vdd 0 pfd
 .model step_window_model step_window f_ref={fref} t_first={t_ref0} hwin={win_h}
 + lead=350p lead_f=30p trail=400p trail_f=200p
 Nwin ref_src 0 step_window_model
-.tran 1p {t_step+(2*nnew+0.5*nold)/fin+0.3n} 0 {step_max}
+* The counter's release waits up to one prescaler cycle (3 input cycles) for
+* the falling clock edge, so the run allows that much more.
+.tran 1p {t_step+(2*nnew+0.5*nold+3)/fin+0.3n} 0 {step_max}
 
 .meas tran step_edge1 when v(div)={vdd/2} rise=1
 .meas tran step_edge2 when v(div)={vdd/2} rise=2

@@ -93,6 +93,35 @@ N118  q5   clk  z5   vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_m
 N119  z5   b5   vss  vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 
 * -----------------------------------------------------------------------------
+* Reset retiming
+* -----------------------------------------------------------------------------
+* rst comes from the reference domain at any phase of clk. rst_int asserts
+* with rst and is released on the next falling clk edge, half a prescaler
+* cycle before the rising edge that counts, so load, loadb and the next-state
+* lines have settled when that edge samples them. Released at once, an edge
+* could load a mix of M and M - 1 (1111 or 0000 at N = 16) or catch loadb
+* mid-swing.
+* 2 fins: falling-edge dual of the count stages, q6 holds the complement of
+* rst as sampled at the falling edge
+N121  x6       rst      vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N122  a6       clk      x6       vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N123  a6       rst      vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N124  b6       clk      vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N125  b6       a6       y6       vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N126  y6       clk      vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N127  q6       b6       vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N128  q6       clk      z6       vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N129  z6       b6       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+* 1 fin: rst_in_b only drives the NAND below
+N130p rst_in_b rst      vdd      vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N130n rst_in_b rst      vss      vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+* rst_int = rst or the sampled rst; 2 fins drive the three reset gates
+N131p rst_int  rst_in_b vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N132p rst_int  q6       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N131n rst_int  rst_in_b rint_s   vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N132n rint_s   q6       vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+
+* -----------------------------------------------------------------------------
 * Count state
 * -----------------------------------------------------------------------------
 * The dynamic q nodes each drive one inverter only.
@@ -110,7 +139,7 @@ N53n  cb3      q3       vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*a
 * Terminal count and load
 * -----------------------------------------------------------------------------
 * The count runs from M down to 1 and is reloaded with M on the edge after 1.
-* rst loads M on every edge and clears the terminal-count flip-flop.
+* rst_int loads M on every edge and clears the terminal-count flip-flop.
 * 3 fins in stacks, 2 in parallel: tc settles well before the load mux
 N60p  upper    cb1      vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 N61p  upper    cb2      vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
@@ -126,20 +155,26 @@ N64n  tc       upper    vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*a
 * kit NOR2xp33 fins on d4, 3 fins on load for the five muxes. loadb has 2-fin
 * pull-downs: with 1 fin the runs stopped at tc's edge with a time step too
 * small at any step above 6 ps.
-N65p  load_s   rst      vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N65p  load_s   rst_int  vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 N66p  loadb    tc       load_s   vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N65n  loadb    rst      vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N65n  loadb    rst_int  vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 N66n  loadb    tc       vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 N67p  load     loadb    vdd      vdd pmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 N67n  load     loadb    vss      vss nmos_lvt l=20n nfin=3 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
-* d4 = tc and not rst, taken from loadb
-N68p  d4_s     rst      vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N69p  d4       loadb    d4_s     vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-N68n  d4       rst      vss      vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N69n  d4       loadb    vss      vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+* d4 = nor(rst_int, tcb). Taken from loadb it was high from rst's fall until
+* loadb rose, and a clock edge in that window fired the terminal-count stage.
+* tc is low through reset, so tcb is high and no gate output rises as rst_int
+* falls.
+* 2 fins: one extra gate load on tc, far off the 300 ps cycle
+N133p tcb      tc       vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N133n tcb      tc       vss      vss nmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N68p  d4_s     rst_int  vdd      vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N69p  d4       tcb      d4_s     vdd pmos_lvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+N68n  d4       rst_int  vss      vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N69n  d4       tcb      vss      vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 * 1 fin: rstb is static while the counter runs
-N70p  rstb     rst      vdd      vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-N70n  rstb     rst      vss      vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N70p  rstb     rst_int  vdd      vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+N70n  rstb     rst_int  vss      vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * -----------------------------------------------------------------------------
 * Decrement
@@ -301,6 +336,12 @@ R33  b5       vss {1g*rscale}
 R34  y5       vss {1g*rscale}
 R35  z5       vss {1g*rscale}
 R36  q5       vss {1g*rscale}
+R37  x6       vss {1g*rscale}
+R38  a6       vss {1g*rscale}
+R39  b6       vss {1g*rscale}
+R40  y6       vss {1g*rscale}
+R41  z6       vss {1g*rscale}
+R42  q6       vss {1g*rscale}
 
 * -----------------------------------------------------------------------------
 * Wire loads
@@ -400,5 +441,15 @@ C92  m5_s1    vss {cwire}
 C93  m5_s2    vss {cwire}
 C94  m5_s3    vss {cwire}
 C95  swallow  vss {cwire}
+C96  x6       vss {cwire}
+C97  a6       vss {cwire}
+C98  b6       vss {cwire}
+C99  y6       vss {cwire}
+C100 z6       vss {cwire}
+C101 q6       vss {cwire}
+C102 rst_in_b vss {cwire}
+C103 rst_int  vss {cwire}
+C104 rint_s   vss {cwire}
+C105 tcb      vss {cwire}
 
 .ends counter

@@ -15,6 +15,13 @@ LOOP_KEYS  = ("icp_unit", "r", "c1", "c2", "pole_hz", "latency_s", "pfd_reset_s"
 # longest step of the phase integral, short against the replica pole and tau2
 PHASE_STEP = 0.25e-9
 
+# ring cycles of the first count after a divider release, for a ratio of n
+FIRST_PERIODS = {
+    "clean": lambda n: n,
+    "early": lambda n: n - 1,
+    "long":  lambda n: 2 * n - 1,
+}
+
 
 # =============================================================================
 # Oscillator table
@@ -107,11 +114,16 @@ class EventLoop:
     for a constant pump current between events. The replica pole is a first
     order lag on the VIC's input, also exact. The ring's phase is integrated
     from the table, and the divider counts N ring cycles and adds its latency.
+
+    first_period sets the count that follows a divider release. "early" counts
+    N - 1 ring cycles, so the whole train comes one ring period early, and
+    "long" counts 2N - 1, as a mixed load of the count bits would.
     """
 
-    def __init__(self, table, f_ref=250e6):
+    def __init__(self, table, f_ref=250e6, first_period="clean"):
         self.table = table
         self.f_ref = float(f_ref)
+        self.first_period = first_period
         loop = table.loop
         self.icp_unit = loop["icp_unit"]
         self.r = loop["r"]
@@ -155,6 +167,17 @@ class EventLoop:
         self.pending = []
         self.last_error = 0.0
         self.pairs = 0
+        self.released = False
+
+    @property
+    def first_period(self):
+        return self._first_period
+
+    @first_period.setter
+    def first_period(self, kind):
+        if not isinstance(kind, str) or kind not in FIRST_PERIODS:
+            raise ValueError(f"first_period {kind!r}, expected one of {', '.join(FIRST_PERIODS)}")
+        self._first_period = kind
 
     # -------------------------------------------------------------------------
     # Inputs
@@ -169,11 +192,11 @@ class EventLoop:
             self.pending = []
         if self.div_rst and not div_rst:
             self.phase = 0.0
-            self.modulus = n
+            self.released = True
         if div_rst:
             self.phase = 0.0
         if self.phase == 0.0:
-            self.modulus = n
+            self.modulus = FIRST_PERIODS[self.first_period](n) if self.released else n
         if force:
             self.charge = 0.0
             self.drop = 0.0
@@ -282,6 +305,7 @@ class EventLoop:
         self._step_state(crossing, current, terms)
         self.phase = 0.0
         self.modulus = self.n
+        self.released = False
         self.pending.append(self.t + self.latency)
 
     # -------------------------------------------------------------------------

@@ -12,8 +12,12 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+# ngspice ignores a nodeset on a node that the deck does not hold, with a
+# warning and exit code 0, so a start written under another deck's paths
+# would be dropped without a sign; that warning is an error here.
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                   r"no such (command|vector)|unable to open|undefined parameter|too (few|many) parameters",
+                   r"no such (command|vector)|unable to open|undefined parameter|too (few|many) parameters|"
+                   r"nodeset on non-existent node",
                    re.IGNORECASE | re.MULTILINE)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 

@@ -50,11 +50,15 @@ class Bench:
         """Fresh model, reset asserted for four cycles, then writes during RESET."""
         dut = self.dut
         self.table = table or self.table
+        # the previous case's model must not run on through the new reset
+        self.model_ready = False
         self.events = []
         self.trials = []
         self.errors = []
         self.states = []
         self.codes = {}
+        self.edges = []
+        self.releases = []
         self.pairs = 0
         self.cycle = 0
 
@@ -102,6 +106,7 @@ class Bench:
         if getattr(self, "model_ready", False):
             self.apply_codes()
             for edge in self.model.advance(self.seconds(target)):
+                self.edges.append(edge)
                 rise = self.base_ps + int(round(edge * 1e12))
                 heapq.heappush(self.events, (rise, 1))
                 heapq.heappush(self.events, (rise + PULSE_PS, 0))
@@ -145,6 +150,8 @@ class Bench:
 
     def apply_codes(self):
         codes = {name: self.read(name) for name in OUTPUTS}
+        if self.codes.get("div_rst") and not codes["div_rst"]:
+            self.releases.append((self.now, self.model.frequency))
         self.codes = codes
         cal = 1 if (codes["cal0"] and not codes["cal1"]) else -1 if (codes["cal1"] and not codes["cal0"]) else 0
         self.model.set_codes(codes["band"], codes["gain"], max(codes["n"], 2), codes["pump"], codes["en"],

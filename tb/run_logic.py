@@ -61,8 +61,11 @@ def cocotb_cases(build, table, only, sweep=True):
                  build_args=["-g2012"], always=True, log_file=build / "build.log")
     results = build / f"cases-{table.stem}.jsonl"
     results.unlink(missing_ok=True)
+    # the first-period starts of ACQUIRE run on the tt table alone
+    starts = sweep and Path(table).resolve() == COSIM.resolve()
     env = {"LOGIC_TABLE": str(table.resolve()), "LOGIC_RESULTS": str(results.resolve()),
            "LOGIC_ONLY": ",".join(only), "LOGIC_SWEEP": "1" if sweep else "0",
+           "LOGIC_ACQUIRE": "1" if starts else "0",
            "PYTHONPATH": f"{TB}{os.pathsep}{ROOT}"}
     log = build / f"sim-{table.stem}.log"
     try:
@@ -105,7 +108,7 @@ def tally(records):
     """Printed lines, failures and case count of one table's records, its cold lock and cocotb's band and gain."""
     if not records:
         raise ValueError("the table ran no case")
-    lines, failures, cold, found = [], 0, None, {}
+    lines, failures, cold, found, figures = [], 0, None, {}, {}
     for record in records:
         count, failed = judge(record)
         name = f"{record['case']} [{record['table']}]"
@@ -118,8 +121,11 @@ def tally(records):
         for key in ("band", "gain"):
             if record["case"] in ("band_search", "gain_trim") and key in record["info"]:
                 found[key] = record["info"][key]
+        if record["case"] == "acquire_start":
+            figures.update({key: value for key, value in record["info"].items() if key.startswith("acquire_settle_")})
     codes = (found["band"], found["gain"]) if len(found) == 2 else None
-    return {"lines": lines, "failures": failures, "cases": len(records), "cold": cold, "codes": codes}
+    return {"lines": lines, "failures": failures, "cases": len(records), "cold": cold, "codes": codes,
+            "figures": figures}
 
 
 # =============================================================================
@@ -206,6 +212,8 @@ def main():
             if result["cold"] is not None:
                 print(f"cold_lock_us = {result['cold']}")
                 colds[table.resolve()] = result["cold"]
+            for name, value in result["figures"].items():
+                print(f"{name} = {value}")
             if result["codes"] is not None:
                 codes[table.resolve()] = result["codes"]
 

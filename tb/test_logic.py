@@ -15,9 +15,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bench import (AUTO_RELOCK, BAND_REG, CONTROL, GAIN_REG, N_REG, PERIOD_PS,  # noqa: E402
-                   PRESET, PUMP_REG, START, STANDBY, STATUS, TARGET, WINDOW, Bench)
+                   PRESET, PUMP_REG, START, STANDBY, STATES, STATUS, TARGET, WINDOW, Bench)
 from model import trim  # noqa: E402
-from model.event import OscillatorTable  # noqa: E402
+from model.event import FIRST_PERIODS, OscillatorTable  # noqa: E402
 
 DEFAULT_CONTROL = START | AUTO_RELOCK
 CYCLE           = PERIOD_PS * 1e-12
@@ -524,6 +524,41 @@ async def case_ends(bench, table, cases):
     return results
 
 
+async def case_acquire_start(bench, table, cases):
+    """ACQUIRE from a cold calibration at N = 19 with each first divided period."""
+    case = Case("acquire_start", cases.label)
+    latency = table.loop["latency_s"]
+    expected = {kind: count(19) for kind, count in FIRST_PERIODS.items()}
+    for kind in FIRST_PERIODS:
+        await bench.reset(table=table)
+        if not case.check(await run_to(bench, "ACQUIRE", CAL_LIMIT), f"{kind}: ACQUIRE not reached"):
+            continue
+
+        # armed after calibration, so only the release of ACQUIRE takes it
+        bench.model.first_period = kind
+        start = max(when for when, state in bench.states if STATES[state] == "ACQUIRE")
+        locked = await bench.until(lambda: bench.lock, LOCK_LIMIT)
+        case.check(locked, f"{kind}: lock flag not set")
+        if locked:
+            await bench.cycles(int(HOLD / CYCLE))
+
+        # first count in ring cycles, at the frequency held by force until the pump starts
+        releases = [(when, frequency) for when, frequency in bench.releases if when > start]
+        edges = [edge for edge in bench.edges if releases and edge > releases[0][0]]
+        if case.check(releases and edges, f"{kind}: no divider release or divided edge in ACQUIRE"):
+            release, frequency = releases[0]
+            first = (edges[0] - release - latency) * frequency
+            case.info[f"first_count_{kind}"] = round(first, 2)
+            case.check(abs(first - expected[kind]) < 0.1,
+                       f"{kind}: first count {first:.2f} ring cycles, expected {expected[kind]}")
+
+        settle = bench.settle_time(start)
+        if case.check(settle is not None and bench.now - settle >= HOLD,
+                      f"{kind}: phase error not held under 10 ps for {HOLD * 1e6:.0f} us"):
+            case.info[f"acquire_settle_{kind}_ns"] = round((settle - start) * 1e9, 1)
+    return [case]
+
+
 # =============================================================================
 # Runner
 # =============================================================================
@@ -534,7 +569,7 @@ class Cases:
 
 
 SEQUENCE = ("cold_start", "registers", "n_out_of_range", "steps", "recalibrate", "loss_of_lock",
-            "slow_slip", "standby", "ends")
+            "slow_slip", "standby", "ends", "acquire_start")
 
 
 @cocotb.test()
@@ -556,11 +591,16 @@ async def logic_cases(dut):
         "cold_start": cold_and_sweep, "registers": case_registers, "n_out_of_range": case_out_of_range,
         "steps": case_steps, "recalibrate": case_recalibrate, "loss_of_lock": case_loss_of_lock,
         "slow_slip": case_slow_slip, "standby": case_standby, "ends": case_ends,
+        "acquire_start": case_acquire_start,
     }
 
+    # the first-period starts run on the table that the runner names for them
+    starts = os.environ.get("LOGIC_ACQUIRE", "0") == "1"
     failures = 0
     for key in SEQUENCE:
         if only and key not in only:
+            continue
+        if key == "acquire_start" and not (starts or key in only):
             continue
         try:
             found = await runners[key](bench, table, cases)

@@ -174,3 +174,72 @@ def test_divider_reset_restarts_the_count():
     loop.set_codes(9, 3, 19, 19, True, False, True, False, 0)
     edges = loop.advance(12 * T_REF)
     assert edges[0] == pytest.approx(11 * T_REF + loop.latency, abs=1e-15)
+
+
+# =============================================================================
+# First period after a divider release
+# =============================================================================
+
+def released(n, **options):
+    """Flat table at exactly N times the reference, divider released at 10 cycles."""
+    loop = EventLoop(flat(n * 250e6), **options)
+    loop.set_codes(9, 3, n, n, True, False, True, False, 0, div_rst=True)
+    assert loop.advance(10 * T_REF) == []
+    loop.set_codes(9, 3, n, n, True, False, True, False, 0)
+    return loop, np.array(loop.advance(30 * T_REF))
+
+
+@pytest.mark.parametrize("n", [12, 19])
+def test_clean_start_is_the_default(n):
+    loop, edges = released(n)
+    _, named = released(n, first_period="clean")
+    assert loop.first_period == "clean"
+    assert np.array_equal(edges, named)
+    assert edges[0] == pytest.approx(11 * T_REF + loop.latency, abs=1e-15)
+    assert np.allclose(np.diff(edges), T_REF, rtol=0, atol=1e-15)
+
+
+@pytest.mark.parametrize("n", [12, 19])
+def test_early_start_moves_the_train_one_ring_period(n):
+    loop, edges = released(n, first_period="early")
+    _, clean = released(n)
+    ring = 1 / (n * 250e6)
+    assert edges[0] == pytest.approx(11 * T_REF + loop.latency - ring, abs=1e-15)
+    assert np.allclose(edges[:len(clean)] - clean, -ring, rtol=0, atol=1e-15)
+
+
+@pytest.mark.parametrize("n", [12, 19])
+def test_long_start_counts_near_two_reference_periods(n):
+    loop, edges = released(n, first_period="long")
+    _, clean = released(n)
+    ring = 1 / (n * 250e6)
+    first = edges[0] - 10 * T_REF - loop.latency
+    assert first == pytest.approx((2 * n - 1) * ring, abs=1e-15)
+    assert 1.9 * T_REF < first < 2 * T_REF
+    # the train then runs one ring period early, short of its first edge
+    assert np.allclose(np.diff(edges), T_REF, rtol=0, atol=1e-15)
+    assert np.allclose(edges[:len(clean) - 1] - clean[1:], -ring, rtol=0, atol=1e-15)
+
+
+def test_closed_loop_with_the_clean_start_named_is_unchanged():
+    table = synthetic()
+    default = closed(table, cycles=120)
+    named = EventLoop(table, first_period="clean")
+    named.set_codes(9, 3, 19, 19, True, False, True, False, 0, div_rst=True)
+    named.advance(16 * T_REF)
+    named.set_codes(9, 3, 19, 19, True, False, True, False, 0)
+    named.advance(18 * T_REF)
+    named.set_codes(9, 3, 19, 19, True, True, False, False, 0)
+    named.advance(120 * T_REF)
+    assert (named.t, named.vd, named.last_error, named.pairs) == (default.t, default.vd, default.last_error,
+                                                                 default.pairs)
+
+
+@pytest.mark.parametrize("kind", ["late", "Early", "long ", "", None, 1, ("early",)])
+def test_garbled_first_period_raises(kind):
+    with pytest.raises(ValueError):
+        EventLoop(synthetic(), first_period=kind)
+    loop = EventLoop(synthetic())
+    with pytest.raises(ValueError):
+        loop.first_period = kind
+    assert loop.first_period == "clean"

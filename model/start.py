@@ -1,0 +1,107 @@
+# =============================================================================
+# start.py    operating-point starts from a solved neighbouring deck
+# =============================================================================
+
+import re
+
+from model import spice
+
+# The node table of ngspice's .op print, or of the initial transient solution
+# that a batch transient prints
+TABLE_HEAD = re.compile(r"^\s*Node\s+Voltage\s*$", re.MULTILINE)
+ROW = re.compile(r"^\s*(\S+)\s+([-+0-9.eE]+|-?nan)\s*$", re.IGNORECASE)
+
+
+def solution(log):
+    """Node voltages of the first node table of a log, without device-internal nodes and branch currents.
+
+    A log without a node table, or with a node that is not a number, raises.
+    """
+    found = TABLE_HEAD.search(log)
+    if found is None:
+        raise spice.SimulationError("the log has no node table of an operating point")
+    nodes = {}
+    for line in log[found.end():].splitlines()[1:]:
+        words = line.split()
+        if not words or set(words[0]) <= set("-"):
+            if nodes:
+                break
+            continue
+        # device-internal nodes, and the kit cells' parasitic nodes whose
+        # long names run into their values
+        if "#" in words[0] or "%" in words[0]:
+            continue
+        row = ROW.match(line)
+        if row is None:
+            if nodes and words[0].lower() in ("source", "device"):
+                break
+            raise spice.SimulationError(f"unreadable line in the node table: {line.strip()}")
+        name, value = row.group(1).lower(), row.group(2)
+        if "nan" in value.lower():
+            raise spice.SimulationError(f"node {name} of the solved deck is {value}")
+        nodes[name] = float(value)
+    if not nodes:
+        raise spice.SimulationError("the node table of the log is empty")
+    return nodes
+
+
+def mapped(nodes, paths):
+    """The solved nodes that a target deck holds, under its own names.
+
+    paths maps a source name or instance prefix (ending in '.') to the
+    target's; a node matched by no entry is left out. The longest prefix wins.
+    """
+    order = sorted(paths, key=len, reverse=True)
+    result = {}
+    for name, value in nodes.items():
+        for source in order:
+            if source.endswith("."):
+                if name.startswith(source):
+                    result[paths[source] + name[len(source):]] = value
+                    break
+            elif name == source:
+                result[paths[source]] = value
+                break
+    return result
+
+
+def with_nodesets(body, nodes, keep=()):
+    """The deck with its own .nodeset lines replaced by one for each node given.
+
+    keep names nodes whose deck line stays, written over the solution's value
+    (the runner's vbn for the target's frequency).
+    """
+    lines = []
+    for line in body.splitlines():
+        if line.lower().startswith(".nodeset"):
+            if any(f"v({node})" in line.lower() for node in keep):
+                lines.append(line)
+            continue
+        lines.append(line)
+    block = "* start from the solved neighbouring deck\n" + "".join(
+        f".nodeset v({node})={value:.6g}\n" for node, value in sorted(nodes.items()) if node not in keep)
+    text = "\n".join(lines) + "\n"
+    if "\n.end\n" not in text:
+        raise spice.SimulationError("the deck has no .end line to put its start before")
+    return text.replace("\n.end\n", "\n" + block + ".end\n")
+
+
+def op_only(body):
+    """The deck as an operating point alone: its transient, measures and control block left out."""
+    text = re.sub(r"^\.control\n.*?^\.endc\n", "", body, flags=re.MULTILINE | re.DOTALL)
+    text = re.sub(r"^\.meas.*\n(\+.*\n)*", "", text, flags=re.MULTILINE)
+    text, count = re.subn(r"^\.tran .*$", ".op", text, flags=re.MULTILINE)
+    if count != 1:
+        raise spice.SimulationError(f"the deck has {count} .tran lines, not one, to replace by an operating point")
+    return text
+
+
+def printed(name, log, nodes):
+    """One line with the named nodes of the deck's own solved start, for the bench's log."""
+    found = solution(log)
+    missing = [node for node in nodes if node not in found]
+    if missing:
+        raise spice.SimulationError(f"{name}: its solved start has no node {', '.join(missing)}")
+    values = " ".join(f"{node}={found[node]:.4f}" for node in nodes)
+    print(f"start of {name}: {values}", flush=True)
+    return {node: found[node] for node in nodes}

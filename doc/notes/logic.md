@@ -94,3 +94,25 @@ Fix. The test starts rst_n and every input at x and then drives them, as at powe
 ## 8 Tool limits met
 
 Icarus 13 rejects a conditional expression assigned to an enum state without a cast, and does not take constant part-selects in always_comb, so the state is assigned in an if and the Gray decode is a generate loop. Yosys's `select -count` and `scratchpad -get` print to the log and return nothing to Tcl, so flow/synth.tcl reads the counts from the statistics it writes to build/synth/stat.txt.
+
+## 9 First divided period in ACQUIRE
+
+The counter is released at the reference edge 17 cycles into ACQUIRE, and the pump starts two cycles later. A release that races the prescaler's edge can give a wrong first divided period. The event model can start its divided train after a release in one of the three ways given below, set by its first_period parameter, which is clean unless a case names another.
+
+| first_period | First count after the release | Divided train |
+|---|---|---|
+| clean | N ring cycles | as built |
+| early | N - 1 ring cycles | one ring period early |
+| long | 2N - 1 ring cycles | first edge near two reference cycles after the release, then one ring period early |
+
+The case acquire_start runs on the tt table only. For each start it runs a cold calibration at N = 19 to ACQUIRE, sets first_period there, so the calibration counts are untouched, and runs on to the lock flag and 1 us beyond it. The settling time is counted from the reference edge that enters ACQUIRE to the phase error from which every later one stays under 10 ps, as for the cold lock. Errors are paired once a reference cycle, so every time is a multiple of 4 ns. The case fails where the first count differs from the table above by 0.1 ring cycle or more, or where a start does not settle.
+
+The results below come from `python3 tb/run_logic.py`, dev run of 2026-12-22, on tests/cases/oscillator_tt.json. Every other case of that run gave the same figures as before the case was added.
+
+| Start | First count | Settling from ACQUIRE | Figure |
+|---|---|---|---|
+| clean | 19.0 | 456 ns | acquire_settle_clean_ns |
+| early | 18.0 | 552 ns | acquire_settle_early_ns |
+| long | 37.0 | 552 ns | acquire_settle_long_ns |
+
+Note that the early and long starts settle identically. No divided edge reaches the detector while the divider is held, so up stays set from the first reference edge of the reset until the first divided edge after the release. A traced run of the case shows the clean first edge 16 ps before the next reference edge, inside the detector's 50 ps reset pulse, so that reference edge is ignored and the pairs line up. The early first edge comes 222 ps before that reference edge, which then sets up again. Every divided edge is then paired with the reference edge before it, and the pump starts on an up error of 3.5 ns while the divided edge in fact leads by 0.5 ns. The long start holds up until its first edge, which falls where the early train's second edge does, and from there the detector and the train are the same as with the early start. The wrong pairing adds 96 ns to the settling.
