@@ -95,6 +95,10 @@ budget: models
 pump: models
 	$(call run_bench,pump,tt,build/pump-tt,)
 
+# The power-up deck alone, from a vdd ramp to the start of BAND.
+power_up: models
+	$(call run_bench,power_up,$(CORNER),build/power_up-$(CORNER),)
+
 # Operating points of the reference and its copies over 64 fixed mismatch
 # seeds, at tt alone.
 mismatch: models
@@ -111,23 +115,23 @@ mismatch: models
 # that stopped for a fault of the bench can be rerun alone into another
 # folder, which model/wireload.py then takes after the sweep's.
 wireload: models
-	-signoff sim $(CONFIG) blocks loop budget pump --at cwire=0.15e-15,0.3e-15 --out build/wireload
+	-signoff sim $(CONFIG) blocks loop budget pump power_up --at cwire=0.15e-15,0.3e-15 --out build/wireload
 	$(PYTHON) model/wireload.py build/wireload --doc doc/wireload.md \
-	  --name "signoff sim of blocks, loop, budget and pump on $$(git rev-parse --short HEAD), $$(date -u +%F)"
+	  --name "signoff sim of blocks, loop, budget, pump and power_up on $$(git rev-parse --short HEAD), $$(date -u +%F)"
 
-# The block bench once at the crossings of the specification's ranges, outside
-# CI: slow and cold, fast and hot at the low supply, and passives against
-# transistors. model/crossings.py writes doc/crossings.md.
+# The block and power-up benches once at the crossings of the specification's
+# ranges, outside CI: slow and cold, fast and hot at the low supply, and
+# passives against transistors. model/crossings.py writes doc/crossings.md.
 CROSSINGS = ss_cold:ss:temp=-40 ff_hot_low:ff:vdd=0.665,temp=125 \
             ss_rc_low:ss:rscale=0.8,cscale=0.8 ff_rc_high:ff:rscale=1.2,cscale=1.2
 crossings: models
 	for case in $(CROSSINGS); do \
 	  name=$${case%%:*}; rest=$${case#*:}; corner=$${rest%%:*}; settings=$${rest#*:}; \
 	  at=$$(echo $$settings | tr ',' ' ' | sed 's/[^ ]*/--at &/g'); \
-	  signoff sim $(CONFIG) blocks --corner $$corner $$at --out build/crossings/$$name > build/crossings-$$name.log 2>&1 & \
+	  signoff sim $(CONFIG) blocks power_up --corner $$corner $$at --out build/crossings/$$name > build/crossings-$$name.log 2>&1 & \
 	done; wait
 	$(PYTHON) model/crossings.py build/crossings --doc doc/crossings.md \
-	  --name "signoff sim of blocks on $$(git rev-parse --short HEAD), $$(date -u +%F)"
+	  --name "signoff sim of blocks and power_up on $$(git rev-parse --short HEAD), $$(date -u +%F)"
 
 # The logic bench also runs on the oscillator tables of the transistor
 # benches. They are generated here and committed in tests/cases/.
@@ -173,4 +177,4 @@ test: models
 clean:
 	rm -rf build
 
-.PHONY: setup models loop model blocks budget pump mismatch wireload crossings tables logic cosim flow datasheet plots test clean
+.PHONY: setup models loop model blocks budget pump power_up mismatch wireload crossings tables logic cosim flow datasheet plots test clean

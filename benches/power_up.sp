@@ -6,35 +6,51 @@
 .include cells/ring.sp
 
 * Codes as the logic presets them in RESET. RESET is taken to begin when vdd
-* reaches 95% (9.5 ns), and the logic releases ring_rst 16 reference cycles
-* (64 ns) later. The last 4 ns give the settled swing.
-.param band=9 gain=4 tramp=10n trelease=73.5n tstop=90n
+* reaches 95% (9.5 ns). The logic releases ring_rst 16 reference cycles
+* (64 ns) later and bias_rst at the end of RESET, 256 ns after its start,
+* where BAND starts counting. The run goes on for t_after past that edge.
+.param band=9 gain=4 tramp=10n
+.param trelease={0.95*tramp+64n} t_band={0.95*tramp+256n} t_after=8n
+.param tstop={t_band+t_after}
+
+* settled=1 gives the released state for the operating point and the
+* reference run: vdd and the codes at their levels, bias_rst low, and
+* ring_rst low except for a kick from 50 ps to 1 ns.
+.param settled=0 t_ref=10n
 
 * -----------------------------------------------------------------------------
 * Supplies
 * -----------------------------------------------------------------------------
-Vdd   vdd   0 pwl(0 0 {tramp} {vdd})
+Vdd   vdd   0 pwl(0 {settled*vdd} {tramp} {vdd})
 
 * -----------------------------------------------------------------------------
 * Codes and controls
 * -----------------------------------------------------------------------------
 * Static codes ramp with vdd, as the logic's outputs would, straight onto the
 * ports. A high bit follows the ramp and a low bit stays at 0 V.
-Vb3   band3    0 pwl(0 0 {tramp} {vdd*(floor(band/8)-2*floor(band/16))})
-Vb2   band2    0 pwl(0 0 {tramp} {vdd*(floor(band/4)-2*floor(band/8))})
-Vb1   band1    0 pwl(0 0 {tramp} {vdd*(floor(band/2)-2*floor(band/4))})
-Vb0   band0    0 pwl(0 0 {tramp} {vdd*(band-2*floor(band/2))})
-Vg2   gain2    0 pwl(0 0 {tramp} {vdd*(floor(gain/4)-2*floor(gain/8))})
-Vg1   gain1    0 pwl(0 0 {tramp} {vdd*(floor(gain/2)-2*floor(gain/4))})
-Vg0   gain0    0 pwl(0 0 {tramp} {vdd*(gain-2*floor(gain/2))})
-Ven   en       0 pwl(0 0 {tramp} {vdd})
-Vbrst bias_rst 0 pwl(0 0 {tramp} {vdd})
-Vforc force    0 pwl(0 0 {tramp} {vdd})
+.param b3={vdd*(floor(band/8)-2*floor(band/16))} b2={vdd*(floor(band/4)-2*floor(band/8))}
+.param b1={vdd*(floor(band/2)-2*floor(band/4))}  b0={vdd*(band-2*floor(band/2))}
+.param g2={vdd*(floor(gain/4)-2*floor(gain/8))}  g1={vdd*(floor(gain/2)-2*floor(gain/4))}
+.param g0={vdd*(gain-2*floor(gain/2))}
+Vb3   band3    0 pwl(0 {settled*b3} {tramp} {b3})
+Vb2   band2    0 pwl(0 {settled*b2} {tramp} {b2})
+Vb1   band1    0 pwl(0 {settled*b1} {tramp} {b1})
+Vb0   band0    0 pwl(0 {settled*b0} {tramp} {b0})
+Vg2   gain2    0 pwl(0 {settled*g2} {tramp} {g2})
+Vg1   gain1    0 pwl(0 {settled*g1} {tramp} {g1})
+Vg0   gain0    0 pwl(0 {settled*g0} {tramp} {g0})
+Ven   en       0 pwl(0 {settled*vdd} {tramp} {vdd})
+Vforc force    0 pwl(0 {settled*vdd} {tramp} {vdd})
 Vlow  low      0 0
+
+* bias_rst follows the ramp and falls at t_band with a 20 ps edge.
+Vbrst bias_rst 0 pwl(0 0 {tramp} {(1-settled)*vdd} {t_band} {(1-settled)*vdd} {t_band+20p} 0)
 
 * ring_rst follows the ramp and falls at trelease with a 20 ps edge. A kit
 * inverter here stopped the ff run with a time step too small at its output.
-Vrrst ring_rst 0 pwl(0 0 {tramp} {vdd} {trelease} {vdd} {trelease+20p} 0)
+* In the released state it is the kick alone.
+Vrrst ring_rst rr_kick pwl(0 0 {tramp} {(1-settled)*vdd} {trelease} {(1-settled)*vdd} {trelease+20p} 0)
+Vkick rr_kick  0       pwl(0 0 50p 0 70p {settled*vdd} 1n {settled*vdd} 1.02n 0)
 
 * -----------------------------------------------------------------------------
 * Bias chain and ring
@@ -55,62 +71,55 @@ Cop clkp 0 {10f*cscale}
 Con clkn 0 {10f*cscale}
 
 * -----------------------------------------------------------------------------
-* Run and measure
+* Time steps
 * -----------------------------------------------------------------------------
-* powerup_ns ends with the last 1 ns window after the release whose swing is
-* below half the settled one. A dead ring stops the run with an error line.
-.options rshunt=1e9
-
 * Only the bias moves between the ramp and the release, so the step is up to
 * step_max there. Two window instruments (benches/step_window.va), each with
-* one reference edge in the run, hold it to win_ramp over the ramp and to 5 ps
-* from the release to the end. A 200 ps step stopped the ff run with a time
-* step too small in bias_ref, at 3.7 ns over the ramp and at 29.9 ns after it.
-.param step_max=50p win_ramp=20p
+* one reference edge in the run, hold it to win_ramp over the ramp and to
+* step_ring from the release to the end. A 200 ps step stopped the ff run
+* with a time step too small in bias_ref, at 3.7 ns over the ramp and at
+* 29.9 ns after it. The reference run takes step_ring as its largest step, so
+* both frequencies carry the same step error.
+.options rshunt=1e9
+.param step_max=50p win_ramp=20p step_ring=5p
 .model ramp_window step_window f_ref=1meg t_first=0 hwin={win_ramp}
 + lead=0 trail={tramp+1n}
-.model release_window step_window f_ref=1meg t_first={trelease} hwin=5p
+.model release_window step_window f_ref=1meg t_first={trelease} hwin={step_ring}
 + lead=100p trail={tstop-trelease}
 Nramp vdd 0 ramp_window
 Nrelease ring_rst 0 release_window
+.csparam t_ref={t_ref} step_ring={step_ring}
+.save v(vdd) v(ring_rst) v(bias_rst) v(vbn) v(vbp) v(p2) v(n2)
 .tran 5p {tstop} 0 {step_max} uic
+
+* -----------------------------------------------------------------------------
+* Runs
+* -----------------------------------------------------------------------------
+* model/power_up.py takes the measures from the written waveforms.
 .control
+set wr_singlescale
+set wr_vecnames
+
+* released operating point
+alterparam settled=1
+reset
+op
+let vbn_final = v(vbn)
+let vbp_final = v(vbp)
+print vbn_final vbp_final
+
+* reference run of the ring from that point
+* The final frequency comes from 10 ns of the ring started from the released
+* point, not from a long run, because the gate line's filter (50k and 100 pF,
+* 5 us at tt) would need a run of tens of microseconds to settle.
+tran 1p $&t_ref 0 $&step_ring
+wrdata power_up_ref.data v(vdd) v(vbn) v(p2) v(n2)
+
+* power-up run
+alterparam settled=0
+reset
 run
-let diff = v(p2)-v(n2)
-let vfinal = v(vdd)[length(v(vdd))-1]
-let v95 = 0.95*vfinal
-meas tran t95 when v(vdd)=$&v95 rise=1
-let vhalf = vfinal/2
-meas tran trel when v(ring_rst)=$&vhalf fall=1
-let tend = time[length(time)-1]
-let tsettle = tend - 4e-9
-meas tran swing pp diff from=$&tsettle to=$&tend
-if swing < 0.05
-  echo "error: settled swing below 50 mV, the ring did not start"
-end
-* The replica holds the differential swing near 0.37 V pp (vco bench, tt), so
-* a larger one means the replica loop has not settled.
-if swing > 0.6
-  echo "error: settled swing above 600 mV, the replica bias is not regulating"
-end
-
-let tstart = trel
-let a = trel
-while a < tsettle
-  let b = a + 1e-9
-  meas tran window pp diff from=$&a to=$&b
-  if window < swing/2
-    let tstart = b
-  end
-  let a = b
-end
-
-meas tran tfirst when diff=0 rise=1 from=$&tsettle
-meas tran tlast  when diff=0 rise=5 from=$&tsettle
-let powerup_ns = (tstart-t95)*1e9
-let swing_mv = swing*1e3
-let freq_end_ghz = 4/(tlast-tfirst)/1e9
-print powerup_ns swing_mv freq_end_ghz
+wrdata power_up.data v(vdd) v(ring_rst) v(bias_rst) v(vbn) v(p2) v(n2)
 rusage
 .endc
 

@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import closed_loop, measure, oscillator, spice  # noqa: E402
+from model import closed_loop, measure, oscillator, spice, start  # noqa: E402
 from model import pump as pump_bench  # noqa: E402
 
 ROOT = spice.ROOT
@@ -50,17 +50,17 @@ def run_deck(name, tag=None, nodeset=None, **params):
     return run_text(tag or name, deck(name), nodeset, **params)
 
 
-def run_text(name, body, nodeset=None, **params):
-    """One run of a deck's text, as run_deck."""
+def run_text(name, body, nodeset=None, may_fail=(), **params):
+    """One run of a deck's text, as run_deck; the measures named in may_fail may fail, and are then left out."""
     if nodeset is not None:
         node, volts = nodeset
         line = re.compile(rf"^\.nodeset v\({node}\)=\S+$", re.MULTILINE)
         if len(line.findall(body)) != 1:
             raise spice.SimulationError(f"{name}: the deck has no single .nodeset line for {node}")
         body = line.sub(f".nodeset v({node})={volts:.5f}", body)
-    log = spice.run(name, body, params=params)
+    log = spice.run(name, body, params=params, measures_may_fail=bool(may_fail))
     found = spice.values(log)
-    failed = spice.failed_measures(log)
+    failed = [measure for measure in spice.failed_measures(log) if measure.lower() not in may_fail]
     if failed:
         raise spice.SimulationError(f"{name}: measure {', '.join(failed)} failed")
     return found
@@ -152,12 +152,60 @@ def run_name():
     return f"{os.environ.get('SIGNOFF_CORNER', 'unknown')} {time.strftime('%Y-%m-%d', time.gmtime())}"
 
 
-# Starts of the divider deck's operating point, tried in turn. At ff and -40 C
-# the solve from vbn = vbias failed at N = 13 and 19 for one table and not
-# for another 10 uV away, while the direct Newton solve or a start 2 mV above
-# vbias solved both (doc/notes/divider.md, section 14). The start that solved
-# is printed with the counts; a deck that no start solves fails.
+# -----------------------------------------------------------------------------
+# Counter decks
+# -----------------------------------------------------------------------------
+# Every deck that holds the counter starts from the node voltages of the
+# divider deck's operating point, solved first in the same bench run at the
+# same corner (divider_start). From the deck's own start alone the solve
+# could end in NaN for one vbn and not for another 20 mV away, with or without
+# the counter in the deck (doc/notes/divider.md, section 21).
+DIVIDER_PATHS = {prefix: prefix for prefix in ("x1.", "x2.", "x10.", "x11.", "x12.", "x15.")} | {
+    net: net for net in ("vbn", "vbp", "vref", "ckp", "ckn", "outp", "outn", "clk", "mc", "div", "rst",
+                         "up", "upb", "dn", "dnb")}
+
+# Nodes printed from each deck's own solved start
+START_NODES = ("vbn", "clk", "x12.q0", "x12.q1", "x12.q2", "x12.q3", "x12.qb4", "x12.q6", "x12.rst_int")
+
+# Starts of the operating point, tried in turn: gmin stepping from the solved
+# neighbour's nodes with vbn at vbias, the direct Newton solve, and gmin
+# stepping with vbn 2 mV higher. The start that solved is printed with the
+# counts; a deck that no start solves fails.
 DIVIDER_STARTS = (("vbias", 0.0, True), ("direct Newton", 0.0, False), ("vbias + 2 mV", 0.002, True))
+
+
+# vbn's start in the divider deck's own line
+DIVIDER_VBN_START = 0.4
+
+
+def divider_start(n=N_LOOP, name="divider_start"):
+    """Node voltages of the divider deck's operating point at N on its own tail bias, from the first start that solves."""
+    body = start.op_only(deck("divider"))
+    last = None
+    for index, (_, shift, skip_newton) in enumerate(DIVIDER_STARTS):
+        text = body if skip_newton else body.replace("\n.options noopiter\n", "\n")
+        label = name if index == 0 else f"{name}_start{index}"
+        try:
+            log = spice.run(label, with_vbn(label, text, DIVIDER_VBN_START + shift),
+                            params={"nval": n, "fin": f"{n * F_REF:.6e}"})
+        except spice.SimulationError as error:
+            last = error
+            if "operating point" in str(error).lower() or "op failed" in str(error).lower():
+                continue
+            raise
+        nodes = start.solution(log)
+        print(f"start of {name}: solved from start {index}, "
+              + " ".join(f"{node}={nodes[node]:.4f}" for node in START_NODES), flush=True)
+        return nodes
+    raise last
+
+
+def with_vbn(name, body, volts):
+    """The deck with its single .nodeset line of vbn set to a number."""
+    line = re.compile(r"^\.nodeset v\(vbn\)=\S+$", re.MULTILINE)
+    if len(line.findall(body)) != 1:
+        raise spice.SimulationError(f"{name}: the deck has no single .nodeset line for vbn")
+    return line.sub(f".nodeset v(vbn)={volts:.5f}", body)
 
 
 # A divider deck that stops in its run with a time step too small is run
@@ -167,11 +215,13 @@ DIVIDER_STARTS = (("vbias", 0.0, True), ("direct Newton", 0.0, False), ("vbias +
 DIVIDER_STEP_SCALES = (1.0, 0.8)
 
 
-def divider_run(tag, n, fin, vbn, name="divider"):
-    """One divider deck, from each start of DIVIDER_STARTS in turn until its
-    operating point solves, and at each step of DIVIDER_STEP_SCALES in turn
-    until its run ends."""
-    body = deck(name)
+def divider_run(tag, n, fin, vbn, name="divider", solved=None, may_fail=(), **params):
+    """One divider deck from the solved start, with each start of DIVIDER_STARTS in
+    turn until its operating point solves, and at each step of
+    DIVIDER_STEP_SCALES in turn until its run ends."""
+    if solved is None:
+        raise spice.SimulationError(f"{tag}: no solved start for the {name} deck")
+    body = start.with_nodesets(deck(name), start.mapped(solved, DIVIDER_PATHS), keep=("vbn",))
     starts = list(enumerate(DIVIDER_STARTS))
     for scale in DIVIDER_STEP_SCALES:
         for index, (_, shift, skip_newton) in list(starts):
@@ -181,7 +231,7 @@ def divider_run(tag, n, fin, vbn, name="divider"):
             label = (tag if index == 0 else f"{tag}_start{index}") + ("" if scale == 1.0 else f"_step{scale:g}")
             try:
                 figures = run_text(label, text, nodeset=("vbn", vbn + shift), nval=n, fin=f"{fin:.6e}",
-                                   vbias=f"{vbn:.5f}", step_scale=f"{scale:g}")
+                                   vbias=f"{vbn:.5f}", step_scale=f"{scale:g}", may_fail=may_fail, **params)
             except spice.SimulationError as error:
                 message = str(error).lower()
                 last = error
@@ -192,15 +242,35 @@ def divider_run(tag, n, fin, vbn, name="divider"):
                     starts = [(index, DIVIDER_STARTS[index])]
                     break
                 raise
+            log = (spice.run_folder(label) / f"{label}.log").read_text()
+            start.printed(label, log, START_NODES)
             return figures | {"start": index, "step_scale": scale}
         else:
             raise last
     raise last
 
 
-def divider_counts(runs):
-    """Run a divider deck for each (tag, n, fin, vbn, deck name) and return the figures of each."""
-    return spice.parallel({tag: (lambda n=n, fin=fin, vbn=vbn, tag=tag, name=name: divider_run(tag, n, fin, vbn, name))
+def counter_deck(name, solved, tag=None, **params):
+    """A deck that holds the counter, from the solved start with its own vbn line; returns its figures."""
+    tag = tag or name
+    if solved is None:
+        raise spice.SimulationError(f"{tag}: no solved start for the {name} deck")
+    body = start.with_nodesets(deck(name), start.mapped(solved, DIVIDER_PATHS), keep=("vbn",))
+    figures = run_text(tag, body, **params)
+    start.printed(tag, (spice.run_folder(tag) / f"{tag}.log").read_text(), START_NODES)
+    return figures
+
+
+def counter_start_and_step():
+    """The counter decks' solved start, then the code-step deck from it."""
+    solved = divider_start()
+    return solved, counter_deck("divider_step", solved)
+
+
+def divider_counts(runs, solved):
+    """Run a divider deck for each (tag, n, fin, vbn, deck name) from the solved start and return the figures of each."""
+    return spice.parallel({tag: (lambda n=n, fin=fin, vbn=vbn, tag=tag, name=name:
+                                 divider_run(tag, n, fin, vbn, name, solved))
                            for tag, n, fin, vbn, name in runs})
 
 
@@ -321,8 +391,7 @@ def blocks():
         "pfd": lambda: run_deck("pfd"),
         "pole": replica_pole,
         "force": lambda: run_deck("force_cm"),
-        "power_up": lambda: run_deck("power_up"),
-        "step": lambda: run_deck("divider_step"),
+        "counter": counter_start_and_step,
         "hold": lambda: run_deck("pump_hold", pump=N_LOOP),
         "wake": lambda: run_deck("wake"),
         "standby": standby_figures,
@@ -333,8 +402,9 @@ def blocks():
 
     # divider at every N on that frequency's bias, and at 1.1 times the top of band 15
     top = 1.1 * direct["high"]
+    solved, step = first["counter"]
     divider = divider_counts([(f"divider_n{n}", n, n * F_REF, table.bias(n * F_REF), "divider") for n in N_RANGE]
-                             + [("divider_top", N_LOOP, top, table.bias(top), "divider")])
+                             + [("divider_top", N_LOOP, top, table.bias(top), "divider")], solved)
 
     figures = {"preset_band": codes[N_LOOP]["band"], "preset_gain": codes[N_LOOP]["gain"]} | osc | {
         "icp_up_ua": first["current"][0] * 1e6,
@@ -348,8 +418,7 @@ def blocks():
         "pole_mhz": first["pole"] / 1e6,
         "cm_offset_mv": first["force"]["cm_offset_mv"],
         "cm_drift_mv_us": first["force"]["cm_drift_mv_us"],
-        "powerup_ns": first["power_up"]["powerup_ns"],
-        "divider_step_miscounts": first["step"]["step_miscounts"],
+        "divider_step_miscounts": step["step_miscounts"],
         "wake_us": first["wake"]["wake_us"],
         "wake_vbp_ns": first["wake"]["wake_vbp_ns"],
         "wake_itail_ns": first["wake"]["wake_itail_ns"],

@@ -24,7 +24,7 @@ PENDING = ROOT / "signoff" / "pending"
 LOADS   = (0.15e-15, 0.3e-15)
 CORNERS = ("tt", "ss", "ff")
 # the benches of the analog rows; the logic's rows carry no wire load
-BENCHES = ("blocks", "loop", "budget", "pump")
+BENCHES = ("blocks", "loop", "budget", "pump", "power_up")
 
 
 # =============================================================================
@@ -300,7 +300,7 @@ def main():
         if args.doc:
             if benches != BENCHES:
                 raise ValueError("the document is written from a sweep of every analog bench")
-            run = args.name or f"signoff sim of blocks, loop, budget and pump, {time.strftime('%Y-%m-%d', time.gmtime())}"
+            run = args.name or f"signoff sim of blocks, loop, budget, pump and power_up, {time.strftime('%Y-%m-%d', time.gmtime())}"
             Path(args.doc).write_text(markdown(lines, spread, run))
         print(f"wireload_missed = {sum(missed(l) for l in lines)}")
         return 0

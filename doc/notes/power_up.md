@@ -72,3 +72,30 @@ The figures before and after the change are listed below. Each pair of runs was 
 | ss | before | 64.01 | 337.24 | 3.0416 | 90.3 |
 | ss | after | 64.01 | 337.24 | 3.0417 | 35.8 |
 | ff | after | 64.01 | 375.56 | 4.5372 | 49.0 |
+
+## 7 Settling at the start of BAND
+
+The figure of sections 3 to 6 ended with the last 1 ns window after the release whose swing was below half the settled one, and the run stopped 16.5 ns after the release. The ring starts within a nanosecond of the release at every corner, so the figure lay between 64 and 76.5 ns whatever the bias did. With C20 doubled to 200 pF it still gave 64.01 ns at tt, while vbn and the frequency at the end of the run were far from their final values.
+
+The deck now follows RESET to its end. ring_rst falls 64 ns and bias_rst 256 ns after vdd reaches 95% (t95), and the run stops 8 ns after the start of BAND (273.5 ns). The final values are taken in the same ngspice run from the released state (vdd and the preset codes at their levels, bias_rst low). vbn is that operating point's. The frequency comes from 10 ns of the ring started from that point with a 1 ns kick on ring_rst, counted from 3 ns, because the gate line's filter (50k and 100 pF, 5 us at tt) would need a run of tens of microseconds. Both runs hold the step to 5 ps while the ring runs, so their frequencies carry the same step error, and the step may reach 50 ps between the ramp and the release. The figures are taken by model/power_up.py as the bench power_up, and are listed below.
+
+| Figure | Definition |
+|---|---|
+| vbn_error_pct | mean vbn over the last 16 whole ring cycles before t95 + 256 ns, against the released operating point |
+| freq_error_pct | frequency over the same 16 cycles from interpolated rising crossings of p2 - n2, against the reference run |
+| powerup_ns | time after t95 from which vbn (every time point) and the frequency (every window of 16 cycles, at its last edge) stay within 1% of their final values, to the end of the run |
+
+The rows power_up (at most 200 ns), power_up_vbn and power_up_frequency (each within 1%) judge them at every corner. A value still outside 1% at the end of the run makes powerup_ns the end of the run less t95, a lower bound that fails the row, and the bench says so. A dead ring or a swing above 600 mV in either run, a missing sequence edge or fewer than 16 cycles before BAND stop the bench with an error.
+
+The figures of `signoff sim` of power_up on the working tree of 8abac40 (dev runs of 2026-12-22, tt alone, ss and ff side by side) and of the same runner on the tt netlist with C20 at 200 pF (dev run of 2026-12-22) are given below.
+
+| Case | vbn error | Frequency error | vbn settles | Frequency settles | powerup_ns | Final vbn, frequency | CPU and wall time |
+|---|---|---|---|---|---|---|---|
+| tt | +0.086% | +0.116% | 100.1 ns | 126.3 ns | 126.3 | 0.3934 V, 4.643 GHz | 192.6 s and 192.7 s |
+| ss | +0.110% | -0.051% | 167.3 ns | 205.7 ns | 205.7 (missed) | 0.3874 V, 4.492 GHz | 181.1 s and 181.2 s |
+| ff | +0.014% | -0.085% | 71.2 ns | 89.3 ns | 89.3 | 0.3948 V, 4.625 GHz | 200.1 s and 200.3 s |
+| tt, C20 at 200 pF | -0.224% | -0.855% | 200.0 ns | 249.8 ns | 249.8 (missed) | 0.3934 V, 4.643 GHz | 204.1 s and 204.0 s |
+
+In share the frequency moves about four times as much as vbn, so the frequency sets powerup_ns at every corner. At ss it enters 1% 5.7 ns after the row's 200 ns, and the row is an open item (signoff/pending). With the doubled capacitor both errors at the start of BAND still lie within 1% at tt, and only powerup_ns fails. At tt vbn and the frequency end RESET about 0.1% above their released values, where the centre current steps down by about 0.4% out of RESET and settles with the filter's 5 us (open item pfilt-after-reset). The ring runs for 200 ns at the 5 ps step, so the bench takes about four times the CPU of the former 90 ns deck.
+
+tests/test_power_up.py runs the measures on stand-in waveforms with known answers, feeds them broken inputs, and runs `signoff sim` of power_up at tt on a copy of the project with and without the patch tests/cases/power_up_gate_line_doubled.patch (C20 at 200 pF). The row power_up is met on the copy without the patch and missed with it (pytest run of 2026-12-22).
