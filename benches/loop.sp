@@ -143,8 +143,40 @@ Nwin ref_src 0 step_window_model
 set wr_singlescale
 set wr_vecnames
 save v(xip.ref_sq) v(xip.div) v(clkp) v(clkn) v(xip.lfp) v(xip.lfn) v(xip.xlf.zero) v(xip.ring_p1) v(xip.ring_n1) i(vip)
+save v(xip.vbn) v(xip.div_clk) v(xip.xcnt.q0) v(xip.xcnt.q1) v(xip.xcnt.q2) v(xip.xcnt.q3)
+save v(xip.xcnt.qb4) v(xip.xcnt.q6) v(xip.xcnt.rst_int)
 run
 wrdata loop.data v(xip.ref_sq) v(xip.div) v(clkp) v(clkn) v(xip.lfp) v(xip.lfn) v(xip.xlf.zero) v(xip.ring_p1) v(xip.ring_n1) i(vip)
+
+* Start of the run
+* Under .control the batch initial solution is not printed, so the first
+* time point is printed as a node table for the runner. An op here would
+* cost a second solve and would not apply the .ic lines.
+let start_vbn    = v(xip.vbn)[0]
+let start_clk    = v(xip.div_clk)[0]
+let start_q0     = v(xip.xcnt.q0)[0]
+let start_q1     = v(xip.xcnt.q1)[0]
+let start_q2     = v(xip.xcnt.q2)[0]
+let start_q3     = v(xip.xcnt.q3)[0]
+let start_qb4    = v(xip.xcnt.qb4)[0]
+let start_q6     = v(xip.xcnt.q6)[0]
+let start_rstint = v(xip.xcnt.rst_int)[0]
+let start_lfp    = v(xip.lfp)[0]
+let start_lfn    = v(xip.lfn)[0]
+echo Node Voltage
+echo ---- -------
+echo xip.vbn $&start_vbn
+echo xip.div_clk $&start_clk
+echo xip.xcnt.q0 $&start_q0
+echo xip.xcnt.q1 $&start_q1
+echo xip.xcnt.q2 $&start_q2
+echo xip.xcnt.q3 $&start_q3
+echo xip.xcnt.qb4 $&start_qb4
+echo xip.xcnt.q6 $&start_q6
+echo xip.xcnt.rst_int $&start_rstint
+echo xip.lfp $&start_lfp
+echo xip.lfn $&start_lfn
+echo
 rusage
 .endc
 

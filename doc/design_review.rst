@@ -544,13 +544,13 @@ not built.
        the detector.
      - high
      - The counter's reset is asserted at once and released on a falling
-       edge of its clock.
-     - Open item wireload-divider-start. A release deck of eight phases
-       of one prescaler period found the fault at tt with 0.15 fF as well.
-       Three retimed forms of the reset each gave 0 miscounts at tt, ss and
-       ff with 0.15 and 0.3 fF, but each left an operating point of the
-       loop, divider or code-step deck unsolved at ff or ss, so the counter
-       keeps its unretimed reset (divider notes, section 19).
+       edge of its clock, and d4 is taken from the terminal count's
+       complement (DR-49 and DR-58).
+     - Built as rst_int in cells/counter.sp. The release deck
+       benches/divider_release.sp runs in the block bench at tt, ss and ff
+       and at 0.3 fF through make wireload, judged by the rows
+       divider_release_extra_edges and divider_release_miscounts with a
+       limit of 0 (divider notes, sections 21 to 23).
    * - DR-37
      - Pump bench at tt without mismatch, filter started at Vd: the offset
        of zero charge was +7.4 ps at +0.25 V and -7.6 ps at -0.25 V against
@@ -623,12 +623,14 @@ not built.
        stated floor of 0.1 V, so the top band's regulation there is not
        judged.
      - medium
-     - The crossing decks start from the codes' levels (a nodeset on the
-       code nodes), and every crossing row is measured.
-     - Open items crossing-ss-cold and crossing-ff-rc-high. The block
-       decks hold their codes at DC through 1 H, and every deck of the
-       block bench's first stage solved at ss_cold (crossing notes, section
-       3). make crossings was not rerun on the finished design.
+     - The block decks hold their kit-inverter codes at DC through 1 H, so
+       that the weakly held code nodes cannot drift during the solve. The
+       divider decks carry no such hold.
+     - With the hold every deck of the block bench's first stage solved at
+       ss, 0.665 V and -40 C (crossing notes, section 3). make crossings
+       was not rerun on the finished design, so no row is measured at
+       either crossing. Both stay open, as items crossing-ss-cold and
+       crossing-ff-rc-high.
    * - DR-42
      - ss, 0.665 V, -40 C, 10 uA: an NMOS copy into a PMOS diode with 0.2 V
        on each degeneration resistor kept 21 to 32 mV across the copy and
@@ -637,18 +639,22 @@ not built.
        iref sits at 0.44 to 0.52 V and leaves 0.15 to 0.22 V for N10. The
        VIC's band-15 cell kept only 0.114 V at ss.
      - high
-     - Matching mainly from fins and length. Degeneration is at most about
-       0.12 V a side at 32 fins or more for 10 uA, none on N10 above a
-       degenerated N11, and the band-15 cell stays above 4 kT/q at
-       Vd = +0.3 V. Each stack is checked at ss and 0.665 V, at -40 C and
-       125 C.
+     - Matching mainly from fins and length. bias_ref's 64-fin N11 has
+       12k (about 0.12 V) under its source and N10 above it has none. The
+       pump's units take no degeneration (DR-43). Each stack's headroom is
+       printed at ss and 0.665 V, at -40 C and 125 C.
      - The mismatch bench's operating points without mismatch at ss and
        0.665 V, at -40 C and 125 C, which print each copy's Vds less its
        saturation voltage (headroom_*_ss_cold_mv, headroom_*_ss_hot_mv) and
        the band-15 cell's Vds: 99 and 101 mV in the CI run of 65505c8,
        against 4 kT/q of 80 and 137 mV, so the cell is under 4 kT/q at
-       125 C. The stacks below the model's saturation voltage are open item
-       headroom-ss.
+       125 C and that part of the fix is not met. At 125 C three stacks
+       stand below the model's saturation voltage and are not mended:
+       bias_ref's amplifier input N4 (-17 mV), and at the top of band 15
+       with Vd = +0.3 V the VIC's centre copy N19 (-49 mV) and its band 3
+       cell (-77 mV). At the held reach each of the pump's idle followers
+       runs on one of its two complementary pairs, and the other pair's tail
+       sits in triode by design. These are open item headroom-ss.
    * - DR-43
      - A code-19 unit with its 8-fin switch into lfp at ss and -40 C: the
        source gave 66.9, 65.9 and 62.3 uA at Vd = -0.2, 0 and +0.2 V without
@@ -709,3 +715,274 @@ not built.
        wake at 64 ns: 22, 38 and 18 ns at tt, ss and ff in the CI run of
        65505c8. tests/test_wake.py runs the deck's measures on stand-in
        waveforms. The wake runs without mismatch (open item wake-mismatch).
+
+6 Findings after the matching, standby and flow work
+====================================================
+
+The flow, d_cosim, matching, standby and pump work was reviewed on its
+netlists and on a CI run on a clean clone of 8abac40. Copies of the decks were
+then run one thread each: the mismatch bench's operating points on 1,024 fresh
+seeds at tt and 128 at ss and ff, the pump with its common mode left free
+under mismatch, the keeper in standby, the release deck with the counter of
+8abac40 and two changed forms, the power-up deck with the VIC's gate-line
+capacitor doubled, and the event model with its divided train started early
+and late. The documents were compared with the CI run, and make budget was
+run as on a first checkout. The revised plan (sections 2, 4, 5, 7 and 10) was
+then read once more with small DC decks of the common-mode sense pairs at ss
+and ff and one timed seed of the mismatch deck, which gave DR-56 to DR-60.
+Each finding is listed with its failing case, its severity, the fix and what
+covers it now. For a fix that is built the rows, tests and notes are named,
+and their figures are not recorded here yet. For a fix that is not built the
+last column names its open item in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-47
+     - Pump with up and down both on, lfp and lfn at plus and minus Vd/2
+       about a free common mode, 64 seeds at tt: the common mode sat 8.4 mV
+       under vdd/2 at Vd = 0 and 22.7 mV under at the held reach (sigma 17
+       and 24.6 mV). The worst seed, at -90 mV, left the sink unit at the
+       low output 43 mV above its saturation voltage against 110 mV without
+       mismatch. At ss and 125 C the worst seed sat at -97 mV with that unit
+       in triode (-2.6 and -8.9 mV). With the common mode 85 mV low the
+       VIC's gain over the reach is 8.9% above the gain that TRIM measured
+       at vdd/2. The sense devices have 4 and 8 fins, and the pairs sit on
+       switches in place of biased tails.
+     - high
+     - The feedback senses the common mode from a resistive or capacitive
+       average of lfp and lfn (DR-56), sized so that its three-sigma offset
+       keeps every unit in saturation at the reach at ss and ff.
+     - Not built. Open item pump-common-mode-mismatch.
+   * - DR-48
+     - The end currents meet 7% only at 25 C and on the seeds they were
+       sized on. The 24-fin pump units were picked on seeds 1 to 64 (16, 24
+       and 32 fins gave 7.33, 6.89 and 6.59% at code 12), and one inert
+       1-fin device added to bias_ref moves the 6.89% to 7.40%. Sixteen
+       disjoint blocks of 64 fresh seeds gave 5.53 to 7.89%, and the
+       one-sided 95% bound on 6.89% over 64 seeds is 8.09%. At ff, 0.735 V
+       and -40 C the same 128 seeds gave 8.25% at code 12 and 7.00% at code
+       19, because n kT/q of weak inversion is 22% lower there. At ss, on
+       that corner's fitted loop, the pump's three-sigma current gives
+       13.69 MHz and 50.84 deg, and 13.91 MHz and 50.51 deg at the sigma's
+       bound, against 14 MHz and 50 deg.
+     - high
+     - The end currents are held to 7% as the one-sided 95% bound over at
+       least 256 seeds at the cold corner, mainly by fins where the spread
+       arises (at tt N7 to N10 give 3.75%, the units at code 12 3.81%, the
+       master 2.48% and N11 2.07%). The mismatch bench runs at tt, ss and
+       ff on each corner's fitted loop.
+     - Not built. Open item mismatch-bound-corners.
+   * - DR-49
+     - The counter's extra divided edge came from its own reset logic, and
+       the release deck and its row had been taken out. With
+       d4 = nor(rst, loadb) and loadb = nor(rst, tc), d4 stayed high from
+       the fall of rst until loadb rose, and a rising clock edge in that
+       window fired the terminal-count stage. At ss, 0.3 fF and 6.92 GHz,
+       releases at phase 0.939 gave a whole divided pulse 0.32 input cycles
+       after the release, and at tt and 0.15 fF, with the phases moved by
+       0.13 cycles, one came at 0.26 cycles. The removed deck's eight
+       phases were 0.31 cycles apart against a window about 0.1 cycle wide,
+       so its run at tt passed. BAND and TRIM count after the release, so
+       no band is picked wrongly. In ACQUIRE the event model settled in
+       382 ns from a clean start and in up to 482 ns with the divided train
+       one ring period early.
+     - high
+     - d4 is taken from the terminal count's complement, and the counter's
+       reset is retimed to its own clock (DR-58). The release deck returns
+       at tt, ss and ff and at 0.3 fF, with phases at most 0.05 input
+       cycles apart around the rising edge and a first-period window
+       matched to the counter's form. A failing case is kept as a listed
+       miss.
+     - Built in cells/counter.sp: rst_int is asserted at once and released
+       on the falling edge of the counter's clock, and d4 = nor(rst_int,
+       tcb) with tcb from a 2-fin inverter on tc. benches/divider_release.sp
+       releases the counter once a run at 17 phases of its clock in reset
+       (5 at most 0.05 input cycles apart across the rising edge, 4 across
+       the falling edge and the rest 0.25 cycles apart), at N = 16 and 19
+       at 1.1 times the top of band 15. It runs in the block bench at tt,
+       ss and ff, and at 0.3 fF through make wireload. The rows
+       divider_release_extra_edges and divider_release_miscounts have a
+       limit of 0. In tests/test_release.py the earlier counter's runs
+       (tests/cases/release_earlier_counter_tt.json) stay a listed miss
+       with their extra edges. The release is described in the divider
+       notes, sections 21 to 23. The logic bench prints the event model's settling time in ACQUIRE with the
+       divided train one ring period early and with a first period near
+       two reference cycles beside the clean case's
+       (acquire_settle_clean_ns, acquire_settle_early_ns and
+       acquire_settle_long_ns, logic notes, section 9).
+   * - DR-50
+     - With the six-NAND counter the code-step deck had no operating point
+       at tt, ss or ff. Gmin stepping met a singular matrix at internal
+       nodes of the clock stand-in's 1600-fin MOS-capacitor loads, and
+       source stepping and the transient's own start then failed. Started
+       from the solution with the counter of 8abac40, direct Newton
+       converged in 0.14 s with every flip-flop node at a rail. That counter
+       also failed the divider deck at tt and N = 16. Holding the clock at
+       DC through 1 H left the prescaler at its balanced point (both outputs
+       at 0.624 V), after which the deck never divided, so it gives no
+       start.
+     - medium
+     - Every deck that holds the counter starts from a nodeset written in
+       the same bench run from the same corner's solved deck. The stand-in
+       loads are checked for a DC path at every internal node, and each
+       deck prints the start it used.
+     - Built in model/start.py. Every deck that holds the counter (divider,
+       code step, release, edge noise, wake and loop) starts from a nodeset
+       of a deck solved earlier in the same bench run at the same corner,
+       written in its own node paths. The divider decks start from an
+       operating point of the divider deck, the wake deck from the standby
+       deck and the loop decks from an operating point of the loop deck.
+       Each run prints "start of NAME" from ngspice's own solution. The
+       clock stand-in (the ring's own stage with its 1600-fin MOS-capacitor
+       node loads) is kept. Every internal node named by the singular
+       matrix has a DC path through the device's series resistances, and
+       the solve also failed with the counter or the whole divider left out
+       and solved without the detector or with vbn 20 mV lower, so the
+       cause is the numerical path of gmin stepping from the default start
+       (divider notes, section 21).
+   * - DR-51
+     - The power-up row could not fail. The deck released ring_rst at
+       73.5 ns and stopped at 90 ns, so its figure lay between 64 and
+       76.5 ns against the 200 ns row. With the VIC's gate-line capacitor
+       doubled it still gave 64.01 ns, while vbn moved from 0.295 to
+       0.326 V and the ring ended at 2.22 GHz against 4.21 GHz. BAND starts
+       counting at 256 ns.
+     - medium
+     - The deck runs past 270 ns, and the figure is the time after which vbn
+       and the ring's frequency stay within 1% of their final values,
+       judged at 256 ns.
+     - Built as the bench power_up, which runs the deck through RESET and
+       judges vbn and the ring's frequency against final values from the
+       deck's own operating point with RESET released and a ring run
+       started from it. Rows power_up (the time after t95 from which both
+       stay within 1%, at most 200 ns), power_up_vbn and power_up_frequency
+       (each within 1% at the start of BAND). tests/test_power_up.py applies
+       a patch that doubles the VIC's gate-line capacitor to a copy of the
+       project, and the row fails there (249.8 ns at tt). At ss the figure
+       is 205.7 ns, an open item of signoff/pending (power-up notes, section
+       7).
+   * - DR-52
+     - On 256 fresh seeds at tt the keeper's level differs from the main
+       pair's by up to 7.12 mV, and 8 seeds exceed the 4.62 mV of seeds 1
+       to 64 (8.65 mV at ss and 125 C). In standby at ss the off switches
+       leak 3.19 uA into the keeper's line against 0.25 uA in the 1 MOhm
+       resistors, which adds +3.13 mV. No wake is run under mismatch.
+     - medium
+     - Longer or stacked off switches on the keeper's lines. A wake deck at
+       ss with the keeper's offset forced to its three-sigma value plus the
+       leakage's step meets the wake row.
+     - Not built. Open item keeper-offset-leakage.
+   * - DR-53
+     - Nothing shows that the mismatch offsets were drawn. With the
+       mismatch switch or the seed lost, every seed is equal, the bench
+       prints a sigma near 1e-13% and every mismatch row passes.
+     - medium
+     - The bench reads back one device's delvtrand for each seed and fails
+       where it is zero or repeats.
+     - Not built. Open item mismatch-offsets-drawn.
+   * - DR-54
+     - The documents and the wire-load sweep come from older runs. The
+       datasheet's jitter by source gives 3.25 ps against the run's
+       3.34 ps, the phase-noise plot 3.23 ps, and the lock-transient plot
+       settles near -6 ps against 3.61 ps. The flow section gives 2334
+       cells against 2273 and the power 16.3 mW against 17.03 mW. The
+       wire-load report is on cells from before the pump rework and the
+       whole-IP wake, sweeps none of the pump balance, mismatch, reset-step
+       and standby rows, and names no open item. This table claimed fixes
+       that are not in the design for DR-36, DR-41 and DR-42. The README's
+       results open with a paraphrased verdict and give 30 figures in prose
+       and a table without limits or runs. make budget prints nothing for
+       four minutes and rewrites a committed plot.
+     - medium
+     - make datasheet draws every section and plot from one named run, with
+       a test that a plot's figure equals the run's. make wireload is run
+       on the finished design with every row, or the gap becomes an open
+       item. This table is checked against the run. The README's results
+       become one table of row, limit, tt, ss, ff, margin, source and run,
+       with the set-up steps.
+     - Not built. Open item documents-one-run. The rows of DR-36, DR-41 and
+       DR-42 above now claim only what is built.
+   * - DR-55
+     - The mismatch bench takes the top of band 15 from its vbn through a
+       ring without mismatch. With every device drawn the top's sigma is
+       2.97% against 2.69%, of which the ring and the replica give 1.68%.
+       The lowest of 1,024 seeds gives 5.97 GHz at tt against 4.75 GHz.
+     - low
+     - The omission is stated with its share, or the replica and one ring
+       stage are added to the deck.
+     - Not built. Open item top-band-ring-mismatch.
+   * - DR-56
+     - Biased tails on the common-mode sense pairs, as the revised plan
+       proposed, at ss and 0.665 V, -40 C and 125 C: the built pairs on a
+       4 uA, 8-fin tail leave both tails 28 and 49 mV short of saturation
+       at Vd = 0, and a 16 uA tail does not fit under pairs eight times
+       wider. With 32 against 64 fins at 4 uA the feedback's gain falls from
+       172 to 12.9 uA/V at Vd = 0.215 V, and at ff, -40 C and 0.24 V from
+       182 to 7.6 uA/V. Each 1% of mismatch between the NMOS and PMOS tails
+       then moves the common mode by 3.0 to 5.2 mV.
+     - high
+     - The common mode is sensed from a resistive or capacitive average of
+       lfp and lfn, so the feedback sees only the common-mode error at
+       every Vd.
+     - Not built. Open item pump-common-mode-mismatch.
+   * - DR-57
+     - One seed of the mismatch deck takes 2.86 s of CPU in four operating
+       points, so 256 seeds take 560 to 730 s a corner. Each corner's loop
+       figures cannot be taken from another bench (the pole deck alone
+       takes over 300 s). Three corners would add 3.5 to 7 minutes to CI,
+       which is already near its 30-minute aim.
+     - medium
+     - 64 seeds at tt and ss and 256 at ff and -40 C, where weak inversion
+       spreads most, with each corner's loop figures from short runs of the
+       same bench or a stated bound.
+     - Not built. Open item mismatch-corners-cpu.
+   * - DR-58
+     - As rst falls, load falls and the next-state lines change from M to
+       M - 1. At N = 16 and 17 every bit flips (1000 to 0111), so an edge
+       inside the skew can load 0000 (an early divided edge) or 1111 (a
+       period near two reference cycles). At N = 12 and 13 the first period
+       can be two counts off. At N = 19 only bit 0 changes, so the release
+       deck of DR-49 at N = 19 alone cannot show it.
+     - medium
+     - The counter's reset is released on a falling edge of its clock, as
+       well as the d4 change of DR-49. The three earlier retimed forms
+       counted right, and were withdrawn only for operating points that a
+       solved start now serves.
+     - Built as rst_int in cells/counter.sp, covered as for DR-49 by
+       benches/divider_release.sp at N = 16 and 19 with 5 phases at most
+       0.05 input cycles apart across the rising edge, the rows
+       divider_release_extra_edges and divider_release_miscounts, and
+       tests/test_release.py (divider notes, sections 21 to 23).
+   * - DR-59
+     - In a three-line deck ngspice warns that a nodeset on a non-existent
+       node is ignored and exits with 0. The project's error patterns did
+       not match that warning, so a nodeset copied with another deck's
+       instance paths would be dropped while the bench printed it as the
+       start it used.
+     - medium
+     - Nodesets are written in the target deck's own paths, that warning
+       fails the run, and the start is printed from ngspice's own solution.
+     - Built in model/spice.py, which fails a run on ngspice's warning of a
+       nodeset on a non-existent node, with tests in tests/test_starts.py
+       and tests/test_loop_start.py. The nodesets of model/start.py are
+       written in each deck's own node paths, and each run prints "start of
+       NAME" from ngspice's own solution (DR-50).
+   * - DR-60
+     - Final values from a run that ends about 14 ns after 256 ns miss a
+       slow settling by about 1% times the ratio of its time constant to
+       14 ns. The deck holds bias_rst high to its end, and RESET starts at
+       t95 = 9.5 ns, so BAND begins at 265.5 ns.
+     - low
+     - Final values from the deck's operating point with RESET released, or
+       from a run several of the slowest time constants long.
+     - Built in the bench power_up, whose final values come from the deck's
+       own operating point with RESET released and a ring run started from
+       it. Rows power_up, power_up_vbn and power_up_frequency and
+       tests/test_power_up.py, as for DR-51 (power-up notes, section 7).

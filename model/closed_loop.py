@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from model import measure, spice
+from model import measure, spice, start
 from model.fit import corner_scales
 
 F_REF = 250e6
@@ -97,7 +97,8 @@ STEP_SCALE_USED = {}
 # operating point is printed with the figures (0 direct, 1 gmin stepping).
 OP_STARTS = ("direct", "gmin")
 OP_START_USED = {}
-OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated", re.IGNORECASE)
+OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated|op simulation\(s\) aborted",
+                       re.IGNORECASE)
 RUN_STOPPED = re.compile(r"timestep too small; time =", re.IGNORECASE)
 
 
@@ -109,28 +110,90 @@ def with_start(deck_text, start):
     return deck_text.replace("\n.end\n", "\n" + line + ".end\n") if "\n.end\n" in deck_text else deck_text + "\n" + line
 
 
-def run_wrdata(name, deck_text, data, params):
-    """params is a dict, or a function of the step scale where a parameter depends on the step."""
+def run_wrdata(name, deck_text, data, params, solved=None):
+    """params is a dict, or a function of the step scale where a parameter depends on the step.
+
+    solved holds the nodes of the loop deck's solved start (loop_start); the
+    run then starts from them and prints its own start.
+    """
+    if solved is not None:
+        deck_text = with_solved(deck_text, solved)
     starts = list(OP_STARTS)
     last = None
     for scale in STEP_SCALES:
         values = params(scale) if callable(params) else params
-        for start in list(starts):
-            tag = (name if scale == 1.0 else f"{name}_step{scale:g}") + ("" if start == "direct" else f"_{start}")
+        for kind in list(starts):
+            tag = (name if scale == 1.0 else f"{name}_step{scale:g}") + ("" if kind == "direct" else f"_{kind}")
             try:
-                log = spice.run(tag, with_start(deck_text, start), params=values | {"step_scale": f"{scale:g}"})
+                log = spice.run(tag, with_start(deck_text, kind), params=values | {"step_scale": f"{scale:g}"})
             except spice.SimulationError as error:
                 last = error
-                if OP_FAILED.search(str(error)) and start != starts[-1]:
+                if OP_FAILED.search(str(error)) and kind != starts[-1]:
                     continue
                 if RUN_STOPPED.search(str(error)):
                     # the operating point passed with this start; keep it at the next scale
-                    starts = [start]
+                    starts = [kind]
                     break
                 raise
             STEP_SCALE_USED[name] = scale
-            OP_START_USED[name] = OP_STARTS.index(start)
+            OP_START_USED[name] = OP_STARTS.index(kind)
+            if solved is not None:
+                print(f"{tag}: from the solved loop start, start {OP_STARTS.index(kind)} ({kind}), "
+                      f"step scale {scale:g}", flush=True)
+                start.printed(tag, log, START_NODES)
             return measure.read_wrdata(spice.run_folder(tag) / data), log
+    raise last
+
+
+# -----------------------------------------------------------------------------
+# Solved start of the loop deck
+# -----------------------------------------------------------------------------
+# Every run of the loop deck starts from a nodeset of every node under xip,
+# taken from the same deck's operating point at the free run's parameters,
+# solved first in the same bench run (doc/notes/loop.md, section 16). The
+# nodes that the deck's .ic lines hold get no nodeset, so the preset filter
+# and the clear detector stand as the deck sets them.
+LOOP_PATHS = {"xip.": "xip."}
+START_NODES = ("xip.vbn", "xip.div_clk", "xip.xcnt.q0", "xip.xcnt.q1", "xip.xcnt.q2", "xip.xcnt.q3",
+               "xip.xcnt.qb4", "xip.xcnt.q6", "xip.xcnt.rst_int", "xip.lfp", "xip.lfn")
+IC_NODE = re.compile(r"v\(([^)\s]+)\)", re.IGNORECASE)
+
+
+def ic_nodes(deck_text):
+    return {node.lower() for line in deck_text.splitlines() if line.lower().startswith(".ic ")
+            for node in IC_NODE.findall(line)}
+
+
+def with_solved(deck_text, solved):
+    """The loop deck with a nodeset for every solved node that its .ic lines leave free."""
+    held = ic_nodes(deck_text)
+    if not held:
+        raise spice.SimulationError("the loop deck has no .ic lines for its filter and detector")
+    return start.with_nodesets(deck_text, {node: value for node, value in solved.items() if node not in held})
+
+
+def loop_start(deck_text, params, name="loop_start"):
+    """Nodes under xip of the loop deck's operating point at params, from the first start of OP_STARTS that solves."""
+    # An operating point ignores .ic, so the copy takes them as nodesets, to
+    # leave the detector's bistable latches clear as in the runs.
+    body = re.sub(r"^\.ic ", ".nodeset ", start.op_only(deck_text), flags=re.MULTILINE | re.IGNORECASE)
+    last = None
+    for index, kind in enumerate(OP_STARTS):
+        tag = name if kind == "direct" else f"{name}_{kind}"
+        try:
+            log = spice.run(tag, with_start(body, kind), params=params)
+        except spice.SimulationError as error:
+            last = error
+            if OP_FAILED.search(str(error)):
+                continue
+            raise
+        OP_START_USED[name] = index
+        print(f"{name}: operating point from start {index} ({kind})", flush=True)
+        start.printed(name, log, START_NODES)
+        solved = start.mapped(start.solution(log), LOOP_PATHS)
+        if not solved:
+            raise spice.SimulationError(f"{name}: the solved deck has no node under xip")
+        return solved
     raise last
 
 
@@ -143,11 +206,13 @@ def code_params(n, band, gain, vd0):
 
 
 def free_run(deck_text, n, band, gain, vd0, vdd):
-    """Pump off: ring frequency, first divided edge and divider latency in the whole deck."""
+    """Pump off: ring frequency, first divided edge and divider latency in the whole deck, from the
+    deck's own solved start at these parameters, which the checks then start from too."""
     params = code_params(n, band, gain, vd0) | {
         "t_ring": f"{FREE_RING_START * 1e9:.4f}n", "t_release": f"{FREE_RELEASE * 1e9:.4f}n",
         "t_pump": "1", "t_switch": "1", "t_stop": f"{FREE_STOP * 1e9:.4f}n"}
-    waves, _ = run_wrdata("check_free", deck_text, "loop.data", params)
+    solved = loop_start(deck_text, params)
+    waves, _ = run_wrdata("check_free", deck_text, "loop.data", params, solved)
     t = waves["time"]
     ring = measure.crossings(t, waves["v(xip.ring_p1)"] - waves["v(xip.ring_n1)"], 0.0, "rise")
     ref, div = edges(waves, vdd)
@@ -159,7 +224,7 @@ def free_run(deck_text, n, band, gain, vd0, vdd):
     if any(count != n for count in periods):
         raise spice.SimulationError(f"the free run divided by {periods}, not {n}")
     latency = float(np.median([edge - ring[ring < edge][-1] for edge in div]))
-    return {"frequency": frequency, "first_div": float(div[0]), "ref": ref, "latency": latency}
+    return {"frequency": frequency, "first_div": float(div[0]), "ref": ref, "latency": latency, "solved": solved}
 
 
 def check_timing(free, target, n):
@@ -179,8 +244,8 @@ def check_timing(free, target, n):
     return {"t_ref0": shift, "first_edge": first_div}
 
 
-def check_run(deck_text, n, band, gain, vd, timing, name="check"):
-    """Transistor check: started in lock, CHECK_BEFORE cycles, the step, CHECK_AFTER cycles."""
+def check_run(deck_text, n, band, gain, vd, timing, solved, name="check"):
+    """Transistor check from the free run's solved start: in lock, CHECK_BEFORE cycles, the step, CHECK_AFTER cycles."""
     first = timing["first_edge"]
     step_edge = first + (CHECK_BEFORE + 1) * PERIOD
     params = code_params(n, band, gain, vd) | {
@@ -191,7 +256,7 @@ def check_run(deck_text, n, band, gain, vd, timing, name="check"):
         # in the low phase before the step's edge, where the reference is flat
         "t_switch": f"{(step_edge - PERIOD / 4) * 1e9:.5f}n",
         "t_stop": f"{(step_edge + (CHECK_AFTER + 0.5) * PERIOD) * 1e9:.5f}n"}
-    waves, log = run_wrdata(name, deck_text, "loop.data", params)
+    waves, log = run_wrdata(name, deck_text, "loop.data", params, solved)
     return waves, log, step_edge
 
 

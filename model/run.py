@@ -169,17 +169,20 @@ START_NODES = ("vbn", "clk", "x12.q0", "x12.q1", "x12.q2", "x12.q3", "x12.qb4", 
 
 # Starts of the operating point, tried in turn: gmin stepping from the solved
 # neighbour's nodes with vbn at vbias, the direct Newton solve, and gmin
-# stepping with vbn 2 mV higher. The start that solved is printed with the
+# stepping with vbn 2 mV higher, 5 mV lower, 10 mV higher and 20 mV lower.
+# Whether gmin stepping ends in NaN changes with vbn's start by a few mV,
+# while the solution does not depend on it. The start that solved is printed with the
 # counts; a deck that no start solves fails.
-DIVIDER_STARTS = (("vbias", 0.0, True), ("direct Newton", 0.0, False), ("vbias + 2 mV", 0.002, True))
+DIVIDER_STARTS = (("vbias", 0.0, True), ("direct Newton", 0.0, False), ("vbias + 2 mV", 0.002, True),
+                  ("vbias - 5 mV", -0.005, True), ("vbias + 10 mV", 0.01, True), ("vbias - 20 mV", -0.02, True))
 
 
 # vbn's start in the divider deck's own line
 DIVIDER_VBN_START = 0.4
 
 
-def divider_start(n=N_LOOP, name="divider_start"):
-    """Node voltages of the divider deck's operating point at N on its own tail bias, from the first start that solves."""
+def divider_start(n=N_LOOP, fin=N_LOOP * F_REF, name="divider_start"):
+    """Node voltages of the divider deck's operating point at N and fin on its own tail bias, from the first start that solves."""
     body = start.op_only(deck("divider"))
     last = None
     for index, (_, shift, skip_newton) in enumerate(DIVIDER_STARTS):
@@ -187,7 +190,7 @@ def divider_start(n=N_LOOP, name="divider_start"):
         label = name if index == 0 else f"{name}_start{index}"
         try:
             log = spice.run(label, with_vbn(label, text, DIVIDER_VBN_START + shift),
-                            params={"nval": n, "fin": f"{n * F_REF:.6e}"})
+                            params={"nval": n, "fin": f"{fin:.6e}"})
         except spice.SimulationError as error:
             last = error
             if "operating point" in str(error).lower() or "op failed" in str(error).lower():
@@ -251,20 +254,166 @@ def divider_run(tag, n, fin, vbn, name="divider", solved=None, may_fail=(), **pa
 
 
 def counter_deck(name, solved, tag=None, **params):
-    """A deck that holds the counter, from the solved start with its own vbn line; returns its figures."""
+    """A deck that holds the counter, from the solved start with its own vbn line, trying each start of
+    DIVIDER_STARTS in turn; returns its figures with the start that solved."""
     tag = tag or name
     if solved is None:
         raise spice.SimulationError(f"{tag}: no solved start for the {name} deck")
     body = start.with_nodesets(deck(name), start.mapped(solved, DIVIDER_PATHS), keep=("vbn",))
-    figures = run_text(tag, body, **params)
-    start.printed(tag, (spice.run_folder(tag) / f"{tag}.log").read_text(), START_NODES)
+    last = None
+    for index, (_, shift, skip_newton) in enumerate(DIVIDER_STARTS):
+        text = body if skip_newton else body.replace("\n.options noopiter\n", "\n")
+        label = tag if index == 0 else f"{tag}_start{index}"
+        try:
+            figures = run_text(label, with_vbn(label, text, DIVIDER_VBN_START + shift), **params)
+        except spice.SimulationError as error:
+            last = error
+            if "transient op failed" in str(error).lower() or "initial timepoint" in str(error).lower():
+                continue
+            raise
+        start.printed(label, (spice.run_folder(label) / f"{label}.log").read_text(), START_NODES)
+        return figures | {"start": index}
+    raise last
+
+
+# -----------------------------------------------------------------------------
+# Counter release
+# -----------------------------------------------------------------------------
+# The release deck releases the counter once a run at a set phase of its clock
+# in reset, where the prescaler divides by 2. The first run releases at
+# RELEASE_FIRST and measures a rising clk edge before it; every clk edge of
+# the later runs' reset falls on that edge's grid of two input cycles, since
+# every run starts from the same operating point. The other runs are placed by
+# phase after the rising edge, in input cycles: coarsely over the period,
+# finely across the race window (about 0.1 cycle) at the rising edge, and
+# around the falling edge on which rst_int is released.
+RELEASE_N = (16, 19)
+RELEASE_FIRST = 1.5e-9
+RELEASE_COARSE = (0.25, 0.5, 0.75, 1.0, 1.25, 1.5, 1.75)
+RELEASE_RISING = (-0.1, -0.05, 0.0, 0.05, 0.1)
+RELEASE_FALLING = (-0.1, -0.05, 0.05, 0.1)
+RELEASE_MAY_FAIL = ("rise2", "rise3", "fall1", "mc_high")
+
+# The counter's form sets the first divided edge after a release. rst_int
+# falls on the first falling clk edge after the release, a wait w of 0 to 2
+# input cycles (or 2 more where that edge samples rst mid-swing), and the
+# first divided edge comes a fixed count r after it: N - 1 input cycles less
+# the swallowed one of an odd N, and the counter's latency, which must lie
+# within one input cycle (one input cycle less with form "rising"). Each
+# release's r must equal the median over its N and corner within
+# RELEASE_TOLERANCE. An edge more than RELEASE_EXTRA before that is an extra
+# divided edge; any other departure, or a second period that is not N, a
+# divided pulse narrower than one input cycle or a third divided edge is a
+# miscount (a mixed load of the count lines moves r by whole input cycles).
+# With form "rising", the release takes effect on the next rising edge, as in
+# the earlier counter.
+RELEASE_TOLERANCE = 0.25
+RELEASE_EXTRA = 0.75
+RELEASE_SAMPLING = 0.15
+
+
+def release_case(found, n, fin, form="falling"):
+    """One release's phase, wait, first edge and counts."""
+    for name in ("t_edge", "t_fall", "t_rel", "rise1"):
+        if name not in found:
+            raise spice.SimulationError(f"the release deck printed no {name}")
+    if form not in ("falling", "rising"):
+        raise ValueError(f"unknown counter form {form!r}")
+    phase = ((found["t_rel"] - found["t_edge"]) * fin) % 2.0
+    falling = ((found["t_fall"] - found["t_edge"]) * fin) % 2.0 if form == "falling" else 0.0
+    wait = (falling - phase) % 2.0
+    first = (found["rise1"] - found["t_rel"]) * fin
+    count = (found["rise2"] - found["rise1"]) * fin if "rise2" in found else float("nan")
+    width = (found["fall1"] - found["rise1"]) * fin if "fall1" in found else float("nan")
+    sampled = min(wait, 2.0 - wait) < RELEASE_SAMPLING
+    later = not abs(count - n) < 0.1 or not width >= 1.0 or "rise3" in found
+    return {"form": form, "phase": phase, "wait": wait, "first": first, "count": first - wait, "sampled": sampled,
+            "count1": count, "width": width, "later_wrong": int(later)}
+
+
+def release_judge(cases, n):
+    """Each case's extra edge or miscount against the median count after the wait, and that count's offset."""
+    counts = [case["count"] for case in cases.values()]
+    if not counts or any(np.isnan(counts)):
+        raise spice.SimulationError(f"the release runs at N = {n} gave no count after the wait")
+    typical = float(np.median(counts))
+    for case in cases.values():
+        departures = [case["count"] - typical] + ([case["count"] - 2.0 - typical, case["count"] + 2.0 - typical]
+                                                   if case["sampled"] else [])
+        departure = min(departures, key=abs)
+        case["extra_edge"] = int(departure < -RELEASE_EXTRA)
+        case["miscount"] = int(not case["extra_edge"] and (abs(departure) > RELEASE_TOLERANCE or case["later_wrong"]))
+    forms = {case["form"] for case in cases.values()}
+    if len(forms) != 1:
+        raise spice.SimulationError(f"the release runs at N = {n} mix counter forms {sorted(forms)}")
+    return typical - (n - 1 - n % 2 - (0 if forms == {"falling"} else 1))
+
+
+def release_runs(n, fin, vbn, solved, tag=None, form="falling"):
+    """Every release case at N and fin from the solved start, the first run placing the others."""
+    tag = tag or f"release_n{n}"
+
+    def one(name, t_release):
+        found = divider_run(name, n, fin, vbn, "divider_release", solved, may_fail=RELEASE_MAY_FAIL,
+                            t_release=f"{t_release * 1e9:.6f}n")
+        return release_case(found, n, fin, form) | {"t_release": t_release, "t_rel": found["t_rel"],
+                                                     "t_edge": found["t_edge"], "t_fall": found["t_fall"],
+                                                     "start": found["start"], "step_scale": found["step_scale"]}
+
+    cases = {f"{tag}_first": one(f"{tag}_first", RELEASE_FIRST)}
+    base = cases[f"{tag}_first"]
+    delay = base["t_rel"] - RELEASE_FIRST
+    falling = ((base["t_fall"] - base["t_edge"]) * fin) % 2.0
+    targets = sorted({round(phase % 2.0, 4) for phase in RELEASE_COARSE + RELEASE_RISING}
+                     | {round((falling + phase) % 2.0, 4) for phase in RELEASE_FALLING})
+    times = {}
+    for phase in targets:
+        time = base["t_edge"] + phase / fin - delay
+        time += 2.0 / fin * np.ceil((RELEASE_FIRST - time) * fin / 2.0)
+        times[f"{tag}_p{int(round(phase * 1000)):04d}"] = time
+    cases |= spice.parallel({name: (lambda name=name, time=time: one(name, time)) for name, time in times.items()})
+    return cases
+
+
+def release_figures(runs):
+    """Extra edges, miscounts and the phases reached over every release case, by N."""
+    figures = {}
+    for n, cases in runs.items():
+        offset = release_judge(cases, n)
+        phases = sorted(case["phase"] for case in cases.values())
+        near = sorted(((phase + 1.0) % 2.0) - 1.0 for phase in phases if min(phase, 2.0 - phase) <= 0.15)
+        gaps = np.diff(near) if len(near) > 1 else [float("inf")]
+        firsts = [case["first"] for case in cases.values() if not case["extra_edge"]]
+        figures |= {
+            f"release_n{n}_cases": len(cases),
+            f"release_n{n}_extra_edges": sum(case["extra_edge"] for case in cases.values()),
+            f"release_n{n}_miscounts": sum(case["miscount"] for case in cases.values())
+            + int(not 0.0 <= offset <= 1.0),
+            f"release_n{n}_offset_cycles": offset,
+            f"release_n{n}_rising_gap_cycles": float(max(gaps)),
+            f"release_n{n}_largest_gap_cycles": float(max(np.diff(phases + [phases[0] + 2.0]))),
+            f"release_n{n}_first_min_cycles": min(firsts) if firsts else float("nan"),
+            f"release_n{n}_first_max_cycles": max(firsts) if firsts else float("nan"),
+            f"release_n{n}_starts_after_first": max(case["start"] for case in cases.values()),
+        }
+        for name, case in sorted(cases.items(), key=lambda item: item[1]["phase"]):
+            print(f"release n={n} {name}: phase {case['phase']:.3f} wait {case['wait']:.3f} first {case['first']:.3f} "
+                  f"count {case['count1']:.3f} width {case['width']:.2f} "
+                  f"extra {case['extra_edge']} miscount {case['miscount']} start {case['start']}", flush=True)
+    figures["divider_release_extra_edges"] = sum(figures[f"release_n{n}_extra_edges"] for n in runs)
+    figures["divider_release_miscounts"] = sum(figures[f"release_n{n}_miscounts"] for n in runs)
+    figures["divider_release_rising_gap_cycles"] = max(figures[f"release_n{n}_rising_gap_cycles"] for n in runs)
     return figures
 
 
+# The code-step deck's own N and clock before its step, for its start
+STEP_N, STEP_FIN = 15, 4e9
+
+
 def counter_start_and_step():
-    """The counter decks' solved start, then the code-step deck from it."""
+    """The counter decks' solved start, and the code-step deck from a start solved at its own N and clock."""
     solved = divider_start()
-    return solved, counter_deck("divider_step", solved)
+    return solved, counter_deck("divider_step", divider_start(STEP_N, STEP_FIN, "divider_step_start"))
 
 
 def divider_counts(runs, solved):
@@ -366,8 +515,20 @@ def largest_currents(currents, count=STANDBY_LISTED):
     return sorted(currents.items(), key=lambda item: -abs(item[1]))[:count]
 
 
+# Both decks hold the IP as xip, so the wake deck takes the standby's nodes
+# under their own names. Each start prints the counter's state and the bias.
+WAKE_PATHS = {"xip.": "xip."}
+WAKE_START_NODES = ("xip.xcnt.q0", "xip.xcnt.q1", "xip.xcnt.q2", "xip.xcnt.q3", "xip.xcnt.qb4", "xip.xcnt.q6",
+                    "xip.xcnt.rst_int", "xip.vbn", "xip.vbp")
+# The pump's idle followers, whose start the settled operating point at ss needs
+WAKE_FOLLOWERS = ("xip.xcp.hp", "xip.xcp.hn")
+
+
 def standby_figures():
-    """Supply power of the whole IP in standby, with its largest device currents printed for the record."""
+    """Supply power of the whole IP in standby, then the wake deck from its solved nodes; returns the figures of both.
+
+    The largest device currents of standby are printed for the record.
+    """
     log = spice.run("standby", deck("standby"))
     found = spice.values(log)
     failed = spice.failed_measures(log)
@@ -378,7 +539,18 @@ def standby_figures():
         raise spice.SimulationError("standby: the log has no device currents")
     listed = ", ".join(f"{name} {value * 1e6:.2f} uA" for name, value in largest_currents(currents))
     print(f"standby {run_name()}: largest device currents {listed}", flush=True)
-    return found
+
+    # wake from the standby's solved nodes
+    start.printed("standby", log, WAKE_START_NODES)
+    solved = start.mapped(start.solution(log), WAKE_PATHS)
+    missing = [node for node in WAKE_FOLLOWERS if node not in solved]
+    if missing:
+        raise spice.SimulationError(f"wake: the standby's solution has no {', '.join(missing)}")
+    wake = run_text("wake", start.with_nodesets(deck("wake"), solved))
+    # The wake's start is its first time point, the initial transient solution
+    # that ngspice prints; the settled operating point before it prints none.
+    start.printed("wake", (spice.run_folder("wake") / "wake.log").read_text(), WAKE_START_NODES)
+    return found, wake
 
 
 def blocks():
@@ -393,18 +565,25 @@ def blocks():
         "force": lambda: run_deck("force_cm"),
         "counter": counter_start_and_step,
         "hold": lambda: run_deck("pump_hold", pump=N_LOOP),
-        "wake": lambda: run_deck("wake"),
         "standby": standby_figures,
     })
+    first["standby"], first["wake"] = first["standby"]
     (table, ring_direct), pump, pfd = first["oscillator"], first["pump"], first["pfd"]
     codes = calibrated_codes(table)
     osc, direct, trimmed = oscillator_figures(table, codes, ring_direct)
 
     # divider at every N on that frequency's bias, and at 1.1 times the top of band 15
     top = 1.1 * direct["high"]
+    # and the release deck at N = 16 and 19 at that top frequency
     solved, step = first["counter"]
-    divider = divider_counts([(f"divider_n{n}", n, n * F_REF, table.bias(n * F_REF), "divider") for n in N_RANGE]
-                             + [("divider_top", N_LOOP, top, table.bias(top), "divider")], solved)
+    counted = spice.parallel({
+        "divider": lambda: divider_counts([(f"divider_n{n}", n, n * F_REF, table.bias(n * F_REF), "divider")
+                                           for n in N_RANGE]
+                                          + [("divider_top", N_LOOP, top, table.bias(top), "divider")], solved),
+        "release": lambda: spice.parallel({n: (lambda n=n: release_runs(n, top, table.bias(top), solved))
+                                           for n in RELEASE_N}),
+    })
+    divider = counted["divider"]
 
     figures = {"preset_band": codes[N_LOOP]["band"], "preset_gain": codes[N_LOOP]["gain"]} | osc | {
         "icp_up_ua": first["current"][0] * 1e6,
@@ -419,6 +598,7 @@ def blocks():
         "cm_offset_mv": first["force"]["cm_offset_mv"],
         "cm_drift_mv_us": first["force"]["cm_drift_mv_us"],
         "divider_step_miscounts": step["step_miscounts"],
+        "divider_step_start": step["start"],
         "wake_us": first["wake"]["wake_us"],
         "wake_vbp_ns": first["wake"]["wake_vbp_ns"],
         "wake_itail_ns": first["wake"]["wake_itail_ns"],
@@ -438,6 +618,7 @@ def blocks():
         figures[f"{tag}_start"] = result["start"]
         figures[f"{tag}_step_scale"] = result["step_scale"]
     figures["divider_miscounts"] = sum(result["miscounts"] for result in divider.values())
+    figures |= release_figures(counted["release"])
 
     # loop model at each N with the calibrated codes
     latency = divider[f"divider_n{N_LOOP}"]["latency_ps"] * 1e-12
@@ -571,14 +752,16 @@ def loop():
 
     def check_and_compare():
         """The transistor check, then the behavioural loop from its measured phase and frequency error."""
-        check_waves, _, step_edge = closed_loop.check_run(deck("loop"), N_LOOP, band, GAIN_PRESET, vd1, timing)
+        check_waves, _, step_edge = closed_loop.check_run(deck("loop"), N_LOOP, band, GAIN_PRESET, vd1, timing,
+                                                          free["solved"])
         # At ff the check's operating point has started the counter a ring
         # cycle later than the free run's, 210 ps out of lock, so such a check
         # is run again with the reference moved to its first divided edge.
         offset = closed_loop.check_offset(check_waves, vdd, timing)
         if abs(offset) > closed_loop.LOCK_ERROR_MAX:
             check_waves, _, step_edge = closed_loop.check_run(deck("loop"), N_LOOP, band, GAIN_PRESET, vd1,
-                                                              closed_loop.retimed(timing, offset), "check_retimed")
+                                                              closed_loop.retimed(timing, offset), free["solved"],
+                                                              "check_retimed")
         check, check_errors = closed_loop.check_figures(check_waves, vdd, N_LOOP, step_edge)
         check["check_retimed_ps"] = offset * 1e12 if abs(offset) > closed_loop.LOCK_ERROR_MAX else 0.0
         print_figures(check)

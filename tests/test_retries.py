@@ -116,11 +116,23 @@ def test_settling_parameters_follow_the_step(loop_runs):
 # Divider starts
 # -----------------------------------------------------------------------------
 
+# Nodes of a solved divider deck, and the start table of each run's log
+SOLVED = {"vbn": 0.4, "x12.q0": 0.0, "x12.rst_int": 0.7}
+START_TABLE = "Node Voltage\n---- -------\n" + "".join(f"{node} 0.1\n" for node in runner.START_NODES) + "\n"
+
+
 @pytest.fixture
-def divider_runs(monkeypatch):
+def divider_runs(monkeypatch, tmp_path):
+    def folder(name):
+        path = tmp_path / name
+        path.mkdir(exist_ok=True)
+        (path / f"{name}.log").write_text(START_TABLE)
+        return path
+
     def install(fail):
         fake = FakeSpice(fail)
         monkeypatch.setattr(spice, "run", fake.run)
+        monkeypatch.setattr(spice, "run_folder", folder)
         return fake
     return install
 
@@ -132,7 +144,7 @@ def nodeset(text):
 def test_divider_starts_in_turn(divider_runs):
     # fails unless the direct solve is kept
     fake = divider_runs(lambda name, text, params: NO_OP if "\n.options noopiter\n" in text else None)
-    figures = runner.divider_run("divider_n13", 13, 3.25e9, 0.35867)
+    figures = runner.divider_run("divider_n13", 13, 3.25e9, 0.35867, solved=SOLVED)
     assert figures["start"] == 1 and figures["miscounts"] == 0
     assert [call[0] for call in fake.calls] == ["divider_n13", "divider_n13_start1"]
     assert nodeset(fake.calls[0][1]) == [".nodeset v(vbn)=0.35867"]
@@ -140,20 +152,20 @@ def test_divider_starts_in_turn(divider_runs):
 
 def test_divider_third_start_is_2_mv_higher(divider_runs):
     fake = divider_runs(lambda name, text, params: None if nodeset(text) == [".nodeset v(vbn)=0.36067"] else NO_OP)
-    assert runner.divider_run("divider_n19", 19, 4.75e9, 0.35867)["start"] == 2
+    assert runner.divider_run("divider_n19", 19, 4.75e9, 0.35867, solved=SOLVED)["start"] == 2
     assert len(fake.calls) == 3
 
 
 def test_divider_without_a_start_fails(divider_runs):
     fake = divider_runs(lambda name, text, params: NO_OP)
     with pytest.raises(spice.SimulationError, match="divider_n13_start2"):
-        runner.divider_run("divider_n13", 13, 3.25e9, 0.35867)
+        runner.divider_run("divider_n13", 13, 3.25e9, 0.35867, solved=SOLVED)
     assert len(fake.calls) == len(runner.DIVIDER_STARTS)
 
 
 def test_divider_stop_in_the_run_is_rerun_at_a_smaller_step(divider_runs):
     fake = divider_runs(lambda name, text, params: STOP if params["step_scale"] == "1" else None)
-    figures = runner.divider_run("divider_n13", 13, 3.25e9, 0.35867)
+    figures = runner.divider_run("divider_n13", 13, 3.25e9, 0.35867, solved=SOLVED)
     assert [call[2]["step_scale"] for call in fake.calls] == ["1", "0.8"]
     assert [call[0] for call in fake.calls] == ["divider_n13", "divider_n13_step0.8"]
     assert figures["start"] == 0 and figures["step_scale"] == 0.8
@@ -166,7 +178,7 @@ def test_divider_smaller_step_keeps_the_start_that_solved(divider_runs):
             return NO_OP
         return STOP if params["step_scale"] == "1" else None
     fake = divider_runs(fail)
-    figures = runner.divider_run("divider_n13", 13, 3.25e9, 0.35867)
+    figures = runner.divider_run("divider_n13", 13, 3.25e9, 0.35867, solved=SOLVED)
     assert [call[0] for call in fake.calls] == ["divider_n13", "divider_n13_start1", "divider_n13_start1_step0.8"]
     assert figures["start"] == 1 and figures["step_scale"] == 0.8
 
@@ -174,5 +186,5 @@ def test_divider_smaller_step_keeps_the_start_that_solved(divider_runs):
 def test_divider_stop_at_every_step_fails(divider_runs):
     fake = divider_runs(lambda name, text, params: STOP)
     with pytest.raises(spice.SimulationError, match="time = 3.02328e-08"):
-        runner.divider_run("divider_n13", 13, 3.25e9, 0.35867)
+        runner.divider_run("divider_n13", 13, 3.25e9, 0.35867, solved=SOLVED)
     assert len(fake.calls) == len(runner.DIVIDER_STEP_SCALES)

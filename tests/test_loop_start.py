@@ -1,0 +1,120 @@
+# =============================================================================
+# test_loop_start.py    solved start of the loop deck and its guards
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import closed_loop, spice, start  # noqa: E402
+
+LOOP = (spice.ROOT / "benches" / "loop.sp").read_text()
+SOLVED = {"xip.vbn": 0.35127, "xip.div_clk": 0.665, "xip.xcnt.q0": 0.0, "xip.xcnt.rst_int": 0.665,
+          "xip.ring_p1": 0.41236, "xip.lfp": 0.3, "xip.xpfd.q_ref": 0.0}
+NO_OP = "Error: Transient op failed, timestep too small"
+
+
+def table(nodes):
+    rows = "".join(f"\t{node:<40}{value:.6e}\n" for node, value in nodes.items())
+    return f"\tNode                                  Voltage\n\t----                                  -------\n{rows}\n"
+
+
+# -----------------------------------------------------------------------------
+# Deck text that the runner writes
+# -----------------------------------------------------------------------------
+
+@pytest.fixture
+def written(monkeypatch, tmp_path):
+    decks = {}
+
+    def run(name, text, params=None, **_):
+        decks[name] = text
+        if ".op\n" in text and "noopiter" not in text:
+            raise spice.SimulationError(f"{name}: {NO_OP}; see {name}.log")
+        nodes = {"ref": 0.0, "vdd": 0.665} | SOLVED | {node: 0.1 for node in closed_loop.START_NODES}
+        return table(nodes) + "Total analysis time (seconds) = 1\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "run_folder", lambda name: tmp_path)
+    monkeypatch.setattr(closed_loop.measure, "read_wrdata", lambda path: {"time": [0.0]})
+    closed_loop.OP_START_USED.clear()
+    return decks
+
+
+def nodesets(text, node):
+    return [line for line in text.splitlines() if line.lower().startswith(f".nodeset v({node})=")]
+
+
+def test_every_solved_node_gets_a_nodeset(written):
+    closed_loop.run_wrdata("check", LOOP, "loop.data", {"nval": 19}, SOLVED)
+    text = written["check"]
+    held = closed_loop.ic_nodes(LOOP)
+    assert {"xip.lfp", "xip.lfn", "xip.xpfd.q_ref"} <= held
+    for node, value in SOLVED.items():
+        assert nodesets(text, node) == ([] if node in held else [f".nodeset v({node})={value:.6g}"])
+    assert all(line in text.splitlines() for line in LOOP.splitlines() if line.startswith(".ic "))
+
+
+def test_loop_start_is_an_operating_point_of_the_same_deck(written):
+    solved = closed_loop.loop_start(LOOP, {"nval": 19})
+    assert list(written) == ["loop_start", "loop_start_gmin"]
+    text = written["loop_start_gmin"]
+    assert ".control" not in text and ".tran" not in text and "\n.op\n" in text
+    assert "\n.nodeset v(xip.xpfd.q_ref)=0 v(xip.xpfd.q_div)=0 " in text and "\n.ic " not in text
+    assert closed_loop.OP_START_USED == {"loop_start": 1}
+    assert set(solved) == set(SOLVED) | set(closed_loop.START_NODES)
+
+
+def test_the_deck_prints_every_start_node():
+    for node in closed_loop.START_NODES:
+        assert f"echo {node} $&" in LOOP
+
+
+# -----------------------------------------------------------------------------
+# ngspice and the node table
+# -----------------------------------------------------------------------------
+
+TINY = """* divider of two resistors
+.subckt half a b
+R1 a mid 1k
+R2 mid b 1k
+.ends
+V1 in 0 1
+X1 in 0 half
+.op
+.end
+"""
+
+
+@pytest.fixture
+def tiny_run(monkeypatch, tmp_path):
+    for name in ("header", "netlist"):
+        (tmp_path / f"{name}.spice").write_text(f"* {name}\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("NITCLK_WORKERS", "1")
+    return lambda name, nodes: spice.run(name, start.with_nodesets(TINY, nodes))
+
+
+def test_nodesets_on_held_nodes_run(tiny_run):
+    assert start.solution(tiny_run("held", {"x1.mid": 0.5, "in": 1.0}))["x1.mid"] == pytest.approx(0.5)
+
+
+def test_a_nodeset_outside_the_deck_fails(tiny_run):
+    with pytest.raises(spice.SimulationError, match="non-existent node"):
+        tiny_run("outside", {"x1.mid": 0.5, "x2.mid": 0.5})
+
+
+@pytest.mark.parametrize("log", [
+    "Node Voltage\n---- -------\nxip.vbn 0.35\nxip.div_clk 0.6x5\n",
+    "Node Voltage\n---- -------\nxip.vbn 0.35\nxip.div_clk nan\n",
+    "Node Voltage\n---- -------\n\n",
+    "No. of Data Rows : 1\n",
+])
+def test_a_garbled_node_table_fails(log):
+    with pytest.raises(spice.SimulationError):
+        start.solution(log)

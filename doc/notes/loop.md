@@ -90,3 +90,43 @@ The CI run of 5545ead (clean clone, 2026-12-21) took 2799 s on 8 cores. The loop
 In the wire-load sweep (started on 0d49a9a), the loop bench at ff with cwire at 0.3 fF stopped at its free run. The transistor deck's operating point failed with the direct solve and again with gmin stepping first (check_free and check_free_gmin), with "Transient op failed, timestep too small" and trouble at node ref. At 0.15 fF the same deck had solved. Wire loads do not enter the operating point, but the preset Vd comes from the bench's tuning runs, which they do move, and the solve at ff and -40 C was already close to failing (section 12).
 
 The detector's two latches are bistable while both inputs are low, and its reset loop closes over them. The same solver trouble at node ref had stopped four of the pump bench's sixteen samples (doc/notes/pump.md, section 15). A copy of the failed deck with both latches started clear (.ic on q and qb of each) solved with gmin stepping, and its free run divided by 19 (dev run at ff and 0.3 fF). benches/loop.sp and benches/loop_settle.sp now start the latches clear. The pump is off until t_pump, and the first reference and divided edges set the latches, so the start changes no later state. The loop bench at ff and 0.3 fF was rerun on c9496f5 (build/wireload-ff), and the table takes it beside the sweep's ff run at 0.15 fF, which used the deck as it was.
+
+## 16 Solved start of the loop deck
+
+The counter now releases its reset on a falling edge of its own clock (rst_int), and decks that hold it can lose their operating point for numerical reasons alone (divider notes, section 19). Every run of the loop deck therefore starts from a solved operating point of the same deck, found first in the same bench run at the same corner. The free run solves an operating-point copy of benches/loop.sp at its own parameters (loop_start in model/closed_loop.py), trying the starts of section 12 in turn, and prints the start that solved it. The free run, the check and the retimed check then carry a nodeset for every node under xip from that solution. The nodes held by the deck's .ic lines (the filter and both detector latches) get no nodeset, so the preset Vd and the clear detector stand as before. An operating point ignores .ic, so the copy takes those lines as nodesets, which leaves its latches clear as well.
+
+Each run prints its own start from ngspice's solution. Under .control the batch initial solution is not printed, so the deck saves eleven nodes and prints their values at the first time point as a node table, which the runner reads. An op in the control block was not used, because it would solve the deck a second time and without its .ic lines. A nodeset on a node that the deck does not hold fails the run, and tests/test_loop_start.py shows that, along with a nodeset line for every free node given and a failure on a garbled node table.
+
+### 16.1 signoff sim of loop at ss with cwire 0.3 fF on c626f35, 2026-12-22
+
+The run was made with this change in the working tree, three workers and `--at cwire=0.3e-15`. It ran to its end in 1684.6 s of CPU and 1047.2 s of wall time, with 17 ngspice runs. With the earlier counter the same run had stopped at its free run, which divided by 18 and then 19. Its rows were as follows.
+
+| Row | Figure |
+|---|---|
+| lock | 3.19 ps |
+| reference_spur | -98.4 dBc |
+| power | 12.99 mW |
+| model_agreement | 3.13% |
+
+The transistor check started in lock and needed no retiming. Its figures were as follows.
+
+| Figure | Value |
+|---|---|
+| Error before the step | -0.84 ps |
+| Drift before the step | +0.44 ps a cycle |
+| Miscounts | 0 of 14 periods |
+| Error at the step | -99.3 ps |
+| Charge at the step | -5.80 fC, with the error's sign |
+| Error at the end | -7.64 ps |
+| Frequency in lock | 4.7495 GHz |
+| First divided edge against the plan | -0.75 ps |
+
+Every loop run solved with start 0 (the direct solve) at a step scale of 1. Within that start ngspice's Newton solve did not converge from the nodesets alone and passed to dynamic gmin stepping, which completed, after singular-matrix warnings at the ring's device-internal nodes in loop_start and the check. Those nodes carry a # in their names and are left out of every solved start. The starts that the runs printed are given below (V).
+
+| Run | Time (s) | vbn | div_clk | q0 to q3 | qb4 | q6 | rst_int | lfp | lfn |
+|---|---|---|---|---|---|---|---|---|---|
+| loop_start | 17.7 | 0.3943 | 0.0004 | 0.596 | 0.6649 | 0.0001 | 0.6650 | 0.1676 | 0.1691 |
+| check_free | 109.6 | 0.3951 | 0.0004 | 0.596 | 0.6649 | 0.0001 | 0.6650 | 0.3389 | 0.3261 |
+| check | 384.1 | 0.3952 | 0.0004 | 0.596 | 0.6649 | 0.0001 | 0.6650 | 0.3399 | 0.3251 |
+
+The copy's filter nodes sit where the pump's leakage leaves them, because its .ic lines are only nodesets there. The runs start at the preset Vd (12.86 mV in the free run, 14.79 mV in the check). The free run, released at 3.0 ns, gave its first divided edge at 6.888 ns, 19 ring cycles after the release, and then a period of 19. The free run's timing and the check's plan, which are both taken from the free run, were left unchanged.
