@@ -162,6 +162,10 @@ Vhold_div   x13.q_div   0 0
 * The direct Newton solve can end in NaN here, as on the divider bench, so the
 * operating point starts with gmin stepping.
 .options noopiter
+* Start. The budget bench writes a .nodeset of the divider deck's solved
+* nodes, from its own run at the same corner, for every node that the run
+* holds and no source sets. Stage 0 prints its first time point, and a held
+* stage lists its operating point at the crossing, for the runner's record.
 
 .control
 if stage = 0
@@ -199,6 +203,9 @@ else
   meas dc trip when v(out)=$&half cross=1
   alter Vin dc = $&trip
   op
+  echo "operating point nodes:"
+  print all
+  echo "end of operating point nodes"
   let level = v(out)
   print level
   * output noise at the crossing

@@ -102,6 +102,14 @@ X7 0 vbch div_out div_load INVx1_ASAP7_75t_L
 .control
 set num_threads=1
 op
+
+* node listing
+* An operating point in a control block prints no node table, so the deck
+* lists every node between these two lines. The wake deck starts from it.
+echo "operating point nodes:"
+print all
+echo "end of operating point nodes"
+
 let idd = -i(Vip)
 if idd <= 0
   echo "error: no supply current into the IP in standby"

@@ -134,11 +134,13 @@ Rgrid grid 0 1k
 * rshunt gives the stack nodes of static gates a path at DC, as on the loop
 * bench.
 .options rshunt=1e9
-* The pump's idle followers start at 0.3 V. With the pump of the held reach
-* the settled operating point at ss failed its gmin and source stepping from
-* the default start, and solved from this one; the pump's clamps then take
-* hp and hn to vdd, as pump_en is low.
-.nodeset v(xip.xcp.hp)=0.3 v(xip.xcp.hn)=0.3
+* Start. The block bench runs the standby deck first at the same corner and
+* writes a .nodeset of every node of its solution under xip here, so both
+* operating points below start from the IP in standby. That start holds the
+* pump's idle followers at vdd, where the clamps take them with pump_en low.
+* The settled operating point at ss, which failed from the default start with
+* the pump of the held reach, solves from it. The start printed for the
+* record is the run's first time point.
 .save v(vdd) v(en) v(ring_rst) v(xip.vbp) v(xip.vbn) v(xip.xring.vref) i(vip)
 + v(xip.ring_p1) v(xip.ring_n1) v(xip.ring_p2) v(xip.ring_n2) v(xip.ring_p3) v(xip.ring_n3)
 + @n.xip.xring.x4.n4[ids]

@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import closed_loop, noise, spice  # noqa: E402
+from model import closed_loop, noise, spice, start  # noqa: E402
 from model.loop import Loop  # noqa: E402
 
 ROOT              = spice.ROOT
@@ -292,8 +292,10 @@ def deck(name):
     return (ROOT / "benches" / f"{name}.sp").read_text()
 
 
-def run_deck(name, tag, **params):
-    log = spice.run(tag, deck(name), params=params)
+def run_deck(name, tag, nodeset=None, **params):
+    """One deck's figures; nodeset gives the nodes of a solved start to write into it."""
+    body = deck(name) if nodeset is None else start.with_nodesets(deck(name), nodeset)
+    log = spice.run(tag, body, params=params)
     failed = spice.failed_measures(log)
     if failed:
         raise spice.SimulationError(f"{tag}: measure {', '.join(failed)} failed")
@@ -426,13 +428,13 @@ def flicker_share(frequency, total, flicker, at=1e6):
 # Edges
 # -----------------------------------------------------------------------------
 
-def stage_run(deck_name, tag, stage, **params):
+def stage_run(deck_name, tag, stage, nodeset=None, **params):
     """One held stage of an edge deck: its crossing level checked, its spectrum read with its fitted flicker part.
 
     The edge decks write their total noise alone, so the flicker part comes
     from noise.flicker_fit.
     """
-    figures = run_deck(deck_name, tag, stage=stage, **params)
+    figures = run_deck(deck_name, tag, nodeset=nodeset, stage=stage, **params)
     level = need(figures, "level", tag)
     vdd = float(os.environ["SIGNOFF_VDD"])
     if abs(level - vdd / 2) > LEVEL_MATCH:
@@ -444,6 +446,78 @@ def stage_run(deck_name, tag, stage, **params):
     except ValueError as error:
         raise spice.SimulationError(f"{tag}: {error}") from error
     return frequency, voltage, flicker
+
+
+# -----------------------------------------------------------------------------
+# Divider edge starts
+# -----------------------------------------------------------------------------
+# The divider's edge runs hold the counter, so each starts from the nodes of
+# the divider deck's operating point, solved first in this run (model/run.py,
+# divider_start). The detector is x15 there and x13 here, and the prescaler's
+# outputs outp and outn are pre_p and pre_n. vbn is left out, because a
+# source holds it in every edge run.
+EDGE_PATHS = {prefix: prefix for prefix in ("x1.", "x2.", "x10.", "x11.", "x12.")} | {"x15.": "x13."} | {
+    net: net for net in ("vbp", "vref", "ck_inp", "ck_inn", "ckp", "ckn", "clk", "mc", "div", "rst",
+                         "up", "upb", "dn", "dnb")} | {"outp": "pre_p", "outn": "pre_n"}
+
+# Nodes left out of each run's start, because the run lacks them or one of
+# its sources holds them; a name ending in '.' stands for an instance
+EDGE_HELD_LATCHES = ("x13.q_ref", "x13.q_div")
+HELD_STAGE_OMITS  = ("x1.", "x2.", "vref", "ck_inp", "ck_inn", "ckp", "ckn", "rst", "vbp")
+EDGE_OMITS = {
+    "edge":      (),
+    "prescaler": ("clk", "x10.m1p", "x10.m1n"),
+    "c2c_amp":   ("clk", "pre_p", "pre_n"),
+    "c2c_mid":   ("clk", "x11.amp"),
+    "c2c_out":   ("x12.", "mc", "x11.mid"),
+    "last":      ("x12.qb4",),
+    "divb":      ("x12.last",),
+    "div":       ("x12.divb",),
+}
+
+# Held stages that keep the deck's own start
+OWN_START_STAGES = ()
+
+# Nodes printed from each run's own solved start: the first time point of the
+# edge run, and the operating point at the crossing of a held stage
+EDGE_START_NODES = ("clk", "pre_p", "pre_n", "x12.q0", "x12.q1", "x12.q2", "x12.q3", "x12.qb4", "x12.q6",
+                    "x12.rst_int")
+
+
+def omitted(node, names):
+    return any(node.startswith(name) if name.endswith(".") else node == name for name in names)
+
+
+def edge_start(solved, stage_name):
+    """The divider deck's solved nodes that an edge run holds, under its own names."""
+    omits = EDGE_HELD_LATCHES + EDGE_OMITS[stage_name] + (() if stage_name == "edge" else HELD_STAGE_OMITS)
+    return {node: value for node, value in start.mapped(solved, EDGE_PATHS).items() if not omitted(node, omits)}
+
+
+def printed_start(tag, stage_name):
+    """Print the run's own solved start, with the counter's nodes where the run holds the counter."""
+    counter = "x12." not in EDGE_OMITS[stage_name]
+    nodes = [node for node in EDGE_START_NODES if counter or not node.startswith("x12.")]
+    start.printed(tag, (spice.run_folder(tag) / f"{tag}.log").read_text(), nodes)
+
+
+def divider_edge_run(n, vbn, solved):
+    """The divider's edge run at N from the solved start: slew rates, vbp and latency."""
+    tag = f"budget_divider_n{n}"
+    figures = run_deck("edge_noise_divider", tag, nodeset=edge_start(solved, "edge"), stage=0,
+                       fin=f"{n * F_REF:.6e}", nval=n, vbias=f"{vbn:.5f}")
+    printed_start(tag, "edge")
+    return figures
+
+
+def divider_stage_run(n, index, name, vbn, vbp_level, solved):
+    """One held stage of the divider at N, from the solved start unless it keeps its own."""
+    tag = f"budget_divider_n{n}_{name}"
+    nodeset = None if name in OWN_START_STAGES else edge_start(solved, name)
+    spectrum = stage_run("edge_noise_divider", tag, index, nodeset=nodeset, fin=f"{n * F_REF:.6e}", nval=n,
+                         vbias=f"{vbn:.5f}", vbp_level=f"{vbp_level:.5f}")
+    printed_start(tag, name)
+    return spectrum
 
 
 def slew_rates(figures, names, tag):
@@ -479,6 +553,7 @@ def run_name():
 
 def budget():
     from model import ring_noise
+    from model.run import divider_start
 
     temperature = temperature_k()
     offsets = noise.band_grid(BAND, POINTS_PER_DECADE)
@@ -489,12 +564,13 @@ def budget():
         "pfd": lambda: run_deck("pfd", "budget_pfd"),
         "pole": lambda: need(run_deck("replica_pole", "budget_replica_pole"), "pole_mhz", "replica_pole") * 1e6,
         "edges": lambda: run_deck("edge_noise", "budget_edge", stage=0),
+        "divider_start": lambda: divider_start(name="budget_divider_start"),
     }
     tasks |= {("ring", n): (lambda n=n: ring_noise.ring_bias(n * F_REF, f"budget_ring_n{n}")) for n in N_BUDGET}
     tasks |= {("edge", name): (lambda index=index, name=name: stage_run("edge_noise", f"budget_edge_{name}", index))
               for index, name in enumerate(EDGE_ORDER, start=1)}
     first = spice.parallel(tasks)
-    unit, pole_hz = first["unit"], first["pole"]
+    unit, pole_hz, solved = first["unit"], first["pole"], first["divider_start"]
     reset_s = need(first["pfd"], "reset_ps", "pfd") * 1e-12
     biases = {n: first[("ring", n)] for n in N_BUDGET}
     for n, bias in biases.items():
@@ -518,9 +594,7 @@ def budget():
         second[("pump", n)] = lambda n=n, point=point: run_deck("pump_noise", f"budget_pump_n{n}", pump=n,
                                                                 vd=f"{point['vd']:.5f}")
         second[("ring", n)] = lambda n=n, bias=bias: ring_noise.ring_lines(bias, offsets, f"budget_ring_lines_n{n}")
-        second[("divider", n)] = lambda n=n, bias=bias: run_deck("edge_noise_divider", f"budget_divider_n{n}", stage=0,
-                                                                 fin=f"{n * F_REF:.6e}", nval=n,
-                                                                 vbias=f"{bias['vbn']:.5f}")
+        second[("divider", n)] = lambda n=n, bias=bias: divider_edge_run(n, bias["vbn"], solved)
     second = spice.parallel(second)
 
     third = {}
@@ -533,9 +607,8 @@ def budget():
                          vbn=f"{biases[n]['vbn']:.5f}", vbp=f"{vbp + side * VBP_STEP:.5f}"), "freq", "vbp_gain"))
         vbp_level = need(second[("divider", n)], "vbp_level", f"budget_divider_n{n}")
         for index, name in enumerate(DIVIDER_STAGES, start=1):
-            third[("divider", n, name)] = (lambda n=n, index=index, name=name, vbp_level=vbp_level: stage_run(
-                "edge_noise_divider", f"budget_divider_n{n}_{name}", index, fin=f"{n * F_REF:.6e}", nval=n,
-                vbias=f"{biases[n]['vbn']:.5f}", vbp_level=f"{vbp_level:.5f}"))
+            third[("divider", n, name)] = (lambda n=n, index=index, name=name, vbp_level=vbp_level: divider_stage_run(
+                n, index, name, biases[n]["vbn"], vbp_level, solved))
     third = spice.parallel(third)
 
     # lines and jitter at each N, and with the flicker parts scaled

@@ -181,9 +181,12 @@ DIVIDER_STARTS = (("vbias", 0.0, True), ("direct Newton", 0.0, False), ("vbias +
 DIVIDER_VBN_START = 0.4
 
 
-def divider_start(n=N_LOOP, fin=N_LOOP * F_REF, name="divider_start"):
-    """Node voltages of the divider deck's operating point at N and fin on its own tail bias, from the first start that solves."""
+def divider_start(n=N_LOOP, fin=N_LOOP * F_REF, name="divider_start", solved=None):
+    """Node voltages of the divider deck's operating point at N and fin on its own tail bias, from the
+    first start that solves; solved, a neighbour's nodes, starts it where given."""
     body = start.op_only(deck("divider"))
+    if solved is not None:
+        body = start.with_nodesets(body, start.mapped(solved, DIVIDER_PATHS), keep=("vbn",))
     last = None
     for index, (_, shift, skip_newton) in enumerate(DIVIDER_STARTS):
         text = body if skip_newton else body.replace("\n.options noopiter\n", "\n")
@@ -406,14 +409,18 @@ def release_figures(runs):
     return figures
 
 
-# The code-step deck's own N and clock before its step, for its start
+# The code-step deck's own N and clock before its step. Its start is the
+# divider deck solved there, itself started from the first solved divider
+# deck: at ss the code-step deck did not solve from a start at N = 19 and
+# 4.75 GHz, nor the divider deck at N = 15 and 4 GHz from its own.
 STEP_N, STEP_FIN = 15, 4e9
 
 
 def counter_start_and_step():
     """The counter decks' solved start, and the code-step deck from a start solved at its own N and clock."""
     solved = divider_start()
-    return solved, counter_deck("divider_step", divider_start(STEP_N, STEP_FIN, "divider_step_start"))
+    step_start = divider_start(STEP_N, STEP_FIN, "divider_step_start", solved)
+    return solved, counter_deck("divider_step", step_start)
 
 
 def divider_counts(runs, solved):

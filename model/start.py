@@ -11,13 +11,22 @@ from model import spice
 TABLE_HEAD = re.compile(r"^\s*Node\s+Voltage\s*$", re.MULTILINE)
 ROW = re.compile(r"^\s*(\S+)\s+([-+0-9.eE]+|-?nan)\s*$", re.IGNORECASE)
 
+# The same nodes printed inside a control block, where an operating point
+# prints no table: 'print all' between these two echoed lines
+LISTING_HEAD = re.compile(r"^\s*operating point nodes:\s*$", re.MULTILINE | re.IGNORECASE)
+LISTING_END = re.compile(r"^\s*end of operating point nodes\s*$", re.MULTILINE | re.IGNORECASE)
+LISTED = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+|-?nan)\s*$", re.IGNORECASE)
+
 
 def solution(log):
-    """Node voltages of the first node table of a log, without device-internal nodes and branch currents.
+    """Node voltages of the first node table or listing of a log, without device-internal nodes and branch currents.
 
-    A log without a node table, or with a node that is not a number, raises.
+    A log without either, or with a node that is not a number, raises.
     """
     found = TABLE_HEAD.search(log)
+    listing = LISTING_HEAD.search(log)
+    if listing is not None and (found is None or listing.start() < found.start()):
+        return listed(log, listing)
     if found is None:
         raise spice.SimulationError("the log has no node table of an operating point")
     nodes = {}
@@ -42,6 +51,30 @@ def solution(log):
         nodes[name] = float(value)
     if not nodes:
         raise spice.SimulationError("the node table of the log is empty")
+    return nodes
+
+
+def listed(log, head):
+    """Node voltages of a listing from 'print all' after an operating point, up to its closing line."""
+    end = LISTING_END.search(log, head.end())
+    if end is None:
+        raise spice.SimulationError("the node listing of the log has no closing line")
+    nodes = {}
+    for line in log[head.end():end.start()].splitlines():
+        if not line.strip():
+            continue
+        name = line.split()[0]
+        if "#" in name or "%" in name:
+            continue
+        row = LISTED.match(line)
+        if row is None:
+            raise spice.SimulationError(f"unreadable line in the node listing: {line.strip()}")
+        name, value = row.group(1).lower(), row.group(2)
+        if "nan" in value.lower():
+            raise spice.SimulationError(f"node {name} of the solved deck is {value}")
+        nodes[name] = float(value)
+    if not nodes:
+        raise spice.SimulationError("the node listing of the log is empty")
     return nodes
 
 

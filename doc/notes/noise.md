@@ -145,3 +145,40 @@ Fix. Small quantities are compared in their own scaled units (ps, pA^2/Hz, nrad^
 Cause. The bench took 25 C for the filter resistor's 4kTR when the sign-off tool gave no SIGNOFF_TEMP, so a run outside the tool gave a figure at a temperature that no corner had given.
 
 Fix. SIGNOFF_TEMP is required, and the bench stops with an error before its first run without it.
+
+## 5 Divider edge runs from a solved start
+
+The divider's edge runs hold the counter, so each starts from the nodes of a solved neighbouring deck. In its first stage the budget bench runs its own operating point of benches/divider.sp at N = 19 on the divider's own tail bias (divider_start of model/run.py, tagged budget_divider_start). The edge run at N = 12 and 19 and the seven held stages at each N are then run with a .nodeset of those nodes, under the edge deck's names. Nothing is kept from another bench or run.
+
+The names that change between the two decks are given below. Every other instance and net keeps its name.
+
+| divider.sp | edge_noise_divider.sp |
+|---|---|
+| x15 (detector) | x13 |
+| outp, outn | pre_p, pre_n |
+| vbn | not written, a source holds it |
+
+Each run writes only the nodes that it holds, and no node that one of its sources sets, because ngspice fails the run on a nodeset of a missing node. The nodes left out are listed below. The detector's latch outputs (x13.q_ref, x13.q_div) are left out of every run, and the held stages also leave out the replica (x1), the ring stage (x2), vref, ck_inp, ck_inn, ckp, ckn, rst and vbp.
+
+| Run | Stage | Nodes left out as well |
+|---|---|---|
+| edge run | 0 | none |
+| prescaler | 1 | clk, x10.m1p, x10.m1n |
+| c2c_amp | 2 | clk, pre_p, pre_n |
+| c2c_mid | 3 | clk, x11.amp |
+| c2c_out | 4 | the counter (x12), mc, x11.mid |
+| last | 5 | x12.qb4 |
+| divb | 6 | x12.last |
+| div | 7 | x12.divb |
+
+Each run prints its start from ngspice's own solution. The edge run prints its first time point (the initial transient solution), and a held stage lists its operating point at the crossing with `print all` between two echoed lines. A held stage that failed from the solved start would keep the deck's own start (OWN_START_STAGES in model/budget.py), with its reason in signoff/pending. In the run below every one of the 16 runs solved from the solved start, so none keeps its own.
+
+The figures come from a dev run of bench budget at tt on 2026-12-22 on c626f35 with this change in the working tree (`signoff sim`, two workers). The divider start printed vbn = 0.4015 V, clk = 0, q0 to q3 = 0.0528 V, qb4 = 0.7000 V, q6 = 0 and rst_int = 0.7000 V, solved from its first start. The edge runs printed the same counter state with pre_p at 0.4201 V (N = 12) and 0.4320 V (N = 19).
+
+| Figure | N = 12 | N = 19 |
+|---|---|---|
+| total jitter (jitter_n12_ps, jitter_n19_ps) | 3.344 ps | 2.250 ps |
+| divider line | 0.159 ps | 0.108 ps |
+| divider latency | 74.68 ps | 59.43 ps |
+
+jitter_ps is 3.34 ps at N = 12. A reference run of the same tree with the budget code and edge deck of c626f35, in which each edge run solved from its own start, gave the same figures to six digits. The largest difference, in the divider line at N = 12, was 2 parts in 10^7. The run with the solved start took 449 s of CPU and 239 s of wall time in 83 ngspice runs, against 419 s and 226 s in 82 runs for the reference. Section 2 was run on earlier cells, and the rise of jitter_ps from 3.25 ps comes from the cells of later commits, not from the start.

@@ -67,3 +67,34 @@ With a plain 20 ns step limit, the run stopped with a time step too small in the
 ### 4.4 Entry into the band not found
 
 The entry into the 1% band was first taken with a crossing measured from the last time point outside the band. ngspice's meas reported it out of interval, probably because its search starts after the from time and the crossing lay in the very next step. The deck now takes the last crossing of that side's band edge over the whole run, which is the entry, because the current stays inside the band afterwards.
+
+## 5 Start from the standby operating point
+
+The wake deck holds the counter, so it starts from a solved neighbouring deck, as every deck with the counter does. The block bench runs benches/standby.sp and then benches/wake.sp in one task of its first stage, at the same corner, and writes a .nodeset of every solved node of the standby deck under xip into the wake deck. Both decks instantiate nitclk as xip, so each node keeps its name. The nets and code inverters of the bench itself are not written. Both operating points of the wake deck start from these nodes: the settled one with the ring free and en high, and the standby state at the start of the run.
+
+An operating point inside a control block prints no node table, so the standby deck lists its nodes with `print all` between the lines "operating point nodes:" and "end of operating point nodes", which model/start.py reads. A listing with an unreadable line, a NaN or no closing line fails the bench, as a garbled table does.
+
+The standby solution holds the pump's idle followers (hp and hn at vdd, where the clamps take them with pump_en low), so the wake deck's own start of 0.3 V for them was removed. The settled operating point at ss, which needed that start from the default one, solved from the standby's nodes. The runner fails when the standby's solution lacks either node. The standby deck holds the codes of N = 19 (band 9) and the wake deck those of N = 12 (band 3), so the code-dependent nodes start at the other code's levels, and Newton's method moved them to the wake deck's own at both corners.
+
+The start that each deck solved is printed from ngspice's own solution: the standby deck's operating point, and the wake deck's first time point (the initial transient solution). The values below come from the dev runs of 2026-12-22 on c626f35 with this change in the working tree (build/dev/wake_standby.py through build/dev/env.sh, one ngspice process a corner).
+
+| Node | standby, tt | wake, tt | standby, ss | wake, ss |
+|---|---|---|---|---|
+| xip.xcnt.q0 | 0.7000 | 0.7000 | 0.6649 | 0.0006 |
+| xip.xcnt.q1 | 0.7000 | 0.7000 | 0.0006 | 0.6649 |
+| xip.xcnt.q2 | 0.7000 | 0.7000 | 0.0006 | 0.6649 |
+| xip.xcnt.q3 | 0.7000 | 0.7000 | 0.6649 | 0.0006 |
+| xip.xcnt.qb4 | 0.7000 | 0.7000 | 0.6650 | 0.6650 |
+| xip.xcnt.q6 | 0.0527 | 0.0527 | 0.5970 | 0.5970 |
+| xip.xcnt.rst_int | 0.7000 | 0.7000 | 0.6650 | 0.6650 |
+| xip.vbn | 0.0002 | 0.0002 | 0.0077 | 0.0077 |
+| xip.vbp | 0.0000 | 0.0000 | 0.0001 | 0.0001 |
+
+The start wrote 410 nodes at tt. The figures of the same runs are given below.
+
+| Corner | standby_mw | standby_ua | wake_us | wake_vbp_ns | wake_itail_ns | wake_swing_ns | ring_start_ns | freq_end_ghz | vref_standby_mv |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.146 | 208.3 | 0.0223 | 5.49 | 22.27 | 6.16 | 0 | 3.030 | 0.06 |
+| ss | 0.163 | 245.3 | 0.0377 | 21.88 | 37.71 | 13.80 | 0 | 2.920 | 9.41 |
+
+The wake figures equal those of section 3 to the printed digits at both corners, so the start moved no figure. The standby deck solves from its own default start as before, and its ss figures differ from section 3 because that run was on earlier cells. The wake deck took 282 s at tt and 345 s at ss, and the standby deck 5 s and 9 s. The wake and standby decks were not run at ff, and the block bench was not run.
