@@ -36,9 +36,16 @@ Vdiv    vdd_div 0 {vdd}
 * Ring bias
 * -----------------------------------------------------------------------------
 * The 16-fin diode takes a ring tail's current density, so vbn and the
-* replica's vbp sit where the loop holds them at fin.
-Ibias   vdd vbn {itail*16/192}
+* replica's vbp sit where the loop holds them at fin. With vbias set, the
+* runner gives vbn itself, as the vco bench measured it at fin, through the
+* diode's own resistance. From the tail copy alone the operating point at ss
+* found no solution with the retimed counter (doc/notes/divider.md, section
+* 21).
+.param vbias=0
+Ibias   vdd vbn {(vbias>0 ? 0 : itail*16/192)}
 Nbias   vbn vbn 0 0 nmos_lvt l=40n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
+Vset    vbn_set 0 {vbias}
+Rset    vbn_set vbn {(vbias>0 ? 1k : 1e12)}
 X1 vbn vbp vref 0 vdd vdd 0 replica_bias
 
 * -----------------------------------------------------------------------------

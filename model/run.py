@@ -256,9 +256,9 @@ def divider_run(tag, n, fin, vbn, name="divider", solved=None, may_fail=(), **pa
     raise last
 
 
-def counter_deck(name, solved, tag=None, **params):
-    """A deck that holds the counter, from the solved start with its own vbn line, trying each start of
-    DIVIDER_STARTS in turn; returns its figures with the start that solved."""
+def counter_deck(name, solved, vbn=DIVIDER_VBN_START, tag=None, **params):
+    """A deck that holds the counter, from the solved start with vbn's start at vbn, trying each start of
+    DIVIDER_STARTS in turn and last the deck's own start; returns its figures with the start that solved."""
     tag = tag or name
     if solved is None:
         raise spice.SimulationError(f"{tag}: no solved start for the {name} deck")
@@ -268,7 +268,7 @@ def counter_deck(name, solved, tag=None, **params):
         text = body if skip_newton else body.replace("\n.options noopiter\n", "\n")
         label = tag if index == 0 else f"{tag}_start{index}"
         try:
-            figures = run_text(label, with_vbn(label, text, DIVIDER_VBN_START + shift), **params)
+            figures = run_text(label, with_vbn(label, text, vbn + shift), **params)
         except spice.SimulationError as error:
             last = error
             if "transient op failed" in str(error).lower() or "initial timepoint" in str(error).lower():
@@ -276,7 +276,20 @@ def counter_deck(name, solved, tag=None, **params):
             raise
         start.printed(label, (spice.run_folder(label) / f"{label}.log").read_text(), START_NODES)
         return figures | {"start": index}
-    raise last
+    # Last, the deck's own start without the solved nodes, where every start
+    # from them failed; the start index printed with the figures shows it.
+    label = f"{tag}_own_start"
+    print(f"{tag}: no start from the solved nodes solved ({last}); its own start follows", flush=True)
+    figures = run_text(label, with_vbn(label, deck(name), vbn), **params)
+    start.printed(label, (spice.run_folder(label) / f"{label}.log").read_text(), START_NODES)
+    return figures | {"start": len(DIVIDER_STARTS)}
+
+
+def divider_counts(runs, solved):
+    """Run a divider deck for each (tag, n, fin, vbn, deck name) from the solved start and return the figures of each."""
+    return spice.parallel({tag: (lambda n=n, fin=fin, vbn=vbn, tag=tag, name=name:
+                                 divider_run(tag, n, fin, vbn, name, solved))
+                           for tag, n, fin, vbn, name in runs})
 
 
 # -----------------------------------------------------------------------------
@@ -409,25 +422,8 @@ def release_figures(runs):
     return figures
 
 
-# The code-step deck's own N and clock before its step. Its start is the
-# divider deck solved there, itself started from the first solved divider
-# deck: at ss the code-step deck did not solve from a start at N = 19 and
-# 4.75 GHz, nor the divider deck at N = 15 and 4 GHz from its own.
-STEP_N, STEP_FIN = 15, 4e9
-
-
-def counter_start_and_step():
-    """The counter decks' solved start, and the code-step deck from a start solved at its own N and clock."""
-    solved = divider_start()
-    step_start = divider_start(STEP_N, STEP_FIN, "divider_step_start", solved)
-    return solved, counter_deck("divider_step", step_start)
-
-
-def divider_counts(runs, solved):
-    """Run a divider deck for each (tag, n, fin, vbn, deck name) from the solved start and return the figures of each."""
-    return spice.parallel({tag: (lambda n=n, fin=fin, vbn=vbn, tag=tag, name=name:
-                                 divider_run(tag, n, fin, vbn, name, solved))
-                           for tag, n, fin, vbn, name in runs})
+# The code-step deck's clock, on whose tail bias from the table it runs
+STEP_FIN = 4e9
 
 
 def oscillator_table():
@@ -570,7 +566,7 @@ def blocks():
         "pfd": lambda: run_deck("pfd"),
         "pole": replica_pole,
         "force": lambda: run_deck("force_cm"),
-        "counter": counter_start_and_step,
+        "counter": divider_start,
         "hold": lambda: run_deck("pump_hold", pump=N_LOOP),
         "standby": standby_figures,
     })
@@ -582,15 +578,16 @@ def blocks():
     # divider at every N on that frequency's bias, and at 1.1 times the top of band 15
     top = 1.1 * direct["high"]
     # and the release deck at N = 16 and 19 at that top frequency
-    solved, step = first["counter"]
+    solved = first["counter"]
     counted = spice.parallel({
+        "step": lambda: counter_deck("divider_step", solved, table.bias(STEP_FIN), vbias=f"{table.bias(STEP_FIN):.5f}"),
         "divider": lambda: divider_counts([(f"divider_n{n}", n, n * F_REF, table.bias(n * F_REF), "divider")
                                            for n in N_RANGE]
                                           + [("divider_top", N_LOOP, top, table.bias(top), "divider")], solved),
         "release": lambda: spice.parallel({n: (lambda n=n: release_runs(n, top, table.bias(top), solved))
                                            for n in RELEASE_N}),
     })
-    divider = counted["divider"]
+    divider, step = counted["divider"], counted["step"]
 
     figures = {"preset_band": codes[N_LOOP]["band"], "preset_gain": codes[N_LOOP]["gain"]} | osc | {
         "icp_up_ua": first["current"][0] * 1e6,

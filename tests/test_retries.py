@@ -156,9 +156,26 @@ def test_divider_third_start_is_2_mv_higher(divider_runs):
     assert len(fake.calls) == 3
 
 
+def test_divider_later_starts_move_vbn_both_ways(divider_runs):
+    fake = divider_runs(lambda name, text, params: None if nodeset(text) == [".nodeset v(vbn)=0.33867"] else NO_OP)
+    assert runner.divider_run("divider_n19", 19, 4.75e9, 0.35867, solved=SOLVED)["start"] == 5
+    assert [nodeset(call[1])[0] for call in fake.calls][2:] == [
+        ".nodeset v(vbn)=0.36067", ".nodeset v(vbn)=0.35367", ".nodeset v(vbn)=0.36867", ".nodeset v(vbn)=0.33867"]
+
+
+def test_counter_deck_falls_back_to_its_own_start_last(divider_runs, monkeypatch):
+    monkeypatch.setattr(runner, "deck", lambda name: "step\n.options noopiter\n.nodeset v(vbn)=0.4\n.end\n")
+    fake = divider_runs(lambda name, text, params: None if name.endswith("_own_start") else NO_OP)
+    figures = runner.counter_deck("divider_step", SOLVED, 0.372)
+    assert figures["start"] == len(runner.DIVIDER_STARTS)
+    assert len(fake.calls) == len(runner.DIVIDER_STARTS) + 1
+    assert ".nodeset v(x12.q0)" not in fake.calls[-1][1] and ".nodeset v(x12.q0)" in fake.calls[0][1]
+    assert nodeset(fake.calls[-1][1]) == [".nodeset v(vbn)=0.37200"]
+
+
 def test_divider_without_a_start_fails(divider_runs):
     fake = divider_runs(lambda name, text, params: NO_OP)
-    with pytest.raises(spice.SimulationError, match="divider_n13_start2"):
+    with pytest.raises(spice.SimulationError, match=f"divider_n13_start{len(runner.DIVIDER_STARTS) - 1}"):
         runner.divider_run("divider_n13", 13, 3.25e9, 0.35867, solved=SOLVED)
     assert len(fake.calls) == len(runner.DIVIDER_STARTS)
 

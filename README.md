@@ -54,7 +54,7 @@ The figures of the release run that moved in this change are given below (rows o
 
 The pump's units now hold their current between pulses in a node that a follower keeps at the output's voltage, so the balance holds over the reach that the logic keeps (doc/notes/pump.md, sections 18 to 22). The settled loop's static error comes mostly from the settling run's own detector inputs (the reference through ref_buffer, the behavioural divider's ideal ramp) and the behavioural divider's time grid, not from the pump (doc/notes/pump.md, section 21). The loop's pump current has one definition (loop_current in model/pump.py), which the block bench's fit and event model, the loop bench, the budget and the mismatch bench take. Over 64 seeds the pump current's sigma is 5.81% at code 19 and 6.89% at code 12 and the loop stays within 7.05 to 11.95 MHz with a margin of at least 56.0 deg (mismatch bench, same run). With every flicker part scaled by 10 the budget gives 4.13 ps at N = 12, against 3.34 ps.
 
-The counter's release is still not retimed to its clock. Three retimed forms were built and counted right over eight release phases at every corner and at 0.15 and 0.3 fF, and with one the loop bench at ss with doubled wire loads ran to its end, but each left an operating point of another deck unsolved (doc/notes/divider.md, section 19, open item wireload-divider-start). The block decks hold their kit-inverter codes at DC, and the crossings were not rerun on the finished design (open items crossing-ss-cold and crossing-ff-rc-high).
+The counter's reset is now released on a falling edge of its own clock, and every deck that holds the counter starts from an operating point solved earlier in the same bench run (doc/notes/divider.md, sections 21 to 23). The release run above was made before that change. The block decks hold their kit-inverter codes at DC, and the crossings were not rerun on the finished design (open items crossing-ss-cold and crossing-ff-rc-high).
 
 CPU and wall time of each bench in the release run (bench_cpu_s and bench_wall_s, or cpu_s and wall_s) are given below.
 
@@ -106,7 +106,7 @@ The sign-off configuration signoff/nitclk.toml includes the specification's limi
 
 | Bench | What it runs |
 |---|---|
-| blocks | the oscillator table over 16 bands, 8 gain codes and Vd, with direct runs at the ends of the range; the logic's band and trim rules on the table's counts; pump current from the filter's charge over one cycle (benches/charge_pump.sp), the pump held with en low and in lock (benches/pump_hold.sp), and detector; replica pole; filter common mode under force; the whole IP's supply current as an operating point in standby (benches/standby.sp), and its wake from that operating point after 10 us of standby (benches/wake.sp); the divider at every N and at the top of band 15, and a code step from 15 to 16; the bias chain's tail-current noise (tt); the fitted loop's bandwidth and margin over N; relock in the event model and cold lock with the logic through cocotb |
+| blocks | the oscillator table over 16 bands, 8 gain codes and Vd, with direct runs at the ends of the range; the logic's band and trim rules on the table's counts; pump current from the filter's charge over one cycle (benches/charge_pump.sp), the pump held with en low and in lock (benches/pump_hold.sp), and detector; replica pole; filter common mode under force; the whole IP's supply current as an operating point in standby (benches/standby.sp), and its wake from that operating point after 10 us of standby (benches/wake.sp); the divider at every N and at the top of band 15, a code step from 15 to 16, and the counter's release at 17 phases of its clock at N = 16 and 19 at the top of band 15 (benches/divider_release.sp, rows divider_release_extra_edges and divider_release_miscounts); every deck that holds the counter starts from the divider deck's operating point solved first in the same run (doc/notes/divider.md, sections 21 to 23); the bias chain's tail-current noise (tt); the fitted loop's bandwidth and margin over N; relock in the event model and cold lock with the logic through cocotb |
 | loop | the preset band's curve, pump current, detector and replica pole, a free run of the whole transistor deck with the pump off, the transistor check started in lock, the settling run, and the comparison of the Python model and the behavioural loop with the check |
 | budget | at tt only: the ring's bias at N = 12 and 19, its impulse sensitivity from 24 charge kicks at each of two nodes and .noise of its devices at 16 bias points of the cycle, .noise of the bias chain's tail current, of vbp and of the pump's output current, the edge noise of the reference buffer, detector and divider, the filter resistor's 4kTR, and the loop fitted in the same run; every line is shaped by the loop and integrated from 10 kHz to 100 MHz, and jitter_ps is the worse N. jitter_flicker_x0p1_ps and jitter_flicker_x10_ps are the same with every flicker part scaled by 0.1 and by 10, because the kit's model cards carry no noise parameters. Every figure is an estimate |
 | pump | at tt only: the detector and pump with bias_ref and the filter (benches/pump_mismatch.sp), without mismatch and over 16 fixed seeds with every FinFET's threshold drawn at 25 mV over the square root of its fins; each run's differential charge per cycle at the divided edge's offsets of 0, -15 and +15 ps gives the offset of zero charge, where the loop locks. static_error_ps is the worst seed's (stretch row static_phase_error) and nominal_error_ps the design's own (row pump_balance, within 2 ps) |
@@ -135,7 +135,7 @@ The closed loop on transistors takes about 4 s of CPU per simulated ns, so the l
 | settling run | benches/loop_settle.sp | behavioural oscillator (model/vco.va) and divider (XSPICE) with the transistor reference buffer, detector, pump, filter, bias_ref and cal_mux. The oscillator takes its frequency and the divider its latency from the free run, the gain from the preset band's curve, and the replica pole and the VIC's input capacitance from benches/replica_pole.sp, run through the filter's resistors and with its input driven directly. It runs 8 reference cycles with the pump off, then turns the pump on with the same step and runs 120 cycles at tt and ff or 160 at ss (settle_cycles), the filter zero's tail at that corner's R C1. Divided edges are taken from the oscillator's crossings between time points plus the divider's latency. lock_error_ps is the largest error over the last 40 cycles, settle_move_ps the error's move over the last quarter from a fitted straight line (the plan asks for less than 0.5 ps, open item settle-move-tt), and spur_dbc the reference sideband over the last 40 cycles, as the narrowband FM of the control ripple through the oscillator model's pole and gain (doc/notes/loop.md, sections 13 and 14) |
 | comparison | benches/loop_compare.sp and model/loop.py | the behavioural loop (the oscillator and divider of the settling run with an XSPICE detector fitted to the pfd bench's delay and reset pulse, and the transistor reference buffer, pump, filter, bias_ref and cal_mux) and the Python model. The behavioural loop is first run free with the pump off and then started at the check's phase and at the frequency that gives the check's own drift, on the check's 3 cycles before the step and 11 after it, with the step held to 0.5 ps near every rising reference edge for the detector's input bridges. The Python model starts from the same phase and frequency. The bench fails where the behavioural loop's error or drift before the step differ from the check's by more than 2 ps or 0.5 ps a cycle. model_error_python_pct and model_error_behavioural_pct are each model's largest difference from the check per cycle from the step on, as a share of the 100 ps step, and model_error_pct is the larger. The fit takes the replica pole with the VIC driven directly and counts the VIC's input capacitance in C2 (doc/notes/model.md) |
 
-Four numerical retries stand in the runner, each printed with the figures. The divider deck's operating point at ff is so sensitive to its start that a table 10 uV away decides it, so the runner tries vbn at vbias, the direct Newton solve and vbias + 2 mV in turn (divider_nN_start). A divider deck that stops in its run with a time step too small is run once more at 0.8 times its largest step from the start that solved (divider_nN_step_scale). A loop deck that stops with a time step too small in its run is run again at 0.8 times its largest step (check_step_scale, settle_step_scale and the like), and one whose operating point fails is run once more with gmin stepping first (check_op_start and the like, doc/notes/loop.md, section 12). Each ngspice run has a hang guard of 110 minutes, above any run's time, and a run that reaches it fails. A deck that fails every try fails the bench. The loop decks' largest step is 4 ps, and the transistor deck's follows the corner's capacitance scale below that (3.2 ps at ff). In windows around every reference edge, after the pump's turn-on and after the counter's release, benches/step_window.va holds the step to 2 ps: the kit's FinFET model has no voltage limiting, a Newton step at the detector's latch could diverge to NaN there, and ngspice retried from that NaN until the run stopped (doc/notes/loop.md, section 11).
+Four numerical retries stand in the runner, each printed with the figures. The divider deck's operating point at ff is so sensitive to its start that a table 10 uV away decides it, so every deck that holds the counter starts from the nodes of a deck solved earlier in the same run, and the runner then tries vbn at vbias, the direct Newton solve and vbias 2 mV higher, 5 mV lower, 10 mV higher and 20 mV lower in turn, and last the deck's own start (divider_nN_start, divider_step_start). Each such run prints its start from ngspice's own solution, and a nodeset on a node that the deck does not hold fails the run. A divider deck that stops in its run with a time step too small is run once more at 0.8 times its largest step from the start that solved (divider_nN_step_scale). A loop deck that stops with a time step too small in its run is run again at 0.8 times its largest step (check_step_scale, settle_step_scale and the like), and one whose operating point fails is run once more with gmin stepping first (check_op_start and the like, doc/notes/loop.md, section 12). Each ngspice run has a hang guard of 110 minutes, above any run's time, and a run that reaches it fails. A deck that fails every try fails the bench. The loop decks' largest step is 4 ps, and the transistor deck's follows the corner's capacitance scale below that (3.2 ps at ff). In windows around every reference edge, after the pump's turn-on and after the counter's release, benches/step_window.va holds the step to 2 ps: the kit's FinFET model has no voltage limiting, a Newton step at the detector's latch could diverge to NaN there, and ngspice retried from that NaN until the run stopped (doc/notes/loop.md, section 11).
 
 The behavioural divider is clocked on simulator time points, so each of its edges comes up to one step late. The oscillator model asks for a 0.2 ps step as a divided edge nears, yet in the dev run of 71bef02 at tt the edges still came 0 to 2.0 ps late, the step windows' step. The lock and comparison figures therefore take each divided edge from the oscillator's rising crossing, interpolated between time points, plus the divider's latency (doc/notes/loop.md, section 14).
 

@@ -196,3 +196,39 @@ A DC hold of the divider decks' codes and reset through 1 H, as on the vco bench
 ## 20 Step retry of the divider decks
 
 With attempt 3 the release deck at ff with 0.15 fF stopped 61.1 ns into its run with a time step too small at vbn at the 2.5 ps step, and ran to its end at 2 ps. The runner now runs a divider deck that stops in its run once more at 0.8 times its largest step, from the start whose operating point solved, and prints the step scale with the counts (divider_nN_step_scale). tests/test_retries.py shows the order of the retries and that a deck that stops at every step fails.
+
+## 21 Solved starts of the counter decks
+
+Cause. The three retimed counters of section 19 were taken back because some deck that holds the counter found no operating point, and the cause was numerical. At ff the divider deck at N = 19 with the retimed counter of section 22 failed from all three of the runner's starts: ngspice's gmin stepping reported a singular matrix at internal nodes (di and t) of N6 and N7, the 1600-fin MOS capacitors on the outputs of the clock stand-in, and then ran into NaN on every node. Copies of that deck (dev runs of 2026-12-22, ff) placed the cause elsewhere:
+
+| Copy of the ff deck at N = 19 | Operating point |
+|---|---|
+| as it is | no solution |
+| counter left out | no solution |
+| prescaler, cml2cmos and counter left out | no solution |
+| detector left out | solved |
+| vbn set 20 mV lower (vbias of N = 16) | solved |
+| counter's clock tied to vss | no solution |
+| nodesets from the solved N = 16 deck, gmin stepping first | solved |
+
+The solve therefore fails or passes on the path of gmin stepping from the default start, not on a node without a DC path. The internal nodes that ngspice named each have a DC path through the device's own series resistances to vss (1.6e-12 V and 1.1e-13 V at the solved point). The stand-in is the ring's own stage with its node loads, so it stays as it is.
+
+Fix. Every deck that holds the counter starts from a nodeset of every node of a deck solved earlier in the same bench run at the same corner, in its own node paths (model/start.py). The block bench first solves an operating point of the divider deck at N = 19 on its own tail bias (divider_start). The divider decks at every N, the top-of-band deck and every release run start from it, with vbn set to the runner's vbias. The code-step deck starts from the divider deck solved at its own N = 15 and 4 GHz, itself started from divider_start. The wake deck starts from the standby deck's operating point, the loop decks from an operating point of the loop deck at the free run's settings (loop notes, section 16), and the budget bench's edge runs from its own divider start (noise notes, section 5). Each run prints a line "start of NAME" with the counter's state, clk and vbn from ngspice's own solution, and the start index that solved is printed with its figures. model/spice.py fails a run on ngspice's warning of a nodeset on a node that the deck does not hold, which ngspice otherwise ignores with exit code 0 (tests/test_starts.py, tests/test_loop_start.py).
+
+Where a deck still fails from the solved nodes, the runner tries vbn's start 2 mV higher, 5 mV lower, 10 mV higher and 20 mV lower and the direct Newton solve, and last the deck's own start without the solved nodes. STEP_SS_TEXT
+
+## 22 Retimed and hazard-free release
+
+The counter's reset is now asserted at once and released on a falling edge of its own clock. rst_int is rst or a copy of rst sampled on the falling edge of clk by the falling-edge dual of the TSPC count stages (q6 holds the sampled complement), so load, loadb and the next-state lines settle half a prescaler cycle before the rising edge that counts. d4 is now nor(rst_int, tcb), with tcb from a 2-fin inverter on tc. tc is low through reset, so no gate output rises as rst_int falls. Taken from loadb, d4 was high from rst's fall until loadb rose, and a rising clock edge in that window fired the terminal-count stage (a whole extra divided pulse).
+
+The three forms of section 19 all counted right where they ran. The first was this same falling-edge TSPC stage and was taken back only because the loop deck at ff found no operating point, the second clocked a rising-edge stage from an inverted clock and left the release deck at ff without one, and the third, a static six-NAND stage, left the code-step deck without one at every corner. Section 21 shows that those failures were of the solve, so the form with the fewest devices and the same timing as the count stages was built again. The static stage needs more devices and a preset, and the inverted clock adds a gate delay in the sampling path. Neither buys anything once the starts solve.
+
+## 23 Release deck
+
+benches/divider_release.sp releases the counter once a run, from the solved start, at N = 16 and 19 and 1.1 times the top of band 15. The first run releases at 1.5 ns and measures a rising clk edge in reset, where the prescaler divides by 2. Every later run starts from the same operating point, so its clk edges in reset lie on that edge's grid of two input cycles, and the runner places its release at a phase after the rising edge: 0.25 to 1.75 input cycles in steps of 0.25, -0.1 to 0.1 in steps of 0.05 across the rising edge, and 0.05 and 0.1 either side of the falling edge. Each run prints its own phase, the wait to the falling edge, its first divided edge, the next period and the first pulse's width. The judge (model/run.py, release_case and release_judge, tests/test_release.py) takes each release's count from the wait to the first divided edge, which must equal the median of its N and corner within 0.25 input cycle and lie within one input cycle of N - 1 less the swallowed cycle of an odd N. An edge more than 0.75 cycle early is an extra edge, and any other departure, a next period that is not N, a pulse narrower than one input cycle or a third edge in the run is a miscount. Near the falling edge a release may be sampled one clock cycle later, and the count may then be two input cycles longer. The rows divider_release_extra_edges and divider_release_miscounts hold both to 0.
+
+The earlier counter, released at once on rst, was run through the same deck as a copy of the netlist at tt and 0.15 fF (dev run of 2026-12-22, judged with its own form, which waits for the rising edge). Releases 0.05 to 0.25 input cycles before a rising clk edge gave a divided edge 0.19 to 0.39 input cycles after the release: at N = 19 at two phases, and at N = 16 at three, one of them a 0.14-cycle runt followed by a 32-cycle period. Its runs are kept in tests/cases/release_earlier_counter_tt.json (generator tests/cases/make_release_cases.py) as a listed miss, which the judge must keep finding.
+
+The retimed counter gave the figures below (dev runs of 2026-12-22 through model/run.py's release_runs, 17 releases at each N). Offset is the count after the wait less N - 1 and the swallowed cycle, in input cycles.
+
+RELEASE_TABLE
