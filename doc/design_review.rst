@@ -188,8 +188,8 @@ covers it.
        N times 250 MHz and N = 19 at 1.1 times the top of band 15, each on
        that frequency's tail bias: 0 miscounts in the CI run of 65505c8,
        with the top at 7.28, 6.92 and 7.19 GHz at tt, ss and ff. With every
-       wire load doubled, the first period at ss counts 18 (open item
-       wireload-divider-start).
+       wire load doubled, the first period at ss counted 18 with the earlier
+       counter; with the retimed release it counts 19 (DR-49).
    * - DR-13
      - The logic changes n[4:0] just after the reference edge, while in lock
        the counter reloads near that same edge. A step from 15 (01111) to 16

@@ -36,22 +36,30 @@ def solution(log):
             if nodes:
                 break
             continue
-        # device-internal nodes, and the kit cells' parasitic nodes whose
-        # long names run into their values
-        if "#" in words[0] or "%" in words[0]:
-            continue
-        row = ROW.match(line)
-        if row is None:
-            if nodes and words[0].lower() in ("source", "device"):
-                break
-            raise spice.SimulationError(f"unreadable line in the node table: {line.strip()}")
-        name, value = row.group(1).lower(), row.group(2)
-        if "nan" in value.lower():
-            raise spice.SimulationError(f"node {name} of the solved deck is {value}")
-        nodes[name] = float(value)
+        if nodes and words[0].lower() in ("source", "device") and ROW.match(line) is None:
+            break
+        node = _row(line, ROW, "table")
+        if node is not None:
+            nodes[node[0]] = node[1]
     if not nodes:
         raise spice.SimulationError("the node table of the log is empty")
     return nodes
+
+
+def _row(line, pattern, kind):
+    """A node and its voltage from one line, or None for a node left out; an unreadable line or NaN raises."""
+    name = line.split()[0]
+    # device-internal nodes, and the kit cells' parasitic nodes whose long
+    # names run into their values
+    if "#" in name or "%" in name:
+        return None
+    row = pattern.match(line)
+    if row is None:
+        raise spice.SimulationError(f"unreadable line in the node {kind}: {line.strip()}")
+    name, value = row.group(1).lower(), row.group(2)
+    if "nan" in value.lower():
+        raise spice.SimulationError(f"node {name} of the solved deck is {value}")
+    return name, float(value)
 
 
 def listed(log, head):
@@ -63,16 +71,9 @@ def listed(log, head):
     for line in log[head.end():end.start()].splitlines():
         if not line.strip():
             continue
-        name = line.split()[0]
-        if "#" in name or "%" in name:
-            continue
-        row = LISTED.match(line)
-        if row is None:
-            raise spice.SimulationError(f"unreadable line in the node listing: {line.strip()}")
-        name, value = row.group(1).lower(), row.group(2)
-        if "nan" in value.lower():
-            raise spice.SimulationError(f"node {name} of the solved deck is {value}")
-        nodes[name] = float(value)
+        node = _row(line, LISTED, "listing")
+        if node is not None:
+            nodes[node[0]] = node[1]
     if not nodes:
         raise spice.SimulationError("the node listing of the log is empty")
     return nodes

@@ -70,7 +70,7 @@ CPU and wall time of each bench in the release run (bench_cpu_s and bench_wall_s
 
 The four faults ran side by side in 324 s.
 
-With every local net's wire load doubled to 0.3 fF, `make wireload` (doc/wireload.md, on the cells of 0d49a9a) moved no met row by more than 0.52 ps of lock error, 0.13 MHz of bandwidth or 0.12 deg of margin, apart from the static phase error (a stretch row). Two cases at ss do not hold, both from the counter's release (wireload-divider-start): the divider deck at 1.1 times band 15 miscounts once, and the loop bench stops at its free run. The sweep was not rerun in this change.
+With every local net's wire load doubled to 0.3 fF, `make wireload` (doc/wireload.md, on the cells of 0d49a9a) moved no met row by more than 0.52 ps of lock error, 0.13 MHz of bandwidth or 0.12 deg of margin, apart from the static phase error (a stretch row). Two cases at ss did not hold there, both from the counter's release: the divider deck at 1.1 times band 15 miscounted once, and the loop bench stopped at its free run. With the retimed release both now run: at ss with 0.3 fF the divider deck counts 19 in every period (dev run of 2026-12-22) and the loop bench runs to its end with lock 3.19 ps, spur -98.4 dBc, power 12.99 mW and model_agreement 3.13% (signoff sim of loop at ss with cwire 0.3 fF on c626f35, doc/notes/loop.md, section 16). The whole sweep was not rerun (open item documents-one-run).
 
 ## 3 Getting started
 

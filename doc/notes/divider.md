@@ -164,7 +164,7 @@ The release is asynchronous to the prescaler output. Whether it races with a clo
 
 ## 19 Retimed counter reset, three attempts
 
-div_rst comes from a flip-flop on the reference, so its release falls at any phase of the prescaler output. The repair of section 18 asserts the counter's internal reset (rst_int) at once and releases it on a falling edge of clk, so that loadb and d4 settle half a prescaler cycle before the rising edge that counts, against 39 ps in the failing case. rst_int is rst or a copy of rst sampled on the falling edge. Three forms of that flip-flop were built and run on 2026-12-22 (dev runs). Each counted right wherever it ran, and each left the operating point of some deck without a solution at ff or ss, so the counter is back in its form of 65505c8 and the item stays open (wireload-divider-start).
+div_rst comes from a flip-flop on the reference, so its release falls at any phase of the prescaler output. The repair of section 18 asserts the counter's internal reset (rst_int) at once and releases it on a falling edge of clk, so that loadb and d4 settle half a prescaler cycle before the rising edge that counts, against 39 ps in the failing case. rst_int is rst or a copy of rst sampled on the falling edge. Three forms of that flip-flop were built and run on 2026-12-22 (dev runs). Each counted right wherever it ran, and each left the operating point of some deck without a solution at ff or ss, so the counter went back to its form of 65505c8 and the item stayed open (wireload-divider-start, closed by sections 21 and 22).
 
 The release deck (benches/divider_release.sp in 59d5d30, not in the tree now) releases the counter eight times at N = 19 and 1.1 times the top of band 15. Each reset lasts 10.75 input cycles and the releases are 78.25 input cycles apart, 39 prescaler cycles and an eighth of one. Every run between releases holds the same count of swallow cycles, so the release steps through the prescaler period in eighths (5/8 of a period each time). After each release the first divided edge must come N - 2 to N + 1 input cycles later, because the wait for the falling edge spans one prescaler period, the first divided pulse must be at least one input cycle wide, and the next two periods must each count N. The runner also failed the deck where the eight phases left a gap of more than a quarter period.
 
@@ -215,7 +215,7 @@ The solve therefore fails or passes on the path of gmin stepping from the defaul
 
 Fix. Every deck that holds the counter starts from a nodeset of every node of a deck solved earlier in the same bench run at the same corner, in its own node paths (model/start.py). The block bench first solves an operating point of the divider deck at N = 19 on its own tail bias (divider_start). The divider decks at every N, the top-of-band deck and every release run start from it, with vbn set to the runner's vbias. The code-step deck starts from the divider deck solved at its own N = 15 and 4 GHz, itself started from divider_start. The wake deck starts from the standby deck's operating point, the loop decks from an operating point of the loop deck at the free run's settings (loop notes, section 16), and the budget bench's edge runs from its own divider start (noise notes, section 5). Each run prints a line "start of NAME" with the counter's state, clk and vbn from ngspice's own solution, and the start index that solved is printed with its figures. model/spice.py fails a run on ngspice's warning of a nodeset on a node that the deck does not hold, which ngspice otherwise ignores with exit code 0 (tests/test_starts.py, tests/test_loop_start.py).
 
-Where a deck still fails from the solved nodes, the runner tries vbn's start 2 mV higher, 5 mV lower, 10 mV higher and 20 mV lower and the direct Newton solve, and last the deck's own start without the solved nodes. STEP_SS_TEXT
+Where a deck still fails from the solved nodes, the runner tries vbn's start 2 mV higher, 5 mV lower, 10 mV higher and 20 mV lower and the direct Newton solve, and last the deck's own start without the solved nodes. The code-step deck at ss is the case that needed more than the solved nodes. From its tail copy alone (Ibias) it found no operating point at ss with the retimed counter, from the solved nodes, from any vbn start or from its own start, and an operating point alone of the same deck failed as well. The divider deck at N = 15 and 4 GHz on that copy failed likewise. The code-step deck now takes vbn from the oscillator table at 4 GHz through the diode's own resistance, as the divider decks do, and runs after the table. It then solved from its first start at tt, ss and ff (0 miscounts, dev runs of 2026-12-22).
 
 ## 22 Retimed and hazard-free release
 
@@ -231,4 +231,19 @@ The earlier counter, released at once on rst, was run through the same deck as a
 
 The retimed counter gave the figures below (dev runs of 2026-12-22 through model/run.py's release_runs, 17 releases at each N). Offset is the count after the wait less N - 1 and the swallowed cycle, in input cycles.
 
-RELEASE_TABLE
+| Corner | cwire | fin (GHz) | N | Releases | Extra edges | Miscounts | Offset (cycles) | First edge (cycles) | Gap at the rising edge (cycles) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.15 fF | 7.28 | 16 | 17 | 0 | 0 | 0.145 | 15.14 to 17.10 | 0.051 |
+| tt | 0.15 fF | 7.28 | 19 | 17 | 0 | 0 | 0.145 | 17.14 to 19.10 | 0.051 |
+| ss | 0.15 fF | 6.92 | 16 | 17 | 0 | 0 | 0.162 | 15.11 to 17.06 | 0.050 |
+| ss | 0.15 fF | 6.92 | 19 | 17 | 0 | 0 | 0.163 | 17.11 to 19.06 | 0.050 |
+| ff | 0.15 fF | 7.19 | 16 | 17 | 0 | 0 | 0.121 | 15.11 to 17.07 | 0.051 |
+| ff | 0.15 fF | 7.19 | 19 | 17 | 0 | 0 | 0.121 | 17.11 to 19.07 | 0.051 |
+| tt | 0.3 fF | 7.28 | 16 | 17 | 0 | 0 | 0.165 | 15.11 to 17.06 | 0.050 |
+| tt | 0.3 fF | 7.28 | 19 | 17 | 0 | 0 | 0.165 | 17.12 to 19.07 | 0.050 |
+| ss | 0.3 fF | 6.92 | 16 | 17 | 0 | 0 | 0.189 | 15.14 to 17.10 | 0.050 |
+| ss | 0.3 fF | 6.92 | 19 | 17 | 0 | 0 | 0.190 | 17.14 to 19.10 | 0.050 |
+| ff | 0.3 fF | 7.19 | 16 | 17 | 0 | 0 | 0.136 | 15.12 to 17.09 | 0.050 |
+| ff | 0.3 fF | 7.19 | 19 | 17 | 0 | 0 | 0.135 | 17.13 to 19.09 | 0.050 |
+
+Every release solved from its first start. The runs at 0.3 fF took vbn and the top of band 15 from ring runs at 0.15 fF. In the same ss run at 0.3 fF the divider deck at N = 19 and 1.1 times the top of band 15, which counted 18 in its first period with the earlier counter (section 18), counted 19.0 in each of its four periods. A release run took about 22 s of CPU at tt, so the 34 runs add about 750 s a corner to the block bench. The block bench's own figures of the release deck are those of its CI run.
