@@ -60,6 +60,8 @@ SOURCE = {
     "route_violations":        ("layout",    "flow, routed logic"),
     "divider_count":           ("schematic", "blocks, divider decks"),
     "divider_code_step":       ("schematic", "blocks, divider code step"),
+    "divider_release_extra_edges": ("schematic", "blocks, divider release deck"),
+    "divider_release_miscounts":   ("schematic", "blocks, divider release deck"),
     "bias_chain_jitter":       ("estimate",  "blocks, .noise of a ring tail"),
     "pump_balance":            ("schematic", "pump, without mismatch"),
     "pump_balance_reach_low":  ("schematic", "pump, without mismatch, Vd at the low end of the reach"),
