@@ -174,7 +174,21 @@ START_NODES = ("vbn", "clk", "x12.q0", "x12.q1", "x12.q2", "x12.q3", "x12.qb4", 
 # while the solution does not depend on it. The start that solved is printed with the
 # counts; a deck that no start solves fails.
 DIVIDER_STARTS = (("vbias", 0.0, True), ("direct Newton", 0.0, False), ("vbias + 2 mV", 0.002, True),
-                  ("vbias - 5 mV", -0.005, True), ("vbias + 10 mV", 0.01, True), ("vbias - 20 mV", -0.02, True))
+                  ("vbias - 5 mV", -0.005, True), ("vbias + 10 mV", 0.01, True), ("vbias - 20 mV", -0.02, True),
+                  ("vbias, 200 gmin steps", 0.0, True))
+
+# The last start takes gmin down in 200 steps in place of ngspice's default
+# 10. At ss the divider deck at N = 13 failed from every other start, and
+# solved so (doc/notes/divider.md, section 21).
+GENTLE_GMIN = ".options gminsteps=200"
+
+
+def start_text(body, index, skip_newton):
+    """The deck text for start index of DIVIDER_STARTS."""
+    text = body if skip_newton else body.replace("\n.options noopiter\n", "\n")
+    if DIVIDER_STARTS[index][0].endswith("gmin steps"):
+        text = text.replace("\n.end\n", f"\n{GENTLE_GMIN}\n.end\n")
+    return text
 
 
 # vbn's start in the divider deck's own line
@@ -189,7 +203,7 @@ def divider_start(n=N_LOOP, fin=N_LOOP * F_REF, name="divider_start", solved=Non
         body = start.with_nodesets(body, start.mapped(solved, DIVIDER_PATHS), keep=("vbn",))
     last = None
     for index, (_, shift, skip_newton) in enumerate(DIVIDER_STARTS):
-        text = body if skip_newton else body.replace("\n.options noopiter\n", "\n")
+        text = start_text(body, index, skip_newton)
         label = name if index == 0 else f"{name}_start{index}"
         try:
             log = spice.run(label, with_vbn(label, text, DIVIDER_VBN_START + shift),
@@ -227,14 +241,17 @@ def divider_run(tag, n, fin, vbn, name="divider", solved=None, may_fail=(), **pa
     DIVIDER_STEP_SCALES in turn until its run ends."""
     if solved is None:
         raise spice.SimulationError(f"{tag}: no solved start for the {name} deck")
-    body = start.with_nodesets(deck(name), start.mapped(solved, DIVIDER_PATHS), keep=("vbn",))
-    starts = list(enumerate(DIVIDER_STARTS))
+    own = deck(name)
+    body = start.with_nodesets(own, start.mapped(solved, DIVIDER_PATHS), keep=("vbn",))
+    # last, the deck's own start without the solved nodes, as in counter_deck
+    starts = list(enumerate(DIVIDER_STARTS)) + [(len(DIVIDER_STARTS), ("own start", 0.0, True))]
     for scale in DIVIDER_STEP_SCALES:
         for index, (_, shift, skip_newton) in list(starts):
-            text = body if skip_newton else body.replace("\n.options noopiter\n", "\n")
+            text = own if index == len(DIVIDER_STARTS) else start_text(body, index, skip_newton)
             if not skip_newton and text == body:
                 raise spice.SimulationError(f"the {name} deck has no '.options noopiter' line to drop")
-            label = (tag if index == 0 else f"{tag}_start{index}") + ("" if scale == 1.0 else f"_step{scale:g}")
+            label = (tag if index == 0 else f"{tag}_own_start" if index == len(DIVIDER_STARTS)
+                     else f"{tag}_start{index}") + ("" if scale == 1.0 else f"_step{scale:g}")
             try:
                 figures = run_text(label, text, nodeset=("vbn", vbn + shift), nval=n, fin=f"{fin:.6e}",
                                    vbias=f"{vbn:.5f}", step_scale=f"{scale:g}", may_fail=may_fail, **params)
@@ -245,7 +262,7 @@ def divider_run(tag, n, fin, vbn, name="divider", solved=None, may_fail=(), **pa
                     continue
                 if "timestep too small; time =" in message:
                     # the operating point solved from this start; keep it at the next step
-                    starts = [(index, DIVIDER_STARTS[index])]
+                    starts = [item for item in starts if item[0] == index]
                     break
                 raise
             log = (spice.run_folder(label) / f"{label}.log").read_text()
@@ -265,7 +282,7 @@ def counter_deck(name, solved, vbn=DIVIDER_VBN_START, tag=None, **params):
     body = start.with_nodesets(deck(name), start.mapped(solved, DIVIDER_PATHS), keep=("vbn",))
     last = None
     for index, (_, shift, skip_newton) in enumerate(DIVIDER_STARTS):
-        text = body if skip_newton else body.replace("\n.options noopiter\n", "\n")
+        text = start_text(body, index, skip_newton)
         label = tag if index == 0 else f"{tag}_start{index}"
         try:
             figures = run_text(label, with_vbn(label, text, vbn + shift), **params)

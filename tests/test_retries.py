@@ -175,9 +175,9 @@ def test_counter_deck_falls_back_to_its_own_start_last(divider_runs, monkeypatch
 
 def test_divider_without_a_start_fails(divider_runs):
     fake = divider_runs(lambda name, text, params: NO_OP)
-    with pytest.raises(spice.SimulationError, match=f"divider_n13_start{len(runner.DIVIDER_STARTS) - 1}"):
+    with pytest.raises(spice.SimulationError, match="divider_n13_own_start"):
         runner.divider_run("divider_n13", 13, 3.25e9, 0.35867, solved=SOLVED)
-    assert len(fake.calls) == len(runner.DIVIDER_STARTS)
+    assert len(fake.calls) == len(runner.DIVIDER_STARTS) + 1
 
 
 def test_divider_stop_in_the_run_is_rerun_at_a_smaller_step(divider_runs):

@@ -135,7 +135,7 @@ The closed loop on transistors takes about 4 s of CPU per simulated ns, so the l
 | settling run | benches/loop_settle.sp | behavioural oscillator (model/vco.va) and divider (XSPICE) with the transistor reference buffer, detector, pump, filter, bias_ref and cal_mux. The oscillator takes its frequency and the divider its latency from the free run, the gain from the preset band's curve, and the replica pole and the VIC's input capacitance from benches/replica_pole.sp, run through the filter's resistors and with its input driven directly. It runs 8 reference cycles with the pump off, then turns the pump on with the same step and runs 120 cycles at tt and ff or 160 at ss (settle_cycles), the filter zero's tail at that corner's R C1. Divided edges are taken from the oscillator's crossings between time points plus the divider's latency. lock_error_ps is the largest error over the last 40 cycles, settle_move_ps the error's move over the last quarter from a fitted straight line (the plan asks for less than 0.5 ps, open item settle-move-tt), and spur_dbc the reference sideband over the last 40 cycles, as the narrowband FM of the control ripple through the oscillator model's pole and gain (doc/notes/loop.md, sections 13 and 14) |
 | comparison | benches/loop_compare.sp and model/loop.py | the behavioural loop (the oscillator and divider of the settling run with an XSPICE detector fitted to the pfd bench's delay and reset pulse, and the transistor reference buffer, pump, filter, bias_ref and cal_mux) and the Python model. The behavioural loop is first run free with the pump off and then started at the check's phase and at the frequency that gives the check's own drift, on the check's 3 cycles before the step and 11 after it, with the step held to 0.5 ps near every rising reference edge for the detector's input bridges. The Python model starts from the same phase and frequency. The bench fails where the behavioural loop's error or drift before the step differ from the check's by more than 2 ps or 0.5 ps a cycle. model_error_python_pct and model_error_behavioural_pct are each model's largest difference from the check per cycle from the step on, as a share of the 100 ps step, and model_error_pct is the larger. The fit takes the replica pole with the VIC driven directly and counts the VIC's input capacitance in C2 (doc/notes/model.md) |
 
-Four numerical retries stand in the runner, each printed with the figures. The divider deck's operating point at ff is so sensitive to its start that a table 10 uV away decides it, so every deck that holds the counter starts from the nodes of a deck solved earlier in the same run, and the runner then tries vbn at vbias, the direct Newton solve and vbias 2 mV higher, 5 mV lower, 10 mV higher and 20 mV lower in turn, and last the deck's own start (divider_nN_start, divider_step_start). Each such run prints its start from ngspice's own solution, and a nodeset on a node that the deck does not hold fails the run. A divider deck that stops in its run with a time step too small is run once more at 0.8 times its largest step from the start that solved (divider_nN_step_scale). A loop deck that stops with a time step too small in its run is run again at 0.8 times its largest step (check_step_scale, settle_step_scale and the like), and one whose operating point fails is run once more with gmin stepping first (check_op_start and the like, doc/notes/loop.md, section 12). Each ngspice run has a hang guard of 110 minutes, above any run's time, and a run that reaches it fails. A deck that fails every try fails the bench. The loop decks' largest step is 4 ps, and the transistor deck's follows the corner's capacitance scale below that (3.2 ps at ff). In windows around every reference edge, after the pump's turn-on and after the counter's release, benches/step_window.va holds the step to 2 ps: the kit's FinFET model has no voltage limiting, a Newton step at the detector's latch could diverge to NaN there, and ngspice retried from that NaN until the run stopped (doc/notes/loop.md, section 11).
+Four numerical retries stand in the runner, each printed with the figures. The divider deck's operating point at ff is so sensitive to its start that a table 10 uV away decides it, so every deck that holds the counter starts from the nodes of a deck solved earlier in the same run, and the runner then tries vbn at vbias, the direct Newton solve, vbias 2 mV higher, 5 mV lower, 10 mV higher and 20 mV lower, and gmin stepping in 200 steps in turn, and last the deck's own start (divider_nN_start, divider_step_start). Each such run prints its start from ngspice's own solution, and a nodeset on a node that the deck does not hold fails the run. A divider deck that stops in its run with a time step too small is run once more at 0.8 times its largest step from the start that solved (divider_nN_step_scale). A loop deck that stops with a time step too small in its run is run again at 0.8 times its largest step (check_step_scale, settle_step_scale and the like), and one whose operating point fails is run once more with gmin stepping first (check_op_start and the like, doc/notes/loop.md, section 12). Each ngspice run has a hang guard of 110 minutes, above any run's time, and a run that reaches it fails. A deck that fails every try fails the bench. The loop decks' largest step is 4 ps, and the transistor deck's follows the corner's capacitance scale below that (3.2 ps at ff). In windows around every reference edge, after the pump's turn-on and after the counter's release, benches/step_window.va holds the step to 2 ps: the kit's FinFET model has no voltage limiting, a Newton step at the detector's latch could diverge to NaN there, and ngspice retried from that NaN until the run stopped (doc/notes/loop.md, section 11).
 
 The behavioural divider is clocked on simulator time points, so each of its edges comes up to one step late. The oscillator model asks for a 0.2 ps step as a divided edge nears, yet in the dev run of 71bef02 at tt the edges still came 0 to 2.0 ps late, the step windows' step. The lock and comparison figures therefore take each divided edge from the oscillator's rising crossing, interpolated between time points, plus the divider's latency (doc/notes/loop.md, section 14).
 

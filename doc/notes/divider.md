@@ -215,7 +215,7 @@ The solve therefore fails or passes on the path of gmin stepping from the defaul
 
 Fix. Every deck that holds the counter starts from a nodeset of every node of a deck solved earlier in the same bench run at the same corner, in its own node paths (model/start.py). The block bench first solves an operating point of the divider deck at N = 19 on its own tail bias (divider_start). The divider decks at every N, the top-of-band deck and every release run start from it, with vbn set to the runner's vbias. The code-step deck starts from the divider deck solved at its own N = 15 and 4 GHz, itself started from divider_start. The wake deck starts from the standby deck's operating point, the loop decks from an operating point of the loop deck at the free run's settings (loop notes, section 16), and the budget bench's edge runs from its own divider start (noise notes, section 5). Each run prints a line "start of NAME" with the counter's state, clk and vbn from ngspice's own solution, and the start index that solved is printed with its figures. model/spice.py fails a run on ngspice's warning of a nodeset on a node that the deck does not hold, which ngspice otherwise ignores with exit code 0 (tests/test_starts.py, tests/test_loop_start.py).
 
-Where a deck still fails from the solved nodes, the runner tries vbn's start 2 mV higher, 5 mV lower, 10 mV higher and 20 mV lower and the direct Newton solve, and last the deck's own start without the solved nodes. The code-step deck at ss is the case that needed more than the solved nodes. From its tail copy alone (Ibias) it found no operating point at ss with the retimed counter, from the solved nodes, from any vbn start or from its own start, and an operating point alone of the same deck failed as well. The divider deck at N = 15 and 4 GHz on that copy failed likewise. The code-step deck now takes vbn from the oscillator table at 4 GHz through the diode's own resistance, as the divider decks do, and runs after the table. It then solved from its first start at tt, ss and ff (0 miscounts, dev runs of 2026-12-22).
+Where a deck still fails from the solved nodes, the runner tries the direct Newton solve, vbn's start 2 mV higher, 5 mV lower, 10 mV higher and 20 mV lower, and gmin stepping in 200 steps in place of ngspice's 10, and last the deck's own start without the solved nodes. In a block bench run at ss (dev run of 2026-12-22) the divider deck at N = 13 failed from every start up to the last, its own start included, and from the solved nodes of its neighbours at N = 12 and 14. Copies of it solved with 200 gmin steps, or with rshunt at 100 MOhm in place of 1 GOhm, and failed with more source steps, more iterations, a smaller gmin or the direct solve. The gentler gmin stepping leaves the circuit as it is, so it is the runner's last start before the deck's own. The code-step deck at ss is the case that needed more than the solved nodes. From its tail copy alone (Ibias) it found no operating point at ss with the retimed counter, from the solved nodes, from any vbn start or from its own start, and an operating point alone of the same deck failed as well. The divider deck at N = 15 and 4 GHz on that copy failed likewise. The code-step deck now takes vbn from the oscillator table at 4 GHz through the diode's own resistance, as the divider decks do, and runs after the table. It then solved from its first start at tt, ss and ff (0 miscounts, dev runs of 2026-12-22).
 
 ## 22 Retimed and hazard-free release
 
