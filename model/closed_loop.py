@@ -94,8 +94,10 @@ STEP_SCALE_USED = {}
 # NaN it leaves spoils the gmin and source stepping that follow, so a deck
 # whose operating point fails is run once more with noopiter, which begins
 # with gmin stepping (doc/notes/loop.md, section 12). The start that gave the
-# operating point is printed with the figures (0 direct, 1 gmin stepping).
-OP_STARTS = ("direct", "gmin")
+# operating point is printed with the figures (0 direct, 1 gmin stepping, 2
+# gmin stepping in 200 steps in place of ngspice's 10, which solved the
+# counter decks where the others did not, doc/notes/divider.md, section 21).
+OP_STARTS = ("direct", "gmin", "gentle_gmin")
 OP_START_USED = {}
 OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated|op simulation\(s\) aborted",
                        re.IGNORECASE)
@@ -106,7 +108,7 @@ def with_start(deck_text, start):
     """The deck text for an operating-point start of OP_STARTS."""
     if start == "direct":
         return deck_text
-    line = ".options noopiter\n"
+    line = ".options noopiter\n" + (".options gminsteps=200\n" if start == "gentle_gmin" else "")
     return deck_text.replace("\n.end\n", "\n" + line + ".end\n") if "\n.end\n" in deck_text else deck_text + "\n" + line
 
 
@@ -211,7 +213,17 @@ def free_run(deck_text, n, band, gain, vd0, vdd):
     params = code_params(n, band, gain, vd0) | {
         "t_ring": f"{FREE_RING_START * 1e9:.4f}n", "t_release": f"{FREE_RELEASE * 1e9:.4f}n",
         "t_pump": "1", "t_switch": "1", "t_stop": f"{FREE_STOP * 1e9:.4f}n"}
-    solved = loop_start(deck_text, params)
+    # Where no start solves the copy, the runs take their own starts, as the
+    # printed lines say; at ff the copy failed its direct and gmin starts in a
+    # CI run of 2026-12-22 (doc/notes/loop.md, section 16).
+    try:
+        solved = loop_start(deck_text, params)
+    except spice.SimulationError as error:
+        if not OP_FAILED.search(str(error)):
+            raise
+        print(f"loop_start: no start solved ({error}); the loop runs take their own starts", flush=True)
+        OP_START_USED["loop_start"] = len(OP_STARTS)
+        solved = None
     waves, _ = run_wrdata("check_free", deck_text, "loop.data", params, solved)
     t = waves["time"]
     ring = measure.crossings(t, waves["v(xip.ring_p1)"] - waves["v(xip.ring_n1)"], 0.0, "rise")

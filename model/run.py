@@ -544,6 +544,9 @@ WAKE_START_NODES = ("xip.xcnt.q0", "xip.xcnt.q1", "xip.xcnt.q2", "xip.xcnt.q3", 
 WAKE_FOLLOWERS = ("xip.xcp.hp", "xip.xcp.hn")
 
 
+WAKE_OWN_START = ".nodeset v(xip.xcp.hp)=0.3 v(xip.xcp.hn)=0.3"
+
+
 def standby_figures():
     """Supply power of the whole IP in standby, then the wake deck from its solved nodes; returns the figures of both.
 
@@ -566,11 +569,22 @@ def standby_figures():
     missing = [node for node in WAKE_FOLLOWERS if node not in solved]
     if missing:
         raise spice.SimulationError(f"wake: the standby's solution has no {', '.join(missing)}")
-    wake = run_text("wake", start.with_nodesets(deck("wake"), solved))
     # The wake's start is its first time point, the initial transient solution
     # that ngspice prints; the settled operating point before it prints none.
-    start.printed("wake", (spice.run_folder("wake") / "wake.log").read_text(), WAKE_START_NODES)
-    return found, wake
+    try:
+        wake = run_text("wake", start.with_nodesets(deck("wake"), solved))
+        tag = "wake"
+    except spice.SimulationError as error:
+        # At ff the settled operating point (ring free, en high) found no
+        # solution from the standby's nodes in a CI run of 2026-12-22, so the
+        # deck runs once more from its own start, with the pump's idle
+        # followers at 0.3 V, on which its settled point solved at every
+        # corner before (doc/notes/wake.md, section 5).
+        print(f"wake: no solution from the standby's nodes ({error}); its own start follows", flush=True)
+        tag = "wake_own_start"
+        wake = run_text(tag, deck("wake").replace("\n.end\n", f"\n{WAKE_OWN_START}\n.end\n"))
+    start.printed(tag, (spice.run_folder(tag) / f"{tag}.log").read_text(), WAKE_START_NODES)
+    return found, wake | {"start": 0 if tag == "wake" else 1}
 
 
 def blocks():
@@ -620,6 +634,7 @@ def blocks():
         "cm_drift_mv_us": first["force"]["cm_drift_mv_us"],
         "divider_step_miscounts": step["step_miscounts"],
         "divider_step_start": step["start"],
+        "wake_start": first["wake"]["start"],
         "wake_us": first["wake"]["wake_us"],
         "wake_vbp_ns": first["wake"]["wake_vbp_ns"],
         "wake_itail_ns": first["wake"]["wake_itail_ns"],

@@ -78,11 +78,12 @@ def test_operating_point_failure_is_rerun_with_gmin_stepping_first(loop_runs):
     assert closed_loop.OP_START_USED == {"check": 1} and closed_loop.STEP_SCALE_USED == {"check": 1.0}
 
 
-def test_operating_point_failure_at_both_starts_fails(loop_runs):
+def test_operating_point_failure_at_every_start_fails(loop_runs):
     fake = loop_runs(lambda name, text, params: NO_OP)
-    with pytest.raises(spice.SimulationError, match="check_gmin"):
+    with pytest.raises(spice.SimulationError, match="check_gentle_gmin"):
         closed_loop.run_wrdata("check", "deck\n.end\n", "loop.data", {"nval": 19})
-    assert len(fake.calls) == 2
+    assert len(fake.calls) == len(closed_loop.OP_STARTS)
+    assert ".options gminsteps=200" in fake.calls[-1][1] and "gminsteps" not in fake.calls[1][1]
 
 
 def test_a_stop_after_gmin_start_keeps_that_start(loop_runs):
