@@ -97,7 +97,14 @@ STEP_SCALE_USED = {}
 # operating point is printed with the figures (0 direct, 1 gmin stepping, 2
 # gmin stepping in 200 steps in place of ngspice's 10, which solved the
 # counter decks where the others did not, doc/notes/divider.md, section 21).
-OP_STARTS = ("direct", "gmin", "gentle_gmin")
+OP_STARTS = ("direct", "gmin", "gentle_gmin", "shunt")
+
+# The last start shunts every node with 300 MOhm in place of the deck's
+# 1 GOhm. At ff the free run with the retimed counter found no operating
+# point from the other starts (CI run of 2026-12-22), and copies of it solved
+# so; the shunt leaks about 1 nA from each filter node, about 0.07 ps of
+# static error against the pump's charge (doc/notes/loop.md, section 16.2).
+SHUNT_LINES = (".options rshunt=1e9", ".options rshunt=3e8")
 OP_START_USED = {}
 OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated|op simulation\(s\) aborted",
                        re.IGNORECASE)
@@ -108,6 +115,10 @@ def with_start(deck_text, start):
     """The deck text for an operating-point start of OP_STARTS."""
     if start == "direct":
         return deck_text
+    if start == "shunt":
+        if SHUNT_LINES[0] not in deck_text:
+            raise spice.SimulationError(f"the deck has no '{SHUNT_LINES[0]}' line to change")
+        deck_text = deck_text.replace(*SHUNT_LINES)
     line = ".options noopiter\n" + (".options gminsteps=200\n" if start == "gentle_gmin" else "")
     return deck_text.replace("\n.end\n", "\n" + line + ".end\n") if "\n.end\n" in deck_text else deck_text + "\n" + line
 

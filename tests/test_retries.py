@@ -80,10 +80,12 @@ def test_operating_point_failure_is_rerun_with_gmin_stepping_first(loop_runs):
 
 def test_operating_point_failure_at_every_start_fails(loop_runs):
     fake = loop_runs(lambda name, text, params: NO_OP)
-    with pytest.raises(spice.SimulationError, match="check_gentle_gmin"):
-        closed_loop.run_wrdata("check", "deck\n.end\n", "loop.data", {"nval": 19})
+    with pytest.raises(spice.SimulationError, match="check_shunt"):
+        closed_loop.run_wrdata("check", "deck\n.options rshunt=1e9\n.end\n", "loop.data", {"nval": 19})
     assert len(fake.calls) == len(closed_loop.OP_STARTS)
-    assert ".options gminsteps=200" in fake.calls[-1][1] and "gminsteps" not in fake.calls[1][1]
+    assert ".options gminsteps=200" in fake.calls[2][1] and "gminsteps" not in fake.calls[1][1]
+    assert ".options rshunt=3e8" in fake.calls[-1][1] and "rshunt=1e9" not in fake.calls[-1][1]
+    assert all("rshunt=1e9" in call[1] for call in fake.calls[:-1])
 
 
 def test_a_stop_after_gmin_start_keeps_that_start(loop_runs):

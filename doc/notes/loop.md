@@ -130,3 +130,9 @@ Every loop run solved with start 0 (the direct solve) at a step scale of 1. With
 | check | 384.1 | 0.3952 | 0.0004 | 0.596 | 0.6649 | 0.0001 | 0.6650 | 0.3399 | 0.3251 |
 
 The copy's filter nodes sit where the pump's leakage leaves them, because its .ic lines are only nodesets there. The runs start at the preset Vd (12.86 mV in the free run, 14.79 mV in the check). The free run, released at 3.0 ns, gave its first divided edge at 6.888 ns, 19 ring cycles after the release, and then a period of 19. The free run's timing and the check's plan, which are both taken from the free run, were left unchanged.
+
+### 16.2 No solved copy at ff
+
+In a CI run on a clean clone of 8c732c7 (2026-12-22), the operating-point copy of the loop deck at ff found no solution from the direct solve or from gmin stepping, and the loop bench stopped there. A copy of that deck with gmin stepping in 200 steps failed as well. The runner now tries that third start (OP_STARTS, "gentle_gmin"), and where every start of the copy fails, the free run and the checks take their own starts, as they did before this section, and the bench prints that no solved loop start was found (loop_start_op_start = 3). At ff the loop runs therefore do not start from a solved start (open item loop-start-ff).
+
+Copies of the failing free run at ff solved with every node's shunt at 100 or 300 MOhm in place of 1 GOhm, and failed with a vbn nodeset or with 200 gmin steps. The runner's last start (OP_STARTS, "shunt") therefore sets the shunt to 300 MOhm. It leaks about 1 nA from each filter node at half the supply, against the pump's 70 uA over a few ps a cycle, about 0.07 ps of static error, and about 0.3% a cycle from a 1 fF dynamic node of the counter. The start that solved each run is printed (check_free_op_start and the like, 3 for this one).

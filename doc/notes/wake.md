@@ -98,3 +98,7 @@ The start wrote 410 nodes at tt. The figures of the same runs are given below.
 | ss | 0.163 | 245.3 | 0.0377 | 21.88 | 37.71 | 13.80 | 0 | 2.920 | 9.41 |
 
 The wake figures equal those of section 3 to the printed digits at both corners, so the start moved no figure. The standby deck solves from its own default start as before, and its ss figures differ from section 3 because that run was on earlier cells. The wake deck took 282 s at tt and 345 s at ss, and the standby deck 5 s and 9 s. The wake and standby decks were not run at ff, and the block bench was not run.
+
+### 5.1 Own start at ff
+
+In a CI run on a clean clone of 8c732c7 (2026-12-22) the wake deck at ff, started from the standby's nodes, printed no wake or release edge: its settled operating point (ring free, en high) went through failed dynamic and true gmin stepping before the run, and the levels that the measures take from it were missing. The runner now runs the deck once more from its own start, with the pump's idle followers at 0.3 V as before section 5, where the start from the standby's nodes fails, and prints wake_start (0 from the standby's nodes, 1 from its own start). Where the own start serves, the wake deck does not start from a solved neighbouring deck (open item wake-start-ff).
