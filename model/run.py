@@ -581,20 +581,10 @@ def standby_figures():
         # followers at 0.3 V, on which its settled point solved at every
         # corner before (doc/notes/wake.md, section 5).
         print(f"wake: no solution from the standby's nodes ({error}); its own start follows", flush=True)
-        own = deck("wake").replace("\n.end\n", f"\n{WAKE_OWN_START}\n.end\n")
-        try:
-            tag = "wake_own_start"
-            wake = run_text(tag, own)
-        except spice.SimulationError as second:
-            # At ff the own start failed too in the same CI run; the last
-            # start shunts every node with 300 MOhm, as the loop decks' last
-            print(f"wake: no solution from its own start ({second}); the 300 MOhm shunt follows", flush=True)
-            if ".options rshunt=1e9" not in own:
-                raise
-            tag = "wake_shunt"
-            wake = run_text(tag, own.replace(".options rshunt=1e9", ".options rshunt=3e8"))
+        tag = "wake_own_start"
+        wake = run_text(tag, deck("wake").replace("\n.end\n", f"\n{WAKE_OWN_START}\n.end\n"))
     start.printed(tag, (spice.run_folder(tag) / f"{tag}.log").read_text(), WAKE_START_NODES)
-    return found, wake | {"start": {"wake": 0, "wake_own_start": 1, "wake_shunt": 2}[tag]}
+    return found, wake | {"start": 0 if tag == "wake" else 1}
 
 
 def blocks():
