@@ -141,6 +141,17 @@ Rgrid grid 0 1k
 * The settled operating point at ss, which failed from the default start with
 * the pump of the held reach, solves from it. The start printed for the
 * record is the run's first time point.
+* The settled operating point is the last point of a sweep of temperature
+* from 27 C to the corner's, t_corner, in ten equal steps, each step started
+* from the last. At ff and -40 C a single operating point found no solution
+* from the standby's nodes nor from any start tried (doc/notes/wake.md,
+* section 5.2); at 27 C the same deck solves. At tt and ss the sweep's last
+* point equals the single operating point to 1e-6 of vbp and the tail current.
+* The bench passes t_corner, the corner's temperature; there is no default.
+.param settle_from=27
+.csparam settle_from={settle_from}
+.csparam settle_to={t_corner}
+.csparam settle_step={(t_corner-settle_from)/10}
 .save v(vdd) v(en) v(ring_rst) v(xip.vbp) v(xip.vbn) v(xip.xring.vref) i(vip)
 + v(xip.ring_p1) v(xip.ring_n1) v(xip.ring_p2) v(xip.ring_n2) v(xip.ring_p3) v(xip.ring_n3)
 + @n.xip.xring.x4.n4[ids]
@@ -159,17 +170,23 @@ set num_threads=1
 * leaves the prescaler's latches at their trip points.
 alterparam settled=1
 reset
-op
-let vbp_settled = v(xip.vbp)
-let itail_settled = @n.xip.xring.x4.n4[ids]
-let vref_settled = v(xip.xring.vref)
-let vdd_settled = v(vdd)
+dc temp $&settle_from $&settle_to $&settle_step
+let last = length(v(xip.vbp)) - 1
+let settled_temp = "temp-sweep"[last]
+if last ne 10 or abs(settled_temp - settle_to) > 1e-6
+  echo "error: the settled sweep did not end at the corner's temperature"
+end
+let vbp_settled = v(xip.vbp)[last]
+let itail_sweep = @n.xip.xring.x4.n4[ids]
+let itail_settled = itail_sweep[last]
+let vref_settled = v(xip.xring.vref)[last]
+let vdd_settled = v(vdd)[last]
 alterparam settled=0
 reset
 run
 
 let failed = 0
-let vhalf = op1.vdd_settled/2
+let vhalf = dc1.vdd_settled/2
 let wake_edge = -1
 let release_edge = -1
 meas tran wake_edge    when v(en)=$&vhalf rise=1
@@ -224,8 +241,8 @@ end
 * release, which is within one step of step_hold of the crossing.
 let held = (time ge wake_edge) and (time lt before)
 let sample = vecmax(held*time)
-let vbp_out = held*(abs(v(xip.vbp)-op1.vbp_settled) gt 0.01*abs(op1.vbp_settled))
-let itail_out = held*(abs(@n.xip.xring.x4.n4[ids]-op1.itail_settled) gt 0.01*abs(op1.itail_settled))
+let vbp_out = held*(abs(v(xip.vbp)-dc1.vbp_settled) gt 0.01*abs(dc1.vbp_settled))
+let itail_out = held*(abs(@n.xip.xring.x4.n4[ids]-dc1.itail_settled) gt 0.01*abs(dc1.itail_settled))
 let swing1_out = abs(swing1-s1_end) gt 0.01*s1_end
 let swing2_out = abs(swing2-s2_end) gt 0.01*s2_end
 let swing3_out = abs(swing3-s3_end) gt 0.01*s3_end
@@ -286,10 +303,10 @@ if failed eq 0
   let swing_held_mv = s2_end*1e3
   let swing_run_mv = swing_run*1e3
   let freq_end_ghz = 4/(tlast-tfirst)/1e9
-  let vbp_settled_v = op1.vbp_settled
-  let vbp_run_move_mv = (vbp_run - op1.vbp_settled)*1e3
-  let itail_settled_ma = op1.itail_settled*1e3
-  let vref_standby_mv = (vref_standby - op1.vref_settled)*1e3
+  let vbp_settled_v = dc1.vbp_settled
+  let vbp_run_move_mv = (vbp_run - dc1.vbp_settled)*1e3
+  let itail_settled_ma = dc1.itail_settled*1e3
+  let vref_standby_mv = (vref_standby - dc1.vref_settled)*1e3
   let idd_standby_ua = idd*1e6
   print wake_us wake_vbp_ns wake_itail_ns wake_swing_ns release_ns ring_start_ns
   print swing_held_mv swing_run_mv freq_end_ghz vbp_settled_v vbp_run_move_mv itail_settled_ma

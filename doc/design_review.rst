@@ -846,9 +846,11 @@ last column names its open item in signoff/pending.
        the solve also failed with the counter or the whole divider left out
        and solved without the detector or with vbn 20 mV lower, so the
        cause is the numerical path of gmin stepping from the default start
-       (divider notes, section 21). At ff the loop decks and the wake deck
-       found no solution from their solved starts in a CI run and take
-       their own starts there (open items loop-start-ff and wake-start-ff).
+       (divider notes, section 21). At ff the loop decks found no solution
+       from their solved start in a CI run and take their own starts there
+       (open item loop-start-ff). The wake deck's settled operating point
+       at ff solves as the last point of a sweep of temperature from 27 C
+       (wake notes, section 5.2).
    * - DR-51
      - The power-up row could not fail. The deck released ring_rst at
        73.5 ns and stopped at 90 ns, so its figure lay between 64 and

@@ -281,3 +281,35 @@ def test_start_under_a_wrong_prefix_fails(signoff_files):
     assert ".nodeset v(xa.m)=" in body
     with pytest.raises(spice.SimulationError, match="(?i)nodeset on non-existent node"):
         spice.run("target_wrong", body)
+
+
+# -----------------------------------------------------------------------------
+# The wake deck's settled operating point: a sweep of temperature to the corner's
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, celsius", [("-40", "-40"), ("125", "125"), (" 25 ", "25")])
+def test_corner_temperature_is_the_one_signoff_gives(monkeypatch, text, celsius):
+    monkeypatch.setenv("SIGNOFF_TEMP", text)
+    assert run.corner_celsius() == celsius
+
+
+@pytest.mark.parametrize("text", [None, "", "cold", "nan", "-300"])
+def test_missing_or_garbled_corner_temperature_fails(monkeypatch, text):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_TEMP", text)
+    with pytest.raises(spice.SimulationError):
+        run.corner_celsius()
+
+
+def test_wake_deck_sweeps_to_the_corner_temperature_with_no_default():
+    text = (BENCHES / "wake.sp").read_text()
+    # the bench passes t_corner; a default would let a wrong corner pass
+    assert not re.search(r"^\.param\s+t_corner\b", text, re.MULTILINE)
+    assert re.search(r"^\.csparam settle_to=\{t_corner\}$", text, re.MULTILINE)
+    assert "\ndc temp $&settle_from $&settle_to $&settle_step\n" in text
+    # no single operating point is left before the run, and the levels come from the sweep's plot
+    control = text[text.index(".control"):]
+    assert not re.search(r"^op$", control, re.MULTILINE)
+    assert "op1." not in control and "dc1.vbp_settled" in control

@@ -106,7 +106,7 @@ The sign-off configuration signoff/nitclk.toml includes the specification's limi
 
 | Bench | What it runs |
 |---|---|
-| blocks | the oscillator table over 16 bands, 8 gain codes and Vd, with direct runs at the ends of the range; the logic's band and trim rules on the table's counts; pump current from the filter's charge over one cycle (benches/charge_pump.sp), the pump held with en low and in lock (benches/pump_hold.sp), and detector; replica pole; filter common mode under force; the whole IP's supply current as an operating point in standby (benches/standby.sp), and its wake from that operating point after 10 us of standby (benches/wake.sp); the divider at every N and at the top of band 15, a code step from 15 to 16, and the counter's release at 17 phases of its clock at N = 16 and 19 at the top of band 15 (benches/divider_release.sp, rows divider_release_extra_edges and divider_release_miscounts); every deck that holds the counter starts from the divider deck's operating point solved first in the same run (doc/notes/divider.md, sections 21 to 23); the bias chain's tail-current noise (tt); the fitted loop's bandwidth and margin over N; relock in the event model and cold lock with the logic through cocotb |
+| blocks | the oscillator table over 16 bands, 8 gain codes and Vd, with direct runs at the ends of the range; the logic's band and trim rules on the table's counts; pump current from the filter's charge over one cycle (benches/charge_pump.sp), the pump held with en low and in lock (benches/pump_hold.sp), and detector; replica pole; filter common mode under force; the whole IP's supply current as an operating point in standby (benches/standby.sp), and its wake from that operating point after 10 us of standby (benches/wake.sp, whose settled operating point is the last point of a sweep of temperature from 27 C to the corner's, doc/notes/wake.md, section 5.2); the divider at every N and at the top of band 15, a code step from 15 to 16, and the counter's release at 17 phases of its clock at N = 16 and 19 at the top of band 15 (benches/divider_release.sp, rows divider_release_extra_edges and divider_release_miscounts); every deck that holds the counter starts from the divider deck's operating point solved first in the same run (doc/notes/divider.md, sections 21 to 23); the bias chain's tail-current noise (tt); the fitted loop's bandwidth and margin over N; relock in the event model and cold lock with the logic through cocotb |
 | loop | the preset band's curve, pump current, detector and replica pole, a free run of the whole transistor deck with the pump off, the transistor check started in lock, the settling run, and the comparison of the Python model and the behavioural loop with the check |
 | budget | at tt only: the ring's bias at N = 12 and 19, its impulse sensitivity from 24 charge kicks at each of two nodes and .noise of its devices at 16 bias points of the cycle, .noise of the bias chain's tail current, of vbp and of the pump's output current, the edge noise of the reference buffer, detector and divider, the filter resistor's 4kTR, and the loop fitted in the same run; every line is shaped by the loop and integrated from 10 kHz to 100 MHz, and jitter_ps is the worse N. jitter_flicker_x0p1_ps and jitter_flicker_x10_ps are the same with every flicker part scaled by 0.1 and by 10, because the kit's model cards carry no noise parameters. Every figure is an estimate |
 | pump | at tt only: the detector and pump with bias_ref and the filter (benches/pump_mismatch.sp), without mismatch and over 16 fixed seeds with every FinFET's threshold drawn at 25 mV over the square root of its fins; each run's differential charge per cycle at the divided edge's offsets of 0, -15 and +15 ps gives the offset of zero charge, where the loop locks. static_error_ps is the worst seed's (stretch row static_phase_error) and nominal_error_ps the design's own (row pump_balance, within 2 ps) |

@@ -101,4 +101,20 @@ The wake figures equal those of section 3 to the printed digits at both corners,
 
 ### 5.1 Own start at ff
 
-In a CI run on a clean clone of 8c732c7 (2026-12-22) the wake deck at ff, started from the standby's nodes, printed no wake or release edge: its settled operating point (ring free, en high) went through failed dynamic and true gmin stepping before the run, and the levels that the measures take from it were missing. The runner now runs the deck once more from its own start, with the pump's idle followers at 0.3 V as before section 5, where the start from the standby's nodes fails, and prints wake_start (0 from the standby's nodes, 1 from its own start). Where the own start serves, the wake deck does not start from a solved neighbouring deck (open item wake-start-ff).
+In a CI run on a clean clone of 8c732c7 (2026-12-22) the wake deck at ff, started from the standby's nodes, printed no wake or release edge: its settled operating point (ring free, en high) went through failed dynamic and true gmin stepping before the run, and the levels that the measures take from it were missing. The runner now runs the deck once more from its own start, with the pump's idle followers at 0.3 V as before section 5, where the start from the standby's nodes fails, and prints wake_start (0 from the standby's nodes, 1 from its own start). Where the own start serves, the wake deck does not start from a solved neighbouring deck. The own start failed at ff as well (CI run of 54e0810); section 5.2 gives the fix.
+
+### 5.2 Settled operating point by a sweep of temperature
+
+Cause. A copy of the CI's ff wake deck (CI run of 54e0810, 2026-12-22) showed that the settled operating point alone fails at ff: direct Newton, dynamic and true gmin stepping, source stepping and the transient start all failed, and the last node table was NaN throughout. The same copy solved with the header's temperature set to 27 C in place of -40 C, with vbp 0.3278 V and the replica's tail 3.809 mA. Neither 200 gmin steps, 200 source steps, noopiter, 1000 iterations, dropping the pump followers' nodeset nor holding the ring solved it at -40 C. The cause is the start at -40 C, not the circuit: from the 27 C solution every step down to -40 C converged at once.
+
+Fix. The settled operating point is now the last point of a DC sweep of temperature from 27 C to the corner's temperature in ten equal steps; each point starts from the one before. The block bench passes the corner's temperature as t_corner (SIGNOFF_TEMP, no default), and the deck fails the run where the sweep does not have eleven points ending at it. The standby's nodes remain the start of the sweep's first point and of the run.
+
+Copies of the CI's wake decks, each with the standby's nodes of its own corner (ngspice 1 thread, 2026-12-22):
+
+| Corner | single operating point: vbp, V / tail, mA | sweep's last point: vbp, V / tail, mA |
+|---|---|---|
+| tt, 25 C | 0.295800 / 2.850557 | 0.295800 / 2.850564 |
+| ss, 125 C | 0.275430 / 2.250228 | 0.275430 / 2.250233 |
+| ff, -40 C | no solution | 0.319439 / 3.777573 |
+
+At tt and ss the sweep gives the single operating point's levels to 3 parts in 1e6, against the 1% band that the wake rows judge. A dev run of standby and wake through the block bench's runner at ff on this change (build/dev/env.sh, 2026-12-22) started from the standby's nodes (wake_start 0) and gave wake_us 0.0177, wake_vbp_ns 3.94, wake_itail_ns 17.70, wake_swing_ns 4.37, ring_start_ns 0 and freq_end_ghz 3.053; the wake deck took 273 s. The own start of section 5.1 stays as the runner's second try.
