@@ -58,7 +58,7 @@ def wake_stand_in(vbp, itail, swing, swing3=None, ring=None, en=True, release=Tr
     points = [f"{T_WAKE - 1e-9 + k * GRID:.6e} {k % 2}m" for k in range(int((T_HOLD + T_RUN + 2e-9) / GRID))]
     grid = "\n+ ".join(" ".join(points[k:k + 16]) for k in range(0, len(points), 16))
     return f"""* wake stand-in
-.param vdd=0.7 settled=0
+.param vdd=0.7 settled=0 t_corner=25
 .param tstandby={T_WAKE} t_hold={T_HOLD} t_run={T_RUN}
 .param t_wake={{tstandby}} t_release={{t_wake+t_hold}} t_stop={{t_release+t_run}}
 .param step_standby=50n
@@ -100,7 +100,10 @@ def run_deck(tmp_path, deck, stand_in, name):
     text = deck.read_text()
     control = text[text.index(".control"):text.index(".endc") + len(".endc")]
     control = DEVICE.sub("i(Vtail)", control)
-    (tmp_path / f"{name}.sp").write_text(stand_in + control + "\n.end\n")
+    # the deck's own start of its settled sweep, which the control block reads
+    settle = "".join(line + "\n" for line in text.splitlines()
+                     if line.startswith((".csparam ", ".param settle_from")))
+    (tmp_path / f"{name}.sp").write_text(stand_in + settle + control + "\n.end\n")
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True)
     log = done.stdout + done.stderr
     assert "Total analysis time" in log or "error:" in log, log[-2000:]
