@@ -104,6 +104,10 @@ power_up: models
 mismatch: models
 	$(call run_bench,mismatch,tt,build/mismatch-tt,)
 
+# I/Q spacing of the ring over 16 fixed mismatch seeds at 4.75 GHz, at tt alone.
+iq_mismatch: models
+	$(call run_bench,iq_mismatch,tt,build/iq_mismatch-tt,)
+
 # -----------------------------------------------------------------------------
 # Layout step and crossings
 # -----------------------------------------------------------------------------
@@ -115,9 +119,9 @@ mismatch: models
 # that stopped for a fault of the bench can be rerun alone into another
 # folder, which model/wireload.py then takes after the sweep's.
 wireload: models
-	-signoff sim $(CONFIG) blocks loop budget pump power_up --at cwire=0.15e-15,0.3e-15 --out build/wireload
+	-signoff sim $(CONFIG) blocks loop budget pump power_up iq_mismatch --at cwire=0.15e-15,0.3e-15 --out build/wireload
 	$(PYTHON) model/wireload.py build/wireload --doc doc/wireload.md \
-	  --name "signoff sim of blocks, loop, budget, pump and power_up on $$(git rev-parse --short HEAD), $$(date -u +%F)"
+	  --name "signoff sim of blocks, loop, budget, pump, power_up and iq_mismatch on $$(git rev-parse --short HEAD), $$(date -u +%F)"
 
 # The block and power-up benches once at the crossings of the specification's
 # ranges, outside CI: slow and cold, fast and hot at the low supply, and
@@ -177,4 +181,4 @@ test: models
 clean:
 	rm -rf build
 
-.PHONY: setup models loop model blocks budget pump power_up mismatch wireload crossings tables logic cosim flow datasheet plots test clean
+.PHONY: setup models loop model blocks budget pump power_up mismatch iq_mismatch wireload crossings tables logic cosim flow datasheet plots test clean

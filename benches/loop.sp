@@ -93,15 +93,20 @@ Xbr bias_rst vbch 0 code_bit level=0
 * -----------------------------------------------------------------------------
 * Clock generator
 * -----------------------------------------------------------------------------
-Xip ref clkp clkn div_out n4 n3 n2 n1 n0 pump4 pump3 pump2 pump1 pump0
-+ band3 band2 band1 band0 gain2 gain1 gain0 en pump_en ring_rst div_rst bias_rst
+* en_q is tied to en, as the logic drives it with the Q output enabled.
+Xip ref clkp clkn clkqp clkqn div_out n4 n3 n2 n1 n0 pump4 pump3 pump2 pump1 pump0
++ band3 band2 band1 band0 gain2 gain1 gain0 en en pump_en ring_rst div_rst bias_rst
 + force sel cal1 cal0 vdd 0 nitclk
 
-* Output loads: 10 fF and a kit BUFx4 on each side
+* Output loads: 10 fF and a kit BUFx4 on each side of I and Q
 Cop clkp 0 {10f*cscale}
 Con clkn 0 {10f*cscale}
 X4 0 vbch clkp clkp_load BUFx4_ASAP7_75t_L
 X5 0 vbch clkn clkn_load BUFx4_ASAP7_75t_L
+Coqp clkqp 0 {10f*cscale}
+Coqn clkqn 0 {10f*cscale}
+Xqp 0 vbch clkqp clkqp_load BUFx4_ASAP7_75t_L
+Xqn 0 vbch clkqn clkqn_load BUFx4_ASAP7_75t_L
 
 * Divided clock to the logic: its clock buffer
 X6 0 vbch div_out div_load INVx1_ASAP7_75t_L

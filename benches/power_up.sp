@@ -65,10 +65,15 @@ X24 lfp lfn vdd 0 loop_filter
 * -----------------------------------------------------------------------------
 * Next stages
 * -----------------------------------------------------------------------------
+* As at the top level, with the Q buffer enabled with en
 X30 p1 n1 low pre_p pre_n vbp vbn vdd 0 prescaler
 X32 p3 n3 en clkp clkn vdd 0 out_buffer
-Cop clkp 0 {10f*cscale}
-Con clkn 0 {10f*cscale}
+X33 n1 p1 en clkqp clkqn vdd 0 out_buffer
+X34 p3 n3 vbp vbn vdd 0 clock_load
+Cop  clkp  0 {10f*cscale}
+Con  clkn  0 {10f*cscale}
+Coqp clkqp 0 {10f*cscale}
+Coqn clkqn 0 {10f*cscale}
 
 * -----------------------------------------------------------------------------
 * Time steps
@@ -78,10 +83,13 @@ Con clkn 0 {10f*cscale}
 * one reference edge in the run, hold it to win_ramp over the ramp and to
 * step_ring from the release to the end. A 200 ps step stopped the ff run
 * with a time step too small in bias_ref, at 3.7 ns over the ramp and at
-* 29.9 ns after it. The reference run takes step_ring as its largest step, so
-* both frequencies carry the same step error.
+* 29.9 ns after it. Once the Q buffer hung on the ring, a 50 ps step stopped
+* the tt run at 26.8 ns in bias_ref, and a 20 ps step the tt run with the
+* VIC's gate-line capacitor doubled at 41 ns. The reference run takes
+* step_ring as its largest step, so both frequencies carry the same step
+* error.
 .options rshunt=1e9
-.param step_max=50p win_ramp=20p step_ring=5p
+.param step_max=10p win_ramp=20p step_ring=5p
 .model ramp_window step_window f_ref=1meg t_first=0 hwin={win_ramp}
 + lead=0 trail={tramp+1n}
 .model release_window step_window f_ref=1meg t_first={trelease} hwin={step_ring}

@@ -78,8 +78,8 @@ X23 p0 n0 p1 n1 p2 n2 p3 n3 rst en vbn vbp vdd 0 ring
 * -----------------------------------------------------------------------------
 * Next stages
 * -----------------------------------------------------------------------------
-* The prescaler (dividing by 2) hangs on p1 n1 and the output buffer on p3 n3,
-* as at the top level.
+* As at the top level: the prescaler (dividing by 2) hangs on p1 n1 and the I
+* output buffer on p3 n3.
 X30 p1 n1 low pre_p pre_n vbp vbn vdd 0 prescaler
 X31 pre_p pre_n en pre_out vdd 0 cml2cmos
 * The counter's clock inputs, 20 fins of each type. Left bare, pre_out
@@ -91,6 +91,13 @@ Cop clkp 0 {10f*cscale}
 Con clkn 0 {10f*cscale}
 X33 0 vlog clkp clkp_load BUFx4_ASAP7_75t_L
 X34 0 vlog clkn clkn_load BUFx4_ASAP7_75t_L
+* The Q buffer on p1 n1, crossed, and the prescaler's dummy on p3 n3
+X35 n1 p1 en clkqp clkqn vdd 0 out_buffer
+X36 p3 n3 vbp vbn vdd 0 clock_load
+Coqp clkqp 0 {10f*cscale}
+Coqn clkqn 0 {10f*cscale}
+X37 0 vlog clkqp clkqp_load BUFx4_ASAP7_75t_L
+X38 0 vlog clkqn clkqn_load BUFx4_ASAP7_75t_L
 
 * -----------------------------------------------------------------------------
 * Run and measure

@@ -39,13 +39,13 @@ Xring p0 n0 p1 n1 p2 n2 p3 n3 rst vdd vbn vbp vdd 0 ring
 * -----------------------------------------------------------------------------
 * Next-stage loads
 * -----------------------------------------------------------------------------
-* Gate fins in place of the prescaler's clock pair (20 on p1 n1) and the
-* output buffer (8 on p3 n3), so all four stages carry the load of the top
-* level and are copies of one another.
-Npre_p 0 p1 0 0 nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
-Npre_n 0 n1 0 0 nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
-Nout_p 0 p3 0 0 nmos_lvt l=20n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
-Nout_n 0 n3 0 0 nmos_lvt l=20n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+* Gate fins in place of the prescaler's clock pair and the Q buffer (28 on
+* p1 n1) and of the I buffer and the prescaler's dummy (28 on p3 n3), so all
+* four stages carry the gate load of the top level.
+Npre_p 0 p1 0 0 nmos_lvt l=20n nfin=28 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(28),1)}
+Npre_n 0 n1 0 0 nmos_lvt l=20n nfin=28 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(28),1)}
+Nout_p 0 p3 0 0 nmos_lvt l=20n nfin=28 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(28),1)}
+Nout_n 0 n3 0 0 nmos_lvt l=20n nfin=28 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(28),1)}
 
 * -----------------------------------------------------------------------------
 * Static currents

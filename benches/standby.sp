@@ -75,8 +75,9 @@ Xse sel vbch 0 code_bit level=0
 * -----------------------------------------------------------------------------
 * Clock generator
 * -----------------------------------------------------------------------------
-Xip ref clkp clkn div_out n4 n3 n2 n1 n0 pump4 pump3 pump2 pump1 pump0
-+ band3 band2 band1 band0 gain2 gain1 gain0 en pump_en ring_rst div_rst bias_rst
+* en_q is tied to en, as the logic drives it with the Q output enabled.
+Xip ref clkp clkn clkqp clkqn div_out n4 n3 n2 n1 n0 pump4 pump3 pump2 pump1 pump0
++ band3 band2 band1 band0 gain2 gain1 gain0 en en pump_en ring_rst div_rst bias_rst
 + force sel cal1 cal0 vdd 0 nitclk
 
 * The detector's latches hold either state with ref and div low, and a solve
@@ -86,11 +87,15 @@ Xip ref clkp clkn div_out n4 n3 n2 n1 n0 pump4 pump3 pump2 pump1 pump0
 Lq_ref xip.xpfd.q_ref 0 1
 Lq_div xip.xpfd.q_div 0 1
 
-* Output loads: 10 fF and a kit BUFx4 on each side
+* Output loads: 10 fF and a kit BUFx4 on each side of I and Q
 Cop clkp 0 {10f*cscale}
 Con clkn 0 {10f*cscale}
 X5 0 vbch clkp clkp_load BUFx4_ASAP7_75t_L
 X6 0 vbch clkn clkn_load BUFx4_ASAP7_75t_L
+Coqp clkqp 0 {10f*cscale}
+Coqn clkqn 0 {10f*cscale}
+Xqp 0 vbch clkqp clkqp_load BUFx4_ASAP7_75t_L
+Xqn 0 vbch clkqn clkqn_load BUFx4_ASAP7_75t_L
 X7 0 vbch div_out div_load INVx1_ASAP7_75t_L
 
 * -----------------------------------------------------------------------------

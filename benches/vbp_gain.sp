@@ -46,12 +46,14 @@ X2 p1 n1 p2 n2 vbp vbn vdd 0 ring_stage
 X3 p2 n2 p3 n3 vbp vbn vdd 0 ring_stage
 X5 p0 n0 rst vdd 0 ring_start
 
-N1 0 p0 0 0 nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
-N2 0 n0 0 0 nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
-N3 0 p2 0 0 nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
-N4 0 n2 0 0 nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
-N5 0 p3 0 0 nmos_lvt l=20n nfin=12 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(12),1)}
-N6 0 n3 0 0 nmos_lvt l=20n nfin=12 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(12),1)}
+N1  0  p0  0   0   nmos_lvt l=20n nfin=28 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(28),1)}
+N2  0  n0  0   0   nmos_lvt l=20n nfin=28 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(28),1)}
+N3  0  p2  0   0   nmos_lvt l=20n nfin=28 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(28),1)}
+N4  0  n2  0   0   nmos_lvt l=20n nfin=28 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(28),1)}
+N5  p2 vdd vdd vdd pmos_lvt l=20n nfin=96 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(96),1)}
+N6  n2 vdd vdd vdd pmos_lvt l=20n nfin=96 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(96),1)}
+N9  p2 0   0   0   nmos_lvt l=20n nfin=48 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(48),1)}
+N10 n2 0   0   0   nmos_lvt l=20n nfin=48 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(48),1)}
 
 C1 p0 0 {cwire}
 C2 n0 0 {cwire}
@@ -75,6 +77,13 @@ Cop clkp 0 {10f*cscale}
 Con clkn 0 {10f*cscale}
 X33 0 vlog clkp clkp_load BUFx4_ASAP7_75t_L
 X34 0 vlog clkn clkn_load BUFx4_ASAP7_75t_L
+* The Q buffer on p1 n1, crossed, and the prescaler's dummy on p3 n3
+X35 n1 p1 en clkqp clkqn vdd 0 out_buffer
+X36 p3 n3 vbp vbn vdd 0 clock_load
+Coqp clkqp 0 {10f*cscale}
+Coqn clkqn 0 {10f*cscale}
+X37 0 vlog clkqp clkqp_load BUFx4_ASAP7_75t_L
+X38 0 vlog clkqn clkqn_load BUFx4_ASAP7_75t_L
 
 * -----------------------------------------------------------------------------
 * Run and measure

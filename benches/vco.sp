@@ -5,7 +5,7 @@
 
 .include cells/ring.sp
 
-.param vd=0 band=8 gain=4 t_stop=13.5n
+.param vd=0 band=8 gain=4 t_stop=13.5n q_on=1 step_max=3p
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -27,6 +27,7 @@ Vg1   g1in  0 {vdd*(floor(gain/2)-2*floor(gain/4))}
 Vg0   g0in  0 {vdd*(gain-2*floor(gain/2))}
 Vlow  lowin 0 0
 Vhigh hiin  0 {vdd}
+Vq    qin   0 {vdd*q_on}
 
 X1  0 vlog b3in  b3m   INVx1_ASAP7_75t_L
 X2  0 vlog b3m   band3 INVx1_ASAP7_75t_L
@@ -45,6 +46,8 @@ X14 0 vlog g0m   gain0 INVx1_ASAP7_75t_L
 X15 0 vlog hiin  lowm  INVx1_ASAP7_75t_L
 X16 0 vlog lowm  en    INVx1_ASAP7_75t_L
 X17 0 vlog hiin  low   INVx1_ASAP7_75t_L
+X24 0 vlog qin   qm    INVx1_ASAP7_75t_L
+X25 0 vlog qm    en_q  INVx1_ASAP7_75t_L
 
 * DC hold of the codes
 * Each code also reaches its node from its level through 1 H, a short in the
@@ -60,6 +63,7 @@ Lg2   g2in  gain2 1
 Lg1   g1in  gain1 1
 Lg0   g0in  gain0 1
 Len   hiin  en    1
+Lq    qin   en_q  1
 Llow  lowin low   1
 
 * -----------------------------------------------------------------------------
@@ -95,8 +99,9 @@ X23 p0 n0 p1 n1 p2 n2 p3 n3 rst en vbn vbp vdd 0 ring
 * -----------------------------------------------------------------------------
 * Next stages
 * -----------------------------------------------------------------------------
-* The prescaler (dividing by 2) hangs on p1 n1 and the output buffer on p3 n3,
-* as at the top level.
+* As at the top level: the prescaler (dividing by 2) and the Q buffer hang on
+* p1 n1, the I buffer and the prescaler's dummy on p3 n3. q_on=0 turns the Q
+* buffer off.
 X30 p1 n1 low pre_p pre_n vbp vbn vdd 0 prescaler
 X31 pre_p pre_n en pre_out vdd 0 cml2cmos
 * The counter's clock inputs, 20 fins of each type. Left bare, pre_out
@@ -104,10 +109,18 @@ X31 pre_p pre_n en pre_out vdd 0 cml2cmos
 N1  vdd pre_out vdd vdd pmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
 N2  0   pre_out 0   0   nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
 X32 p3 n3 en clkp clkn vdd 0 out_buffer
-Cop clkp 0 {10f*cscale}
-Con clkn 0 {10f*cscale}
-X33 0 vlog clkp clkp_load BUFx4_ASAP7_75t_L
-X34 0 vlog clkn clkn_load BUFx4_ASAP7_75t_L
+X35 n1 p1 en_q clkqp clkqn vdd 0 out_buffer
+X36 p3 n3 vbp vbn vdd 0 clock_load
+
+* Output loads: 10 fF and a kit BUFx4 on each side of I and Q
+Cop  clkp  0 {10f*cscale}
+Con  clkn  0 {10f*cscale}
+Coqp clkqp 0 {10f*cscale}
+Coqn clkqn 0 {10f*cscale}
+X33 0 vlog clkp  clkp_load  BUFx4_ASAP7_75t_L
+X34 0 vlog clkn  clkn_load  BUFx4_ASAP7_75t_L
+X37 0 vlog clkqp clkqp_load BUFx4_ASAP7_75t_L
+X38 0 vlog clkqn clkqn_load BUFx4_ASAP7_75t_L
 
 * -----------------------------------------------------------------------------
 * Run and measure
@@ -118,12 +131,12 @@ X34 0 vlog clkn clkn_load BUFx4_ASAP7_75t_L
 * rshunt gives the stack nodes of static gates a path at DC, without which
 * some bands have no operating point.
 .options rshunt=1e9
-* 3 ps, with the corner's capacitance scale below that as in the loop deck:
+* step_max 3 ps, with the corner's capacitance scale below that as in the loop deck:
 * against 2 ps it moved band 0 by -0.01% and band 8 by -0.05% at tt, and
 * band 8 took 65 s against 98 s (the 3 ps run beside two others, the 2 ps run
 * alone, so the saving is if anything larger). 4 ps moved band 8 by -0.12%
-* and band 15 by -0.21%.
-.tran 1p {t_stop} 0 {min(3p, 3p*cscale)}
+* and band 15 by -0.21%. The I/Q runs set a finer step (model/run.py).
+.tran 1p {t_stop} 0 {min(step_max, step_max*cscale)}
 .meas tran tfirst when v(p2)=v(n2) rise=1  td=3n
 .meas tran tlast  when v(p2)=v(n2) rise=11 td=3n
 .meas tran freq   param='10/(tlast-tfirst)'

@@ -2,8 +2,8 @@
 * nitclk.sp    top level of the clock generator
 * =============================================================================
 
-.subckt nitclk ref clkp clkn div_out n4 n3 n2 n1 n0 pump4 pump3 pump2 pump1 pump0
-+ band3 band2 band1 band0 gain2 gain1 gain0 en pump_en ring_rst div_rst bias_rst
+.subckt nitclk ref clkp clkn clkqp clkqn div_out n4 n3 n2 n1 n0 pump4 pump3 pump2 pump1 pump0
++ band3 band2 band1 band0 gain2 gain1 gain0 en en_q pump_en ring_rst div_rst bias_rst
 + force sel cal1 cal0 vdd vss
 
 * -----------------------------------------------------------------------------
@@ -25,12 +25,17 @@ Xring ring_p0 ring_n0 ring_p1 ring_n1 ring_p2 ring_n2 ring_p3 ring_n3 ring_rst e
 * -----------------------------------------------------------------------------
 * Divider and output
 * -----------------------------------------------------------------------------
-* The prescaler hangs on stage 1 and the output buffer on stage 3; ring.sp
-* loads stages 0 and 2 to match.
 Xpre  ring_p1 ring_n1 mc pre_p pre_n vbp vbn vdd vss prescaler
 Xc2c  pre_p pre_n en div_clk vdd vss cml2cmos
 Xcnt  div_clk n4 n3 n2 n1 n0 div_rst mc div vdd vss counter
-Xout  ring_p3 ring_n3 en clkp clkn vdd vss out_buffer
+
+* I and Q outputs
+* I is taken from stage 3 and Q from stage 1 crossed, so Q lags I by two
+* stages, 90 degrees. clock_load on stage 3 stands for the prescaler on
+* stage 1; ring.sp loads stages 0 and 2 to match (see its dummy loads).
+Xout  ring_p3 ring_n3 en   clkp  clkn  vdd vss out_buffer
+Xoutq ring_n1 ring_p1 en_q clkqp clkqn vdd vss out_buffer
+Xpld  ring_p3 ring_n3 vbp vbn vdd vss clock_load
 
 * The logic's frequency counter takes div through its own buffer, so its
 * routing and clock pins never load the detector's input.

@@ -22,17 +22,24 @@ X5 p0 n0 rst vdd vss ring_start
 * -----------------------------------------------------------------------------
 * Dummy loads
 * -----------------------------------------------------------------------------
-* The prescaler's clock pair puts 20 fins of gate on p1 n1 and the output
-* buffer 8 fins on p3 n3. Stages 0 and 2 carry 20 fins and stage 3 another
-* 12, so all four stages see the same gate load. Stage 0 alone also carries
-* ring_start's switch and dummy drains, 96 PMOS and 48 NMOS fins on each
-* output.
-N1 vss p0 vss vss nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
-N2 vss n0 vss vss nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
-N3 vss p2 vss vss nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
-N4 vss n2 vss vss nmos_lvt l=20n nfin=20 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(20),1)}
-N5 vss p3 vss vss nmos_lvt l=20n nfin=12 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(12),1)}
-N6 vss n3 vss vss nmos_lvt l=20n nfin=12 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(12),1)}
+* Stage 1 carries the prescaler's clock pair (20 fins) and the Q buffer (8),
+* stage 3 the I buffer (8) and the prescaler's dummy, clock_load (20). The
+* gate fins below give stages 0 and 2 the same 28 fins.
+N1  vss p0 vss vss nmos_lvt l=20n nfin=28 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(28),1)}
+N2  vss n0 vss vss nmos_lvt l=20n nfin=28 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(28),1)}
+N3  vss p2 vss vss nmos_lvt l=20n nfin=28 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(28),1)}
+N4  vss n2 vss vss nmos_lvt l=20n nfin=28 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(28),1)}
+
+* ring_start's drains on stage 0
+* Its switch and dummy put 96 PMOS and 48 NMOS fins of off drain on p0 and
+* n0. The same devices, held off, sit on stage 2, so stages 0 and 2 match,
+* as do stages 1 and 3. The I to Q spacing spans stages 2 and 3 and the Q
+* to I spacing stages 0 and 1, so the two are equal without the start
+* switch's load on every stage.
+N5  p2  vdd vdd vdd pmos_lvt l=20n nfin=96 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(96),1)}
+N6  n2  vdd vdd vdd pmos_lvt l=20n nfin=96 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(96),1)}
+N7  p2  vss vss vss nmos_lvt l=20n nfin=48 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(48),1)}
+N8  n2  vss vss vss nmos_lvt l=20n nfin=48 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(48),1)}
 
 * -----------------------------------------------------------------------------
 * Wire loads

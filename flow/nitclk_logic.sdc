@@ -43,8 +43,8 @@ set_output_delay -clock clk -min    0 [get_ports {rdata[*]}]
 # The analog part samples the codes on the rising reference edge and needs
 # them settled 1000 ps ahead of it, with no hold time of its own.
 
-set codes [get_ports {pump[*] band[*] gain[*] en pump_en ring_rst div_rst
-                      bias_rst force_on sel cal1 cal0}]
+set codes [get_ports {pump[*] band[*] gain[*] en en_q pump_en ring_rst
+                      div_rst bias_rst force_on sel cal1 cal0}]
 set_output_delay -clock clk -max 1000 $codes
 set_output_delay -clock clk -min    0 $codes
 

@@ -40,6 +40,7 @@ SOURCE = {
     "kvco_trim_lowest":        ("schematic", "blocks, oscillator table and trim rule"),
     "kvco_trim_spread":        ("schematic", "blocks, oscillator table and trim rule"),
     "iq_phase_spacing":        ("schematic", "blocks, oscillator"),
+    "iq_mismatch_spacing":     ("schematic", "iq_mismatch, 16 seeds"),
     "bandwidth_low":           ("model",     "blocks, fitted loop"),
     "bandwidth_high":          ("model",     "blocks, fitted loop"),
     "phase_margin":            ("model",     "blocks, fitted loop"),

@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import closed_loop, measure, oscillator, spice, start  # noqa: E402
+from model import closed_loop, iq, measure, oscillator, spice, start  # noqa: E402
 from model import pump as pump_bench  # noqa: E402
 
 ROOT = spice.ROOT
@@ -101,6 +101,79 @@ def tuning_curve(band, gain, points=VD_POINTS):
     found = spice.parallel({vd: (lambda vd=vd: ring_frequency(band, gain, vd, f"tune_b{band:02d}_vd{vd:+.2f}", lowest=3e9))
                             for vd in points})
     return [(vd, found[vd]) for vd in points]
+
+
+# -----------------------------------------------------------------------------
+# I and Q outputs
+# -----------------------------------------------------------------------------
+# The vco bench at the codes that the logic picks at N = 12 and 19, with Vd
+# from the table, so the ring runs at 3.0 and 4.75 GHz. The spacing is taken
+# over IQ_CYCLES periods of the CMOS outputs after IQ_START, at a 1 ps step:
+# one degree is 0.58 ps at 4.75 GHz.
+IQ_POINTS = {"3g00": (12, 12 * F_REF), "4g75": (19, 19 * F_REF)}
+IQ_CYCLES = 24
+IQ_START = 3e-9
+IQ_STEP = "1p"
+IQ_CONTROL = """.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata iq.data v(clkp) v(clkn) v(clkqp) v(clkqn)
+rusage
+.endc
+"""
+
+
+def iq_codes(table, codes, n):
+    """Band, gain and the Vd at which the table puts them at N times the reference."""
+    from model import relock
+    band, gain = codes[n]["band"], codes[n]["gain"]
+    vd = relock.lock_vd(table, band, gain, n)
+    if vd is None:
+        raise spice.SimulationError(f"band {band}, gain {gain} does not reach N = {n}, so I/Q has no point there")
+    return band, gain, vd
+
+
+def iq_run(tag, band, gain, vd, frequency, q_on=1):
+    """One vco bench run at the codes; returns its figures and, with Q on, the I/Q spacing."""
+    stop = IQ_START + (IQ_CYCLES + 3) / frequency
+    params = {"band": band, "gain": gain, "vd": f"{vd:.5f}", "t_stop": f"{stop * 1e9:.4f}n",
+              "step_max": IQ_STEP, "q_on": q_on}
+    if not q_on:
+        return run_deck("vco", tag, **params), None
+    figures = run_text(tag, deck("vco").replace("\n.end\n", "\n" + IQ_CONTROL + ".end\n"), **params)
+    waves = measure.read_wrdata(spice.run_folder(tag) / "iq.data")
+    result = iq.spacing(waves["time"], waves["v(clkp)"] - waves["v(clkn)"],
+                        waves["v(clkqp)"] - waves["v(clkqn)"], IQ_START, IQ_CYCLES)
+    print(f"{tag}: band {band}, gain {gain}, Vd {vd:+.4f} V, {result['frequency_hz'] / 1e9:.4f} GHz, "
+          f"spacing {result['mean_deg']:.3f} deg (worst departure {result['error_deg']:.3f}), "
+          f"sign {result['sign']:+d}, duty I {result['duty_i']:.4f} Q {result['duty_q']:.4f}, "
+          f"{result['cycles']} cycles", flush=True)
+    return figures, result
+
+
+def iq_figures(table, codes):
+    """Spacing and duty cycles of I and Q at 3.0 and 4.75 GHz, and the Q buffer's power at 4.75 GHz."""
+    runs = {}
+    for name, (n, frequency) in IQ_POINTS.items():
+        runs[name] = lambda name=name, n=n, frequency=frequency: \
+            iq_run(f"iq_{name}", *iq_codes(table, codes, n), frequency)
+    n, frequency = IQ_POINTS["4g75"]
+    runs["q_off"] = lambda: iq_run("iq_4g75_q_off", *iq_codes(table, codes, n), frequency, q_on=0)
+    found = spice.parallel(runs)
+
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    figures = {"iq_error_deg": max(found[name][1]["error_deg"] for name in IQ_POINTS),
+               "iq_sign": min(found[name][1]["sign"] for name in IQ_POINTS)}
+    for name in IQ_POINTS:
+        result = found[name][1]
+        figures |= {f"iq_error_{name}_deg": result["error_deg"], f"iq_spacing_{name}_deg": result["mean_deg"],
+                    f"iq_freq_{name}_ghz": result["frequency_hz"] / 1e9,
+                    f"iq_duty_i_{name}": result["duty_i_worst"], f"iq_duty_q_{name}": result["duty_q_worst"]}
+    on, off = found["4g75"][0], found["q_off"][0]
+    figures |= {"iq_osc_mw": on["idd"] * vdd * 1e3, "iq_osc_q_off_mw": off["idd"] * vdd * 1e3,
+                "iq_q_buffer_mw": (on["idd"] - off["idd"]) * vdd * 1e3}
+    return figures
 
 
 def replica_pole():
@@ -632,6 +705,7 @@ def blocks():
                                           + [("divider_top", N_LOOP, top, table.bias(top), "divider")], solved),
         "release": lambda: spice.parallel({n: (lambda n=n: release_runs(n, top, table.bias(top), solved))
                                            for n in RELEASE_N}),
+        "iq": lambda: iq_figures(table, codes),
     })
     divider, step = counted["divider"], counted["step"]
 
@@ -670,6 +744,7 @@ def blocks():
         figures[f"{tag}_step_scale"] = result["step_scale"]
     figures["divider_miscounts"] = sum(result["miscounts"] for result in divider.values())
     figures |= release_figures(counted["release"])
+    figures |= counted["iq"]
 
     # loop model at each N with the calibrated codes
     latency = divider[f"divider_n{N_LOOP}"]["latency_ps"] * 1e-12

@@ -24,7 +24,7 @@ PENDING = ROOT / "signoff" / "pending"
 LOADS   = (0.15e-15, 0.3e-15)
 CORNERS = ("tt", "ss", "ff")
 # the benches of the analog rows; the logic's rows carry no wire load
-BENCHES = ("blocks", "loop", "budget", "pump", "power_up")
+BENCHES = ("blocks", "loop", "budget", "pump", "power_up", "iq_mismatch")
 
 
 # =============================================================================

@@ -19,6 +19,7 @@ module nitclk_logic (
   output logic [3:0] band,
   output logic [2:0] gain,
   output logic       en,
+  output logic       en_q,
   output logic       pump_en,
   output logic       ring_rst,
   output logic       div_rst,
@@ -54,6 +55,7 @@ module nitclk_logic (
   // ---------------------------------------------------------------------------
 
   logic       start, standby, auto_relock, manual, preset;
+  logic       q_en;
   logic [4:0] n_value;
   logic       n_change;
   logic [3:0] band_value;
@@ -86,6 +88,7 @@ module nitclk_logic (
     .gain_load(gain_load), .gain_result(gain_result),
     .pump_load(pump_load), .pump_result(pump_result),
     .start(start), .standby(standby), .auto_relock(auto_relock), .manual(manual), .preset(preset),
+    .q_en(q_en),
     .n_value(n_value), .n_change(n_change),
     .band_value(band_value), .gain_value(gain_value), .pump_value(pump_value),
     .trim_target(trim_target), .lock_window(lock_window)
@@ -120,12 +123,17 @@ module nitclk_logic (
 
   // Preset codes come out during reset itself, with the ring held and the
   // filter forced, so the analog part never sees an undefined code.
+  //
+  // en_q has a flop of its own, because a gate on en and q_en could pass a
+  // runt when both flops change on one edge. It is loaded from en_next to
+  // change on the same edge as en.
   always_ff @(posedge clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
       pump     <= 5'd19;
       band     <= 4'd9;
       gain     <= 3'd4;
       en       <= 1'b1;
+      en_q     <= 1'b1;
       pump_en  <= 1'b0;
       ring_rst <= 1'b1;
       div_rst  <= 1'b1;
@@ -139,6 +147,7 @@ module nitclk_logic (
       band     <= band_next;
       gain     <= gain_next;
       en       <= en_next;
+      en_q     <= en_next && q_en;
       pump_en  <= pump_en_next;
       ring_rst <= ring_rst_next;
       div_rst  <= div_rst_next;

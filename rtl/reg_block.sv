@@ -32,6 +32,7 @@ module reg_block (
   output logic       auto_relock,
   output logic       manual,
   output logic       preset,
+  output logic       q_en,
   output logic [4:0] n_value,
   output logic       n_change,
   output logic [3:0] band_value,
@@ -73,7 +74,7 @@ module reg_block (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      {preset, manual, auto_relock, standby, start} <= 5'b00101;
+      {q_en, preset, manual, auto_relock, standby, start} <= 6'b100101;
       n_value     <= 5'd19;
       n_change    <= 1'b0;
       band_value  <= 4'd9;
@@ -88,7 +89,7 @@ module reg_block (
 
       if (we) begin
         case (addr)
-          ADDR_CONTROL: {preset, manual, auto_relock, standby, start} <= wdata[4:0];
+          ADDR_CONTROL: {q_en, preset, manual, auto_relock, standby, start} <= wdata[5:0];
           ADDR_N:
             if (n_valid) begin
               n_value  <= wdata[4:0];
@@ -135,7 +136,7 @@ module reg_block (
       rdata <= '0;
     else
       case (addr)
-        ADDR_CONTROL: rdata <= {3'b000, preset, manual, auto_relock, standby, start};
+        ADDR_CONTROL: rdata <= {2'b00, q_en, preset, manual, auto_relock, standby, start};
         ADDR_N:       rdata <= {3'b000, n_value};
         ADDR_BAND:    rdata <= {4'b0000, band_value};
         ADDR_GAIN:    rdata <= {5'b00000, gain_value};

@@ -19,12 +19,12 @@ F_REF     = 1e12 / PERIOD_PS
 
 # register map
 CONTROL, N_REG, BAND_REG, GAIN_REG, PUMP_REG, STATUS, TARGET, WINDOW = range(8)
-START, STANDBY, AUTO_RELOCK, MANUAL, PRESET = 1, 2, 4, 8, 16
+START, STANDBY, AUTO_RELOCK, MANUAL, PRESET, Q_EN = 1, 2, 4, 8, 16, 32
 
 # sequencer states
 STATES = ("RESET", "IDLE", "BAND", "TRIM", "ACQUIRE", "LOCK", "STANDBY")
 
-OUTPUTS = ("n", "pump", "band", "gain", "en", "pump_en", "ring_rst", "div_rst",
+OUTPUTS = ("n", "pump", "band", "gain", "en", "en_q", "pump_en", "ring_rst", "div_rst",
            "bias_rst", "force_on", "sel", "cal1", "cal0")
 
 LOCK_ERROR = 10e-12

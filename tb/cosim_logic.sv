@@ -8,6 +8,7 @@
 //
 // rdata is left out: the shim masks each output with a 32-bit int, so a
 // vector must stay within 32 bits, and the cold start reads no register.
+// en_q is left out as well, because the deck has no Q output buffer.
 // lock and the sequencer state are brought out for the run's record.
 
 module cosim_logic (
@@ -23,7 +24,7 @@ module cosim_logic (
   logic [4:0] n, pump;
   logic [3:0] band;
   logic [2:0] gain;
-  logic       en, pump_en, ring_rst, div_rst, bias_rst, force_on, sel, cal1, cal0;
+  logic       en, en_q, pump_en, ring_rst, div_rst, bias_rst, force_on, sel, cal1, cal0;
 
   // ---------------------------------------------------------------------------
   // Input vector
@@ -39,8 +40,8 @@ module cosim_logic (
     .clk(clk), .rst_n(rst_n), .div(div),
     .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
     .n(n), .pump(pump), .band(band), .gain(gain),
-    .en(en), .pump_en(pump_en), .ring_rst(ring_rst), .div_rst(div_rst), .bias_rst(bias_rst),
-    .force_on(force_on), .sel(sel), .cal1(cal1), .cal0(cal0)
+    .en(en), .en_q(en_q), .pump_en(pump_en), .ring_rst(ring_rst), .div_rst(div_rst),
+    .bias_rst(bias_rst), .force_on(force_on), .sel(sel), .cal1(cal1), .cal0(cal0)
   );
 
   // ---------------------------------------------------------------------------

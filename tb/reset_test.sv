@@ -17,7 +17,7 @@ module reset_test;
   logic [4:0] n, pump;
   logic [3:0] band;
   logic [2:0] gain;
-  logic       en, pump_en, ring_rst, div_rst, bias_rst, force_on, sel, cal1, cal0;
+  logic       en, en_q, pump_en, ring_rst, div_rst, bias_rst, force_on, sel, cal1, cal0;
 
   int failures = 0;
   int samples  = 0;
@@ -27,7 +27,7 @@ module reset_test;
   always #2000 clk = ~clk;
 
   // every output bit, reduced so that one x or z shows
-  wire [48:0] outputs = {rdata, n, pump, band, gain, en, pump_en, ring_rst, div_rst,
+  wire [49:0] outputs = {rdata, n, pump, band, gain, en, en_q, pump_en, ring_rst, div_rst,
                          bias_rst, force_on, sel, cal1, cal0};
 
   task automatic sample(input string when);

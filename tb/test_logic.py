@@ -15,11 +15,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bench import (AUTO_RELOCK, BAND_REG, CONTROL, GAIN_REG, N_REG, PERIOD_PS,  # noqa: E402
-                   PRESET, PUMP_REG, START, STANDBY, STATES, STATUS, TARGET, WINDOW, Bench)
+                   PRESET, PUMP_REG, Q_EN, START, STANDBY, STATES, STATUS, TARGET, WINDOW, Bench)
 from model import trim  # noqa: E402
 from model.event import FIRST_PERIODS, OscillatorTable  # noqa: E402
 
-DEFAULT_CONTROL = START | AUTO_RELOCK
+DEFAULT_CONTROL = START | AUTO_RELOCK | Q_EN
 CYCLE           = PERIOD_PS * 1e-12
 HOLD            = 1e-6
 TARGET_RESET    = 46
@@ -359,7 +359,7 @@ async def case_registers(bench, table, cases):
     idle = await run_to(bench, "IDLE", 80)
     case.check(idle, f"state {bench.state} with start clear after RESET")
     writes = {BAND_REG: (0x3A, 10), GAIN_REG: (0xFD, 5), PUMP_REG: (0xF1, 17), TARGET: (0x5A, 0x5A),
-              WINDOW: (0x03, 3), N_REG: (13, 13), CONTROL: (0xE4, 0x04)}
+              WINDOW: (0x03, 3), N_REG: (13, 13), CONTROL: (0xE4, 0x24)}
     for address, (value, back) in writes.items():
         await bench.write(address, value)
         read = await bench.read_register(address)
@@ -481,6 +481,58 @@ async def case_standby(bench, table, cases):
     return [case]
 
 
+async def case_q_enable(bench, table, cases):
+    case = Case("q_enable", cases.label)
+
+    async def levels(count):
+        """en and en_q after each of count reference cycles."""
+        seen = []
+        for _ in range(count):
+            await bench.cycles(1)
+            seen.append((bench.read("en"), bench.read("en_q")))
+        return seen
+
+    def apart(seen):
+        return sum(1 for en, en_q in seen if en != en_q)
+
+    # out of reset into the band search
+    await bench.reset()
+    seen = await levels(80)
+    case.check(all(pair == (1, 1) for pair in seen),
+               f"en or en_q low in {sum(1 for pair in seen if pair != (1, 1))} of 80 cycles from reset")
+    case.check(bench.state == "BAND" and not bench.read("ring_rst"), f"state {bench.state}, ring_rst {bench.read('ring_rst')} 80 cycles after reset")
+    locked = await acquire(bench, CAL_LIMIT) and await bench.until(lambda: bench.lock, LOCK_LIMIT)
+    if not case.check(locked, "no lock at N = 19"):
+        return [case]
+
+    # Q off and on again while locked
+    await bench.write(CONTROL, DEFAULT_CONTROL & ~Q_EN)
+    seen = await levels(16)
+    case.check(all(pair == (1, 0) for pair in seen), f"en, en_q {sorted(set(seen))} with q_en clear, expected (1, 0)")
+    control = await bench.read_register(CONTROL)
+    case.check(control == DEFAULT_CONTROL & ~Q_EN, f"control read {control:#04x} with q_en clear")
+    await bench.write(CONTROL, DEFAULT_CONTROL)
+    seen = await levels(16)
+    case.check(all(pair == (1, 1) for pair in seen), f"en, en_q {sorted(set(seen))} with q_en set again")
+    case.check(bench.state == "LOCK" and bench.lock, f"state {bench.state}, lock {bench.lock} after q_en toggled")
+
+    # standby turns off both buffers on one edge
+    await bench.write(CONTROL, DEFAULT_CONTROL | STANDBY)
+    seen = await levels(40)
+    case.check(bench.state == "STANDBY" and seen[-1] == (0, 0), f"state {bench.state}, en, en_q {seen[-1]} in standby")
+    case.check(apart(seen) == 0, f"en and en_q apart in {apart(seen)} cycles on entering standby")
+
+    # q_en clear through standby, then set with the wake in one write
+    await bench.write(CONTROL, (DEFAULT_CONTROL & ~Q_EN) | STANDBY)
+    seen = await levels(8)
+    case.check(all(pair == (0, 0) for pair in seen), f"en, en_q {sorted(set(seen))} in standby with q_en clear")
+    await bench.write(CONTROL, DEFAULT_CONTROL)
+    seen = await levels(24)
+    case.check(seen[0] == (0, 0) and seen[-1] == (1, 1), f"en, en_q {seen[0]} then {seen[-1]} on waking")
+    case.check(apart(seen) == 0, f"en and en_q apart in {apart(seen)} cycles on waking")
+    return [case]
+
+
 async def case_end(bench, table, cases, name, shaped, n, expect, need_lock=False):
     case = Case(name, cases.label)
     reached = await calibrate(bench, n, table=shaped)
@@ -569,7 +621,7 @@ class Cases:
 
 
 SEQUENCE = ("cold_start", "registers", "n_out_of_range", "steps", "recalibrate", "loss_of_lock",
-            "slow_slip", "standby", "ends", "acquire_start")
+            "slow_slip", "standby", "q_enable", "ends", "acquire_start")
 
 
 @cocotb.test()
@@ -590,8 +642,8 @@ async def logic_cases(dut):
     runners = {
         "cold_start": cold_and_sweep, "registers": case_registers, "n_out_of_range": case_out_of_range,
         "steps": case_steps, "recalibrate": case_recalibrate, "loss_of_lock": case_loss_of_lock,
-        "slow_slip": case_slow_slip, "standby": case_standby, "ends": case_ends,
-        "acquire_start": case_acquire_start,
+        "slow_slip": case_slow_slip, "standby": case_standby, "q_enable": case_q_enable,
+        "ends": case_ends, "acquire_start": case_acquire_start,
     }
 
     # the first-period starts run on the table that the runner names for them

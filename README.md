@@ -11,11 +11,12 @@ It ports the replica-biased differential ring of the 950 MHz CDMA synthesizer of
                        ^           pump[4:0]     (R, C1, C2)             force,sel   gain[2:0]   replica_bias, ring_start)
                        |                                                              band[3:0]       |       |
                        +-- div <- counter (TSPC) <- cml2cmos <- prescaler (CML /2/3, vbn and vbp) <---+       |
-                                  n[4:0], mc                                              out_buffer -> clkp, clkn
+                                  n[4:0], mc                                  stage 1 -> out_buffer -> clkqp, clkqn (Q)
+                                                                              stage 3 -> out_buffer -> clkp, clkn (I)
  logic (rtl/, reference clock): sequencer, band search, gain trim, pump code, lock detect, registers, standby
 ```
 
-Each analog block is one subcircuit in cells/, and cells/ring.sp and cells/nitclk.sp are the levels above. The logic is in rtl/, one module a file, with its register map and sequence in doc/notes/logic.md.
+Each analog block is one subcircuit in cells/, and cells/ring.sp and cells/nitclk.sp are the levels above. The Q output lags I by two ring stages, and the ring's stages are loaded in pairs so that the spacing is 90 degrees (cells/clock_load.sp stands for the prescaler on the I side, doc/notes/iq.md). The control register's bit 5 enables Q. The logic is in rtl/, one module a file, with its register map and sequence in doc/notes/logic.md.
 
 ## 2 Results
 
@@ -102,15 +103,16 @@ CI (`.ci/run`) installs what it uses, prints the open items and runs `make test`
 
 ## 4 Verification
 
-The sign-off configuration signoff/nitclk.toml includes the specification's limits (signoff/nitclk.limits.toml, an equal copy of the locked file), lists the leaf cells, and names eight command benches. model/run.py is the runner of the blocks and loop benches, model/budget.py of the budget bench, model/pump.py of the pump bench, model/mismatch.py of the mismatch bench and model/power_up.py of the power-up bench. Each simulates the plain ngspice decks of benches/ through the corner's header and netlist that signoff gives it, in parallel workers with one thread and one run folder each, prints a line as each deck ends, and prints the bench's CPU and wall time (bench_cpu_s, bench_wall_s). Under signoff run the blocks and loop benches take a quarter of the cores each and the budget, pump and mismatch benches half, since those end long before the others (the budget and pump benches are also rerun alone under their faults) (NITCLK_WORKERS sets another count), a count that holds for the ngspice processes of nested workers too, and the block bench runs at nice 5, so that the loop bench's settling run, the longest chain of the run, is not slowed by it. The make targets that run one bench give it every core.
+The sign-off configuration signoff/nitclk.toml includes the specification's limits (signoff/nitclk.limits.toml, an equal copy of the locked file), lists the leaf cells, and names nine command benches. model/run.py is the runner of the blocks and loop benches, model/budget.py of the budget bench, model/pump.py of the pump bench, model/mismatch.py of the mismatch bench, model/iq_mismatch.py of the I/Q mismatch bench and model/power_up.py of the power-up bench. Each simulates the plain ngspice decks of benches/ through the corner's header and netlist that signoff gives it, in parallel workers with one thread and one run folder each, prints a line as each deck ends, and prints the bench's CPU and wall time (bench_cpu_s, bench_wall_s). Under signoff run the blocks and loop benches take a quarter of the cores each and the budget, pump and mismatch benches half, since those end long before the others (the budget and pump benches are also rerun alone under their faults) (NITCLK_WORKERS sets another count), a count that holds for the ngspice processes of nested workers too, and the block bench runs at nice 5, so that the loop bench's settling run, the longest chain of the run, is not slowed by it. The make targets that run one bench give it every core.
 
 | Bench | What it runs |
 |---|---|
-| blocks | the oscillator table over 16 bands, 8 gain codes and Vd, with direct runs at the ends of the range; the logic's band and trim rules on the table's counts; pump current from the filter's charge over one cycle (benches/charge_pump.sp), the pump held with en low and in lock (benches/pump_hold.sp), and detector; replica pole; filter common mode under force; the whole IP's supply current as an operating point in standby (benches/standby.sp), and its wake from that operating point after 10 us of standby (benches/wake.sp, whose settled operating point is the last point of a sweep of temperature from 27 C to the corner's, doc/notes/wake.md, section 5.2); the divider at every N and at the top of band 15, a code step from 15 to 16, and the counter's release at 17 phases of its clock at N = 16 and 19 at the top of band 15 (benches/divider_release.sp, rows divider_release_extra_edges and divider_release_miscounts); every deck that holds the counter starts from the divider deck's operating point solved first in the same run (doc/notes/divider.md, sections 21 to 23); the bias chain's tail-current noise (tt); the fitted loop's bandwidth and margin over N; relock in the event model and cold lock with the logic through cocotb |
+| blocks | the oscillator table over 16 bands, 8 gain codes and Vd, with direct runs at the ends of the range; the logic's band and trim rules on the table's counts; pump current from the filter's charge over one cycle (benches/charge_pump.sp), the pump held with en low and in lock (benches/pump_hold.sp), and detector; replica pole; filter common mode under force; the whole IP's supply current as an operating point in standby (benches/standby.sp), and its wake from that operating point after 10 us of standby (benches/wake.sp, whose settled operating point is the last point of a sweep of temperature from 27 C to the corner's, doc/notes/wake.md, section 5.2); the divider at every N and at the top of band 15, a code step from 15 to 16, and the counter's release at 17 phases of its clock at N = 16 and 19 at the top of band 15 (benches/divider_release.sp, rows divider_release_extra_edges and divider_release_miscounts); every deck that holds the counter starts from the divider deck's operating point solved first in the same run (doc/notes/divider.md, sections 21 to 23); the spacing and duty cycles of the I and Q outputs on the vco bench at the codes and Vd of 3.0 and 4.75 GHz, over 24 cycles at a 1 ps step, and the Q buffer's power (row iq_phase_spacing, doc/notes/iq.md); the bias chain's tail-current noise (tt); the fitted loop's bandwidth and margin over N; relock in the event model and cold lock with the logic through cocotb |
 | loop | the preset band's curve, pump current, detector and replica pole, a free run of the whole transistor deck with the pump off, the transistor check started in lock, the settling run, and the comparison of the Python model and the behavioural loop with the check |
 | budget | at tt only: the ring's bias at N = 12 and 19, its impulse sensitivity from 24 charge kicks at each of two nodes and .noise of its devices at 16 bias points of the cycle, .noise of the bias chain's tail current, of vbp and of the pump's output current, the edge noise of the reference buffer, detector and divider, the filter resistor's 4kTR, and the loop fitted in the same run; every line is shaped by the loop and integrated from 10 kHz to 100 MHz, and jitter_ps is the worse N. jitter_flicker_x0p1_ps and jitter_flicker_x10_ps are the same with every flicker part scaled by 0.1 and by 10, because the kit's model cards carry no noise parameters. Every figure is an estimate |
 | pump | at tt only: the detector and pump with bias_ref and the filter (benches/pump_mismatch.sp), without mismatch and over 16 fixed seeds with every FinFET's threshold drawn at 25 mV over the square root of its fins; each run's differential charge per cycle at the divided edge's offsets of 0, -15 and +15 ps gives the offset of zero charge, where the loop locks. static_error_ps is the worst seed's (stretch row static_phase_error) and nominal_error_ps the design's own (row pump_balance, within 2 ps) |
 | mismatch | at tt only: operating points of bias_ref, the VIC and the pump in one deck (benches/mismatch.sp) over 64 fixed seeds with every FinFET's threshold drawn at 25 mV over the square root of its fins: the pump's up current at codes 12 and 19, the VIC's output at band 15, gain 7 and Vd = +0.3 V, its centre current in RESET and after it, and pbias in standby. It prints the sigma and the worst seed of each, the bandwidth and margin of the fitted loop with each seed's pump current at N = 12 and 19, the top of band 15 for each seed through the ring's frequency against vbn from three vco runs of the same bench, and each stack's headroom at ss, 0.665 V, at -40 and 125 C without mismatch (doc/notes/matching.md) |
+| iq_mismatch | at tt only: benches/iq.sp, the ring with the prescaler and both output buffers on a fixed vbn, found without mismatch at 4.75 GHz within 0.5% in at most six runs, then run over 16 fixed seeds. It prints each seed's spacing and duty cycles and the worst seed's departure from 90 degrees (row iq_mismatch_spacing, at most 2 degrees), and fails where every seed gives the same spacing |
 | power_up | benches/power_up.sp at every corner: bias_ref, the VIC and the loaded ring from a 10 ns vdd ramp with the logic's RESET (ring_rst released 64 ns and bias_rst 256 ns after vdd reaches 95%). vbn_error_pct and freq_error_pct are vbn and the ring's frequency over the last 16 cycles before the start of BAND against the deck's operating point with RESET released and a run of the ring started from it, and powerup_ns is the time after vdd reaches 95% from which both stay within 1% of those values (doc/notes/power_up.md, section 7) |
 | logic | the cocotb bench of the logic closed around the event model on each table of tests/cases/, and the Icarus reset test. A corner whose table is missing stops the bench with an error, and a case that makes no check counts as a failure. The tables are a synthetic one (tests/cases/make_synthetic.py) and the block bench's oscillator tables, generated by model/oscillator.py and copied by `make tables`: tt from a run of the block bench on 3594321 and ss and ff from runs on 4332f4d, all of 2026-12-21, with the same cells. Last, the logic built by Verilator runs in ngspice through d_cosim (tb/run_cosim.py, benches/cosim_lock.sp) on the behavioural loop of the tt table, from reset through band search and gain trim to lock at N = 19, and prints cosim_cold_lock_us beside the cocotb cold lock on the same table (row cosim_cold_lock, at most 10 us); a run that does not hold lock, or ends at another band or gain than the cocotb cold start, is a failure (doc/notes/cosim.md) |
 | flow | the stock OpenROAD flow of the logic (flow/config.mk, flow/nitclk_logic.sdc, flow/run.tcl) from synthesis at the slow corner to detailed routing, with repair at the slow and fast corners, then a timing session of its own on the routed database with the kit's slow and fast libraries, the platform's RCX parasitics and a derate of 1.05 late and 0.95 early. It prints setup_slack_ns, hold_slack_ns (the worse of the two corners), violations (the detailed router's DRC markers and antenna nets), cells, area_um2 and power_mw (doc/notes/flow.md) |
@@ -124,7 +126,7 @@ Four planted faults in tests/faults/ are patches that signoff run applies to a c
 | pump_up_unit.patch | bit 4's up source drawn at 192 fins in place of 384 | pump_balance (pump bench, tt) |
 | flow_route_iterations.patch | the detailed router of the logic's flow stopped after its second pass, to shorten the run | route_violations (flow bench) |
 
-The oscillator table is composed, because the replica bias makes the ring's frequency a function of its tail bias alone. The vco bench (benches/vco.sp, ring loaded by the prescaler and the output buffer) gives the ring's frequency against its mean vbn at every band and at the two ends of the range, and one DC run of benches/vic_dc.sp gives the VIC's vbn at every band, gain code and Vd. Direct runs at the ends of the range, at the preset and at gain code 0 check the composition, and table_difference_pct is the largest difference. f_low and f_high are the direct runs.
+The oscillator table is composed, because the replica bias makes the ring's frequency a function of its tail bias alone. The vco bench (benches/vco.sp, ring loaded by the prescaler, both output buffers and clock_load) gives the ring's frequency against its mean vbn at every band and at the two ends of the range, and one DC run of benches/vic_dc.sp gives the VIC's vbn at every band, gain code and Vd. Direct runs at the ends of the range, at the preset and at gain code 0 check the composition, and table_difference_pct is the largest difference. f_low and f_high are the direct runs.
 
 The closed loop on transistors takes about 4 s of CPU per simulated ns, so the loop bench uses the two-run scheme of the specification, and each figure names its run.
 

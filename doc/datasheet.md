@@ -13,7 +13,8 @@ The block diagram is shown below.
                        ^           pump[4:0]     (R, C1, C2)             force,sel   gain[2:0]   replica_bias, ring_start)
                        |                                                              band[3:0]       |       |
                        +-- div <- counter (TSPC) <- cml2cmos <- prescaler (CML /2/3, vbn and vbp) <---+       |
-                                  n[4:0], mc                                              out_buffer -> clkp, clkn
+                                  n[4:0], mc                                  stage 1 -> out_buffer -> clkqp, clkqn (Q)
+                                                                              stage 3 -> out_buffer -> clkp, clkn (I)
  logic (nitclk_logic, reference clock): sequencer, band search, gain trim, pump code, lock detect, registers, standby
 ```
 
@@ -26,13 +27,15 @@ The pins of the analog top level (subcircuit nitclk) are listed below. Every con
 | Pin | Direction | Domain | Description |
 |---|---|---|---|
 | ref | input | reference | 250 MHz reference clock, squared by kit inverters |
-| clkp, clkn | output | output clock | differential CMOS clock at N times the reference |
+| clkp, clkn | output | output clock | differential CMOS clock at N times the reference (I) |
+| clkqp, clkqn | output | output clock | the same clock 90 degrees after I (Q); both low while en_q is low |
 | div_out | output | divided clock | divided clock at the reference rate, through a kit BUFx2, to the logic's div input |
 | n4 to n0 | input | reference, falling edge | divide ratio N, 12 to 19 |
 | pump4 to pump0 | input | reference | pump current in eighths of the unit current |
 | band3 to band0 | input | reference | VIC centre current (band) |
 | gain2 to gain0 | input | reference | VIC gain code |
 | en | input | reference | high to run, low for standby |
+| en_q | input | reference | Q output buffer on; the logic holds it low while en is low |
 | pump_en | input | reference | charge pump on |
 | ring_rst | input | reference | ring start switch, asserted for the first 16 cycles of RESET and of a wake, low through standby |
 | div_rst | input | reference | counter reset, released on a reference edge |
@@ -58,6 +61,7 @@ The pins of the logic (module nitclk_logic) are listed below.
 | band[3:0] | output | reference | band code |
 | gain[2:0] | output | reference | gain code |
 | en, pump_en, ring_rst, div_rst, bias_rst | output | reference | enables and resets of the analog part |
+| en_q | output | reference | Q output buffer enable, high while en is high and q_en is set |
 | force_on | output | reference | drives force (force is a reserved word in SystemVerilog) |
 | sel, cal1, cal0 | output | reference | calibration ladder controls |
 
@@ -95,7 +99,7 @@ Every register is 8 bits wide. It is written through addr, wdata and we, and rea
 
 | Address | Register | Reset | Fields |
 |---|---|---|---|
-| 0 | control | 0x05 | bit 0 start, 1 standby, 2 auto-relock, 3 manual codes, 4 test preset |
+| 0 | control | 0x25 | bit 0 start, 1 standby, 2 auto-relock, 3 manual codes, 4 test preset, 5 Q output enable |
 | 1 | N | 19 | 12 to 19; another value is refused, the error bit is set and N is kept |
 | 2 | band | 9 | calibration result, or the code written |
 | 3 | gain | 4 | calibration result, or the code written |
@@ -221,6 +225,7 @@ The changes from the 0.8 um, 5 V synthesizer of Kim and Kim are given below with
 | 3-bit gain chosen at test | gain trimmed by a search in the logic | VCO gain held within 1.5 to 1 with no test step |
 | fixed pump current | pump current in eighths of N, referenced to a resistor of the filter's type | bandwidth that does not move with N or with the resistor spread |
 | 50 Ohm output driver | CMOS output buffer | the load is on chip |
+| 50 Ohm I/Q drivers off chip | CMOS I and Q buffers on chip, with a Q enable | the quadrature clock is used on chip, and a system that needs one clock does not pay for two |
 
 ## 7 Integration notes
 
@@ -230,9 +235,25 @@ nitclk runs from one 0.7 V supply. The reference must be a 250 MHz clock, which 
 
 ### 7.2 Output loading
 
-Each of clkp and clkn drives 10 fF and one kit BUFx4_ASAP7_75t_L, the load that every bench places on them. A heavier load must be buffered.
+Each of clkp, clkn, clkqp and clkqn drives 10 fF and one kit BUFx4_ASAP7_75t_L, the load that every bench places on them. A heavier load must be buffered, and the I and Q loads must be equal to keep the spacing.
 
-### 7.3 Start-up and sequence
+### 7.3 I and Q outputs
+
+The Q output (clkqp, clkqn) is the output clock 90 degrees after I (clkp, clkn). I is buffered from ring stage 3 and Q from stage 1 with its inputs crossed, through the same out_buffer cell. The stages are loaded in pairs, so that the spacing is the same from I to Q as from Q to I: stage 0 carries the start switch and stage 2 a copy of its drains held off, and stage 1 carries the prescaler and stage 3 a copy of the prescaler's clock buffer (clock_load). Bit 5 of the control register (q_en, set after reset) enables the Q buffer through en_q. With it clear the Q buffer draws no current and clkqp and clkqn rest low. Standby turns off both buffers.
+
+The spacing and the duty cycles at 3.0 and 4.75 GHz are given below, from the block bench's vco runs at the codes and Vd that give those frequencies (row iq_phase_spacing, at most 1 degree from 90 at every corner). The spacing is taken over 24 cycles of each output, and the duty cycle is the mean over them.
+
+| Corner | Frequency | Spacing (deg) | Largest departure from 90 (deg) | Duty I | Duty Q |
+|---|---|---|---|---|---|
+| tt | 4.75 GHz | 89.95 | 0.06 | 0.500 | 0.500 |
+| ss | 3.0 GHz | 89.95 | 0.06 | 0.500 | 0.500 |
+| ss | 4.75 GHz | 89.96 | 0.05 | 0.500 | 0.500 |
+| ff | 3.0 GHz | 89.81 | 0.21 | 0.500 | 0.500 |
+| ff | 4.75 GHz | 89.94 | 0.07 | 0.500 | 0.500 |
+
+These figures come from dev runs of 2026-12-22 on the oscillator tables of the previous ring loads (doc/notes/iq.md), not from a CI run. Under mismatch the spacing is far wider. Over 16 fixed seeds at tt and 4.75 GHz the worst seed departs 25.6 degrees and the duty cycles spread from 0.38 to 0.61 (dev run of 2026-12-23), against the 2 degrees of the row iq_mismatch_spacing, which is open. A system that needs quadrature to a degree must calibrate it. The Q buffer costs 0.13 mW at ss and 4.75 GHz.
+
+### 7.4 Start-up and sequence
 
 After rst_n rises the logic runs the sequence below on its own, in reference cycles of 4 ns.
 
@@ -249,23 +270,23 @@ Power-up is covered by RESET. From vdd at 95% of its value, the ring's swing rea
 
 A new N by one step inside the held band's reach keeps band and gain and relocks from the locked state. Any other N reruns BAND and TRIM. Loss of lock is raised when the running totals of reference and divided edges since lock differ by 2, and with auto-relock set and manual codes clear the logic reruns BAND. Calibration fails (cal_fail) only when the target lies outside the final band's reach less one N step, and the nearest codes are then kept.
 
-The logic's div input is connected to div_out. The counter's release is not retimed to its own clock, so a release that falls close to a prescaler edge can give an extra divided edge or a short first period (section 7.6).
+The logic's div input is connected to div_out. The counter's reset asserts at once and is released on a falling edge of the counter's own clock, so its first divided period is whole at every phase of the release (rows divider_release_extra_edges and divider_release_miscounts).
 
-### 7.4 Standby
+### 7.5 Standby
 
 Setting the standby bit stops every block that draws current in lock: the VIC's output path, the replica amplifier and output stage, the ring's tails, the prescaler's converter (en) and the pump (pump_en). Every code is kept, force holds the filter at the ladder's common mode, and the filtered gate lines keep their charge: bias_ref keeps running, and the VIC's reference pair runs on a keeper of a fifth of its current, which holds pbias near its level. The IP's supply current in standby, an operating point of the whole IP in the standby state, is 0.146 mW at tt, 0.159 mW at ss and 0.199 mW at ff (block bench, dev runs of 2026-12-21; row standby_power, at most 0.3 mW at tt). On waking, en rises with ring_rst and bias_rst for 16 cycles: the replica and tails restart on a held ring, and the VIC's bypass returns its gate line to the whole pair's level. vbp, the replica's tail current and the held swing were within 1% of their running levels 22 ns after the wake at tt, 38 ns at ss and 18 ns at ff after 10 us of standby (wake deck of the whole IP, without mismatch, same runs), inside the 64 ns of the wake cycles. The logic then enters ACQUIRE, or BAND when N has moved outside the held reach.
 
-### 7.5 Test preset
+### 7.6 Test preset
 
 Bit 4 of the control register makes the logic enter LOCK straight from RESET with the codes held in the registers, so that a transistor loop can start in lock.
 
-### 7.6 Pre-layout status
+### 7.7 Pre-layout status
 
-Every figure is pre-layout. Each local net carries an estimated wire load of 0.15 fF, and no analog block is drawn on ASAP7. The layout step therefore reruns the bench of every analog row with every local net's wire load doubled to 0.3 fF, and its table gives each row's figure and margin at both loads. That sweep ran on the cells of 0d49a9a, before the buffer of div_out was added, and covers neither the flow nor the d_cosim rows. In that sweep no met row moved by more than 0.52 ps of lock error, 0.13 MHz of bandwidth or 0.12 deg of margin, apart from the static phase error (6.67 to 8.69 ps, a stretch row). Two cases at ss did not hold with doubled loads, both from a runt first divided edge after the counter starts: the divider deck at 1.1 times the top of band 15 miscounted once, and the loop bench stopped at its free run, so lock, spur and model agreement were not measured at ss. A deck that releases the counter at eight phases of one prescaler period found an extra divided edge at the release at tt with 0.15 fF too (dev run of 2026-12-22). Three reset stages that release the counter on a falling edge of its clock each counted right at every phase, corner and load, and with one of them the loop bench at ss with 0.3 fF ran to its end (lock 2.78 ps), but each left an operating point of another divider or loop deck without a solution at ff or ss, so none is in the design and this stays open. The block rows at the crossings of the supply, temperature and passive ranges were last tabulated on the cells of 0d49a9a (doc/crossings.md), and two crossings gave no rows there.
+Every figure is pre-layout. Each local net carries an estimated wire load of 0.15 fF, and no analog block is drawn on ASAP7. The layout step therefore reruns the bench of every analog row with every local net's wire load doubled to 0.3 fF, and its table gives each row's figure and margin at both loads. That sweep ran on the cells of 0d49a9a, before the buffer of div_out was added, and covers neither the flow nor the d_cosim rows. In that sweep no met row moved by more than 0.52 ps of lock error, 0.13 MHz of bandwidth or 0.12 deg of margin, apart from the static phase error (6.67 to 8.69 ps, a stretch row). Two cases at ss did not hold with doubled loads, both from a runt first divided edge after the counter starts: the divider deck at 1.1 times the top of band 15 miscounted once, and the loop bench stopped at its free run, so lock, spur and model agreement were not measured at ss. A deck that releases the counter at eight phases of one prescaler period found an extra divided edge at the release at tt with 0.15 fF too (dev run of 2026-12-22). The counter's reset is now released on a falling edge of its own clock, and every deck that holds the counter starts from a solved operating point. The release deck found no extra edge and no miscount at tt, ss and ff with 0.15 and 0.3 fF at N = 16 and 19 (dev runs of 2026-12-22), and the sweep has not been rerun on that counter. The block rows at the crossings of the supply, temperature and passive ranges were last tabulated on the cells of 0d49a9a (doc/crossings.md), and two crossings gave no rows there.
 
 The kit's model cards carry no noise parameters, so the flicker noise of every device comes from the transistor model's default coefficients. With every flicker part scaled by 0.1 and by 10, the jitter estimate at N = 12 is 3.25 and 4.13 ps against 3.34 ps (budget bench at tt in the release run on dc39f25, 2026-12-22), so at ten times the defaults it would miss the 4 ps row by 0.13 ps.
 
-### 7.7 Matching
+### 7.8 Matching
 
 The pump current has no trim, so the loop's bandwidth and margin follow the matching of the reference and its copies. Over 64 fixed seeds of the specification's mismatch model at tt (mismatch bench in the release run on dc39f25, 2026-12-22), the pump current has a sigma of 5.81% at code 19 and 6.89% at code 12, and the VIC's output at band 15, gain 7 and Vd = +0.3 V a sigma of 3.80%. With each seed's pump current in the fitted loop at both ends of the trimmed VCO gain, the bandwidth stays within 7.05 to 11.95 MHz and the margin at or above 56.0 deg at N = 12 and 19, and the top of band 15 stays at or above 6.10 GHz. The VIC's centre current after RESET lies within 0.41% of its level in RESET on every seed. These are rows of the project's own (mismatch_*, vic_reset_step), set at tt.
 

@@ -11,7 +11,7 @@ The two vectors are given below.
 | inputs[14:0] | clk, rst_n, div, we, addr[2:0], wdata[7:0] |
 | outputs[29:0] | n[4:0], pump[4:0], band[3:0], gain[2:0], en, pump_en, ring_rst, div_rst, bias_rst, force_on, sel, cal1, cal0, lock, state[2:0] |
 
-rdata is not brought out. The shim tests each output bit against a 32-bit int mask, so a vector must stay within 32 bits, and the cold start reads no register. lock and the sequencer state are taken from inside the logic for the run's record. The cocotb cold start writes no register either, so the register port is held idle by a pull-down.
+rdata is not brought out. The shim tests each output bit against a 32-bit int mask, so a vector must stay within 32 bits, and the cold start reads no register. en_q is not brought out either, because the deck has no Q output buffer. lock and the sequencer state are taken from inside the logic for the run's record. The cocotb cold start writes no register either, so the register port is held idle by a pull-down.
 
 ## 2 Deck
 

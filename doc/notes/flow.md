@@ -39,7 +39,7 @@ Every input is driven by BUFx2_ASAP7_75t_L and every output carries 2 fF. The po
 |---|---|---|---|
 | addr, wdata, we | 2000 ps | 50 ps | half the period for the host's clock-to-output and wire, 50 ps its fastest clock-to-output |
 | rdata | 2000 ps | 0 | sampled by the host with the same split |
-| pump, band, gain, en, pump_en, ring_rst, div_rst, bias_rst, force_on, sel, cal1, cal0 | 1000 ps | 0 | the analog part samples the codes on the rising edge and needs them settled 1000 ps ahead |
+| pump, band, gain, en, en_q, pump_en, ring_rst, div_rst, bias_rst, force_on, sel, cal1, cal0 | 1000 ps | 0 | the analog part samples the codes on the rising edge and needs them settled 1000 ps ahead |
 | n | 1000 ps | 0 | as the codes, but launched on the falling edge |
 
 The exceptions and their reasons are given below. Each has its reason beside it in the SDC as well.

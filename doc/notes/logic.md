@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The logic (rtl/, top module nitclk_logic) runs on the 250 MHz reference. The divided clock is counted in its own domain by a 9-bit Gray counter and sampled into the reference domain by a two-flop synchroniser. Every measurement is the difference of two samples 128 reference cycles apart. All outputs to the analog part are flops, and n[4:0] is taken on the falling reference edge. The cal_mux control is named force_on in the RTL because force is a reserved word in SystemVerilog.
+The logic (rtl/, top module nitclk_logic) runs on the 250 MHz reference. The divided clock is counted in its own domain by a 9-bit Gray counter and sampled into the reference domain by a two-flop synchroniser. Every measurement is the difference of two samples 128 reference cycles apart. All outputs to the analog part are flops, and n[4:0] is taken on the falling reference edge. en_q enables the Q output buffer and is high while en is high and q_en (control bit 5) is set. It has a flop of its own, loaded from the next value of en, to change on the same edge as en without a runt when en and q_en change together. The cal_mux control is named force_on in the RTL because force is a reserved word in SystemVerilog.
 
 The sequence is given in the table below, in reference cycles.
 
@@ -13,7 +13,7 @@ The sequence is given in the table below, in reference cycles.
 | TRIM | sel, n = 12, a pair of trials at +Vcal (cal1 cal0 = 01) and -Vcal (10) per gain bit | 864 (1152 when no bit stays) |
 | ACQUIRE | pump = N, div_rst for 16 cycles, then pump_en set and force_on cleared 2 cycles later | 200 |
 | LOCK | lock after two windows within the lock window of 128 | runs on |
-| STANDBY | en and pump_en low, force_on, ring_rst and div_rst high, codes kept, then 16 cycles of ring_rst on waking | as long as standby is set |
+| STANDBY | en, en_q and pump_en low, force_on, ring_rst and div_rst high, codes kept, then 16 cycles of ring_rst on waking | as long as standby is set |
 
 A trial bit of the band search stays while its count is under 128. The band above the result is then counted, and the nearer of the two is kept, with a tie going to the lower band. A gain bit stays while the count at +Vcal less the count at -Vcal is under the trim target. The counts of the final gain code are held as the band's reach. When no gain bit stays, code 0 has not been counted, so one more pair is run. cal_fail is set when 128 N lies outside 12 times the reach less 128 at either end (one N step). The codes found stay in place.
 
@@ -23,7 +23,7 @@ The register map is given below. Every register is 8 bits wide, written through 
 
 | Address | Register | Reset | Fields |
 |---|---|---|---|
-| 0 | control | 0x05 | bit 0 start, 1 standby, 2 auto-relock, 3 manual codes, 4 test preset |
+| 0 | control | 0x25 | bit 0 start, 1 standby, 2 auto-relock, 3 manual codes, 4 test preset, 5 q_en (Q output enable) |
 | 1 | N | 19 | 12 to 19; any other value is refused, the error bit is set and N is kept |
 | 2 | band | 9 | calibration result, or the code written |
 | 3 | gain | 4 | calibration result, or the code written |
@@ -59,7 +59,9 @@ The standby_relock case also checks, on every standby, that ring_rst and bias_rs
 
 The run reported failures = 0 and cases = 19 in 48.5 s of CPU. With tests/faults/logic_lock_window.patch applied to a copy, the same run gave failures = 1 (slow_slip, the window lock is never set because a window of 127 no longer counts).
 
-flow/synth.tcl (`yosys -c flow/synth.tcl`) gave 1854 generic cells with 252 flops, no latch and no flop without reset. A latch placed in a copy of the RTL made the script exit with an error.
+The q_enable case checks that en_q follows en from reset into BAND and that clearing q_en holds en_q low while en stays high and the loop stays in lock. It also checks that en and en_q fall on the same edge into standby and rise on the same edge when one write clears standby and sets q_en. With this case, `python3 tb/run_logic.py` on the synthetic, tt, ss and ff tables gave failures = 0 and cases = 79.
+
+flow/synth.tcl (`yosys -c flow/synth.tcl`) gave 1853 generic cells with 254 flops, no latch and no flop without reset. A latch placed in a copy of the RTL made the script exit with an error.
 
 ## 3 Writes lost after reset
 

@@ -99,3 +99,7 @@ The figures of `signoff sim` of power_up on the working tree of 8abac40 (dev run
 In share the frequency moves about four times as much as vbn, so the frequency sets powerup_ns at every corner. At ss it enters 1% 5.7 ns after the row's 200 ns, and the row is an open item (signoff/pending). With the doubled capacitor both errors at the start of BAND still lie within 1% at tt, and only powerup_ns fails. At tt vbn and the frequency end RESET about 0.1% above their released values, where the centre current steps down by about 0.4% out of RESET and settles with the filter's 5 us (open item pfilt-after-reset). The ring runs for 200 ns at the 5 ps step, so the bench takes about four times the CPU of the former 90 ns deck.
 
 tests/test_power_up.py runs the measures on stand-in waveforms with known answers, feeds them broken inputs, and runs `signoff sim` of power_up at tt on a copy of the project with and without the patch tests/cases/power_up_gate_line_doubled.patch (C20 at 200 pF). The row power_up is met on the copy without the patch and missed with it (pytest run of 2026-12-22).
+
+## 8 Time step with the Q buffer
+
+With the Q output buffer and clock_load added to the deck's loads, the run at tt stopped at 26.75 ns with a time step too small at bias_ref's vset, 50 ps being the largest step between the ramp and the release. Copies of the deck of a pytest run of the power-up tests (2026-12-22) showed the cause: without the Q buffer the run ended, and without clock_load it stopped at the same point. With step_max at 20 ps the run with both ended, in 360 s of analysis against 329 s for the run without the Q buffer on the same loaded machine. The copy with the VIC's gate-line capacitor doubled (tests/cases/power_up_gate_line_doubled.patch, which the power-up tests apply) then stopped at 41.0 ns at 20 ps, also with the gear method or with trtol at 1, and ended at 10 ps (241 s of analysis). step_max is now 10 ps. The figures with the new loads come from the power_up bench in CI.
