@@ -97,6 +97,16 @@ Coqn clkqn 0 {10f*cscale}
 Nramp vdd 0 ramp_window
 Nrelease ring_rst 0 release_window
 .csparam t_ref={t_ref} step_ring={step_ring}
+* The released operating point is the last point of a sweep of temperature
+* from 27 C to the corner's, t_corner, in ten equal steps, as on the wake
+* deck: at ff and -40 C a single operating point and the reference run's
+* own found no solution once the Q buffer hung on the ring, and from the
+* sweep's last point both solve. The runner passes t_corner; there is no
+* default. Its second try sweeps from 1 C above the corner's temperature.
+.param settle_from=27
+.csparam settle_from={settle_from}
+.csparam settle_to={t_corner}
+.csparam settle_step={(t_corner-settle_from)/10}
 .save v(vdd) v(ring_rst) v(bias_rst) v(vbn) v(vbp) v(p2) v(n2)
 .tran 5p {tstop} 0 {step_max} uic
 
@@ -111,9 +121,16 @@ set wr_vecnames
 * released operating point
 alterparam settled=1
 reset
-op
-let vbn_final = v(vbn)
-let vbp_final = v(vbp)
+dc temp $&settle_from $&settle_to $&settle_step
+let last = length(v(vbn)) - 1
+let settled_temp = "temp-sweep"[last]
+if last ne 10 or abs(settled_temp - settle_to) > 1e-6
+  echo "error: the settled sweep did not end at the corner's temperature"
+end
+let vbn_sweep = v(vbn)
+let vbp_sweep = v(vbp)
+let vbn_final = vbn_sweep[last]
+let vbp_final = vbp_sweep[last]
 print vbn_final vbp_final
 
 * reference run of the ring from that point

@@ -153,6 +153,7 @@ Rgrid grid 0 1k
 * section 5.2); at 27 C the same deck solves. At tt and ss the sweep's last
 * point equals the single operating point to 1e-6 of vbp and the tail current.
 * The bench passes t_corner, the corner's temperature; there is no default.
+* The runner's second try sweeps from 1 C above the corner's temperature.
 .param settle_from=27
 .csparam settle_from={settle_from}
 .csparam settle_to={t_corner}

@@ -208,13 +208,23 @@ def power_up_figures(wave, reference, vbn_final):
 
 def bench():
     """One run of benches/power_up.sp: the released operating point, the reference run and the power-up run."""
-    log = spice.run("power_up", (spice.ROOT / "benches" / "power_up.sp").read_text())
-    folder = spice.run_folder("power_up")
+    # the released point swept from 27 C, then from 1 C above the corner's temperature
+    t_corner = spice.corner_celsius()
+    body = (spice.ROOT / "benches" / "power_up.sp").read_text()
+    try:
+        log = spice.run("power_up", body, params={"t_corner": t_corner})
+        tag = "power_up"
+    except spice.SimulationError as error:
+        print(f"power_up: no released point swept from 27 C ({error}); the sweep from the corner follows", flush=True)
+        tag = "power_up_corner"
+        log = spice.run(tag, body, params={"t_corner": t_corner, "settle_from": float(t_corner) + 1})
+    folder = spice.run_folder(tag)
     found = spice.values(log)
     if "vbn_final" not in found:
         raise spice.SimulationError("power_up: the released operating point printed no vbn_final")
     reference = reference_figures(measure.read_wrdata(folder / "power_up_ref.data"))
     figures, lines = power_up_figures(measure.read_wrdata(folder / "power_up.data"), reference, found["vbn_final"])
+    figures["released_start"] = 0 if tag == "power_up" else 1
     lines.insert(0, f"power_up: vbn {figures['vbn_band_v']:.5f} V against {figures['vbn_final_v']:.5f} V, "
                     f"ring {figures['freq_band_ghz']:.4f} GHz against {figures['freq_final_ghz']:.4f} GHz "
                     f"at the start of BAND ({figures['band_ns']:.1f} ns)")

@@ -17,6 +17,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import closed_loop, iq, measure, oscillator, spice, start  # noqa: E402
+from model.spice import corner_celsius  # noqa: E402
 from model import pump as pump_bench  # noqa: E402
 
 ROOT = spice.ROOT
@@ -620,20 +621,6 @@ WAKE_FOLLOWERS = ("xip.xcp.hp", "xip.xcp.hn")
 WAKE_OWN_START = ".nodeset v(xip.xcp.hp)=0.3 v(xip.xcp.hn)=0.3"
 
 
-def corner_celsius():
-    """The corner's temperature that signoff gives, C; there is no default."""
-    text = os.environ.get("SIGNOFF_TEMP")
-    if text is None:
-        raise spice.SimulationError("SIGNOFF_TEMP not set: run through 'signoff sim' or 'signoff run'")
-    try:
-        celsius = float(text)
-    except ValueError:
-        raise spice.SimulationError(f"SIGNOFF_TEMP is not a number: {text!r}") from None
-    if not -273.15 < celsius < 1000:
-        raise spice.SimulationError(f"SIGNOFF_TEMP is {text}")
-    return text.strip()
-
-
 def standby_figures():
     """Supply power of the whole IP in standby, then the wake deck from its solved nodes; returns the figures of both.
 
@@ -659,20 +646,23 @@ def standby_figures():
     # The wake's start is its first time point, the initial transient solution
     # that ngspice prints; the settled operating point before it prints none.
     # The deck sweeps the temperature from 27 C to the corner's for its
-    # settled operating point (doc/notes/wake.md, section 5.2).
+    # settled operating point, then from 1 C above the corner's, and last runs
+    # from its own start, with the pump's idle followers at 0.3 V
+    # (doc/notes/wake.md, sections 5 and 5.2). The try that solved is printed.
     t_corner = corner_celsius()
-    try:
-        wake = run_text("wake", start.with_nodesets(deck("wake"), solved), t_corner=t_corner)
-        tag = "wake"
-    except spice.SimulationError as error:
-        # Where the standby's nodes give no solution, the deck runs once more
-        # from its own start, with the pump's idle followers at 0.3 V
-        # (doc/notes/wake.md, section 5).
-        print(f"wake: no solution from the standby's nodes ({error}); its own start follows", flush=True)
-        tag = "wake_own_start"
-        wake = run_text(tag, deck("wake").replace("\n.end\n", f"\n{WAKE_OWN_START}\n.end\n"), t_corner=t_corner)
+    tries = [("wake", start.with_nodesets(deck("wake"), solved), {}),
+             ("wake_corner", start.with_nodesets(deck("wake"), solved), {"settle_from": float(t_corner) + 1}),
+             ("wake_own_start", deck("wake").replace("\n.end\n", f"\n{WAKE_OWN_START}\n.end\n"), {})]
+    for index, (tag, body, params) in enumerate(tries):
+        try:
+            wake = run_text(tag, body, t_corner=t_corner, **params)
+            break
+        except spice.SimulationError as error:
+            if index == len(tries) - 1:
+                raise
+            print(f"wake: no solution from try {index} ({error}); try {index + 1} follows", flush=True)
     start.printed(tag, (spice.run_folder(tag) / f"{tag}.log").read_text(), WAKE_START_NODES)
-    return found, wake | {"start": 0 if tag == "wake" else 1}
+    return found, wake | {"start": index}
 
 
 def blocks():

@@ -65,6 +65,20 @@ def run_folder(name):
 HANG_GUARD_MINUTES = 110
 
 
+def corner_celsius():
+    """The corner's temperature that signoff gives, C; there is no default."""
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise SimulationError("SIGNOFF_TEMP not set: run through 'signoff sim' or 'signoff run'")
+    try:
+        celsius = float(text)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_TEMP is not a number: {text!r}") from None
+    if not -273.15 < celsius < 1000:
+        raise SimulationError(f"SIGNOFF_TEMP is {text}")
+    return text.strip()
+
+
 def run(name, body, levels=(), params=None, timeout_minutes=HANG_GUARD_MINUTES, measures_may_fail=False,
         preamble=(), header=None):
     """Run one deck in its own folder and return its log. Any error or a cut-short run raises.

@@ -303,8 +303,9 @@ def test_missing_or_garbled_corner_temperature_fails(monkeypatch, text):
         run.corner_celsius()
 
 
-def test_wake_deck_sweeps_to_the_corner_temperature_with_no_default():
-    text = (BENCHES / "wake.sp").read_text()
+@pytest.mark.parametrize("name, levels", [("wake", "dc1.vbp_settled"), ("power_up", "vbn_sweep[last]")])
+def test_settled_point_sweeps_to_the_corner_temperature_with_no_default(name, levels):
+    text = (BENCHES / f"{name}.sp").read_text()
     # the bench passes t_corner; a default would let a wrong corner pass
     assert not re.search(r"^\.param\s+t_corner\b", text, re.MULTILINE)
     assert re.search(r"^\.csparam settle_to=\{t_corner\}$", text, re.MULTILINE)
@@ -312,4 +313,4 @@ def test_wake_deck_sweeps_to_the_corner_temperature_with_no_default():
     # no single operating point is left before the run, and the levels come from the sweep's plot
     control = text[text.index(".control"):]
     assert not re.search(r"^op$", control, re.MULTILINE)
-    assert "op1." not in control and "dc1.vbp_settled" in control
+    assert "op1." not in control and levels in control

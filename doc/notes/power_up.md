@@ -103,3 +103,7 @@ tests/test_power_up.py runs the measures on stand-in waveforms with known answer
 ## 8 Time step with the Q buffer
 
 With the Q output buffer and clock_load added to the deck's loads, the run at tt stopped at 26.75 ns with a time step too small at bias_ref's vset, 50 ps being the largest step between the ramp and the release. Copies of the deck of a pytest run of the power-up tests (2026-12-22) showed the cause: without the Q buffer the run ended, and without clock_load it stopped at the same point. With step_max at 20 ps the run with both ended, in 360 s of analysis against 329 s for the run without the Q buffer on the same loaded machine. The copy with the VIC's gate-line capacitor doubled (tests/cases/power_up_gate_line_doubled.patch, which the power-up tests apply) then stopped at 41.0 ns at 20 ps, also with the gear method or with trtol at 1, and ended at 10 ps (241 s of analysis). step_max is now 10 ps. The figures with the new loads come from the power_up bench in CI.
+
+## 9 Released operating point at ff
+
+In the CI run of 5c5a0f7 (2026-12-23) the deck at ff, with the Q buffer and clock_load on the ring, found no released operating point, and the reference run's own operating point failed the same way (dynamic and true gmin stepping and source stepping). The wake deck had met the same failure at -40 C (doc/notes/wake.md, section 5.2). The released operating point is now the last point of a sweep of temperature from 27 C to the corner's in ten steps, and the reference run that follows solved its operating point after it on a copy of the CI's ff deck. The runner passes the corner's temperature as t_corner.

@@ -118,3 +118,7 @@ Copies of the CI's wake decks, each with the standby's nodes of its own corner (
 | ff, -40 C | no solution | 0.319439 / 3.777573 |
 
 At tt and ss the sweep gives the single operating point's levels to 3 parts in 1e6, against the 1% band that the wake rows judge. Dev runs of standby and wake through the block bench's runner on this change (build/dev/env.sh, 2026-12-22) gave at tt the figures of section 5 to the printed digits (wake_us 0.0223, wake_itail_ns 22.28, start 0). At ff the run started from the standby's nodes (wake_start 0) and gave wake_us 0.0177, wake_vbp_ns 3.94, wake_itail_ns 17.70, wake_swing_ns 4.37, ring_start_ns 0 and freq_end_ghz 3.053; the wake deck took 273 s. The own start of section 5.1 stays as the runner's second try.
+
+### 5.3 Second try from the corner's temperature
+
+In the CI run of 5c5a0f7 (2026-12-23), with the Q buffer and clock_load added to the IP, the sweep's first point at 27 C found no solution at ss from the standby's nodes, which are solved at 125 C, and the deck ran from its own start (wake_start 1). The runner now tries the sweep from 27 C, then a sweep from 1 C above the corner's temperature down to it, both from the standby's nodes, and last the deck's own start. wake_start prints the try that solved (0, 1 or 2).
