@@ -47,8 +47,25 @@ Three attempts were recorded, each over the same 16 seeds:
 
 | Attempt | out_buffer | Worst departure (deg) | Sigma (deg) | Duty cycles | Ring stages alone, worst (deg) |
 |---|---|---|---|---|---|
-| 1 | as built: 4-fin pairs and mirrors, 70 uA tails, 2- and 1-fin gates | 25.6 | 12.3 | 0.38 to 0.61 | not taken |
+| 1 | as built: 4-fin pairs and mirrors, 70 uA tails, 2- and 1-fin gates | 25.6 | 12.3 | 0.38 to 0.61 | 2.07 |
 | 2 | a pre-amplifier in front, a sixth of a ring stage on vbp and vbn (128-fin pair, 32-fin loads, 64-fin tail) | 18.0 | 7.5 | 0.44 to 0.53 | 2.09 |
 | 3 | attempt 2 with the amplifiers four times as large (16-fin pairs and mirrors, 280 uA tails) and the following gates four times and twice as large | 11.5 | 5.2 | 0.47 to 0.52 | 2.09 |
 
-The last column takes the same spacing on the ring's own stages (p3 - n3 against n1 - p1), ahead of any buffer. Their worst seed departs 2.09 degrees, with a sigma of 1.07 degrees, from the offsets of the stages' pairs and triode loads on the ring's edge. That alone misses the 2-degree row, so no buffer can meet it on this ring, and the row stays open. Attempts 2 and 3 are not built. Each adds about 0.6 mW to each buffer and 128 fins of gate to its ring stage, and it changes the I output as well, with no CI run behind it yet (open item out-buffer-matching).
+The last column takes the same spacing on the ring's own stages (p3 - n3 against n1 - p1), ahead of any buffer (for attempt 1 from the iq_mismatch bench of the CI run of 5c5a0f7, 2026-12-23, which gave the same output figures as the dev run). Their worst seed departs 2.07 to 2.09 degrees, with a sigma of 1.07 degrees, from the offsets of the stages' pairs and triode loads on the ring's edge. That alone misses the 2-degree row, so no buffer can meet it on this ring, and the row stays open. Attempts 2 and 3 are not built. Each adds about 0.6 mW to each buffer and 128 fins of gate to its ring stage, and it changes the I output as well, with no CI run behind it yet (open item out-buffer-matching).
+
+## 5 Results of the CI run
+
+The block bench of the CI run of 5c5a0f7 (2026-12-23) gave the figures below, on the codes and Vd from its own oscillator tables. The duty cycles are the worst cycle's.
+
+| Corner | Point | Frequency (GHz) | Mean spacing (deg) | Worst departure (deg) | Duty I | Duty Q |
+|---|---|---|---|---|---|---|
+| tt | 3.0 GHz | 3.002 | 89.882 | 0.128 | 0.4999 | 0.5001 |
+| tt | 4.75 GHz | 4.755 | 89.952 | 0.063 | 0.5000 | 0.5000 |
+| ss | 3.0 GHz | 3.002 | 89.952 | 0.061 | 0.5000 | 0.5000 |
+| ss | 4.75 GHz | 4.754 | 89.960 | 0.053 | 0.5000 | 0.5000 |
+| ff | 3.0 GHz | 3.002 | 89.811 | 0.211 | 0.5001 | 0.5002 |
+| ff | 4.75 GHz | 4.754 | 89.937 | 0.072 | 0.4999 | 0.5001 |
+
+The row iq_phase_spacing (at most 1 degree) is met at every corner, with the least margin at ff and 3.0 GHz. On the vco bench at 4.75 GHz the Q buffer draws 0.166 mW at tt (16.97 mW with it and 16.81 mW without), 0.131 mW at ss and 0.222 mW at ff. The loop bench's power in lock at tt, with Q on, is 17.36 mW, against 17.03 mW before the Q buffer and the paired loads (CI run of a2877dd).
+
+With every local net's wire load at 0.3 fF (dev runs of 2026-12-22 through build/dev/env.sh with CWIRE, on the codes of tests/cases/ tables), the worst departure is 0.125 and 0.064 degrees at 3.0 and 4.75 GHz at tt, 0.062 and 0.056 at ss and 0.208 and 0.073 at ff, with every duty cycle within 0.0002 of 0.5. The wire-load sweep of `make wireload` was not run.

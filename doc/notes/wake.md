@@ -121,4 +121,4 @@ At tt and ss the sweep gives the single operating point's levels to 3 parts in 1
 
 ### 5.3 Second try from the corner's temperature
 
-In the CI run of 5c5a0f7 (2026-12-23), with the Q buffer and clock_load added to the IP, the sweep's first point at 27 C found no solution at ss from the standby's nodes, which are solved at 125 C, and the deck ran from its own start (wake_start 1). The runner now tries the sweep from 27 C, then a sweep from 1 C above the corner's temperature down to it, both from the standby's nodes, and last the deck's own start. wake_start prints the try that solved (0, 1 or 2).
+In the CI run of 5c5a0f7 (2026-12-23), with the Q buffer and clock_load added to the IP, the sweep's first point at 27 C found no solution at ss from the standby's nodes, which are solved at 125 C, and the deck ran from its own start (wake_start 1). The runner now tries the sweep from 27 C, then a sweep from 1 C above the corner's temperature down to it, both from the standby's nodes, and last the deck's own start. wake_start prints the try that solved (0, 1 or 2). In a dev run at ss on 088dfc2 (2026-12-23) the second try failed as well, at 126 C, so the wake deck at ss runs from its own start (open item wake-start-ss).
