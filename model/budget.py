@@ -531,16 +531,10 @@ def edge_group(stages, slews, spectra):
 
 def temperature_k():
     """The corner's temperature that signoff gives, K; there is no default."""
-    text = os.environ.get("SIGNOFF_TEMP")
-    if text is None:
-        raise ValueError("SIGNOFF_TEMP not set: run through 'signoff sim' or 'signoff run'")
     try:
-        celsius = float(text)
-    except ValueError:
-        raise ValueError(f"SIGNOFF_TEMP is not a number: {text!r}") from None
-    if not math.isfinite(celsius):
-        raise ValueError(f"SIGNOFF_TEMP is {text}")
-    return celsius + 273.15
+        return float(spice.corner_celsius()) + 273.15
+    except spice.SimulationError as error:
+        raise ValueError(str(error)) from None
 
 
 # -----------------------------------------------------------------------------
