@@ -99,10 +99,10 @@ pump: models
 power_up: models
 	$(call run_bench,power_up,$(CORNER),build/power_up-$(CORNER),)
 
-# Operating points of the reference and its copies over 64 fixed mismatch
-# seeds, at tt alone.
+# Operating points of the reference and its copies over fixed mismatch seeds,
+# 64 at tt and ss and 256 at ff.
 mismatch: models
-	$(call run_bench,mismatch,tt,build/mismatch-tt,)
+	$(call run_bench,mismatch,$(CORNER),build/mismatch-$(CORNER),)
 
 # I/Q spacing of the ring over 16 fixed mismatch seeds at 4.75 GHz, at tt alone.
 iq_mismatch: models

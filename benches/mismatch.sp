@@ -35,11 +35,15 @@ Vrst   rst    0 0
 * -----------------------------------------------------------------------------
 * The VIC's inputs sit at vdd/2 plus and minus half of Vd. The pump's outputs
 * are held at vdd/2 plus and minus half of its own Vd, so the currents that
-* the sources take are the pump's up currents.
+* the sources take are the pump's up currents. Rcm ties their common node to
+* ground, and altered to 1T it leaves the pump's common mode free, at v(cm).
 Vinp   inp    0 {vdd/2}
 Vinn   inn    0 {vdd/2}
-Vlfp   lfp    0 {vdd/2}
-Vlfn   lfn    0 {vdd/2}
+Vlfp   lfp    cm  {vdd/2}
+Vlfn   lfn    cm  {vdd/2}
+Rcm    cm     0   1
+* common-mode current for the feedback's gain, 0 but in that run
+Icm    0      cm  0
 
 * -----------------------------------------------------------------------------
 * Reference and copies
@@ -55,5 +59,9 @@ Vdnb   dnb    0 {vdd}
 X3 up upb dn dnb pump4 pump3 pump2 pump1 pump0 en iref lfp lfn vdd 0 charge_pump
 
 .options rshunt=1e9
+* Direct Newton fails on every state of this deck and gmin stepping then
+* finds each point in about 0.6 s. Source stepping from the start finds the
+* same points, within 0.01 mV and 3 ppm of a current, in a third of the time.
+.options noopiter gminsteps=0
 
 .end

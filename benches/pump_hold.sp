@@ -85,13 +85,19 @@ X24 lfp4 lfn4 vdd 0 loop_filter
 .model step_window_model step_window f_ref=250meg t_first=1n hwin={win_h}
 + lead=150p lead_f=30p trail=200p trail_f=100p
 Nwin early_src 0 step_window_model
-.tran 1p 45n 0 {step_max}
+.tran 1p 125n 0 {step_max}
 
-* common mode in lock over five cycles
-.meas tran vcm_lock_start avg par('(v(lfp4)+v(lfn4))/2') from=21n to=25n
-.meas tran vcm_lock       avg par('(v(lfp4)+v(lfn4))/2') from=41n to=45n
-.meas tran vcm_lock_move_mv param='(vcm_lock-vcm_lock_start)*1e3'
-.meas tran vd_lock_mv find par('(v(lfp4)-v(lfn4))*1e3') at=44.9n
+* Common mode in lock. It starts 100 mV under vdd/2 and settles in about 20 ns at tt and 30 ns at ss, so
+* the last 20 ns show the settled level, and a peak above that level would
+* show a feedback that rings.
+.meas tran vcm_lock_start avg par('(v(lfp4)+v(lfn4))/2') from=101n to=105n
+.meas tran vcm_lock       avg par('(v(lfp4)+v(lfn4))/2') from=121n to=125n
+.meas tran vcm_lock_peak  max par('(v(lfp4)+v(lfn4))/2') from=5n to=125n
+.meas tran vcm_lock_move_mv     param='(vcm_lock-vcm_lock_start)*1e3'
+.meas tran vcm_ref_lock   avg v(x23.vcm_ref) from=121n to=125n
+.meas tran vcm_lock_error_mv    param='(vcm_lock-vcm_ref_lock)*1e3'
+.meas tran vcm_lock_overshoot_mv param='(vcm_lock_peak-vcm_lock)*1e3'
+.meas tran vd_lock_mv find par('(v(lfp4)-v(lfn4))*1e3') at=124.9n
 
 * hold with en low, at the operating point
 .meas tran leak_ua find par('(i(Vhold_p)-i(Vhold_n))/2*1e6') at=0

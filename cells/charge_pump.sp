@@ -29,24 +29,25 @@ Niref_n       bn        en        iref      vss  nmos_lvt l=20n nfin=1  delvtran
 Niref_p       bn        enb       iref      vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 Nbn_off       bn        enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
-* bias_ref's output diode twelve times over, its source resistor included:
-* 120 uA from the 10 uA reference, 0.12 V a side
-Nfeed_p       bp        bn        srcfeed   vss  nmos_lvt l=40n nfin=768 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(768),1)}
-R3 srcfeed vss {1k*rscale}
+* bias_ref's output diode 24 times over, its source resistor included:
+* 240 uA from the 10 uA reference, 0.12 V a side
+Nfeed_p       bp        bn        srcfeed   vss  nmos_lvt l=40n nfin=1536 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1536),1)}
+R3 srcfeed vss {500*rscale}
 * The units take no degeneration, which would cost their output compliance,
-* so they match the master by fins and length alone. 768 fins at l=80n for
-* 120 uA, 24 fins a 3.75 uA unit: weak inversion, where a unit keeps its
+* so they match the master by fins and length alone. 1536 fins at l=80n for
+* 240 uA, 24 fins a 3.75 uA unit: weak inversion, where a unit keeps its
 * saturation within 0.2 V at ss and 125 C (4 fins at l=320n needed 0.37 V).
 * A unit in weak inversion turns more of its threshold offset into current,
 * and at 16 fins a unit the spread at code 12 was 7.3% over 64 seeds. 32
 * fins gave 6.6%, but their larger unit nodes moved the balance at the low
-* end of the reach to -2.08 ps.
-Nmaster_p     bp        bp        vdd       vdd  pmos_lvt l=80n nfin=768 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(768),1)}
+* end of the reach to -2.08 ps. The master at 768 fins gave 2.9% of a 7.8%
+* sigma at code 12 at ff and -40 C, so it and its feed were doubled.
+Nmaster_p     bp        bp        vdd       vdd  pmos_lvt l=80n nfin=1536 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1536),1)}
 * pull-up, 1 fin: holds every PMOS unit off while en is low
 Nbp_off       bp        en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
-* 192 fins each at l=80n, the units' density: the NMOS master takes a
-* quarter of the PMOS master's 120 uA, 30 uA
+* 192 fins each at l=80n, the units' density: the NMOS master takes an
+* eighth of the PMOS master's 240 uA, 30 uA
 Nfeed_n       bnc       bp        vdd       vdd  pmos_lvt l=80n nfin=192 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(192),1)}
 Nmaster_n     bnc       bnc       vss       vss  nmos_lvt l=80n nfin=192 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(192),1)}
 Nbnc_off      bnc       enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
@@ -56,6 +57,7 @@ Nbnc_off      bnc       enb       vss       vss  nmos_lvt l=20n nfin=1  delvtran
 * -----------------------------------------------------------------------------
 * The feedback moves the NMOS master, so it reaches the filter only through
 * the output switches while a pulse is on and never while the pump is idle.
+
 * vdd/2 reference, 1.75 uA, switch and foot at 2 fins with equal drops
 * The foot stays on, so the divider rests at vss while the pump is off.
 * Cut at both ends it floated on a few pA of leakage, and at ff and -40 C
@@ -65,27 +67,32 @@ R1 div_top vcm_ref {200k*rscale}
 R2 vcm_ref div_bot {200k*rscale}
 Ndiv_bot      div_bot   vdd       vss       vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 
-* NMOS sense pair against a reference of twice its width, mirrored 1 to 1 into bnc
-Nsense_np     pc        lfp       sn_tail   vss  nmos_lvt l=40n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
-Nsense_nn     pc        lfn       sn_tail   vss  nmos_lvt l=40n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
-Nsense_nsw    sn_tail   en        vss       vss  nmos_lvt l=20n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
-Nref_n        bnc       vcm_ref   rn_tail   vss  nmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
-Nref_nsw      rn_tail   en        vss       vss  nmos_lvt l=20n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
-Nmirror_pc    pc        pc        vdd       vdd  pmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
-Nmirror_po    bnc       pc        vdd       vdd  pmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+* The feedback senses the average of hp and hn, which the idle followers
+* hold at lfp and lfn, so it sees the common mode alone at every Vd and puts
+* no load on the filter. Each follower's offset grows with its load, and the
+* unit nodes take that offset into every pulse: at 100k a side the ends of the
+* reach gave -2.30 and +2.04 ps at tt, at 1M -2.16 and +1.91 ps.
+R4 hp vavg {1meg*rscale}
+R5 hn vavg {1meg*rscale}
 
-* PMOS sense pair, built the same way
-Nsense_pp     nc        lfp       sp_tail   vdd  pmos_lvt l=40n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
-Nsense_pn     nc        lfn       sp_tail   vdd  pmos_lvt l=40n nfin=4  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
-Nsense_psw    sp_tail   enb       vdd       vdd  pmos_lvt l=20n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
-Nref_p        bnc       vcm_ref   rp_tail   vdd  pmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
-Nref_psw      rp_tail   enb       vdd       vdd  pmos_lvt l=20n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
-Nmirror_nc    nc        nc        vss       vss  nmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
-Nmirror_no    bnc       nc        vss       vss  nmos_lvt l=40n nfin=8  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(8),1)}
+* NMOS pair, vavg against vcm_ref on one tail switch, mirrored 1 to 1 into
+* bnc. Threshold offsets of the pair and mirror set the common mode's spread,
+* so each device has 32 fins (4.4 mV rms), at l=160n to hold the pair near
+* 26 uA. 16-fin pairs at l=40n gave a sigma of 8.1 mV over 24 seeds at tt,
+* 32 fins 6.3 mV and 64 fins 5.2 mV, where the followers' own offsets begin
+* to dominate.
+Nsense_n      pc        vavg      n_tail    vss  nmos_lvt l=160n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nref_n        bnc       vcm_ref   n_tail    vss  nmos_lvt l=160n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nsense_nsw    n_tail    en        vss       vss  nmos_lvt l=20n  nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
+Nmirror_pc    pc        pc        vdd       vdd  pmos_lvt l=160n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nmirror_po    bnc       pc        vdd       vdd  pmos_lvt l=160n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
 
-* The currents of both pairs rise with the differential voltage, while only
-* their difference reaches bnc. The even-order error is cancelled, so the common
-* mode moves by about 20 mV at 0.2 V differential.
+* PMOS pair, built the same way
+Nsense_p      nc        vavg      p_tail    vdd  pmos_lvt l=160n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nref_p        bnc       vcm_ref   p_tail    vdd  pmos_lvt l=160n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nsense_psw    p_tail    enb       vdd       vdd  pmos_lvt l=20n  nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
+Nmirror_nc    nc        nc        vss       vss  nmos_lvt l=160n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
+Nmirror_no    bnc       nc        vss       vss  nmos_lvt l=160n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
 
 * -----------------------------------------------------------------------------
 * Code selection
@@ -295,11 +302,9 @@ Nsnk_dn_off   snk_dn      en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtr
 
 * feedback mirrors and tails, each at the rail that stops its current
 Npc_off       pc          en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Nsn_off       sn_tail     en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Nrn_off       rn_tail     enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nsn_off       n_tail      en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 Nnc_off       nc          enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Nsp_off       sp_tail     enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Nrp_off       rp_tail     enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nsp_off       p_tail      enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * Followers: tail bias to vss, and every inner node to the rail at which
 * none of its devices conducts. hp and hn go to vdd, and the idle switches
@@ -339,11 +344,10 @@ C10   div_top      vss {cwire}
 C11   vcm_ref      vss {cwire}
 C12   div_bot      vss {cwire}
 C13   pc           vss {cwire}
-C14   sn_tail      vss {cwire}
-C15   rn_tail      vss {cwire}
+C14   n_tail       vss {cwire}
+C15   vavg         vss {cwire}
 C16   nc           vss {cwire}
-C17   sp_tail      vss {cwire}
-C18   rp_tail      vss {cwire}
+C17   p_tail       vss {cwire}
 C19   gp4          vss {cwire}
 C20   gn4          vss {cwire}
 C21   gp3          vss {cwire}

@@ -7,7 +7,8 @@
 * -----------------------------------------------------------------------------
 * Control inversion
 * -----------------------------------------------------------------------------
-* 16 fins: enb drives about 1900 fins of switch gate
+* 16 fins: enb drives about 4400 fins of switch gate, an edge of about
+* 0.3 ns at tt, which also softens the kick on pbias at a wake
 N30 enb    en    vss    vss nmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
 N31 enb    en    vdd    vdd pmos_lvt l=20n nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}
 * band3b to band0b are NANDs with en, so standby also opens the band
@@ -65,10 +66,24 @@ R6  srcref vdd {625*rscale}
 * 512 fins over 80k/512 less the switch's 11 Ohm at tt
 N44 pbias pbias srcm2 vdd pmos_lvt l=40n nfin=512 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(512),1)}
 R7  srcm2 swm2 {145.1*rscale}
-* Source switches of the main part, with the full supply as drive. 640 fins
-* each, a few ohms against the resistors above them.
-N45 swn3 en  vss vss nmos_lvt l=20n nfin=640 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(640),1)}
-N46 swm2 enb vdd vdd pmos_lvt l=20n nfin=640 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(640),1)}
+* Source switches of the main part, with the full supply as drive. Each is
+* a stack of two 1280-fin devices, the on-resistance of one 640-fin device
+* (8 and 11 Ohm at tt), so it follows the corners as before.
+N45 swn3  en  midn3 vss nmos_lvt l=20n nfin=1280 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1280),1)}
+N47 midn3 en  vss   vss nmos_lvt l=20n nfin=1280 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1280),1)}
+N46 swm2  enb midm2 vdd pmos_lvt l=20n nfin=1280 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1280),1)}
+N48 midm2 enb vdd   vdd pmos_lvt l=20n nfin=1280 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1280),1)}
+* Standby ties each stack's middle to the far rail, so the device next to
+* the main part sees 0.3 V of reverse gate drive and its leakage no longer
+* reaches the keeper's line. The outer device's leakage now flows from rail
+* to rail (about 10 uA at ss and 125 C). Single 640-fin switches leaked 1.1
+* and 2.9 uA through the main part there and moved the kept level by
+* +2.3 mV. At the same on-resistance, devices of 60 nm leak about half as
+* much, and plain stacks nearly as much.
+* 4 fins: each tie holds its node within 15 mV of its rail against up to
+* 8 uA of the outer device's leakage.
+N49 midn3 en  vdd   vdd pmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
+N50 midm2 enb vss   vss nmos_lvt l=20n nfin=4 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(4),1)}
 * 1M across each switch gives the main part's sources a defined level while
 * it is off, for under 1 uA. Without them the vco deck at band 3 and ff found
 * no operating point, with source stepping failing as well as gmin stepping.
@@ -247,5 +262,7 @@ C23 srcn3  vss {cwire}
 C24 srcm2  vss {cwire}
 C26 swn3   vss {cwire}
 C39 swm2   vss {cwire}
+C47 midn3  vss {cwire}
+C48 midm2  vss {cwire}
 
 .ends vic

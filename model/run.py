@@ -620,6 +620,21 @@ WAKE_FOLLOWERS = ("xip.xcp.hp", "xip.xcp.hn")
 
 WAKE_OWN_START = ".nodeset v(xip.xcp.hp)=0.3 v(xip.xcp.hn)=0.3"
 
+# Forced keeper offset of the second wake run at ss. The keeper's step (pbias
+# in standby less pbias running, band 8, gain 4) has a sigma of 2.020 mV over
+# the mismatch bench's seeds 2001 to 2064 at ss (dev run of 2026-12-23), on a
+# nominal step of +0.84 mV that holds the standby leakage's move. The step
+# rises by 0.751 mV for each mV on the keeper's PMOS diode, so +8.07 mV there
+# gives +6.90 mV at ss nominal, the nominal step plus three sigma, on the side
+# that slows the wake.
+KEEPER_FORCED_DEVICE = "xip.xvic.n2"
+KEEPER_FORCED_DVT = 8.07e-3
+KEEPER_FORCED_STEP_MV = 6.90
+# The wake deck holds the whole IP at band 3, so its step can differ a little
+# from the mismatch deck's (+6.285 against +6.262 mV for +7.22 mV in a dev run
+# of 2026-12-23). A doubled or sign-swapped offset lands over 5 mV away.
+KEEPER_STEP_TOLERANCE_MV = 1.0
+
 
 def standby_figures():
     """Supply power of the whole IP in standby, then the wake deck from its solved nodes; returns the figures of both.
@@ -643,26 +658,101 @@ def standby_figures():
     missing = [node for node in WAKE_FOLLOWERS if node not in solved]
     if missing:
         raise spice.SimulationError(f"wake: the standby's solution has no {', '.join(missing)}")
-    # The wake's start is its first time point, the initial transient solution
-    # that ngspice prints; the settled operating point before it prints none.
-    # The deck sweeps the temperature from 27 C to the corner's for its
-    # settled operating point, then from 1 C above the corner's, and last runs
-    # from its own start, with the pump's idle followers at 0.3 V
-    # (doc/notes/wake.md, sections 5 and 5.2). The try that solved is printed.
+    wake, wake_log = wake_run("wake", deck("wake"), solved)
+
+    # the same wake with the keeper's offset forced, at ss alone
+    # It starts from the wake's own first time point, the standby state of the
+    # same deck, because from the standby deck's nodes no try solved at ss with
+    # the offset forced (design notes on standby and wake, section 6.2).
+    if os.environ.get("SIGNOFF_CORNER") == "ss":
+        forced, _ = wake_run("wake_keeper", keeper_forced(deck("wake")),
+                             start.mapped(start.solution(wake_log), WAKE_PATHS))
+        keeper_checked(forced)
+        wake |= {"keeper_forced_us": forced["wake_us"], "keeper_forced_step_mv": forced["keeper_step_mv"],
+                 "keeper_forced_start": forced["start"]}
+    return found, wake
+
+
+def wake_run(tag, body, solved):
+    """The wake deck from solved nodes, through the tries below; returns its figures with the try, and its log.
+
+    The wake's start is its first time point, the initial transient solution
+    that ngspice prints; the settled operating point before it prints none.
+    The deck sweeps the temperature from 27 C to the corner's for its settled
+    operating point, then from 1 C above the corner's, and last runs from its
+    own start, with the pump's idle followers at 0.3 V (design notes on
+    standby and wake, sections 5 and 5.2). The try that solved is printed.
+    """
     t_corner = corner_celsius()
-    tries = [("wake", start.with_nodesets(deck("wake"), solved), {}),
-             ("wake_corner", start.with_nodesets(deck("wake"), solved), {"settle_from": float(t_corner) + 1}),
-             ("wake_own_start", deck("wake").replace("\n.end\n", f"\n{WAKE_OWN_START}\n.end\n"), {})]
-    for index, (tag, body, params) in enumerate(tries):
+    tries = [(tag, start.with_nodesets(body, solved), {}),
+             (f"{tag}_corner", start.with_nodesets(body, solved), {"settle_from": float(t_corner) + 1}),
+             (f"{tag}_own_start", body.replace("\n.end\n", f"\n{WAKE_OWN_START}\n.end\n"), {})]
+    for index, (name, text, params) in enumerate(tries):
         try:
-            wake = run_text(tag, body, t_corner=t_corner, **params)
+            wake = run_text(name, text, t_corner=t_corner, **params)
             break
         except spice.SimulationError as error:
             if index == len(tries) - 1:
                 raise
-            print(f"wake: no solution from try {index} ({error}); try {index + 1} follows", flush=True)
-    start.printed(tag, (spice.run_folder(tag) / f"{tag}.log").read_text(), WAKE_START_NODES)
-    return found, wake | {"start": index}
+            print(f"{tag}: no solution from try {index} ({error}); try {index + 1} follows", flush=True)
+    log = (spice.run_folder(name) / f"{name}.log").read_text()
+    start.printed(name, log, WAKE_START_NODES)
+    if "wake_us" not in wake:
+        raise spice.SimulationError(f"{name}: the wake deck printed no wake_us")
+    return wake | {"start": index}, log
+
+
+def keeper_forced(body):
+    """The wake deck with the keeper's offset forced and its step printed.
+
+    reset in ngspice undoes an alter, so the offset is set again after every
+    reset. The step is pbias at the end of standby less its settled level.
+    """
+    alter = f"alter @n.{KEEPER_FORCED_DEVICE}[delvtrand]={KEEPER_FORCED_DVT:.6g}"
+    head, control = body.split("\n.control\n", 1)
+    anchors = {
+        ".tran ": 1,
+        "let vbp_settled = v(xip.vbp)[last]": 1,
+        "reset": 2,
+        "rusage": 1,
+    }
+    lines = control.splitlines()
+    counts = {anchor: sum(line.strip() == anchor for line in lines) for anchor in anchors}
+    counts[".tran "] = sum(line.startswith(".tran ") for line in head.splitlines())
+    for anchor, count in anchors.items():
+        if counts[anchor] != count:
+            raise spice.SimulationError(f"wake_keeper: the wake deck has {counts[anchor]} lines "
+                                        f"'{anchor.strip()}', not {count}")
+
+    head = head.replace("\n.tran ", "\n.save v(xip.xvic.pbias)\n.tran ", 1)
+    forced = [alter]
+    for line in lines:
+        if line.strip() == "rusage":
+            forced += [f"let keeper_forced_dvt = @n.{KEEPER_FORCED_DEVICE}[delvtrand]",
+                       "let keeper_at = wake_edge - 1e-9",
+                       "let keeper_pbias_standby = -1",
+                       "meas tran keeper_pbias_standby find v(xip.xvic.pbias) at=$&keeper_at",
+                       "let keeper_step_mv = (keeper_pbias_standby - dc1.keeper_pbias_settled)*1e3",
+                       "print keeper_forced_dvt keeper_step_mv"]
+        forced.append(line)
+        if line.strip() == "reset":
+            forced.append(alter)
+        if line.strip() == "let vbp_settled = v(xip.vbp)[last]":
+            forced.append("let keeper_pbias_settled = v(xip.xvic.pbias)[last]")
+    return head + "\n.control\n" + "\n".join(forced) + "\n"
+
+
+def keeper_checked(figures):
+    """The forced run must read back the stated offset and show the stated step."""
+    for name in ("keeper_forced_dvt", "keeper_step_mv"):
+        if name not in figures:
+            raise spice.SimulationError(f"wake_keeper: the run printed no {name}")
+    if abs(figures["keeper_forced_dvt"] - KEEPER_FORCED_DVT) > 1e-9:
+        raise spice.SimulationError(f"wake_keeper: {KEEPER_FORCED_DEVICE} read back delvtrand "
+                                    f"{figures['keeper_forced_dvt']:.6g} V, not {KEEPER_FORCED_DVT:.6g} V")
+    if abs(figures["keeper_step_mv"] - KEEPER_FORCED_STEP_MV) > KEEPER_STEP_TOLERANCE_MV:
+        raise spice.SimulationError(f"wake_keeper: keeper step {figures['keeper_step_mv']:+.3f} mV, "
+                                    f"not {KEEPER_FORCED_STEP_MV:+.3f} mV within {KEEPER_STEP_TOLERANCE_MV} mV")
 
 
 def blocks():
@@ -707,6 +797,8 @@ def blocks():
         "pump_off_leak_ua": first["hold"]["leak_ua"],
         "pump_off_idd_ua": first["hold"]["idd_off"] * 1e6,
         "pump_lock_cm_move_mv": first["hold"]["vcm_lock_move_mv"],
+        "pump_lock_cm_error_mv": first["hold"]["vcm_lock_error_mv"],
+        "pump_lock_cm_overshoot_mv": first["hold"]["vcm_lock_overshoot_mv"],
         "pump_lock_vd_mv": first["hold"]["vd_lock_mv"],
         "pole_mhz": first["pole"] / 1e6,
         "cm_offset_mv": first["force"]["cm_offset_mv"],
@@ -728,6 +820,10 @@ def blocks():
         "standby_c2c_tail_ua": first["standby"]["c2c_tail_ua"],
         "divider_top_ghz": top / 1e9,
     }
+    if corner == "ss":
+        figures |= {"wake_keeper_forced_us": first["wake"]["keeper_forced_us"],
+                    "wake_keeper_forced_step_mv": first["wake"]["keeper_forced_step_mv"],
+                    "wake_keeper_forced_start": first["wake"]["keeper_forced_start"]}
     for tag, result in divider.items():
         figures[f"{tag}_miscounts"] = result["miscounts"]
         figures[f"{tag}_start"] = result["start"]

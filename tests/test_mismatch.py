@@ -157,35 +157,166 @@ def test_state_puts_vd_with_its_sign_across_the_inputs():
 
 
 def test_operating_points_measure_the_top_then_after_reset_then_in_reset():
-    lines = mismatch.operating_points(0.7)
+    lines = mismatch.operating_points(0.7, 0.228)
     rst = [levels([line])["vrst"] for line in lines if line.startswith("alter vrst")]
-    assert rst == [0.0, 0.0, 1.0 * 0.7]
+    assert rst == [0.0, 0.0, 1.0 * 0.7, 0.0]
     text = "\n".join(lines)
     assert text.index("centre_after") < text.index("centre_reset")
     # the standby op sets en low and back before the RESET op
     assert text.index("alter ven dc=0") < text.index("let pbias_standby") < text.index("alter ven dc=0.7")
 
 
-def test_bench_refuses_another_corner(monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
-    with pytest.raises(ValueError, match="set at tt"):
+def test_free_common_mode_runs_last_with_up_and_down_on():
+    lines = mismatch.operating_points(0.7, 0.228)
+    text = "\n".join(lines)
+    assert text.index("centre_reset") < text.index("alter rcm = 1e12") < text.index("let cm_pos")
+    assert text.index("let cm_pos") < text.index("let cm_neg")
+    free = mismatch.free_lines(0.7, 0.228, -1)
+    found = levels([line for line in free if "dc=" in line])
+    assert (found["vup"], found["vupb"], found["vdn"], found["vdnb"]) == (0.7, 0.0, 0.7, 0.0)
+    # the common node is free, so the sources carry Vd alone, with its sign
+    assert found["vlfp"] - found["vlfn"] == pytest.approx(-0.228, rel=1e-6)
+    assert found["vlfp"] + found["vlfn"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_the_gain_probe_runs_on_the_nominal_deck_alone():
+    assert "let cm_probe = v(cm)" not in mismatch.operating_points(0.7, 0.228)
+    assert "let cm_probe = v(cm)" in mismatch.operating_points(0.7, 0.228, nominal=True)
+
+
+def test_each_seed_reads_back_its_probe():
+    text = "\n".join(mismatch.operating_points(0.7, 0.228))
+    assert f"@n.{mismatch.PROBE}[delvtrand]" in text
+    assert "offset_probe" in mismatch.SEED_FIGURES
+
+
+def test_bench_refuses_a_corner_without_seeds(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
+    with pytest.raises(ValueError, match="nokit"):
         mismatch.bench()
     monkeypatch.delenv("SIGNOFF_CORNER")
     with pytest.raises(ValueError, match="no corner"):
         mismatch.bench()
 
 
+def test_seeds_are_distinct_and_sized_by_corner():
+    counts = {corner: len(seeds) for corner, seeds in mismatch.SEEDS.items()}
+    assert counts == {"tt": 64, "ss": 64, "ff": 256}
+    every = [seed for seeds in mismatch.SEEDS.values() for seed in seeds]
+    assert len(set(every)) == len(every)
+    # the seeds on which the earlier sizes were chosen are not reused
+    assert not set(every) & set(range(1, 65))
+
+
 # -----------------------------------------------------------------------------
-# ss header for the headroom runs
+# Bound on a sigma
 # -----------------------------------------------------------------------------
 
-TT_HEADER = """* tt
-.include /models/7nm_TT.pm
+@pytest.mark.parametrize("probability, dof, expected", [
+    (0.05, 1, 0.0039321), (0.05, 10, 3.94030), (0.95, 10, 18.3070), (0.05, 63, 45.7414), (0.05, 255, 219.025)])
+def test_chi_square_quantiles_of_the_tables(probability, dof, expected):
+    assert mismatch.chi2_quantile(probability, dof) == pytest.approx(expected, rel=2e-5)
+
+
+def test_bound_factor_at_64_and_256_seeds():
+    assert mismatch.bound_factor(64) == pytest.approx(1.1736, abs=5e-5)
+    assert mismatch.bound_factor(256) == pytest.approx(1.0790, abs=5e-5)
+    # the two-sided or the lower quantile give other factors
+    assert mismatch.bound_factor(64, 0.975) > 1.2
+    assert mismatch.bound_factor(64) != pytest.approx(1 / 1.1736, rel=0.05)
+
+
+def test_bound_factor_falls_towards_one_with_more_seeds():
+    factors = [mismatch.bound_factor(n) for n in (8, 64, 256, 4096)]
+    assert factors == sorted(factors, reverse=True)
+    assert 1 < factors[-1] < 1.03
+
+
+# -----------------------------------------------------------------------------
+# Offsets drawn
+# -----------------------------------------------------------------------------
+
+def test_drawn_offsets_pass():
+    assert mismatch.offsets_drawn({1001: 1.2e-3, 1002: -0.4e-3, 1003: 2.1e-4})
+
+
+def test_equal_seeds_fail():
+    # what a lost seed gives: every seed draws the same offsets
+    with pytest.raises(ValueError, match="same offset"):
+        mismatch.offsets_drawn({1001: 7.31e-4, 1002: 7.31e-4, 1003: 7.31e-4})
+
+
+def test_a_lost_mismatch_switch_fails():
+    with pytest.raises(ValueError, match="no offset"):
+        mismatch.offsets_drawn({1001: 0.0, 1002: 0.0})
+    with pytest.raises(ValueError, match="no offset"):
+        mismatch.offsets_drawn({1001: 1e-3, 1002: float("nan")})
+
+
+# -----------------------------------------------------------------------------
+# Common mode and headroom
+# -----------------------------------------------------------------------------
+
+def test_spread_in_millivolts():
+    mean, sigma = mismatch.spread_mv([0.340, 0.350, 0.360])
+    assert mean == pytest.approx(350.0, rel=1e-9)
+    assert sigma == pytest.approx(10.0, rel=1e-9)
+
+
+def test_three_sigma_ends_are_taken_from_the_nominal():
+    low, high = mismatch.three_sigma_cm(-8.0, 5.0, -6.0)
+    assert (low, high) == (pytest.approx(-17.0, rel=1e-9), pytest.approx(13.0, rel=1e-9))
+
+
+def unit_figures(source, sink):
+    return {f"hr_{name}_{'pos' if sign > 0 else 'neg'}": (sink if node == "0" else source)
+            for name, _, _, node, sign in mismatch.UNITS}
+
+
+def test_a_low_common_mode_takes_headroom_from_the_sinks():
+    found = unit_figures(source=120.0, sink=60.0)
+    assert mismatch.headroom_3s(found, "hr_{name}_{side}", -40.0, 5.0) == pytest.approx(20.0, rel=1e-9)
+    # with the sign swapped the sinks would keep 100 mV and the sources set the figure
+    assert mismatch.headroom_3s(found, "hr_{name}_{side}", -5.0, 40.0) == pytest.approx(55.0, rel=1e-9)
+
+
+def test_headroom_below_saturation_is_negative():
+    found = unit_figures(source=30.0, sink=90.0)
+    assert mismatch.headroom_3s(found, "hr_{name}_{side}", -10.0, 50.0) == pytest.approx(-20.0, rel=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Loop inputs
+# -----------------------------------------------------------------------------
+
+def test_bound_box_takes_every_end_of_each_input():
+    box = mismatch.bound_box("ss")
+    given = mismatch.LOOP_RUN["ss"]
+    assert len(box) == 8
+    for key in given:
+        ends = sorted({round(entry[key] / given[key], 9) for entry in box})
+        assert ends == [pytest.approx(1 - mismatch.LOOP_BOUND), pytest.approx(1 + mismatch.LOOP_BOUND)]
+
+
+def test_every_corner_has_its_loop_inputs():
+    assert set(mismatch.LOOP_RUN) == set(mismatch.SEEDS)
+    for given in mismatch.LOOP_RUN.values():
+        assert 20e6 < given["pole_hz"] < 500e6
+        assert 10e-12 < given["reset_s"] < 200e-12
+        assert 10e-12 < given["latency_s"] < 200e-12
+
+
+# -----------------------------------------------------------------------------
+# Headers for the headroom runs
+# -----------------------------------------------------------------------------
+
+SS_HEADER = """* ss
+.include /models/7nm_SS.pm
 .option seed=1 method=trap
-.temp 25
-.param vdd=0.7
-.param rscale=1.0
-.param cscale=1.0
+.temp 125
+.param vdd=0.665
+.param rscale=1.2
+.param cscale=1.2
 .param cwire=1.5e-16
 """
 
@@ -198,20 +329,15 @@ def use_header(monkeypatch, tmp_path, text):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
 
-def test_ss_header_takes_the_ss_corner_at_each_temperature(monkeypatch, tmp_path):
-    use_header(monkeypatch, tmp_path, TT_HEADER)
-    for temperature in (-40, 125):
-        text, vdd = mismatch.ss_header(temperature)
-        assert vdd == pytest.approx(0.665, rel=1e-6)
-        assert "7nm_SS.pm" in text and "7nm_TT.pm" not in text
-        assert f"\n.temp {temperature}\n" in text
-        assert "\n.param vdd=0.665\n" in text and "\n.param rscale=1.2\n" in text and "\n.param cscale=1.2\n" in text
+def test_header_at_moves_only_the_temperature(monkeypatch, tmp_path):
+    use_header(monkeypatch, tmp_path, SS_HEADER)
+    text = mismatch.header_at(-40)
+    assert "\n.temp -40\n" in text and ".temp 125" not in text
+    assert text.replace(".temp -40", ".temp 125") == SS_HEADER
 
 
-@pytest.mark.parametrize("broken", [TT_HEADER.replace("7nm_TT.pm", "7nm_nokit.pm"),
-                                    TT_HEADER.replace(".temp 25\n", ""),
-                                    TT_HEADER + ".param vdd=0.7\n"])
-def test_ss_header_refuses_a_header_it_cannot_derive(monkeypatch, tmp_path, broken):
+@pytest.mark.parametrize("broken", [SS_HEADER.replace(".temp 125\n", ""), SS_HEADER + ".temp 27\n"])
+def test_header_at_refuses_a_header_without_one_temperature(monkeypatch, tmp_path, broken):
     use_header(monkeypatch, tmp_path, broken)
     with pytest.raises(mismatch.spice.SimulationError):
-        mismatch.ss_header(125)
+        mismatch.header_at(-40)

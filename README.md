@@ -87,7 +87,7 @@ The make targets are listed below. Each installs the Python packages of requirem
 | `make budget` | the noise budget bench at tt, then doc/phase_noise.png from its result |
 | `make pump` | the detector and pump bench at tt over 16 fixed mismatch seeds |
 | `make power_up CORNER=ss` | the power-up bench at one corner |
-| `make mismatch` | operating points of bias_ref, the VIC and the pump at tt over 64 fixed mismatch seeds |
+| `make mismatch` | operating points of bias_ref, the VIC and the pump over fixed mismatch seeds at CORNER (64 at tt and ss, 256 at ff) |
 | `make wireload` | the blocks, loop, budget, pump and power-up benches at their rows' corners with every local net's wire load at 0.15 and at 0.3 fF, then doc/wireload.md with each row's figure and margin at both loads |
 | `make crossings` | the block and power-up benches once at each crossing of the ranges (ss at -40 C, ff at 0.665 V and 125 C, ss with R and C at -20%, ff with R and C at +20%), then doc/crossings.md |
 | `make logic` | the logic bench (the Icarus reset test, the cocotb cases and the logic in ngspice through Verilator d_cosim), a Yosys synthesis of rtl/ and `make flow` |
@@ -111,7 +111,7 @@ The sign-off configuration signoff/nitclk.toml includes the specification's limi
 | loop | the preset band's curve, pump current, detector and replica pole, a free run of the whole transistor deck with the pump off, the transistor check started in lock, the settling run, and the comparison of the Python model and the behavioural loop with the check |
 | budget | at tt only: the ring's bias at N = 12 and 19, its impulse sensitivity from 24 charge kicks at each of two nodes and .noise of its devices at 16 bias points of the cycle, .noise of the bias chain's tail current, of vbp and of the pump's output current, the edge noise of the reference buffer, detector and divider, the filter resistor's 4kTR, and the loop fitted in the same run; every line is shaped by the loop and integrated from 10 kHz to 100 MHz, and jitter_ps is the worse N. jitter_flicker_x0p1_ps and jitter_flicker_x10_ps are the same with every flicker part scaled by 0.1 and by 10, because the kit's model cards carry no noise parameters. Every figure is an estimate |
 | pump | at tt only: the detector and pump with bias_ref and the filter (benches/pump_mismatch.sp), without mismatch and over 16 fixed seeds with every FinFET's threshold drawn at 25 mV over the square root of its fins; each run's differential charge per cycle at the divided edge's offsets of 0, -15 and +15 ps gives the offset of zero charge, where the loop locks. static_error_ps is the worst seed's (stretch row static_phase_error) and nominal_error_ps the design's own (row pump_balance, within 2 ps) |
-| mismatch | at tt only: operating points of bias_ref, the VIC and the pump in one deck (benches/mismatch.sp) over 64 fixed seeds with every FinFET's threshold drawn at 25 mV over the square root of its fins: the pump's up current at codes 12 and 19, the VIC's output at band 15, gain 7 and Vd = +0.3 V, its centre current in RESET and after it, and pbias in standby. It prints the sigma and the worst seed of each, the bandwidth and margin of the fitted loop with each seed's pump current at N = 12 and 19, the top of band 15 for each seed through the ring's frequency against vbn from three vco runs of the same bench, and each stack's headroom at ss, 0.665 V, at -40 and 125 C without mismatch (doc/notes/matching.md) |
+| mismatch | at tt, ss and ff: operating points of bias_ref, the VIC and the pump in one deck (benches/mismatch.sp) over fixed seeds (1001 to 1064 at tt, 2001 to 2064 at ss, 3001 to 3256 at ff) with every FinFET's threshold drawn at 25 mV over the square root of its fins: the pump's up current at codes 12 and 19, the VIC's output at band 15, gain 7 and Vd = +0.3 V, its centre current in RESET and after it, pbias in standby, and the pump with up and down on and its common mode free at both ends of the reach. It prints the sigma of each end current with its one-sided 95% chi-square bound, which the rows judge, the common mode's sigma and worst seed, each pump unit's headroom, the bandwidth and margin of the corner's fitted loop at three bound sigmas of the pump current, and it fails when the seeds' read-back offsets are zero or equal. At tt it adds the top of band 15 through the ring's frequency against vbn from three vco runs, and at ss each stack's headroom at -40 and 125 C without mismatch (doc/notes/matching.md) |
 | iq_mismatch | at tt only: benches/iq.sp, the ring with the prescaler and both output buffers on a fixed vbn, found without mismatch at 4.75 GHz within 0.5% in at most six runs, then run over 16 fixed seeds. It prints each seed's spacing and duty cycles and the worst seed's departure from 90 degrees (row iq_mismatch_spacing, at most 2 degrees), and fails where every seed gives the same spacing |
 | power_up | benches/power_up.sp at every corner: bias_ref, the VIC and the loaded ring from a 10 ns vdd ramp with the logic's RESET (ring_rst released 64 ns and bias_rst 256 ns after vdd reaches 95%). vbn_error_pct and freq_error_pct are vbn and the ring's frequency over the last 16 cycles before the start of BAND against the deck's operating point with RESET released and a run of the ring started from it, and powerup_ns is the time after vdd reaches 95% from which both stay within 1% of those values (doc/notes/power_up.md, section 7) |
 | logic | the cocotb bench of the logic closed around the event model on each table of tests/cases/, and the Icarus reset test. A corner whose table is missing stops the bench with an error, and a case that makes no check counts as a failure. The tables are a synthetic one (tests/cases/make_synthetic.py) and the block bench's oscillator tables, generated by model/oscillator.py and copied by `make tables`: tt from a run of the block bench on 3594321 and ss and ff from runs on 4332f4d, all of 2026-12-21, with the same cells. Last, the logic built by Verilator runs in ngspice through d_cosim (tb/run_cosim.py, benches/cosim_lock.sp) on the behavioural loop of the tt table, from reset through band search and gain trim to lock at N = 19, and prints cosim_cold_lock_us beside the cocotb cold lock on the same table (row cosim_cold_lock, at most 10 us); a run that does not hold lock, or ends at another band or gain than the cocotb cold start, is a failure (doc/notes/cosim.md) |

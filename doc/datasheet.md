@@ -289,9 +289,22 @@ The kit's model cards carry no noise parameters, so the flicker noise of every d
 
 ### 7.8 Matching
 
-The pump current has no trim, so the loop's bandwidth and margin follow the matching of the reference and its copies. Over 64 fixed seeds of the specification's mismatch model at tt (mismatch bench in the release run on dc39f25, 2026-12-22), the pump current has a sigma of 5.81% at code 19 and 6.89% at code 12, and the VIC's output at band 15, gain 7 and Vd = +0.3 V a sigma of 3.80%. With each seed's pump current in the fitted loop at both ends of the trimmed VCO gain, the bandwidth stays within 7.05 to 11.95 MHz and the margin at or above 56.0 deg at N = 12 and 19, and the top of band 15 stays at or above 6.10 GHz. The VIC's centre current after RESET lies within 0.41% of its level in RESET on every seed. These are rows of the project's own (mismatch_*, vic_reset_step), set at tt.
+The pump current has no trim, so the loop's bandwidth and margin follow the matching of the reference and its copies. The mismatch bench draws the specification's mismatch model over fixed seeds at each corner, 64 at tt (seeds 1001 to 1064) and ss (2001 to 2064) and 256 at ff and -40 C (3001 to 3256). Each sigma is judged as its one-sided 95% chi-square bound, and the loop as the corner's fitted loop with the pump current three bound sigmas either side, at both ends of the trimmed VCO gain. The figures below are from dev runs of the mismatch bench of 2026-12-23 on the cells of this release's pump, before commit.
 
-The pump's units run at 24 fins and l = 80n per 3.75 uA, and between pulses each unit's current flows into a node that a follower holds at its output's voltage, so an output switch closes on a node already at the filter's level. Without mismatch the pump's offset of zero charge at code 19 and tt is -0.14 ps at Vd = 0, -1.93 ps at -0.228 V and +1.70 ps at +0.228 V, the ends of the reach that the logic holds (rows pump_balance, pump_balance_reach_low and pump_balance_reach_high, same run). At ss and 125 C the ends of its reach give -2.97 and +2.71 ps (dev run of 2026-12-22), where no row judges them. The worst of 16 mismatch seeds stands at 4.78 ps (static_phase_error).
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| pump current at code 19, bound on sigma | at most 7% | 7.42% (open) | 5.35% | 7.71% (open) |
+| pump current at code 12, bound on sigma | at most 7% | 8.17% (open) | 5.31% | 8.13% (open) |
+| VIC output at band 15, bound on sigma | at most 7% | 4.43% | 2.90% | 5.15% |
+| loop bandwidth at three sigma | 6 to 14 MHz | 6.45 to 13.16 MHz | 8.06 to 13.22 MHz | 6.62 to 12.55 MHz |
+| phase margin at three sigma | at least 50 deg | 54.6 deg | 50.7 deg | 51.2 deg |
+| pump common mode, sigma and worst seed | | 8.4 and -27.5 mV | 8.3 and -28.8 mV | 8.6 and -31.1 mV |
+| least pump unit headroom at the reach, worst seed | at least 0 mV | 99.1 mV | 53.3 mV | 126.0 mV |
+| VIC keeper step, sigma | | 1.97 mV | 2.02 mV | 2.03 mV |
+
+The top of band 15 stays at or above 6.19 GHz over the tt seeds, with the ring and replica themselves drawn without mismatch (about 1.7% of a 3.0% sigma at tt is left out), and the VIC's centre current after RESET lies within 0.40% of its level in RESET on every tt seed. These are rows of the project's own (mismatch_*, vic_reset_step). The pump current's bound at tt and ff is open in signoff/pending.
+
+The pump's units run at 24 fins and l = 80n per 3.75 uA, and between pulses each unit's current flows into a node that a follower holds at its output's voltage, so an output switch closes on a node already at the filter's level. Without mismatch the pump's offset of zero charge at code 19 and tt is -0.14 ps at Vd = 0, -2.16 ps at -0.228 V and +1.91 ps at +0.228 V, the ends of the reach that the logic holds (rows pump_balance, pump_balance_reach_low and pump_balance_reach_high, pump bench, dev run of 2026-12-23); the low end is open. At ss and 125 C the ends of its reach give -2.97 and +2.71 ps (dev run of 2026-12-22), where no row judges them. The worst of 16 mismatch seeds stands at 4.78 ps (static_phase_error).
 
 ## 8 Plots
 

@@ -2,22 +2,24 @@
 
 ## 1 Bench
 
-The mismatch bench (`make mismatch`, model/mismatch.py with benches/mismatch.sp, tt only) holds bias_ref, the VIC and the pump in one deck, as at the top level: the VIC and the pump take iref from the same bias_ref. Each state is an operating point set by altering the deck's sources (codes, rst, en, the VIC's inputs and the pump's outputs), because a change of a parameter would draw every threshold offset again. One seed runs four operating points:
+The mismatch bench (`make mismatch`, model/mismatch.py with benches/mismatch.sp) holds bias_ref, the VIC and the pump in one deck, as at the top level: the VIC and the pump take iref from the same bias_ref. It runs at tt, ss and ff, over seeds fixed before the sizing of section 8: 1001 to 1064 at tt, 2001 to 2064 at ss and 3001 to 3256 at ff, where -40 C spreads weak inversion most. Each state is an operating point set by altering the deck's sources (codes, rst, en, up and down, the VIC's inputs, the pump's outputs and the resistor that ties their common node), because a change of a parameter would draw every threshold offset again. One seed runs six operating points:
 
 | State | Codes | What is read |
 |---|---|---|
-| top of band 15 | band 15, gain 7, Vd = +0.3 V, pump code 19, up on | the VIC's output (the current of its output diode N28), vbn, the pump's up current into lfp and its sink current out of lfn, iref |
+| top of band 15 | band 15, gain 7, Vd = +0.3 V, pump code 19, up on | the VIC's output (the current of its output diode N28), vbn, the pump's up current into lfp, iref, the drawn offset of the pump's Nsource_up4 |
 | centre, after RESET | band 8, gain 4, Vd = 0, pump code 12 | the VIC's output, the pump current at code 12, pbias |
 | standby | as above, en low | pbias held by the keeper alone (section 4) |
 | centre, in RESET | as above, rst high | the VIC's output |
+| pump, common mode free | pump code 19, up and down on, Vd = +reach | the common node's voltage, the headroom of the units nearest their rails |
+| the same at Vd = -reach | | the other two units |
 
-The pump's outputs are held at vdd/2, so the up sources drive a fixed voltage and their DC current is the pump current of that seed. There are 64 fixed seeds (1 to 64). Every FinFET of the three cells draws its threshold at 25 mV over the square root of its fins, as the specification's mismatch model gives. `.option seed=N` goes ahead of the corner header, as on the pump bench (doc/notes/pump.md, section 15).
+In the first four states the pump's outputs are held at vdd/2 plus and minus half of their Vd, so the up sources drive a fixed voltage and their DC current is the pump current of that seed. In the last two the common node floats, so the pump's feedback sets the common mode, and the reach is Vcal less two counts at the corner (0.228, 0.2166 and 0.2394 V). Every FinFET of the three cells draws its threshold at 25 mV over the square root of its fins, as the specification's mismatch model gives. `.option seed=N` goes ahead of the corner header, as on the pump bench (doc/notes/pump.md, section 15). Each seed reads back the drawn offset of one device, and the bench fails when a seed reads zero or two seeds read the same value, which is what a lost mismatch switch or a lost seed gives.
 
-The bench prints, for each end current, the sigma over the 64 seeds as a share of the mean and the seed furthest from the run without mismatch, with its signed departure. The loop's bandwidth and margin are those of model/fit.py's loop with each seed's pump current. The pump current at code 19 comes from this run's charge_pump deck, scaled for each seed and code by its DC up current against the nominal one. The VCO gain is taken at both ends of what the logic's trim can leave (the target of 46 counts, and one 13% code step under it), because the trim calibrates the VCO gain and nothing calibrates the pump current. The replica pole, the detector's reset and the divider's latency are the block bench's figures of the release run at tt. The top of band 15 is each seed's vbn at band 15, gain 7, Vd = +0.3 V read through the ring's frequency against vbn from three vco runs of the same bench (band 15 gain 7 at +0.3 V, band 15 and band 13 at gain 4 and Vd = 0), log-linear between them and along the end segment past them.
+The bench prints, for each end current, the sigma over the corner's seeds as a share of the mean, its one-sided 95% chi-square bound (the sigma times 1.1736 at 64 seeds and 1.0790 at 256), and the seed furthest from the run without mismatch. The sigma rows judge the bound. The loop rows take the corner's fitted loop (model/fit.py) with the pump current at three times the bound sigma either side of the loop current of this run (model/pump.py, loop_current), at both ends of what the logic's trim can leave (the target of 46 counts, and one 13% code step under it), because the trim calibrates the VCO gain and nothing calibrates the pump current. The replica pole, the detector's reset and the divider's latency are bounds of 10% either side of the block bench's figures in the CI run of 088dfc2, and every end of those bounds is taken. Each seed's own loop is printed beside them.
 
-A second pair of runs gives each stack's headroom, Vds less the model's saturation voltage, at ss, 0.665 V, at -40 C and at 125 C, without mismatch, at band 15, gain 7, Vd = +0.3 V and pump code 19 with the pump's outputs at Vd = +0.215 V, the held reach at ss. The ss header is derived from the tt header that signoff gives, with the ss model file, the ss supply and the ss R and C factors of the locked limits, and it fails on a header from which it cannot be derived.
+The top of band 15 runs at tt only, where its row is judged: each seed's vbn at band 15, gain 7, Vd = +0.3 V read through the ring's frequency against vbn from three vco runs of the same bench (band 15 gain 7 at +0.3 V, band 15 and band 13 at gain 4 and Vd = 0), log-linear between them and along the end segment past them. The ring and replica carry no mismatch there, which leaves out their own share, about 1.7% of a 3.0% sigma of the top at tt (design review, section 6, DR-55).
 
-The whole bench took 145.6 s of CPU and 27.6 s of wall time on 8 cores (71 ngspice runs, dev run of 2026-12-21 on 92f62c4).
+At ss two more runs give each stack's headroom, Vds less the model's saturation voltage, at 0.665 V and at -40 C and 125 C, without mismatch: the copies at band 15, gain 7, Vd = +0.3 V and pump code 19 with the pump's outputs held at the reach, then the pump's units with the common mode free. The runs take the ss header that signoff gives with only its temperature changed.
 
 ## 2 Before and after
 
@@ -56,7 +58,7 @@ The sizes now:
 
 - bias_ref. The amplifier's pair N3 and N4 has 64 fins each (3 mV a side) and its load N5 and N6 64 fins at l = 400n. N7 and N10 are one ratio of the output current and take no degeneration, which would leave too little under N10 at ss and -40 C: 128 fins each at l = 2u. The output diode N11 has 64 fins over 12k (0.12 V), and every first copy repeats it at its own fin count with 12k over the count's ratio under its source.
 - VIC. The reference pair is 80 times bias_ref's diode: 5120 NMOS fins at 800 uA into a 640-fin PMOS diode, 1.25 uA a fin for every PMOS copy, each side split into a keeper and a main part (section 4).
-- Pump. The feed Nfeed_p is bias_ref's diode twelve times over (768 fins over 1k) and gives 120 uA into a 128-fin PMOS master at l = 320n. The units take no degeneration, which would cost their output compliance, so they match the master by fins and length alone: 4 fins at l = 320n a 3.75 uA unit. The NMOS master stays at 32 fins and 30 uA, because it takes the common-mode feedback, whose gain a wider master would lower.
+- Pump. The feed Nfeed_p is bias_ref's diode 24 times over (1536 fins over 500 Ohm) and gives 240 uA into a 1536-fin PMOS master at l = 80n (section 8). The units take no degeneration, which would cost their output compliance, so they match the master by fins and length alone: 24 fins at l = 80n a 3.75 uA unit. The NMOS master has 192 fins at l = 80n and 30 uA, and it takes the common-mode feedback.
 
 The power at tt rises by about 0.56 mW for the VIC's reference pair and 0.06 mW for the pump's master; the block bench's power row gives the whole.
 
@@ -64,7 +66,7 @@ The power at tt rises by about 0.56 mW for the VIC's reference pair and 0.06 mW 
 
 The RESET boost is gone. It joined pbias through other devices than the reference pair, so the gate line's level in RESET was theirs, and after RESET it moved through the 50k and 100 pF filter (5 us at tt, 7.2 us at ss) right through BAND and TRIM. Now the pair that sets pbias after RESET is the pair that settles C20 in it. At 800 uA, pfilt ends the 256 ns of RESET 0.76 mV above its final level at ss, and 0.3 mV above it 34 ns later (the power-up deck with bias_rst held, run on to 500 ns at ss, dev run of 2026-12-21); at tt it is within 0.1 mV by 200 ns.
 
-800 uA would cost 0.56 mW in standby alone, against the 0.3 mW row. Each side of the pair is therefore a keeper of 16 units (N1, 1024 fins, and N2, 128 fins, 160 uA) and a main part of 64 units (N3, 4096 fins, and N44, 512 fins), all at one density. Standby opens the main part at its sources (N45 and N46, 640 fins each, with the supply as drive), so its gates and drains stay on their lines and need no charge on waking. The main part's resistors are 12k/64 and 80k/512 less the switches' 8 and 11 Ohm at tt, so the keeper's level equals the whole pair's within 0.03 mV without mismatch. Under mismatch the keeper's level lies up to 4.62 mV from the whole pair's (seed 28, keeper_step_max_mv). A 1M resistor across each switch gives the main part's sources a defined level while it is off, for under 1 uA (section 6.5). The logic therefore raises bias_rst with ring_rst for the 16 wake cycles, and the VIC's bypass takes that step out of C20 before BAND (doc/notes/wake.md).
+800 uA would cost 0.56 mW in standby alone, against the 0.3 mW row. Each side of the pair is therefore a keeper of 16 units (N1, 1024 fins, and N2, 128 fins, 160 uA) and a main part of 64 units (N3, 4096 fins, and N44, 512 fins), all at one density. Standby opens the main part at its sources (N45 over N47 and N46 over N48, stacks of two 1280-fin devices with the supply as drive, doc/notes/wake.md, section 6), so its gates and drains stay on their lines and need no charge on waking. The main part's resistors are 12k/64 and 80k/512 less the switches' 8 and 11 Ohm at tt, so the keeper's level equals the whole pair's within 0.03 mV without mismatch. Under mismatch the keeper's level lies up to 4.62 mV from the whole pair's (seed 28, keeper_step_max_mv). A 1M resistor across each switch gives the main part's sources a defined level while it is off, for under 1 uA (section 6.5). The logic therefore raises bias_rst with ring_rst for the 16 wake cycles, and the VIC's bypass takes that step out of C20 before BAND (doc/notes/wake.md).
 
 ## 5 Headroom at ss
 
@@ -108,3 +110,47 @@ The main part was first switched at its drains. Its drains then sat at the rails
 ### 6.5 Operating point of the vco deck at ff
 
 With the source switches alone, the vco deck at band 3 and ff found no operating point in the CI run of 771f1a8: gmin stepping failed, as it did before this change, and source stepping, which had found it before, failed too. With the switches replaced by resistors, or with either switch alone, source stepping found it. A 1M resistor across each switch, which gives the switched sources a DC path while the main part is off, lets source stepping find it with both switches (3.05 GHz, dev run of 2026-12-21), and the block bench then met every block row at ff (`make blocks CORNER=ff`, dev run of 2026-12-21).
+
+## 7 Common mode and unit headroom
+
+The pump's common-mode feedback senses the average of its idle followers' outputs (doc/notes/pump.md, section 23). With up and down on and the common node free, the mismatch bench gives the figures below (dev runs of 2026-12-23 on the cells of this change, before commit). The common mode is given against vdd/2, and the headroom is Vds less the saturation voltage of each bit-4 unit at the end of the reach where it is nearest its rail.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| seeds | 64 | 64 | 256 |
+| common mode without mismatch (mV) | -5.9 | -11.4 | -4.2 |
+| common mode, mean and sigma (mV) | -5.9 and 8.4 | -11.1 and 8.3 | -4.3 and 8.6 |
+| worst seed (mV) | -27.5 (1026) | -28.8 (2026) | -31.1 (3005) |
+| feedback's gain at the common node (uA/V) | 3416 | 2085 | 5767 |
+| least unit headroom over the seeds (mV) | 99.1 | 53.3 | 126.0 |
+| least nominal unit headroom with the common mode at three sigma (mV) | 94.4 | 49.0 | 126.9 |
+
+At ss the same three-sigma figure, with the units' nominal headroom from operating points at -40 C and at 125 C, is 99.1 and 49.0 mV. Every unit stays in saturation at the reach on every seed. With the former feedback the worst of 64 seeds at tt lay 90 mV under vdd/2, and at ss and 125 C a sink unit was in triode.
+
+## 8 Bound at every corner
+
+The figures of the bench at each corner are given below (same dev runs). The bound is the one-sided 95% chi-square bound on the sigma, and the loop figures are those of the corner's fitted loop at three times the bound sigma of the pump current.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| pump at code 19, sigma and bound (%) | 6.33 and 7.42 | 4.56 and 5.35 | 7.14 and 7.71 |
+| pump at code 12, sigma and bound (%) | 6.96 and 8.17 | 4.53 and 5.31 | 7.54 and 8.13 |
+| VIC at band 15, sigma and bound (%) | 3.77 and 4.43 | 2.47 and 2.90 | 4.77 and 5.15 |
+| iref, sigma (%) | 4.23 | 3.39 | 4.85 |
+| bandwidth at three sigma (MHz) | 6.45 to 13.16 | 8.06 to 13.22 | 6.62 to 12.55 |
+| margin at three sigma (deg) | 54.6 | 50.7 | 51.2 |
+| keeper step, sigma and worst seed (mV) | 1.97 and 4.77 | 2.02 and 6.24 | 2.03 and 6.41 |
+| step across RESET, worst seed (%) | 0.40 | 0.89 | 0.10 |
+| CPU and wall time (s) | 119 and 63 | 46 and 19 | 438 and 160 |
+
+The pump current's bound misses 7% at tt and ff, at both codes, and it is met at ss, where the units' weak inversion turns the least of a threshold offset into current. At ff and -40 C a linear breakdown of the spread at code 12 (one 1 mV offset on each device in turn, without mismatch) gave 7.77% in all: the up units at code 12 4.95%, bias_ref's N10 and N7 3.30 and 3.26%, the pump's master 2.93%, bias_ref's diode N11 1.94% and its amplifier 1.4%.
+
+Three changes were tried at the sources of that spread (dev runs of 2026-12-23):
+
+1. The pump's master and feed at twice the fins (1536 each, 240 uA). The master's share fell to 2.07% and the whole to 7.48% at ff in the linear breakdown. This is built. It costs about 0.08 mW at tt.
+2. bias_ref's N7 and N10 at l = 4u. Their shares fell to 2.52 and 2.48%, and the whole to 6.86% at ff, but at ss and 125 C N7 stood 41.7 mV and the amplifier's N4 72.6 mV into triode (19.8 and -17.5 mV above saturation as built). It is not built.
+3. The units at a third more fins, with the masters to match, on top of change 2. The whole fell to 6.53% at ff, but the pump bench gave -2.62 and +2.36 ps at the ends of the reach at tt. With twice the fins at l = 160n it gave -3.06 and +2.79 ps. The units' drains carry charge across each edge in proportion to their fins. It is not built.
+
+Meeting 7% at ff would need bias_ref's output ratio to leave weak and moderate inversion or take degeneration, for which N7 has no headroom at ss and 125 C. The two sigma rows stay open with these figures.
+
+The bench took the seeds' six operating points by gmin stepping at first, 1400 s of CPU at ff. Source stepping from the start finds the same points within 0.01 mV and 3 ppm of a current, and the bench now takes 438 s at ff.

@@ -312,3 +312,37 @@ The rows that the pump feeds were rerun at tt with the cell of section 18 and th
 | loop bench CPU (s) | 1240 | 1328 | |
 
 The loop bandwidth falls by about 10% because the fit now takes the current near lock, 70.8 uA against 77.7 uA from the 200 ps charge of the old cell, and the bias chain's jitter rises with it to within 0.04 ps of its row. The settling run now stands at -3.34 ps over its last 40 cycles (-3.55 ps over the last 10, still settling), and at -2.23 ps at the detector's inputs, close to the -3.06 ps that section 21 gives for its inputs at the lock's Vd. The transistor check before its step stands at -1.13 ps (-1.51 ps in the CI run). The block bench's CPU was taken while other runs loaded the machine to 6 to 8 on 8 cores, and on f71969f that bench also runs the counter's release deck, which 65505c8 did not have, so the two CPU figures do not compare the pump alone.
+
+## 23 Common-mode feedback from the followers' average
+
+The feedback sensed lfp and lfn with 4-fin pairs on switch tails. Each pair's current rises with Vd, and only their difference reached bnc, so the even-order error moved the common mode with Vd, by 8.4 mV under vdd/2 at Vd = 0 and 22.7 mV under it at the reach at tt without mismatch. Under mismatch its sigma was 17 to 25 mV, and at ss and 125 C the worst seed put a sink unit in triode (design review, section 6, DR-47 and DR-56).
+
+The feedback now senses vavg, the midpoint of two 1M resistors between hp and hn. The idle followers hold hp and hn at lfp and lfn, so vavg is the common mode at every Vd and the filter carries no load beyond the followers' gates, which were already on it. One pair on vavg against vcm_ref is mirrored into bnc for each polarity, on one tail switch a pair. Every pair and mirror device has 32 fins at l = 160n.
+
+The sizes come from DC operating points of bias_ref and the pump with up and down on and the common mode free (dev runs of 2026-12-23, 24 seeds at tt and ss, Vd at the reach):
+
+| Pair and mirror | CM sigma, tt (mV) | CM sigma, ss (mV) | Pair current, tt (uA) |
+|---|---|---|---|
+| 16 fins, l = 40n | 8.1 | 8.3 | 37 and 30 |
+| 32 fins, l = 160n | 6.3 | 6.4 | 26 and 20 |
+| 64 fins, l = 320n | 5.2 | 5.3 | 31 and 23 |
+
+Beyond 32 fins the followers' own offsets set much of the spread. Without mismatch the common mode no longer moves with Vd (under 0.5 mV from Vd = 0 to the reach at every corner, 100k resistors).
+
+The lock copy of benches/pump_hold.sp starts the common mode 100 mV under vdd/2 and now runs for 125 ns. It settles without overshoot at every corner: the peak stands 0.21, 0.20 and 0.34 mV above the settled level at tt, ss and ff, with the settled level 6.4 mV (tt) and 10.8 mV (ss) under the feedback's reference (dev runs of 2026-12-23). The rows pump_lock_cm_error and pump_lock_cm_overshoot hold it. A feedback of the wrong sign runs the common mode to a rail, which the first row fails.
+
+### 23.1 Balance at the ends of the reach
+
+With 100k resistors the pump bench gave -2.30 and +2.04 ps at the ends of the reach at tt, against -1.93 and +1.70 ps with the former feedback. The difference is mostly a property of the deck. It starts the filter's common mode at vdd/2, while the former feedback held it 22.7 mV lower at the reach, so the reach decks ran while the feedback pulled the common mode down through its sinks. A copy of the former cell started at its own settled common mode gave -2.21 and +1.95 ps (dev run of 2026-12-23), so the former figures were flattered by that transient. The new feedback settles 6 mV under vdd/2 at tt, so the deck's start is close to its own level.
+
+Three changes were tried against the remaining error (pump bench at tt, dev runs of 2026-12-23):
+
+| Change | Reach low (ps) | Reach high (ps) |
+|---|---|---|
+| 100k resistors (first build) | -2.30 | +2.04 |
+| reference at 0.45 of vdd, the deck started there | -2.32 | +2.07 |
+| 0.1 and 0.3 pF on vavg | -2.30 and -2.29 | +2.04 and +2.03 |
+| units with twice the fins at l = 160n | -3.06 | +2.79 |
+| 1M resistors (built) | -2.16 | +1.91 |
+
+A reference at 0.45 of vdd with the deck still started at vdd/2 gave -1.89 ps, which is again the start's transient. Each follower's offset grows with its load, and the unit nodes carry that offset into every pulse, so the 1M resistors take 0.14 ps off. The longer units match their up and down currents within 0.5% at the reach, but their larger drains carry more charge across each edge. The low end stays open at -2.16 ps against the row's -2 ps.

@@ -122,3 +122,45 @@ At tt and ss the sweep gives the single operating point's levels to 3 parts in 1
 ### 5.3 Second try from the corner's temperature
 
 In the CI run of 5c5a0f7 (2026-12-23), with the Q buffer and clock_load added to the IP, the sweep's first point at 27 C found no solution at ss from the standby's nodes, which are solved at 125 C, and the deck ran from its own start (wake_start 1). The runner now tries the sweep from 27 C, then a sweep from 1 C above the corner's temperature down to it, both from the standby's nodes, and last the deck's own start. wake_start prints the try that solved (0, 1 or 2). In a dev run at ss on 088dfc2 (2026-12-23) the second try failed as well, at 126 C, so the wake deck at ss runs from its own start (open item wake-start-ss).
+
+## 6 Keeper step and standby leakage
+
+In standby the keeper (N1 and N2) alone holds pbias, and the bypass of the wake cycles takes the keeper's step (pbias in standby less pbias running) out of C20. At ss and 125 C that step was +3.13 mV without mismatch. Of it, +2.29 mV came from the main part's source switches. As single 640-fin devices they leaked 1.14 uA (N45) and 2.94 uA (N46) there, which N3 drew from pbias and N44 drove into it. The other +0.84 mV is the keeper's own offset from the whole pair at ss, because R21 and R7 are set for tt and the switches' on-resistance does not follow rscale. For the same reason the keeper lies 0.51 mV below the pair at ff.
+
+Each switch is now a stack of two 1280-fin devices (N45 over N47, N46 over N48). Two devices of twice the fins in series have the on-resistance of the single 640-fin device at every corner, so R21 and R7 are unchanged. In standby a 4-fin tie (N49 on the NMOS stack, N50 on the PMOS stack) holds the stack's middle at the far rail, so the device next to the main part sees 0.3 V of reverse gate drive. Longer devices alone would not do. At ss and 125 C a 20 nm device leaks 1.79 nA a fin (NMOS) and 4.57 nA (PMOS) at 0.3 V, and a 60 nm device 0.56 and 1.49 nA, but with 1.7 and 1.8 times the on-resistance a fin, so at equal on-resistance the leakage only halves. A plain stack of two at twice the fins leaks 0.92 times as much as the single device. The outer devices' leakage now flows from rail to rail through the ties (2.9 and 7.8 uA at ss and 125 C, with the ties' nodes within 8 and 15 mV of their rails).
+
+### 6.1 Leakage's move
+
+The leakage's move is pbias in standby with the switch devices in place less pbias in standby with every switch and tie device removed, on nominal devices. Both come from operating points of the mismatch deck at band 8 and gain 4 with the committed charge pump (dev runs of 2026-12-23):
+
+| Corner | Step before, mV | Leakage's move before, mV | Step after, mV | Leakage's move after, mV | Running pbias, after less before, mV |
+|---|---|---|---|---|---|
+| ss, 125 C | +3.128 | +2.287 | +0.841 | -0.001 | +0.0001 |
+| ss, -40 C | -0.031 | -0.001 | -0.030 | 0.000 | 0.0000 |
+| tt | +0.014 | +0.008 | +0.005 | -0.001 | 0.0000 |
+| ff | -0.514 | -0.002 | -0.513 | -0.001 | -0.0001 |
+
+Running, the stacks drop 5.79 mV (NMOS, 11.6 Ohm) and 8.68 mV (PMOS, 17.4 Ohm) at ss and 125 C, and 4.58 and 6.28 mV at ss and -40 C, as the single switches did. The standby deck of the whole IP draws 255.4 uA at ss against 245.9 uA before, and 208.7 uA at tt against 208.3 uA (dev runs of 2026-12-23).
+
+### 6.2 Forced keeper offset
+
+Over mismatch seeds 1 to 64 at ss the keeper's step has a mean of +0.883 mV and a sigma of 1.807 mV, with seed 28 the furthest at +5.29 mV (mismatch deck, dev run of 2026-12-23). The nominal step, which holds the leakage's move, plus three sigma is +6.262 mV. A delvtrand of +7.22 mV on N2, the keeper's PMOS diode, gives that step at ss nominal. A positive delvtrand raises pbias, by about 0.75 mV of step a mV.
+
+The block bench at ss runs the wake deck a second time with this offset. The runner sets it by alter after every reset, because reset in ngspice undoes an alter, and the deck prints the offset read back from the device and the step (pbias at the end of standby less its settled level). The bench fails when the offset read back differs or the step lies more than 1 mV from +6.262 mV. It prints wake_keeper_forced_us, wake_keeper_forced_step_mv and wake_keeper_forced_start.
+
+Wake deck at ss (dev runs of 2026-12-23):
+
+| Run | wake_us | wake_vbp_ns | wake_itail_ns | wake_swing_ns | Start |
+|---|---|---|---|---|---|
+| Single switches | 0.0377 | 21.85 | 37.69 | 13.80 | 2 |
+| Stacked switches | 0.0199 | 8.79 | 19.89 | 13.14 | 0 |
+| Stacked, N2 at +7.22 mV | 0.0453 | 30.74 | 45.32 | 13.33 | 0 |
+| Stacked, N2 at -7.20 mV | 0.0134 | 9.17 | 9.09 | 13.39 | 0 |
+
+The forced runs showed a step of +6.285 mV and -4.560 mV in the wake deck. The forced wake meets the 64 ns of the wake row with 19 ns to spare. -7.20 mV gives the nominal step less three sigma (-4.58 mV on the mismatch deck) and wakes faster than the nominal deck, so the bench forces the positive side.
+
+With +7.22 mV forced, every try of section 5.3 from the standby deck's nodes failed at ss. The sweep from 27 C stopped at 85.8 C, and after the sweep from 126 C the transient's operating point was not found. The forced run therefore starts from the nominal wake's first time point, the standby state of the same deck, through the same three tries. The nominal wake's tries are unchanged.
+
+### 6.3 Wake edge
+
+The stacks also shorten the wake at tt, from 0.0222 to 0.0158 us (wake_itail_ns 22.25 to 15.83), although the leakage's move there is under 0.01 mV. At ff the wake is 0.0132 us (dev runs of 2026-12-23). The wake edge pulls the main part's sources from their standby levels to the rails, and the kick on pbias reaches C20 through the bypass, which then takes it out. With the single switches pbias swung from +28.7 to -33.4 mV around the edge and pfilt rose 3.96 mV. With the stacks enb falls 320 ps after en in place of 104 ps, because N46 and N48 put 2560 fins on enb in place of 640, and the stack middles discharge at the same time. pbias then swings only from -5.3 to +6.1 mV, and pfilt rises 2.65 mV (traces of the wake deck at tt, dev runs of 2026-12-23).
