@@ -154,10 +154,11 @@ Rgrid grid 0 1k
 * point equals the single operating point to 1e-6 of vbp and the tail current.
 * The bench passes t_corner, the corner's temperature; there is no default.
 * The runner's second try sweeps from 1 C above the corner's temperature.
-.param settle_from=27
+.param settle_from=27 settle_points=10
 .csparam settle_from={settle_from}
+.csparam settle_points={settle_points}
 .csparam settle_to={t_corner}
-.csparam settle_step={(t_corner-settle_from)/10}
+.csparam settle_step={(t_corner-settle_from)/settle_points}
 .save v(vdd) v(en) v(ring_rst) v(xip.vbp) v(xip.vbn) v(xip.xring.vref) i(vip)
 + v(xip.ring_p1) v(xip.ring_n1) v(xip.ring_p2) v(xip.ring_n2) v(xip.ring_p3) v(xip.ring_n3)
 + @n.xip.xring.x4.n4[ids]
@@ -179,7 +180,7 @@ reset
 dc temp $&settle_from $&settle_to $&settle_step
 let last = length(v(xip.vbp)) - 1
 let settled_temp = "temp-sweep"[last]
-if last ne 10 or abs(settled_temp - settle_to) > 1e-6
+if last ne settle_points or abs(settled_temp - settle_to) > 1e-6
   echo "error: the settled sweep did not end at the corner's temperature"
 end
 let vbp_settled = v(xip.vbp)[last]

@@ -663,17 +663,24 @@ def standby_figures():
     # the same wake with the keeper's offset forced, at ss alone
     # It starts from the wake's own first time point, the standby state of the
     # same deck, because from the standby deck's nodes no try solved at ss with
-    # the offset forced (design notes on standby and wake, section 6.2).
+    # the offset forced. It takes the first try alone: with the offset the
+    # settled sweep stopped near 85 C from every try in dev runs, and each try
+    # costs a whole run. Unsolved, the run prints no figure, so its row fails
+    # (design notes on standby and wake, section 6.2).
     if os.environ.get("SIGNOFF_CORNER") == "ss":
-        forced, _ = wake_run("wake_keeper", keeper_forced(deck("wake")),
-                             start.mapped(start.solution(wake_log), WAKE_PATHS))
-        keeper_checked(forced)
-        wake |= {"keeper_forced_us": forced["wake_us"], "keeper_forced_step_mv": forced["keeper_step_mv"],
-                 "keeper_forced_start": forced["start"]}
+        try:
+            forced, _ = wake_run("wake_keeper", keeper_forced(deck("wake")),
+                                 start.mapped(start.solution(wake_log), WAKE_PATHS), first_only=True)
+        except spice.SimulationError as error:
+            print(f"wake_keeper: no solution ({error}); the forced wake is not measured", flush=True)
+        else:
+            keeper_checked(forced)
+            wake |= {"keeper_forced_us": forced["wake_us"], "keeper_forced_step_mv": forced["keeper_step_mv"],
+                     "keeper_forced_start": forced["start"]}
     return found, wake
 
 
-def wake_run(tag, body, solved):
+def wake_run(tag, body, solved, first_only=False):
     """The wake deck from solved nodes, through the tries below; returns its figures with the try, and its log.
 
     The wake's start is its first time point, the initial transient solution
@@ -687,6 +694,8 @@ def wake_run(tag, body, solved):
     tries = [(tag, start.with_nodesets(body, solved), {}),
              (f"{tag}_corner", start.with_nodesets(body, solved), {"settle_from": float(t_corner) + 1}),
              (f"{tag}_own_start", body.replace("\n.end\n", f"\n{WAKE_OWN_START}\n.end\n"), {})]
+    if first_only:
+        tries = tries[:1]
     for index, (name, text, params) in enumerate(tries):
         try:
             wake = run_text(name, text, t_corner=t_corner, **params)
@@ -820,7 +829,7 @@ def blocks():
         "standby_c2c_tail_ua": first["standby"]["c2c_tail_ua"],
         "divider_top_ghz": top / 1e9,
     }
-    if corner == "ss":
+    if corner == "ss" and "keeper_forced_us" in first["wake"]:
         figures |= {"wake_keeper_forced_us": first["wake"]["keeper_forced_us"],
                     "wake_keeper_forced_step_mv": first["wake"]["keeper_forced_step_mv"],
                     "wake_keeper_forced_start": first["wake"]["keeper_forced_start"]}

@@ -102,7 +102,7 @@ def run_deck(tmp_path, deck, stand_in, name):
     control = DEVICE.sub("i(Vtail)", control)
     # the deck's own start of its settled sweep, which the control block reads
     settle = "".join(line + "\n" for line in text.splitlines()
-                     if line.startswith((".csparam ", ".param settle_from")))
+                     if line.startswith((".csparam ", ".param settle_")))
     (tmp_path / f"{name}.sp").write_text(stand_in + settle + control + "\n.end\n")
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True)
     log = done.stdout + done.stderr

@@ -327,6 +327,8 @@ The sizes come from DC operating points of bias_ref and the pump with up and dow
 | 32 fins, l = 160n | 6.3 | 6.4 | 26 and 20 |
 | 64 fins, l = 320n | 5.2 | 5.3 | 31 and 23 |
 
+The average loads the followers and not the filter. At the reach its 2 MOhm carry 0.11 uA of a follower's 75 uA, and the filter's leakage at the reach stays that of the gates on it and the idle pump, 5.4 nA differentially at tt and 8.2 nA at ss, about 0.24 and 0.44 ps of static error (design review, section 6). The oscillator tables were not rerun, because neither the pump nor the VIC's running point moved (pbias within 0.0001 mV at every corner, doc/notes/wake.md, section 6.1).
+
 Beyond 32 fins the followers' own offsets set much of the spread. Without mismatch the common mode no longer moves with Vd (under 0.5 mV from Vd = 0 to the reach at every corner, 100k resistors).
 
 The lock copy of benches/pump_hold.sp starts the common mode 100 mV under vdd/2 and now runs for 125 ns. It settles without overshoot at every corner: the peak stands 0.21, 0.20 and 0.34 mV above the settled level at tt, ss and ff, with the settled level 6.4 mV (tt) and 10.8 mV (ss) under the feedback's reference (dev runs of 2026-12-23). The rows pump_lock_cm_error and pump_lock_cm_overshoot hold it. A feedback of the wrong sign runs the common mode to a rail, which the first row fails.

@@ -157,6 +157,8 @@ Wake deck at ss (dev runs of 2026-12-23):
 | Stacked, N2 at +7.22 mV | 0.0453 | 30.74 | 45.32 | 13.33 | 0 |
 | Stacked, N2 at -7.20 mV | 0.0134 | 9.17 | 9.09 | 13.39 | 0 |
 
+These runs had the former pump cell. With the pump's new common-mode feedback (doc/notes/pump.md, section 23) the forced deck found no settled operating point at ss: its temperature sweep stopped near 85 C at the inner node of a code inverter (xn4), from the nominal wake's start, from 126 C and from the deck's own start, at +7.22, +7.60 and +8.07 mV, and at +7.22 and +8.07 mV also with 40 sweep steps in place of 10 (dev runs of 2026-12-23). The nominal wake at ss solved from its first try and woke in 19.9 ns (dev run of 2026-12-23 with the new pump cell). The mismatch bench's own seeds at ss (2001 to 2064) give a keeper sigma of 2.020 mV, so the forced offset is now +8.07 mV on N2, for a step of +6.90 mV (+6.896 mV in a DC operating point at ss). The bench takes the first try alone for the forced run, because each failing try costs a whole run, and without a solution the row wake_keeper_forced has no figure and stays open.
+
 The forced runs showed a step of +6.285 mV and -4.560 mV in the wake deck. The forced wake meets the 64 ns of the wake row with 19 ns to spare. -7.20 mV gives the nominal step less three sigma (-4.58 mV on the mismatch deck) and wakes faster than the nominal deck, so the bench forces the positive side.
 
 With +7.22 mV forced, every try of section 5.3 from the standby deck's nodes failed at ss. The sweep from 27 C stopped at 85.8 C, and after the sweep from 126 C the transient's operating point was not found. The forced run therefore starts from the nominal wake's first time point, the standby state of the same deck, through the same three tries. The nominal wake's tries are unchanged.
