@@ -469,12 +469,19 @@ def detector_timing(deck_text):
     return {"delay": (up + down) / 2, "delay_up": up, "delay_down": down, "reset": found["reset_ps"] * 1e-12}
 
 
-def direct_pole(deck_text):
-    """Pole of the pole bench with its input driven directly, without the filter's resistors (Hz)."""
+def direct_pole(deck_text, solved=None):
+    """Pole of the pole bench with its input driven directly, without the filter's resistors (Hz).
+
+    solved, the node voltages of the same deck with its resistors, starts it:
+    no DC current flows in them, so both decks share one operating point.
+    """
     line = re.compile(r"^(Rlf[pn]\s+lf[pn]in\s+lf[pn])\s+\{4\.7k\*rscale\}$", re.MULTILINE)
     if len(line.findall(deck_text)) != 2:
         raise spice.SimulationError("the pole deck has no pair of 4.7k input resistors to short")
-    log = spice.run("replica_pole_direct", line.sub(r"\1 1", deck_text))
+    body = line.sub(r"\1 1", deck_text)
+    if solved is not None:
+        body = start.with_nodesets(body, solved)
+    log = spice.run("replica_pole_direct", body)
     found = spice.values(log)
     if "pole_mhz" not in found or spice.failed_measures(log):
         raise spice.SimulationError("replica_pole_direct: no pole_mhz")

@@ -182,6 +182,17 @@ def replica_pole():
     return run_deck("replica_pole")["pole_mhz"] * 1e6
 
 
+def replica_poles():
+    """The replica pole through the filter's resistors, then driven directly from that deck's solution.
+
+    At ff with the stacked keeper switches the direct deck's own start failed
+    in the CI run of ca013b2 (design notes on the loop, section 17).
+    """
+    pole = replica_pole()
+    log = (spice.run_folder("replica_pole") / "replica_pole.log").read_text()
+    return pole, closed_loop.direct_pole(deck("replica_pole"), start.solution(log))
+
+
 def model_agreement(check_errors, behavioural_errors, fit, phase0, freq0):
     """Largest difference per reference cycle after the step, Python model and behavioural loop against transistors."""
     from model.fit import check_loop
@@ -959,9 +970,9 @@ def loop():
         "oscillator": oscillator_stage,
         "pump": lambda: pump_bench.loop_current(N_LOOP, "pump_current"),
         "pfd": lambda: closed_loop.detector_timing(deck("pfd")),
-        "pole": replica_pole,
-        "pole_direct": lambda: closed_loop.direct_pole(deck("replica_pole")),
+        "poles": replica_poles,
     })
+    first["pole"], first["pole_direct"] = first.pop("poles")
     band, curve, vd0, free = first["oscillator"]
     kvco = closed_loop.gain_at(curve, vd0)
     vd1 = vd0 + (target - free["frequency"]) / kvco

@@ -136,3 +136,7 @@ The copy's filter nodes sit where the pump's leakage leaves them, because its .i
 In a CI run on a clean clone of 8c732c7 (2026-12-22), the operating-point copy of the loop deck at ff found no solution from the direct solve or from gmin stepping, and the loop bench stopped there. A copy of that deck with gmin stepping in 200 steps failed as well. The runner now tries that third start (OP_STARTS, "gentle_gmin"), and where every start of the copy fails, the free run and the checks take their own starts, as they did before this section, and the bench prints that no solved loop start was found (loop_start_op_start = 3). At ff the loop runs therefore do not start from a solved start (open item loop-start-ff).
 
 Copies of the failing free run at ff solved with every node's shunt at 100 or 300 MOhm in place of 1 GOhm, and failed with a vbn nodeset or with 200 gmin steps. The runner's last start (OP_STARTS, "shunt") therefore sets the shunt to 300 MOhm. It leaks about 1 nA from each filter node at half the supply, against the pump's 70 uA over a few ps a cycle, about 0.07 ps of static error, and about 0.3% a cycle from a 1 fF dynamic node of the counter. The start that solved each run is printed (check_free_op_start and the like, 3 for this one).
+
+## 17 Direct replica pole at ff
+
+In the CI run of ca013b2 (2026-12-23), after the VIC's keeper switches became stacks with tied middles, the pole deck driven directly (its 4.7k input resistors shorted) found no operating point at ff: gmin stepping, true gmin stepping and source stepping failed at the inner node of a code inverter, and the loop bench stopped. The same deck with its resistors had solved. No DC current flows in those resistors, so both decks share one operating point, and the direct deck now starts from the solved nodes of the deck with resistors, run first. At ff it then solved, with 89.06 MHz through the resistors and 550.8 MHz driven directly (dev run of 2026-12-23). In the same CI run the loop deck's solved copy at ff also failed from its shunt start, and the free run solved from the shunt start (section 16.2).
