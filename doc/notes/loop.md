@@ -140,3 +140,7 @@ Copies of the failing free run at ff solved with every node's shunt at 100 or 30
 ## 17 Direct replica pole at ff
 
 In the CI run of ca013b2 (2026-12-23), after the VIC's keeper switches became stacks with tied middles, the pole deck driven directly (its 4.7k input resistors shorted) found no operating point at ff: gmin stepping, true gmin stepping and source stepping failed at the inner node of a code inverter, and the loop bench stopped. The same deck with its resistors had solved. No DC current flows in those resistors, so both decks share one operating point, and the direct deck now starts from the solved nodes of the deck with resistors, run first. At ff it then solved, with 89.06 MHz through the resistors and 550.8 MHz driven directly (dev run of 2026-12-23). In the same CI run the loop deck's solved copy at ff also failed from its shunt start, and the free run solved from the shunt start (section 16.2).
+
+## 18 Transistor check at ff with the pump's new common-mode feedback
+
+In the CI run of b21a30b (2026-12-23) the direct pole solved at ff from the pole deck's nodes, and the loop bench at ff then stopped at its transistor check: the check was not in lock before its step, with an error of 4.7 ps and a drift of +2.29 ps a cycle against the bounds of 10 ps and 2 ps a cycle. The settling run before it had ended (538.7 s, power 24.70 mW at 4.748 GHz). The check first ran with the pump's feedback sensing the followers' average (doc/notes/pump.md, section 23) and the doubled pump master, which also move the loop current at ff. The cause is not found yet. The free run's start at ff came from the shunt start, as in section 16.2. Until the cause is found and mended, the loop rows at ff (lock, model_agreement) have no figure, and the CI run fails.
