@@ -87,9 +87,9 @@ X24 lfp4 lfn4 vdd 0 loop_filter
 Nwin early_src 0 step_window_model
 .tran 1p 125n 0 {step_max}
 
-* Common mode in lock. It starts 100 mV under vdd/2 and settles in about 20 ns at tt and 30 ns at ss, so
-* the last 20 ns show the settled level, and a peak above that level would
-* show a feedback that rings.
+* Common mode in lock. It starts 100 mV under vdd/2 and settles in about
+* 20 ns at tt and 30 ns at ss, so the last 20 ns show the settled level, and
+* a peak above that level would show a feedback that rings.
 .meas tran vcm_lock_start avg par('(v(lfp4)+v(lfn4))/2') from=101n to=105n
 .meas tran vcm_lock       avg par('(v(lfp4)+v(lfn4))/2') from=121n to=125n
 .meas tran vcm_lock_peak  max par('(v(lfp4)+v(lfn4))/2') from=5n to=125n

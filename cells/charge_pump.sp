@@ -78,9 +78,9 @@ R5 hn vavg {1meg*rscale}
 * NMOS pair, vavg against vcm_ref on one tail switch, mirrored 1 to 1 into
 * bnc. Threshold offsets of the pair and mirror set the common mode's spread,
 * so each device has 32 fins (4.4 mV rms), at l=160n to hold the pair near
-* 26 uA. 16-fin pairs at l=40n gave a sigma of 8.1 mV over 24 seeds at tt,
-* 32 fins 6.3 mV and 64 fins 5.2 mV, where the followers' own offsets begin
-* to dominate.
+* 26 uA. With 100k averaging resistors, 16-fin pairs at l=40n gave a sigma
+* of 8.1 mV over 24 seeds at tt, 32 fins 6.3 mV and 64 fins 5.2 mV, where the
+* followers' own offsets begin to dominate.
 Nsense_n      pc        vavg      n_tail    vss  nmos_lvt l=160n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
 Nref_n        bnc       vcm_ref   n_tail    vss  nmos_lvt l=160n nfin=32 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(32),1)}
 Nsense_nsw    n_tail    en        vss       vss  nmos_lvt l=20n  nfin=16 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(16),1)}

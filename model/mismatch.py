@@ -537,7 +537,8 @@ def bench():
     cms = {(seed, side): r[f"cm_{side}"] - half for seed, r in results.items() for side in ("pos", "neg")}
     mean, sigma = spread_mv(cms.values())
     cm_key = max(sorted(cms), key=lambda k: abs(cms[k]))
-    probe_shift = nominal["cm_probe"] - nominal["cm_pos"]
+    # the probe runs after the free state at -reach
+    probe_shift = nominal["cm_probe"] - nominal["cm_neg"]
     if not probe_shift > 0:
         raise spice.SimulationError(f"the common mode moved by {probe_shift * 1e3:.4f} mV with {CM_PROBE_A * 1e6:.1f} uA "
                                     "into it: the feedback does not hold it")
