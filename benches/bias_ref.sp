@@ -19,7 +19,7 @@ X2    0 vlog rstb  rst   INVx1_ASAP7_75t_L
 * -----------------------------------------------------------------------------
 * Reference and mirror
 * -----------------------------------------------------------------------------
-X3    iref rst vdd 0 bias_ref
+X3    iref iref_cp rst vdd 0 bias_ref
 N1    out iref 0 0 nmos_lvt l=40n nfin=2 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 
 * Load as seen by a pump, a PMOS diode, with the current read in series.

@@ -53,20 +53,20 @@ X8 0 vdd codeon  en_on  INVx1_ASAP7_75t_L
 * The reference settles in the operating point, so its bypass stays off.
 Vrstin   rstin  0 {vdd}
 X10 0 vdd rstin rst INVx1_ASAP7_75t_L
-X12 iref rst vdd 0 bias_ref
+X12 iref iref_cp rst vdd 0 bias_ref
 
 * -----------------------------------------------------------------------------
 * Up: ref leads
 * -----------------------------------------------------------------------------
 X13 early late up1 upb1 dn1 dnb1 vdd 0 pfd
-X14 up1 upb1 dn1 dnb1 pump4 pump3 pump2 pump1 pump0 en_on iref lfp1 lfn1 vdd_up 0 charge_pump
+X14 up1 upb1 dn1 dnb1 pump4 pump3 pump2 pump1 pump0 en_on iref_cp lfp1 lfn1 vdd_up 0 charge_pump
 X15 lfp1 lfn1 vdd 0 loop_filter
 
 * -----------------------------------------------------------------------------
 * Down: div leads
 * -----------------------------------------------------------------------------
 X16 late early up2 upb2 dn2 dnb2 vdd 0 pfd
-X17 up2 upb2 dn2 dnb2 pump4 pump3 pump2 pump1 pump0 en_on iref lfp2 lfn2 vdd_dn 0 charge_pump
+X17 up2 upb2 dn2 dnb2 pump4 pump3 pump2 pump1 pump0 en_on iref_cp lfp2 lfn2 vdd_dn 0 charge_pump
 X18 lfp2 lfn2 vdd 0 loop_filter
 
 .ic v(lfp1)={vdd/2} v(lfn1)={vdd/2} v(lfp2)={vdd/2} v(lfn2)={vdd/2}

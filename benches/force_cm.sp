@@ -44,7 +44,7 @@ X7  0 vlog loin  high  INVx1_ASAP7_75t_L
 Vrst     rst_src 0 pulse({vdd} 0 5n 30p 30p 1 2)
 X8  0 vlog rst_src rstb INVx1_ASAP7_75t_L
 X9  0 vlog rstb    rst  INVx1_ASAP7_75t_L
-X10 iref rst vdd 0 bias_ref
+X10 iref iref_cp rst vdd 0 bias_ref
 
 * -----------------------------------------------------------------------------
 * Forced filter
@@ -52,7 +52,7 @@ X10 iref rst vdd 0 bias_ref
 * The detector outputs sit idle (up and dn low). The filter starts at a stale
 * lock state, vd_start across it and its common mode vcm_start above vdd/2.
 * The VIC runs at the lowest band and the middle gain code.
-X11 low high low high pump4 pump3 pump2 pump1 pump0 low iref lfp lfn vdd 0 charge_pump
+X11 low high low high pump4 pump3 pump2 pump1 pump0 low iref_cp lfp lfn vdd 0 charge_pump
 X12 lfp lfn vdd 0 loop_filter
 X13 lfp lfn inp inn high high low low vdd 0 cal_mux
 X14 inp inn high low low low low low low iref high rst vbn vdd 0 vic
@@ -69,7 +69,7 @@ Vlock_p  lfp_lock 0 {vdd/2+vd_lock/2}
 Vlock_n  lfn_lock 0 {vdd/2-vd_lock/2}
 X15 lfp_lock lfn_lock inp_lock inn_lock low low low low vdd 0 cal_mux
 X16 inp_lock inn_lock high low low low low low low iref_lock high rst vbn_lock vdd 0 vic
-X17 iref_lock rst vdd 0 bias_ref
+X17 iref_lock iref_cp_lock rst vdd 0 bias_ref
 
 * -----------------------------------------------------------------------------
 * Run

@@ -68,9 +68,9 @@ X2 0 vbch pe_src pump_en INVx1_ASAP7_75t_L
 * -----------------------------------------------------------------------------
 Xref  ref ref_sq vdd 0 ref_buffer
 Xpfd  ref_sq div up upb dn dnb vdd 0 pfd
-Xcp   up upb dn dnb pump4 pump3 pump2 pump1 pump0 pump_en iref lfp lfn vdd 0 charge_pump
+Xcp   up upb dn dnb pump4 pump3 pump2 pump1 pump0 pump_en iref_cp lfp lfn vdd 0 charge_pump
 Xlf   lfp lfn vdd 0 loop_filter
-Xbias iref bias_rst vdd 0 bias_ref
+Xbias iref iref_cp bias_rst vdd 0 bias_ref
 Xmux  lfp lfn inp inn force sel cal1 cal0 vdd 0 cal_mux
 
 * -----------------------------------------------------------------------------

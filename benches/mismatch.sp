@@ -48,7 +48,7 @@ Icm    0      cm  0
 * -----------------------------------------------------------------------------
 * Reference and copies
 * -----------------------------------------------------------------------------
-X1 iref rst vdd 0 bias_ref
+X1 iref iref_cp rst vdd 0 bias_ref
 X2 inp inn gain2 gain1 gain0 band3 band2 band1 band0 iref en rst vbn vdd 0 vic
 
 * up held on, down held off
@@ -56,8 +56,7 @@ Vup    up     0 {vdd}
 Vupb   upb    0 0
 Vdn    dn     0 0
 Vdnb   dnb    0 {vdd}
-X3 up upb dn dnb pump4 pump3 pump2 pump1 pump0 en iref lfp lfn vdd 0 charge_pump
-
+X3 up upb dn dnb pump4 pump3 pump2 pump1 pump0 en iref_cp lfp lfn vdd 0 charge_pump
 .options rshunt=1e9
 * Direct Newton fails on every state of this deck and gmin stepping then
 * finds each point in about 0.6 s. Source stepping from the start finds the

@@ -55,17 +55,17 @@ X9 0 vdd codeen en    INVx1_ASAP7_75t_L
 Vrst    rst_src 0 pulse({vdd} 0 5n 30p 30p 1 2)
 X10 0 vdd rst_src rstb INVx1_ASAP7_75t_L
 X11 0 vdd rstb    rst  INVx1_ASAP7_75t_L
-X12 iref rst vdd 0 bias_ref
+X12 iref iref_cp rst vdd 0 bias_ref
 
 * -----------------------------------------------------------------------------
 * Detectors, pumps and filters
 * -----------------------------------------------------------------------------
 X13 ref diva up_aligned upb_aligned dn_aligned dnb_aligned vdd_pfda 0 pfd
-X14 up_aligned upb_aligned dn_aligned dnb_aligned pump4 pump3 pump2 pump1 pump0 en iref lfpa lfna vdd_cp 0 charge_pump
+X14 up_aligned upb_aligned dn_aligned dnb_aligned pump4 pump3 pump2 pump1 pump0 en iref_cp lfpa lfna vdd_cp 0 charge_pump
 X15 lfpa lfna vdd 0 loop_filter
 
 X16 ref divb up_skewed upb_skewed dn_skewed dnb_skewed vdd_pfdb 0 pfd
-X17 up_skewed upb_skewed dn_skewed dnb_skewed pump4 pump3 pump2 pump1 pump0 en iref lfpb lfnb vdd_cp 0 charge_pump
+X17 up_skewed upb_skewed dn_skewed dnb_skewed pump4 pump3 pump2 pump1 pump0 en iref_cp lfpb lfnb vdd_cp 0 charge_pump
 X18 lfpb lfnb vdd 0 loop_filter
 
 .ic v(lfpa)={vdd/2} v(lfna)={vdd/2} v(lfpb)={vdd/2} v(lfnb)={vdd/2}

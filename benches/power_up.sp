@@ -56,7 +56,7 @@ Vkick rr_kick  0       pwl(0 0 50p 0 70p {settled*vdd} 1n {settled*vdd} 1.02n 0)
 * Bias chain and ring
 * -----------------------------------------------------------------------------
 * As in RESET: force on, sel low, the filter held at the ladder's mid tap.
-X20 iref bias_rst vdd 0 bias_ref
+X20 iref iref_cp bias_rst vdd 0 bias_ref
 X21 lfp lfn inp inn force low low low vdd 0 cal_mux
 X22 inp inn gain2 gain1 gain0 band3 band2 band1 band0 iref en bias_rst vbn vdd 0 vic
 X23 p0 n0 p1 n1 p2 n2 p3 n3 ring_rst en vbn vbp vdd 0 ring

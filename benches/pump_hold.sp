@@ -47,7 +47,7 @@ X9 0 vdd codeoff en_off INVx1_ASAP7_75t_L
 Vrst     rst_src 0 pulse({vdd} 0 5n 30p 30p 1 2)
 X10 0 vdd rst_src rstb INVx1_ASAP7_75t_L
 X11 0 vdd rstb    rst  INVx1_ASAP7_75t_L
-X12 iref rst vdd 0 bias_ref
+X12 iref iref_cp rst vdd 0 bias_ref
 
 * -----------------------------------------------------------------------------
 * Hold: en low, detector idle, filter ports 100 mV apart
@@ -61,7 +61,7 @@ Vup3     up3   0 0
 Vupb3    upb3  0 {vdd}
 Vdn3     dn3   0 0
 Vdnb3    dnb3  0 {vdd}
-X20 up3 upb3 dn3 dnb3 pump4 pump3 pump2 pump1 pump0 en_off iref lfp3 lfn3 vdd_off 0 charge_pump
+X20 up3 upb3 dn3 dnb3 pump4 pump3 pump2 pump1 pump0 en_off iref_cp lfp3 lfn3 vdd_off 0 charge_pump
 Vhold_p  lfp3  0 {vdd/2+0.05}
 Vhold_n  lfn3  0 {vdd/2-0.05}
 
@@ -69,7 +69,7 @@ Vhold_n  lfn3  0 {vdd/2-0.05}
 * Lock: aligned clocks, common mode 100 mV low at the start
 * -----------------------------------------------------------------------------
 X22 early early up4 upb4 dn4 dnb4 vdd 0 pfd
-X23 up4 upb4 dn4 dnb4 pump4 pump3 pump2 pump1 pump0 en_on iref lfp4 lfn4 vdd 0 charge_pump
+X23 up4 upb4 dn4 dnb4 pump4 pump3 pump2 pump1 pump0 en_on iref_cp lfp4 lfn4 vdd 0 charge_pump
 X24 lfp4 lfn4 vdd 0 loop_filter
 
 .ic v(lfp4)={vdd/2-0.1} v(lfn4)={vdd/2-0.1} v(x24.zero)={vdd/2-0.1}

@@ -68,14 +68,14 @@ X6 0 vdd codeon en    INVx1_ASAP7_75t_L
 * The reference settles in the operating point, so its bypass stays off.
 Vrstin   rstin  0 {vdd}
 X7 0 vdd rstin rst INVx1_ASAP7_75t_L
-X8 iref rst vdd 0 bias_ref
+X8 iref iref_cp rst vdd 0 bias_ref
 
 * -----------------------------------------------------------------------------
 * Detector, pump and filter
 * -----------------------------------------------------------------------------
 * Zero-volt sources between pump and filter carry the pump's output currents.
 X9  ref div up upb dn dnb vdd 0 pfd
-X10 up upb dn dnb pump4 pump3 pump2 pump1 pump0 en iref lfp_cp lfn_cp vdd 0 charge_pump
+X10 up upb dn dnb pump4 pump3 pump2 pump1 pump0 en iref_cp lfp_cp lfn_cp vdd 0 charge_pump
 Vsense_p lfp_cp lfp 0
 Vsense_n lfn_cp lfn 0
 X11 lfp lfn vdd 0 loop_filter

@@ -40,9 +40,8 @@ Vrst     rst     0 0
 * -----------------------------------------------------------------------------
 * Pump and reference
 * -----------------------------------------------------------------------------
-X1 iref rst vdd 0 bias_ref
-X2 up upb dn dnb pump4 pump3 pump2 pump1 pump0 en iref lfp lfn vdd_cp 0 charge_pump
-
+X1 iref iref_cp rst vdd 0 bias_ref
+X2 up upb dn dnb pump4 pump3 pump2 pump1 pump0 en iref_cp lfp lfn vdd_cp 0 charge_pump
 * -----------------------------------------------------------------------------
 * Filter held at the lock point
 * -----------------------------------------------------------------------------

@@ -70,7 +70,7 @@ Rlfn  lfnin lfn {4.7k*rscale}
 * -----------------------------------------------------------------------------
 * Oscillator
 * -----------------------------------------------------------------------------
-X20 iref low vdd 0 bias_ref
+X20 iref iref_cp low vdd 0 bias_ref
 X21 lfp lfn inp inn low low low low vdd 0 cal_mux
 X22 inp inn gain2 gain1 gain0 band3 band2 band1 band0 iref en low vbn vdd 0 vic
 X23 p0 n0 p1 n1 p2 n2 p3 n3 rst en vbn vbp vdd 0 ring

@@ -44,7 +44,7 @@ Rlfn  lfnin lfn {4.7k*rscale}
 * -----------------------------------------------------------------------------
 * Bias chain
 * -----------------------------------------------------------------------------
-X20 iref low vdd 0 bias_ref
+X20 iref iref_cp low vdd 0 bias_ref
 X21 lfp lfn inp inn low low low low vdd 0 cal_mux
 X22 inp inn gain2 gain1 gain0 band3 band2 band1 band0 iref en low vbn vddvic 0 vic
 

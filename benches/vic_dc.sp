@@ -68,7 +68,7 @@ Rlfn  lfnin lfn {4.7k*rscale}
 * Bias, mux and converter
 * -----------------------------------------------------------------------------
 * Only gates hang on vbn, so its DC level is the converter's alone.
-X20 iref low vdd 0 bias_ref
+X20 iref iref_cp low vdd 0 bias_ref
 X21 lfp lfn inp inn low low low low vdd 0 cal_mux
 X22 inp inn gain2 gain1 gain0 band3 band2 band1 band0 iref en low vbn vdd 0 vic
 

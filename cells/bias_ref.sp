@@ -2,7 +2,7 @@
 * bias_ref.sp    reference current, vdd over a resistor
 * =============================================================================
 
-.subckt bias_ref iref rst vdd vss
+.subckt bias_ref iref iref_cp rst vdd vss
 
 * -----------------------------------------------------------------------------
 * Ratio of vdd
@@ -84,6 +84,16 @@ N10 iref gatefilt vdd vdd pmos_lvt l=2u nfin=128 delvtrand={mismatch*agauss(0,vt
 N11 iref iref srcout vss nmos_lvt l=40n nfin=64 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
 R6 srcout vss {12k*rscale}
 
+* The pump's own leg, N10 and N11 again. The pump's pass gate joins its
+* 1536-fin feed device, held at vss in standby, to this diode when pump_en
+* rises, and its feed's drain follows every pulse. On the VIC's iref, the
+* pass gate's charge pulled iref 67 mV down at ff, and the ring ran 1.3 MHz
+* slow for the next three cycles at least: 1 ps a cycle of drift in a loop
+* started in lock (doc/notes/loop.md, section 19). 10 uA more.
+N15 iref_cp gatefilt vdd vdd pmos_lvt l=2u nfin=128 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(128),1)}
+N16 iref_cp iref_cp srcout_cp vss nmos_lvt l=40n nfin=64 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}
+R7 srcout_cp vss {12k*rscale}
+
 * -----------------------------------------------------------------------------
 * Wire loads
 * -----------------------------------------------------------------------------
@@ -96,5 +106,6 @@ C9  sense    vss {cwire}
 C10 gatefilt vss {cwire}
 C11 rstb     vss {cwire}
 C12 srcout   vss {cwire}
+C13 srcout_cp vss {cwire}
 
 .ends bias_ref

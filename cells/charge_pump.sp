@@ -229,33 +229,56 @@ Nfn_nb        hn        fbn       vss       vss  nmos_lvt l=80n nfin=64  delvtra
 Chn_hold hn vss {0.5p*cscale}
 
 * -----------------------------------------------------------------------------
+* Late switch enable
+* -----------------------------------------------------------------------------
+* The output switches turn on some ns after en, when bp, the followers and
+* the feedback have settled; en_sw falls with en at once. Woken together,
+* the first detector pulse 2 ns after en met hp and hn still far from lfp
+* and lfn, and unit nodes at their standby rails. en_rc falls through R6
+* into C_del (5 ns at tt) and the NOR turns near 0.4 V: en_sw rose 2.6 ns
+* after en at ff, where hp and hn were then within 30 mV of lfp and lfn
+* (dev runs of 2026-12-23, doc/notes/loop.md, section 19).
+R6 enb en_rc {200k*rscale}
+C_del en_rc vss {25f*cscale}
+* minimum NOR, enb and en_rc low: en_sw high
+Nensw_p1      ensw_mid  en_rc     vdd       vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Nensw_p2      en_sw     enb       ensw_mid  vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Nensw_n1      en_sw     en_rc     vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nensw_n2      en_sw     enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+* the NOR's stack node, to vdd while en is low
+Nensw_off     ensw_mid  en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+* minimum inverter
+Nenswb_p      enb_sw    en_sw     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nenswb_n      enb_sw    en_sw     vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+
+* -----------------------------------------------------------------------------
 * Switch drivers
 * -----------------------------------------------------------------------------
-* up and en, upb or enb, with 3-fin drivers for the switch gates
+* up and en_sw, upb or enb_sw, with 3-fin drivers for the switch gates
 Nnand_upp1    nand_up   up        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Nnand_upp2    nand_up   en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnand_upp2    nand_up   en_sw        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 Nnand_upn1    nand_up   up        nand_up_mid vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-Nnand_upn2    nand_up_mid en        vss       vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Nnand_upn2    nand_up_mid en_sw        vss       vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 Ndrv_upp      drv_up    nand_up   vdd       vdd  pmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 Ndrv_upn      drv_up    nand_up   vss       vss  nmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 Nnor_upp1     nor_up_mid upb       vdd       vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-Nnor_upp2     nor_up    enb       nor_up_mid vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Nnor_upp2     nor_up    enb_sw       nor_up_mid vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 Nnor_upn1     nor_up    upb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Nnor_upn2     nor_up    enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnor_upn2     nor_up    enb_sw       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 Ndrv_upbp     drv_upb   nor_up    vdd       vdd  pmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 Ndrv_upbn     drv_upb   nor_up    vss       vss  nmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 
-* dn and en, dnb or enb, with 3-fin drivers for the switch gates
+* dn and en_sw, dnb or enb_sw, with 3-fin drivers for the switch gates
 Nnand_dnp1    nand_dn   dn        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Nnand_dnp2    nand_dn   en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnand_dnp2    nand_dn   en_sw        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 Nnand_dnn1    nand_dn   dn        nand_dn_mid vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-Nnand_dnn2    nand_dn_mid en        vss       vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Nnand_dnn2    nand_dn_mid en_sw        vss       vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 Ndrv_dnp      drv_dn    nand_dn   vdd       vdd  pmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 Ndrv_dnn      drv_dn    nand_dn   vss       vss  nmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 Nnor_dnp1     nor_dn_mid dnb       vdd       vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-Nnor_dnp2     nor_dn    enb       nor_dn_mid vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Nnor_dnp2     nor_dn    enb_sw       nor_dn_mid vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 Nnor_dnn1     nor_dn    dnb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Nnor_dnn2     nor_dn    enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnor_dnn2     nor_dn    enb_sw       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 Ndrv_dnbp     drv_dnb   nor_dn    vdd       vdd  pmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 Ndrv_dnbn     drv_dnb   nor_dn    vss       vss  nmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 
@@ -307,8 +330,12 @@ Nnc_off       nc          enb       vss       vss  nmos_lvt l=20n nfin=1  delvtr
 Nsp_off       p_tail      enb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * Followers: tail bias to vss, and every inner node to the rail at which
-* none of its devices conducts. hp and hn go to vdd, and the idle switches
-* between them and the clamped unit nodes are off while en is low.
+* none of its devices conducts. hp goes to vdd and hn to vss, so that
+* R4 and R5 hold vavg at vdd/2 (0.35 uA from vdd to vss) and the feedback
+* wakes near balance. With both at vdd, vavg woke at vdd and took 20 ns
+* through the 1M resistors, and the feedback's first pulses pulled the
+* filter's common mode 29 mV down at ff. The idle switches between hp or hn
+* and the clamped unit nodes are off while en is low.
 Nbt_off       bt        enb       vss       vss  nmos_lvt l=20n nfin=1   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 Nfap_off      fap       en        vdd       vdd  pmos_lvt l=20n nfin=1   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 Nftnp_off     ftnp      en        vdd       vdd  pmos_lvt l=20n nfin=1   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
@@ -319,14 +346,14 @@ Nfan_off      fan       en        vdd       vdd  pmos_lvt l=20n nfin=1   delvtra
 Nftnn_off     ftnn      en        vdd       vdd  pmos_lvt l=20n nfin=1   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 Nfbn_off      fbn       enb       vss       vss  nmos_lvt l=20n nfin=1   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 Nftpn_off     ftpn      enb       vss       vss  nmos_lvt l=20n nfin=1   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Nhn_off       hn        en        vdd       vdd  pmos_lvt l=20n nfin=1   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nhn_off       hn        enb       vss       vss  nmos_lvt l=20n nfin=1   delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
-* Driver stack nodes go to vdd. A NAND stack node held at vss would draw
-* current through the up or dn device on every pulse while en is low.
-Nnand_up_off  nand_up_mid en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Nnand_dn_off  nand_dn_mid en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Nnor_up_off   nor_up_mid  en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Nnor_dn_off   nor_dn_mid  en        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+* Driver stack nodes go to vdd while en_sw is low. A NAND stack node held
+* at vss would draw current through the up or dn device on every pulse.
+Nnand_up_off  nand_up_mid en_sw        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnand_dn_off  nand_dn_mid en_sw        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnor_up_off   nor_up_mid  en_sw        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnor_dn_off   nor_dn_mid  en_sw        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * -----------------------------------------------------------------------------
 * Wire loads
@@ -394,5 +421,9 @@ C61   drv_idle_dnb vss {cwire}
 C62   idle_dnb_mid vss {cwire}
 C63   drv_idle_dn  vss {cwire}
 C64   idle_dn_mid  vss {cwire}
+C65   en_rc        vss {cwire}
+C66   ensw_mid     vss {cwire}
+C67   en_sw        vss {cwire}
+C68   enb_sw       vss {cwire}
 
 .ends charge_pump

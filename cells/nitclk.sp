@@ -11,9 +11,9 @@
 * -----------------------------------------------------------------------------
 Xref  ref ref_sq vdd vss ref_buffer
 Xpfd  ref_sq div up upb dn dnb vdd vss pfd
-Xcp   up upb dn dnb pump4 pump3 pump2 pump1 pump0 pump_en iref lfp lfn vdd vss charge_pump
+Xcp   up upb dn dnb pump4 pump3 pump2 pump1 pump0 pump_en iref_cp lfp lfn vdd vss charge_pump
 Xlf   lfp lfn vdd vss loop_filter
-Xbias iref bias_rst vdd vss bias_ref
+Xbias iref iref_cp bias_rst vdd vss bias_ref
 
 * -----------------------------------------------------------------------------
 * Oscillator
@@ -53,6 +53,7 @@ C6  dnb     vss {cwire}
 C7  lfp     vss {cwire}
 C8  lfn     vss {cwire}
 C9  iref    vss {cwire}
+C19 iref_cp vss {cwire}
 C10 inp     vss {cwire}
 C11 inn     vss {cwire}
 C12 vbn     vss {cwire}

@@ -287,6 +287,7 @@ def operating_points(vdd, reach, nominal=False):
 HEADROOM = (
     ("bias_ref_n7",          "x1.n7",           "x1.sense",    "vdd"),
     ("bias_ref_n10",         "x1.n10",          "iref",        "vdd"),
+    ("bias_ref_n15",         "x1.n15",          "iref_cp",     "vdd"),
     ("bias_ref_n4",          "x1.n4",           "x1.gate",     "x1.tail"),
     ("bias_ref_n6",          "x1.n6",           "x1.gate",     "vdd"),
     ("vic_n1",               "x2.n1",           "x2.pbias",    "x2.srcn1"),

@@ -286,3 +286,8 @@ pbias is 1.4 mV lower while rst is high than after it at ss (.op of benches/tail
 ### 7.6 With the ring at twice its current
 
 The ring stages were then doubled for their own noise (doc/notes/ring_noise.md, section 6), so each 384-fin tail now copies the 480-fin diode 1 to 0.8, and the probe tail of benches/tail_noise.sp and benches/wake.sp is 384 fins. The VIC is unchanged, because the tails copy its diode at the same vbn. In the CI run of 41f8e97 the block bench at tt gives the chain as 1.41 ps at N = 12 and 0.84 ps at N = 19, within the 1.5 ps row and 0.01 ps over the 1.4 ps that the VIC was sized for. The budget bench of the same run finds its own bias point (band 3, Vd = +2.5 mV) and gives 1.31 ps at N = 12.
+
+## 8 Second output leg for the pump
+
+bias_ref has a second output leg, N15 and N16 over R7, the same sizes as N10 and N11 over R6, on the port iref_cp, which feeds the charge pump alone. When pump_en rose, the pump's pass gate joined its feed device's gate, held at vss in standby, to the shared iref and pulled it 67 mV down at ff, which the VIC carried to the ring (doc/notes/loop.md, section 19). Benches without a pump leave iref_cp to its own diode. The leg adds 10 uA at every corner, in lock and in standby. The pump's current now spreads with N15 where it spread with N10; the two have equal sizes.
+

@@ -143,4 +143,21 @@ In the CI run of ca013b2 (2026-12-23), after the VIC's keeper switches became st
 
 ## 18 Transistor check at ff with the pump's new common-mode feedback
 
-In the CI run of b21a30b (2026-12-23) the direct pole solved at ff from the pole deck's nodes, and the loop bench at ff then stopped at its transistor check: the check was not in lock before its step, with an error of 4.7 ps and a drift of +2.29 ps a cycle against the bounds of 10 ps and 2 ps a cycle. The settling run before it had ended (538.7 s, power 24.70 mW at 4.748 GHz). The check first ran with the pump's feedback sensing the followers' average (doc/notes/pump.md, section 23) and the doubled pump master, which also move the loop current at ff. The cause is not found yet. The free run's start at ff came from the shunt start, as in section 16.2. Until the cause is found and mended, the loop rows at ff (lock, model_agreement) have no figure, and the CI run fails.
+In the CI run of b21a30b (2026-12-23) the direct pole solved at ff from the pole deck's nodes, and the loop bench at ff then stopped at its transistor check: the check was not in lock before its step, with an error of 4.7 ps and a drift of +2.29 ps a cycle against the bounds of 10 ps and 2 ps a cycle. The settling run before it had ended (538.7 s, power 24.70 mW at 4.748 GHz). The check first ran with the pump's feedback sensing the followers' average (doc/notes/pump.md, section 23) and the doubled pump master, which also move the loop current at ff. The free run's start at ff came from the shunt start, as in section 16.2. The cause and its mend are in section 19.
+
+## 19 Pump enable in a loop started in lock
+
+The check of section 18 was read back from its waves (CI run of b21a30b, loop bench at ff) and rerun as a 17 to 30 ns copy at ff with more nodes saved (dev runs of 2026-12-23, one thread each). Two faults of the pump's enable met in it.
+
+- **Common mode.** The first detector pulse after pump_en pulled the filter's common mode from 367.4 to 338.9 mV, and it came back only over about 50 ns. The feedback's sense node vavg, between two 1M resistors from hp and hn, both held at vdd in standby, woke at vdd and took about 20 ns to come down, so the feedback saw a common mode 80 mV high and drove the sinks hard. hn now goes to vss in standby, so vavg rests at vdd/2 and wakes near balance: the first pulse then moved the common mode 4.5 mV.
+- **Unsettled pump.** With vavg at vdd/2, the first pulse, 2 ns after pump_en, still met hp and hn some 100 to 250 mV from lfp and lfn, because bp and the followers' tail bias were still rising, and Vd moved 2.3 mV. The output switches now take a late enable, en_sw, which rose 2.6 ns after pump_en at ff. The first pulse that reaches the filter is then the next one, which moved the common mode 0.8 mV and Vd 0.14 mV.
+- **Shared reference.** With both mends the ring still ran 1.3 MHz slow from pump_en on, and the check drifted 1.12 ps a cycle. The pump's pass gate joins its 1536-fin feed device, held at vss in standby, to iref, which the VIC shares: iref fell from 370 to 303 mV at pump_en and took about 10 ns to return, and the VIC's output filter kept the ring slow after it. A copy of the deck with a second bias_ref for the pump ran within 0.5 MHz of its first cycle and drifted -0.2 ps a cycle. bias_ref now has a second output leg, iref_cp, for the pump alone (10 uA). A source switch in the pump's feed leg, tried first in place of the leg, pulled iref 84 mV down through the feed device's gate and source and was not kept.
+
+| Deck at ff | CM after the first pulse (mV) | Errors before the step (ps) | Drift (ps a cycle) |
+|---|---|---|---|
+| CI run of b21a30b | 338.1 | 0.11, 2.27, 4.69 | +2.29 |
+| hn to vss, late enable | 366.9 | 0.08, 1.21, 2.33 | +1.12 |
+| and the pump's own reference leg | 366.9 | -1.20, -1.51, -1.60 | -0.20 |
+
+
+The loop bench at ff on the mended cells then stopped before its check, in its detector deck (benches/pfd.sp), with a time step too small at 69 ps at node ref_in (dev run of 2026-12-23). That deck holds the pump's en high from the start, so the late enable's RC node and NOR settle in its first picoseconds. It is open item loop-check-ff until that deck is mended.

@@ -348,3 +348,12 @@ Three changes were tried against the remaining error (pump bench at tt, dev runs
 | 1M resistors (built) | -2.16 | +1.91 |
 
 A reference at 0.45 of vdd with the deck still started at vdd/2 gave -1.89 ps, which is again the start's transient. Each follower's offset grows with its load, and the unit nodes carry that offset into every pulse, so the 1M resistors take 0.14 ps off. The longer units match their up and down currents within 0.5% at the reach, but their larger drains carry more charge across each edge. The low end stays open at -2.16 ps against the row's -2 ps.
+
+## 24 Enable: the sense node's rest, the late switch enable and the pump's own reference
+
+The loop bench at ff found three faults of the pump's enable, which the pump's own benches do not see because they start with en high (doc/notes/loop.md, section 19):
+
+- In standby hp and hn both sat at vdd, so vavg woke at vdd and the first pulses pulled the filter's common mode 29 mV down at ff. hn now rests at vss, so vavg rests at vdd/2. R4 and R5 then carry 0.35 uA from vdd to vss in standby.
+- The output switches now take en_sw, which rises some ns after en, through R6 (200k) into C_del (25 fF) and a NOR with enb, and falls with en at once. The idle switches keep en, so the unit nodes follow hp and hn from the start. The NAND and NOR stack clamps follow en_sw, so their nodes stay held through the delay.
+- The pump's master takes its reference from iref_cp, a second output leg of bias_ref, and no longer from the VIC's iref.
+
