@@ -160,4 +160,4 @@ The check of section 18 was read back from its waves (CI run of b21a30b, loop be
 | and the pump's own reference leg | 366.9 | -1.20, -1.51, -1.60 | -0.20 |
 
 
-The loop bench at ff on the mended cells then stopped before its check, in its detector deck (benches/pfd.sp), with a time step too small at 69 ps at node ref_in (dev run of 2026-12-23). That deck holds the pump's en high from the start, so the late enable's RC node and NOR settle in its first picoseconds. It is open item loop-check-ff until that deck is mended.
+The loop bench at ff on the mended cells then stopped before its check, in its detector deck (benches/pfd.sp), with a time step too small at 69 ps at node ref_in (dev run of 2026-12-23). That deck holds the pump's en high from the start, so the late enable's RC node and NOR settle in its first picoseconds. Standalone copies of that deck at ff (dev runs of 2026-12-23): the same stop at 69 ps, at 70 ps with rshunt at 300 MOhm and at 170 ps with Gear integration; the former cells passed (reset 37.8 ps), and the mended cells with only the drivers taken back from en_sw to en passed too (reset 37.8 ps, up 56.8 ps). A plain operating point of the deck with the late enable failed as well. So the late enable, not the sense node's rest or the second reference leg, stops the deck; why is not found. It is open item loop-check-ff until that deck is mended as a bench, and the late enable stays in the cell meanwhile.
