@@ -88,7 +88,7 @@ R6 srcout vss {12k*rscale}
 * 1536-fin feed device, held at vss in standby, to this diode when pump_en
 * rises, and its feed's drain follows every pulse. On the VIC's iref, the
 * pass gate's charge pulled iref 67 mV down at ff, and the ring ran 1.3 MHz
-* slow for the next three cycles at least: 1 ps a cycle of drift in a loop
+* slow for the next three cycles at least: 1.1 ps a cycle of drift in a loop
 * started in lock (doc/notes/loop.md, section 19). 10 uA more.
 N15 iref_cp gatefilt vdd vdd pmos_lvt l=2u nfin=128 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(128),1)}
 N16 iref_cp iref_cp srcout_cp vss nmos_lvt l=40n nfin=64 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(64),1)}

@@ -235,9 +235,9 @@ Chn_hold hn vss {0.5p*cscale}
 * the feedback have settled; en_sw falls with en at once. Woken together,
 * the first detector pulse 2 ns after en met hp and hn still far from lfp
 * and lfn, and unit nodes at their standby rails. en_rc falls through R6
-* into C_del (5 ns at tt) and the NOR turns near 0.4 V: en_sw rose 2.6 ns
-* after en at ff, where hp and hn were then within 30 mV of lfp and lfn
-* (dev runs of 2026-12-23, doc/notes/loop.md, section 19).
+* into C_del (5 ns at tt), and at ff the NOR turned as en_rc passed 0.30
+* to 0.40 V: en_sw rose 2.6 ns after en, when hp and hn were within 30 mV
+* of lfp and lfn (dev runs of 2026-12-23, doc/notes/loop.md, section 19).
 R6 enb en_rc {200k*rscale}
 C_del en_rc vss {25f*cscale}
 * minimum NOR, enb and en_rc low: en_sw high
@@ -256,29 +256,29 @@ Nenswb_n      enb_sw    en_sw     vss       vss  nmos_lvt l=20n nfin=1  delvtran
 * -----------------------------------------------------------------------------
 * up and en_sw, upb or enb_sw, with 3-fin drivers for the switch gates
 Nnand_upp1    nand_up   up        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Nnand_upp2    nand_up   en_sw        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnand_upp2    nand_up   en_sw     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 Nnand_upn1    nand_up   up        nand_up_mid vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-Nnand_upn2    nand_up_mid en_sw        vss       vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Nnand_upn2    nand_up_mid en_sw     vss       vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 Ndrv_upp      drv_up    nand_up   vdd       vdd  pmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 Ndrv_upn      drv_up    nand_up   vss       vss  nmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 Nnor_upp1     nor_up_mid upb       vdd       vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-Nnor_upp2     nor_up    enb_sw       nor_up_mid vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Nnor_upp2     nor_up    enb_sw    nor_up_mid vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 Nnor_upn1     nor_up    upb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Nnor_upn2     nor_up    enb_sw       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnor_upn2     nor_up    enb_sw    vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 Ndrv_upbp     drv_upb   nor_up    vdd       vdd  pmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 Ndrv_upbn     drv_upb   nor_up    vss       vss  nmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 
 * dn and en_sw, dnb or enb_sw, with 3-fin drivers for the switch gates
 Nnand_dnp1    nand_dn   dn        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Nnand_dnp2    nand_dn   en_sw        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnand_dnp2    nand_dn   en_sw     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 Nnand_dnn1    nand_dn   dn        nand_dn_mid vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-Nnand_dnn2    nand_dn_mid en_sw        vss       vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Nnand_dnn2    nand_dn_mid en_sw     vss       vss  nmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 Ndrv_dnp      drv_dn    nand_dn   vdd       vdd  pmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 Ndrv_dnn      drv_dn    nand_dn   vss       vss  nmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 Nnor_dnp1     nor_dn_mid dnb       vdd       vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
-Nnor_dnp2     nor_dn    enb_sw       nor_dn_mid vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
+Nnor_dnp2     nor_dn    enb_sw    nor_dn_mid vdd  pmos_lvt l=20n nfin=2  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(2),1)}
 Nnor_dnn1     nor_dn    dnb       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Nnor_dnn2     nor_dn    enb_sw       vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnor_dnn2     nor_dn    enb_sw    vss       vss  nmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 Ndrv_dnbp     drv_dnb   nor_dn    vdd       vdd  pmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 Ndrv_dnbn     drv_dnb   nor_dn    vss       vss  nmos_lvt l=20n nfin=3  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(3),1)}
 
@@ -350,10 +350,10 @@ Nhn_off       hn        enb       vss       vss  nmos_lvt l=20n nfin=1   delvtra
 
 * Driver stack nodes go to vdd while en_sw is low. A NAND stack node held
 * at vss would draw current through the up or dn device on every pulse.
-Nnand_up_off  nand_up_mid en_sw        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Nnand_dn_off  nand_dn_mid en_sw        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Nnor_up_off   nor_up_mid  en_sw        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
-Nnor_dn_off   nor_dn_mid  en_sw        vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnand_up_off  nand_up_mid en_sw     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnand_dn_off  nand_dn_mid en_sw     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnor_up_off   nor_up_mid  en_sw     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
+Nnor_dn_off   nor_dn_mid  en_sw     vdd       vdd  pmos_lvt l=20n nfin=1  delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 
 * -----------------------------------------------------------------------------
 * Wire loads
