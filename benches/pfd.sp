@@ -69,6 +69,14 @@ X17 up_skewed upb_skewed dn_skewed dnb_skewed pump4 pump3 pump2 pump1 pump0 en i
 X18 lfpb lfnb vdd 0 loop_filter
 
 .ic v(lfpa)={vdd/2} v(lfna)={vdd/2} v(lfpb)={vdd/2} v(lfnb)={vdd/2}
+* Both detectors start with their latches clear, as in the loop decks. Left
+* free, the operating point at ff with the pump's late switch enable put the
+* skewed detector's latches at their balanced point (q_div 0.35 V, div_x 0.45
+* V), and the run stopped at 69 ps with a time step too small as they fell
+* apart; with these lines reset_ps at ff is 37.75 ps, as with the former pump
+* (dev run of 2026-12-23, doc/notes/loop.md, section 20).
+.ic v(x13.q_ref)=0 v(x13.q_div)=0 v(x13.qb_ref)={vdd} v(x13.qb_div)={vdd}
+.ic v(x16.q_ref)=0 v(x16.q_div)=0 v(x16.qb_ref)={vdd} v(x16.qb_div)={vdd}
 
 * -----------------------------------------------------------------------------
 * Run

@@ -160,4 +160,8 @@ The check of section 18 was read back from its waves (CI run of b21a30b, loop be
 | and the pump's own reference leg | 366.9 | -1.20, -1.51, -1.60 | -0.20 |
 
 
-The loop bench at ff on the mended cells then stopped before its check, in its detector deck (benches/pfd.sp), with a time step too small at 69 ps at node ref_in (dev run of 2026-12-23). That deck holds the pump's en high from the start, so the late enable's RC node and NOR settle in its first picoseconds. Standalone copies of that deck at ff (dev runs of 2026-12-23): the same stop at 69 ps, at 70 ps with rshunt at 300 MOhm and at 170 ps with Gear integration; the former cells passed (reset 37.8 ps), and the mended cells with only the drivers taken back from en_sw to en passed too (reset 37.8 ps, up 56.8 ps). A plain operating point of the deck with the late enable failed as well. So the late enable, not the sense node's rest or the second reference leg, stops the deck; why is not found. It is open item loop-check-ff until that deck is mended as a bench, and the late enable stays in the cell meanwhile.
+The loop bench at ff on the mended cells then stopped before its check, in its detector deck (benches/pfd.sp), with a time step too small at 69 ps at node ref_in (dev run of 2026-12-23). That deck holds the pump's en high from the start, so the late enable's RC node and NOR settle in its first picoseconds. Standalone copies of that deck at ff (dev runs of 2026-12-23): the same stop at 69 ps, at 70 ps with rshunt at 300 MOhm and at 170 ps with Gear integration; the former cells passed (reset 37.8 ps), and the mended cells with only the drivers taken back from en_sw to en passed too (reset 37.8 ps, up 56.8 ps). A plain operating point of the deck with the late enable failed as well. So the late enable, not the sense node's rest or the second reference leg, set off the stop; the cause and the bench's mend are in section 20.
+
+## 20 Detector deck at ff: latches at their balanced point
+
+The stop of section 19 was read back from a copy of the detector deck at ff run to 66 ps with every node saved (dev run of 2026-12-23). The nodes that moved were not the late enable's but the skewed detector's: its operating point had put both edge latches at their balanced point (q_div 0.35 V, div_x and dnb 0.45 V), and from the first 10 ps step on they fell apart, faster than the step could follow. The late enable's nodes sat at their rails (en_sw 0.735 V, enb_sw and en_rc below 1 uV). The pump's new devices only moved the Newton path of the operating point to that solution; 1 fF more on each of the late enable's four nodes still stopped the deck at 60 to 70 ps. The loop decks already start the detector's latches clear with .ic lines; the detector deck now does the same for both of its detectors, and at ff it ran to its end with reset 37.75 ps, up 56.78 ps and dn 36.98 ps, the figures of the former cells (dev run of 2026-12-23). The loop bench at ff on these cells then ran to its end (`make loop CORNER=ff`, dev run of 2026-12-23 on 8 workers, 2160.7 s CPU and 1432.0 s wall): the transistor check's error before the step 0.32 ps, drift +0.15 ps a cycle, error at its end 3.01 ps, lock 5.82 ps against 10, model agreement 6.30% against 20, and the solved copy of section 16.2 still failed, so the free run took the shunt start.
