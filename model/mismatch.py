@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import fit, oscillator, pump, run, spice, trim  # noqa: E402
+from model import closed_loop, fit, oscillator, pump, run, spice, trim  # noqa: E402
 
 # Seeds of each corner, fixed before the pump's common-mode feedback and end
 # currents were sized on 2026-12-23. Seeds 1 to 64, on which earlier sizes
@@ -326,14 +326,38 @@ SEED_FIGURES = (["vic_top", "vbn_top", "iref", "offset_probe", "centre_after", "
                 + [f"hr_{name}_{'pos' if sign > 0 else 'neg'}" for name, _, _, _, sign in UNITS])
 
 
+# The deck's own solver line: source stepping alone, without gmin stepping.
+SOURCE_STEPPING = "\n.options noopiter gminsteps=0\n"
+# Seeds whose operating points took the second start, gmin stepping.
+GMIN_SEEDS = []
+
+
 def seed_run(seed, vdd, reach):
-    """One seed, or the design without mismatch for seed None."""
+    """One seed, or the design without mismatch for seed None.
+
+    A seed whose operating points fail by source stepping is run again with
+    ngspice's own start, direct Newton and then gmin stepping; at ff one seed
+    in 256 (3021, CI run of f6527eb) failed its free common mode at -reach by
+    source stepping and solved by gmin stepping (doc/notes/matching.md). Any
+    other error, or a failure of both starts, still fails the bench.
+    """
     tag = "nominal" if seed is None else f"seed{seed:04d}"
     lines = operating_points(vdd, reach, nominal=seed is None)
     if seed is not None:
         lines.insert(0, ".param mismatch=1")
     preamble = () if seed is None else (f".option seed={seed}",)
-    log = spice.run(tag, deck_body(lines), preamble=preamble)
+    body = deck_body(lines)
+    if SOURCE_STEPPING not in body:
+        raise spice.SimulationError(f"{tag}: the mismatch deck has no line '{SOURCE_STEPPING.strip()}'")
+    try:
+        log = spice.run(tag, body, preamble=preamble)
+    except spice.SimulationError as error:
+        if not closed_loop.OP_FAILED.search(str(error)):
+            raise
+        print(f"{tag}: no operating point by source stepping ({error}); run again with gmin stepping", flush=True)
+        tag = f"{tag}_gmin"
+        log = spice.run(tag, body.replace(SOURCE_STEPPING, "\n"), preamble=preamble)
+        GMIN_SEEDS.append(seed)
     return figures_of(tag, log, SEED_FIGURES + (["cm_probe"] if seed is None else []))
 
 
@@ -562,6 +586,7 @@ def bench():
 
     figures |= loop_figures(results, nominal, charge, vdd, corner, bounds)
     figures |= {"icp_nominal_up_ua": charge["icp_ua"], "icp_nominal_dn_ua": charge["icp_dn_ua"]}
+    figures["gmin_start_seeds"] = len(GMIN_SEEDS)
 
     for label in ("ss_cold", "ss_hot"):
         if label in found:
@@ -583,6 +608,8 @@ def bench():
                  f"and divider latency {LOOP_RUN[corner]['latency_s'] * 1e12:.2f} ps from the block bench of the CI run of "
                  f"088dfc2, each within {LOOP_BOUND:.0%} either side, worst end taken. The per-seed extremes use the "
                  "run's figures as they are.")
+    lines.append("Operating points by source stepping, and by gmin stepping where that failed: "
+                 + (", ".join(f"seed {seed}" for seed in sorted(GMIN_SEEDS)) if GMIN_SEEDS else "none") + ".")
     if corner == RING_CORNER:
         lines.append("Top of band 15: each seed's vbn at band 15, gain 7, Vd = +0.3 V through the ring's frequency "
                      "against vbn from the vco runs of this run (" +

@@ -190,6 +190,73 @@ def test_each_seed_reads_back_its_probe():
     assert "offset_probe" in mismatch.SEED_FIGURES
 
 
+# -----------------------------------------------------------------------------
+# Second start of a seed
+# -----------------------------------------------------------------------------
+
+NO_OP = "Error: Transient op failed, timestep too small"
+
+
+class SeedSpice:
+    """Stands in for spice.run: fail(name, text) gives an error line or None."""
+
+    def __init__(self, fail):
+        self.fail, self.calls = fail, []
+
+    def run(self, name, text, preamble=(), **_):
+        self.calls.append((name, text, tuple(preamble)))
+        line = self.fail(name, text)
+        if line:
+            raise mismatch.spice.SimulationError(f"{name}: ngspice exited with 1: {line}; see {name}.log")
+        return "\n".join(f"{figure} = 1.0" for figure in mismatch.SEED_FIGURES) + "\n"
+
+
+@pytest.fixture
+def seed_runs(monkeypatch):
+    def install(fail):
+        fake = SeedSpice(fail)
+        monkeypatch.setattr(mismatch.spice, "run", fake.run)
+        monkeypatch.setattr(mismatch, "deck_body", lambda lines: "deck\n.options noopiter gminsteps=0\n.end\n")
+        monkeypatch.setattr(mismatch, "GMIN_SEEDS", [])
+        return fake
+    return install
+
+
+def test_a_seed_that_solves_by_source_stepping_runs_once(seed_runs):
+    fake = seed_runs(lambda name, text: None)
+    mismatch.seed_run(3021, 0.735, 0.228)
+    assert [call[0] for call in fake.calls] == ["seed3021"] and mismatch.GMIN_SEEDS == []
+
+
+def test_a_failed_operating_point_is_run_again_with_gmin_stepping(seed_runs):
+    fake = seed_runs(lambda name, text: NO_OP if "noopiter" in text else None)
+    mismatch.seed_run(3021, 0.735, 0.228)
+    assert [call[0] for call in fake.calls] == ["seed3021", "seed3021_gmin"]
+    assert "noopiter" not in fake.calls[1][1] and "gminsteps" not in fake.calls[1][1]
+    # the same seed, drawn the same way
+    assert fake.calls[0][2] == fake.calls[1][2] == (".option seed=3021",)
+    assert mismatch.GMIN_SEEDS == [3021]
+
+
+def test_a_seed_that_fails_both_starts_fails(seed_runs):
+    seed_runs(lambda name, text: NO_OP)
+    with pytest.raises(mismatch.spice.SimulationError, match="seed3021_gmin"):
+        mismatch.seed_run(3021, 0.735, 0.228)
+
+
+def test_another_error_is_not_run_again(seed_runs):
+    fake = seed_runs(lambda name, text: "Error: no such vector cm")
+    with pytest.raises(mismatch.spice.SimulationError, match="no such vector"):
+        mismatch.seed_run(3021, 0.735, 0.228)
+    assert len(fake.calls) == 1
+
+
+def test_a_deck_without_its_solver_line_fails(monkeypatch):
+    monkeypatch.setattr(mismatch, "deck_body", lambda lines: "deck\n.end\n")
+    with pytest.raises(mismatch.spice.SimulationError, match="noopiter"):
+        mismatch.seed_run(3021, 0.735, 0.228)
+
+
 def test_bench_refuses_a_corner_without_seeds(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
     with pytest.raises(ValueError, match="nokit"):
@@ -341,3 +408,7 @@ def test_header_at_refuses_a_header_without_one_temperature(monkeypatch, tmp_pat
     use_header(monkeypatch, tmp_path, broken)
     with pytest.raises(mismatch.spice.SimulationError):
         mismatch.header_at(-40)
+
+
+def test_the_mismatch_deck_holds_the_solver_line_that_the_second_start_drops():
+    assert mismatch.SOURCE_STEPPING in mismatch.deck_body([])

@@ -154,3 +154,7 @@ Three changes were tried at the sources of that spread (dev runs of 2026-12-23):
 Meeting 7% at ff would need bias_ref's output ratio to leave weak and moderate inversion or take degeneration, for which N7 has no headroom at ss and 125 C. The two sigma rows stay open with these figures.
 
 The bench took the seeds' six operating points by gmin stepping at first, 1400 s of CPU at ff. Source stepping from the start finds the same points within 0.01 mV and 3 ppm of a current, and the bench now takes 438 s at ff.
+
+### 8.1 A seed that source stepping did not solve
+
+In the CI run of f6527eb (a clean clone, 2026-12-23), after the pump's enable took its late switch enable and its own reference leg, seed 3021 at ff failed its operating point with up and down on and the common mode free at -reach: source stepping failed, the transient start failed, and the bench stopped. Its four earlier points had solved, and the common mode at +reach was 361.7 mV. A copy of that seed's deck with ngspice's own start, direct Newton and then gmin stepping, solved every point, with the common mode at 361.7 mV at +reach, as by source stepping, and 359.7 mV at -reach (dev run of 2026-12-23). A seed whose points fail by source stepping is now run again from ngspice's own start; the bench prints gmin_start_seeds and names those seeds, and a seed that fails both starts still stops the bench. The bench at ff then ran to its end (`make mismatch CORNER=ff`, dev run of 2026-12-23 on 4 workers beside a CI run, 777.1 s CPU and 215.9 s wall): 7 of the 256 seeds took the second start (3021, 3069, 3119, 3164, 3193, 3199 and 3232), the pump current's bound was 7.65% at code 19 and 7.97% at code 12, the common mode's sigma 8.32 mV with its worst seed at -31.8 mV (3145), the least unit headroom 126.9 mV, and the margin at three sigma 51.5 degrees.
