@@ -62,10 +62,14 @@ R4 sense vss {40k*rscale}
 * -----------------------------------------------------------------------------
 * Noise filter and bypass
 * -----------------------------------------------------------------------------
-* 200k and 2p give a 400 kHz corner at tt. The gate is shorted past the
+* 100k and 4p give a 400 kHz corner at tt. The gate is shorted past the
 * resistor while rst is high, so the reference settles within the reset.
-R5 gate gatefilt {200k*rscale}
-C3 gatefilt vdd {2p*cscale}
+* The copies' gate leakage (N10 and N15) flows through R5 after the reset
+* and not in it: at 200k and 2p, with N15 added, the VIC's centre current
+* stepped -0.95% across RESET at tt, and -1.02% at the worst of 64 seeds
+* (CI run of f6527eb, doc/notes/matching.md, section 4).
+R5 gate gatefilt {100k*rscale}
+C3 gatefilt vdd {4p*cscale}
 * 1 fin: static drive of the 16-fin bypass gate
 N12 rstb rst vss vss nmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}
 N13 rstb rst vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_mismatch/sqrt(1),1)}

@@ -68,6 +68,10 @@ The RESET boost is gone. It joined pbias through other devices than the referenc
 
 800 uA would cost 0.56 mW in standby alone, against the 0.3 mW row. Each side of the pair is therefore a keeper of 16 units (N1, 1024 fins, and N2, 128 fins, 160 uA) and a main part of 64 units (N3, 4096 fins, and N44, 512 fins), all at one density. Standby opens the main part at its sources (N45 over N47 and N46 over N48, stacks of two 1280-fin devices with the supply as drive, doc/notes/wake.md, section 6), so its gates and drains stay on their lines and need no charge on waking. The main part's resistors are 12k/64 and 80k/512 less the switches' 8 and 11 Ohm at tt, so the keeper's level equals the whole pair's within 0.03 mV without mismatch. Under mismatch the keeper's level lies up to 4.62 mV from the whole pair's (seed 28, keeper_step_max_mv). A 1M resistor across each switch gives the main part's sources a defined level while it is off, for under 1 uA (section 6.5). The logic therefore raises bias_rst with ring_rst for the 16 wake cycles, and the VIC's bypass takes that step out of C20 before BAND (doc/notes/wake.md).
 
+### 4.1 bias_ref's filter and the pump's reference leg
+
+bias_ref's output filter, R5 and C3, is shorted past while rst is high, so the gate leakage of the copies on gatefilt drops across R5 only after RESET. When the pump took its own output leg (N15, 128 fins at l = 2u, as N10), that leakage doubled, and the VIC's centre current stepped -0.95% across RESET at tt without mismatch and -1.02% at the worst of 64 seeds (seed 1012, mismatch bench in the CI run of f6527eb, 2026-12-23), over the row's 1%; with N10 alone it had been -0.38%. R5 is now 100k and C3 4p, the same 400 kHz corner at half the drop: the step is -0.49% without mismatch and -0.53% at the worst seed, the same seed (`make mismatch CORNER=tt`, dev run of 2026-12-23).
+
 ## 5 Headroom at ss
 
 Vds less the saturation voltage in mV, ss, 0.665 V, without mismatch (mismatch bench, dev run of 2026-12-21 on 92f62c4):
