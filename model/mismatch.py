@@ -328,7 +328,7 @@ SEED_FIGURES = (["vic_top", "vbn_top", "iref", "offset_probe", "centre_after", "
 
 # The deck's own solver line: source stepping alone, without gmin stepping.
 SOURCE_STEPPING = "\n.options noopiter gminsteps=0\n"
-# Seeds whose operating points took the second start, gmin stepping.
+# Runs ("nominal", "seed3021") whose operating points took the second start.
 GMIN_SEEDS = []
 
 
@@ -336,10 +336,11 @@ def seed_run(seed, vdd, reach):
     """One seed, or the design without mismatch for seed None.
 
     A seed whose operating points fail by source stepping is run again with
-    ngspice's own start, direct Newton and then gmin stepping; at ff one seed
-    in 256 (3021, CI run of f6527eb) failed its free common mode at -reach by
-    source stepping and solved by gmin stepping (doc/notes/matching.md). Any
-    other error, or a failure of both starts, still fails the bench.
+    ngspice's own start, direct Newton and then gmin stepping; at ff seed
+    3021 failed its free common mode at -reach by source stepping in the CI
+    run of f6527eb, and 7 of 256 seeds took the second start in a dev run
+    (doc/notes/matching.md, section 8.1). Any other error, or a failure of
+    both starts, still fails the bench.
     """
     tag = "nominal" if seed is None else f"seed{seed:04d}"
     lines = operating_points(vdd, reach, nominal=seed is None)
@@ -355,9 +356,9 @@ def seed_run(seed, vdd, reach):
         if not closed_loop.OP_FAILED.search(str(error)):
             raise
         print(f"{tag}: no operating point by source stepping ({error}); run again with gmin stepping", flush=True)
+        GMIN_SEEDS.append(tag)
         tag = f"{tag}_gmin"
         log = spice.run(tag, body.replace(SOURCE_STEPPING, "\n"), preamble=preamble)
-        GMIN_SEEDS.append(seed)
     return figures_of(tag, log, SEED_FIGURES + (["cm_probe"] if seed is None else []))
 
 
@@ -609,7 +610,7 @@ def bench():
                  f"088dfc2, each within {LOOP_BOUND:.0%} either side, worst end taken. The per-seed extremes use the "
                  "run's figures as they are.")
     lines.append("Operating points by source stepping, and by gmin stepping where that failed: "
-                 + (", ".join(f"seed {seed}" for seed in sorted(GMIN_SEEDS)) if GMIN_SEEDS else "none") + ".")
+                 + (", ".join(sorted(GMIN_SEEDS)) if GMIN_SEEDS else "none") + ".")
     if corner == RING_CORNER:
         lines.append("Top of band 15: each seed's vbn at band 15, gain 7, Vd = +0.3 V through the ring's frequency "
                      "against vbn from the vco runs of this run (" +

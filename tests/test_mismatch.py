@@ -208,7 +208,7 @@ class SeedSpice:
         line = self.fail(name, text)
         if line:
             raise mismatch.spice.SimulationError(f"{name}: ngspice exited with 1: {line}; see {name}.log")
-        return "\n".join(f"{figure} = 1.0" for figure in mismatch.SEED_FIGURES) + "\n"
+        return "\n".join(f"{figure} = 1.0" for figure in mismatch.SEED_FIGURES + ["cm_probe"]) + "\n"
 
 
 @pytest.fixture
@@ -235,7 +235,13 @@ def test_a_failed_operating_point_is_run_again_with_gmin_stepping(seed_runs):
     assert "noopiter" not in fake.calls[1][1] and "gminsteps" not in fake.calls[1][1]
     # the same seed, drawn the same way
     assert fake.calls[0][2] == fake.calls[1][2] == (".option seed=3021",)
-    assert mismatch.GMIN_SEEDS == [3021]
+    assert mismatch.GMIN_SEEDS == ["seed3021"]
+
+
+def test_the_nominal_run_takes_the_second_start_by_its_name(seed_runs):
+    seed_runs(lambda name, text: NO_OP if "noopiter" in text else None)
+    mismatch.seed_run(None, 0.735, 0.228)
+    assert mismatch.GMIN_SEEDS == ["nominal"]
 
 
 def test_a_seed_that_fails_both_starts_fails(seed_runs):
