@@ -125,9 +125,14 @@ wireload: models
 
 # The block and power-up benches once at the crossings of the specification's
 # ranges, outside CI: slow and cold, fast and hot at the low supply, and
-# passives against transistors. model/crossings.py writes doc/crossings.md.
+# passives against transistors, among them fast and hot with R and C +20% at
+# both ends of the supply, where the band currents are lowest against the
+# ring's need at the top of the range. model/crossings.py writes
+# doc/crossings.md.
 CROSSINGS = ss_cold:ss:temp=-40 ff_hot_low:ff:vdd=0.665,temp=125 \
-            ss_rc_low:ss:rscale=0.8,cscale=0.8 ff_rc_high:ff:rscale=1.2,cscale=1.2
+            ss_rc_low:ss:rscale=0.8,cscale=0.8 ff_rc_high:ff:rscale=1.2,cscale=1.2 \
+            ff_hot_rc_high:ff:vdd=0.735,temp=125,rscale=1.2,cscale=1.2 \
+            ff_hot_rc_high_low:ff:vdd=0.665,temp=125,rscale=1.2,cscale=1.2
 crossings: models
 	for case in $(CROSSINGS); do \
 	  name=$${case%%:*}; rest=$${case#*:}; corner=$${rest%%:*}; settings=$${rest#*:}; \

@@ -990,3 +990,11 @@ last column names its open item in signoff/pending.
        own operating point with RESET released and a ring run started from
        it. Rows power_up, power_up_vbn and power_up_frequency and
        tests/test_power_up.py, as for DR-51 (power-up notes, section 7).
+   * - DR-61
+     - Band 15 at gain code 7 reached 4.53 GHz at the held reach at ff,
+       125 C, 0.665 V, R and C +20%.
+     - high
+     - A wider band step on a wider ring range, or band currents that do
+       not follow R.
+     - Not built. Open item crossing-ff-hot-rc-high; rows f_high_reach and
+       calibration_clear (VCO notes, section 10).

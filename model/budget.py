@@ -723,7 +723,7 @@ def plot(build, out):
 # =============================================================================
 
 def main():
-    spice.CORE_SHARE = 2
+    spice.set_bench("budget")
     parser = argparse.ArgumentParser(description="nitclk jitter budget (estimate)")
     parser.add_argument("--plot", nargs=2, metavar=("BUILD", "OUT"), help="draw phase_noise.png from a bench run")
     args = parser.parse_args()

@@ -3,6 +3,8 @@
 # =============================================================================
 
 import re
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -186,28 +188,46 @@ def with_solved(deck_text, solved):
 
 
 def loop_start(deck_text, params, name="loop_start"):
-    """Nodes under xip of the loop deck's operating point at params, from the first start of OP_STARTS that solves."""
+    """Nodes under xip of the loop deck's operating point at params, from the first start of OP_STARTS that solves.
+
+    Every start runs side by side, and they are judged in the order of
+    OP_STARTS, as if run one after another: the first that solves is taken,
+    a failure other than the operating point's raises, and the runs after the
+    one that decides are stopped. At ff every start fails, and one after
+    another they held up the bench's later runs (doc/notes/loop.md, sections
+    16.2 and 16.3).
+    """
     # An operating point ignores .ic, so the copy takes them as nodesets, to
     # leave the detector's bistable latches clear as in the runs.
     body = re.sub(r"^\.ic ", ".nodeset ", start.op_only(deck_text), flags=re.MULTILINE | re.IGNORECASE)
-    last = None
-    for index, kind in enumerate(OP_STARTS):
+    stop = threading.Event()
+
+    def one(kind):
         tag = name if kind == "direct" else f"{name}_{kind}"
+        return spice.run(tag, with_start(body, kind), params=params, stop=stop)
+
+    with ThreadPoolExecutor(max_workers=len(OP_STARTS)) as pool:
+        futures = [pool.submit(one, kind) for kind in OP_STARTS]
         try:
-            log = spice.run(tag, with_start(body, kind), params=params)
-        except spice.SimulationError as error:
-            last = error
-            if OP_FAILED.search(str(error)):
-                continue
-            raise
-        OP_START_USED[name] = index
-        print(f"{name}: operating point from start {index} ({kind})", flush=True)
-        start.printed(name, log, START_NODES)
-        solved = start.mapped(start.solution(log), LOOP_PATHS)
-        if not solved:
-            raise spice.SimulationError(f"{name}: the solved deck has no node under xip")
-        return solved
-    raise last
+            last = None
+            for index, (kind, future) in enumerate(zip(OP_STARTS, futures)):
+                try:
+                    log = future.result()
+                except spice.SimulationError as error:
+                    last = error
+                    if OP_FAILED.search(str(error)):
+                        continue
+                    raise
+                OP_START_USED[name] = index
+                print(f"{name}: operating point from start {index} ({kind})", flush=True)
+                start.printed(name, log, START_NODES)
+                solved = start.mapped(start.solution(log), LOOP_PATHS)
+                if not solved:
+                    raise spice.SimulationError(f"{name}: the solved deck has no node under xip")
+                return solved
+            raise last
+        finally:
+            stop.set()
 
 
 # =============================================================================

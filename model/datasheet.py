@@ -35,6 +35,8 @@ TABLES  = [ROOT / "tests" / "cases" / f"oscillator_{corner}.json" for corner in 
 SOURCE = {
     "f_low":                   ("schematic", "blocks, direct oscillator run"),
     "f_high":                  ("schematic", "blocks, direct oscillator run"),
+    "f_high_reach":            ("schematic", "blocks, direct oscillator run at the held reach"),
+    "calibration_clear":       ("model",     "blocks, oscillator table and the logic's calibration rules"),
     "band_overlap":            ("schematic", "blocks, oscillator table"),
     "kvco_trim_highest":       ("schematic", "blocks, oscillator table and trim rule"),
     "kvco_trim_lowest":        ("schematic", "blocks, oscillator table and trim rule"),

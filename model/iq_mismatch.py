@@ -99,7 +99,10 @@ def search_run(vbn, tag):
 
 def bias_search():
     """vbn at which the ring runs within TOLERANCE of TARGET_HZ without mismatch, with the runs made."""
-    runs = [(vbn, search_run(vbn, f"iq_search{index}")) for index, vbn in enumerate(VBN_GUESSES)]
+    # the two guesses run side by side; each step after them needs the one before
+    first = spice.parallel({index: (lambda index=index, vbn=vbn: search_run(vbn, f"iq_search{index}"))
+                            for index, vbn in enumerate(VBN_GUESSES)})
+    runs = [(vbn, first[index]) for index, vbn in enumerate(VBN_GUESSES)]
     while True:
         (v0, f0), (v1, f1) = runs[-2:]
         if abs(f1 / TARGET_HZ - 1) <= TOLERANCE:
@@ -159,6 +162,7 @@ def bench():
 
 
 def main():
+    spice.set_bench("iq_mismatch")
     return spice.run_bench(bench)
 
 

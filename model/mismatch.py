@@ -53,9 +53,8 @@ LOOP_BOUND   = 0.10
 # the widest.
 GAIN_STEP    = 0.13
 
-# The logic holds Vd within Vcal less two counts, 0.228 V at tt: 0.912 of
-# Vcal at every corner.
-REACH_SHARE  = 0.912
+# The logic holds Vd within Vcal less two counts (model/oscillator.py)
+REACH_SHARE  = oscillator.REACH_SHARE
 
 # The pump units at their largest part, bit 4, and the side of the reach
 # where each is nearest its rail: (unit, drain node, source node, sign of Vd)
@@ -644,6 +643,7 @@ def bench():
 
 
 def main():
+    spice.set_bench("mismatch")
     return spice.run_bench(bench)
 
 

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import json
+import os
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,16 @@ VD_GRID = np.round(np.arange(-VD_RANGE, VD_RANGE + 1e-4, 0.025), 3)
 
 # Calibration ladder: taps at 19/28 and 9/28 of vdd
 VCAL_SHARE = 10 / 28
+
+# The logic holds Vd within Vcal less two counts, 0.228 V at tt: 0.912 of
+# Vcal at every corner.
+REACH_SHARE = 0.912
+
+
+def reach_vd(vdd):
+    """The end of the reach that the logic holds in lock, at supply vdd."""
+    return round(REACH_SHARE * VCAL_SHARE * vdd, 4)
+
 
 # vbn of the DC sweep may lie this far outside the ring's points, which are
 # averages over a cycle, before the table refuses to extend them
@@ -55,6 +66,8 @@ def ring_points(ring_frequency):
     # highest of band 0 at that Vd: f_low from it bounds every code's.
     points["direct_low"] = (0, 0, -VD_RANGE, 0.8e9)
     points["direct_high"] = (15, EXTREME_GAIN, VD_RANGE, 3e9)
+    # The top of band 15 at the end of the reach that the logic holds in lock
+    points["direct_reach"] = (15, EXTREME_GAIN, reach_vd(float(os.environ["SIGNOFF_VDD"])), 3e9)
     found = spice.parallel({tag: (lambda tag=tag, point=point: ring_frequency(*point[:3], tag, lowest=point[3]))
                             for tag, point in points.items()})
     rows = sorted((figures["vbn_avg"], figures["freq"], tag) for tag, figures in found.items())

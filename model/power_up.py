@@ -232,6 +232,7 @@ def bench():
 
 
 def main():
+    spice.set_bench("power_up")
     return spice.run_bench(bench)
 
 

@@ -182,6 +182,7 @@ def summary(nominal, results, seeds=SEEDS):
 
 
 def main():
+    spice.set_bench("pump")
     return spice.run_bench(bench)
 
 

@@ -10,6 +10,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -32,7 +33,6 @@ TRIM_TARGET = 46
 NOISE_N = (12, 19)
 NOISE_VTAIL = {12: 0.387, 19: 0.348}
 VD_POINTS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
-BLOCKS_NICE = 5
 
 
 # -----------------------------------------------------------------------------
@@ -546,6 +546,12 @@ def calibrated_codes(table):
     return codes
 
 
+def calibration_failures(codes):
+    """The values of N whose calibrated codes end with cal_fail, by the logic's rule."""
+    from model import trim
+    return [n for n in N_RANGE if trim.calibration_fails(codes[n]["reach"], n)]
+
+
 def oscillator_figures(table, codes, direct):
     """Range, overlap and trimmed gain of the table; direct runs check the composition."""
     from model import trim
@@ -567,14 +573,16 @@ def oscillator_figures(table, codes, direct):
     extra = spice.parallel(runs)
     if "preset" not in extra:
         extra["preset"] = direct[f"band{preset['band']:02d}"]
-    direct = {"low": direct["direct_low"], "high": direct["direct_high"]} | extra
+    direct = {"low": direct["direct_low"], "high": direct["direct_high"], "reach": direct["direct_reach"]} | extra
     composed = {"low": table.at(0, 0, -oscillator.VD_RANGE),
                 "high": table.at(15, oscillator.EXTREME_GAIN, oscillator.VD_RANGE),
+                "reach": table.at(15, oscillator.EXTREME_GAIN, oscillator.reach_vd(table.vdd)),
                 "preset": table.at(preset["band"], preset["gain"], 0.0), "gain0": table.at(*check)}
     difference = max(abs(composed[key] / direct[key] - 1) for key in direct)
     return {
         "f_low_ghz": direct["low"] / 1e9,
         "f_high_ghz": direct["high"] / 1e9,
+        "f_high_reach_ghz": direct["reach"] / 1e9,
         "f_preset_ghz": direct["preset"] / 1e9,
         "table_difference_pct": difference * 100,
         "table_held_entries": table.held,
@@ -775,9 +783,8 @@ def keeper_checked(figures):
                                     f"not {KEEPER_FORCED_STEP_MV:+.3f} mV within {KEEPER_STEP_TOLERANCE_MV} mV")
 
 
-def blocks():
-    from model import fit, noise
-    corner = os.environ.get("SIGNOFF_CORNER", "")
+def block_stages():
+    """The block bench's decks but standby and wake: the first stage, then the counter's and I/Q decks on its table."""
     first = spice.parallel({
         "oscillator": oscillator_table,
         "pump": lambda: run_deck("charge_pump", pump=N_LOOP),
@@ -787,11 +794,11 @@ def blocks():
         "force": lambda: run_deck("force_cm"),
         "counter": divider_start,
         "hold": lambda: run_deck("pump_hold", pump=N_LOOP),
-        "standby": standby_figures,
     })
-    first["standby"], first["wake"] = first["standby"]
-    (table, ring_direct), pump, pfd = first["oscillator"], first["pump"], first["pfd"]
+    table, ring_direct = first["oscillator"]
     codes = calibrated_codes(table)
+    cal_fails = calibration_failures(codes)
+    print("calibration fails at N = " + (", ".join(map(str, cal_fails)) if cal_fails else "none"), flush=True)
     osc, direct, trimmed = oscillator_figures(table, codes, ring_direct)
 
     # divider at every N on that frequency's bias, and at 1.1 times the top of band 15
@@ -807,9 +814,24 @@ def blocks():
                                            for n in RELEASE_N}),
         "iq": lambda: iq_figures(table, codes),
     })
+    return first, counted, table, codes, cal_fails, osc, trimmed, top
+
+
+def blocks():
+    from model import fit, noise
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    # The standby and wake decks run one after another, and no later deck
+    # needs them, so they run beside both stages below rather than ahead of
+    # the second.
+    with ThreadPoolExecutor(max_workers=1) as side:
+        standby = side.submit(standby_figures)
+        first, counted, table, codes, cal_fails, osc, trimmed, top = block_stages()
+        first["standby"], first["wake"] = standby.result()
+    pump, pfd = first["pump"], first["pfd"]
     divider, step = counted["divider"], counted["step"]
 
-    figures = {"preset_band": codes[N_LOOP]["band"], "preset_gain": codes[N_LOOP]["gain"]} | osc | {
+    figures = {"preset_band": codes[N_LOOP]["band"], "preset_gain": codes[N_LOOP]["gain"],
+               "cal_fail_count": len(cal_fails)} | osc | {
         "icp_up_ua": first["current"][0] * 1e6,
         "icp_dn_ua": first["current"][1] * 1e6,
         "pfd_reset_ps": pfd["reset_ps"],
@@ -1048,9 +1070,8 @@ def main():
     parser.add_argument("--deck", help="run one block deck of benches/ and print its figures")
     args = parser.parse_args()
     # The loop bench's settling run is the longest chain of a sign-off run, so
-    # the block bench yields the cores to it while both run.
-    if not args.loop and not args.deck:
-        os.nice(BLOCKS_NICE)
+    # its runs come ahead of the block bench's (model/spice.py).
+    spice.set_bench("loop" if args.loop else "blocks")
     try:
         if args.deck:
             log = spice.run(Path(args.deck).stem, Path(args.deck).read_text())

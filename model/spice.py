@@ -2,20 +2,26 @@
 # spice.py    ngspice runs on the sign-off header and netlist
 # =============================================================================
 
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 # ngspice ignores a nodeset on a node that the deck does not hold, with a
 # warning and exit code 0, so a start written under another deck's paths
 # would be dropped without a sign; that warning is an error here.
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+# An error line may follow blank lines; the pattern starts at the line that
+# holds it, so that the line is quoted in the error and callers can tell a
+# failed operating point from other failures.
+ERROR = re.compile(r"^[ \t]*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                    r"no such (command|vector)|unable to open|undefined parameter|too (few|many) parameters|"
                    r"nodeset on non-existent node",
                    re.IGNORECASE | re.MULTILINE)
@@ -34,6 +40,32 @@ def environment():
     return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
 
 
+# Every deck solves its matrix with ngspice's KLU solver. Copies of decks of
+# the CI run of 2dc644c, run alone with and without it (dev runs of
+# 2026-12-24), took 10.8 against 23.2 s for the loop deck's operating point at
+# tt, 34.3 against 45.4 s for a release deck and 60.5 against 74.3 s for a
+# band deck at tt, and 78.8 against 106.1 s for vic_dc at ss. The release and
+# band decks printed the same measures to the printed digit, and the loop
+# copy the same nodes to within 2e-5 of their values, but for nodes balanced
+# on a knife edge in reset (the output buffers behind a ring held with equal
+# sides), which may settle to either side (design notes on sign-off run time,
+# section 4). In the CI run of de2816c the loop bench's replica-pole deck at
+# ff failed its operating point on KLU, where it solved on the sparse solver
+# (open item klu-op-ff; section 5 of the same notes). KLU gives wrong .noise
+# results, so the noise decks set the
+# sparse solver after this line, and every run's log must name the solver
+# that its deck asks for.
+SOLVER_LINE = ".options klu"
+SOLVER_USED = "Using KLU as Direct Linear Solver"
+SPARSE_LINE = re.compile(r"^\.options\s+sparse\s*$", re.IGNORECASE | re.MULTILINE)
+SPARSE_USED = "Using SPARSE 1.3 as Direct Linear Solver"
+
+
+def solver_used(text):
+    """The line that the log of deck text must hold: KLU, or the sparse solver where the deck asks for it."""
+    return SPARSE_USED if SPARSE_LINE.search(text) else SOLVER_USED
+
+
 def deck_text(body, levels=(), preamble=(), header=None):
     """A deck that loads the corner's models, the leaf cells and the levels above them.
 
@@ -44,7 +76,7 @@ def deck_text(body, levels=(), preamble=(), header=None):
     given, netlist, _ = environment()
     header = header or given
     lines = [f"* {body.splitlines()[0].lstrip('* ')}" if body.strip() else "* nitclk", *preamble,
-             f'.include "{header}"', f'.include "{netlist}"']
+             f'.include "{header}"', SOLVER_LINE, f'.include "{netlist}"']
     lines += [f'.include "{ROOT / "cells" / (level + ".sp")}"' for level in levels]
     # a deck's own title line is replaced by the one above
     lines += body.splitlines()[1:]
@@ -79,12 +111,17 @@ def corner_celsius():
     return text.strip()
 
 
+class Stopped(SimulationError):
+    """A run that its caller stopped, because another run had decided what it was for."""
+
+
 def run(name, body, levels=(), params=None, timeout_minutes=HANG_GUARD_MINUTES, measures_may_fail=False,
-        preamble=(), header=None):
+        preamble=(), header=None, stop=None):
     """Run one deck in its own folder and return its log. Any error or a cut-short run raises.
 
     measures_may_fail lets a failed .meas through, for a caller that checks
-    its figures itself; every other error still raises.
+    its figures itself; every other error still raises. stop is an event that
+    ends the run, before or while ngspice runs, with Stopped.
     """
     folder = run_folder(name)
     extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
@@ -94,11 +131,16 @@ def run(name, body, levels=(), params=None, timeout_minutes=HANG_GUARD_MINUTES, 
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
-    start = time.monotonic()
+    if stop is not None and stop.is_set():
+        raise Stopped(f"{name}: stopped before it ran")
     try:
-        with _slots():
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                                  timeout=timeout_minutes * 60)
+        with _slots(), machine_slot():
+            # stopped while it waited for a worker or a slot
+            if stop is not None and stop.is_set():
+                raise Stopped(f"{name}: stopped before it ran")
+            # a deck's time is counted from its start, not from its wait for a slot
+            start = time.monotonic()
+            done = _ngspice(deck.name, folder, timeout_minutes * 60, stop)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice had not finished after {timeout_minutes} minutes")
     output = done.stdout + done.stderr
@@ -113,30 +155,50 @@ def run(name, body, levels=(), params=None, timeout_minutes=HANG_GUARD_MINUTES, 
     # ASAP7 runs can abort with exit code 0, so the end of the run must be in the log.
     if "Total analysis time" not in output:
         raise SimulationError(f"{name}: the log has no end of run; see {log}")
+    used = solver_used(text)
+    if used not in output:
+        raise SimulationError(f"{name}: the log does not say '{used}'; see {log}")
     CLOCK.add(output)
     print(f"deck {name} ended after {time.monotonic() - start:.1f} s", flush=True)
     return output
+
+
+STOP_POLL_S = 1.0  # how often a run that may be stopped looks at its event
+
+
+def _ngspice(deck, folder, guard_s, stop=None):
+    """ngspice on deck in folder, at the bench's nice value; a set stop event kills it."""
+    process = subprocess.Popen(["nice", "-n", str(nice()), "ngspice", "-b", deck], cwd=folder,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    deadline = time.monotonic() + guard_s
+    while True:
+        try:
+            stdout, stderr = process.communicate(timeout=STOP_POLL_S if stop is not None else guard_s)
+            return subprocess.CompletedProcess(process.args, process.returncode, stdout, stderr)
+        except subprocess.TimeoutExpired:
+            stopped = stop is not None and stop.is_set()
+            if stopped or time.monotonic() >= deadline:
+                process.kill()
+                process.communicate()
+                if stopped:
+                    raise Stopped(f"{deck}: stopped while it ran") from None
+                raise
 
 
 # -----------------------------------------------------------------------------
 # Parallel workers
 # -----------------------------------------------------------------------------
 
-# Share of the cores that a bench takes when NITCLK_WORKERS is not set: one
-# part in CORE_SHARE. The short benches (budget, pump, mismatch) take one
-# half, since they end long before blocks and loop, and budget and pump are
-# rerun alone under their faults.
-CORE_SHARE = 4
-
-
+# A bench's own worker count: NITCLK_WORKERS, else every core. Its share of
+# the cores or the machine's slots (below) may hold it to fewer runs at once.
 def workers():
-    """Worker count: NITCLK_WORKERS, else the bench's share of the cores, because sign-off runs several benches side by side."""
+    """Worker count: NITCLK_WORKERS, else the machine's core count."""
     value = os.environ.get("NITCLK_WORKERS")
     if value is not None:
         if not value.isdigit() or int(value) < 1:
             raise SimulationError(f"NITCLK_WORKERS must be a positive whole number, not {value!r}")
         return int(value)
-    return max(2, len(os.sched_getaffinity(0)) // CORE_SHARE)
+    return len(os.sched_getaffinity(0))
 
 
 # Workers may nest (a task that runs its own parallel decks), so the count of
@@ -151,6 +213,175 @@ def _slots():
         if _SLOTS is None:
             _SLOTS = threading.BoundedSemaphore(workers())
         return _SLOTS
+
+
+# -----------------------------------------------------------------------------
+# Priorities, shares and machine slots
+# -----------------------------------------------------------------------------
+# signoff runs up to eight commands at once: the blocks and loop benches at
+# three corners each take six of them for most of a run, and the short benches
+# pass one after another through the other two. signoff stops a bench after
+# its own minutes (signoff/nitclk.toml), so the benches are ranked by them:
+#
+# - Each bench's ngspice runs start at a nice value of its own. The short
+#   benches that signoff stops after 15 minutes run at nice 0, those it stops
+#   after 30 at nice 10, the loop bench at 14 and the block bench at 19. A
+#   short bench therefore takes the cores that it needs as soon as it runs,
+#   and the long runs go on in what it leaves.
+# - A short bench starts its runs at once, up to its share of the cores.
+# - The loop and block benches run on the machine's slots: a lock on one of
+#   as many files as there are cores, in the machine's temporary folder, which
+#   the kernel lets go of when the process ends, however it ends. So the long
+#   runs never load the machine past its cores among themselves, and a bench
+#   that still runs when the others have ended takes the cores that they leave.
+# - A freed slot goes to a waiting run of the bench with the fewest runs going:
+#   a waiting run holds a shared lock on the file wait<k>, where k is its
+#   bench's count of runs going, and takes a free slot only while no run waits
+#   at a lower count. So a bench that runs one deck after another is not held
+#   behind one that has many decks waiting.
+#
+# The slots and wait files are shared by every copy of the project on the
+# machine (the fault runs of signoff run copies of it).
+#
+# bench: (nice, share); share k is one part in k of the cores, at least 2, and
+# None runs on the machine's slots.
+BENCHES = {
+    "iq_mismatch": (0, 1), "pump": (0, 1), "power_up": (0, 1),
+    "budget": (10, 2), "mismatch": (10, 2),
+    "loop": (14, None), "blocks": (19, None),
+}
+BENCH = "blocks"
+SLOT_FOLDER = Path(tempfile.gettempdir()) / f"nitclk-slots-{os.getuid()}"
+SLOT_COUNT = None  # None: the machine's core count
+SLOT_POLL_S = 0.2
+
+
+def set_bench(name):
+    """Name the bench that this process runs, which sets its priority and its share of the cores."""
+    global BENCH, _SHARE
+    if name not in BENCHES:
+        raise SimulationError(f"no priority or share of the cores for bench {name!r}")
+    with _SLOTS_LOCK:
+        BENCH, _SHARE = name, None
+
+
+def nice():
+    """The nice value of this bench's ngspice runs."""
+    return BENCHES[BENCH][0]
+
+
+def slot_count():
+    return SLOT_COUNT or len(os.sched_getaffinity(0))
+
+
+def share():
+    """Runs of this bench that start at once without a slot: one part in its share of the cores, at least 2;
+    0 for a bench that runs on the machine's slots."""
+    part = BENCHES[BENCH][1]
+    if part is None:
+        return 0
+    return min(workers(), max(2, slot_count() // part))
+
+
+_SHARE = None  # None until first asked; False for a bench on the machine's slots
+_GOING = {"runs": 0}  # this process's runs that hold a machine slot
+
+
+def _share():
+    """The bench's share as a semaphore, or None for a bench on the machine's slots."""
+    global _SHARE
+    with _SLOTS_LOCK:
+        if _SHARE is None:
+            count = share()
+            _SHARE = threading.BoundedSemaphore(count) if count else False
+        return _SHARE or None
+
+
+def _lock_file(name):
+    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
+    return os.open(SLOT_FOLDER / name, os.O_CREAT | os.O_RDWR, 0o644)
+
+
+def _free_slot():
+    """The file descriptor of a slot taken now, or None if every slot is held."""
+    for index in range(slot_count()):
+        handle = _lock_file(f"slot{index}")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            return handle
+        except BlockingIOError:
+            os.close(handle)
+    return None
+
+
+def _waiting(handle):
+    """True while some run holds a shared lock on the file of handle."""
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        return True
+    fcntl.flock(handle, fcntl.LOCK_UN)
+    return False
+
+
+def _waiting_below(count):
+    """True while a run of a bench with fewer than count runs going waits for a slot."""
+    for lower in range(count):
+        handle = _lock_file(f"wait{lower}")
+        try:
+            if _waiting(handle):
+                return True
+        finally:
+            os.close(handle)
+    return False
+
+
+def _going():
+    with _SLOTS_LOCK:
+        return _GOING["runs"]
+
+
+@contextmanager
+def machine_slot():
+    """Run the body of the with-statement within the bench's share, or on a machine slot.
+
+    A bench with a share starts its run as soon as the share allows. A bench
+    without one waits for a free slot, and takes it only while no run of a
+    bench with fewer runs going waits for one.
+    """
+    own = _share()
+    if own is not None:
+        with own:
+            yield
+        return
+    wait, count, slot = None, None, None
+    try:
+        while True:
+            going = _going()
+            if going != count:
+                if wait is not None:
+                    os.close(wait)
+                wait, count = _lock_file(f"wait{going}"), going
+                fcntl.flock(wait, fcntl.LOCK_SH)
+            if not _waiting_below(count):
+                slot = _free_slot()
+                if slot is not None:
+                    break
+            time.sleep(SLOT_POLL_S)
+        with _SLOTS_LOCK:
+            _GOING["runs"] += 1
+        os.close(wait)
+        wait = None
+        try:
+            yield
+        finally:
+            with _SLOTS_LOCK:
+                _GOING["runs"] -= 1
+    finally:
+        if wait is not None:
+            os.close(wait)
+        if slot is not None:
+            os.close(slot)
 
 
 def parallel(tasks):
@@ -198,13 +429,11 @@ def print_clock():
 
 
 def run_bench(bench):
-    """Main of a short command bench: half the cores, then its lines, its figures and its clock.
+    """Main of a short command bench: its lines, its figures and its clock.
 
     bench returns (figures, lines). A failed run, a bad value or a missing
     figure prints the error and gives exit status 1.
     """
-    global CORE_SHARE
-    CORE_SHARE = 2
     try:
         figures, lines = bench()
         for line in lines:

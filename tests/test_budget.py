@@ -371,7 +371,6 @@ def test_bench_without_temperature_fails_before_any_run(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     monkeypatch.setattr(sys, "argv", ["budget.py"])
-    monkeypatch.setattr(budget.spice, "CORE_SHARE", budget.spice.CORE_SHARE)
     monkeypatch.setattr(budget.spice, "parallel", started)
     monkeypatch.setattr(budget.spice, "run", started)
     assert budget.main() == 1

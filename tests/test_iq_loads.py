@@ -136,3 +136,37 @@ def test_equal_seeds_fail_as_offsets_not_drawn():
     results = {seed: result(90.02, 0.03) for seed in seeds}
     with pytest.raises(ValueError, match="no offset was drawn"):
         iq_mismatch.summary(result(90.02, 0.03), results, seeds)
+
+
+# -----------------------------------------------------------------------------
+# Bias search
+# -----------------------------------------------------------------------------
+
+def fake_ring(slope):
+    """A ring whose log frequency is linear in vbn, 4.75 GHz at 0.40 V; the runs made, by tag."""
+    made = {}
+
+    def search_run(vbn, tag):
+        made[tag] = vbn
+        return iq_mismatch.TARGET_HZ * np.exp(slope * (vbn - 0.40))
+    return search_run, made
+
+
+@pytest.mark.parametrize("slope", [4.0, -4.0])
+def test_bias_search_runs_both_guesses_then_steps(monkeypatch, slope):
+    search_run, made = fake_ring(slope)
+    monkeypatch.setattr(iq_mismatch, "search_run", search_run)
+    vbn, runs = iq_mismatch.bias_search()
+    # the guesses come first, in their order, whichever run ended first
+    assert [v for v, _ in runs[:2]] == list(iq_mismatch.VBN_GUESSES)
+    assert made["iq_search0"] == iq_mismatch.VBN_GUESSES[0] and made["iq_search1"] == iq_mismatch.VBN_GUESSES[1]
+    # a linear log frequency is solved by the first secant step, in mV
+    assert len(runs) == 3
+    assert abs(vbn - 0.40) * 1e3 < 1e-6
+
+
+def test_bias_search_stops_at_its_count(monkeypatch):
+    # a ring that never reaches the target: at most 4.5 GHz, at 0.40 V
+    monkeypatch.setattr(iq_mismatch, "search_run", lambda vbn, tag: 4.5e9 * np.exp(-(vbn - 0.40) ** 2))
+    with pytest.raises(iq_mismatch.spice.SimulationError, match="no vbn within"):
+        iq_mismatch.bias_search()

@@ -60,12 +60,75 @@ def test_every_solved_node_gets_a_nodeset(written):
 
 def test_loop_start_is_an_operating_point_of_the_same_deck(written):
     solved = closed_loop.loop_start(LOOP, {"nval": 19})
-    assert list(written) == ["loop_start", "loop_start_gmin"]
+    # every start is written side by side; the first that solves is taken
+    assert set(written) == {"loop_start", "loop_start_gmin", "loop_start_gentle_gmin", "loop_start_shunt"}
     text = written["loop_start_gmin"]
     assert ".control" not in text and ".tran" not in text and "\n.op\n" in text
     assert "\n.nodeset v(xip.xpfd.q_ref)=0 v(xip.xpfd.q_div)=0 " in text and "\n.ic " not in text
     assert closed_loop.OP_START_USED == {"loop_start": 1}
     assert set(solved) == set(SOLVED) | set(closed_loop.START_NODES)
+
+
+# -----------------------------------------------------------------------------
+# The copy's starts side by side
+# -----------------------------------------------------------------------------
+
+def ladder(monkeypatch, outcomes, delays):
+    """loop_start on runs whose outcome by start is 'solve', 'op' (no operating point) or 'other', each ending
+    after its delay in s or when stopped; returns the starts that were stopped."""
+    import threading
+    import time
+    stopped = []
+    lock = threading.Lock()
+
+    def run(name, text, params=None, stop=None, **_):
+        kind = next((kind for kind in sorted(closed_loop.OP_STARTS[1:], key=len, reverse=True)
+                     if name.endswith("_" + kind)), "direct")
+        if stop.wait(delays[kind]):
+            with lock:
+                stopped.append(kind)
+            raise spice.Stopped(f"{name}: stopped while it ran")
+        if outcomes[kind] == "op":
+            raise spice.SimulationError(f"{name}: {NO_OP}; see {name}.log")
+        if outcomes[kind] == "other":
+            raise spice.SimulationError(f"{name}: ngspice exited with 1: Error: unknown subckt")
+        nodes = {"ref": 0.0, "vdd": 0.665} | SOLVED | {node: 0.1 for node in closed_loop.START_NODES}
+        return table(nodes) + "Total analysis time (seconds) = 1\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    closed_loop.OP_START_USED.clear()
+    return stopped
+
+
+FAST = {"direct": 0.3, "gmin": 0.2, "gentle_gmin": 0.0, "shunt": 0.0}
+
+
+def test_a_later_start_that_ends_first_does_not_decide(monkeypatch):
+    stopped = ladder(monkeypatch, {"direct": "op", "gmin": "solve", "gentle_gmin": "solve", "shunt": "solve"}, FAST)
+    closed_loop.loop_start(LOOP, {"nval": 19})
+    assert closed_loop.OP_START_USED == {"loop_start": 1}
+    assert stopped == []
+
+
+def test_the_runs_after_the_deciding_start_are_stopped(monkeypatch):
+    slow = {"direct": 0.0, "gmin": 5.0, "gentle_gmin": 5.0, "shunt": 5.0}
+    stopped = ladder(monkeypatch, {"direct": "solve", "gmin": "solve", "gentle_gmin": "op", "shunt": "solve"}, slow)
+    closed_loop.loop_start(LOOP, {"nval": 19})
+    assert closed_loop.OP_START_USED == {"loop_start": 0}
+    assert sorted(stopped) == ["gentle_gmin", "gmin", "shunt"]
+
+
+def test_another_failure_ahead_of_a_solved_start_raises(monkeypatch):
+    ladder(monkeypatch, {"direct": "op", "gmin": "other", "gentle_gmin": "solve", "shunt": "solve"}, FAST)
+    with pytest.raises(spice.SimulationError, match="unknown subckt"):
+        closed_loop.loop_start(LOOP, {"nval": 19})
+    assert closed_loop.OP_START_USED == {}
+
+
+def test_no_start_solves_raises_the_last_failure(monkeypatch):
+    ladder(monkeypatch, dict.fromkeys(closed_loop.OP_STARTS, "op"), FAST)
+    with pytest.raises(spice.SimulationError, match="loop_start_shunt"):
+        closed_loop.loop_start(LOOP, {"nval": 19})
 
 
 def test_the_deck_prints_every_start_node():
@@ -90,13 +153,7 @@ X1 in 0 half
 
 
 @pytest.fixture
-def tiny_run(monkeypatch, tmp_path):
-    for name in ("header", "netlist"):
-        (tmp_path / f"{name}.spice").write_text(f"* {name}\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("NITCLK_WORKERS", "1")
+def tiny_run(signoff_env):
     return lambda name, nodes: spice.run(name, start.with_nodesets(TINY, nodes))
 
 

@@ -55,7 +55,7 @@ The figures of the release run that moved in this change are given below (rows o
 
 The pump's units now hold their current between pulses in a node that a follower keeps at the output's voltage, so the balance holds over the reach that the logic keeps (doc/notes/pump.md, sections 18 to 22). The settled loop's static error comes mostly from the settling run's own detector inputs (the reference through ref_buffer, the behavioural divider's ideal ramp) and the behavioural divider's time grid, not from the pump (doc/notes/pump.md, section 21). The loop's pump current has one definition (loop_current in model/pump.py), which the block bench's fit and event model, the loop bench, the budget and the mismatch bench take. Over 64 seeds the pump current's sigma is 5.81% at code 19 and 6.89% at code 12 and the loop stays within 7.05 to 11.95 MHz with a margin of at least 56.0 deg (mismatch bench, same run). With every flicker part scaled by 10 the budget gives 4.13 ps at N = 12, against 3.34 ps.
 
-The counter's reset is now released on a falling edge of its own clock, and every deck that holds the counter starts from an operating point solved earlier in the same bench run (doc/notes/divider.md, sections 21 to 23). The release run above was made before that change. The block decks hold their kit-inverter codes at DC, and the crossings were not rerun on the finished design (open items crossing-ss-cold and crossing-ff-rc-high).
+The counter's reset is now released on a falling edge of its own clock, and every deck that holds the counter starts from an operating point solved earlier in the same bench run (doc/notes/divider.md, sections 21 to 23). The release run above was made before that change. The block decks hold their kit-inverter codes at DC. make crossings ran on the cells of 1d0053c on 2026-12-24 (doc/crossings.md), and none of the six crossings gave its block rows: the counter's start deck at ss_cold, the wake deck at ff_rc_high, the top of band 15 past the ring's peak at ss_rc_low, the time-out at ff_hot_low, and band 15 short of 4.75 GHz at ff, 125 C and R and C +20% at both supplies (doc/notes/crossings.md, section 6; open items crossing-ss-cold, crossing-ff-rc-high, crossing-ss-rc-low, crossing-ff-hot-low and crossing-ff-hot-rc-high).
 
 CPU and wall time of each bench in the release run (bench_cpu_s and bench_wall_s, or cpu_s and wall_s) are given below.
 
@@ -89,7 +89,7 @@ The make targets are listed below. Each installs the Python packages of requirem
 | `make power_up CORNER=ss` | the power-up bench at one corner |
 | `make mismatch` | operating points of bias_ref, the VIC and the pump over fixed mismatch seeds at CORNER (64 at tt and ss, 256 at ff) |
 | `make wireload` | the blocks, loop, budget, pump and power-up benches at their rows' corners with every local net's wire load at 0.15 and at 0.3 fF, then doc/wireload.md with each row's figure and margin at both loads |
-| `make crossings` | the block and power-up benches once at each crossing of the ranges (ss at -40 C, ff at 0.665 V and 125 C, ss with R and C at -20%, ff with R and C at +20%), then doc/crossings.md |
+| `make crossings` | the block and power-up benches once at each crossing of the ranges (ss at -40 C, ff at 0.665 V and 125 C, ss with R and C at -20%, ff with R and C at +20%, and ff at 125 C with R and C at +20% at 0.735 and 0.665 V), then doc/crossings.md |
 | `make logic` | the logic bench (the Icarus reset test, the cocotb cases and the logic in ngspice through Verilator d_cosim), a Yosys synthesis of rtl/ and `make flow` |
 | `make cosim` | the logic through Verilator d_cosim on the behavioural loop fitted at tt, from reset to lock at N = 19, alone |
 | `make flow` | the stock OpenROAD flow of the logic to a routed layout in build/flow, timed at the kit's slow and fast corners (doc/notes/flow.md) |
@@ -103,7 +103,7 @@ CI (`.ci/run`) installs what it uses, prints the open items and runs `make test`
 
 ## 4 Verification
 
-The sign-off configuration signoff/nitclk.toml includes the specification's limits (signoff/nitclk.limits.toml, an equal copy of the locked file), lists the leaf cells, and names nine command benches. model/run.py is the runner of the blocks and loop benches, model/budget.py of the budget bench, model/pump.py of the pump bench, model/mismatch.py of the mismatch bench, model/iq_mismatch.py of the I/Q mismatch bench and model/power_up.py of the power-up bench. Each simulates the plain ngspice decks of benches/ through the corner's header and netlist that signoff gives it, in parallel workers with one thread and one run folder each, prints a line as each deck ends, and prints the bench's CPU and wall time (bench_cpu_s, bench_wall_s). Under signoff run the blocks and loop benches take a quarter of the cores each and the budget, pump and mismatch benches half, since those end long before the others (the budget and pump benches are also rerun alone under their faults) (NITCLK_WORKERS sets another count), a count that holds for the ngspice processes of nested workers too, and the block bench runs at nice 5, so that the loop bench's settling run, the longest chain of the run, is not slowed by it. The make targets that run one bench give it every core.
+The sign-off configuration signoff/nitclk.toml includes the specification's limits (signoff/nitclk.limits.toml, an equal copy of the locked file), lists the leaf cells, and names nine command benches. model/run.py is the runner of the blocks and loop benches, model/budget.py of the budget bench, model/pump.py of the pump bench, model/mismatch.py of the mismatch bench, model/iq_mismatch.py of the I/Q mismatch bench and model/power_up.py of the power-up bench. Each simulates the plain ngspice decks of benches/ through the corner's header and netlist that signoff gives it, in parallel workers with one thread and one run folder each, with ngspice's KLU solver in every deck but the noise decks, which keep the sparse solver because KLU gives wrong .noise results (a run whose log does not name the solver that its deck asks for fails), prints a line as each deck ends, and prints the bench's CPU and wall time (bench_cpu_s, bench_wall_s). The benches are ranked by the minutes after which signoff stops them (model/spice.py). Each bench's ngspice runs start at a nice value of its own: 0 for the I/Q mismatch, pump and power-up benches (15 minutes), 10 for the budget and mismatch benches (30 minutes), 14 for the loop bench and 19 for the block bench (90 minutes), so that a short bench takes the cores it needs as soon as it runs and the loop bench's settling run, the longest chain of the run, comes ahead of the block decks. A short bench starts its runs at once, up to its share of the cores: every core for the 15-minute benches and half of them for the 30-minute ones (NITCLK_WORKERS caps a bench's runs, and holds for the ngspice processes of nested workers too). The loop and block benches run on the machine's slots, a lock on one of as many files as there are cores in the machine's temporary folder, so that their runs never load the machine past its cores among themselves and a bench that still runs when the others have ended takes the cores that they leave. A freed slot goes to a waiting run of the bench with the fewest runs going, so that a bench that runs one deck after another is not held behind one with many decks waiting.
 
 | Bench | What it runs |
 |---|---|
@@ -126,7 +126,7 @@ Four planted faults in tests/faults/ are patches that signoff run applies to a c
 | pump_up_unit.patch | bit 4's up source drawn at 192 fins in place of 384 | pump_balance (pump bench, tt) |
 | flow_route_iterations.patch | the detailed router of the logic's flow stopped after its second pass, to shorten the run | route_violations (flow bench) |
 
-The oscillator table is composed, because the replica bias makes the ring's frequency a function of its tail bias alone. The vco bench (benches/vco.sp, ring loaded by the prescaler, both output buffers and clock_load) gives the ring's frequency against its mean vbn at every band and at the two ends of the range, and one DC run of benches/vic_dc.sp gives the VIC's vbn at every band, gain code and Vd. Direct runs at the ends of the range, at the preset and at gain code 0 check the composition, and table_difference_pct is the largest difference. f_low and f_high are the direct runs.
+The oscillator table is composed, because the replica bias makes the ring's frequency a function of its tail bias alone. The vco bench (benches/vco.sp, ring loaded by the prescaler, both output buffers and clock_load) gives the ring's frequency against its mean vbn at every band and at the two ends of the range, and one DC run of benches/vic_dc.sp gives the VIC's vbn at every band, gain code and Vd. Direct runs at the ends of the range, at the top of band 15 at the end of the reach that the logic holds, at the preset and at gain code 0 check the composition, and table_difference_pct is the largest difference. f_low, f_high and f_high_reach are the direct runs.
 
 The closed loop on transistors takes about 4 s of CPU per simulated ns, so the loop bench uses the two-run scheme of the specification, and each figure names its run.
 

@@ -84,3 +84,43 @@ The crossing's failure does not occur on the cells of f71969f at the tested poin
 ## 5 Run on 59d5d30
 
 `make crossings` ran once more on 59d5d30 (2026-12-22), whose counter carried the third retimed reset of doc/notes/divider.md, section 19. At ss_cold, ss_rc_low and ff_rc_high the block bench stopped at the code-step deck's operating point, a failure of that counter, and the ff_hot_low run was stopped when the counter went back to its form of 65505c8. model/crossings.py then stopped on iq_phase_spacing, which no bench measures until the quadrature output is built. It now marks a row that signoff/pending lists as open as an open item in place of an error, as model/wireload.py does (tests/test_wireload.py). The crossings were not rerun on the finished design, so their rows stay open (crossing-ss-cold, crossing-ff-rc-high).
+
+## 6 Run on 1d0053c, with fast and hot at R and C +20%
+
+`make crossings` ran once more on 2026-12-24, on the cells of 1d0053c, with
+two crossings added: ff at 125 C with every R and C +20%, at
+0.735 V (ff_hot_rc_high) and at 0.665 V (ff_hot_rc_high_low). There the
+band currents are lowest, and band 15 at gain code 7 reached 4.606 and
+4.526 GHz at the end of the reach that the logic holds, below the 4.75 GHz
+of the row f_high_reach. The block bench then stopped at its I/Q run at
+N = 19, which no code reaches, so no other row of those two crossings has a
+figure. The fault, its cause and three attempts at a fix are in the VCO
+notes, section 10, and the crossing is open (crossing-ff-hot-rc-high).
+
+The four earlier crossings gave no block rows either:
+
+- ss_cold: the counter's start deck (divider_start), which the divider and
+  release decks start from, failed from all six of its starts with a time
+  step too small in its transient operating point.
+- ff_rc_high: the wake deck stopped with a time step too small at the wake
+  edge (10.0006 us, at a kit inverter's node) from all three of its tries.
+- ss_rc_low: the ring points came out of order at the top of band 15. The
+  run at the end of the held reach, which this run adds to the ring points,
+  gave 6.984 GHz with vbp at 1.5 mV, and the top (Vd = +0.3 V) 6.962 GHz with
+  vbp at 0.9 mV: past the current at which the replica holds the swing, the
+  frequency falls. The earlier runs had no point between band 15 at Vd = 0
+  and the top, so they did not show it. No code that calibration picks for
+  N = 12 to 19 lies there, but the oscillator table cannot be composed, and
+  the crossing is open (crossing-ss-rc-low).
+- ff_hot_low: the block bench had not ended after the 90 minutes that
+  signoff sim allows it, in its release decks, with six runs sharing the
+  cores. It was not rerun alone.
+
+The six runs shared the eight cores with two workers each, and the power-up
+bench did not end within its 15 minutes at ff_rc_high, ff_hot_rc_high and
+ff_hot_rc_high_low, so doc/crossings.md marks its rows there as not
+measured; they were not rerun alone. model/crossings.py now names a bench that signoff sim
+stopped at its time-out as the reason for its missing rows, from the sim's
+log beside the runs (tests/test_crossings.py). At ss_cold the power-up bench gave
+231.4 ns against the 200 ns of the row power_up, which is open at ss as
+well (208.3 ns in the CI run of 4936cf8).

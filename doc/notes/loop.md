@@ -137,6 +137,10 @@ In a CI run on a clean clone of 8c732c7 (2026-12-22), the operating-point copy o
 
 Copies of the failing free run at ff solved with every node's shunt at 100 or 300 MOhm in place of 1 GOhm, and failed with a vbn nodeset or with 200 gmin steps. The runner's last start (OP_STARTS, "shunt") therefore sets the shunt to 300 MOhm. It leaks about 1 nA from each filter node at half the supply, against the pump's 70 uA over a few ps a cycle, about 0.07 ps of static error, and about 0.3% a cycle from a 1 fF dynamic node of the counter. The start that solved each run is printed (check_free_op_start and the like, 3 for this one).
 
+### 16.3 The copy's starts side by side
+
+In the CI run on a clean clone of 2dc644c (2026-12-24), the copy at ff failed from each of its four starts, one after another: the direct solve ended at 21:49:32, gmin stepping at 21:58:23, 200 gmin steps at 22:05:27 and the shunt at 22:11:48, 27 minutes after the copy began, and only then did the free run start (from its own shunt start, 256 s). The settling run at ff therefore began about 60 minutes into the 90 that signoff gives the bench. The copy's four starts now run side by side and are judged in their order, as before: the first that solves is taken, a failure other than the operating point's raises, and once one decides, the runs after it are stopped (tests/test_loop_start.py). So at ff the copy takes as long as its slowest start, and at tt and ss, where the direct solve gives the copy, the other three run only until it ends.
+
 ## 17 Direct replica pole at ff
 
 In the CI run of ca013b2 (2026-12-23), after the VIC's keeper switches became stacks with tied middles, the pole deck driven directly (its 4.7k input resistors shorted) found no operating point at ff: gmin stepping, true gmin stepping and source stepping failed at the inner node of a code inverter, and the loop bench stopped. The same deck with its resistors had solved. No DC current flows in those resistors, so both decks share one operating point, and the direct deck now starts from the solved nodes of the deck with resistors, run first. At ff it then solved, with 89.06 MHz through the resistors and 550.8 MHz driven directly (dev run of 2026-12-23). In the same CI run the loop deck's solved copy at ff also failed from its shunt start, and the free run solved from the shunt start (section 16.2).

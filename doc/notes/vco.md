@@ -128,3 +128,111 @@ The counter's clock load (20 fins of each type) was placed on pre_out, as
 each block must drive its next stage. Both ff cases then ran to the end
 (4.607 and 6.413 GHz). The run without cml2cmos also ran to the end, so the
 fault lies in how that unloaded output switches, not in the ring.
+
+## 10 Band 15 short of 4.75 GHz at ff, 125 C and R and C +20%
+
+At ff transistors, 125 C and every R and C at +20%, band 15 at gain code 7
+did not reach 4.75 GHz at the end of the reach that the logic holds in lock
+(0.912 of Vcal), at either end of the supply. N = 19 then had no band and
+gain code that holds it. The vco deck, with the loads and codes of the top
+level and lfp and lfn at vdd/2 plus and minus Vd/2, gave the figures below
+on the cells of 4936cf8 (dev runs of 2026-12-24).
+
+| Supply | Vd | Band 15, gain code 7 |
+|---|---|---|
+| 0.735 V | +0.228 V | 4.592 GHz |
+| 0.735 V | +0.2625 V (+Vcal) | 4.635 GHz |
+| 0.665 V | +0.228 V | 4.541 GHz |
+| 0.665 V | +0.2375 V (+Vcal) | 4.553 GHz |
+
+### 10.1 Cause
+
+bias_ref sets its reference as 4/7 of vdd across R4, 40k times rscale, and
+every current of the VIC copies it: the centre current, the band cells and
+the degenerated pair's tails. With R at +20% every band current falls by a
+sixth. At 0.735 V the operating point gave 8.74 uA of reference, 0.94 mA of
+centre current, 222 uA a band code and 4.69 mA in the output diode, against
+10 uA, 1.05 mA and 250 uA at tt. With R4 alone divided by a factor (every
+VIC current times that factor), band 15 at +Vcal and 0.665 V ran at 4.553,
+4.800, 5.024 and 5.224 GHz for 1.0, 1.1, 1.2 and 1.3, so the frequency there
+moves as the current to the power of about 0.53.
+
+The three corners put R +20% only with ss transistors, where band 15 tops
+out above 6 GHz, and the crossings put fast and hot with R -20% only. The
+block bench's f_high is taken at Vd = +0.3 V, beyond the held reach.
+
+N = 19 calibrates without cal_fail when band 15's count at +Vcal lies at
+least one N step above the target, so band 15 must reach about 5.0 GHz at
++Vcal there: about 1.2 times the current.
+
+### 10.2 The other end of the spread
+
+The same resistor puts every band current 1.5 times higher at R -20% than
+at R +20%. At ss, 0.665 V, 125 C and R and C -20% the ring is fastest per
+ampere, and the replica's vbp already reached 0 V near the top of band 15:
+the loads could pass no more current at the held swing, the swing grew and
+the frequency fell. At the bottom, band 0 at gain code 0 and Vd = -0.3 V, vbp
+stood at the replica's highest level (0.336 V) with an 88 mV swing. The ring
+therefore spans the VIC's whole output range at that crossing, and a wider
+band step needs a wider ring range.
+
+### 10.3 Attempts
+
+Each attempt was run on copies of the vco deck at the crossings (dev runs
+of 2026-12-24). Attempt 1 was also run in a crossings run of c402288, which
+was stopped once its ring points were in, and attempt 3 in the block bench
+at tt (`make blocks CORNER=tt WORKERS=8`, 6463 s of CPU and 1464 s of wall
+time).
+
+1. Band cells and their switches at 1.3 times the fins, their source
+   resistors divided by 1.3 (325 uA a band code). Band 15 reached 5.196 GHz
+   at the held reach and 5.222 GHz at +Vcal at 0.665 V, and 5.327 GHz at
+   +Vcal at 0.735 V (1.4 and 1.5 times gave 5.431 and 5.633 GHz at +Vcal).
+   At ss, 125 C and R and C -20% the ring points came out of order: band 13
+   ran at 6.991 GHz with vbp at 2.5 mV, band 14 at 6.970, band 15 at 6.929
+   and the top (band 15, gain code 7, Vd = +0.3 V) at 6.829 GHz with a
+   274 mV swing. The oscillator table cannot be composed there, and the
+   block bench stops on it.
+2. The ring's loads, the replica's half stage and every PMOS load of the
+   prescaler and clock_load on vbp at 1.3 times the fins, with the band
+   cells of attempt 1. Band 15 reached 5.348 GHz at the held reach and
+   5.374 GHz at +Vcal at 0.665 V, and at ss, 125 C and R and C -20% the
+   ring ran in order to 8.313 GHz at the top (vbp 38 mV). Band 0 at gain
+   code 0 and Vd = -0.3 V stopped oscillating there: vbp stood at the
+   replica's highest level (0.346 V) and the swing was 1.1 mV. The loads
+   alone, with the former band cells, gave 4.673 GHz at the held reach.
+3. Attempt 2 with the replica's output device N10 at 384 fins in place of
+   192, so that the same 250 Ohm takes vbp higher. Band 0 at ss, 125 C and
+   R and C -20% then ran at 1.940 GHz with a 117 mV swing and vbp at
+   0.373 V, the top of band 15 there at 8.252 GHz with vbp at 40 mV, and
+   band 15 at ff, 125 C, 0.665 V and R and C +20% at 5.342 GHz at +Vcal.
+   The replica pole driven directly rose from 550 to 602 MHz at ff and from
+   108 to 148 MHz at ss. In the block bench at tt every row held but one:
+   bias_chain_jitter rose to 1.539 ps at N = 12 against the row's 1.5 ps
+   (1.459 ps in an earlier CI run). The larger loads give the ring more
+   hertz per ampere (band 8 at gain code 4 and Vd = 0: 5.168 GHz against
+   4.385 GHz before), so 3.0 GHz is made at less tail current, whose copies
+   then carry more relative noise. The top of the range at tt rose to
+   7.65 GHz, with the divider counting at 8.42 GHz. The VIC drew 5.68 mW at
+   band 15, gain code 4 and Vd = 0 at tt, against 4.98 mW (vco deck with
+   the VIC on its own supply), over the plan's 5 mW.
+
+### 10.4 Outcome
+
+None of the three is built: the first leaves no oscillator table at ss,
+125 C and R and C -20%, the second stops the ring at the bottom of band 0
+there, and the third misses bias_chain_jitter at tt, which the built design
+meets. Closing both ends of the spread needs a ring whose current range at
+one corner covers the 1.5 times of the resistor's spread on top of the
+calibrated range, with the bias chain's noise held at the lower current, or
+band currents that do not follow the resistor. The crossings
+ff_hot_rc_high and ff_hot_rc_high_low stay open in signoff/pending, and the
+datasheet's range statement names the case. In make crossings of 2026-12-24
+on the cells of 1d0053c, band 15 at gain code 7 reached 4.606 GHz at the held
+reach at 0.735 V and 4.526 GHz at 0.665 V, and the block bench stopped at its
+I/Q run at N = 19, which no code reaches (doc/crossings.md).
+
+The block bench now also runs band 15 at gain code 7 at the end of the held
+reach (row f_high_reach), and counts the values of N whose calibration on
+the oscillator table ends with cal_fail (row calibration_clear), and make
+crossings runs fast and hot with R and C +20% at 0.665 and 0.735 V.
