@@ -140,7 +140,8 @@ def run_wrdata(name, deck_text, data, params, solved=None):
         for kind in list(starts):
             tag = (name if scale == 1.0 else f"{name}_step{scale:g}") + ("" if kind == "direct" else f"_{kind}")
             try:
-                log = spice.run(tag, with_start(deck_text, kind), params=values | {"step_scale": f"{scale:g}"})
+                log = spice.run(tag, with_start(deck_text, kind), params=values | {"step_scale": f"{scale:g}"},
+                                sparse_retry=kind == starts[-1])
             except spice.SimulationError as error:
                 last = error
                 if OP_FAILED.search(str(error)) and kind != starts[-1]:
@@ -204,7 +205,8 @@ def loop_start(deck_text, params, name="loop_start"):
 
     def one(kind):
         tag = name if kind == "direct" else f"{name}_{kind}"
-        return spice.run(tag, with_start(body, kind), params=params, stop=stop)
+        # no start on the sparse solver: where none solves, the runs take their own starts
+        return spice.run(tag, with_start(body, kind), params=params, stop=stop, sparse_retry=False)
 
     with ThreadPoolExecutor(max_workers=len(OP_STARTS)) as pool:
         futures = [pool.submit(one, kind) for kind in OP_STARTS]

@@ -350,7 +350,7 @@ def seed_run(seed, vdd, reach):
     if SOURCE_STEPPING not in body:
         raise spice.SimulationError(f"{tag}: the mismatch deck has no line '{SOURCE_STEPPING.strip()}'")
     try:
-        log = spice.run(tag, body, preamble=preamble)
+        log = spice.run(tag, body, preamble=preamble, sparse_retry=False)
     except spice.SimulationError as error:
         if not closed_loop.OP_FAILED.search(str(error)):
             raise

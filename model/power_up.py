@@ -212,7 +212,7 @@ def bench():
     t_corner = spice.corner_celsius()
     body = (spice.ROOT / "benches" / "power_up.sp").read_text()
     try:
-        log = spice.run("power_up", body, params={"t_corner": t_corner})
+        log = spice.run("power_up", body, params={"t_corner": t_corner}, sparse_retry=False)
         tag = "power_up"
     except spice.SimulationError as error:
         print(f"power_up: no released point swept from 27 C ({error}); the sweep from the corner follows", flush=True)

@@ -51,15 +51,16 @@ def run_deck(name, tag=None, nodeset=None, **params):
     return run_text(tag or name, deck(name), nodeset, **params)
 
 
-def run_text(name, body, nodeset=None, may_fail=(), **params):
-    """One run of a deck's text, as run_deck; the measures named in may_fail may fail, and are then left out."""
+def run_text(name, body, nodeset=None, may_fail=(), sparse_retry=True, **params):
+    """One run of a deck's text, as run_deck; the measures named in may_fail may fail, and are then left out.
+    sparse_retry as in spice.run: False where the caller has further starts of its own."""
     if nodeset is not None:
         node, volts = nodeset
         line = re.compile(rf"^\.nodeset v\({node}\)=\S+$", re.MULTILINE)
         if len(line.findall(body)) != 1:
             raise spice.SimulationError(f"{name}: the deck has no single .nodeset line for {node}")
         body = line.sub(f".nodeset v({node})={volts:.5f}", body)
-    log = spice.run(name, body, params=params, measures_may_fail=bool(may_fail))
+    log = spice.run(name, body, params=params, measures_may_fail=bool(may_fail), sparse_retry=sparse_retry)
     found = spice.values(log)
     failed = [measure for measure in spice.failed_measures(log) if measure.lower() not in may_fail]
     if failed:
@@ -292,7 +293,7 @@ def divider_start(n=N_LOOP, fin=N_LOOP * F_REF, name="divider_start", solved=Non
         label = name if index == 0 else f"{name}_start{index}"
         try:
             log = spice.run(label, with_vbn(label, text, DIVIDER_VBN_START + shift),
-                            params={"nval": n, "fin": f"{fin:.6e}"})
+                            params={"nval": n, "fin": f"{fin:.6e}"}, sparse_retry=index == len(DIVIDER_STARTS) - 1)
         except spice.SimulationError as error:
             last = error
             if "operating point" in str(error).lower() or "op failed" in str(error).lower():
@@ -339,7 +340,8 @@ def divider_run(tag, n, fin, vbn, name="divider", solved=None, may_fail=(), **pa
                      else f"{tag}_start{index}") + ("" if scale == 1.0 else f"_step{scale:g}")
             try:
                 figures = run_text(label, text, nodeset=("vbn", vbn + shift), nval=n, fin=f"{fin:.6e}",
-                                   vbias=f"{vbn:.5f}", step_scale=f"{scale:g}", may_fail=may_fail, **params)
+                                   vbias=f"{vbn:.5f}", step_scale=f"{scale:g}", may_fail=may_fail,
+                                   sparse_retry=index == starts[-1][0], **params)
             except spice.SimulationError as error:
                 message = str(error).lower()
                 last = error
@@ -370,7 +372,7 @@ def counter_deck(name, solved, vbn=DIVIDER_VBN_START, tag=None, **params):
         text = start_text(body, index, skip_newton)
         label = tag if index == 0 else f"{tag}_start{index}"
         try:
-            figures = run_text(label, with_vbn(label, text, vbn + shift), **params)
+            figures = run_text(label, with_vbn(label, text, vbn + shift), sparse_retry=False, **params)
         except spice.SimulationError as error:
             last = error
             if "transient op failed" in str(error).lower() or "initial timepoint" in str(error).lower():
@@ -717,7 +719,7 @@ def wake_run(tag, body, solved, first_only=False):
         tries = tries[:1]
     for index, (name, text, params) in enumerate(tries):
         try:
-            wake = run_text(name, text, t_corner=t_corner, **params)
+            wake = run_text(name, text, t_corner=t_corner, sparse_retry=index == len(tries) - 1, **params)
             break
         except spice.SimulationError as error:
             if index == len(tries) - 1:

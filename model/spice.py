@@ -51,14 +51,19 @@ def environment():
 # sides), which may settle to either side (design notes on sign-off run time,
 # section 4). In the CI run of de2816c the loop bench's replica-pole deck at
 # ff failed its operating point on KLU, where it solved on the sparse solver
-# (open item klu-op-ff; section 5 of the same notes). KLU gives wrong .noise
-# results, so the noise decks set the
-# sparse solver after this line, and every run's log must name the solver
-# that its deck asks for.
+# (section 5 of the same notes), so a deck whose operating point fails on
+# KLU runs once more on the sparse solver, in the same folder, unless its
+# caller has further starts of its own (sparse_retry in run). KLU gives wrong
+# .noise results, so the noise decks set the sparse solver after this line,
+# and every run's log must name the solver that its deck asks for.
 SOLVER_LINE = ".options klu"
 SOLVER_USED = "Using KLU as Direct Linear Solver"
 SPARSE_LINE = re.compile(r"^\.options\s+sparse\s*$", re.IGNORECASE | re.MULTILINE)
 SPARSE_USED = "Using SPARSE 1.3 as Direct Linear Solver"
+SPARSE_OPTION = ".options sparse"
+# ngspice's words for an operating point that did not solve
+OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated|op simulation\(s\) aborted|"
+                       r"initial timepoint", re.IGNORECASE)
 
 
 def solver_used(text):
@@ -116,50 +121,72 @@ class Stopped(SimulationError):
 
 
 def run(name, body, levels=(), params=None, timeout_minutes=HANG_GUARD_MINUTES, measures_may_fail=False,
-        preamble=(), header=None, stop=None):
+        preamble=(), header=None, stop=None, sparse_retry=True):
     """Run one deck in its own folder and return its log. Any error or a cut-short run raises.
 
     measures_may_fail lets a failed .meas through, for a caller that checks
     its figures itself; every other error still raises. stop is an event that
-    ends the run, before or while ngspice runs, with Stopped.
+    ends the run, before or while ngspice runs, with Stopped. Where the
+    operating point fails on KLU, the failed run's deck and log are kept as
+    <name>_klu.sp and .log, and the same deck runs once more on the sparse
+    solver under its own name, whose log is returned or error raised;
+    sparse_retry=False leaves that to a caller that has further starts of its
+    own.
     """
     folder = run_folder(name)
     extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
     text = deck_text(body, levels, preamble, header)
     if extra:
         text = text.replace("\n.end\n", "\n" + extra + ".end\n") if "\n.end\n" in text else text + extra
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
+    try:
+        return _run_text(folder, name, text, timeout_minutes, measures_may_fail, stop)
+    except Stopped:
+        raise
+    except SimulationError as error:
+        if not (sparse_retry and OP_FAILED.search(str(error)) and solver_used(text) == SOLVER_USED):
+            raise
+        for suffix in (".sp", ".log"):
+            (folder / f"{name}{suffix}").replace(folder / f"{name}_klu{suffix}")
+        print(f"{name}: the operating point failed on KLU (kept as {name}_klu.log); the same deck runs again "
+              f"on the sparse solver", flush=True)
+        sparse = text.replace(SOLVER_LINE, SPARSE_OPTION, 1)
+        return _run_text(folder, name, sparse, timeout_minutes, measures_may_fail, stop)
+
+
+def _run_text(folder, file, text, timeout_minutes, measures_may_fail, stop):
+    """ngspice on the deck text, written to file.sp in folder, for run."""
+    deck = folder / f"{file}.sp"
+    log = folder / f"{file}.log"
     deck.write_text(text)
     if stop is not None and stop.is_set():
-        raise Stopped(f"{name}: stopped before it ran")
+        raise Stopped(f"{file}: stopped before it ran")
     try:
         with _slots(), machine_slot():
             # stopped while it waited for a worker or a slot
             if stop is not None and stop.is_set():
-                raise Stopped(f"{name}: stopped before it ran")
+                raise Stopped(f"{file}: stopped before it ran")
             # a deck's time is counted from its start, not from its wait for a slot
             start = time.monotonic()
             done = _ngspice(deck.name, folder, timeout_minutes * 60, stop)
     except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice had not finished after {timeout_minutes} minutes")
+        raise SimulationError(f"{file}: ngspice had not finished after {timeout_minutes} minutes")
     output = done.stdout + done.stderr
     log.write_text(output)
     checked = re.sub(r"^\s*Error: measure .*$", "", output, flags=re.MULTILINE) if measures_may_fail else output
     found = ERROR.search(checked)
     line = checked[found.start():checked.find("\n", found.start())].strip() if found else ""
     if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {done.returncode}{': ' + line if line else ''}; see {log}")
+        raise SimulationError(f"{file}: ngspice exited with {done.returncode}{': ' + line if line else ''}; see {log}")
     if found:
-        raise SimulationError(f"{name}: {line}; see {log}")
+        raise SimulationError(f"{file}: {line}; see {log}")
     # ASAP7 runs can abort with exit code 0, so the end of the run must be in the log.
     if "Total analysis time" not in output:
-        raise SimulationError(f"{name}: the log has no end of run; see {log}")
+        raise SimulationError(f"{file}: the log has no end of run; see {log}")
     used = solver_used(text)
     if used not in output:
-        raise SimulationError(f"{name}: the log does not say '{used}'; see {log}")
+        raise SimulationError(f"{file}: the log does not say '{used}'; see {log}")
     CLOCK.add(output)
-    print(f"deck {name} ended after {time.monotonic() - start:.1f} s", flush=True)
+    print(f"deck {file} ended after {time.monotonic() - start:.1f} s", flush=True)
     return output
 
 

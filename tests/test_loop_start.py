@@ -73,6 +73,9 @@ def test_loop_start_is_an_operating_point_of_the_same_deck(written):
 # The copy's starts side by side
 # -----------------------------------------------------------------------------
 
+retries = {}  # start: whether spice.run may run it again on the sparse solver
+
+
 def ladder(monkeypatch, outcomes, delays):
     """loop_start on runs whose outcome by start is 'solve', 'op' (no operating point) or 'other', each ending
     after its delay in s or when stopped; returns the starts that were stopped."""
@@ -80,10 +83,13 @@ def ladder(monkeypatch, outcomes, delays):
     import time
     stopped = []
     lock = threading.Lock()
+    retries.clear()
 
-    def run(name, text, params=None, stop=None, **_):
+    def run(name, text, params=None, stop=None, sparse_retry=True, **_):
         kind = next((kind for kind in sorted(closed_loop.OP_STARTS[1:], key=len, reverse=True)
                      if name.endswith("_" + kind)), "direct")
+        with lock:
+            retries[kind] = sparse_retry
         if stop.wait(delays[kind]):
             with lock:
                 stopped.append(kind)
@@ -129,6 +135,8 @@ def test_no_start_solves_raises_the_last_failure(monkeypatch):
     ladder(monkeypatch, dict.fromkeys(closed_loop.OP_STARTS, "op"), FAST)
     with pytest.raises(spice.SimulationError, match="loop_start_shunt"):
         closed_loop.loop_start(LOOP, {"nval": 19})
+    # the runs then take their own starts, so no start of the copy runs again on the sparse solver
+    assert retries == dict.fromkeys(closed_loop.OP_STARTS, False)
 
 
 def test_the_deck_prints_every_start_node():

@@ -25,9 +25,11 @@ class FakeSpice:
     def __init__(self, fail):
         self.fail = fail
         self.calls = []
+        self.sparse_retry = {}  # name: whether spice.run may run it again on the sparse solver
 
-    def run(self, name, text, params=None, **_):
+    def run(self, name, text, params=None, sparse_retry=True, **_):
         self.calls.append((name, text, dict(params or {})))
+        self.sparse_retry[name] = sparse_retry
         line = self.fail(name, text, params or {})
         if line:
             raise spice.SimulationError(f"{name}: ngspice exited with 1: {line}; see {name}.log")
@@ -208,3 +210,35 @@ def test_divider_stop_at_every_step_fails(divider_runs):
     with pytest.raises(spice.SimulationError, match="time = 3.02328e-08"):
         runner.divider_run("divider_n13", 13, 3.25e9, 0.35867, solved=SOLVED)
     assert len(fake.calls) == len(runner.DIVIDER_STEP_SCALES)
+
+
+# -----------------------------------------------------------------------------
+# The sparse solver's second run, only at the last start of a ladder
+# -----------------------------------------------------------------------------
+# spice.run runs a deck whose operating point fails on KLU again on the sparse
+# solver; a ladder asks for that at its last start alone, so that its earlier
+# starts cost one run each.
+
+def test_loop_runs_ask_for_the_sparse_run_at_their_last_start(loop_runs):
+    fake = loop_runs(lambda name, text, params: NO_OP)
+    with pytest.raises(spice.SimulationError):
+        closed_loop.run_wrdata("free", "deck\n.options rshunt=1e9\n.end\n", "free.data", {})
+    asked = {name: retry for name, retry in fake.sparse_retry.items() if retry}
+    assert list(asked) == ["free_shunt"]
+    assert len(fake.sparse_retry) == len(closed_loop.OP_STARTS)
+
+
+def test_divider_runs_ask_for_the_sparse_run_at_their_own_start(divider_runs):
+    fake = divider_runs(lambda name, text, params: NO_OP)
+    with pytest.raises(spice.SimulationError):
+        runner.divider_run("divider_n13", 13, 3.25e9, 0.35867, solved=SOLVED)
+    assert [name for name, retry in fake.sparse_retry.items() if retry] == ["divider_n13_own_start"]
+    assert len(fake.sparse_retry) == len(runner.DIVIDER_STARTS) + 1
+
+
+def test_counter_decks_ask_for_the_sparse_run_at_their_own_start(divider_runs, monkeypatch):
+    monkeypatch.setattr(runner, "deck", lambda name: "step\n.options noopiter\n.nodeset v(vbn)=0.4\n.end\n")
+    fake = divider_runs(lambda name, text, params: NO_OP)
+    with pytest.raises(spice.SimulationError):
+        runner.counter_deck("divider_step", SOLVED, 0.372)
+    assert [name for name, retry in fake.sparse_retry.items() if retry] == ["divider_step_own_start"]

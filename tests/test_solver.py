@@ -107,3 +107,75 @@ def test_a_run_stopped_before_it_starts_runs_no_ngspice(signoff_env, monkeypatch
     with pytest.raises(spice.Stopped, match="before it ran"):
         spice.run("stopped", TINY, stop=stop)
     assert started == []
+
+
+# -----------------------------------------------------------------------------
+# A second run on the sparse solver where the operating point fails on KLU
+# -----------------------------------------------------------------------------
+# The loop bench's direct replica-pole deck at ff failed its operating point
+# on KLU and solved on the sparse solver; the stand-in below does the same.
+
+OP_FAIL = spice.SOLVER_USED + "\n\nError: Transient op failed, timestep too small\n"
+SPARSE_END = spice.SPARSE_USED + "\npole_mhz = 109\nTotal analysis time (seconds) = 1\n"
+
+
+def solver_stand_in(monkeypatch, klu_output=OP_FAIL, sparse_output=SPARSE_END):
+    """A stand-in ngspice that answers by the solver line of the deck it is given; returns its calls."""
+    calls = []
+
+    def stand_in(deck, folder, guard_s, stop=None):
+        text = (Path(folder) / deck).read_text()
+        sparse = spice.SPARSE_LINE.search(text) is not None
+        calls.append((deck, "sparse" if sparse else "klu"))
+        output = sparse_output if sparse else klu_output
+        return subprocess.CompletedProcess(["ngspice"], 1 if "Error" in output else 0, output, "")
+    monkeypatch.setattr(spice, "_ngspice", stand_in)
+    return calls
+
+
+def test_an_operating_point_failed_on_klu_runs_again_on_sparse(signoff_env, monkeypatch):
+    calls = solver_stand_in(monkeypatch)
+    log = spice.run("pole", TINY)
+    assert calls == [("pole.sp", "klu"), ("pole.sp", "sparse")]
+    assert "pole_mhz = 109" in log
+    folder = spice.run_folder("pole")
+    # the deck under its own name is the sparse one, and its log the one returned
+    assert spice.SPARSE_LINE.search((folder / "pole.sp").read_text())
+    assert spice.SOLVER_LINE not in (folder / "pole.sp").read_text()
+    assert (folder / "pole.log").read_text() == log
+    # the failed KLU run is kept beside it
+    assert "Transient op failed" in (folder / "pole_klu.log").read_text()
+    assert spice.SOLVER_LINE in (folder / "pole_klu.sp").read_text()
+
+
+def test_a_caller_with_starts_of_its_own_gets_the_klu_failure(signoff_env, monkeypatch):
+    calls = solver_stand_in(monkeypatch)
+    with pytest.raises(spice.SimulationError, match="Transient op failed"):
+        spice.run("pole", TINY, sparse_retry=False)
+    assert calls == [("pole.sp", "klu")]
+
+
+def test_a_failure_in_the_run_is_not_run_again(signoff_env, monkeypatch):
+    # the operating point solved; a run that stops later is not the solver's start
+    stopped = spice.SOLVER_USED + "\nError: timestep too small; time = 1.2e-08, timestep = 1e-21\n"
+    calls = solver_stand_in(monkeypatch, klu_output=stopped)
+    with pytest.raises(spice.SimulationError, match="time = 1.2e-08"):
+        spice.run("pole", TINY)
+    assert calls == [("pole.sp", "klu")]
+
+
+def test_a_sparse_deck_whose_operating_point_fails_is_not_run_again(signoff_env, monkeypatch):
+    failed = spice.SPARSE_USED + "\nError: Transient op failed, timestep too small\n"
+    calls = solver_stand_in(monkeypatch, sparse_output=failed)
+    with pytest.raises(spice.SimulationError, match="Transient op failed"):
+        spice.run("noise", NOISE)
+    assert calls == [("noise.sp", "sparse")]
+
+
+def test_a_failure_on_both_solvers_raises_the_sparse_one(signoff_env, monkeypatch):
+    failed = spice.SPARSE_USED + "\nError: no convergence in the operating point; initial timepoint\n"
+    calls = solver_stand_in(monkeypatch, sparse_output=failed)
+    with pytest.raises(spice.SimulationError, match="initial timepoint"):
+        spice.run("pole", TINY)
+    assert calls == [("pole.sp", "klu"), ("pole.sp", "sparse")]
+    assert "initial timepoint" in (spice.run_folder("pole") / "pole.log").read_text()

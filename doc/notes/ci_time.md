@@ -105,3 +105,11 @@ The first two changes do not lower the work. The solver lowers it by a fifth to 
 - a second start on the sparse solver for a deck whose operating point fails on KLU, or KLU kept only for the decks where it was measured faster;
 - lowering the block bench's own work (its standby, wake and forced-wake chain at ss, and the loop copy's starts at ff);
 - a run of the block bench alone at each corner, to part the machine's speed from the benches' work.
+
+## 6 A second run on the sparse solver, and the machine's speed on 2026-12-25
+
+**The commits of sections 3 to 5.** The commits named in sections 1 to 5 (1d0053c to 340214a) ran through CI but did not land. Their content was carried onto 4936cf8 as one commit, dba081c. Their names stay here because they name the CI runs that made the figures.
+
+**Fix for the KLU failure of section 5.** model/spice.py runs a deck whose operating point fails on KLU once more on the sparse solver, in the same folder and under the same name. The failed run's deck and log are kept as `<name>_klu.sp` and `.log`. A ladder of starts asks for that second run only at its last start, so its earlier starts still cost one run each: the loop runs at their shunt start, the divider and counter decks at their own start, the wake deck at its own-start try, the mismatch seeds at their gmin start and the power-up deck at its sweep from the corner. The loop deck's copy asks for it at none of its starts, because where none of them solves the runs take their own starts. The noise decks already ask for the sparse solver and are not run again. tests/test_solver.py checks this on a stand-in for ngspice: a failed operating point on KLU runs again on the sparse solver, a failure later in the run does not, a caller's `sparse_retry=False` is kept, and a failure on both solvers raises the sparse run's error. tests/test_retries.py and tests/test_loop_start.py check which start of each ladder asks for it.
+
+**The machine's speed.** On a newly started machine on 2026-12-25, `make pump` took 16.9 s of wall time and 109.8 s of CPU (19 runs, KLU), against 44.6 s and 232.1 s in a dev run of 2026-12-24 beside the mismatch bench at ss, and 49.8 s and 313.9 s in the CI run of 2dc644c. So this machine runs about twice as fast as the machine of 2026-12-24.
