@@ -112,4 +112,4 @@ The first two changes do not lower the work. The solver lowers it by a fifth to 
 
 **Fix for the KLU failure of section 5.** model/spice.py runs a deck whose operating point fails on KLU once more on the sparse solver, in the same folder and under the same name. The failed run's deck and log are kept as `<name>_klu.sp` and `.log`. A ladder of starts asks for that second run only at its last start, so its earlier starts still cost one run each: the loop runs at their shunt start, the divider and counter decks at their own start, the wake deck at its own-start try, the mismatch seeds at their gmin start and the power-up deck at its sweep from the corner. The loop deck's copy asks for it at none of its starts, because where none of them solves the runs take their own starts. The noise decks already ask for the sparse solver and are not run again. tests/test_solver.py checks this on a stand-in for ngspice: a failed operating point on KLU runs again on the sparse solver, a failure later in the run does not, a caller's `sparse_retry=False` is kept, and a failure on both solvers raises the sparse run's error. tests/test_retries.py and tests/test_loop_start.py check which start of each ladder asks for it.
 
-**The machine's speed.** On a newly started machine on 2026-12-25, `make pump` took 16.9 s of wall time and 109.8 s of CPU (19 runs, KLU), against 44.6 s and 232.1 s in a dev run of 2026-12-24 beside the mismatch bench at ss, and 49.8 s and 313.9 s in the CI run of 2dc644c. So this machine runs about twice as fast as the machine of 2026-12-24.
+**The machine's speed.** On a newly started machine on 2026-12-25, `make pump` took 16.9 s of wall time and 109.8 s of CPU (19 runs, KLU), against 44.1 s of wall time in the CI run of de2816c, also on KLU, and 49.8 s and 313.9 s in the CI run of 2dc644c, on the sparse solver. So this machine runs these decks two to three times as fast as the machine of 2026-12-24. The cause is not known here.
