@@ -182,6 +182,8 @@ let last = length(v(xip.vbp)) - 1
 let settled_temp = "temp-sweep"[last]
 if last ne settle_points or abs(settled_temp - settle_to) > 1e-6
   echo "error: the settled sweep did not end at the corner's temperature"
+  * the run would measure nothing, and the runner's next try takes over
+  quit
 end
 let vbp_settled = v(xip.vbp)[last]
 let itail_sweep = @n.xip.xring.x4.n4[ids]

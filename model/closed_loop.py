@@ -104,8 +104,9 @@ OP_STARTS = ("direct", "gmin", "gentle_gmin", "shunt")
 # The last start shunts every node with 300 MOhm in place of the deck's
 # 1 GOhm. At ff the free run with the retimed counter found no operating
 # point from the other starts (CI run of 2026-12-22), and copies of it solved
-# so; the shunt leaks about 1 nA from each filter node, about 0.07 ps of
-# static error against the pump's charge (doc/notes/loop.md, section 16.2).
+# so (doc/notes/loop.md, section 16.2). It is another circuit, not only
+# another start: a check on it no longer matches a free run on 1 GOhm, so
+# the checks keep the free run's shunts (same_circuit_starts, section 16.4).
 SHUNT_LINES = (".options rshunt=1e9", ".options rshunt=3e8")
 OP_START_USED = {}
 OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated|op simulation\(s\) aborted",
@@ -125,15 +126,35 @@ def with_start(deck_text, start):
     return deck_text.replace("\n.end\n", "\n" + line + ".end\n") if "\n.end\n" in deck_text else deck_text + "\n" + line
 
 
-def run_wrdata(name, deck_text, data, params, solved=None):
+def same_circuit_starts(used):
+    """The starts of OP_STARTS whose shunts are those of the start at index used.
+
+    The shunt start changes the circuit, not only its start: the transistor
+    check at tt from the shunt start drifted by -7.13 ps a cycle against a free
+    run from the direct start, and by +0.19 ps from the direct start (copies
+    of the CI run of a05afb5's check deck, doc/notes/loop.md, section 16.4).
+    So the checks take the starts on the free run's shunts.
+    """
+    if not 0 <= used < len(OP_STARTS):
+        raise spice.SimulationError(f"no start of the loop deck has index {used}")
+    shunted = OP_STARTS[used] == "shunt"
+    return tuple(kind for kind in OP_STARTS if (kind == "shunt") == shunted)
+
+
+def run_wrdata(name, deck_text, data, params, solved=None, starts=OP_STARTS):
     """params is a dict, or a function of the step scale where a parameter depends on the step.
 
     solved holds the nodes of the loop deck's solved start (loop_start); the
-    run then starts from them and prints its own start.
+    run then starts from them and prints its own start. starts are the starts
+    of OP_STARTS that it may take, in turn; the first and the last of them run
+    once more on the sparse solver where their operating point fails on KLU
+    (the check at tt solved so from the direct start, doc/notes/loop.md,
+    section 16.4).
     """
     if solved is not None:
         deck_text = with_solved(deck_text, solved)
-    starts = list(OP_STARTS)
+    retried = (starts[0], starts[-1])
+    starts = list(starts)
     last = None
     for scale in STEP_SCALES:
         values = params(scale) if callable(params) else params
@@ -141,7 +162,7 @@ def run_wrdata(name, deck_text, data, params, solved=None):
             tag = (name if scale == 1.0 else f"{name}_step{scale:g}") + ("" if kind == "direct" else f"_{kind}")
             try:
                 log = spice.run(tag, with_start(deck_text, kind), params=values | {"step_scale": f"{scale:g}"},
-                                sparse_retry=kind == starts[-1])
+                                sparse_retry=kind in retried)
             except spice.SimulationError as error:
                 last = error
                 if OP_FAILED.search(str(error)) and kind != starts[-1]:
@@ -301,7 +322,10 @@ def check_run(deck_text, n, band, gain, vd, timing, solved, name="check"):
         # in the low phase before the step's edge, where the reference is flat
         "t_switch": f"{(step_edge - PERIOD / 4) * 1e9:.5f}n",
         "t_stop": f"{(step_edge + (CHECK_AFTER + 0.5) * PERIOD) * 1e9:.5f}n"}
-    waves, log = run_wrdata(name, deck_text, "loop.data", params, solved)
+    if "check_free" not in OP_START_USED:
+        raise spice.SimulationError(f"{name}: the free run's start is not known")
+    waves, log = run_wrdata(name, deck_text, "loop.data", params, solved,
+                            starts=same_circuit_starts(OP_START_USED["check_free"]))
     return waves, log, step_edge
 
 

@@ -701,25 +701,40 @@ def standby_figures():
     return found, wake
 
 
+# Further starts of the wake deck's settled sweep, C. At ss the sweep from
+# 27 C stops near 84 C on one branch of its solution and runs through on
+# another, and which one its first point takes turns on microvolts of its
+# start; copies of a CI run's deck that stopped so ran through from 90 and
+# from 110 C (dev runs of 2026-12-25, design notes on standby and wake,
+# section 5.4).
+WAKE_SETTLE_FROM = (90.0, 110.0)
+
+
 def wake_run(tag, body, solved, first_only=False):
     """The wake deck from solved nodes, through the tries below; returns its figures with the try, and its log.
 
     The wake's start is its first time point, the initial transient solution
     that ngspice prints; the settled operating point before it prints none.
     The deck sweeps the temperature from 27 C to the corner's for its settled
-    operating point, then from 1 C above the corner's, and last runs from its
-    own start, with the pump's idle followers at 0.3 V (design notes on
-    standby and wake, sections 5 and 5.2). The try that solved is printed.
+    operating point, then from each of WAKE_SETTLE_FROM and from 1 C above
+    the corner's, and last runs from its own start, with the pump's idle
+    followers at 0.3 V (design notes on standby and wake, sections 5, 5.2 and
+    5.4). Every try runs once more on the sparse solver where its sweep stops
+    on KLU; a stopped sweep ends its deck at once. The try that solved is
+    printed.
     """
     t_corner = corner_celsius()
-    tries = [(tag, start.with_nodesets(body, solved), {}),
-             (f"{tag}_corner", start.with_nodesets(body, solved), {"settle_from": float(t_corner) + 1}),
-             (f"{tag}_own_start", body.replace("\n.end\n", f"\n{WAKE_OWN_START}\n.end\n"), {})]
+    nodes = start.with_nodesets(body, solved)
+    tries = [(tag, nodes, {})]
+    tries += [(f"{tag}_from{celsius:g}", nodes, {"settle_from": celsius}) for celsius in WAKE_SETTLE_FROM
+              if abs(celsius - float(t_corner)) > 1]
+    tries += [(f"{tag}_corner", nodes, {"settle_from": float(t_corner) + 1}),
+              (f"{tag}_own_start", body.replace("\n.end\n", f"\n{WAKE_OWN_START}\n.end\n"), {})]
     if first_only:
         tries = tries[:1]
     for index, (name, text, params) in enumerate(tries):
         try:
-            wake = run_text(name, text, t_corner=t_corner, sparse_retry=index == len(tries) - 1, **params)
+            wake = run_text(name, text, t_corner=t_corner, **params)
             break
         except spice.SimulationError as error:
             if index == len(tries) - 1:

@@ -61,9 +61,12 @@ SOLVER_USED = "Using KLU as Direct Linear Solver"
 SPARSE_LINE = re.compile(r"^\.options\s+sparse\s*$", re.IGNORECASE | re.MULTILINE)
 SPARSE_USED = "Using SPARSE 1.3 as Direct Linear Solver"
 SPARSE_OPTION = ".options sparse"
-# ngspice's words for an operating point that did not solve
+# ngspice's words for an operating point that did not solve, and the line of
+# the wake and power-up decks, which settle their operating point by a sweep
+# of temperature, where that sweep stopped short of the corner's temperature
+# (the wake deck at ss, CI run of a05afb5)
 OP_FAILED = re.compile(r"Transient op failed|operating point could not be simulated|op simulation\(s\) aborted|"
-                       r"initial timepoint", re.IGNORECASE)
+                       r"initial timepoint|the settled sweep did not end", re.IGNORECASE)
 
 
 def solver_used(text):

@@ -219,13 +219,50 @@ def test_divider_stop_at_every_step_fails(divider_runs):
 # solver; a ladder asks for that at its last start alone, so that its earlier
 # starts cost one run each.
 
-def test_loop_runs_ask_for_the_sparse_run_at_their_last_start(loop_runs):
+SHUNTED = "deck\n.options rshunt=1e9\n.end\n"
+
+
+def test_loop_runs_ask_for_the_sparse_run_at_their_first_and_last_start(loop_runs):
     fake = loop_runs(lambda name, text, params: NO_OP)
     with pytest.raises(spice.SimulationError):
-        closed_loop.run_wrdata("free", "deck\n.options rshunt=1e9\n.end\n", "free.data", {})
-    asked = {name: retry for name, retry in fake.sparse_retry.items() if retry}
-    assert list(asked) == ["free_shunt"]
+        closed_loop.run_wrdata("free", SHUNTED, "free.data", {})
+    asked = [name for name, retry in fake.sparse_retry.items() if retry]
+    assert asked == ["free", "free_shunt"]
     assert len(fake.sparse_retry) == len(closed_loop.OP_STARTS)
+
+
+def test_the_checks_keep_the_free_runs_shunts(loop_runs):
+    # every start but the shunt start fails; the free run took the direct start
+    fake = loop_runs(lambda name, text, params: None if "rshunt=3e8" in text else NO_OP)
+    closed_loop.OP_START_USED["check_free"] = 0
+    timing = {"first_edge": 30e-9, "t_ref0": 0.0}
+    with pytest.raises(spice.SimulationError, match="check_gentle_gmin"):
+        closed_loop.check_run(SHUNTED, 19, 9, 4, 0.02, timing, None)
+    assert [call[0] for call in fake.calls] == ["check", "check_gmin", "check_gentle_gmin"]
+    assert [name for name, retry in fake.sparse_retry.items() if retry] == ["check", "check_gentle_gmin"]
+
+
+def test_the_checks_after_a_shunted_free_run_take_the_shunt_start(loop_runs):
+    fake = loop_runs(lambda name, text, params: None if "rshunt=3e8" in text else NO_OP)
+    closed_loop.OP_START_USED["check_free"] = closed_loop.OP_STARTS.index("shunt")
+    timing = {"first_edge": 30e-9, "t_ref0": 0.0}
+    closed_loop.check_run(SHUNTED, 19, 9, 4, 0.02, timing, None)
+    assert [call[0] for call in fake.calls] == ["check_shunt"]
+    assert closed_loop.OP_START_USED["check"] == closed_loop.OP_STARTS.index("shunt")
+
+
+def test_a_check_without_the_free_runs_start_fails(loop_runs):
+    loop_runs(lambda name, text, params: None)
+    with pytest.raises(spice.SimulationError, match="free run's start"):
+        closed_loop.check_run(SHUNTED, 19, 9, 4, 0.02, {"first_edge": 30e-9, "t_ref0": 0.0}, None)
+
+
+def test_same_circuit_starts_split_on_the_shunt():
+    assert closed_loop.same_circuit_starts(0) == ("direct", "gmin", "gentle_gmin")
+    assert closed_loop.same_circuit_starts(2) == ("direct", "gmin", "gentle_gmin")
+    assert closed_loop.same_circuit_starts(3) == ("shunt",)
+    with pytest.raises(spice.SimulationError):
+        closed_loop.same_circuit_starts(len(closed_loop.OP_STARTS))
 
 
 def test_divider_runs_ask_for_the_sparse_run_at_their_own_start(divider_runs):
@@ -242,3 +279,40 @@ def test_counter_decks_ask_for_the_sparse_run_at_their_own_start(divider_runs, m
     with pytest.raises(spice.SimulationError):
         runner.counter_deck("divider_step", SOLVED, 0.372)
     assert [name for name, retry in fake.sparse_retry.items() if retry] == ["divider_step_own_start"]
+
+
+def wake_tries(monkeypatch, corner="125", **options):
+    """The tries of wake_run at the corner's temperature, each failing its settled sweep;
+    returns each try's name with its sweep start and whether it asked for the sparse run."""
+    asked = {}
+
+    def run_text(name, body, sparse_retry=True, **params):
+        asked[name] = (params.get("settle_from"), sparse_retry)
+        raise spice.SimulationError(f"{name}: error: the settled sweep did not end at the corner's temperature")
+    monkeypatch.setattr(runner, "run_text", run_text)
+    monkeypatch.setenv("SIGNOFF_TEMP", corner)
+    with pytest.raises(spice.SimulationError, match="settled sweep"):
+        runner.wake_run("wake", "* wake\n.end\n", {"xip.vbn": 0.0077}, **options)
+    return asked
+
+
+def test_wake_tries_sweep_from_each_start_and_ask_for_the_sparse_run(monkeypatch):
+    # at ss the sweep from 27 C stopped on both solvers in copies of a CI run's deck, and ran from 90 and 110 C
+    assert wake_tries(monkeypatch) == {"wake": (None, True), "wake_from90": (90.0, True), "wake_from110": (110.0, True),
+                                       "wake_corner": (126.0, True), "wake_own_start": (None, True)}
+
+
+def test_wake_tries_at_the_cold_corner(monkeypatch):
+    assert list(wake_tries(monkeypatch, corner="-40")) == [
+        "wake", "wake_from90", "wake_from110", "wake_corner", "wake_own_start"]
+    assert wake_tries(monkeypatch, corner="-40")["wake_corner"] == (-39.0, True)
+
+
+def test_a_single_wake_try_asks_for_the_sparse_run(monkeypatch):
+    assert wake_tries(monkeypatch, first_only=True) == {"wake": (None, True)}
+
+
+def test_the_wake_deck_ends_where_its_sweep_stops():
+    text = (spice.ROOT / "benches" / "wake.sp").read_text()
+    error = text.index("echo \"error: the settled sweep did not end")
+    assert text[error:text.index("end\n", error)].splitlines()[-1].strip() == "quit"

@@ -179,3 +179,11 @@ def test_a_failure_on_both_solvers_raises_the_sparse_one(signoff_env, monkeypatc
         spice.run("pole", TINY)
     assert calls == [("pole.sp", "klu"), ("pole.sp", "sparse")]
     assert "initial timepoint" in (spice.run_folder("pole") / "pole.log").read_text()
+
+
+def test_a_settled_sweep_that_stopped_on_klu_runs_again_on_sparse(signoff_env, monkeypatch):
+    # the wake deck's own start at ss stopped its sweep of temperature on KLU
+    stopped = spice.SOLVER_USED + "\nerror: the settled sweep did not end at the corner's temperature\n"
+    calls = solver_stand_in(monkeypatch, klu_output=stopped)
+    assert "pole_mhz = 109" in spice.run("wake_own_start", TINY)
+    assert calls == [("wake_own_start.sp", "klu"), ("wake_own_start.sp", "sparse")]

@@ -113,3 +113,23 @@ The first two changes do not lower the work. The solver lowers it by a fifth to 
 **Fix for the KLU failure of section 5.** model/spice.py runs a deck whose operating point fails on KLU once more on the sparse solver, in the same folder and under the same name. The failed run's deck and log are kept as `<name>_klu.sp` and `.log`. A ladder of starts asks for that second run only at its last start, so its earlier starts still cost one run each: the loop runs at their shunt start, the divider and counter decks at their own start, the wake deck at its own-start try, the mismatch seeds at their gmin start and the power-up deck at its sweep from the corner. The loop deck's copy asks for it at none of its starts, because where none of them solves the runs take their own starts. The noise decks already ask for the sparse solver and are not run again. tests/test_solver.py checks this on a stand-in for ngspice: a failed operating point on KLU runs again on the sparse solver, a failure later in the run does not, a caller's `sparse_retry=False` is kept, and a failure on both solvers raises the sparse run's error. tests/test_retries.py and tests/test_loop_start.py check which start of each ladder asks for it.
 
 **The machine's speed.** On a newly started machine on 2026-12-25, `make pump` took 16.9 s of wall time and 109.8 s of CPU (19 runs, KLU), against 44.1 s of wall time in the CI run of de2816c, also on KLU, and 49.8 s and 313.9 s in the CI run of 2dc644c, on the sparse solver. So this machine runs these decks two to three times as fast as the machine of 2026-12-24. The cause is not known here.
+
+## 7 The CI run of a05afb5: the work fits, and two faults of the solver's change
+
+**Run.** A CI run on a clean clone of a05afb5 (2026-12-25, the ranks of section 3, KLU and the second run of section 6), under env -i with an empty HOME, took 56 minutes in all: pytest passed (782 tests, 323.9 s), signoff's benches took 2730 s, and its fault runs 287 s. Signoff failed (SIGNOFF FAIL), on the two faults below and on the listed open rows.
+
+| Bench | Wall time (s) | CPU (s) |
+|---|---|---|
+| blocks tt, ff | 2562.1, 2714.4 | 2376.9, 2813.9 |
+| loop ss, ff | 1704.1, 2729.9 | 1649.6, 2261.3 |
+| budget | 201.0 | 537.1 |
+| iq_mismatch | 325.0 | 1372.9 |
+| mismatch tt, ss, ff | 66.4, 15.5, 920.2 | 148.2, 42.2, 3511.4 |
+| power_up tt, ss, ff | 278.1, 267.4, 274.0 | 277.3, 266.6, 273.6 |
+| pump | 23.1 | 144.4 |
+
+Every bench that ended did so well within its time-out, so the work fits on this machine. The second run on the sparse solver served where KLU failed an operating point: the replica-pole deck at ff on both the block and loop benches (so the loop bench at ff ended, and the former open item klu-op-ff is closed), and the gmin starts of some mismatch seeds at ff.
+
+**Faults, each mended after the run.**
+- The loop bench at tt stopped: its check ran from the shunt start, which is another circuit than its free run's (design notes on the loop, section 16.4). The checks now keep the free run's shunts, and their direct start runs once more on the sparse solver.
+- The block bench at ss stopped: the wake deck's sweep of temperature stopped at 85.8 C in its first and last tries, and its second try found no first point. Copies showed a branch of the settled solution that ends near 84 C, taken or missed by microvolts of the start on either solver (design notes on standby and wake, section 5.4). The wake deck now ends where its sweep stops, the runner tries the sweep from 90 and 110 C as well, and every try runs once more on the sparse solver where its sweep stops on KLU.

@@ -141,6 +141,22 @@ Copies of the failing free run at ff solved with every node's shunt at 100 or 30
 
 In the CI run on a clean clone of 2dc644c (2026-12-24), the copy at ff failed from each of its four starts, one after another: the direct solve ended at 21:49:32, gmin stepping at 21:58:23, 200 gmin steps at 22:05:27 and the shunt at 22:11:48, 27 minutes after the copy began, and only then did the free run start (from its own shunt start, 256 s). The settling run at ff therefore began about 60 minutes into the 90 that signoff gives the bench. The copy's four starts now run side by side and are judged in their order, as before: the first that solves is taken, a failure other than the operating point's raises, and once one decides, the runs after it are stopped (tests/test_loop_start.py). So at ff the copy takes as long as its slowest start, and at tt and ss, where the direct solve gives the copy, the other three run only until it ends.
 
+### 16.4 The shunt start changes the circuit: the check at tt out of lock
+
+**Fault.** In the CI run on a clean clone of a05afb5 (2026-12-25, every deck on KLU), the loop bench at tt stopped: "the transistor check was not in lock before its step: error -23.2 ps, drift -7.41 ps a cycle". The free run (check_free) had solved from the direct start. The check's direct start and both gmin starts failed their operating points on KLU, and the check then ran from the shunt start.
+
+**Cause.** Copies of that run's check deck, run alone on the sparse solver (dev runs of 2026-12-25) and judged by check_figures:
+
+| Start | Solver | check_error_before_ps | check_drift_ps | check_step_error_ps |
+|---|---|---|---|---|
+| direct | sparse | -0.99 | +0.19 | -100.0 |
+| shunt | sparse | -35.47 | -7.13 | -140.3 |
+| shunt | KLU (the CI run's own deck) | -35.47 | -7.13 | -140.3 |
+
+The solver moves no figure; the start does. The shunt start sets every node's shunt to 300 MOhm in place of the deck's 1 GOhm, so it is another circuit, and the check then no longer matches the free run, from which its timing and Vd are taken. The estimate of section 16.2, 0.07 ps from the filter's leak, left out the other nodes that the shunt loads, and is not a bound.
+
+**Fix.** The checks take only the starts on the free run's shunts: direct and both gmin starts after a free run from one of them, and the shunt start alone after a free run from it (closed_loop.same_circuit_starts). Within those, the first and the last start run once more on the sparse solver where their operating point fails on KLU, so at tt the check solves from the direct start on the sparse solver, as the copy above did. tests/test_retries.py checks both. At ff the free run and the checks all take the shunt start, as in every CI run since 8c732c7, and in the CI run of a05afb5 the check there was in lock (5.40 ps, drift +1.75 ps a cycle, against bounds of 10 ps and 2 ps a cycle).
+
 ## 17 Direct replica pole at ff
 
 In the CI run of ca013b2 (2026-12-23), after the VIC's keeper switches became stacks with tied middles, the pole deck driven directly (its 4.7k input resistors shorted) found no operating point at ff: gmin stepping, true gmin stepping and source stepping failed at the inner node of a code inverter, and the loop bench stopped. The same deck with its resistors had solved. No DC current flows in those resistors, so both decks share one operating point, and the direct deck now starts from the solved nodes of the deck with resistors, run first. At ff it then solved, with 89.06 MHz through the resistors and 550.8 MHz driven directly (dev run of 2026-12-23). In the same CI run the loop deck's solved copy at ff also failed from its shunt start, and the free run solved from the shunt start (section 16.2).

@@ -123,6 +123,21 @@ At tt and ss the sweep gives the single operating point's levels to 3 parts in 1
 
 In the CI run of 5c5a0f7 (2026-12-23), with the Q buffer and clock_load added to the IP, the sweep's first point at 27 C found no solution at ss from the standby's nodes, which are solved at 125 C, and the deck ran from its own start (wake_start 1). The runner now tries the sweep from 27 C, then a sweep from 1 C above the corner's temperature down to it, both from the standby's nodes, and last the deck's own start. wake_start prints the try that solved (0, 1 or 2). In a dev run at ss on 088dfc2 (2026-12-23) the second try failed as well, at 126 C, so the wake deck at ss runs from its own start (open item wake-start-ss).
 
+### 5.4 The settled sweep at ss: a branch that ends near 84 C
+
+**Fault.** In the CI run on a clean clone of a05afb5 (2026-12-25), where every deck ran on ngspice's KLU solver, the wake deck at ss failed from all three tries, and the block bench at ss stopped there, so none of its rows had a figure at ss. The first try's sweep of temperature from 27 C stopped at 85.8 C ('Timestep too small', at a code inverter's inner node, which names where Newton's method last failed, not the cause); the second found no solution at its first point, 126 C; the own start's sweep stopped at 85.8 C as well.
+
+**Cause.** Copies of those decks, and of the bench's standby and wake through its runner, at ss (dev runs of 2026-12-25):
+- Standby and wake both on the sparse solver: the first try ran through and woke (434.9 s): wake_us 0.0211, wake_vbp_ns 8.79, wake_itail_ns 21.08, wake_swing_ns 13.17, ring_start_ns 0, freq_end_ghz 2.899 and vref_standby_mv 9.41.
+- The CI's first-try deck, whose nodesets came from the standby solved on KLU and differ from those of the run above by at most 6 uV, on the sparse solver: stopped at 85.8 C, as on KLU. The two decks are otherwise the same.
+- The same deck on KLU with 20 and 40 points in place of 10: stopped at 85.8 and 83.35 C.
+- The same deck on KLU sweeping from 90, 100 and 110 C: ran through from 90 and from 110 C; from 100 C its first point found no solution.
+- Code inverters held at DC through 1 H, as on the standby deck, did not change the stop of either try.
+
+So the settled solution at ss has a branch that ends between 83 and 86 C, and the sweep's first point lands on it or on another branch by microvolts of its start, whatever the solver; the own start and the start at 126 C find no solution, and the fragile first point, not the solver, is the fault.
+
+**Fix.** The wake deck ends at once where its sweep stops, so a failed try costs its sweep alone and not a whole run. The runner tries the sweep from 27 C, then from 90 and from 110 C (WAKE_SETTLE_FROM in model/run.py), then from 1 C above the corner's temperature, and last the own start. A stopped sweep counts as a failed operating point in model/spice.py, so every try runs once more on the sparse solver where its sweep stops on KLU. tests/test_retries.py checks the tries and that the deck ends where its sweep stops.
+
 ## 6 Keeper step and standby leakage
 
 In standby the keeper (N1 and N2) alone holds pbias, and the bypass of the wake cycles takes the keeper's step (pbias in standby less pbias running) out of C20. At ss and 125 C that step was +3.13 mV without mismatch. Of it, +2.29 mV came from the main part's source switches. As single 640-fin devices they leaked 1.14 uA (N45) and 2.94 uA (N46) there, which N3 drew from pbias and N44 drove into it. The other +0.84 mV is the keeper's own offset from the whole pair at ss, because R21 and R7 are set for tt and the switches' on-resistance does not follow rscale. For the same reason the keeper lies 0.51 mV below the pair at ff.
