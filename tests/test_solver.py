@@ -148,28 +148,27 @@ def test_an_operating_point_failed_on_klu_runs_again_on_sparse(signoff_env, monk
     assert spice.SOLVER_LINE in (folder / "pole_klu.sp").read_text()
 
 
-def test_a_caller_with_starts_of_its_own_gets_the_klu_failure(signoff_env, monkeypatch):
-    calls = solver_stand_in(monkeypatch)
-    with pytest.raises(spice.SimulationError, match="Transient op failed"):
-        spice.run("pole", TINY, sparse_retry=False)
-    assert calls == [("pole.sp", "klu")]
-
-
-def test_a_failure_in_the_run_is_not_run_again(signoff_env, monkeypatch):
+# Failures that are not run again: (deck, run's options, KLU output, sparse output, error, calls)
+NOT_RUN_AGAIN = {
+    # a caller with starts of its own gets the KLU failure
+    "caller_with_starts": (TINY, {"sparse_retry": False}, OP_FAIL, SPARSE_END, "Transient op failed",
+                           [("pole.sp", "klu")]),
     # the operating point solved; a run that stops later is not the solver's start
-    stopped = spice.SOLVER_USED + "\nError: timestep too small; time = 1.2e-08, timestep = 1e-21\n"
-    calls = solver_stand_in(monkeypatch, klu_output=stopped)
-    with pytest.raises(spice.SimulationError, match="time = 1.2e-08"):
-        spice.run("pole", TINY)
-    assert calls == [("pole.sp", "klu")]
+    "stop_in_the_run": (TINY, {}, spice.SOLVER_USED + "\nError: timestep too small; time = 1.2e-08, timestep = 1e-21\n",
+                        SPARSE_END, "time = 1.2e-08", [("pole.sp", "klu")]),
+    # a deck that asks for the sparse solver has no other solver to run on
+    "sparse_deck": (NOISE, {}, OP_FAIL, spice.SPARSE_USED + "\nError: Transient op failed, timestep too small\n",
+                    "Transient op failed", [("pole.sp", "sparse")]),
+}
 
 
-def test_a_sparse_deck_whose_operating_point_fails_is_not_run_again(signoff_env, monkeypatch):
-    failed = spice.SPARSE_USED + "\nError: Transient op failed, timestep too small\n"
-    calls = solver_stand_in(monkeypatch, sparse_output=failed)
-    with pytest.raises(spice.SimulationError, match="Transient op failed"):
-        spice.run("noise", NOISE)
-    assert calls == [("noise.sp", "sparse")]
+@pytest.mark.parametrize("case", sorted(NOT_RUN_AGAIN))
+def test_a_failure_that_is_not_run_again(signoff_env, monkeypatch, case):
+    deck, options, klu, sparse, error, expected = NOT_RUN_AGAIN[case]
+    calls = solver_stand_in(monkeypatch, klu_output=klu, sparse_output=sparse)
+    with pytest.raises(spice.SimulationError, match=error):
+        spice.run("pole", deck, **options)
+    assert calls == expected
 
 
 def test_a_failure_on_both_solvers_raises_the_sparse_one(signoff_env, monkeypatch):

@@ -89,7 +89,7 @@ The first two changes do not lower the work. The solver lowers it by a fifth to 
 
 **Leads for lowering the work further, not built.**
 - At ff the loop deck's copy fails from every start (open item loop-start-ff); each start costs 5 to 9 minutes.
-- At ss the wake deck spends about 10 minutes on two tries that fail before its own start solves (open item wake-start-ss).
+- At ss the wake deck spends about 10 minutes on two tries that fail before its own start solves (open item wake-start-ss, since closed: design notes on standby and wake, section 5.4).
 
 ## 5 The CI run of de2816c: KLU stops the loop bench at ff, and the block benches still do not fit
 
@@ -133,3 +133,21 @@ Every bench that ended did so well within its time-out, so the work fits on this
 **Faults, each mended after the run.**
 - The loop bench at tt stopped: its check ran from the shunt start, which is another circuit than its free run's (design notes on the loop, section 16.4). The checks now keep the free run's shunts, and their direct start runs once more on the sparse solver.
 - The block bench at ss stopped: the wake deck's sweep of temperature stopped at 85.8 C in its first and last tries, and its second try found no first point. Copies showed a branch of the settled solution that ends near 84 C, taken or missed by microvolts of the start on either solver (design notes on standby and wake, section 5.4). The wake deck now ends where its sweep stops, the runner tries the sweep from 90 and 110 C as well, and every try runs once more on the sparse solver where its sweep stops on KLU.
+
+## 8 The CI run of 00b249e: SIGNOFF OPEN in 50 minutes
+
+A CI run on a clean clone of 00b249e (2026-12-25, the mends of section 7), under env -i with an empty HOME, took 3006 s in all: pytest passed (791 tests, 278.7 s), signoff's benches took 2457 s and its fault runs 267 s, and signoff printed SIGNOFF OPEN. The spec check passed 48 of its 54 items; the six that missed are the open rows of signoff/pending (iq_mismatch_spacing, pump_balance_reach_low, power_up, wake_keeper_forced, mismatch_pump_sigma_19 and mismatch_pump_sigma_12). The goal kvco_trim_spread and the four fault runs passed.
+
+| Bench | Wall time (s) | CPU (s) |
+|---|---|---|
+| blocks tt, ss, ff | 2298.7, 2456.2, 2370.2 | 2103.8, 2810.7, 2505.4 |
+| loop tt, ss, ff | 1869.1, 1594.4, 2079.3 | 1464.8, 1506.8, 1983.9 |
+| budget | 180.5 | 440.1 |
+| iq_mismatch | 249.5 | 1028.7 |
+| mismatch tt, ss, ff | 62.2, 14.2, 899.5 | 130.3, 39.3, 3455.7 |
+| power_up tt, ss, ff | 259.5, 250.2, 253.5 | 259.0, 249.7, 253.1 |
+| pump | 19.8 | 128.7 |
+
+- The loop check at tt solved from the direct start on the sparse solver and was in lock: -0.99 ps before its step, drift +0.19 ps a cycle. At ss it took the direct start (-1.07 ps, +0.09 ps a cycle), and at ff the free run and both checks took the shunt start (+5.40 ps, +1.75 ps a cycle).
+- The wake deck at ss stopped its sweep from 27 C on both solvers and ran through from 90 C on KLU (wake_start 1, wake_us 0.0211), so it starts from the standby's solved nodes again. The forced-keeper wake printed no wake or release edge and has no figure, as before (open row wake_keeper_forced).
+- The block bench's CPU stays over the plan's 30 minutes a corner (open item bench-cpu-budget).

@@ -121,7 +121,7 @@ At tt and ss the sweep gives the single operating point's levels to 3 parts in 1
 
 ### 5.3 Second try from the corner's temperature
 
-In the CI run of 5c5a0f7 (2026-12-23), with the Q buffer and clock_load added to the IP, the sweep's first point at 27 C found no solution at ss from the standby's nodes, which are solved at 125 C, and the deck ran from its own start (wake_start 1). The runner now tries the sweep from 27 C, then a sweep from 1 C above the corner's temperature down to it, both from the standby's nodes, and last the deck's own start. wake_start prints the try that solved (0, 1 or 2). In a dev run at ss on 088dfc2 (2026-12-23) the second try failed as well, at 126 C, so the wake deck at ss runs from its own start (open item wake-start-ss).
+In the CI run of 5c5a0f7 (2026-12-23), with the Q buffer and clock_load added to the IP, the sweep's first point at 27 C found no solution at ss from the standby's nodes, which are solved at 125 C, and the deck ran from its own start (wake_start 1). The runner now tries the sweep from 27 C, then a sweep from 1 C above the corner's temperature down to it, both from the standby's nodes, and last the deck's own start. wake_start prints the try that solved (0, 1 or 2). In a dev run at ss on 088dfc2 (2026-12-23) the second try failed as well, at 126 C, so the wake deck at ss runs from its own start (open item wake-start-ss, closed by section 5.4).
 
 ### 5.4 The settled sweep at ss: a branch that ends near 84 C
 
@@ -137,6 +137,8 @@ In the CI run of 5c5a0f7 (2026-12-23), with the Q buffer and clock_load added to
 So the settled solution at ss has a branch that ends between 83 and 86 C, and the sweep's first point lands on it or on another branch by microvolts of its start, whatever the solver; the own start and the start at 126 C find no solution, and the fragile first point, not the solver, is the fault.
 
 **Fix.** The wake deck ends at once where its sweep stops, so a failed try costs its sweep alone and not a whole run. The runner tries the sweep from 27 C, then from 90 and from 110 C (WAKE_SETTLE_FROM in model/run.py), then from 1 C above the corner's temperature, and last the own start. A stopped sweep counts as a failed operating point in model/spice.py, so every try runs once more on the sparse solver where its sweep stops on KLU. tests/test_retries.py checks the tries and that the deck ends where its sweep stops.
+
+In the CI run of 00b249e (2026-12-25) the wake deck at ss stopped its sweep from 27 C on KLU and on the sparse solver, and ran through from 90 C on KLU (wake_start 1, wake_us 0.0211, freq_end_ghz 2.899), from the standby's solved nodes.
 
 ## 6 Keeper step and standby leakage
 
