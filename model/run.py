@@ -801,7 +801,13 @@ def keeper_checked(figures):
 
 
 def block_stages():
-    """The block bench's decks but standby and wake: the first stage, then the counter's and I/Q decks on its table."""
+    """The block bench's decks but standby and wake: the first stage, then the counter's and I/Q decks on its table.
+
+    Returns a dict of the first stage's results (first), the counter's and
+    I/Q results (counted), the oscillator table and its calibrated codes, the
+    values of N whose calibration fails (cal_fails), the oscillator figures
+    (osc), the trimmed gains and the divider's top frequency (top).
+    """
     first = spice.parallel({
         "oscillator": oscillator_table,
         "pump": lambda: run_deck("charge_pump", pump=N_LOOP),
@@ -831,19 +837,23 @@ def block_stages():
                                            for n in RELEASE_N}),
         "iq": lambda: iq_figures(table, codes),
     })
-    return first, counted, table, codes, cal_fails, osc, trimmed, top
+    return {"first": first, "counted": counted, "table": table, "codes": codes, "cal_fails": cal_fails,
+            "osc": osc, "trimmed": trimmed, "top": top}
 
 
 def blocks():
-    from model import fit, noise
+    from model import fit
     corner = os.environ.get("SIGNOFF_CORNER", "")
     # The standby and wake decks run one after another, and no later deck
     # needs them, so they run beside both stages below rather than ahead of
     # the second.
     with ThreadPoolExecutor(max_workers=1) as side:
         standby = side.submit(standby_figures)
-        first, counted, table, codes, cal_fails, osc, trimmed, top = block_stages()
+        stages = block_stages()
+        first = stages["first"]
         first["standby"], first["wake"] = standby.result()
+    counted, table, codes, cal_fails = stages["counted"], stages["table"], stages["codes"], stages["cal_fails"]
+    osc, trimmed, top = stages["osc"], stages["trimmed"], stages["top"]
     pump, pfd = first["pump"], first["pfd"]
     divider, step = counted["divider"], counted["step"]
 
