@@ -998,3 +998,9 @@ last column names its open item in signoff/pending.
        not follow R.
      - Not built. Open item crossing-ff-hot-rc-high; rows f_high_reach and
        calibration_clear (VCO notes, section 10).
+   * - DR-62
+     - At ff, -40 C, R and C +20%, N = 19 locks with cal_fail set; the
+       range statement omitted it.
+     - low
+     - Datasheet, section 3, says so.
+     - Open item crossing-ff-rc-high.
