@@ -806,7 +806,8 @@ def block_stages():
     Returns a dict of the first stage's results (first), the counter's and
     I/Q results (counted), the oscillator table and its calibrated codes, the
     values of N whose calibration fails (cal_fails), the oscillator figures
-    (osc), the trimmed gains and the divider's top frequency (top).
+    (osc), the trimmed gains, and 1.1 times the top of band 15, at which the
+    divider and release decks run (top).
     """
     first = spice.parallel({
         "oscillator": oscillator_table,
